@@ -1,0 +1,155 @@
+# ==============================================================================
+# spice.py : ngspice runs for the project's bench scripts
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT        = Path(__file__).resolve().parent.parent
+LIMITS_FILE = ROOT / "signoff" / "lane.limits.toml"
+PDK_ROOT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# Lines that mean ngspice gave up, though it may still exit with code 0
+FATAL_PATTERNS = [
+    r"^\s*error",
+    r"timestep too small",
+    r"simulation\(s\) aborted",
+    r"doanalyses:",
+    r"could not find",
+    r"unknown subckt",
+    r"no such vector",
+    r"singular matrix",
+    r"gmin stepping failed",
+    r"source stepping failed",
+    r"measure .* failed",
+    r"fatal",
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+def corner_table():
+    """Corners of the locked limits file, by name."""
+    with open(LIMITS_FILE, "rb") as handle:
+        limits = tomllib.load(handle)
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def current_corner(default="tt"):
+    """The corner signoff set, or the named default when run by hand."""
+    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or default
+    corner = dict(corner_table()[name])
+    params = dict(corner.get("params", {}))
+    for key in ("rfac", "cfac", "cwire"):
+        value = os.environ.get("SIGNOFF_" + key.upper())
+        if value:
+            params[key] = float(value)
+    if os.environ.get("SIGNOFF_VDD"):
+        corner["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    if os.environ.get("SIGNOFF_TEMP"):
+        corner["temp"] = float(os.environ["SIGNOFF_TEMP"])
+    corner["params"] = params
+    return corner
+
+
+def header_text(corner=None):
+    """Models, temperature and corner parameters, as signoff writes them."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    corner = corner or current_corner()
+    lines = [
+        f"* {corner['name']}",
+        f".include {PDK_ROOT}/asap7/models/ngspice/{MODEL_FILES[corner['process']]}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    for key, value in corner["params"].items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def cells_text(cells):
+    """Subcircuits of the listed cells, from signoff or from analog/."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in cells)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def work_dir(name):
+    """A run folder of its own, under $SIGNOFF_DIR or build/."""
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "benches")
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def write_spiceinit(folder):
+    osdi = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+
+
+def check_log(text, deck_name):
+    """Raise on any line that shows ngspice failed."""
+    for line in text.splitlines():
+        lowered = line.lower()
+        if "warning" in lowered:
+            continue
+        for pattern in FATAL_PATTERNS:
+            if re.search(pattern, lowered):
+                raise SimulationError(f"{deck_name}: {line.strip()}")
+
+
+def run(deck, folder, name="deck"):
+    """Run one deck in batch mode; return its log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    result = subprocess.run(
+        ["ngspice", "-b", deck_path.name],
+        cwd=folder, capture_output=True, text=True,
+    )
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {result.returncode}, see {log_path}")
+    check_log(log, name)
+    return log
+
+
+def measures(log):
+    """Every 'name = number' line of a log, as floats."""
+    values = {}
+    pattern = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+    for line in log.splitlines():
+        match = pattern.match(line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    return values
+
+
+def require(values, names, deck_name):
+    """Fail when a measure a bench needs is missing."""
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise SimulationError(f"{deck_name}: measures missing: {', '.join(missing)}")
+    return [values[name.lower()] for name in names]

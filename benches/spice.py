@@ -29,6 +29,13 @@ FATAL_PATTERNS = [
     r"fatal",
 ]
 
+# Warnings that still mean a wrong operating point: ngspice falls back to a
+# pseudo-transient start and can land a latch or a bias loop in the wrong state
+FATAL_WARNINGS = [
+    r"source stepping failed",
+    r"operating point failed",
+]
+
 
 class SimulationError(RuntimeError):
     pass
@@ -106,6 +113,9 @@ def check_log(text, deck_name):
     """Raise on any line that shows ngspice failed."""
     for line in text.splitlines():
         lowered = line.lower()
+        for pattern in FATAL_WARNINGS:
+            if re.search(pattern, lowered):
+                raise SimulationError(f"{deck_name}: {line.strip()}")
         if "warning" in lowered:
             continue
         for pattern in FATAL_PATTERNS:

@@ -1,0 +1,59 @@
+* ==============================================================================
+* adc_ladder.sp : reference taps of the flash ADC
+* ==============================================================================
+* Two equal strings of 20 mV steps, one for each reference side, so refp[k]
+* and refn[6-k] are equal by construction. The midpoint drop (1 k at 0.2 mA)
+* copies the summer's (320 ohm at 0.62 mA): both are R x rfac times a current
+* mirrored from iref, so the ADC's common mode tracks the summer's output.
+
+.subckt adc_ladder refp6 refp5 refp4 refp3 refp2 refp1 refp0
++ refn6 refn5 refn4 refn3 refn2 refn1 refn0 ib vdd vss
+
+* ------------------------------------------------------------------------------
+* refp string, refp6 on top
+* ------------------------------------------------------------------------------
+
+Rpt    vdd   refp6 {700*rfac}                                   $ midpoint 0.2 V below vdd
+Rp6    refp6 refp5 {100*rfac}                                   $ 20 mV at 0.2 mA
+Rp5    refp5 refp4 {100*rfac}
+Rp4    refp4 refp3 {100*rfac}
+Rp3    refp3 refp2 {100*rfac}
+Rp2    refp2 refp1 {100*rfac}
+Rp1    refp1 refp0 {100*rfac}
+Nps    refp0 ib    vss   vss  nmos_lvt l=20n nfin=40            $ 0.2 mA at 5 uA a fin
+
+* ------------------------------------------------------------------------------
+* refn string, refn0 on top
+* ------------------------------------------------------------------------------
+
+Rnt    vdd   refn0 {700*rfac}
+Rn0    refn0 refn1 {100*rfac}
+Rn1    refn1 refn2 {100*rfac}
+Rn2    refn2 refn3 {100*rfac}
+Rn3    refn3 refn4 {100*rfac}
+Rn4    refn4 refn5 {100*rfac}
+Rn5    refn5 refn6 {100*rfac}
+Nns    refn6 ib    vss   vss  nmos_lvt l=20n nfin=40            $ as the refp sink
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+Cwrefp6  refp6  vss  {cwire}
+Cwrefp5  refp5  vss  {cwire}
+Cwrefp4  refp4  vss  {cwire}
+Cwrefp3  refp3  vss  {cwire}
+Cwrefp2  refp2  vss  {cwire}
+Cwrefp1  refp1  vss  {cwire}
+Cwrefp0  refp0  vss  {cwire}
+Cwrefn6  refn6  vss  {cwire}
+Cwrefn5  refn5  vss  {cwire}
+Cwrefn4  refn4  vss  {cwire}
+Cwrefn3  refn3  vss  {cwire}
+Cwrefn2  refn2  vss  {cwire}
+Cwrefn1  refn1  vss  {cwire}
+Cwrefn0  refn0  vss  {cwire}
+Cwib     ib     vss  {cwire}
+Cwvdd    vdd    vss  {cwire}
+
+.ends adc_ladder

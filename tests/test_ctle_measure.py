@@ -1,0 +1,196 @@
+# ==============================================================================
+# test_ctle_measure.py : measurement code of the CTLE bench
+# ==============================================================================
+
+import re
+
+import numpy as np
+import pytest
+
+from benches import ctle
+from benches.spice import ROOT
+from tests.netlist_rules import subcircuits
+
+UI = 125e-12
+
+
+# ------------------------------------------------------------------------------
+# Low-pass path gain steps
+# ------------------------------------------------------------------------------
+
+def test_lf_figures_even_steps():
+    figures = ctle.lf_figures(np.arange(16) * 0.8)
+    assert figures["lf_range_db"] == pytest.approx(12.0)
+    assert figures["lf_steps"] == 15
+    assert figures["lf_reversals"] == 0
+
+
+def test_lf_figures_counts_a_reversal_and_a_flat_step():
+    gains = list(np.arange(16) * 1.0)
+    gains[7] = gains[6] - 0.5
+    gains[12] = gains[11] + 0.01
+    figures = ctle.lf_figures(gains)
+    assert figures["lf_reversals"] == 2
+    assert figures["lf_steps"] == 13
+
+
+def test_lf_figures_range_is_last_over_first():
+    magnitudes = np.linspace(1.0, 4.0, 16)
+    figures = ctle.lf_figures(20 * np.log10(magnitudes))
+    assert figures["lf_range_db"] == pytest.approx(12.04, abs=0.01)
+    falling = ctle.lf_figures(20 * np.log10(magnitudes[::-1]))
+    assert falling["lf_range_db"] == pytest.approx(-12.04, abs=0.01)
+    assert falling["lf_steps"] == 0
+
+
+@pytest.mark.parametrize("gains", [[1.0], [], [1.0, np.nan, 2.0], [[1.0, 2.0]]])
+def test_lf_figures_rejects_bad_input(gains):
+    with pytest.raises(ValueError):
+        ctle.lf_figures(gains)
+
+
+# ------------------------------------------------------------------------------
+# Peaking boost
+# ------------------------------------------------------------------------------
+
+def test_boost_takes_the_worst_code_in_either_order():
+    for high in ([2.0, 4.0], [4.0, 2.0]):
+        figures = ctle.boost_figures(high, [1.0, 1.0])
+        assert figures["peak_boost_db"] == pytest.approx(6.02, abs=0.01)
+        assert figures["pk_range_4g_db"] == pytest.approx(6.02, abs=0.01)
+
+
+def test_boost_sign_catches_swapped_gains():
+    figures = ctle.boost_figures([1.0, 1.0], [2.0, 2.0])
+    assert figures["peak_boost_db"] == pytest.approx(-6.02, abs=0.01)
+    assert figures["pk_range_4g_db"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("high, low", [([1.0, 2.0], [1.0]), ([0.0], [1.0]), ([], []),
+                                       ([1.0], [np.nan])])
+def test_boost_rejects_bad_input(high, low):
+    with pytest.raises(ValueError):
+        ctle.boost_figures(high, low)
+
+
+# ------------------------------------------------------------------------------
+# Compression
+# ------------------------------------------------------------------------------
+
+def pulse_pair():
+    time = np.arange(0, 2e-9, 1e-12)
+    small = 0.01 * (np.exp(-((time - 0.5e-9) / 60e-12) ** 2)
+                    - 1.3 * np.exp(-((time - 0.65e-9) / 60e-12) ** 2))
+    return time, small
+
+
+def test_compression_known_shortfall():
+    time, small = pulse_pair()
+    large = 10 * small * 0.97
+    assert ctle.compression_pct(time, large, small, 10) == pytest.approx(3.0, abs=1e-6)
+
+
+def test_compression_worst_polarity_in_either_order():
+    time, small = pulse_pair()
+    for squeezed in (small > 0, small < 0):
+        large = np.where(squeezed, 10 * small * 0.95, 10 * small * 0.99)
+        assert ctle.compression_pct(time, large, small, 10) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_compression_removes_the_starting_offset():
+    time, small = pulse_pair()
+    large = 10 * small * 0.98 + 0.05
+    assert ctle.compression_pct(time, large, small + 0.002, 10) == pytest.approx(2.0, abs=1e-6)
+
+
+def test_compression_rejects_bad_input():
+    time, small = pulse_pair()
+    with pytest.raises(ValueError):
+        ctle.compression_pct(time, small[:-1], small, 10)
+    with pytest.raises(ValueError):
+        ctle.compression_pct(time, small, np.zeros_like(small), 10)
+
+
+# ------------------------------------------------------------------------------
+# Pulse cursors
+# ------------------------------------------------------------------------------
+
+def dicode_records(main=0.06, peak_time=1.0e-9, base=0.01):
+    time = np.arange(0, 3e-9, 1e-12)
+    width = 50e-12
+    response = main * (np.exp(-((time - peak_time) / width) ** 2)
+                       - 0.999 * np.exp(-((time - peak_time - UI) / width) ** 2))
+    return time, base + 2 * response, base - 2 * response
+
+
+def test_pulse_cursors_dicode():
+    time, positive, negative = dicode_records()
+    cursors = ctle.pulse_cursors(time, positive, negative, before=1, after=3)
+    assert cursors == pytest.approx([0.0, 0.06, -0.06, 0.0, 0.0], abs=1e-3)
+
+
+def test_pulse_cursors_swapped_records_change_sign():
+    time, positive, negative = dicode_records()
+    cursors = ctle.pulse_cursors(time, negative, positive, before=1, after=1)
+    assert cursors == pytest.approx([-0.06, 0.06, 0.0], abs=1e-3)
+
+
+def test_pulse_cursors_rejects_short_or_garbled_records():
+    time, positive, negative = dicode_records(peak_time=2.9e-9)
+    with pytest.raises(ValueError):
+        ctle.pulse_cursors(time, positive, negative, after=4)
+    with pytest.raises(ValueError):
+        ctle.pulse_cursors(time[:-5], positive, negative)
+
+
+# ------------------------------------------------------------------------------
+# Decks and limits
+# ------------------------------------------------------------------------------
+
+def test_code_lines_msb_first():
+    lines = ctle.code_lines(4, 1, 9, 32)
+    assert "Vpkg2  pkg2  0  {vdd}" in lines
+    assert "Vpkg0  pkg0  0  0" in lines
+    assert "Vfc0  fc0  0  {vdd}" in lines
+    assert "Vlfg3  lfg3  0  {vdd}" in lines and "Vlfg0  lfg0  0  {vdd}" in lines
+    assert "Vos5  os5  0  {vdd}" in lines and "Vos0  os0  0  0" in lines
+
+
+def test_alter_lines_use_the_corner_supply():
+    lines = ctle.alter_lines("lfg", 5, 4, 0.665).splitlines()
+    assert lines == ["alter Vlfg3 dc = 0", "alter Vlfg2 dc = 0.665",
+                     "alter Vlfg1 dc = 0", "alter Vlfg0 dc = 0.665"]
+
+
+def test_front_end_instances_match_cell_ports():
+    ports = {}
+    for cell in ctle.FRONT_END:
+        for name, (cell_ports, _) in subcircuits((ROOT / "analog" / f"{cell}.sp").read_text()).items():
+            ports[name] = cell_ports
+    for line in ctle.front_end_lines(("padp", "padn"), ("vcm", "vcm")).splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            assert len(words) - 2 == len(ports[words[-1]]), line
+
+
+def test_check_lists_every_missed_limit():
+    figures = {"lf_range_db": 9.0, "lf_steps": 15, "lf_reversals": 1,
+               "peak_boost_db": 6.5, "pk_compression_pct": 6.0}
+    misses = ctle.check(figures)
+    assert len(misses) == 3
+    assert any(re.match(r"lf_range_db", miss) for miss in misses)
+    assert not any(miss.startswith("peak_boost_db") for miss in misses)
+
+
+def test_read_record_fails_on_missing_or_garbled_file(tmp_path):
+    with pytest.raises(Exception):
+        ctle.read_record(tmp_path)
+    (tmp_path / "out.txt").write_text("1 2 3 4\n5 6 7 8\n")
+    with pytest.raises(Exception):
+        ctle.read_record(tmp_path)
+
+
+def test_afe_instance_matches_parent_ports():
+    parent = subcircuits((ROOT / "analog" / "rx_afe.sp").read_text())["rx_afe"][0]
+    line = next(line for line in ctle.afe_lines().splitlines() if line.startswith("Xafe"))
+    assert len(line.split()) - 2 == len(parent)

@@ -2,7 +2,7 @@
 # ctle.mk : CTLE bench and its tests
 # ==============================================================================
 
-CTLE_CORNER ?= tt
+CORNER      ?= tt
 CTLE_PULSE  ?= 3 5 7
 PYTHON      ?= python3
 
@@ -13,7 +13,7 @@ PYTHON      ?= python3
 # ------------------------------------------------------------------------------
 
 ctle:
-	CORNER=$(CTLE_CORNER) $(PYTHON) -m benches.ctle
+	CORNER=$(CORNER) $(PYTHON) -m benches.ctle
 
 # One corner after the other: the runs share their folders under build/.
 ctle-slow:
@@ -21,7 +21,7 @@ ctle-slow:
 	CORNER=ss_hot $(PYTHON) -m benches.ctle
 
 ctle-pulse:
-	CORNER=$(CTLE_CORNER) $(PYTHON) -m benches.ctle --pulse $(CTLE_PULSE)
+	CORNER=$(CORNER) $(PYTHON) -m benches.ctle --pulse $(CTLE_PULSE)
 
 # ------------------------------------------------------------------------------
 # Tests

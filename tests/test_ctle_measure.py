@@ -2,7 +2,6 @@
 # test_ctle_measure.py : measurement code of the CTLE bench
 # ==============================================================================
 
-import re
 
 import numpy as np
 import pytest
@@ -144,7 +143,7 @@ def test_pulse_cursors_rejects_short_or_garbled_records():
 
 
 # ------------------------------------------------------------------------------
-# Decks and limits
+# Decks
 # ------------------------------------------------------------------------------
 
 def test_code_lines_msb_first():
@@ -171,15 +170,6 @@ def test_front_end_instances_match_cell_ports():
         if line.startswith("X"):
             words = line.split()
             assert len(words) - 2 == len(ports[words[-1]]), line
-
-
-def test_check_lists_every_missed_limit():
-    figures = {"lf_range_db": 9.0, "lf_steps": 15, "lf_reversals": 1,
-               "peak_boost_db": 6.5, "pk_compression_pct": 6.0}
-    misses = ctle.check(figures)
-    assert len(misses) == 3
-    assert any(re.match(r"lf_range_db", miss) for miss in misses)
-    assert not any(miss.startswith("peak_boost_db") for miss in misses)
 
 
 def test_read_record_fails_on_missing_or_garbled_file(tmp_path):

@@ -1,0 +1,12 @@
+* ==============================================================================
+* bias.sp : stand-in bias outputs
+* ==============================================================================
+* iref sinks the bench's 20 uA through 10 k. The other outputs are fixed
+* voltages, because no stand-in reads them.
+
+.subckt bias iref nb vcm ib vdd vss
+Riref iref vss  10k
+Bnb   nb   vss  V = 0.40
+Bvcm  vcm  vss  V = 0.35
+Bib   ib   vss  V = 0.40
+.ends bias

@@ -1,0 +1,88 @@
+# ==============================================================================
+# link.py : phase sweep, levels and long run of the modelled lane
+# ==============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import dsp
+from model.eye import Q_1E12, adc_eye_height, best_phase, open_range, statistical_eye
+from model.prbs import prbs31, prbs_order
+from model.pulse import sample_voltages
+
+NOMINAL_THRESHOLDS = np.array([-0.120, -0.080, -0.040, 0.0, 0.040, 0.080, 0.120])
+
+
+@dataclass
+class Impairments:
+    """Noise at the ADC input (V rms) and random jitter (s rms)."""
+    noise:  float
+    jitter: float
+
+
+def eye_pattern():
+    """One PRBS11 period (every 11-bit pattern but all 0s), with a PRBS11 lead-in."""
+    return prbs_order(2 * 2047, 11, 9)
+
+
+def eye_at(pulse, phase, thresholds, impairments, taps, bits=None):
+    """Statistical eye in LSB and the noiseless ADC-input eye in V at one phase."""
+    bits = eye_pattern() if bits is None else bits
+    samples, voltage, slope = sample_voltages(bits, pulse.cursors(phase), pulse.offset)
+    eye, _, _ = statistical_eye(voltage, slope, bits[samples], thresholds,
+                                impairments.noise, impairments.jitter, taps)
+    return eye, adc_eye_height(voltage[1:], bits[samples][1:], bits[samples - 1][1:])
+
+
+def phase_sweep(pulse, thresholds, impairments, taps, step=2.5e-12):
+    """Eye over two UI around the main cursor.
+
+    Returns (phases, eyes, margins, best index, open width): eyes in LSB after
+    FFE and DFE, margins the noiseless ADC-input eye in V.
+    """
+    centre = pulse.main_cursor_time()
+    phases = centre + np.arange(-pulse.ui, pulse.ui, step)
+    bits = eye_pattern()
+    results = [eye_at(pulse, phase, thresholds, impairments, taps, bits) for phase in phases]
+    eyes = np.array([eye for eye, _ in results])
+    margins = np.array([margin for _, margin in results])
+    best = best_phase(eyes, margins)
+    return phases, eyes, margins, best, open_range(phases, eyes, best)
+
+
+def levels(pulse, phase, thresholds, impairments):
+    """Outer level, residual ISI and the 1e-12 tail T at the ADC input, in V.
+
+    The outer level is the mean transition sample; residual ISI is the peak sum of
+    every cursor but 0 and 1; T adds 7.03 sigma of noise and jitter and the worst
+    inner-threshold error.
+    """
+    cursors = pulse.cursors(phase)
+    half_swing = cursors["one"] - cursors["zero"]
+    index = cursors["index"]
+    outer = float(half_swing[index == 0][0] - half_swing[index == 1][0]) / 2
+    residual = float(np.abs(half_swing[(index != 0) & (index != 1)]).sum() / 2)
+    bits = eye_pattern()
+    _, _, slope = sample_voltages(bits, cursors, pulse.offset)
+    sigma = np.sqrt(impairments.noise ** 2 + (np.abs(slope).max() * impairments.jitter) ** 2)
+    inner = np.abs(np.asarray(thresholds) - NOMINAL_THRESHOLDS)[[1, 2, 4, 5]].max()
+    return {"level": outer, "isi": residual, "sigma": float(sigma),
+            "tail": Q_1E12 * float(sigma) + residual + float(inner)}
+
+
+def long_run(pulse, phase, thresholds, impairments, taps, count, seed):
+    """Errors of the trained lane over count PRBS31 bits with noise and jitter."""
+    rng = np.random.default_rng(seed)
+    bits = prbs31(count + 200)
+    samples, voltage, slope = sample_voltages(bits, pulse.cursors(phase), pulse.offset)
+    voltage = (voltage + impairments.noise * rng.standard_normal(voltage.size)
+               + slope * impairments.jitter * rng.standard_normal(voltage.size))
+    code = dsp.quantise(voltage, thresholds)
+    decisions = dsp.equalise(code, *taps)
+    sent = bits[samples[1:-1]]
+
+    # the first decisions depend on the DFE's start-up value
+    settle = 16
+    errors = int(np.count_nonzero(decisions[settle:] != sent[settle:]))
+    return errors, int(sent.size - settle)

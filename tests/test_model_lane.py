@@ -1,0 +1,70 @@
+# ==============================================================================
+# test_model_lane.py : lane bench measurements
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from benches import lane
+
+
+def test_noise_gain_of_a_flat_gain():
+    freq = np.logspace(7, 10, 61)
+    gain = np.full_like(freq, 2.0)
+    density = np.full_like(freq, 1e-8)
+    assert lane.noise_gain(freq, gain, freq, density) == pytest.approx(2.0)
+
+
+def test_noise_gain_weights_by_the_output_noise():
+    # Output noise only above 1 GHz, where the gain is 3: the ratio is 3.
+    freq = np.logspace(7, 10, 301)
+    gain = np.where(freq > 1e9, 3.0, 1.0)
+    density = np.where(freq > 1.05e9, 1e-8, 0.0)
+    assert lane.noise_gain(freq, gain, freq, density) == pytest.approx(3.0, rel=1e-3)
+
+
+def test_noise_gain_interpolates_onto_the_noise_sweep():
+    freq = np.logspace(7, 10, 61)
+    noise_freq = freq * (1 + 1e-4)
+    noise_freq[-1] = freq[-1]
+    assert lane.noise_gain(freq, np.full(61, 1.5), noise_freq, np.full(61, 1e-8)) == pytest.approx(1.5)
+
+
+def test_noise_gain_fails_on_bad_input():
+    freq = np.logspace(7, 10, 61)
+    with pytest.raises(lane.BenchError):
+        lane.noise_gain(freq, np.zeros(61), freq, np.full(61, 1e-8))
+    with pytest.raises(lane.BenchError):
+        lane.noise_gain(freq, np.ones(61), freq * 10, np.full(61, 1e-8))
+
+
+def waves_for(codes, vdd=0.7, middle=False):
+    """Slice outputs holding each bit's thermometer code from its decision on."""
+    count = len(codes)
+    state = {"phase": 0.0}
+    decide = lane.TX_DELAY + np.arange(count) * lane.UI
+    time = np.arange(0, decide[-1] + 3 * lane.UI, 1e-12)
+    q0 = np.zeros((time.size, 7))
+    q1 = np.zeros((time.size, 7))
+    for n, code in enumerate(codes):
+        target = q0 if n % 2 == 0 else q1
+        held = (time >= decide[n] + 40e-12)
+        level = (np.arange(7) < code) * vdd
+        if middle and n == 3:
+            level = np.full(7, vdd / 2)
+        target[held] = level
+    return {"time": time, "q0": q0, "q1": q1, "bits": np.zeros(count, dtype=int)}, state
+
+
+def test_capture_reads_each_slice_at_its_retiming_instant():
+    codes = [0, 7, 3, 4, 6, 1, 5, 2]
+    waves, state = waves_for(codes)
+    samples = lane.capture(waves, state, 0.7)
+    assert list(samples.sum(axis=1)) == codes
+    assert list(samples[2]) == [1, 1, 1, 0, 0, 0, 0]
+
+
+def test_capture_fails_on_an_output_between_levels():
+    waves, state = waves_for([0, 7, 3, 4, 6, 1], middle=True)
+    with pytest.raises(lane.BenchError):
+        lane.capture(waves, state, 0.7)

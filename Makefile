@@ -28,7 +28,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 lane-tt: setup
-	$(PYTHON) -m benches.lane --stage lane
+	CORNER=tt $(PYTHON) -m benches.lane --stage lane
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -1,0 +1,69 @@
+# noachian-rx
+
+noachian-rx is a contactless 8 Gb/s NRZ receiver IP on the ASAP7 predictive FinFET kit at 0.70 V. Data from a plug-in module crosses two transmission-line couplers and a 10-inch stripline. A low-frequency-compensating CTLE restores a first-order response, a half-rate 3-bit flash ADC of StrongARM comparators digitises it, and SystemVerilog logic resolves the remaining dicode memory with a 3-tap FFE and a loop-unrolled DFE. A bit-by-bit Python model carries training and long runs. The design is pre-layout: every figure below is from the schematic (transistors) or from the model, never from an extracted layout.
+
+## 1. Block diagram
+
+```
+ transmitter   coupler   10-in stripline   coupler   rx_pad x2, rx_term
+ 1.0 Vppd ────▶ [C] ───── [RLGC + T] ──────▶ [C] ────▶ ──┬──────────────────────────┐
+                                                         ├─▶ ctle_pk (pk_gain) ──────┤
+                                                         └─▶ ctle_lpf ─▶ ctle_lfvga ─┤
+                                                                                     ▼
+                                               ctle_sum (offset DAC) ─▶ ADC input
+ ADC input ─▶ adc_slice x2 (7 adc_cmp each, trim, SR latch) ◀── adc_ladder
+ ck0, ck180 (4 GHz) ─▶ clk_buf x2 ─▶ slices and rx_deser
+ rx_deser ─▶ rx_encode ─▶ rx_ffe ─▶ rx_dfe ─▶ rx_prbs         (rx_top, 500 MHz word clock)
+ iref (20 uA) ─▶ bias ─▶ tails, termination common mode, ladder current
+```
+
+## 2. Results
+
+The table below gives the main figures against the specification's rows. Lane, CTLE and energy figures come from the schematic (transistors in ngspice), the eye and the long run from the model, and the channel figures from the channel model. All come from one run of `signoff run signoff/lane.toml` on this machine. The worst corner is given where a row covers several.
+
+| row | limit | figure | source |
+|---|---|---|---|
+| PRBS7 through the channel, every corner | 0 errors | 0 errors in 127 bits at each of 5 corners (176 bits simulated) | schematic |
+| analog energy at tt | ≤ 1.5 pJ/bit (stretch 1.0) | 0.41 pJ/bit | schematic |
+| low-frequency gain range, slow corners | ≥ 10 dB | 13.5 dB | schematic |
+| low-frequency gain steps, slow corners | ≥ 8, monotonic | 15, no reversal | schematic |
+| peaking boost at 4 GHz, slow corners | ≥ 6 dB | 7.06 dB (ss_hot, worst pk_gain code) | schematic |
+| model against transistors, eye at the ADC input | ≤ 20 % | 14.7 % (ff_cold) | model against schematic |
+| equalised eye at 1e-12 | ≥ 1.5 LSB | 0.56 LSB (ff_hot), 1.875 LSB at tt; not met | model |
+| long run with trained codes | 0 errors in ≥ 10⁶ bits | 0 in 1,000,146 bits at each corner | model |
+| comparator offset after trim | ≤ 12 mV | not built yet | |
+| training from reset | ≤ 20,000 word clocks | not built yet | |
+| channel loss at 4 GHz, line alone | 13.5 to 14.5 dB, 8.5 to 9.5 dB | 14.0 dB, 9.0 dB | channel model |
+
+The datasheet gives every figure by corner, and signoff/pending lists what is not met or not built, with the reason.
+
+## 3. Use
+
+The project needs these tools on the machine: ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Verilator, Yosys, Python 3.11 and `signoff`, the project's sign-off command. `signoff run signoff/lane.toml` judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing row stands in `signoff/pending`, the list of rows and parts not met or not built yet.
+
+Two commands do all the set-up on a fresh machine. The first runs the lane at the typical corner and prints its figures, the second runs the tests.
+
+```
+make lane-tt
+make test
+```
+
+Other targets are listed below.
+
+| target | what it runs |
+|---|---|
+| `make channel` | channel bench (loss, coupler slope, pulse fit) |
+| `make channel-plot` | doc/channel_loss.png |
+| `make ctle CORNER=ss_cold` | CTLE bench at one corner |
+| `make adc-cmp CORNER=tt` | comparator and clock buffer bench at one corner |
+| `make model CORNER=tt` | model stage alone (block simulations, training, eye) |
+| `make lane CORNER=tt` | model stage, then the transistor lane |
+| `make lane-standin` | the lane on behavioural stand-ins, outside sign-off |
+| `make lane-plot` | doc/eye_tt.png |
+| `make rtl-lint rtl-synth` | Verilator lint and a Yosys synthesis check of the datapath |
+| `make signoff` | prints the pending list, then the whole sign-off run |
+| `make cpu-time` | times a whole sign-off run on two cores |
+
+## 4. Documents
+
+The datasheet (doc/datasheet.md) describes every block, its ports and its figures. The design review (doc/design_review.rst) lists the faults found in the plan and what covers each. doc/failures/ keeps one note for each design failure met on the way, with its cause and fix.

@@ -74,7 +74,7 @@ def test_dfe_unrolled_matches_sequential():
         assert np.array_equal(dsp.dfe(y, tap, previous), dsp.dfe_reference(y, tap, previous))
 
 
-def test_dicode_decoded_with_the_contract_tap():
+def test_dicode_decoded_with_the_nominal_tap():
     # levels 0 and +-120 mV of the dicode response, h1 = -60 mV gives dfe_tap = -48
     rng = np.random.default_rng(2)
     bits = rng.integers(0, 2, size=400)

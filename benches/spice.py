@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -34,6 +35,7 @@ FATAL_PATTERNS = [
 FATAL_WARNINGS = [
     r"source stepping failed",
     r"operating point failed",
+    r"unknown model type",
 ]
 
 
@@ -105,8 +107,18 @@ def work_dir(name):
 
 
 def write_spiceinit(folder):
+    """Thread count and device models for every run in the folder."""
     osdi = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    text = f"set num_threads=1\nosdi {osdi}\n"
+    path = folder / ".spiceinit"
+    if path.exists() and path.read_text() == text:
+        return
+
+    # Replace the file in one step: a run started beside this one must never
+    # read it half written, or ngspice starts without the OSDI models.
+    temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    temporary.write_text(text)
+    os.replace(temporary, path)
 
 
 def check_log(text, deck_name):

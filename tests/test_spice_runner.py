@@ -27,6 +27,7 @@ def test_require_fails_on_missing_measure():
     "doAnalyses: TRAN:  Timestep too small",
     "Warning: source stepping failed",
     "Error: measure  tdelay  : out of interval",
+    "Unknown model type bsimcmg_va - ignored",
 ])
 def test_fatal_lines_fail(line):
     with pytest.raises(spice.SimulationError):
@@ -39,3 +40,16 @@ def test_recovered_gmin_stepping_passes():
 
 def test_corner_table_holds_the_five_corners():
     assert sorted(spice.corner_table()) == ["ff_cold", "ff_hot", "ss_cold", "ss_hot", "tt"]
+
+
+def test_spiceinit_is_never_seen_half_written(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    def write_and_read(_):
+        spice.write_spiceinit(tmp_path)
+        return (tmp_path / ".spiceinit").read_text()
+
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        texts = set(pool.map(write_and_read, range(200)))
+    assert len(texts) == 1 and "osdi" in texts.pop()
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]

@@ -119,7 +119,7 @@ def thresholds(folder, probe_list, corner=None, rounds=SEARCH_ROUNDS, tag="thres
             levels = [low + step * (i + 1) for i in range(SEARCH_LEVELS)]
             level_table.append([levels[0]] + levels)
         name = f"{tag}_{round_index}"
-        log = timing.run_deck(search_deck(probe_list, level_table, corner), folder, name)
+        log = spice.run(search_deck(probe_list, level_table, corner), folder, name)
         values = spice.measures(log)
         updated = []
         for index, (levels, bracket) in enumerate(zip(level_table, brackets)):
@@ -213,7 +213,7 @@ def decision_deck(centers, corner=None):
 
 def decision_time(folder, centers, corner=None):
     """Worst clock-to-q (s) from ckc's 50 % point to q's, over comparators and cycles."""
-    log = timing.run_deck(decision_deck(centers, corner), folder, "decision")
+    log = spice.run(decision_deck(centers, corner), folder, "decision")
     values = spice.measures(log)
     worst = 0.0
     for cycle in range(1, DECISION_CYCLES):
@@ -280,7 +280,7 @@ def slice_deck(code, corner=None):
 def slice_figures(folder, code, corner=None):
     """Comparator and clock buffer power (W) and the shortest clock-to-q (s)."""
     vdd = (corner or spice.current_corner())["vdd"]
-    log = timing.run_deck(slice_deck(code, corner), folder, "slice")
+    log = spice.run(slice_deck(code, corner), folder, "slice")
     values = spice.measures(log)
     icmp, ibuf = spice.require(values, ["icmp", "ibuf"], "slice")
     shortest = timing.PERIOD
@@ -322,7 +322,7 @@ def cal_failures(folder, code_thresholds, corner=None):
     zero = min(range(CODES), key=lambda code: abs(code_thresholds[code]))
     low = min(max(zero - 3, 0), CODES - timing.PER_BUFFER)
     codes = list(range(low, low + timing.PER_BUFFER))
-    log = timing.run_deck(cal_deck(codes, corner), folder, "cal")
+    log = spice.run(cal_deck(codes, corner), folder, "cal")
     values = spice.measures(log)
     decided = spice.require(values, [f"d_p{i}" for i in range(len(codes))], "cal")
     failures = 0

@@ -35,6 +35,7 @@ FATAL_PATTERNS = [
 FATAL_WARNINGS = [
     r"source stepping failed",
     r"operating point failed",
+    r"operating point could not",
     r"unknown model type",
 ]
 

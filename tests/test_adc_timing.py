@@ -110,8 +110,7 @@ def test_code_out_of_range_fails(code):
         timing.code_nodes(code)
 
 
-def test_warned_operating_point_fails(monkeypatch, tmp_path):
+def test_warned_operating_point_fails():
     log = "Warning: source stepping failed\nNote: Transient op started\nafter_s0 = 0.7"
-    monkeypatch.setattr(spice, "run", lambda deck, folder, name: log)
     with pytest.raises(spice.SimulationError):
-        timing.run_deck("deck", tmp_path, "deck")
+        spice.check_log(log, "deck")

@@ -26,6 +26,7 @@ def test_require_fails_on_missing_measure():
     "Error: no such vector vout",
     "doAnalyses: TRAN:  Timestep too small",
     "Warning: source stepping failed",
+    "Error: operating point could not be found",
     "Error: measure  tdelay  : out of interval",
     "Unknown model type bsimcmg_va - ignored",
 ])

@@ -1,71 +1,112 @@
 * ==============================================================================
-* ctle_lpf.sp : low-pass path filter, corner 50 to 400 MHz
+* ctle_lpf.sp : low-pass path filter, gm-C corner 50 to 400 MHz
 * ==============================================================================
-* A resistively loaded pair sets the pole with switched capacitors, then an
-* ac-coupled pseudo-differential stage adds gain. Its devices are mirrors of
-* nb through the bias resistors, so their current needs no tail headroom and
-* the first stage's output common mode is free. The coupling corner (2 MHz)
-* lies well below the channel's band, which carries no dc.
+* A degenerated pair turns the pad voltage into current on nodes fp and fn,
+* where a fixed capacitance meets PMOS loads. At dc every load is a diode, so
+* the loads absorb any offset current. In the signal band the loads whose gate
+* sits on the servo node q are current sources, and the pole is the
+* transconductance of the loads that fc connects as diodes over the
+* capacitance: 3, 9, 22 and 48 of 48 fins for codes 3 to 0 (50, 100, 200 and
+* 400 MHz at tt). Two ac-coupled stages then add gain. Rz puts a zero near
+* 2.6 GHz in the filter, which brings the low-pass pulse forward to line up
+* with the peaking path's. Each fin adds 918 nm2 (918a) of junction area and
+* 68 nm (68n) of perimeter to either side, the 27 nm fin pitch by the 34 nm
+* between 20 nm gates at 54 nm pitch.
 
 .subckt ctle_lpf inp inn lpp lpn fc1 fc0 nb vdd vss
 
 * ------------------------------------------------------------------------------
 * Corner decoder
 * ------------------------------------------------------------------------------
-* Thermometer t1 = fc1 or fc0, t2 = fc1, t3 = fc1 and fc0, so the capacitance
-* is 1, 2, 4 and 8 units for codes 0 to 3 (400, 200, 100 and 50 MHz).
+* t1 = fc1 or fc0 and t3 = fc1 and fc0, with fc1b, give the three groups'
+* gate switches their levels.
 
-Nor1   norm  fc1   vdd   vdd  pmos_lvt l=20n nfin=2             $ static logic
-Nor2   nor1  fc0   norm  vdd  pmos_lvt l=20n nfin=2             $ static logic
-Nor3   nor1  fc1   vss   vss  nmos_lvt l=20n nfin=1             $ static logic
-Nor4   nor1  fc0   vss   vss  nmos_lvt l=20n nfin=1             $ static logic
-Nti1   t1    nor1  vdd   vdd  pmos_lvt l=20n nfin=2             $ static logic
-Nti2   t1    nor1  vss   vss  nmos_lvt l=20n nfin=1             $ static logic
-Nan1   nand1 fc1   vdd   vdd  pmos_lvt l=20n nfin=2             $ static logic
-Nan2   nand1 fc0   vdd   vdd  pmos_lvt l=20n nfin=2             $ static logic
-Nan3   nand1 fc1   nandm vss  nmos_lvt l=20n nfin=2             $ static logic
-Nan4   nandm fc0   vss   vss  nmos_lvt l=20n nfin=2             $ static logic
-Nti3   t3    nand1 vdd   vdd  pmos_lvt l=20n nfin=2             $ static logic
-Nti4   t3    nand1 vss   vss  nmos_lvt l=20n nfin=1             $ static logic
-
-* ------------------------------------------------------------------------------
-* First stage and pole
-* ------------------------------------------------------------------------------
-
-Nap    fbn   inp   ftail vss  nmos_lvt l=20n nfin=6             $ 10 uA a fin, gm about 0.55 mS
-Nan    fbp   inn   ftail vss  nmos_lvt l=20n nfin=6             $ as Nap
-Nat    ftail nb    vss   vss  nmos_lvt l=20n nfin=24            $ 120 uA at 5 uA a fin
-R1p    vdd   fbp   {4200*rfac}                                  $ 0.25 V drop, gain about 2.3
-R1n    vdd   fbn   {4200*rfac}
-C0p    fbp   vss   {85f*cfac}                                   $ 400 MHz with 4.2 k and the wiring
-C0n    fbn   vss   {85f*cfac}
-
-* switched units, bottom plate to a switch at vss for full gate drive
-C1p    fbp   x1p   {85f*cfac}                                   $ one unit
-C1n    fbn   x1n   {85f*cfac}
-Ns1p   x1p   t1    vss   vss  nmos_lvt l=20n nfin=8             $ switch pole above 2 GHz
-Ns1n   x1n   t1    vss   vss  nmos_lvt l=20n nfin=8             $ as Ns1p
-C2p    fbp   x2p   {170f*cfac}                                  $ two units
-C2n    fbn   x2n   {170f*cfac}
-Ns2p   x2p   fc1   vss   vss  nmos_lvt l=20n nfin=16            $ 2 x Ns1p for 2 units
-Ns2n   x2n   fc1   vss   vss  nmos_lvt l=20n nfin=16            $ 2 x Ns1p for 2 units
-C3p    fbp   x3p   {340f*cfac}                                  $ four units
-C3n    fbn   x3n   {340f*cfac}
-Ns3p   x3p   t3    vss   vss  nmos_lvt l=20n nfin=32            $ 4 x Ns1p for 4 units
-Ns3n   x3n   t3    vss   vss  nmos_lvt l=20n nfin=32            $ 4 x Ns1p for 4 units
+Nor1   norm  fc1   vdd   vdd  pmos_lvt  l=20n nfin=2   asej=1836a adej=1836a psej=136n pdej=136n      $ static logic
+Nor2   t1b   fc0   norm  vdd  pmos_lvt  l=20n nfin=2   asej=1836a adej=1836a psej=136n pdej=136n      $ static logic
+Nor3   t1b   fc1   vss   vss  nmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ static logic
+Nor4   t1b   fc0   vss   vss  nmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ static logic
+Nti1   t1    t1b   vdd   vdd  pmos_lvt  l=20n nfin=2   asej=1836a adej=1836a psej=136n pdej=136n      $ static logic
+Nti2   t1    t1b   vss   vss  nmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ static logic
+Nan1   t3b   fc1   vdd   vdd  pmos_lvt  l=20n nfin=2   asej=1836a adej=1836a psej=136n pdej=136n      $ static logic
+Nan2   t3b   fc0   vdd   vdd  pmos_lvt  l=20n nfin=2   asej=1836a adej=1836a psej=136n pdej=136n      $ static logic
+Nan3   t3b   fc1   nandm vss  nmos_lvt  l=20n nfin=2   asej=1836a adej=1836a psej=136n pdej=136n      $ static logic
+Nan4   nandm fc0   vss   vss  nmos_lvt  l=20n nfin=2   asej=1836a adej=1836a psej=136n pdej=136n      $ static logic
+Nti3   t3    t3b   vdd   vdd  pmos_lvt  l=20n nfin=2   asej=1836a adej=1836a psej=136n pdej=136n      $ static logic
+Nti4   t3    t3b   vss   vss  nmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ static logic
+Nfi1   fc1b  fc1   vdd   vdd  pmos_lvt  l=20n nfin=2   asej=1836a adej=1836a psej=136n pdej=136n      $ static logic
+Nfi2   fc1b  fc1   vss   vss  nmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ static logic
 
 * ------------------------------------------------------------------------------
-* Second stage
+* Transconductor
 * ------------------------------------------------------------------------------
 
-Ccp    fbp   gp    {200f*cfac}                                  $ 2 MHz with 400 k
-Ccn    fbn   gn    {200f*cfac}
-Rbp    gp    nb    {400k*rfac}
-Rbn    gn    nb    {400k*rfac}
-Nbp    lpn   gp    vss   vss  nmos_lvt l=20n nfin=8             $ 40 uA, a mirror of nb
-Nbn    lpp   gn    vss   vss  nmos_lvt l=20n nfin=8             $ as Nbp
-R2p    vdd   lpp   {6200*rfac}                                  $ 0.25 V drop, gain about 3
-R2n    vdd   lpn   {6200*rfac}
+Nip    fn    inp   sp    vss  nmos_lvt  l=20n nfin=24  asej=22032a adej=22032a psej=1632n pdej=1632n  $ 2.5 uA a fin: a low vgs lifts sp, room for the tail at ff_hot
+Nin    fp    inn   sn    vss  nmos_lvt  l=20n nfin=24  asej=22032a adej=22032a psej=1632n pdej=1632n  $ as Nip
+Ntp    sp    nb    vss   vss  nmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n    $ 60 uA at 5 uA a fin
+Ntn    sn    nb    vss   vss  nmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n    $ as Ntp
+Rd     sp    sn    {7.5k*rfac}                                  $ 0.45 V at 60 uA, linear over the pad's peak
+
+* ------------------------------------------------------------------------------
+* Loads and pole
+* ------------------------------------------------------------------------------
+* 48 fins a side at 1.25 uA a fin. A group's gate goes to its own drain (a
+* diode in the signal band) or to q (a current source); both sit at the same
+* dc level, so fc moves no operating point.
+
+Nldp   fp    fp    vdd   vdd  pmos_slvt l=20n nfin=3   asej=2754a adej=2754a psej=204n pdej=204n      $ always a diode: 50 MHz with Cf
+Nl2p   fp    dg2p  vdd   vdd  pmos_slvt l=20n nfin=6   asej=5508a adej=5508a psej=408n pdej=408n      $ diode for fc 0 to 2: 9 fins, 100 MHz
+Nl1p   fp    dg1p  vdd   vdd  pmos_slvt l=20n nfin=13  asej=11934a adej=11934a psej=884n pdej=884n    $ diode for fc 0 and 1: 22 fins, 200 MHz
+Nl0p   fp    dg0p  vdd   vdd  pmos_slvt l=20n nfin=26  asej=23868a adej=23868a psej=1768n pdej=1768n  $ diode for fc 0: 48 fins, 400 MHz
+Nd2p   dg2p  t3    fp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
+Ns2p   dg2p  t3b   qp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
+Nd1p   dg1p  fc1   fp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
+Ns1p   dg1p  fc1b  qp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
+Nd0p   dg0p  t1    fp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
+Ns0p   dg0p  t1b   qp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
+Rqp    fp    qp    {8meg*rfac}                                  $ servo, 1.6 us with Cqp
+Cqp    qp    vdd   {200f*cfac}
+
+Nldn   fn    fn    vdd   vdd  pmos_slvt l=20n nfin=3   asej=2754a adej=2754a psej=204n pdej=204n      $ as Nldp
+Nl2n   fn    dg2n  vdd   vdd  pmos_slvt l=20n nfin=6   asej=5508a adej=5508a psej=408n pdej=408n      $ as Nl2p
+Nl1n   fn    dg1n  vdd   vdd  pmos_slvt l=20n nfin=13  asej=11934a adej=11934a psej=884n pdej=884n    $ as Nl1p
+Nl0n   fn    dg0n  vdd   vdd  pmos_slvt l=20n nfin=26  asej=23868a adej=23868a psej=1768n pdej=1768n  $ as Nl0p
+Nd2n   dg2n  t3    fn    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
+Ns2n   dg2n  t3b   qn    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
+Nd1n   dg1n  fc1   fn    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
+Ns1n   dg1n  fc1b  qn    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
+Nd0n   dg0n  t1    fn    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
+Ns0n   dg0n  t1b   qn    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
+Rqn    fn    qn    {8meg*rfac}
+Cqn    qn    vdd   {200f*cfac}
+
+* The servo's corner (100 kHz) times the ratio of all loads to the diode loads
+* (16 at fc 3) must stay far below the filter's corner, or the servo cuts into
+* the band.
+Cf     fp    fz    {225f*cfac}                                  $ 450 fF a side for the differential mode
+Rz     fz    fn    {270*rfac}                                   $ zero near 2.6 GHz
+
+* ------------------------------------------------------------------------------
+* Gain stages
+* ------------------------------------------------------------------------------
+* Pseudo-differential, ac-coupled at 0.4 MHz, devices mirrors of nb.
+
+Ccap   fp    ap    {200f*cfac}
+Ccan   fn    an    {200f*cfac}
+Rbap   ap    nb    {2meg*rfac}
+Rban   an    nb    {2meg*rfac}
+Nap    on    ap    vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n      $ 40 uA at 5 uA a fin
+Nan    op    an    vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n      $ as Nap
+Rlap   vdd   op    {8.2k*rfac}                                  $ 0.33 V drop, gain about 4
+Rlan   vdd   on    {8.2k*rfac}
+
+Ccbp   op    bp    {200f*cfac}
+Ccbn   on    bn    {200f*cfac}
+Rbbp   bp    nb    {2meg*rfac}
+Rbbn   bn    nb    {2meg*rfac}
+Nbp    lpn   bp    vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n      $ as Nap
+Nbn    lpp   bn    vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n      $ as Nap
+Rlbp   vdd   lpp   {8.7k*rfac}                                  $ 0.35 V drop, sets the path's gain
+Rlbn   vdd   lpn   {8.7k*rfac}
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -80,21 +121,30 @@ Cwfc0    fc0    vss  {cwire}
 Cwnb     nb     vss  {cwire}
 Cwvdd    vdd    vss  {cwire}
 Cwnorm   norm   vss  {cwire}
-Cwnor1   nor1   vss  {cwire}
+Cwt1b    t1b    vss  {cwire}
 Cwt1     t1     vss  {cwire}
-Cwnand1  nand1  vss  {cwire}
+Cwt3b    t3b    vss  {cwire}
 Cwnandm  nandm  vss  {cwire}
 Cwt3     t3     vss  {cwire}
-Cwfbn    fbn    vss  {cwire}
-Cwftail  ftail  vss  {cwire}
-Cwfbp    fbp    vss  {cwire}
-Cwx1p    x1p    vss  {cwire}
-Cwx1n    x1n    vss  {cwire}
-Cwx2p    x2p    vss  {cwire}
-Cwx2n    x2n    vss  {cwire}
-Cwx3p    x3p    vss  {cwire}
-Cwx3n    x3n    vss  {cwire}
-Cwgp     gp     vss  {cwire}
-Cwgn     gn     vss  {cwire}
+Cwfc1b   fc1b   vss  {cwire}
+Cwsp     sp     vss  {cwire}
+Cwsn     sn     vss  {cwire}
+Cwfp     fp     vss  {cwire}
+Cwfn     fn     vss  {cwire}
+Cwfz     fz     vss  {cwire}
+Cwqp     qp     vss  {cwire}
+Cwqn     qn     vss  {cwire}
+Cwdg2p   dg2p   vss  {cwire}
+Cwdg1p   dg1p   vss  {cwire}
+Cwdg0p   dg0p   vss  {cwire}
+Cwdg2n   dg2n   vss  {cwire}
+Cwdg1n   dg1n   vss  {cwire}
+Cwdg0n   dg0n   vss  {cwire}
+Cwap     ap     vss  {cwire}
+Cwan     an     vss  {cwire}
+Cwop     op     vss  {cwire}
+Cwon     on     vss  {cwire}
+Cwbp     bp     vss  {cwire}
+Cwbn     bn     vss  {cwire}
 
 .ends ctle_lpf

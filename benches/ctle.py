@@ -1,7 +1,7 @@
 # ==============================================================================
 # ctle.py : CTLE gain, peaking, compression and supply of the front end
 # ==============================================================================
-# Run as python3 -m benches.ctle [--pulse] from the project root.
+# Run as python3 -m benches.ctle from the project root.
 #
 # Definitions (schematic, every block loaded by its next stage):
 #   lf gain      |outp - outn| / |padp - padn| of the low-pass path, its
@@ -11,6 +11,10 @@
 #   lf_range_db  gain of the highest code over the lowest.
 #   lf_steps     code steps whose gain rises by more than STEP_MIN_DB.
 #   lf_reversals code steps whose gain does not (15 - lf_steps).
+#   lpf corner   the -3 dB corner of the same gain at each fc code: the first
+#                frequency above the gain's peak where it falls to 1/sqrt(2)
+#                of the peak, log-interpolated; lpf_corner_fc0_mhz to
+#                lpf_corner_fc3_mhz, at lf code LFG_CODE.
 #   boost        peaking path gain at 4 GHz over its own gain at 1 MHz, with
 #                the low-pass path's inputs held at vcm; peak_boost_db is the
 #                worst over all eight pkg codes.
@@ -22,6 +26,11 @@
 #                swing, worst polarity. out_compression_pct is the same at the
 #                ADC input, printed and not judged.
 #   afe_supply_ma  every front-end vdd current plus iref.
+#   lf_settle_ns   after lf_gain steps from LFG_CODE to SETTLE_CODE (every bit
+#                toggles), the time until every unit's drain node of
+#                ctle_lfvga stays within SETTLE_BAND of its final voltage;
+#                lf_gate_step_mv is the largest move of the units' shared
+#                gates meanwhile.
 # Block currents are the currents each block returns to vss, so a path's
 # tail current counts in its own block although it flows through the
 # summer's load.
@@ -44,10 +53,11 @@ BLOCKS      = ["pad", "term", "pk", "lpf", "vga", "sum", "bias", "lad"]
 CURRENT_OF  = {"pk": "ctle_pk_ma", "lpf": "ctle_lpf_ma", "vga": "ctle_lfvga_ma",
                "sum": "ctle_sum_ma", "bias": "bias_ma", "lad": "adc_ladder_ma"}
 
-# first-lane codes
+# lane codes: pk_gain of the first lane, the fc register's reset value, the
+# lf_gain reset value at mid-range, offset DAC at mid-scale
 PKG_CODE    = 2
-FC_CODE     = 2
-LFG_CODE    = 5
+FC_CODE     = 3
+LFG_CODE    = 7
 OS_CODE     = 32
 
 IREF        = 20e-6
@@ -55,11 +65,16 @@ DC_BLOCK    = "1u"       # between the ac source and the pads
 BOOST_FREQ  = 4e9
 DC_FREQ     = 1e6
 LF_BAND     = (1e6, 1e9)
+CORNER_BAND = (100e3, 10e9)
+FC_CODES    = range(4)
 STEP_MIN_DB = 0.05       # a smaller rise counts as a reversal
+SETTLE_CODE = 8
+SETTLE_AT   = 1e-9       # code step, after a settled start
+SETTLE_STOP = 10e-9
+SETTLE_BAND = 1e-3       # V
+VGA_DRAINS  = ["a0p", "a0n", "a1p", "a1n", "a2p", "a2n", "a4p", "a4n", "a8p", "a8n"]
 SMALL_SCALE = 0.1
 PRBS_BITS   = 24
-PULSE_LEAD  = 4          # bits before the isolated pulse, from a settled start
-PULSE_TAIL  = 12
 CHANNEL_LAG = 2.0e-9     # channel delay (1.8 ns) with margin
 
 
@@ -77,6 +92,28 @@ def lf_figures(gains_db, step_min_db=STEP_MIN_DB):
     return {"lf_range_db": float(gains[-1] - gains[0]),
             "lf_steps": rising,
             "lf_reversals": int(steps.size - rising)}
+
+
+def corner_hz(freq, gain):
+    """-3 dB corner above the gain's peak, log-interpolated."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if freq.ndim != 1 or freq.shape != gain.shape or freq.size < 3:
+        raise ValueError("a corner needs one gain per frequency, three or more")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
+        raise ValueError("frequencies and gains must be finite")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0) or np.any(gain <= 0):
+        raise ValueError("frequencies must rise and gains be positive magnitudes")
+    peak = int(np.argmax(gain))
+    level = gain[peak] / np.sqrt(2)
+    below = np.nonzero(gain[peak:] <= level)[0]
+    if below.size == 0:
+        raise ValueError("the gain never falls 3 dB below its peak")
+    upper = peak + int(below[0])
+    lower = upper - 1
+    span = np.log(gain[lower]) - np.log(gain[upper])
+    weight = (np.log(gain[lower]) - np.log(level)) / span
+    return float(np.exp(np.log(freq[lower]) + weight * (np.log(freq[upper]) - np.log(freq[lower]))))
 
 
 def boost_figures(gain_hf, gain_dc):
@@ -111,17 +148,23 @@ def compression_pct(time, large, small, ratio):
     return float(worst)
 
 
-def pulse_cursors(time, positive, negative, ui=UI, before=1, after=4):
-    """Cursors (V) of h = (positive - negative) / 4, sampled at its peak."""
+def settle_time(time, waves, step_time, band):
+    """Time after step_time until every wave stays within band of its last value."""
     time = np.asarray(time, dtype=float)
-    response = (np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)) / 4
-    if response.size != time.size or time.size < 3:
-        raise ValueError("pulse records must match their time axis")
-    peak = int(np.argmax(response))
-    instants = time[peak] + ui * np.arange(-before, after + 1)
-    if instants[0] < time[0] or instants[-1] > time[-1]:
-        raise ValueError("record too short for the cursors asked")
-    return np.interp(instants, time, response)
+    waves = np.atleast_2d(np.asarray(waves, dtype=float))
+    if waves.shape[1] != time.size or time.size < 3 or np.any(np.diff(time) <= 0):
+        raise ValueError("settling needs rising time and one sample per instant")
+    if not (time[0] < step_time < time[-1]) or not np.all(np.isfinite(waves)):
+        raise ValueError("the step must lie inside a finite record")
+    outside = np.abs(waves - waves[:, -1:]) > band
+    if outside[:, -1].any():
+        raise ValueError("a wave ends outside its band")
+    last = np.nonzero(outside.any(axis=0))[0]
+    if last.size == 0 or time[last[-1]] < step_time:
+        return 0.0
+    if last[-1] >= time.size - time.size // 10:
+        raise ValueError("a wave is still moving in the last tenth of the record")
+    return float(time[last[-1] + 1] - step_time)
 
 
 # ------------------------------------------------------------------------------
@@ -220,7 +263,10 @@ def ac_source_lines():
 # ------------------------------------------------------------------------------
 
 def lf_deck():
-    """Low-pass path gain for every lfg code, peaking inputs at vcm."""
+    """Low-pass path gain for every lfg code and its response at every fc code.
+
+    The peaking inputs sit at vcm. Each fc sweep writes lpf_fc<code>.txt.
+    """
     vdd = spice.current_corner()["vdd"]
     body = [".control"]
     for code in range(16):
@@ -228,7 +274,12 @@ def lf_deck():
                  f"ac dec 40 {LF_BAND[0]:g} {LF_BAND[1]:g}",
                  f"let lf_gain_{code} = vecmax(mag((v(outp)-v(outn))/(v(padp)-v(padn))))",
                  f"print lf_gain_{code}"]
-    return (deck_head("ctle lf: low-pass path gain over lfg codes")
+    body.append(alter_lines("lfg", LFG_CODE, 4, vdd))
+    for code in FC_CODES:
+        body += [alter_lines("fc", code, 2, vdd),
+                 f"ac dec 40 {CORNER_BAND[0]:g} {CORNER_BAND[1]:g}",
+                 f"wrdata lpf_fc{code}.txt mag((v(outp)-v(outn))/(v(padp)-v(padn)))"]
+    return (deck_head("ctle lf: low-pass path gain over lfg and fc codes")
             + front_end_lines(("vcm", "vcm"), ("padp", "padn"))
             + ac_source_lines() + adc_load_lines()
             + code_lines(PKG_CODE, FC_CODE, 0, OS_CODE)
@@ -279,6 +330,27 @@ def afe_op_deck():
     return (deck_head("ctle afe op: supply and common modes")
             + afe_lines() + ac_source_lines() + adc_load_lines()
             + code_lines(PKG_CODE, FC_CODE, LFG_CODE, OS_CODE)
+            + "\n".join(body) + "\n")
+
+
+def settle_deck():
+    """Low-pass path with the pads at rest while lfg steps between two codes."""
+    vdd = spice.current_corner()["vdd"]
+    codes = code_lines(PKG_CODE, FC_CODE, 0, OS_CODE)
+    edge = 20e-12
+    for bit in range(4):
+        before = vdd if (LFG_CODE >> bit) & 1 else 0
+        after = vdd if (SETTLE_CODE >> bit) & 1 else 0
+        codes = codes.replace(f"Vlfg{bit}  lfg{bit}  0  {{vdd}}\n", "").replace(
+            f"Vlfg{bit}  lfg{bit}  0  0\n", "")
+        codes += (f"Vlfg{bit}  lfg{bit}  0  PWL(0 {before:g} {SETTLE_AT:g} {before:g} "
+                  f"{SETTLE_AT + edge:g} {after:g})\n")
+    nodes = " ".join(f"v(xvga.{node})" for node in VGA_DRAINS)
+    body = [".control", f"tran 1p {SETTLE_STOP:g} 0 5p",
+            f"wrdata settle.txt v(xvga.gp) v(xvga.gn) {nodes}", ".endc", ".end"]
+    return (deck_head("ctle settle: lf_gain step, pads at rest")
+            + front_end_lines(("vcm", "vcm"), ("padp", "padn"))
+            + adc_load_lines() + codes
             + "\n".join(body) + "\n")
 
 
@@ -335,7 +407,16 @@ def measure_lf():
     log = run_deck("ctle_lf", lf_deck())
     values = spice.measures(log)
     gains = spice.require(values, [f"lf_gain_{code}" for code in range(16)], "ctle_lf")
-    return lf_figures(20 * np.log10(gains)), gains
+    figures = lf_figures(20 * np.log10(gains))
+    for code in FC_CODES:
+        path = spice.work_dir("ctle_lf") / f"lpf_fc{code}.txt"
+        if not path.exists():
+            raise spice.SimulationError(f"{path} missing")
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[1] < 2:
+            raise spice.SimulationError(f"{path} garbled")
+        figures[f"lpf_corner_fc{code}_mhz"] = corner_hz(data[:, 0], data[:, 1]) / 1e6
+    return figures, gains
 
 
 def measure_pk():
@@ -359,6 +440,22 @@ def measure_op():
     return figures
 
 
+def measure_settle():
+    run_deck("ctle_settle", settle_deck())
+    path = spice.work_dir("ctle_settle") / "settle.txt"
+    if not path.exists():
+        raise spice.SimulationError(f"{path} missing")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * (2 + len(VGA_DRAINS)) or data.shape[0] < 10:
+        raise spice.SimulationError(f"{path} garbled")
+    time = data[:, 0]
+    gates = data[:, 1:5:2].T
+    drains = data[:, 5::2].T
+    rest = gates[:, time < SETTLE_AT].mean(axis=1, keepdims=True)
+    return {"lf_settle_ns": settle_time(time, drains, SETTLE_AT, SETTLE_BAND) * 1e9,
+            "lf_gate_step_mv": float(np.abs(gates - rest).max() * 1e3)}
+
+
 def measure_compression():
     bits = list(prbs7(PRBS_BITS))
     stop = 100e-12 + CHANNEL_LAG + PRBS_BITS * UI
@@ -378,29 +475,9 @@ def measure_compression():
             "out_peak_mv": float(np.max(np.abs(large - large[0])) * 1e3)}
 
 
-def measure_pulse(lfg_codes):
-    """ADC-input pulse response of the whole front end through the channel."""
-    results = {}
-    stop = 100e-12 + CHANNEL_LAG + (PULSE_LEAD + 1 + PULSE_TAIL) * UI
-    for lfg in lfg_codes:
-        codes = (PKG_CODE, FC_CODE, lfg, OS_CODE)
-        records = []
-        for tag, lead in (("pos", 0), ("neg", 1)):
-            bits = [lead] * PULSE_LEAD + [1 - lead] + [lead] * PULSE_TAIL
-            records.append(run_tran(f"ctle_pulse_{lfg}_{tag}",
-                                    tran_deck(f"ctle pulse: lfg {lfg}, {tag}", bits, 1.0,
-                                              ("padp", "padn"), ("padp", "padn"), codes, stop)))
-        time = records[0][0]
-        negative = np.interp(time, records[1][0], records[1][1])
-        results[lfg] = pulse_cursors(time, records[0][1], negative) * 1e3
-    return results
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--pulse", nargs="*", type=int, metavar="LFG",
-                        help="also print the ADC-input pulse response at these lfg codes")
-    args = parser.parse_args(argv)
+    parser = argparse.ArgumentParser(description="CTLE bench at one corner")
+    parser.parse_args(argv)
 
     corner = spice.current_corner()
     print(f"# corner {corner['name']}, codes pkg {PKG_CODE} fc {FC_CODE} "
@@ -413,13 +490,10 @@ def main(argv=None):
         figures.update(pk)
         figures.update(measure_compression())
         figures.update(measure_op())
+        figures.update(measure_settle())
         print("# lf gain by code (V/V): " + " ".join(f"{gain:.3f}" for gain in lf_gains))
         print("# pk gain 1 MHz by code: " + " ".join(f"{gain:.3f}" for gain in pk_low))
         print("# pk gain 4 GHz by code: " + " ".join(f"{gain:.3f}" for gain in pk_high))
-        if args.pulse is not None:
-            for lfg, cursors in measure_pulse(args.pulse or [LFG_CODE]).items():
-                print(f"# pulse lfg {lfg}: h-1 h0 h1 h2 h3 h4 (mV) = "
-                      + " ".join(f"{value:.1f}" for value in cursors))
     except (spice.SimulationError, ValueError, OSError) as error:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

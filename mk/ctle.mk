@@ -1,12 +1,11 @@
 # ==============================================================================
-# ctle.mk : CTLE bench and its tests
+# ctle.mk : CTLE bench, lf_gain sweep and their tests
 # ==============================================================================
 
 CORNER      ?= tt
-CTLE_PULSE  ?= 3 5 7
 PYTHON      ?= python3
 
-.PHONY: ctle ctle-slow ctle-pulse ctle-test
+.PHONY: ctle ctle-slow lf-sweep ctle-test
 
 # ------------------------------------------------------------------------------
 # Bench
@@ -20,12 +19,13 @@ ctle-slow:
 	CORNER=ss_cold $(PYTHON) -m benches.ctle
 	CORNER=ss_hot $(PYTHON) -m benches.ctle
 
-ctle-pulse:
-	CORNER=$(CORNER) $(PYTHON) -m benches.ctle --pulse $(CTLE_PULSE)
+# AGC pk_gain, cursor-2 null and residual ISI through the channel, one corner
+lf-sweep:
+	CORNER=$(CORNER) $(PYTHON) -m benches.lf_sweep
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
 ctle-test:
-	$(PYTHON) -m pytest -q tests/test_ctle_measure.py
+	$(PYTHON) -m pytest -q tests/test_ctle_measure.py tests/test_lf_sweep.py

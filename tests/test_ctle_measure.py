@@ -10,7 +10,6 @@ from benches import ctle
 from benches.spice import ROOT
 from tests.netlist_rules import subcircuits
 
-UI = 125e-12
 
 
 # ------------------------------------------------------------------------------
@@ -111,40 +110,71 @@ def test_compression_rejects_bad_input():
 
 
 # ------------------------------------------------------------------------------
-# Pulse cursors
+# Low-pass corner
 # ------------------------------------------------------------------------------
 
-def dicode_records(main=0.06, peak_time=1.0e-9, base=0.01):
-    time = np.arange(0, 3e-9, 1e-12)
-    width = 50e-12
-    response = main * (np.exp(-((time - peak_time) / width) ** 2)
-                       - 0.999 * np.exp(-((time - peak_time - UI) / width) ** 2))
-    return time, base + 2 * response, base - 2 * response
+def first_order(corner, coupling=None, points_per_decade=40):
+    """|H| of a first-order low-pass, behind a first-order high-pass if given."""
+    freq = np.logspace(5, 10, 5 * points_per_decade + 1)
+    response = 20.0 / (1 + 1j * freq / corner)
+    if coupling is not None:
+        response *= (1j * freq / coupling) / (1 + 1j * freq / coupling)
+    return freq, np.abs(response)
 
 
-def test_pulse_cursors_dicode():
-    time, positive, negative = dicode_records()
-    cursors = ctle.pulse_cursors(time, positive, negative, before=1, after=3)
-    assert cursors == pytest.approx([0.0, 0.06, -0.06, 0.0, 0.0], abs=1e-3)
+@pytest.mark.parametrize("corner", [50e6, 400e6])
+def test_corner_of_a_first_order_response(corner):
+    freq, gain = first_order(corner)
+    assert ctle.corner_hz(freq, gain) == pytest.approx(corner, rel=0.005)
 
 
-def test_pulse_cursors_swapped_records_change_sign():
-    time, positive, negative = dicode_records()
-    cursors = ctle.pulse_cursors(time, negative, positive, before=1, after=1)
-    assert cursors == pytest.approx([-0.06, 0.06, 0.0], abs=1e-3)
+def test_corner_above_an_ac_coupling():
+    freq, gain = first_order(50e6, coupling=0.4e6)
+    assert ctle.corner_hz(freq, gain) == pytest.approx(50e6, rel=0.02)
 
 
-def test_pulse_cursors_rejects_short_or_garbled_records():
-    time, positive, negative = dicode_records(peak_time=2.9e-9)
+def test_corner_is_taken_above_the_peak_not_below():
+    # The coupling lowers the peak, so the -3 dB point lies a little above the
+    # low-pass pole: 103.92 MHz for poles at 2 and 100 MHz, solved from |H|.
+    # The coupling's own -3 dB point, below the peak, must not be found.
+    freq, gain = first_order(100e6, coupling=2e6)
+    assert ctle.corner_hz(freq, gain) == pytest.approx(103.92e6, rel=0.005)
+
+
+def test_corner_rejects_a_flat_record():
+    freq = np.logspace(5, 10, 201)
     with pytest.raises(ValueError):
-        ctle.pulse_cursors(time, positive, negative, after=4)
+        ctle.corner_hz(freq, np.full(freq.size, 3.0))
+
+
+@pytest.mark.parametrize("damage", ["reversed", "nan", "short", "negative", "mismatch"])
+def test_corner_rejects_garbled_records(damage):
+    freq, gain = first_order(50e6)
+    if damage == "reversed":
+        freq = freq[::-1]
+    elif damage == "nan":
+        gain = gain.copy()
+        gain[40] = np.nan
+    elif damage == "short":
+        freq, gain = freq[:2], gain[:2]
+    elif damage == "negative":
+        gain = -gain
+    elif damage == "mismatch":
+        gain = gain[:-1]
     with pytest.raises(ValueError):
-        ctle.pulse_cursors(time[:-5], positive, negative)
+        ctle.corner_hz(freq, gain)
 
 
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
+
+def test_lf_deck_sweeps_every_fc_code():
+    deck = ctle.lf_deck()
+    for code in ctle.FC_CODES:
+        assert f"wrdata lpf_fc{code}.txt" in deck
+    assert deck.count("let lf_gain_") == 16
+
 
 def test_code_lines_msb_first():
     lines = ctle.code_lines(4, 1, 9, 32)

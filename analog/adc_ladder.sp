@@ -5,6 +5,9 @@
 * and refn[6-k] are equal by construction. The midpoint drop (1 k at 0.2 mA)
 * copies the summer's (320 ohm at 0.62 mA): both are R x rfac times a current
 * mirrored from iref, so the ADC's common mode tracks the summer's output.
+* Each fin adds 918 nm2 (918a) of junction area and 68 nm (68n) of perimeter
+* to either side, the 27 nm fin pitch by the 34 nm between 20 nm gates at
+* 54 nm pitch (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4).
 
 .subckt adc_ladder refp6 refp5 refp4 refp3 refp2 refp1 refp0
 + refn6 refn5 refn4 refn3 refn2 refn1 refn0 ib vdd vss
@@ -13,14 +16,14 @@
 * refp string, refp6 on top
 * ------------------------------------------------------------------------------
 
-Rpt    vdd   refp6 {700*rfac}                                   $ midpoint 0.2 V below vdd
-Rp6    refp6 refp5 {100*rfac}                                   $ 20 mV at 0.2 mA
+Rpt    vdd   refp6 {700*rfac}                                                                         $ midpoint 0.2 V below vdd
+Rp6    refp6 refp5 {100*rfac}                                                                         $ 20 mV at 0.2 mA
 Rp5    refp5 refp4 {100*rfac}
 Rp4    refp4 refp3 {100*rfac}
 Rp3    refp3 refp2 {100*rfac}
 Rp2    refp2 refp1 {100*rfac}
 Rp1    refp1 refp0 {100*rfac}
-Nps    refp0 ib    vss   vss  nmos_lvt l=20n nfin=40            $ 0.2 mA at 5 uA a fin
+Nps    refp0 ib    vss   vss  nmos_lvt l=20n nfin=40  asej=36720a adej=36720a psej=2720n pdej=2720n   $ 0.2 mA at 5 uA a fin
 
 * ------------------------------------------------------------------------------
 * refn string, refn0 on top
@@ -33,7 +36,7 @@ Rn2    refn2 refn3 {100*rfac}
 Rn3    refn3 refn4 {100*rfac}
 Rn4    refn4 refn5 {100*rfac}
 Rn5    refn5 refn6 {100*rfac}
-Nns    refn6 ib    vss   vss  nmos_lvt l=20n nfin=40            $ as the refp sink
+Nns    refn6 ib    vss   vss  nmos_lvt l=20n nfin=40  asej=36720a adej=36720a psej=2720n pdej=2720n   $ as the refp sink
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -1,20 +1,23 @@
 * ==============================================================================
 * clk_buf.sp : one clock phase for a slice and the deserialiser
 * ==============================================================================
+* Each fin adds 918 nm2 (918a) of junction area and 68 nm (68n) of perimeter
+* to either side, the 27 nm fin pitch by the 34 nm between 20 nm gates at
+* 54 nm pitch (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4).
 
 .subckt clk_buf ck ckc ckd vdd vss
 
 * input stage
-Nin_n     ckb     ck      vss     vss  nmos_lvt  l=20n nfin=3     $ 3 fins: small load on the 50 ohm clock line, fanout 7 to the drivers
-Nin_p     ckb     ck      vdd     vdd  pmos_lvt  l=20n nfin=3     $ as the n side, near-symmetric edges
+Nin_n     ckb     ck      vss     vss  nmos_lvt  l=20n nfin=3   asej=2754a  adej=2754a  psej=204n pdej=204n   $ 3 fins: small load on the 50 ohm clock line, fanout 7 to the drivers
+Nin_p     ckb     ck      vdd     vdd  pmos_lvt  l=20n nfin=3   asej=2754a  adej=2754a  psej=204n pdej=204n   $ as the n side, near-symmetric edges
 
 * comparator clock driver
-Ncmp_n    ckc     ckb     vss     vss  nmos_lvt  l=20n nfin=12    $ 12 fins: clock pins of 7 comparators, 98 fins, fanout about 4
-Ncmp_p    ckc     ckb     vdd     vdd  pmos_lvt  l=20n nfin=12    $ as the n side
+Ncmp_n    ckc     ckb     vss     vss  nmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n   $ 12 fins: clock pins of 7 comparators, 98 fins, fanout about 4
+Ncmp_p    ckc     ckb     vdd     vdd  pmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n   $ as the n side
 
 * deserialiser clock driver
-Ndes_n    ckd     ckb     vss     vss  nmos_lvt  l=20n nfin=8     $ 8 fins: about 16 flip-flop clock pins
-Ndes_p    ckd     ckb     vdd     vdd  pmos_lvt  l=20n nfin=8     $ as the n side
+Ndes_n    ckd     ckb     vss     vss  nmos_lvt  l=20n nfin=8   asej=7344a  adej=7344a  psej=544n pdej=544n   $ 8 fins: about 16 flip-flop clock pins
+Ndes_p    ckd     ckb     vdd     vdd  pmos_lvt  l=20n nfin=8   asej=7344a  adej=7344a  psej=544n pdej=544n   $ as the n side
 
 * wire loads
 Cwck      ck      vss  {cwire}

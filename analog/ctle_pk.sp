@@ -6,6 +6,9 @@
 * so gain moves with code while the zero, the pole and the boost stay put.
 * A slice that is off sends its tail current through a dump pair, so the
 * summing node's common mode does not move with code.
+* Each fin adds 918 nm2 (918a) of junction area and 68 nm (68n) of perimeter
+* to either side, the 27 nm fin pitch by the 34 nm between 20 nm gates at
+* 54 nm pitch (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4).
 
 .subckt ctle_pk inp inn sump sumn pkg2 pkg1 pkg0 nb vdd vss
 
@@ -13,12 +16,12 @@
 * Code inverters
 * ------------------------------------------------------------------------------
 
-Nivp0  pkgb0 pkg0  vdd   vdd  pmos_lvt l=20n nfin=2             $ static logic
-Nivn0  pkgb0 pkg0  vss   vss  nmos_lvt l=20n nfin=1             $ static logic
-Nivp1  pkgb1 pkg1  vdd   vdd  pmos_lvt l=20n nfin=2             $ static logic
-Nivn1  pkgb1 pkg1  vss   vss  nmos_lvt l=20n nfin=1             $ static logic
-Nivp2  pkgb2 pkg2  vdd   vdd  pmos_lvt l=20n nfin=2             $ static logic
-Nivn2  pkgb2 pkg2  vss   vss  nmos_lvt l=20n nfin=1             $ static logic
+Nivp0  pkgb0 pkg0  vdd   vdd  pmos_lvt l=20n nfin=2   asej=1836a  adej=1836a  psej=136n  pdej=136n    $ static logic
+Nivn0  pkgb0 pkg0  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ static logic
+Nivp1  pkgb1 pkg1  vdd   vdd  pmos_lvt l=20n nfin=2   asej=1836a  adej=1836a  psej=136n  pdej=136n    $ static logic
+Nivn1  pkgb1 pkg1  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ static logic
+Nivp2  pkgb2 pkg2  vdd   vdd  pmos_lvt l=20n nfin=2   asej=1836a  adej=1836a  psej=136n  pdej=136n    $ static logic
+Nivn2  pkgb2 pkg2  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ static logic
 
 * ------------------------------------------------------------------------------
 * Base group, four slices
@@ -29,69 +32,69 @@ Nivn2  pkgb2 pkg2  vss   vss  nmos_lvt l=20n nfin=1             $ static logic
 * (zero near 1 GHz, which keeps 6 dB of boost at ss_hot). A group of m
 * slices has m times the fins and Cs, and Rs / m.
 
-Nb0p   sumn  inp   s0p   vss  nmos_lvt l=20n nfin=36            $ 4 slices
-Nb0n   sump  inn   s0n   vss  nmos_lvt l=20n nfin=36            $ as Nb0p
+Nb0p   sumn  inp   s0p   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ 4 slices
+Nb0n   sump  inn   s0n   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ as Nb0p
 Rs0    s0p   s0n   {2400*rfac}
 Cs0    s0p   s0n   {64f*cfac}
-Nt0p   s0p   nb    vss   vss  nmos_lvt l=20n nfin=72            $ 4 x 90 uA
-Nt0n   s0n   nb    vss   vss  nmos_lvt l=20n nfin=72            $ 4 x 18 fins, 90 uA a slice
+Nt0p   s0p   nb    vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 90 uA
+Nt0n   s0n   nb    vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 18 fins, 90 uA a slice
 
 * ------------------------------------------------------------------------------
 * Group 1, one slice on pkg0
 * ------------------------------------------------------------------------------
 
-Nb1p   sumn  inp   s1p   vss  nmos_lvt l=20n nfin=9            $ 1 slice
-Nb1n   sump  inn   s1n   vss  nmos_lvt l=20n nfin=9            $ as Nb1p
+Nb1p   sumn  inp   s1p   vss  nmos_lvt l=20n nfin=9   asej=8262a  adej=8262a  psej=612n  pdej=612n    $ 1 slice
+Nb1n   sump  inn   s1n   vss  nmos_lvt l=20n nfin=9   asej=8262a  adej=8262a  psej=612n  pdej=612n    $ as Nb1p
 Rs1    s1p   s1n   {9600*rfac}
 Cs1    s1p   s1n   {16f*cfac}
-Nt1p   s1p   tg1   vss   vss  nmos_lvt l=20n nfin=18            $ 1 x 18 fins, 90 uA a slice
-Nt1n   s1n   tg1   vss   vss  nmos_lvt l=20n nfin=18            $ 1 x 18 fins, 90 uA a slice
-Ntw1   tg1   pkg0  nb    vss  nmos_lvt l=20n nfin=1             $ passes nb, gate charge only
-Ntz1   tg1   pkgb0 vss   vss  nmos_lvt l=20n nfin=1             $ holds the tails off
-Nd1p   sump  vdd   d1p   vss  nmos_lvt l=20n nfin=4             $ dump, 4 fins a slice, no gm needed
-Nd1n   sumn  vdd   d1n   vss  nmos_lvt l=20n nfin=4             $ dump, 4 fins a slice, no gm needed
-Nu1p   d1p   dg1   vss   vss  nmos_lvt l=20n nfin=18            $ dump tail, as the tail
-Nu1n   d1n   dg1   vss   vss  nmos_lvt l=20n nfin=18            $ dump tail, as the tail
-Ndw1   dg1   pkgb0 nb    vss  nmos_lvt l=20n nfin=1             $ passes nb, gate charge only
-Ndz1   dg1   pkg0  vss   vss  nmos_lvt l=20n nfin=1             $ holds the dump off
+Nt1p   s1p   tg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ 1 x 18 fins, 90 uA a slice
+Nt1n   s1n   tg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ 1 x 18 fins, 90 uA a slice
+Ntw1   tg1   pkg0  nb    vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes nb, gate charge only
+Ntz1   tg1   pkgb0 vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the tails off
+Nd1p   sump  vdd   d1p   vss  nmos_lvt l=20n nfin=4   asej=3672a  adej=3672a  psej=272n  pdej=272n    $ dump, 4 fins a slice, no gm needed
+Nd1n   sumn  vdd   d1n   vss  nmos_lvt l=20n nfin=4   asej=3672a  adej=3672a  psej=272n  pdej=272n    $ dump, 4 fins a slice, no gm needed
+Nu1p   d1p   dg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ dump tail, as the tail
+Nu1n   d1n   dg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ dump tail, as the tail
+Ndw1   dg1   pkgb0 nb    vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes nb, gate charge only
+Ndz1   dg1   pkg0  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the dump off
 
 * ------------------------------------------------------------------------------
 * Group 2, two slices on pkg1
 * ------------------------------------------------------------------------------
 
-Nb2p   sumn  inp   s2p   vss  nmos_lvt l=20n nfin=18            $ 2 slices
-Nb2n   sump  inn   s2n   vss  nmos_lvt l=20n nfin=18            $ as Nb2p
+Nb2p   sumn  inp   s2p   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ 2 slices
+Nb2n   sump  inn   s2n   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ as Nb2p
 Rs2    s2p   s2n   {4800*rfac}
 Cs2    s2p   s2n   {32f*cfac}
-Nt2p   s2p   tg2   vss   vss  nmos_lvt l=20n nfin=36            $ 2 x 18 fins, 90 uA a slice
-Nt2n   s2n   tg2   vss   vss  nmos_lvt l=20n nfin=36            $ 2 x 18 fins, 90 uA a slice
-Ntw2   tg2   pkg1  nb    vss  nmos_lvt l=20n nfin=1             $ passes nb, gate charge only
-Ntz2   tg2   pkgb1 vss   vss  nmos_lvt l=20n nfin=1             $ holds the tails off
-Nd2p   sump  vdd   d2p   vss  nmos_lvt l=20n nfin=8             $ dump, 4 fins a slice, no gm needed
-Nd2n   sumn  vdd   d2n   vss  nmos_lvt l=20n nfin=8             $ dump, 4 fins a slice, no gm needed
-Nu2p   d2p   dg2   vss   vss  nmos_lvt l=20n nfin=36            $ dump tail, as the tail
-Nu2n   d2n   dg2   vss   vss  nmos_lvt l=20n nfin=36            $ dump tail, as the tail
-Ndw2   dg2   pkgb1 nb    vss  nmos_lvt l=20n nfin=1             $ passes nb, gate charge only
-Ndz2   dg2   pkg1  vss   vss  nmos_lvt l=20n nfin=1             $ holds the dump off
+Nt2p   s2p   tg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ 2 x 18 fins, 90 uA a slice
+Nt2n   s2n   tg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ 2 x 18 fins, 90 uA a slice
+Ntw2   tg2   pkg1  nb    vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes nb, gate charge only
+Ntz2   tg2   pkgb1 vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the tails off
+Nd2p   sump  vdd   d2p   vss  nmos_lvt l=20n nfin=8   asej=7344a  adej=7344a  psej=544n  pdej=544n    $ dump, 4 fins a slice, no gm needed
+Nd2n   sumn  vdd   d2n   vss  nmos_lvt l=20n nfin=8   asej=7344a  adej=7344a  psej=544n  pdej=544n    $ dump, 4 fins a slice, no gm needed
+Nu2p   d2p   dg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ dump tail, as the tail
+Nu2n   d2n   dg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ dump tail, as the tail
+Ndw2   dg2   pkgb1 nb    vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes nb, gate charge only
+Ndz2   dg2   pkg1  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the dump off
 
 * ------------------------------------------------------------------------------
 * Group 4, four slices on pkg2
 * ------------------------------------------------------------------------------
 
-Nb4p   sumn  inp   s4p   vss  nmos_lvt l=20n nfin=36            $ 4 slices
-Nb4n   sump  inn   s4n   vss  nmos_lvt l=20n nfin=36            $ as Nb4p
+Nb4p   sumn  inp   s4p   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ 4 slices
+Nb4n   sump  inn   s4n   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ as Nb4p
 Rs4    s4p   s4n   {2400*rfac}
 Cs4    s4p   s4n   {64f*cfac}
-Nt4p   s4p   tg4   vss   vss  nmos_lvt l=20n nfin=72            $ 4 x 18 fins, 90 uA a slice
-Nt4n   s4n   tg4   vss   vss  nmos_lvt l=20n nfin=72            $ 4 x 18 fins, 90 uA a slice
-Ntw4   tg4   pkg2  nb    vss  nmos_lvt l=20n nfin=1             $ passes nb, gate charge only
-Ntz4   tg4   pkgb2 vss   vss  nmos_lvt l=20n nfin=1             $ holds the tails off
-Nd4p   sump  vdd   d4p   vss  nmos_lvt l=20n nfin=16            $ dump, 4 fins a slice, no gm needed
-Nd4n   sumn  vdd   d4n   vss  nmos_lvt l=20n nfin=16            $ dump, 4 fins a slice, no gm needed
-Nu4p   d4p   dg4   vss   vss  nmos_lvt l=20n nfin=72            $ dump tail, as the tail
-Nu4n   d4n   dg4   vss   vss  nmos_lvt l=20n nfin=72            $ dump tail, as the tail
-Ndw4   dg4   pkgb2 nb    vss  nmos_lvt l=20n nfin=1             $ passes nb, gate charge only
-Ndz4   dg4   pkg2  vss   vss  nmos_lvt l=20n nfin=1             $ holds the dump off
+Nt4p   s4p   tg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 18 fins, 90 uA a slice
+Nt4n   s4n   tg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 18 fins, 90 uA a slice
+Ntw4   tg4   pkg2  nb    vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes nb, gate charge only
+Ntz4   tg4   pkgb2 vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the tails off
+Nd4p   sump  vdd   d4p   vss  nmos_lvt l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n   $ dump, 4 fins a slice, no gm needed
+Nd4n   sumn  vdd   d4n   vss  nmos_lvt l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n   $ dump, 4 fins a slice, no gm needed
+Nu4p   d4p   dg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ dump tail, as the tail
+Nu4n   d4n   dg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ dump tail, as the tail
+Ndw4   dg4   pkgb2 nb    vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes nb, gate charge only
+Ndz4   dg4   pkg2  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the dump off
 
 * ------------------------------------------------------------------------------
 * Wire loads

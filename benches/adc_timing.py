@@ -18,7 +18,7 @@ MAX_STEP    = 1e-12      # s, largest transient step
 PER_BUFFER  = 7          # comparators on one clk_buf, as in a slice
 CM_NOMINAL  = 0.47       # V, input and reference common mode
 MID_CODE    = 32         # trim code 100000
-ZERO_CODE   = 31         # trim code nearest zero offset at tt, no mismatch (within 3 mV at ss_cold, ff_hot)
+ZERO_CODE   = 31         # trim code nearest zero offset at tt, ss_cold and ff_hot, no mismatch
 SHUNT_OHMS  = "1e9"      # the operating point at -20 C needs a shunt on every node
 
 STEP_AMPLITUDE = 0.040   # V differential, one LSB either side of the threshold
@@ -47,15 +47,16 @@ def edge_middle(cycle):
 
 def support_text():
     """Gate loads: a flip-flop data pin on q/qb, sixteen clock pins on ckd."""
+    # junction areas as in the cells
     return "\n".join([
         ".subckt bench_gate_load in vdd vss",
-        "Nn  out in vss vss nmos_lvt l=20n nfin=2",
-        "Np  out in vdd vdd pmos_lvt l=20n nfin=2",
+        "Nn  out in vss vss nmos_lvt l=20n nfin=2   asej=1836a  adej=1836a  psej=136n  pdej=136n",
+        "Np  out in vdd vdd pmos_lvt l=20n nfin=2   asej=1836a  adej=1836a  psej=136n  pdej=136n",
         "Cw  out vss {cwire}",
         ".ends bench_gate_load",
         ".subckt bench_clock_load in vdd vss",
-        "Nn  out in vss vss nmos_lvt l=20n nfin=32",
-        "Np  out in vdd vdd pmos_lvt l=20n nfin=32",
+        "Nn  out in vss vss nmos_lvt l=20n nfin=32  asej=29376a adej=29376a psej=2176n pdej=2176n",
+        "Np  out in vdd vdd pmos_lvt l=20n nfin=32  asej=29376a adej=29376a psej=2176n pdej=2176n",
         "Cw  out vss {cwire}",
         ".ends bench_clock_load",
     ]) + "\n"

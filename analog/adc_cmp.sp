@@ -117,8 +117,8 @@ Nqp1      q       setr    nq      vdd  pmos_lvt  l=20n nfin=4  asej=3672a adej=3
 Nqp2      nq      qb      vdd     vdd  pmos_lvt  l=20n nfin=4  asej=3672a adej=3672a psej=272n pdej=272n   $ as the upper device
 Nbn1      qb      setl    vss     vss  nmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ as the q side
 Nbn2      qb      q       vss     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ as the q side
-Nbp1      qb      setl    nb      vdd  pmos_lvt  l=20n nfin=4  asej=3672a adej=3672a psej=272n pdej=272n   $ as the q side
-Nbp2      nb      q       vdd     vdd  pmos_lvt  l=20n nfin=4  asej=3672a adej=3672a psej=272n pdej=272n   $ as the q side
+Nbp1      qb      setl    nqb     vdd  pmos_lvt  l=20n nfin=4  asej=3672a adej=3672a psej=272n pdej=272n   $ as the q side
+Nbp2      nqb     q       vdd     vdd  pmos_lvt  l=20n nfin=4  asej=3672a adej=3672a psej=272n pdej=272n   $ as the q side
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -149,7 +149,7 @@ Cwoutr    outr    vss  {cwire}
 Cwsetl    setl    vss  {cwire}
 Cwsetr    setr    vss  {cwire}
 Cwnq      nq      vss  {cwire}
-Cwnb      nb      vss  {cwire}
+Cwnqb     nqb     vss  {cwire}
 Cwtb5     tb5     vss  {cwire}
 Cwtb4     tb4     vss  {cwire}
 Cwtb3     tb3     vss  {cwire}

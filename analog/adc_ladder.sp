@@ -3,7 +3,7 @@
 * ==============================================================================
 * Two equal strings of 20 mV steps, one for each reference side, so refp[k]
 * and refn[6-k] are equal by construction. The midpoint drop (1 k at 0.2 mA)
-* copies the summer's (320 ohm at 0.62 mA): both are R x rfac times a current
+* copies the summer's (500 ohm at 0.4 mA): both are R x rfac times a current
 * mirrored from iref, so the ADC's common mode tracks the summer's output.
 * Each fin adds 918 nm2 (918a) of junction area and 68 nm (68n) of perimeter
 * to either side, the 27 nm fin pitch by the 34 nm between 20 nm gates at

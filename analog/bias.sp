@@ -24,12 +24,13 @@ Nib    ib    ib    vss   vss  nmos_lvt l=20n nfin=8   asej=7344a  adej=7344a  ps
 Cib    ib    vss   {1p*cfac}
 
 * termination common mode
-* vcm replicates a peaking-pair device at 10 uA a fin standing on the tail
-* headroom set by Rvs. Below about 0.18 V the tails' output resistance would
-* shunt the degeneration and take the boost away.
-Npvc   vcm   pg    vdd   vdd  pmos_lvt l=20n nfin=8   asej=7344a  adej=7344a  psej=544n  pdej=544n    $ 20 uA
-Nvcm   vcm   vcm   vsr   vss  nmos_lvt l=20n nfin=2   asej=1836a  adej=1836a  psej=136n  pdej=136n    $ 10 uA a fin, the peaking pair's density
-Rvs    vsr   vss   {9000*rfac}                                                                        $ 0.18 V at 20 uA
+* vcm replicates a peaking-pair device standing on the tail headroom set by
+* Rvs, which holds the tails' drains at 0.14 to 0.15 V over the corners. At
+* 0.12 V the tails' output resistance shunted the degeneration and took most
+* of the boost.
+Npvc   vcm   pg    vdd   vdd  pmos_lvt l=20n nfin=8   asej=7344a  adej=7344a  psej=544n  pdej=544n    $ as Npg, but 15.1 to 20.5 uA with only 0.10 to 0.23 V across it
+Nvcm   vcm   vcm   vsr   vss  nmos_lvt l=20n nfin=2   asej=1836a  adej=1836a  psej=136n  pdej=136n    $ 7.6 to 10.3 uA a fin, near the peaking pair's 8.5 to 10.3
+Rvs    vsr   vss   {9000*rfac}                                                                        $ 0.139 to 0.164 V at 15.1 to 20.5 uA over the corners
 
 * wire loads
 Cwiref iref  vss  {cwire}

@@ -24,5 +24,5 @@ replica of the peaking device on 0.18 V, where the tails reach 15 k. The
 peaking gain at 4 GHz then rose to 2.9 and the boost to 7.3 dB at tt, which
 proved to be more gain than the channel needs (135 mV main cursor against
 60 mV). The PMOS bleed was then removed and the summing load lowered to
-140 ohm, which also halves the summing node's swing and with it the
+155 ohm, which also halves the summing node's swing and with it the
 compression of the peaking pairs.

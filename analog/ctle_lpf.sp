@@ -6,12 +6,14 @@
 * the loads absorb any offset current. In the signal band the loads whose gate
 * sits on the servo node q are current sources, and the pole is the
 * transconductance of the loads that fc connects as diodes over the
-* capacitance: 3, 9, 22 and 48 of 48 fins for codes 3 to 0 (50, 100, 200 and
-* 400 MHz at tt). Two ac-coupled stages then add gain. Rz puts a zero near
-* 2.6 GHz in the filter, which brings the low-pass pulse forward to line up
-* with the peaking path's. Each fin adds 918 nm2 (918a) of junction area and
-* 68 nm (68n) of perimeter to either side, the 27 nm fin pitch by the 34 nm
-* between 20 nm gates at 54 nm pitch.
+* capacitance: 5, 15, 37 and 80 of 96 fins for codes 3 to 0 (50, 100, 200 and
+* 400 MHz at tt). At code 3 the diodes give about half of the pole's
+* conductance, the output conductance of the pair and the loads the rest. Two
+* ac-coupled stages then add gain. Rz puts a zero near 2.6 GHz in the filter,
+* which brings the low-pass pulse forward to line up with the peaking path's.
+* Each fin adds 918 nm2 (918a) of junction area and 68 nm (68n) of perimeter to
+* either side, the 27 nm fin pitch by the 34 nm between 20 nm gates at 54 nm
+* pitch.
 
 .subckt ctle_lpf inp inn lpp lpn fc1 fc0 nb vdd vss
 
@@ -49,39 +51,43 @@ Rd     sp    sn    {7.5k*rfac}                                  $ 0.45 V at 60 u
 * ------------------------------------------------------------------------------
 * Loads and pole
 * ------------------------------------------------------------------------------
-* 48 fins a side at 1.25 uA a fin. A group's gate goes to its own drain (a
+* 96 fins a side at 0.63 uA a fin, whose low vsg leaves the input pair its
+* drain headroom at ss_cold. A group's gate goes to its own drain (a
 * diode in the signal band) or to q (a current source); both sit at the same
 * dc level, so fc moves no operating point.
 
-Nldp   fp    fp    vdd   vdd  pmos_slvt l=20n nfin=3   asej=2754a adej=2754a psej=204n pdej=204n      $ always a diode: 50 MHz with Cf
-Nl2p   fp    dg2p  vdd   vdd  pmos_slvt l=20n nfin=6   asej=5508a adej=5508a psej=408n pdej=408n      $ diode for fc 0 to 2: 9 fins, 100 MHz
-Nl1p   fp    dg1p  vdd   vdd  pmos_slvt l=20n nfin=13  asej=11934a adej=11934a psej=884n pdej=884n    $ diode for fc 0 and 1: 22 fins, 200 MHz
-Nl0p   fp    dg0p  vdd   vdd  pmos_slvt l=20n nfin=26  asej=23868a adej=23868a psej=1768n pdej=1768n  $ diode for fc 0: 48 fins, 400 MHz
+Nldp   fp    fp    vdd   vdd  pmos_slvt l=20n nfin=5   asej=4590a adej=4590a psej=340n pdej=340n      $ always a diode: 50 MHz with Cf
+Nl2p   fp    dg2p  vdd   vdd  pmos_slvt l=20n nfin=10  asej=9180a adej=9180a psej=680n pdej=680n      $ diode for fc 0 to 2: 15 fins, 100 MHz
+Nl1p   fp    dg1p  vdd   vdd  pmos_slvt l=20n nfin=22  asej=20196a adej=20196a psej=1496n pdej=1496n  $ diode for fc 0 and 1: 37 fins, 200 MHz
+Nl0p   fp    dg0p  vdd   vdd  pmos_slvt l=20n nfin=43  asej=39474a adej=39474a psej=2924n pdej=2924n  $ diode for fc 0: 80 fins, 400 MHz
+Nlsp   fp    qp    vdd   vdd  pmos_slvt l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n  $ a current source at every fc
 Nd2p   dg2p  t3    fp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
 Ns2p   dg2p  t3b   qp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
 Nd1p   dg1p  fc1   fp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
 Ns1p   dg1p  fc1b  qp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
 Nd0p   dg0p  t1    fp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
 Ns0p   dg0p  t1b   qp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
-Rqp    fp    qp    {8meg*rfac}                                  $ servo, 1.6 us with Cqp
-Cqp    qp    vdd   {200f*cfac}
+Rqp    fp    qp    {200k*rfac}                                  $ servo, 0.8 us with Cqp
+Cqp    qp    vdd   {4p*cfac}
 
-Nldn   fn    fn    vdd   vdd  pmos_slvt l=20n nfin=3   asej=2754a adej=2754a psej=204n pdej=204n      $ as Nldp
-Nl2n   fn    dg2n  vdd   vdd  pmos_slvt l=20n nfin=6   asej=5508a adej=5508a psej=408n pdej=408n      $ as Nl2p
-Nl1n   fn    dg1n  vdd   vdd  pmos_slvt l=20n nfin=13  asej=11934a adej=11934a psej=884n pdej=884n    $ as Nl1p
-Nl0n   fn    dg0n  vdd   vdd  pmos_slvt l=20n nfin=26  asej=23868a adej=23868a psej=1768n pdej=1768n  $ as Nl0p
+Nldn   fn    fn    vdd   vdd  pmos_slvt l=20n nfin=5   asej=4590a adej=4590a psej=340n pdej=340n      $ as Nldp
+Nl2n   fn    dg2n  vdd   vdd  pmos_slvt l=20n nfin=10  asej=9180a adej=9180a psej=680n pdej=680n      $ as Nl2p
+Nl1n   fn    dg1n  vdd   vdd  pmos_slvt l=20n nfin=22  asej=20196a adej=20196a psej=1496n pdej=1496n  $ as Nl1p
+Nl0n   fn    dg0n  vdd   vdd  pmos_slvt l=20n nfin=43  asej=39474a adej=39474a psej=2924n pdej=2924n  $ as Nl0p
+Nlsn   fn    qn    vdd   vdd  pmos_slvt l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n  $ as Nlsp
 Nd2n   dg2n  t3    fn    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
 Ns2n   dg2n  t3b   qn    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
 Nd1n   dg1n  fc1   fn    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
 Ns1n   dg1n  fc1b  qn    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
 Nd0n   dg0n  t1    fn    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
 Ns0n   dg0n  t1b   qn    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
-Rqn    fn    qn    {8meg*rfac}
-Cqn    qn    vdd   {200f*cfac}
+Rqn    fn    qn    {200k*rfac}
+Cqn    qn    vdd   {4p*cfac}
 
-* The servo's corner (100 kHz) times the ratio of all loads to the diode loads
-* (16 at fc 3) must stay far below the filter's corner, or the servo cuts into
-* the band.
+* The servo's corner (200 kHz) times the ratio of all loads to the diode loads
+* (19 at fc 3) must stay far below the filter's corner, or the servo cuts into
+* the band. Keep Rqp small: the loads' gate leakage (a few nA) flows through
+* it, and with 8 M it held q 50 mV below fp, which starved the diode loads.
 Cf     fp    fz    {225f*cfac}                                  $ 450 fF a side for the differential mode
 Rz     fz    fn    {270*rfac}                                   $ zero near 2.6 GHz
 

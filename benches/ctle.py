@@ -248,7 +248,11 @@ def afe_lines():
 
 
 def deck_head(title):
-    return "\n".join([title, spice.header_text(), spice.cells_text(FRONT_END + ADC_CELLS)]) + "\n"
+    # As in the lane and ADC benches, a 1 G shunt on every node lets the
+    # operating point converge at -20 C; without it the lf deck's op fails at
+    # ss_cold after an fc step.
+    return "\n".join([title, spice.header_text(), spice.cells_text(FRONT_END + ADC_CELLS),
+                      ".option rshunt=1e9"]) + "\n"
 
 
 def ac_source_lines():

@@ -215,12 +215,22 @@ class Sweeper:
         null = null_code(codes, cursor2)
         if null is None:
             return None, None
+        # Cursor 2 is not quite linear in the code, so the pair either side of
+        # the interpolated null may miss it: walk toward the sign change.
         side = neighbours(null)
-        self.need([(pkg, code, 1.0) for code in side])
-        null = null_code(side, [self.figures[(pkg, code, 1.0)]["cursor"][2] for code in side])
-        if null is None:
-            raise SweepError(f"cursor 2 does not cross zero between codes {side[0]} and "
-                             f"{side[1]} at pk_gain {pkg}, though the sweep brackets it there")
+        for _ in LF_CODES:
+            self.need([(pkg, code, 1.0) for code in side])
+            pair = [self.figures[(pkg, code, 1.0)]["cursor"][2] for code in side]
+            null = null_code(side, pair)
+            if null is not None:
+                break
+            below = side[0] + (1 if pair[1] > 0 else -1)
+            if below < LF_CODES[0] or below + 1 > LF_CODES[-1]:
+                raise SweepError(f"cursor 2 changes sign in the sweep at pk_gain {pkg} "
+                                 f"but not between any two adjacent codes")
+            side = [below, below + 1]
+        else:
+            raise SweepError(f"no pair of adjacent codes brackets the null at pk_gain {pkg}")
         outer = value_at(side, [self.figures[(pkg, code, 1.0)]["outer"] for code in side], null)
         return null, outer
 

@@ -166,6 +166,53 @@ def test_corner_rejects_garbled_records(damage):
 
 
 # ------------------------------------------------------------------------------
+# Settling of a code step
+# ------------------------------------------------------------------------------
+
+def exponential_steps(taus, step=1e-9, stop=10e-9, size=0.05):
+    """Waves that jump by size at step and settle with the given time constants."""
+    time = np.arange(0.0, stop, 1e-12)
+    after = np.clip(time - step, 0.0, None)
+    waves = [0.3 + np.where(time < step, 0.0, size * np.exp(-after / tau)) for tau in taus]
+    return time, np.array(waves)
+
+
+def test_settling_of_an_exponential():
+    # 50 mV to within 1 mV takes tau ln 50
+    time, waves = exponential_steps([100e-12])
+    assert ctle.settle_time(time, waves, 1e-9, 1e-3) == pytest.approx(100e-12 * np.log(50), abs=2e-12)
+
+
+def test_settling_takes_the_slowest_wave_in_either_order():
+    time, waves = exponential_steps([50e-12, 200e-12])
+    expected = 200e-12 * np.log(50)
+    assert ctle.settle_time(time, waves, 1e-9, 1e-3) == pytest.approx(expected, abs=2e-12)
+    assert ctle.settle_time(time, waves[::-1], 1e-9, 1e-3) == pytest.approx(expected, abs=2e-12)
+
+
+def test_settling_of_a_still_wave_is_zero():
+    time, waves = exponential_steps([100e-12], size=0.0)
+    assert ctle.settle_time(time, waves, 1e-9, 1e-3) == 0.0
+
+
+@pytest.mark.parametrize("damage", ["late", "short", "step outside", "nan"])
+def test_settling_rejects_bad_records(damage):
+    time, waves = exponential_steps([100e-12])
+    step = 1e-9
+    if damage == "late":
+        waves = waves + 0.002 * (time > 9.5e-9)
+    elif damage == "short":
+        waves = waves[:, :-1]
+    elif damage == "step outside":
+        step = 11e-9
+    elif damage == "nan":
+        waves = waves.copy()
+        waves[0, 500] = np.nan
+    with pytest.raises(ValueError):
+        ctle.settle_time(time, waves, step, 1e-3)
+
+
+# ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 

@@ -150,3 +150,61 @@ def test_neighbours_bracket_the_null_inside_the_range():
     assert lf_sweep.neighbours(4.67) == [4, 5]
     assert lf_sweep.neighbours(6.0) == [6, 7]
     assert lf_sweep.neighbours(15.0) == [14, 15]
+
+
+# ------------------------------------------------------------------------------
+# Search on a stand-in for the simulations
+# ------------------------------------------------------------------------------
+
+class KnownSweeper(lf_sweep.Sweeper):
+    """Sweeper whose figures come from formulas instead of ngspice."""
+
+    def __init__(self, cursor2, outer):
+        super().__init__(folder=None)
+        self.cursor2 = cursor2
+        self.outer = outer
+
+    def need(self, points):
+        for pkg, code, scale in points:
+            if (pkg, code, scale) not in self.figures:
+                self.runs += 2
+                self.figures[(pkg, code, scale)] = {
+                    "cursor": {2: self.cursor2(pkg, code)}, "outer": self.outer(pkg, code)}
+
+
+def bent_cursor2(pkg, code, offset=6.3):
+    # zero at offset + pkg; curved, so a line from code 5 to 9 misses the pair 6, 7
+    null = offset + pkg
+    return (null - code) * (1 + 0.3 * code) * 1e-3
+
+
+def test_sweep_walks_to_the_codes_either_side_of_a_curved_null():
+    sweeper = KnownSweeper(bent_cursor2, lambda pkg, code: 0.13)
+    null, outer = sweeper.sweep(0, [1, 5, 9, 13])
+    assert null == pytest.approx(6 + 0.84 / 3.01, abs=1e-3)
+    assert outer == pytest.approx(0.13)
+
+
+def test_agc_search_steps_up_past_a_code_that_fails_at_its_null():
+    # pk_gain 1 clears 120 mV at the screening code 9 (121.5 mV) but not at its
+    # null near 7.3 (118.95 mV); pk_gain 2 clears it at its null near 8.3
+    sweeper = KnownSweeper(bent_cursor2, lambda pkg, code: 0.100 + 0.008 * pkg + 0.0015 * code)
+    pkg, null = lf_sweep.find_agc(sweeper, [1, 5, 9, 13])
+    assert pkg == 2
+    assert null == pytest.approx(8.3, abs=0.05)
+
+
+def test_agc_search_steps_down_when_the_null_lies_above_the_screening_code():
+    # the screening at code 9 stops at pk_gain 2 (123.5 mV), but pk_gain 1
+    # clears 120 mV at its own null near 11.3 (121.95 mV)
+    cursor2 = lambda pkg, code: bent_cursor2(pkg, code, offset=10.3)
+    sweeper = KnownSweeper(cursor2, lambda pkg, code: 0.100 + 0.005 * pkg + 0.0015 * code)
+    pkg, null = lf_sweep.find_agc(sweeper, [1, 5, 9, 13])
+    assert pkg == 1
+    assert null == pytest.approx(11.3, abs=0.05)
+
+
+def test_agc_search_fails_when_no_code_reaches_the_level():
+    sweeper = KnownSweeper(bent_cursor2, lambda pkg, code: 0.100)
+    with pytest.raises(lf_sweep.SweepError):
+        lf_sweep.find_agc(sweeper, [1, 5, 9, 13])

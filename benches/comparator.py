@@ -108,10 +108,18 @@ def refine(levels, decisions, low, high):
     return low, high
 
 
-def thresholds(folder, probe_list, corner=None, rounds=SEARCH_ROUNDS, tag="thresholds"):
-    """Input threshold (vip - vin at the flip, V) of every probe, by bracket search."""
+def thresholds(folder, probe_list, corner=None, rounds=SEARCH_ROUNDS, tag="thresholds",
+               spans=None):
+    """Input threshold (vip - vin at the flip, V) of every probe, by bracket search.
+
+    spans gives each probe its first bracket (SEARCH_SPAN by default); a
+    threshold found at a bracket's edge lies outside it and fails.
+    """
     vdd = (corner or spice.current_corner())["vdd"]
-    brackets = [SEARCH_SPAN] * len(probe_list)
+    spans = list(spans) if spans is not None else [SEARCH_SPAN] * len(probe_list)
+    if len(spans) != len(probe_list):
+        raise BenchError("one first bracket a probe")
+    brackets = list(spans)
     for round_index in range(rounds):
         level_table = []
         for low, high in brackets:
@@ -130,10 +138,10 @@ def thresholds(folder, probe_list, corner=None, rounds=SEARCH_ROUNDS, tag="thres
             except BenchError as error:
                 raise BenchError(f"{name}, {probe_list[index].label}: {error}") from None
         brackets = updated
-    for probe, (low, high) in zip(probe_list, brackets):
-        if low == SEARCH_SPAN[0] or high == SEARCH_SPAN[1]:
+    for probe, (low, high), span in zip(probe_list, brackets, spans):
+        if low == span[0] or high == span[1]:
             raise BenchError(f"{probe.label}: threshold outside "
-                             f"{SEARCH_SPAN[0] * 1e3:.0f}..{SEARCH_SPAN[1] * 1e3:.0f} mV")
+                             f"{span[0] * 1e3:.0f}..{span[1] * 1e3:.0f} mV")
     return [(low + high) / 2 for low, high in brackets]
 
 

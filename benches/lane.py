@@ -2,9 +2,10 @@
 # lane.py : model and transistor lane benches
 # ==============================================================================
 # Run from the project root as python3 -m benches.lane --stage model|lane
-# [--standin [CELL,...]].
+# [--standin [CELL,...]] [--save-plant FILE].
 
 import argparse
+import json
 import os
 import resource
 import subprocess
@@ -14,16 +15,15 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import adc_timing, ctle, spice
+from benches import adc_timing, comparator, spice
 from channel.netlist import channel_text
 from channel.transmitter import UI, transmitter_lines
 from model.bits import align, write_capture
 from model.energy import energy_per_bit
 from model.eye import adc_eye_height
-from model.link import NOMINAL_THRESHOLDS, Impairments, levels, long_run, phase_sweep
+from model.link import Impairments, levels, long_run, phase_sweep
 from model.prbs import prbs7
-from model.pulse import Pulse, sample_voltages
-from model.train import Codes, Schedule, train
+from model.pulse import AffinePulses, Pulse, RecordTooShort, check_record, sample_voltages
 
 ROOT     = spice.ROOT
 STANDIN  = ROOT / "benches" / "standin"
@@ -40,13 +40,41 @@ JITTER       = 0.02 * UI    # s rms
 SEED         = 1
 LONG_BITS    = 1_000_000
 JOBS         = 2            # ngspice runs at once, one thread each
-LF_ANCHOR    = 4            # simulated lf_gain codes lie this far from the start
 CLOCK_ROUNDS = 3            # bracket rounds of the clock-path search, 0.4 ps
 
-# Pulse runs: bits before the pulsed bit and after it
+# Codes of the logic after reset, where training starts, and the low-pass
+# corner that the lf_corner register holds. The trims start at mid-scale.
+START      = {"pk_gain": 0, "lf_corner": 2, "lf_gain": 8, "offset": 32}
+TRIM_START = 32
+TRIMS      = 14
+
+# Pulses simulated for the model: the start codes and one more code on each
+# gain axis, far apart so that compression averages out of the steps
+PK_ANCHOR  = 7
+LF_ANCHOR  = 15
+
+# Pulse runs: bits before the pulsed bit and after it. The tail must reach the
+# record rule of the model on a pulse at a tenth of the bench amplitude, about
+# 40 UI after the main cursor, which lies 14 UI after the pulsed bit.
 PULSE_LEAD   = 4
-PULSE_TAIL   = 36
+PULSE_TAIL   = 60
+SMALL_SCALE  = 0.1
 TIME_STEP    = 1e-12        # record step of the pulses
+
+# Offset DAC step: a second operating point this many codes above the start
+OFFSET_PROBE = 16
+
+# Comparator transfer: seven comparators on one clock buffer at the ADC input's
+# common mode, at code 0 with trim bits 2 to 5 set alone, and at the start
+# code on the ladder's outer taps. Bits 1 and 0 are capacitors of bit 2's kind,
+# so their steps are taken as a half and a quarter of its own. Each search
+# starts from a bracket of +-40 mV around the nominal threshold (3 mV a code,
+# reference gain 0.93) and takes 4 rounds, to 0.3 mV.
+TRANSFER_CODES  = [0, 4, 8, 16, 32]
+TRANSFER_SPAN   = 0.040
+TRANSFER_ROUNDS = 4
+NOMINAL_STEP    = 3e-3
+NOMINAL_GAIN    = 0.93
 
 # Largest time steps of the pulse and lane runs. A run that ngspice aborts for
 # a time step too small is repeated once at the second value.
@@ -60,11 +88,6 @@ TRAILER      = 17
 CAPTURE_SKIP = 16           # first bits left out of the capture file
 CLOCK_EDGE   = 15e-12
 CLOCK_R      = 50
-
-# First-lane codes: the front end's recommended peaking gain, low-pass corner,
-# offset DAC and lf_gain (where training starts), and the trim nearest zero.
-FIRST_LANE = {"pkg": ctle.PKG_CODE, "fc": ctle.FC_CODE, "os": ctle.OS_CODE,
-              "lf_start": ctle.LFG_CODE, "trim": adc_timing.ZERO_CODE}
 
 # The stand-in comparator samples about 7 ps after its bench clock edge, and the
 # ADC bench's timing function serves the transistor cells only.
@@ -120,19 +143,30 @@ def library_text(standin):
     return cells + "\n" + "\n".join(path.read_text() for path in parents)
 
 
-def afe_line(codes, supply):
+def afe_line(codes, supply, zero="0"):
     return (f"Xafe  padp padn adp adn {bus('refp')} {bus('refn')}\n"
-            f"+ {code_nodes(codes['pkg'], 3)} {code_nodes(codes['fc'], 2)} "
-            f"{code_nodes(codes['lfg'], 4)} {code_nodes(codes['os'], 6)}\n"
-            f"+ 0 iref {supply} 0  rx_afe\n")
+            f"+ {code_nodes(codes['pk_gain'], 3)} {code_nodes(codes['lf_corner'], 2)} "
+            f"{code_nodes(codes['lf_gain'], 4)} {code_nodes(codes['offset'], 6)}\n"
+            f"+ {zero} iref {supply} 0  rx_afe\n")
 
 
-def slice_line(name, clock, supply, trim):
-    trims = " ".join(code_nodes(trim, 6) for _ in range(7))
+def slice_line(name, clock, supply, trims):
+    """One slice; trims holds comparator k's code at index k."""
+    if len(trims) != 7:
+        raise BenchError(f"slice {name} needs 7 trim codes, got {len(trims)}")
+    codes = " ".join(code_nodes(trims[k], 6) for k in range(6, -1, -1))
     return (f"X{name}  adp adn {bus('refp')} {bus('refn')} {clock}\n"
             f"+ {bus(name + '_q')} {bus(name + '_qb')}\n"
-            f"+ {trims}\n"
+            f"+ {codes}\n"
             f"+ 0 {supply} 0  adc_slice\n")
+
+
+def slices_lines(trims, clocks=("0", "0")):
+    """Both slices; trims[7 s + k] is comparator k of slice s."""
+    if len(trims) != TRIMS:
+        raise BenchError(f"the ADC needs {TRIMS} trim codes, got {len(trims)}")
+    return (slice_line("s0", clocks[0], "vdd_s0", trims[:7])
+            + slice_line("s1", clocks[1], "vdd_s1", trims[7:]))
 
 
 def supplies(names):
@@ -179,25 +213,31 @@ def load(path, columns):
     return data
 
 
+def code_tag(codes):
+    return f"pk{codes['pk_gain']}_lf{codes['lf_gain']}"
+
+
 # ------------------------------------------------------------------------------
 # Block simulations for the model
 # ------------------------------------------------------------------------------
 
-def pulse_run(codes, polarity, folder, standin):
+def pulse_run(codes, polarity, folder, standin, scale=1.0):
     """ADC-input response to one bit against its steady background.
 
-    polarity 1 sends a single 1 in 0s, polarity 0 a single 0 in 1s. Both slices
-    load the summer with their clocks held low (reset).
+    polarity 1 sends a single 1 in 0s, polarity 0 a single 0 in 1s, at scale
+    times the bench amplitude. Both slices load the summer with their clocks
+    held low (reset).
     """
     other = 1 - polarity
     bits = [other] * PULSE_LEAD + [polarity] + [other] * PULSE_TAIL
     start = TX_DELAY + PULSE_LEAD * UI
     stop = TX_DELAY + len(bits) * UI
-    body = (transmitter_lines(bits, "txp", "txn") + "Xch  txp txn padp padn  channel\n"
+    body = (transmitter_lines(bits, "txp", "txn", scale=scale)
+            + "Xch  txp txn padp padn  channel\n"
             + supplies(["afe", "s0", "s1"]) + afe_line(codes, "vdd_afe")
-            + slice_line("s0", "0", "vdd_s0", codes["trim"])
-            + slice_line("s1", "0", "vdd_s1", codes["trim"]))
-    name = f"pulse_lfg{codes['lfg']}_{'rise' if polarity else 'fall'}"
+            + slices_lines([TRIM_START] * TRIMS))
+    name = (f"pulse_{code_tag(codes)}_{'rise' if polarity else 'fall'}"
+            + ("" if scale == 1.0 else "_small"))
     controls = [f"tran {step:g} {stop:g} 0 {step:g}\nwrdata {name}.txt v(adp)-v(adn)"
                 for step in PULSE_STEPS]
     run_with_retry(lambda control: deck(f"lane model: {name}", body, control, standin),
@@ -214,87 +254,67 @@ def pulse_run(codes, polarity, folder, standin):
     return grid, np.interp(start + grid, time, voltage) - background, background
 
 
-class PulseLibrary:
-    """Pulses by lf_gain code.
-
-    Codes that were simulated are returned as they are. Any other code is
-    interpolated linearly between the two nearest simulated codes (extrapolated
-    beyond them), because the low-pass path's gain steps are equal units of
-    current into the summer: at tt the interpolation is within 1.4 mV of a
-    simulated pulse over seven codes.
-    """
-
-    def __init__(self, codes, folder, standin):
-        self.codes = dict(codes)
-        self.folder = folder
-        self.standin = standin
-        self.pulses = {}
-
-    def simulate(self, lf_codes):
-        wanted = sorted({code for code in lf_codes if code not in self.pulses})
-        jobs = [(code, polarity) for code in wanted for polarity in (1, 0)]
-        with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            results = list(pool.map(
-                lambda job: pulse_run(dict(self.codes, lfg=job[0]), job[1], self.folder, self.standin),
-                jobs))
-        for code in wanted:
-            grid, rise, background_rise = results[jobs.index((code, 1))]
-            _, fall, background_fall = results[jobs.index((code, 0))]
-            offset = 0.5 * (background_rise + background_fall)
-            self.pulses[code] = Pulse(grid, rise, fall, offset, UI)
-
-    def __call__(self, code):
-        if code in self.pulses:
-            return self.pulses[code]
-        known = sorted(self.pulses)
-        if len(known) < 2:
-            raise BenchError("interpolation in lf_gain needs two simulated codes")
-        below = [c for c in known if c < code]
-        above = [c for c in known if c > code]
-        if below and above:
-            low, high = below[-1], above[0]
-        elif above:
-            low, high = above[0], above[1]
-        else:
-            low, high = below[-2], below[-1]
-        weight = (code - low) / (high - low)
-        a, b = self.pulses[low], self.pulses[high]
-        blend = lambda x, y: (1 - weight) * x + weight * y
-        return Pulse(a.time, blend(a.rise, b.rise), blend(a.fall, b.fall),
-                     blend(a.offset, b.offset), UI)
+def simulate_pulses(code_sets, folder, standin):
+    """Pulses (both polarities) at each set of codes, two ngspice runs at a time."""
+    jobs = [(codes, polarity) for codes in code_sets for polarity in (1, 0)]
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(lambda job: pulse_run(job[0], job[1], folder, standin), jobs))
+    pulses = []
+    for index in range(len(code_sets)):
+        grid, rise, background_rise = results[2 * index]
+        _, fall, background_fall = results[2 * index + 1]
+        pulses.append(Pulse(grid, rise, fall, 0.5 * (background_rise + background_fall), UI))
+    return pulses
 
 
-def static_run(codes, folder, standin):
-    """Ladder thresholds (op), ADC-input offset, and the front end's noise gain."""
+def record_check(codes, folder, standin):
+    """The record rule on a pulse at a tenth of the bench amplitude (V, V)."""
+    grid, small, _ = pulse_run(codes, 1, folder, standin, scale=SMALL_SCALE)
+    phase = float(grid[np.argmax(small)])
+    return check_record(grid, small, phase, UI)
+
+
+def static_run(codes, folder, standin, name="static"):
+    """Ladder taps (op), ADC-input offset and common mode, and the noise gain."""
     body = (transmitter_lines([0], "txp", "txn") + "Xch  txp txn rxp padn  channel\n"
             + "Vinj  rxp padp  dc 0 ac 1\n"
             + supplies(["afe", "s0", "s1"]) + afe_line(codes, "vdd_afe")
-            + slice_line("s0", "0", "vdd_s0", codes["trim"])
-            + slice_line("s1", "0", "vdd_s1", codes["trim"]))
-    thresholds = "\n".join(f"let threshold{k} = v(refp{k})-v(refn{k})" for k in range(7))
-    prints = " ".join(f"threshold{k}" for k in range(7))
+            + slices_lines([TRIM_START] * TRIMS))
+    taps = "\n".join(f"let tap{k} = v(refp{k})-v(refn{k})" for k in range(7))
+    prints = " ".join(f"tap{k}" for k in range(7))
     control = (".options sparse\n"
                "op\n"
-               f"{thresholds}\n"
+               f"{taps}\n"
                "let adc_offset = v(adp)-v(adn)\n"
                "let adc_common = (v(adp)+v(adn))/2\n"
                "let ladder_mid = (v(refp3)+v(refn3))/2\n"
                f"print {prints} adc_offset adc_common ladder_mid\n"
                "ac dec 20 10e6 20e9\n"
                "let gain = mag((v(adp)-v(adn))/(v(padp)-v(padn)))\n"
-               "wrdata gain.txt gain\n"
+               f"wrdata {name}_gain.txt gain\n"
                "noise v(adp,adn) Vinj dec 20 10e6 20e9\n"
                "setplot noise1\n"
-               "wrdata noise.txt onoise_spectrum")
-    log = spice.run(deck("lane model: thresholds and noise gain", body, control, standin),
-                    folder, "static")
-    names = [f"threshold{k}" for k in range(7)] + ["adc_offset", "adc_common", "ladder_mid"]
-    values = spice.require(spice.measures(log), names, "static")
-    gain = load(folder / "gain.txt", 2)
-    noise = load(folder / "noise.txt", 2)
-    return {"thresholds": np.array(values[:7]), "offset": values[7], "common": values[8],
+               f"wrdata {name}_noise.txt onoise_spectrum")
+    log = spice.run(deck("lane model: taps, offset and noise gain", body, control, standin),
+                    folder, name)
+    names = [f"tap{k}" for k in range(7)] + ["adc_offset", "adc_common", "ladder_mid"]
+    values = spice.require(spice.measures(log), names, name)
+    gain = load(folder / f"{name}_gain.txt", 2)
+    noise = load(folder / f"{name}_noise.txt", 2)
+    return {"taps": np.array(values[:7]), "offset": values[7], "common": values[8],
             "ladder_mid": values[9],
             "noise_gain": noise_gain(gain[:, 0], gain[:, 1], noise[:, 0], noise[:, 1])}
+
+
+def offset_run(codes, folder, standin):
+    """ADC-input offset (V) at the operating point, zero_en high."""
+    body = (transmitter_lines([0], "txp", "txn") + "Xch  txp txn padp padn  channel\n"
+            + supplies(["afe", "s0", "s1"]) + afe_line(codes, "vdd_afe", zero="hi")
+            + slices_lines([TRIM_START] * TRIMS))
+    name = f"offset_os{codes['offset']}"
+    control = "op\nlet adc_offset = v(adp)-v(adn)\nprint adc_offset"
+    log = spice.run(deck("lane model: offset DAC", body, control, standin), folder, name)
+    return spice.require(spice.measures(log), ["adc_offset"], name)[0]
 
 
 def noise_gain(gain_freq, gain, noise_freq, density):
@@ -314,6 +334,40 @@ def noise_gain(gain_freq, gain, noise_freq, density):
     return float(np.sqrt(output / referred))
 
 
+def comparator_transfer(folder, common_mode, taps, standin):
+    """One comparator's threshold against trim code and against its reference.
+
+    Returns (transfer, thresholds): transfer[c] is the threshold at ladder tap 0
+    for every code, built from the trim bits' steps, and thresholds[k] the
+    threshold at TRIM_START for ladder tap k, interpolated between the
+    simulated taps 0 and the outer ones.
+    """
+    if standin:
+        raise BenchError("the comparator transfer needs the transistor comparator")
+    outer = (float(taps[0]), float(taps[6]))
+    probes = [comparator.Probe(f"code{code}", code, common_mode) for code in TRANSFER_CODES]
+    probes += [comparator.Probe(f"tap{k}", TRIM_START, common_mode, outer[i])
+               for i, k in enumerate((0, 6))]
+    nominal = [(code - 31.5) * NOMINAL_STEP for code in TRANSFER_CODES]
+    nominal += [NOMINAL_GAIN * reference + NOMINAL_STEP / 2 for reference in outer]
+    spans = [(value - TRANSFER_SPAN, value + TRANSFER_SPAN) for value in nominal]
+    try:
+        found = comparator.thresholds(folder, probes, None, TRANSFER_ROUNDS, "transfer", spans)
+    except comparator.BenchError as error:
+        raise BenchError(f"comparator transfer: {error}") from None
+    at = dict(zip(TRANSFER_CODES, found))
+    bits = {bit: at[1 << bit] - at[0] for bit in range(2, 6)}
+    bits[1], bits[0] = bits[2] / 2, bits[2] / 4
+    transfer = np.array([at[0] + sum(bits[bit] for bit in range(6) if code >> bit & 1)
+                         for code in range(64)])
+    references = np.array([outer[0], 0.0, outer[1]])
+    values = np.array([found[-2], at[TRIM_START], found[-1]])
+    if not np.all(np.diff(references) > 0):
+        raise BenchError(f"ladder taps out of order: {outer}")
+    thresholds = np.interp(taps, references, values)
+    return transfer, thresholds
+
+
 def clock_path(folder, standin):
     """Bench clock edge to decision instant, from the ADC bench's timing function."""
     if standin == "all" or (standin and {"adc_cmp", "clk_buf"} & standin):
@@ -322,80 +376,200 @@ def clock_path(folder, standin):
 
 
 # ------------------------------------------------------------------------------
+# The plant and the logic's training
+# ------------------------------------------------------------------------------
+
+def cursor_arrays(pulse, phase):
+    cursors = pulse.cursors(phase)
+    return {name: cursors[name].tolist() for name in ("one", "zero", "one_slope", "zero_slope")}, \
+        cursors["index"].tolist()
+
+
+def plant_dict(library, phase, impairments, offset_step, comparators, source):
+    """The lane as the logic sees it, in the plant format of the loop bench."""
+    base, index = cursor_arrays(library.base, phase)
+    per_pk, index_pk = cursor_arrays(library.per_pk, phase)
+    per_lf, index_lf = cursor_arrays(library.per_lf, phase)
+    if not index == index_pk == index_lf:
+        raise BenchError("pulse steps and base lie on different cursor spans")
+    transfer, thresholds, taps = comparators
+    return {
+        "format":   "noachian-rx plant 1",
+        "source":   source,
+        "ui_s":     UI,
+        "phase_s":  float(phase),
+        "noise_v":  float(impairments.noise),
+        "jitter_s": float(impairments.jitter),
+        "cursors":  dict(pk_gain=library.codes[0], lf_gain=library.codes[1], index=index,
+                         per_pk_gain=per_pk, per_lf_gain=per_lf, **base),
+        "offset":   {"volts": float(library.base.offset), "offset_code": START["offset"],
+                     "lf_gain": library.codes[1], "per_offset_code": float(offset_step),
+                     "per_lf_gain": float(library.per_lf.offset)},
+        "comparators": {"taps": [float(value) for value in taps],
+                        "thresholds": [float(value) for value in np.tile(thresholds, 2)],
+                        "code": TRIM_START,
+                        "transfer": [float(value) for value in transfer],
+                        "mission_error": [0.0] * TRIMS},
+    }
+
+
+def trimmed_thresholds(plant, trims):
+    """Mission thresholds (V) of both slices at the trained trims, 2 x 7."""
+    comparators = plant["comparators"]
+    transfer = np.asarray(comparators["transfer"])
+    base = np.asarray(comparators["thresholds"]) + np.asarray(comparators["mission_error"])
+    values = base + transfer[np.asarray(trims)] - transfer[comparators["code"]]
+    return values.reshape(2, 7)
+
+
+def train_logic(plant, folder, seed):
+    """The logic trained from reset around the plant; its codes and word count."""
+    from model import rtl_loop
+    result = rtl_loop.train(plant, folder, seed=seed)
+    codes = dict(result.codes)
+    if codes.get("lf_corner") != START["lf_corner"]:
+        raise BenchError(f"the logic runs lf_corner {codes.get('lf_corner')}, the pulses "
+                         f"were simulated at {START['lf_corner']}")
+    if len(codes.get("trim", [])) != TRIMS:
+        raise BenchError("the logic's result holds no 14 trim codes")
+    return codes, result
+
+
+def taps_of(codes):
+    return (codes["ffe_pre"], codes["ffe_post"], codes["dfe_tap"])
+
+
+def at_offset_code(pulse, code, offset_step):
+    """A pulse simulated at the start's offset code, moved to another code."""
+    offset = pulse.offset + (code - START["offset"]) * offset_step
+    return Pulse(pulse.time, pulse.rise, pulse.fall, offset, pulse.ui)
+
+
+# ------------------------------------------------------------------------------
 # Model stage
 # ------------------------------------------------------------------------------
 
-def model_stage(folder, standin, long=True):
-    codes = {key: FIRST_LANE[key] for key in ("pkg", "fc", "os", "trim")}
-    static = static_run(dict(codes, lfg=FIRST_LANE["lf_start"]), folder, standin)
+def model_stage(folder, standin, long=True, plant_path=None):
+    corner = spice.current_corner()
+    start = dict(START)
+    pk_codes = dict(start, pk_gain=PK_ANCHOR)
+    lf_codes = dict(start, lf_gain=LF_ANCHOR)
+
+    # operating point, thresholds, offset DAC and clock path
+    static = static_run(start, folder, standin)
+    offset_low = offset_run(start, folder, standin)
+    offset_high = offset_run(dict(start, offset=start["offset"] + OFFSET_PROBE), folder, standin)
+    offset_step = (offset_high - offset_low) / OFFSET_PROBE
     delay = clock_path(folder, standin)
+    transfer, thresholds = comparator_transfer(folder, static["common"], static["taps"], standin)
+
+    # pulses at the start codes and one step along each gain axis
+    try:
+        small_sum, small_last = record_check(start, folder, standin)
+    except RecordTooShort as error:
+        raise BenchError(str(error)) from None
+    base, pk_pulse, lf_pulse = simulate_pulses([start, pk_codes, lf_codes], folder, standin)
+    library = AffinePulses.from_anchors((start["pk_gain"], start["lf_gain"]), base,
+                                        (PK_ANCHOR, start["lf_gain"]), pk_pulse,
+                                        (start["pk_gain"], LF_ANCHOR), lf_pulse)
     impairments = Impairments(PAD_NOISE * static["noise_gain"], JITTER)
-    thresholds = static["thresholds"]
+    comparators = (transfer, thresholds, static["taps"])
+    source = f"model stage at {corner['name']}, schematic block simulations"
 
-    # two lf_gain codes four steps either side of the start, clipped to the range
-    library = PulseLibrary(codes, folder, standin)
-    start = FIRST_LANE["lf_start"]
-    anchors = [max(start - LF_ANCHOR, 0), min(start + LF_ANCHOR, 15)]
-    if anchors[0] == 0:
-        anchors[1] = 2 * LF_ANCHOR
-    if anchors[1] == 15:
-        anchors[0] = 15 - 2 * LF_ANCHOR
-    library.simulate(anchors)
-
-    # Train at the main cursor, sweep the phase, train again there. The second
-    # pass can lose its way when no phase is open, so the pass with the larger
-    # eye (then margin) is kept.
-    phase = library(start).main_cursor_time()
+    # Train at the main cursor, simulate the trained codes, sweep the phase and
+    # train again there from reset. The pass with the larger eye is kept.
+    phase = base.main_cursor_time()
+    simulated = {(start["pk_gain"], start["lf_gain"]): base}
     passes = []
+    interpolation_error = 0.0
     for seed in (SEED, SEED + 1):
-        start_codes = passes[-1][0] if passes else Codes(lf_gain=start)
-        trained, errors = train(library, phase, thresholds, impairments, start_codes,
-                                Schedule(), seed)
-        phases, eyes, margins, best, _ = phase_sweep(library(trained.lf_gain), thresholds,
-                                                     impairments, trained.taps())
-        passes.append((trained, errors, (eyes[best], margins[best])))
+        plant = plant_dict(library, phase, impairments, offset_step, comparators, source)
+        codes, result = train_logic(plant, folder / f"train{seed}", seed)
+        key = (codes["pk_gain"], codes["lf_gain"])
+        if key not in simulated:
+            estimate = library(*key)
+            simulated[key], = simulate_pulses([dict(start, **{name: codes[name] for name in
+                                                              ("pk_gain", "lf_gain")})],
+                                              folder, standin)
+            interpolation_error = max(interpolation_error, float(np.abs(
+                simulated[key].rise - estimate.rise).max()))
+        library = library.rebased(key, simulated[key])
+        pulse = at_offset_code(simulated[key], codes["offset"], offset_step)
+        rows = trimmed_thresholds(plant, codes["trim"])
+        phases, eyes, margins, best, width = phase_sweep(pulse, rows, impairments, taps_of(codes))
+        passes.append({"codes": codes, "result": result, "plant": plant, "pulse": pulse,
+                       "rows": rows, "phase": float(phases[best]), "eye": float(eyes[best]),
+                       "margin": float(margins[best]), "width": width})
         phase = float(phases[best])
-    trained, train_errors, _ = max(passes, key=lambda entry: entry[2])
+    chosen = max(passes, key=lambda entry: (entry["eye"], entry["margin"]))
+    codes, pulse, rows, phase = chosen["codes"], chosen["pulse"], chosen["rows"], chosen["phase"]
 
-    # the trained code itself is simulated for the eye, the noise gain and the lane
-    library.simulate([trained.lf_gain])
-    pulse = library(trained.lf_gain)
-    if trained.lf_gain != start:
-        static = static_run(dict(codes, lfg=trained.lf_gain), folder, standin)
-        impairments = Impairments(PAD_NOISE * static["noise_gain"], JITTER)
-    phases, eyes, _, best, width = phase_sweep(pulse, thresholds, impairments, trained.taps())
-    phase = float(phases[best])
-    budget = levels(pulse, phase, thresholds, impairments)
+    # noise gain at the trained codes
+    trained = {name: codes[name] for name in ("pk_gain", "lf_corner", "lf_gain", "offset")}
+    if (trained["pk_gain"], trained["lf_gain"]) != (start["pk_gain"], start["lf_gain"]):
+        static_trained = static_run(trained, folder, standin, name="static_trained")
+        impairments = Impairments(PAD_NOISE * static_trained["noise_gain"], JITTER)
+        phases, eyes, _, best, width = phase_sweep(pulse, rows, impairments, taps_of(codes))
+        phase, chosen["eye"], chosen["width"] = float(phases[best]), float(eyes[best]), width
+    budget = levels(pulse, phase, rows, impairments, taps_of(codes), static["taps"])
+    full_sum = float(np.sum(pulse.cursors(phase)["one"] - pulse.cursors(phase)["zero"]))
 
     figures = {
-        "eye_lsb":        float(eyes[best]),
-        "margin_ui":      width / UI,
+        "eye_lsb":        chosen["eye"],
+        "margin_ui":      chosen["width"] / UI,
+        "train_words":    chosen["result"].train_words,
         "phase_ps":       phase * 1e12,
         "clock_path_ps":  delay * 1e12,
-        "noise_gain":     static["noise_gain"],
+        "noise_gain":     impairments.noise / PAD_NOISE,
         "noise_mv":       impairments.noise * 1e3,
         "level_mv":       budget["level"] * 1e3,
         "isi_mv":         budget["isi"] * 1e3,
+        "cursor2_mv":     budget["cursor2"] * 1e3,
         "tail_mv":        budget["tail"] * 1e3,
         "offset_mv":      pulse.offset * 1e3,
+        "offset_step_mv": offset_step * 1e3,
         "common_mode_v":  static["common"],
         "ladder_mid_v":   static["ladder_mid"],
-        "threshold_error_mv": float(np.abs(thresholds - NOMINAL_THRESHOLDS).max() * 1e3),
-        "lf_gain":        trained.lf_gain,
-        "dfe_tap":        trained.dfe_tap,
-        "ffe_pre":        trained.ffe_pre,
-        "ffe_post":       trained.ffe_post,
-        "train_errors":   train_errors,
-        "lf_codes_simulated": len(library.pulses),
+        "trim_error_mv":  float(np.abs(rows - static["taps"]).max() * 1e3),
+        "small_sum_mv":   small_sum * 1e3,
+        "small_last_uv":  small_last * 1e6,
+        "compression_mv": full_sum * 1e3,
+        "interpolation_mv": interpolation_error * 1e3,
+        "pk_gain":        codes["pk_gain"],
+        "lf_corner":      codes["lf_corner"],
+        "lf_gain":        codes["lf_gain"],
+        "offset_code":    codes["offset"],
+        "level":          codes["level"],
+        "dfe_tap":        codes["dfe_tap"],
+        "ffe_pre":        codes["ffe_pre"],
+        "ffe_post":       codes["ffe_post"],
+        "trim_low":       min(codes["trim"]),
+        "trim_high":      max(codes["trim"]),
+        "pulses_simulated": len(simulated),
     }
+    for index, entry in enumerate(passes, 1):
+        figures[f"pass{index}_eye_lsb"] = entry["eye"]
+        figures[f"pass{index}_train_words"] = entry["result"].train_words
     if long:
-        errors, compared = long_run(pulse, phase, thresholds, impairments, trained.taps(),
+        errors, compared = long_run(pulse, phase, rows, impairments, taps_of(codes),
                                     LONG_BITS, SEED)
         figures["long_errors"] = errors
         figures["long_bits"] = compared
-    state = {"codes": dict(codes, lfg=trained.lf_gain), "trained": trained, "pulse": pulse,
-             "phase": phase, "delay": delay, "thresholds": thresholds, "cpu": cpu_seconds()}
+    if plant_path:
+        save_plant(chosen["plant"], plant_path, corner["name"])
+    (folder / "training.json").write_text(json.dumps(
+        {"corner": corner["name"], "codes": codes, "trace": chosen["result"].trace}))
+    state = {"codes": codes, "pulse": pulse, "phase": phase, "delay": delay,
+             "cpu": cpu_seconds()}
     return figures, state
+
+
+def save_plant(plant, path, corner_name):
+    """A corner's plant as a test input of the logic bench."""
+    plant = dict(plant, source=f"{plant['source']}; written by python3 -m benches.lane "
+                               f"--stage model --save-plant at {corner_name}")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(plant, indent=1) + "\n")
 
 
 # ------------------------------------------------------------------------------
@@ -435,8 +609,7 @@ def lane_run(state, folder, standin):
             + "Xdes1  ckd1 vdd_load 0  bench_clock_load\n"
             + "".join(f"Xl{name}{kind}{k}  {name}_{kind}{k} vdd_load 0  bench_gate_load\n"
                       for name in ("s0", "s1") for kind in ("q", "qb") for k in range(7))
-            + slice_line("s0", "ckc0", "vdd_s0", state["codes"]["trim"])
-            + slice_line("s1", "ckc1", "vdd_s1", state["codes"]["trim"]))
+            + slices_lines(state["codes"]["trim"], ("ckc0", "ckc1")))
     supplies_measured = ("afe", "s0", "s1", "c0", "c1")
     outputs = (["v(adp)-v(adn)"]
                + [f"v(s0_q{k})" for k in range(7)] + [f"v(s1_q{k})" for k in range(7)]
@@ -473,12 +646,12 @@ def capture(waves, state, vdd):
     return np.array(samples)
 
 
-def run_harness(capture_path, trained):
+def run_harness(capture_path, codes):
     if not HARNESS.exists():
         raise BenchError(f"{HARNESS} is not built (make rtl-harness)")
     result = subprocess.run([str(HARNESS), "--capture", str(capture_path),
-                             "--ffe-pre", str(trained.ffe_pre), "--ffe-post", str(trained.ffe_post),
-                             "--dfe-tap", str(trained.dfe_tap)],
+                             "--ffe-pre", str(codes["ffe_pre"]), "--ffe-post", str(codes["ffe_post"]),
+                             "--dfe-tap", str(codes["dfe_tap"])],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"lane harness failed: {result.stderr.strip()}")
@@ -506,9 +679,9 @@ def lane_stage(folder, standin, state):
     capture_path = folder / "lane_capture.txt"
     write_capture(capture_path, kept[0::2], kept[1::2],
                   comments=[f"lane bench, bits {skip} to {skip + count - 1} of a PRBS7 run",
-                            f"ffe_pre {state['trained'].ffe_pre} ffe_post {state['trained'].ffe_post} "
-                            f"dfe_tap {state['trained'].dfe_tap}"])
-    harness = run_harness(capture_path, state["trained"])
+                            f"ffe_pre {state['codes']['ffe_pre']} ffe_post {state['codes']['ffe_post']} "
+                            f"dfe_tap {state['codes']['dfe_tap']}"])
+    harness = run_harness(capture_path, state["codes"])
 
     # bench comparison over the PRBS7 period
     window = (PREAMBLE - skip, PREAMBLE - skip + PERIOD)
@@ -573,6 +746,8 @@ def main():
     parser.add_argument("--stage", choices=["model", "lane"], required=True)
     parser.add_argument("--standin", nargs="?", const="all", default=None,
                         help="stand-ins for every cell, or for a comma-separated list")
+    parser.add_argument("--save-plant", metavar="FILE",
+                        help="also write the corner's plant for the logic bench")
     args = parser.parse_args()
     standin = args.standin
     if standin not in (None, "all"):
@@ -584,7 +759,8 @@ def main():
     corner = spice.current_corner()
     folder = spice.work_dir(f"lane_{args.stage}_{corner['name']}" + ("_standin" if standin else ""))
     try:
-        figures, state = model_stage(folder, standin, long=args.stage == "model")
+        figures, state = model_stage(folder, standin, long=args.stage == "model",
+                                     plant_path=args.save_plant)
         figures["model_cpu_s"] = cpu_seconds()
         report(figures)
         if args.stage == "lane":

@@ -45,29 +45,31 @@ def emf(bits, time, ui=UI, edge=EDGE, delay=DELAY):
     return 2 * SIDE_EMF * np.interp(time, times, levels)
 
 
-def pwl_lines(points, sign, common):
+def pwl_lines(points, sign, common, scale=1.0):
     """Continuation lines of one side's PWL source."""
-    values = [f"{time:.10g} {common + sign * SIDE_EMF * level:.6g}" for time, level in points]
+    values = [f"{time:.10g} {common + sign * scale * SIDE_EMF * level:.6g}"
+              for time, level in points]
     return ["+ " + "  ".join(values[start:start + PER_LINE])
             for start in range(0, len(values), PER_LINE)]
 
 
 def transmitter_lines(bits, node_p, node_n, ui=UI, edge=EDGE, delay=DELAY,
-                      common=0.0, name="tx"):
+                      common=0.0, name="tx", scale=1.0):
     """SPICE lines of the transmitter driving node_p and node_n.
 
     Two PWL sources swing 0.5 V a side around common (1.0 V differential EMF
     for a 1, -1.0 V for a 0) behind 50 ohm a side, so a matched 100-ohm load
-    sees 1.0 Vppd. The EMF nodes are <name>_emfp and <name>_emfn.
+    sees 1.0 Vppd. scale sets a smaller swing for linear probes. The EMF
+    nodes are <name>_emfp and <name>_emfn.
     """
     points = edge_times(bits, ui, edge, delay)
     emf_p, emf_n = f"{name}_emfp", f"{name}_emfn"
     lines = [f"* transmitter {name}: {len(bits)} bits, UI {ui:.4g} s, edges {edge:.4g} s"]
     lines.append(f"V{name}p  {emf_p}  0  PWL(")
-    lines += pwl_lines(points, +1, common)
+    lines += pwl_lines(points, +1, common, scale)
     lines.append("+ )")
     lines.append(f"V{name}n  {emf_n}  0  PWL(")
-    lines += pwl_lines(points, -1, common)
+    lines += pwl_lines(points, -1, common, scale)
     lines.append("+ )")
     lines.append(f"R{name}p  {emf_p}  {node_p}  {SOURCE_R:g}")
     lines.append(f"R{name}n  {emf_n}  {node_n}  {SOURCE_R:g}")

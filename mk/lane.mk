@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: lane-standin model lane lane-plot cpu-time
+.PHONY: lane-standin model lane lane-plot training-plot logic-cases cpu-time
 
 # Stand-ins close the lane before the transistor cells; never in sign-off
 lane-standin: rtl-harness
@@ -20,6 +20,19 @@ lane: rtl-harness
 # Eye at the ADC input from the last transistor lane run at tt
 lane-plot:
 	$(PYTHON) -m model.plot_eye build/benches/lane_lane_tt/lane_adc.npz doc/eye_tt.png
+
+# Training trace of the logic from the last model run at tt
+training-plot:
+	$(PYTHON) -m model.plot_training build/benches/lane_model_tt/training.json doc/training_tt.png
+
+# Corner plants for the logic bench, from the model stage's block simulations
+LOGIC_CORNERS ?= tt ss_hot ss_cold
+
+logic-cases: setup
+	for corner in $(LOGIC_CORNERS); do \
+	    CORNER=$$corner $(PYTHON) -m benches.lane --stage model \
+	        --save-plant tests/cases/logic/$$corner.json || exit 1; \
+	done
 
 # A whole sign-off run on two cores, timed
 cpu-time: setup

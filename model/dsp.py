@@ -16,10 +16,13 @@ DFE_RANGE   = (-128, 127)
 # ------------------------------------------------------------------------------
 
 def quantise(voltage, thresholds):
-    """code[n] = number of comparators whose threshold lies below the input."""
+    """code[n] = number of comparators whose threshold lies below the input.
+
+    thresholds holds 7 values, or a row of 7 for every sample.
+    """
     voltage = np.asarray(voltage, dtype=float)
     thresholds = np.asarray(thresholds, dtype=float)
-    if thresholds.shape != (COMPARATORS,):
+    if thresholds.shape not in ((COMPARATORS,), voltage.shape + (COMPARATORS,)):
         raise ValueError(f"expected {COMPARATORS} thresholds, got {thresholds.shape}")
     return (voltage[..., None] > thresholds).sum(axis=-1)
 

@@ -39,12 +39,18 @@ def adc_eye_height(voltage, bits, previous):
 # ------------------------------------------------------------------------------
 
 def code_probabilities(voltage, sigma, thresholds):
-    """P(code = c) for a Gaussian input around each voltage, c = 0..7."""
-    edges = np.sort(np.asarray(thresholds, dtype=float))
-    if edges.shape != (COMPARATORS,):
-        raise ValueError(f"expected {COMPARATORS} thresholds")
-    sigma = np.maximum(np.asarray(sigma, dtype=float), 1e-9)
-    below = ndtr((edges[None, :] - voltage[:, None]) / sigma[:, None])
+    """P(code = c) for a Gaussian input around each voltage, c = 0..7.
+
+    thresholds holds the 7 comparator thresholds, or one row of them for
+    every sample (each slice has its own comparators).
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    edges = np.sort(np.asarray(thresholds, dtype=float), axis=-1)
+    if edges.shape not in ((COMPARATORS,), (len(voltage), COMPARATORS)):
+        raise ValueError(f"expected {COMPARATORS} thresholds, or a row of them a sample")
+    edges = np.broadcast_to(edges, (len(voltage), COMPARATORS))
+    sigma = np.broadcast_to(np.maximum(np.asarray(sigma, dtype=float), 1e-9), voltage.shape)
+    below = ndtr((edges - voltage[:, None]) / sigma[:, None])
     upper = np.concatenate([below, np.ones((len(voltage), 1))], axis=1)
     lower = np.concatenate([np.zeros((len(voltage), 1)), below], axis=1)
     return np.clip(upper - lower, 0.0, 1.0)

@@ -21,6 +21,20 @@ class Impairments:
     jitter: float
 
 
+def per_sample(thresholds, samples):
+    """Thresholds of the comparators that decide each sample.
+
+    thresholds is one row of 7 for both slices, or two rows (slice 0, slice 1);
+    slice 0 decides the even samples.
+    """
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape == (dsp.COMPARATORS,):
+        return np.broadcast_to(thresholds, (len(samples), dsp.COMPARATORS))
+    if thresholds.shape == (2, dsp.COMPARATORS):
+        return thresholds[np.asarray(samples) % 2]
+    raise ValueError(f"thresholds must be 7 values or 2 x 7, got {thresholds.shape}")
+
+
 def eye_pattern():
     """One PRBS11 period (every 11-bit pattern but all 0s), with a PRBS11 lead-in."""
     return prbs_order(2 * 2047, 11, 9)
@@ -30,7 +44,7 @@ def eye_at(pulse, phase, thresholds, impairments, taps, bits=None):
     """Statistical eye in LSB and the noiseless ADC-input eye in V at one phase."""
     bits = eye_pattern() if bits is None else bits
     samples, voltage, slope = sample_voltages(bits, pulse.cursors(phase), pulse.offset)
-    eye, _, _ = statistical_eye(voltage, slope, bits[samples], thresholds,
+    eye, _, _ = statistical_eye(voltage, slope, bits[samples], per_sample(thresholds, samples),
                                 impairments.noise, impairments.jitter, taps)
     return eye, adc_eye_height(voltage[1:], bits[samples][1:], bits[samples - 1][1:])
 
@@ -51,23 +65,42 @@ def phase_sweep(pulse, thresholds, impairments, taps, step=2.5e-12):
     return phases, eyes, margins, best, open_range(phases, eyes, best)
 
 
-def levels(pulse, phase, thresholds, impairments):
+def equalised_cursors(cursors, taps):
+    """Cursors h[k] of the ADC input and g[k] after the FFE, in V.
+
+    h[k] = one[k] - zero[k] is the swing of a bit k UI before the sample, and
+    g[k] = h[k] + (ffe_pre h[k+1] + ffe_post h[k-1]) / 16, the FFE's main tap
+    being 16.
+    """
+    ffe_pre, ffe_post, _ = taps
+    index = cursors["index"]
+    swing = cursors["one"] - cursors["zero"]
+    padded = np.concatenate([[0.0], swing, [0.0]])
+    after, before = padded[2:], padded[:-2]
+    return index, swing, swing + (ffe_pre * after + ffe_post * before) / dsp.MAIN_TAP
+
+
+def levels(pulse, phase, thresholds, impairments, taps=(0, 0, 0), taps_v=NOMINAL_THRESHOLDS):
     """Outer level, residual ISI and the 1e-12 tail T at the ADC input, in V.
 
-    The outer level is the mean transition sample; residual ISI is the peak sum of
-    every cursor but 0 and 1; T adds 7.03 sigma of noise and jitter and the worst
-    inner-threshold error.
+    The outer level is the mean transition sample, (h[0] - h[1]) / 2. Residual
+    ISI is the peak sum of every cursor after the FFE but 0 and 1 (the DFE
+    takes cursor 1), half of each swing. T adds 7.03 sigma of noise and jitter
+    and the worst inner-threshold error of either slice against its ladder tap
+    (taps_v).
     """
     cursors = pulse.cursors(phase)
-    half_swing = cursors["one"] - cursors["zero"]
-    index = cursors["index"]
-    outer = float(half_swing[index == 0][0] - half_swing[index == 1][0]) / 2
-    residual = float(np.abs(half_swing[(index != 0) & (index != 1)]).sum() / 2)
+    index, swing, equalised = equalised_cursors(cursors, taps)
+    outer = float(swing[index == 0][0] - swing[index == 1][0]) / 2
+    residual = float(np.abs(equalised[(index != 0) & (index != 1)]).sum() / 2)
     bits = eye_pattern()
     _, _, slope = sample_voltages(bits, cursors, pulse.offset)
     sigma = np.sqrt(impairments.noise ** 2 + (np.abs(slope).max() * impairments.jitter) ** 2)
-    inner = np.abs(np.asarray(thresholds) - NOMINAL_THRESHOLDS)[[1, 2, 4, 5]].max()
+    rows = np.atleast_2d(np.asarray(thresholds, dtype=float))
+    inner = np.abs(rows - np.asarray(taps_v))[:, [1, 2, 4, 5]].max()
+    cursor2 = equalised[index == 2]
     return {"level": outer, "isi": residual, "sigma": float(sigma),
+            "cursor2": float(cursor2[0]) if cursor2.size else 0.0,
             "tail": Q_1E12 * float(sigma) + residual + float(inner)}
 
 
@@ -78,7 +111,7 @@ def long_run(pulse, phase, thresholds, impairments, taps, count, seed):
     samples, voltage, slope = sample_voltages(bits, pulse.cursors(phase), pulse.offset)
     voltage = (voltage + impairments.noise * rng.standard_normal(voltage.size)
                + slope * impairments.jitter * rng.standard_normal(voltage.size))
-    code = dsp.quantise(voltage, thresholds)
+    code = dsp.quantise(voltage, per_sample(thresholds, samples))
     decisions = dsp.equalise(code, *taps)
     sent = bits[samples[1:-1]]
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model.eye import adc_eye_height, best_phase, open_range, statistical_eye
+from model.eye import adc_eye_height, best_phase, code_probabilities, open_range, statistical_eye
 from model.link import NOMINAL_THRESHOLDS
 from model.prbs import prbs_order
 
@@ -122,3 +122,29 @@ def test_phase_choice_when_every_phase_is_closed():
     eyes = np.array([-1.0, -2.0, -3.0, -2.0, -4.0])
     assert best_phase(eyes, np.array([-0.1, -0.05, 0.02, -0.01, -0.2])) == 2
     assert best_phase(eyes, np.array([-0.2, -0.01, 0.02, -0.05, -0.1])[::-1]) == 2
+
+
+def test_ffe_taps_on_both_sides_and_their_swap():
+    # v = 60 s[n] - 20 s[n-1] + 20 s[n+1] mV quantises to x = 3 s[n] - s[n-1] + s[n+1].
+    # With ffe_pre -5, ffe_post +5 and dfe_tap -1, z = 58 s[n] + s[n+1] - 5 s[n+2]
+    # - 5 s[n-2], so the eye is 2 (58 - 11) / 32 LSB. Swapped, s[n+1] carries 31
+    # against 38 for s[n] and the eye closes.
+    bits = prbs_order(800, 9, 5)
+    s = 2 * bits.astype(int) - 1
+    voltage = 0.060 * s[1:-1] - 0.020 * s[:-2] + 0.020 * s[2:]
+    flat = np.zeros(len(voltage))
+    right = statistical_eye(voltage, flat, bits[1:-1], NOMINAL_THRESHOLDS, 1e-4, 0.0, (-5, 5, -1))
+    swapped = statistical_eye(voltage, flat, bits[1:-1], NOMINAL_THRESHOLDS, 1e-4, 0.0, (5, -5, -1))
+    assert right == (pytest.approx(94 / 32), 47, -47)
+    assert swapped[0] <= 0
+
+
+def test_thresholds_a_sample_follow_each_slice():
+    # slice 1's comparator 5 sits at +100 mV: odd samples at +90 mV read code 5, not 6
+    voltage = np.array([0.09, 0.09, 0.09, 0.09])
+    rows = np.tile(NOMINAL_THRESHOLDS, (4, 1))
+    rows[1::2, 5] = 0.100
+    codes = code_probabilities(voltage, np.full(4, 1e-4), rows).argmax(axis=1)
+    assert list(codes) == [6, 5, 6, 5]
+    with pytest.raises(ValueError):
+        code_probabilities(voltage, np.full(4, 1e-4), rows[:3])

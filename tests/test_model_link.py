@@ -1,0 +1,125 @@
+# ==============================================================================
+# test_model_link.py : levels, phase sweep and long run of the lane
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from model.link import (Impairments, NOMINAL_THRESHOLDS, equalised_cursors, levels, long_run,
+                        per_sample, phase_sweep)
+from model.pulse import Pulse
+
+UI      = 125e-12
+TIME    = np.arange(0, 6e-9, 1e-12)
+BEST_LF = 9
+
+
+def bump(centre):
+    return np.exp(-0.5 * ((TIME - centre) / 35e-12) ** 2)
+
+
+def synthetic(code):
+    """Dicode pulse whose tail over cursors 2 and on falls with code, zero at 9."""
+    start = 1e-9
+    rise = 0.12 * (bump(start) - 0.95 * bump(start + UI))
+    tail = np.where(TIME > start + 2 * UI, np.exp(-(TIME - start - 2 * UI) / 1e-9), 0.0)
+    rise = rise - (code - BEST_LF) * 0.003 * tail
+    return Pulse(TIME, rise, -rise, 0.002, UI)
+
+
+IMPAIRMENTS = Impairments(2.6e-3, 2.5e-12)
+
+
+def test_long_run_counts_errors_of_a_wrong_tap():
+    pulse = synthetic(BEST_LF)
+    phase = pulse.main_cursor_time()
+    good = long_run(pulse, phase, NOMINAL_THRESHOLDS, IMPAIRMENTS, (0, 0, -48), 20000, 1)
+    bad = long_run(pulse, phase, NOMINAL_THRESHOLDS, IMPAIRMENTS, (0, 0, 0), 20000, 1)
+    assert good[0] == 0 and good[1] > 19000
+    assert bad[0] > 1000
+
+
+def test_levels_of_the_synthetic_dicode():
+    pulse = synthetic(BEST_LF)
+    budget = levels(pulse, pulse.main_cursor_time(), NOMINAL_THRESHOLDS, IMPAIRMENTS)
+    # transition level (h0 - h1) = (120 + 114) / 2 mV at the main cursor
+    assert budget["level"] == pytest.approx(0.117, abs=0.002)
+    assert budget["isi"] < 0.002
+    assert budget["tail"] == pytest.approx(7.034 * budget["sigma"] + budget["isi"], abs=1e-6)
+
+
+def test_phase_sweep_opens_around_the_main_cursor():
+    pulse = synthetic(BEST_LF)
+    phases, eyes, _, best, width = phase_sweep(pulse, NOMINAL_THRESHOLDS, IMPAIRMENTS, (0, 0, -48))
+    assert eyes[best] == pytest.approx(2.0)
+    assert abs(phases[best] - pulse.main_cursor_time()) < 30e-12
+    assert 0.1 * UI < width < UI
+
+
+
+# ------------------------------------------------------------------------------
+# Cursors after the FFE
+# ------------------------------------------------------------------------------
+
+def cursor_pulse(values):
+    """A pulse whose swing h[k] at 1 ns + k UI is values[k], linear between."""
+    rise = np.zeros_like(TIME)
+    for k, value in values.items():
+        rise += value * np.clip(1 - np.abs(TIME - 1e-9 - k * UI) / UI, 0, None)
+    return Pulse(TIME, rise, -rise, 0.0, UI)
+
+
+def test_equalised_cursors_take_each_tap_on_its_own_side():
+    # h[-1] 12.5 mV and h[1] -50 mV; ffe_pre -2 cancels h[-1] with h[0] 100 mV,
+    # ffe_post +4 moves h[2] by 4 h[1] / 16 = -12.5 mV from +20 mV to +7.5 mV
+    pulse = cursor_pulse({-1: 0.0125, 0: 0.1, 1: -0.05, 2: 0.02})
+    index, swing, equalised = equalised_cursors(pulse.cursors(1e-9), (-2, 4, 0))
+    at = dict(zip(index, equalised))
+    assert at[-1] == pytest.approx(0.0, abs=1e-9)
+    assert at[2] == pytest.approx(0.0075, abs=1e-9)
+    assert at[1] == pytest.approx(-0.05 + (-2 * 0.02 + 4 * 0.1) / 16, abs=1e-9)
+    swapped = dict(zip(index, equalised_cursors(pulse.cursors(1e-9), (4, -2, 0))[2]))
+    assert swapped[-1] == pytest.approx(0.0125 + 4 * 0.1 / 16, abs=1e-9)
+
+
+def test_residual_isi_counts_after_the_ffe():
+    pulse = cursor_pulse({-1: 0.0125, 0: 0.1, 1: -0.05, 2: 0.02, 3: -0.004})
+    quiet = Impairments(1e-4, 0.0)
+    raw = levels(pulse, 1e-9, NOMINAL_THRESHOLDS, quiet)
+    equalised = levels(pulse, 1e-9, NOMINAL_THRESHOLDS, quiet, (-2, 4, 0))
+    # After the FFE (ffe_pre -2, ffe_post +4): g[-2] = -2 x 12.5 / 16 = -1.5625,
+    # g[-1] = 0, g[2] = 20 + (-2 x -4 + 4 x -50) / 16 = 8, g[3] = -4 + 4 x 20 / 16
+    # = 1 and g[4] = 4 x -4 / 16 = -1 mV, each counted at half its swing
+    assert raw["isi"] == pytest.approx((0.0125 + 0.02 + 0.004) / 2, abs=1e-9)
+    assert equalised["isi"] == pytest.approx((1.5625 + 8 + 1 + 1) / 2 * 1e-3, abs=1e-9)
+    assert equalised["cursor2"] == pytest.approx(0.008, abs=1e-9)
+
+
+def test_threshold_rows_of_each_slice():
+    rows = np.vstack([NOMINAL_THRESHOLDS, NOMINAL_THRESHOLDS + 0.005])
+    picked = per_sample(rows, np.array([4, 5, 6]))
+    assert np.allclose(picked[1], NOMINAL_THRESHOLDS + 0.005)
+    assert np.allclose(picked[0], NOMINAL_THRESHOLDS)
+    with pytest.raises(ValueError):
+        per_sample(np.zeros((3, 7)), np.array([0, 1]))
+
+
+def test_tail_counts_the_worse_slice_against_its_taps():
+    pulse = cursor_pulse({0: 0.1, 1: -0.1})
+    quiet = Impairments(1e-4, 0.0)
+    rows = np.vstack([NOMINAL_THRESHOLDS, NOMINAL_THRESHOLDS])
+    rows[1, 4] += 0.006
+    budget = levels(pulse, 1e-9, rows, quiet, taps_v=NOMINAL_THRESHOLDS)
+    assert budget["tail"] == pytest.approx(7.034 * budget["sigma"] + budget["isi"] + 0.006, abs=1e-9)
+
+
+def test_long_run_reads_each_slice_with_its_own_thresholds():
+    # slice 1's comparators 100 mV high: its 0-level samples after a 1 read as 0s
+    pulse = synthetic(BEST_LF)
+    phase = pulse.main_cursor_time()
+    rows = np.vstack([NOMINAL_THRESHOLDS, NOMINAL_THRESHOLDS])
+    good = long_run(pulse, phase, rows, IMPAIRMENTS, (0, 0, -48), 20000, 1)
+    rows[1] += 0.100
+    bad = long_run(pulse, phase, rows, IMPAIRMENTS, (0, 0, -48), 20000, 1)
+    assert good[0] == 0
+    assert bad[0] > 100

@@ -22,10 +22,21 @@ namespace {
 // -----------------------------------------------------------------------------
 
 constexpr int ResetCycles   = 32;  // ck0 cycles with rst_n low (4 word clocks)
-constexpr int LeadWords     = 2;   // idle words between reset release and data
+constexpr int RegisterRise  = 2;   // first word_clock rise with the word reset released
+constexpr int LeadWords     = 12;  // idle words between reset release and data
 constexpr int WordOffset    = 3;   // ck0 cycles from a word_clock rise to a word's first line
 constexpr int DecisionRise  = 6;   // word_clock rises from there to the word's decisions
 constexpr int CyclesPerWord = 8;
+
+// register map
+constexpr int Control      = 0x00;
+constexpr int Status       = 0x01;
+constexpr int DfeTap       = 0x16;
+constexpr int FfePre       = 0x17;
+constexpr int FfePost      = 0x18;
+constexpr int Manual       = 0x0001;
+constexpr int RunLoops     = 0x0004;
+constexpr int WriteError   = 0x0040;
 
 struct Options {
   std::string capture;
@@ -37,6 +48,11 @@ struct Options {
 struct Line {
   uint8_t slice0;
   uint8_t slice1;
+};
+
+struct Access {
+  int address;
+  int data;
 };
 
 [[noreturn]] void fail(const std::string& message) {
@@ -75,7 +91,7 @@ Options parse_options(int argc, char** argv) {
       options.ffe_post = parse_code(name, value, -32, 31);
       seen[2] = true;
     } else if (name == "--dfe-tap") {
-      options.dfe_tap = parse_code(name, value, -128, 127);
+      options.dfe_tap = parse_code(name, value, -128, 0);
       seen[3] = true;
     } else {
       fail("unknown option " + name);
@@ -136,27 +152,46 @@ int main(int argc, char** argv) {
   const Options           options = parse_options(argc, argv);
   const std::vector<Line> capture = read_capture(options.capture);
 
-  // Idle lines (all comparators low, code 0) go in front so that the last
-  // line ends a word and the PRBS counters stop on it.
+  // The last line is only the pre-cursor neighbour of the bit before it, so
+  // it is never decided or counted. Idle lines (all comparators low, code 0)
+  // go in front so that the line before it ends a word, and the PRBS counters
+  // stop there.
   const int lines_total = static_cast<int>(capture.size());
-  const int padding     = (CyclesPerWord - lines_total % CyclesPerWord) % CyclesPerWord;
-  const int words       = (padding + lines_total) / CyclesPerWord;
+  const int decided     = lines_total - 1;
+  if (decided < 1) fail(options.capture + " holds one data line: nothing to decide");
+  const int padding = (CyclesPerWord - decided % CyclesPerWord) % CyclesPerWord;
+  const int words   = (padding + decided) / CyclesPerWord;
+
+  // Manual mode, then the taps as 16-bit two's complement; each is read back
+  const std::vector<Access> writes = {
+      {Control, Manual | RunLoops},
+      {FfePre,  options.ffe_pre & 0xFFFF},
+      {FfePost, options.ffe_post & 0xFFFF},
+      {DfeTap,  options.dfe_tap & 0xFFFF},
+  };
+  const std::vector<Access> reads = {
+      {Status,  0},
+      {FfePre,  options.ffe_pre & 0xFFFF},
+      {FfePost, options.ffe_post & 0xFFFF},
+      {DfeTap,  options.dfe_tap & 0xFFFF},
+  };
+  const long read_rise = RegisterRise + static_cast<long>(writes.size()) + 1;
 
   const auto context = std::make_unique<VerilatedContext>();
   context->commandArgs(argc, argv);
   const auto top = std::make_unique<Vrx_top>(context.get());
 
-  top->ffe_pre  = static_cast<uint8_t>(options.ffe_pre) & 0x3F;
-  top->ffe_post = static_cast<uint8_t>(options.ffe_post) & 0x3F;
-  top->dfe_tap  = static_cast<uint8_t>(options.dfe_tap);
-  top->therm0   = 0;
-  top->therm1   = 0;
-  top->ck0      = 0;
-  top->ck180    = 0;
-  top->rst_n    = 0;
+  top->reg_addr  = Status;
+  top->reg_wdata = 0;
+  top->reg_write = 0;
+  top->therm0    = 0;
+  top->therm1    = 0;
+  top->ck0       = 0;
+  top->ck180     = 0;
+  top->rst_n     = 0;
   top->eval();
 
-  std::vector<int> decided;
+  std::vector<int> bits_out;
   long             cycle      = 0;
   long             first_rise = -1;
   long             data_start = -1;
@@ -181,7 +216,8 @@ int main(int argc, char** argv) {
     // Word w of the padded capture starts WordOffset cycles after rise
     // LeadWords + w, is in rx_deser's word register after rise LeadWords + w + 2
     // and leaves rx_dfe after rise LeadWords + w + 6. The PRBS counters have
-    // checked the last word one rise later.
+    // checked the last decided word one rise later, and the word holding the
+    // last line not yet.
     if (!word_before && top->word_clock) {
       if (first_rise < 0) {
         first_rise = cycle;
@@ -190,8 +226,30 @@ int main(int argc, char** argv) {
       const long rise = (cycle - first_rise) / CyclesPerWord;
       const long word = rise - LeadWords - DecisionRise;
       if (word >= 0 && word < words)
-        for (int n = 0; n < 16; n++) decided.push_back((top->decisions >> n) & 1);
+        for (int n = 0; n < 16; n++) bits_out.push_back((top->decisions >> n) & 1);
       done = word == words;
+
+      // register port: one write a word clock, taken at the next rise
+      const long write = rise - RegisterRise;
+      top->reg_write = 0;
+      if (write >= 0 && write < static_cast<long>(writes.size())) {
+        top->reg_addr  = static_cast<uint8_t>(writes[static_cast<size_t>(write)].address);
+        top->reg_wdata = static_cast<uint16_t>(writes[static_cast<size_t>(write)].data);
+        top->reg_write = 1;
+      }
+      const long read = rise - read_rise;
+      if (read >= 0 && read < static_cast<long>(reads.size())) {
+        const Access& access = reads[static_cast<size_t>(read)];
+        top->reg_addr = static_cast<uint8_t>(access.address);
+        top->eval();
+        const int value = top->reg_rdata;
+        if (access.address == Status) {
+          if (value & WriteError) fail("rx_top refused a register write");
+        } else if (value != access.data) {
+          fail("register " + std::to_string(access.address) + " reads " + std::to_string(value) +
+               " after writing " + std::to_string(access.data));
+        }
+      }
     }
 
     // slice 0 latch output changes 60 to 80 ps after ck0, held past ck180
@@ -214,9 +272,9 @@ int main(int argc, char** argv) {
   // ---------------------------------------------------------------------------
 
   std::string bits;
-  for (size_t n = 2 * static_cast<size_t>(padding); n < decided.size(); n++)
-    bits.push_back(decided[n] ? '1' : '0');
-  if (bits.size() != 2 * capture.size()) fail("decision count does not match the capture");
+  for (size_t n = 2 * static_cast<size_t>(padding); n < bits_out.size(); n++)
+    bits.push_back(bits_out[n] ? '1' : '0');
+  if (bits.size() != 2 * static_cast<size_t>(decided)) fail("decision count does not match the capture");
 
   std::printf("decisions = %s\n", bits.c_str());
   std::printf("prbs_errors = %u\n", top->prbs_errors);

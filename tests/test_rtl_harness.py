@@ -45,22 +45,27 @@ def run(tmp_path, thermometer, ffe_pre=0, ffe_post=0, dfe_tap=DICODE_TAP):
     return decisions, int(figures["prbs_errors"]), int(figures["prbs_bits"]), int(figures["prbs_lock"])
 
 
-def reference_decisions(thermometer, ffe_pre, ffe_post, dfe_tap, idle=8):
-    """Decisions of the DSP equations, with code 0 before and after the capture.
+def reference_decisions(thermometer, ffe_pre, ffe_post, dfe_tap, idle=8, after=None):
+    """Decisions of the DSP equations for every line but the last.
 
-    The harness drives code 0 before and after the data, so x = -7 there. The
-    DFE state at the first sample is the settled decision on that idle level;
-    an idle level on which the DFE toggles is refused, because the state would
-    then depend on the length of the idle run.
+    The harness drives code 0 before the data, so x = -7 there, and the last
+    line only serves as the neighbour of the sample before it. The DFE state
+    at the first sample is the settled decision on the idle level; an idle
+    level on which the DFE toggles is refused, because the state would then
+    depend on the length of the idle run. With after = -7 every sample is
+    decided, the last one against code 0, as a harness that decides the last
+    line would.
     """
     x = dsp.symbols(dsp.encode(thermometer))
-    padded = np.concatenate([np.full(idle, -7), x, [-7]])
+    tail = [] if after is None else [after]
+    padded = np.concatenate([np.full(idle, -7), x, tail])
     idle_y = dsp.MAIN_TAP * -7 + (ffe_pre + ffe_post) * -7
     settled = dsp.dfe_reference([idle_y] * 3, dfe_tap)
     if settled[1] != settled[2]:
         raise ValueError("the DFE toggles on the idle level")
     y = dsp.ffe(padded, ffe_pre, ffe_post)
-    return dsp.dfe_reference(y[idle - 2:], dfe_tap, previous=settled[2])[1:]
+    decisions = dsp.dfe_reference(y[idle - 2:], dfe_tap, previous=settled[2])[1:]
+    return decisions if after is not None else decisions[:-1]
 
 
 def reference_checker(decisions, previous):
@@ -88,10 +93,11 @@ def dicode_capture(bits, previous):
     return (voltage[:, None] > THRESHOLDS).astype(np.uint8)
 
 
-def prbs_segment(count):
-    """count PRBS7 bits starting right after a 0, and that 0."""
+def prbs_segment(count, last=None):
+    """count PRBS7 bits starting right after a 0 (and ending on last), and that 0."""
     sequence = prbs7(count + 254)
-    start = next(n for n in range(1, 128) if sequence[n - 1] == 0)
+    start = next(n for n in range(1, 128)
+                 if sequence[n - 1] == 0 and last in (None, sequence[n + count - 1]))
     return sequence[start:start + count], 0
 
 
@@ -107,10 +113,26 @@ def test_dicode_levels_quantise_to_codes_6_3_0():
 def test_prbs7_dicode_decodes_error_free(tmp_path):
     bits, previous = prbs_segment(254)            # 127 lines, not a whole word
     decisions, errors, checked, lock = run(tmp_path, dicode_capture(bits, previous))
-    assert np.array_equal(decisions, bits)
+    assert np.array_equal(decisions, bits[:-2])
     assert (errors, lock) == (0, 1)
     assert checked == reference_checker(decisions, 0)[1]
-    assert checked >= len(bits) - 7
+    assert checked >= len(decisions) - 7
+
+
+def test_last_line_is_only_a_neighbour(tmp_path):
+    # With ffe_pre = -10 every sample decides right against its true neighbour,
+    # but a 0 decided against code 0 after the capture reads -64 + 70 and
+    # turns to 1. The last line is not decided, so no false error is counted.
+    bits, previous = prbs_segment(254, last=0)
+    thermometer = dicode_capture(bits, previous)
+    decided_last = reference_decisions(thermometer, -10, 0, DICODE_TAP, after=-7)
+    assert decided_last[-1] != bits[-1]
+    assert np.array_equal(decided_last[:-1], bits[:-1])
+
+    decisions, errors, checked, lock = run(tmp_path, thermometer, ffe_pre=-10)
+    assert np.array_equal(decisions, bits[:-2])
+    assert (errors, lock) == (0, 1)
+    assert checked == reference_checker(decisions, 0)[1]
 
 
 def test_flipped_sample_before_a_one_gives_one_error(tmp_path):
@@ -122,7 +144,7 @@ def test_flipped_sample_before_a_one_gives_one_error(tmp_path):
     n = next(n for n in range(120, 250) if (bits[n - 1], bits[n], bits[n + 1]) == (0, 0, 1))
     thermometer[n] = 1
     decisions, errors, checked, lock = run(tmp_path, thermometer)
-    assert list(np.flatnonzero(decisions != bits)) == [n]
+    assert list(np.flatnonzero(decisions != bits[:-2])) == [n]
     assert (errors, lock) == (1, 1)
     assert checked == reference_checker(decisions, 0)[1]
 
@@ -138,20 +160,21 @@ def test_flipped_sample_in_a_run_of_zeros_gives_a_burst(tmp_path):
     thermometer[n] = 1
     decisions, errors, _, lock = run(tmp_path, thermometer)
     assert length >= 4
-    assert list(np.flatnonzero(decisions != bits)) == list(range(n, n + length))
+    assert list(np.flatnonzero(decisions != bits[:-2])) == list(range(n, n + length))
     assert (errors, lock) == (length, 1)
 
 
-def test_wrong_tap_sign_gives_errors(tmp_path):
+def test_wrong_tap_sign_is_refused(tmp_path):
+    # The register block takes no dfe_tap above 0, so the harness can't set +48
     bits, previous = prbs_segment(254)
-    decisions, errors, checked, lock = run(tmp_path, dicode_capture(bits, previous), dfe_tap=-DICODE_TAP)
-
-    # +48 makes every decision the inverse of the one before, so the checker
-    # never locks and half of the bits are wrong
-    wrong = np.count_nonzero(decisions != bits)
-    assert wrong > len(bits) // 4
-    assert not (lock == 1 and errors == 0)
-    assert (errors, checked, lock) == reference_checker(decisions, 0)
+    path = tmp_path / "capture.txt"
+    thermometer = dicode_capture(bits, previous)
+    write_capture(path, thermometer[0::2], thermometer[1::2])
+    result = subprocess.run([str(HARNESS), "--capture", str(path), "--ffe-pre", "0",
+                             "--ffe-post", "0", "--dfe-tap", str(-DICODE_TAP)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "decisions" not in result.stdout
 
 
 # ------------------------------------------------------------------------------
@@ -160,17 +183,18 @@ def test_wrong_tap_sign_gives_errors(tmp_path):
 
 @pytest.mark.parametrize("seed, lines, ffe_pre, ffe_post, dfe_tap", [
     (1, 61,   5,  -7,  -30),
-    (2, 64,  -9,  12,   40),
-    (3, 100, -32, -32, 127),
+    (2, 64,  -9,  12,  -40),
+    (3, 100, -32, -32, -127),
     (4, 37,  31,  31, -128),
-    (5, 1,   -3,   9,  -20),
+    (5, 2,   -3,   9,  -20),
+    (6, 65,  17,  -4,    0),
 ])
 def test_random_codes_match_equations(tmp_path, seed, lines, ffe_pre, ffe_post, dfe_tap):
     rng = np.random.default_rng(seed)
     thermometer = rng.integers(0, 2, size=(2 * lines, 7)).astype(np.uint8)
     expected = reference_decisions(thermometer, ffe_pre, ffe_post, dfe_tap)
     decisions, *_ = run(tmp_path, thermometer, ffe_pre, ffe_post, dfe_tap)
-    assert len(decisions) == 2 * lines
+    assert len(decisions) == 2 * (lines - 1)
     assert np.array_equal(decisions, expected)
 
 
@@ -184,6 +208,7 @@ def test_reference_refuses_a_toggling_idle_level():
 # ------------------------------------------------------------------------------
 
 GOOD_LINE = "0001111 0000111\n"
+GOOD_CAPTURE = GOOD_LINE + "0000011 0111111\n"
 
 
 @pytest.mark.parametrize("text", [
@@ -193,6 +218,7 @@ GOOD_LINE = "0001111 0000111\n"
     GOOD_LINE + "0001111 0000111 0000011\n",   # extra field
     "# comments only\n",                       # no data lines
     "",                                        # empty file
+    "# one line\n" + GOOD_LINE,                # nothing to decide
 ])
 def test_garbled_capture_fails(tmp_path, text):
     path = tmp_path / "garbled.txt"
@@ -224,10 +250,20 @@ def test_missing_capture_fails(tmp_path):
     assert "decisions" not in result.stdout
 
 
+def test_two_line_capture_decides_one_line(tmp_path):
+    path = tmp_path / "capture.txt"
+    path.write_text(GOOD_CAPTURE)
+    result = subprocess.run([str(HARNESS), "--capture", str(path), "--ffe-pre", "0",
+                             "--ffe-post", "0", "--dfe-tap", "0"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "decisions = 10"
+
+
 @pytest.mark.parametrize("options", [
     ["--ffe-pre", "32", "--ffe-post", "0", "--dfe-tap", "0"],      # out of range
     ["--ffe-pre", "0", "--ffe-post", "-33", "--dfe-tap", "0"],
-    ["--ffe-pre", "0", "--ffe-post", "0", "--dfe-tap", "128"],
+    ["--ffe-pre", "0", "--ffe-post", "0", "--dfe-tap", "-129"],
+    ["--ffe-pre", "0", "--ffe-post", "0", "--dfe-tap", "1"],       # refused by the register
     ["--ffe-pre", "1.5", "--ffe-post", "0", "--dfe-tap", "0"],     # not an integer
     ["--ffe-pre", "0", "--ffe-post", "0"],                         # missing tap
     ["--ffe-pre", "0", "--ffe-post", "0", "--dfe-tap", "0", "--gain", "1"],
@@ -235,7 +271,7 @@ def test_missing_capture_fails(tmp_path):
 ])
 def test_bad_option_fails(tmp_path, options):
     path = tmp_path / "capture.txt"
-    path.write_text(GOOD_LINE)
+    path.write_text(GOOD_CAPTURE)
     result = subprocess.run([str(HARNESS), "--capture", str(path)] + options,
                             capture_output=True, text=True)
     assert result.returncode != 0

@@ -14,7 +14,7 @@ VERILATOR     ?= verilator
 YOSYS         ?= yosys
 PYTHON        ?= python3
 
-.PHONY: rtl-harness rtl-benches rtl-lint rtl-synth rtl-test
+.PHONY: rtl-harness rtl-benches rtl-lint rtl-synth rtl-test reset
 
 # ------------------------------------------------------------------------------
 # Lane harness
@@ -71,3 +71,10 @@ rtl-synth:
 
 rtl-test: $(RTL_HARNESS) rtl-benches
 	$(PYTHON) -m pytest -q tests/test_rtl_*.py
+
+# ------------------------------------------------------------------------------
+# Reset test (Icarus, four-state)
+# ------------------------------------------------------------------------------
+
+reset:
+	$(PYTHON) -m benches.reset

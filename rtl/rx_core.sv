@@ -125,9 +125,9 @@ module rx_core (
   // A word is in the thermometer register at rise k, its codes at k + 1, its
   // FFE outputs at k + 3 and its decisions at k + 4. The loops see all four at
   // k + 4: codes three words late, FFE outputs one, comparator 3's bits four.
-  always_comb
-    for (int n = 0; n < 16; n++)
-      comparator_now[n] = thermometer[n][3];
+  for (genvar n = 0; n < 16; n++) begin : comparator_bits
+    assign comparator_now[n] = thermometer[n][3];
+  end
 
   always_ff @(posedge word_clock or negedge word_rst_n)
     if (!word_rst_n) begin

@@ -62,13 +62,24 @@ module rx_trim (
   // Votes: bit k of sample n belongs to comparator 7 (n mod 2) + k
   // ---------------------------------------------------------------------------
 
-  always_comb
-    for (int slice = 0; slice < 2; slice++)
-      for (int k = 0; k < 7; k++) begin
-        ones[7*slice + k] = '0;
-        for (int m = 0; m < 8; m++)
-          ones[7*slice + k] = ones[7*slice + k] + {3'b000, thermometer[2*m + slice][k]};
+  for (genvar slice = 0; slice < 2; slice++) begin : slice_votes
+    for (genvar k = 0; k < 7; k++) begin : comparator_votes
+      logic [7:0] column;
+      logic [3:0] count;
+
+      for (genvar m = 0; m < 8; m++) begin : samples
+        assign column[m] = thermometer[2*m + slice][k];
       end
+
+      always_comb begin
+        count = '0;
+        for (int m = 0; m < 8; m++)
+          count = count + {3'b000, column[m]};
+      end
+
+      assign ones[7*slice + k] = count;
+    end
+  end
 
   // ---------------------------------------------------------------------------
   // Searches

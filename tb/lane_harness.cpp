@@ -29,14 +29,14 @@ constexpr int DecisionRise  = 6;   // word_clock rises from there to the word's 
 constexpr int CyclesPerWord = 8;
 
 // register map
-constexpr int Control      = 0x00;
-constexpr int Status       = 0x01;
-constexpr int DfeTap       = 0x16;
-constexpr int FfePre       = 0x17;
-constexpr int FfePost      = 0x18;
-constexpr int Manual       = 0x0001;
-constexpr int RunLoops     = 0x0004;
-constexpr int WriteError   = 0x0040;
+constexpr int Control       = 0x00;
+constexpr int Status        = 0x01;
+constexpr int DfeTap        = 0x16;
+constexpr int FfePre        = 0x17;
+constexpr int FfePost       = 0x18;
+constexpr int Manual        = 0x0001;
+constexpr int RunLoops      = 0x0004;
+constexpr int WriteError    = 0x0040;
 
 struct Options {
   std::string capture;
@@ -157,12 +157,12 @@ int main(int argc, char** argv) {
   // go in front so that the line before it ends a word, and the PRBS counters
   // stop there.
   const int lines_total = static_cast<int>(capture.size());
-  const int decided     = lines_total - 1;
-  if (decided < 1) fail(options.capture + " holds one data line: nothing to decide");
-  const int padding = (CyclesPerWord - decided % CyclesPerWord) % CyclesPerWord;
-  const int words   = (padding + decided) / CyclesPerWord;
+  const int lines_decided = lines_total - 1;
+  if (lines_decided < 1) fail(options.capture + " holds one data line, so nothing to decide");
+  const int padding = (CyclesPerWord - lines_decided % CyclesPerWord) % CyclesPerWord;
+  const int words   = (padding + lines_decided) / CyclesPerWord;
 
-  // Manual mode, then the taps as 16-bit two's complement; each is read back
+  // manual mode and the taps as 16-bit two's complement, each read back
   const std::vector<Access> writes = {
       {Control, Manual | RunLoops},
       {FfePre,  options.ffe_pre & 0xFFFF},
@@ -191,7 +191,7 @@ int main(int argc, char** argv) {
   top->rst_n     = 0;
   top->eval();
 
-  std::vector<int> bits_out;
+  std::vector<int> decided;
   long             cycle      = 0;
   long             first_rise = -1;
   long             data_start = -1;
@@ -226,7 +226,7 @@ int main(int argc, char** argv) {
       const long rise = (cycle - first_rise) / CyclesPerWord;
       const long word = rise - LeadWords - DecisionRise;
       if (word >= 0 && word < words)
-        for (int n = 0; n < 16; n++) bits_out.push_back((top->decisions >> n) & 1);
+        for (int n = 0; n < 16; n++) decided.push_back((top->decisions >> n) & 1);
       done = word == words;
 
       // register port: one write a word clock, taken at the next rise
@@ -272,9 +272,10 @@ int main(int argc, char** argv) {
   // ---------------------------------------------------------------------------
 
   std::string bits;
-  for (size_t n = 2 * static_cast<size_t>(padding); n < bits_out.size(); n++)
-    bits.push_back(bits_out[n] ? '1' : '0');
-  if (bits.size() != 2 * static_cast<size_t>(decided)) fail("decision count does not match the capture");
+  for (size_t n = 2 * static_cast<size_t>(padding); n < decided.size(); n++)
+    bits.push_back(decided[n] ? '1' : '0');
+  if (bits.size() != 2 * static_cast<size_t>(lines_decided))
+    fail("decision count does not match the capture");
 
   std::printf("decisions = %s\n", bits.c_str());
   std::printf("prbs_errors = %u\n", top->prbs_errors);

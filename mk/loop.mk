@@ -1,0 +1,33 @@
+# ==============================================================================
+# loop.mk : cocotb simulator of rx_top with the plant in the loop
+# ==============================================================================
+
+PYTHON       ?= python3
+VERILATOR    ?= verilator
+LOOP_BUILD   := build/rtl/loop
+LOOP_SIM     := $(LOOP_BUILD)/rx_loop_tb
+COCOTB_SHARE  = $(shell cocotb-config --share)
+COCOTB_LIBS   = $(shell cocotb-config --lib-dir)
+
+.PHONY: rtl-loop logic
+
+rtl-loop: $(LOOP_SIM)
+
+# RTL_SOURCES is set in rtl.mk, which is read after this file.
+# Only the top-level ports are reached through VPI, so nothing is made public
+# and Verilator optimises the core as it would for the lane harness.
+.SECONDEXPANSION:
+$(LOOP_SIM): $$(RTL_SOURCES) tb/rx_loop_tb.sv tb/rx_loop_tb.vlt mk/loop.mk
+	@mkdir -p $(LOOP_BUILD)
+	$(VERILATOR) --cc --exe --build -j 2 --vpi --top-module rx_loop_tb --prefix Vtop \
+	    --timescale 1ps/1ps -Mdir $(LOOP_BUILD)/obj -o $(abspath $(LOOP_SIM)) \
+	    -LDFLAGS "-Wl,-rpath,$(COCOTB_LIBS) -L$(COCOTB_LIBS) -lcocotbvpi_verilator" \
+	    tb/rx_loop_tb.vlt $(COCOTB_SHARE)/lib/verilator/verilator.cpp $(RTL_SOURCES) tb/rx_loop_tb.sv \
+	    > $(LOOP_BUILD)/build.log 2>&1 || { cat $(LOOP_BUILD)/build.log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Logic bench
+# ------------------------------------------------------------------------------
+
+logic: rtl-loop
+	$(PYTHON) -m benches.logic

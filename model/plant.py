@@ -1,0 +1,279 @@
+# ==============================================================================
+# plant.py : analog lane as the logic sees it
+# ==============================================================================
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from model.dsp import COMPARATORS
+from model.prbs import prbs31
+
+FORMAT      = "noachian-rx plant 1"
+WORD        = 16
+SLICES      = 2
+TRIM_CODES  = 64
+LEAD        = 256           # bits sent before sample 0, longest cursor history
+ARRAYS      = ("one", "zero", "one_slope", "zero_slope")
+CODE_RANGES = {"pk_gain": (0, 7), "lf_gain": (0, 15), "offset": (0, 63), "trim": (0, 63)}
+
+
+class PlantError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Parameter checks
+# ------------------------------------------------------------------------------
+
+def keys_of(table, expected, where):
+    if not isinstance(table, dict):
+        raise PlantError(f"{where}: not a table")
+    missing = set(expected) - set(table)
+    extra = set(table) - set(expected)
+    if missing:
+        raise PlantError(f"{where}: missing {', '.join(sorted(missing))}")
+    if extra:
+        raise PlantError(f"{where}: unknown {', '.join(sorted(extra))}")
+
+
+def number(table, key, where):
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise PlantError(f"{where}.{key}: not a number")
+    return float(value)
+
+
+def code(table, key, where, limits):
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, int) or not limits[0] <= value <= limits[1]:
+        raise PlantError(f"{where}.{key}: not a code in {limits[0]}..{limits[1]}")
+    return value
+
+
+def array(table, key, where, length):
+    values = table[key]
+    if not isinstance(values, list) or len(values) != length:
+        raise PlantError(f"{where}.{key}: expected {length} values")
+    result = np.array(values, dtype=float)
+    if not np.all(np.isfinite(result)):
+        raise PlantError(f"{where}.{key}: not every value is a number")
+    return result
+
+
+def check_code(name, value):
+    low, high = CODE_RANGES[name]
+    if not low <= value <= high:
+        raise PlantError(f"{name} = {value} outside {low}..{high}")
+
+
+# ------------------------------------------------------------------------------
+# Plant parameters
+# ------------------------------------------------------------------------------
+
+class Plant:
+    """Cursors, offset and comparators of one lane at one corner."""
+
+    def __init__(self, table):
+        keys_of(table, ("format", "source", "ui_s", "phase_s", "noise_v", "jitter_s",
+                        "cursors", "offset", "comparators"), "plant")
+        if table["format"] != FORMAT:
+            raise PlantError(f"plant: format is {table['format']!r}, expected {FORMAT!r}")
+        if not isinstance(table["source"], str):
+            raise PlantError("plant.source: not text")
+        self.source = table["source"]
+        self.ui = number(table, "ui_s", "plant")
+        self.phase = number(table, "phase_s", "plant")
+        self.noise = number(table, "noise_v", "plant")
+        self.jitter = number(table, "jitter_s", "plant")
+        if self.noise < 0 or self.jitter < 0:
+            raise PlantError("plant: negative noise or jitter")
+
+        # cursors
+        cursors = table["cursors"]
+        keys_of(cursors, ("pk_gain", "lf_gain", "index") + ARRAYS + ("per_pk_gain", "per_lf_gain"),
+                "cursors")
+        self.pk_anchor = code(cursors, "pk_gain", "cursors", CODE_RANGES["pk_gain"])
+        self.lf_anchor = code(cursors, "lf_gain", "cursors", CODE_RANGES["lf_gain"])
+        index = cursors["index"]
+        if (not isinstance(index, list) or not index
+                or not all(isinstance(k, int) and not isinstance(k, bool) for k in index)):
+            raise PlantError("cursors.index: not a list of whole numbers")
+        self.index = np.array(index)
+        if np.any(np.diff(self.index) != 1) or not self.index[0] <= 0 <= self.index[-1]:
+            raise PlantError("cursors.index: not consecutive through cursor 0")
+        if self.index[0] < -LEAD or self.index[-1] > LEAD:
+            raise PlantError(f"cursors.index: reaches beyond {LEAD} UI")
+        length = len(self.index)
+        self.anchor = {name: array(cursors, name, "cursors", length) for name in ARRAYS}
+        self.per_code = {}
+        for axis in ("per_pk_gain", "per_lf_gain"):
+            keys_of(cursors[axis], ARRAYS, f"cursors.{axis}")
+            self.per_code[axis] = {name: array(cursors[axis], name, f"cursors.{axis}", length)
+                                   for name in ARRAYS}
+
+        # offset at the ADC input
+        offset = table["offset"]
+        keys_of(offset, ("volts", "offset_code", "lf_gain", "per_offset_code", "per_lf_gain"),
+                "offset")
+        self.offset_volts = number(offset, "volts", "offset")
+        self.offset_code = code(offset, "offset_code", "offset", CODE_RANGES["offset"])
+        self.offset_lf_gain = code(offset, "lf_gain", "offset", CODE_RANGES["lf_gain"])
+        self.per_offset_code = number(offset, "per_offset_code", "offset")
+        self.offset_per_lf_gain = number(offset, "per_lf_gain", "offset")
+
+        # comparators
+        comparators = table["comparators"]
+        keys_of(comparators, ("taps", "thresholds", "code", "transfer", "mission_error"),
+                "comparators")
+        self.taps = array(comparators, "taps", "comparators", COMPARATORS)
+        self.thresholds = array(comparators, "thresholds", "comparators", SLICES * COMPARATORS)
+        self.trim_code = code(comparators, "code", "comparators", CODE_RANGES["trim"])
+        self.transfer = array(comparators, "transfer", "comparators", TRIM_CODES)
+        self.mission_error = array(comparators, "mission_error", "comparators",
+                                   SLICES * COMPARATORS)
+
+    # --------------------------------------------------------------------------
+    # Values at given codes
+    # --------------------------------------------------------------------------
+
+    def cursors(self, pk_gain, lf_gain):
+        """Cursor arrays at (pk_gain, lf_gain), affine about the anchor codes."""
+        check_code("pk_gain", pk_gain)
+        check_code("lf_gain", lf_gain)
+        pk_steps = pk_gain - self.pk_anchor
+        lf_steps = lf_gain - self.lf_anchor
+        result = {"index": self.index}
+        for name in ARRAYS:
+            result[name] = (self.anchor[name] + pk_steps * self.per_code["per_pk_gain"][name]
+                            + lf_steps * self.per_code["per_lf_gain"][name])
+        return result
+
+    def offset(self, offset_code, lf_gain):
+        """Offset at the ADC input, V."""
+        check_code("offset", offset_code)
+        check_code("lf_gain", lf_gain)
+        return (self.offset_volts + (offset_code - self.offset_code) * self.per_offset_code
+                + (lf_gain - self.offset_lf_gain) * self.offset_per_lf_gain)
+
+    def comparator_thresholds(self, trim, mission=True):
+        """Thresholds of comparators 0..13 at their trim codes, V."""
+        trim = np.asarray(trim, dtype=int)
+        if trim.shape != (SLICES * COMPARATORS,):
+            raise PlantError(f"expected {SLICES * COMPARATORS} trim codes")
+        if np.any((trim < 0) | (trim >= TRIM_CODES)):
+            raise PlantError("trim code outside 0..63")
+        thresholds = self.thresholds + self.transfer[trim] - self.transfer[self.trim_code]
+        return thresholds + self.mission_error if mission else thresholds
+
+    # --------------------------------------------------------------------------
+    # JSON
+    # --------------------------------------------------------------------------
+
+    def to_dict(self):
+        per_axis = lambda axis: {name: self.per_code[axis][name].tolist() for name in ARRAYS}
+        return {
+            "format":   FORMAT,
+            "source":   self.source,
+            "ui_s":     self.ui,
+            "phase_s":  self.phase,
+            "noise_v":  self.noise,
+            "jitter_s": self.jitter,
+            "cursors": dict(
+                {"pk_gain": self.pk_anchor, "lf_gain": self.lf_anchor,
+                 "index": self.index.tolist()},
+                **{name: self.anchor[name].tolist() for name in ARRAYS},
+                per_pk_gain=per_axis("per_pk_gain"), per_lf_gain=per_axis("per_lf_gain")),
+            "offset": {"volts": self.offset_volts, "offset_code": self.offset_code,
+                       "lf_gain": self.offset_lf_gain, "per_offset_code": self.per_offset_code,
+                       "per_lf_gain": self.offset_per_lf_gain},
+            "comparators": {"taps": self.taps.tolist(), "thresholds": self.thresholds.tolist(),
+                            "code": self.trim_code, "transfer": self.transfer.tolist(),
+                            "mission_error": self.mission_error.tolist()},
+        }
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            table = json.loads(Path(path).read_text())
+        except json.JSONDecodeError as error:
+            raise PlantError(f"{path}: {error}") from error
+        return cls(table)
+
+
+# ------------------------------------------------------------------------------
+# Plant in operation
+# ------------------------------------------------------------------------------
+
+class PlantRun:
+    """Thermometer words from the codes that the logic drives, word by word.
+
+    Sample n of the run decides on bit LEAD + n of a PRBS31 stream; even samples
+    go to slice 0 (ck0), odd ones to slice 1. The plant may be swapped while
+    running: the data and the noise go on.
+    """
+
+    def __init__(self, plant, seed):
+        self.plant = plant
+        self.rng = np.random.default_rng(seed)
+        self.bits = prbs31(LEAD + 64 * WORD)
+        self.samples = 0
+        self.cache = {}
+
+    def swap(self, plant):
+        self.plant = plant
+        self.cache = {}
+
+    @property
+    def sent(self):
+        """Bits decided on so far, one a sample."""
+        return self.bits[LEAD:LEAD + self.samples]
+
+    def cached(self, key, make):
+        if key not in self.cache:
+            self.cache[key] = make()
+        return self.cache[key]
+
+    def word(self, pk_gain, lf_gain, offset, trim, cal_en=0, zero_en=0):
+        """16 samples x 7 comparators (q0..q6) at the given codes, as 0 and 1."""
+        plant = self.plant
+        first = self.samples
+        self.samples += WORD
+        if cal_en:
+            thresholds = self.cached(("cal", tuple(trim)), lambda: self.per_sample(
+                plant.comparator_thresholds(trim, mission=False)))
+            taps = np.tile(plant.taps, (WORD, 1))
+            noise = plant.noise * self.rng.standard_normal((WORD, COMPARATORS))
+            return (taps + noise > thresholds).astype(np.uint8)
+
+        thresholds = self.cached(("mission", tuple(trim)), lambda: self.per_sample(
+            plant.comparator_thresholds(trim)))
+        level = self.cached(("offset", offset, lf_gain), lambda: plant.offset(offset, lf_gain))
+        voltage = level + plant.noise * self.rng.standard_normal(WORD)
+        if not zero_en:
+            signal, slope = self.data(pk_gain, lf_gain, first)
+            voltage += signal + slope * plant.jitter * self.rng.standard_normal(WORD)
+        return (voltage[:, None] > thresholds).astype(np.uint8)
+
+    def per_sample(self, thresholds):
+        return np.tile(thresholds.reshape(SLICES, COMPARATORS), (WORD // SLICES, 1))
+
+    def data(self, pk_gain, lf_gain, first):
+        """Sum over the cursors of the bits around samples first .. first + 15."""
+        def weights():
+            cursors = self.plant.cursors(pk_gain, lf_gain)
+            return (self.plant.index, cursors["one"] - cursors["zero"], cursors["zero"].sum(),
+                    cursors["one_slope"] - cursors["zero_slope"], cursors["zero_slope"].sum())
+        index, step, base, slope_step, slope_base = self.cached(("cursors", pk_gain, lf_gain),
+                                                                weights)
+        stop = LEAD + first + WORD - index[0]
+        while stop > len(self.bits):
+            self.bits = prbs31(2 * len(self.bits))
+        window = self.bits[LEAD + first - index[-1]:stop].astype(float)
+        signal = np.convolve(window, step, "valid")
+        slope = np.convolve(window, slope_step, "valid")
+        return signal + base, slope + slope_base

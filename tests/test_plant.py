@@ -1,0 +1,206 @@
+# ==============================================================================
+# test_plant.py : analog lane as the logic sees it
+# ==============================================================================
+
+import copy
+import json
+
+import numpy as np
+import pytest
+
+from model.plant import LEAD, Plant, PlantError, PlantRun
+
+NOMINAL = [(k - 3) * 0.040 for k in range(7)]
+MIDDLE  = [32] * 14
+
+
+def table(**changes):
+    """A clean dicode plant: v = offset + 0.1 (s[n] - s[n-1]) / 2 at the anchor codes."""
+    plant = {
+        "format":   "noachian-rx plant 1",
+        "source":   "test: clean dicode",
+        "ui_s":     125e-12,
+        "phase_s":  1.795e-9,
+        "noise_v":  0.0,
+        "jitter_s": 0.0,
+        "cursors": {
+            "pk_gain": 2, "lf_gain": 8, "index": [0, 1],
+            "one": [0.05, -0.05], "zero": [-0.05, 0.05],
+            "one_slope": [0.0, 0.0], "zero_slope": [0.0, 0.0],
+            "per_pk_gain": {"one": [0.01, 0.002], "zero": [-0.01, -0.002],
+                            "one_slope": [0.0, 0.0], "zero_slope": [0.0, 0.0]},
+            "per_lf_gain": {"one": [0.0005, -0.003], "zero": [-0.0007, 0.004],
+                            "one_slope": [0.0, 0.0], "zero_slope": [0.0, 0.0]},
+        },
+        "offset": {"volts": 0.005, "offset_code": 32, "lf_gain": 8,
+                   "per_offset_code": 0.005, "per_lf_gain": 0.0},
+        "comparators": {
+            "taps": NOMINAL,
+            "thresholds": NOMINAL + NOMINAL,
+            "code": 32,
+            "transfer": [0.003 * (t - 32) for t in range(64)],
+            "mission_error": [0.0] * 14,
+        },
+    }
+    for path, value in changes.items():
+        place = plant
+        keys = path.split("__")
+        for key in keys[:-1]:
+            place = place[key]
+        place[keys[-1]] = value
+    return plant
+
+
+def thermometer(voltage, thresholds):
+    return np.array([[int(v > t) for t in thresholds] for v in voltage], dtype=np.uint8)
+
+
+# ------------------------------------------------------------------------------
+# Cursors and offset at the codes
+# ------------------------------------------------------------------------------
+
+def test_cursors_above_and_below_the_anchor():
+    plant = Plant(table())
+    above = plant.cursors(pk_gain=4, lf_gain=5)
+    assert above["one"] == pytest.approx([0.05 + 2 * 0.01 - 3 * 0.0005, -0.05 + 2 * 0.002 + 3 * 0.003])
+    assert above["zero"] == pytest.approx([-0.05 - 2 * 0.01 + 3 * 0.0007, 0.05 - 2 * 0.002 - 3 * 0.004])
+    below = plant.cursors(pk_gain=0, lf_gain=11)
+    assert below["one"] == pytest.approx([0.05 - 2 * 0.01 + 3 * 0.0005, -0.05 - 2 * 0.002 - 3 * 0.003])
+    assert below["zero"] == pytest.approx([-0.05 + 2 * 0.01 - 3 * 0.0007, 0.05 + 2 * 0.002 + 3 * 0.004])
+
+
+def test_offset_follows_both_codes():
+    plant = Plant(table(offset__per_lf_gain=-0.002))
+    assert plant.offset(34, 8) == pytest.approx(0.015)
+    assert plant.offset(32, 11) == pytest.approx(-0.001)
+    assert plant.offset(30, 5) == pytest.approx(0.001)
+
+
+def test_code_outside_its_range_fails():
+    plant = Plant(table())
+    with pytest.raises(PlantError):
+        plant.cursors(8, 8)
+    with pytest.raises(PlantError):
+        plant.offset(64, 8)
+
+
+# ------------------------------------------------------------------------------
+# Words in the three modes
+# ------------------------------------------------------------------------------
+
+def test_mission_word_of_a_clean_dicode():
+    # Comparator 3 of slice 1 sits 10 mV high, so a swapped slice fails
+    thresholds = NOMINAL + NOMINAL[:3] + [0.010] + NOMINAL[4:]
+    run = PlantRun(Plant(table(comparators__thresholds=thresholds)), seed=1)
+    words = np.concatenate([run.word(2, 8, 32, MIDDLE) for _ in range(16)])
+    bits = run.bits[LEAD - 1:LEAD + 256].astype(int)
+    step = bits[1:] - bits[:-1]
+
+    # levels -95, +5 and +105 mV against thresholds -120 .. +120 mV
+    expected = {(-1, 0): [1, 0, 0, 0, 0, 0, 0], (0, 0): [1, 1, 1, 1, 0, 0, 0],
+                (1, 0):  [1, 1, 1, 1, 1, 1, 0], (-1, 1): [1, 0, 0, 0, 0, 0, 0],
+                (0, 1):  [1, 1, 1, 0, 0, 0, 0], (1, 1):  [1, 1, 1, 1, 1, 1, 0]}
+    for n in range(256):
+        assert list(words[n]) == expected[(step[n], n % 2)], n
+    assert {(step[n], n % 2) for n in range(256)} == set(expected)
+
+
+def test_mission_error_moves_the_mission_threshold():
+    errors = [0.0] * 14
+    errors[3] = 0.008
+    run = PlantRun(Plant(table(comparators__mission_error=errors)), seed=1)
+    words = np.concatenate([run.word(2, 8, 32, MIDDLE) for _ in range(8)])
+    bits = run.sent.astype(int)
+    previous = np.concatenate([[run.bits[LEAD - 1]], bits[:-1]])
+    zero_level = bits == previous
+    even = np.arange(len(bits)) % 2 == 0
+    assert not words[zero_level & even, 3].any()
+    assert words[zero_level & ~even, 3].all()
+
+
+def test_cal_toggles_where_the_transfer_crosses_the_tap():
+    # comparator 2 of slice 1 sits 10.5 mV above its tap at code 32
+    thresholds = NOMINAL + NOMINAL
+    thresholds[9] += 0.0105
+    errors = [0.0] * 14
+    errors[9] = -0.05
+    plant = Plant(table(comparators__thresholds=thresholds, comparators__mission_error=errors))
+    run = PlantRun(plant, seed=1)
+    decided = []
+    for trim in range(64):
+        word = run.word(2, 8, 32, [trim] * 14, cal_en=1)
+        decided.append(int(word[1, 2]))
+        assert (word[1::2, 2] == word[1, 2]).all()
+    assert decided == [1] * 29 + [0] * 35
+
+
+def test_zero_mode_holds_the_data_off():
+    plant = Plant(table(cursors__one=[0.5, -0.5], cursors__zero=[-0.5, 0.5],
+                        offset__volts=0.002))
+    run = PlantRun(plant, seed=1)
+    for offset in range(25, 40):
+        word = run.word(2, 8, offset, MIDDLE, zero_en=1)
+        assert (word[:, 3] == int(offset >= 32)).all()
+        assert not word[:, 4].any() and word[:, 2].all()
+
+
+def test_noise_repeats_with_its_seed():
+    plant = Plant(table(noise_v=0.02, jitter_s=2.5e-12))
+    first, second = PlantRun(plant, seed=7), PlantRun(plant, seed=7)
+    for _ in range(5):
+        assert (first.word(2, 8, 32, MIDDLE) == second.word(2, 8, 32, MIDDLE)).all()
+    third = PlantRun(plant, seed=8)
+    assert any((first.word(2, 8, 32, MIDDLE) != third.word(2, 8, 32, MIDDLE)).any()
+               for _ in range(5))
+
+
+def test_swap_keeps_the_data_running():
+    run = PlantRun(Plant(table()), seed=1)
+    run.word(2, 8, 32, MIDDLE)
+    run.swap(Plant(table(offset__volts=0.3)))
+    assert run.word(2, 8, 32, MIDDLE)[:, :6].all()
+    assert len(run.sent) == 32
+
+
+# ------------------------------------------------------------------------------
+# JSON
+# ------------------------------------------------------------------------------
+
+def test_json_round_trip(tmp_path):
+    plant = Plant(table(noise_v=0.0025, comparators__mission_error=[0.001 * k for k in range(14)]))
+    path = tmp_path / "plant.json"
+    plant.save(path)
+    again = Plant.load(path)
+    assert again.to_dict() == plant.to_dict()
+    assert json.loads(path.read_text()) == table(
+        noise_v=0.0025, comparators__mission_error=[0.001 * k for k in range(14)])
+
+
+def test_missing_key_fails():
+    broken = table()
+    del broken["offset"]["per_lf_gain"]
+    with pytest.raises(PlantError, match="per_lf_gain"):
+        Plant(broken)
+
+
+def test_wrong_array_length_fails():
+    with pytest.raises(PlantError, match="transfer"):
+        Plant(table(comparators__transfer=[0.0] * 63))
+    with pytest.raises(PlantError, match="one_slope"):
+        Plant(table(cursors__per_lf_gain__one_slope=[0.0]))
+
+
+def test_wrong_format_line_fails():
+    with pytest.raises(PlantError, match="format"):
+        Plant(table(format="noachian-rx plant 2"))
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "plant.json"
+    path.write_text('{"format": "noachian-rx plant 1", ')
+    with pytest.raises(PlantError):
+        Plant.load(path)
+    broken = copy.deepcopy(table())
+    broken["cursors"]["index"] = [0, 2]
+    with pytest.raises(PlantError, match="index"):
+        Plant(broken)

@@ -1,0 +1,467 @@
+# ==============================================================================
+# logic.py : rx_top's loops closed around the plant
+# ==============================================================================
+# Run as python3 -m benches.logic from the project root.
+
+import argparse
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+import numpy as np
+
+from benches import spice
+from model import dsp, rtl_loop
+from model.eye import statistical_eye
+from model.plant import FORMAT, Plant, PlantError
+from model.prbs import prbs_order
+from model.pulse import sample_voltages
+
+JOBS          = 2           # simulators at once
+TRAIN_WORDS   = 20_000      # the specification's training limit
+EYE_MIN       = 1.5         # LSB
+ISI_MAX       = 5e-3        # V, residual ISI after FFE and DFE
+LF_SPREAD     = 2           # codes between the trainings from lf_gain 0 and 15
+SEEDS         = range(1, 11)
+LONG_WORDS    = 100_000
+FOLLOW_WORDS  = 40_000      # run after the hot plant replaces the cold one
+FAIL_WORDS    = 512         # words watched in the fail state
+EYE_BITS      = prbs_order(2 * 2047, 11, 9)
+
+# Register addresses and control values
+CONTROL, STATUS = 0x00, 0x01
+CODE_REGISTERS = {"pk_gain": 0x10, "lf_corner": 0x11, "lf_gain": 0x12, "offset": 0x14,
+                  "level": 0x15, "dfe_tap": 0x16, "ffe_pre": 0x17, "ffe_post": 0x18}
+MANUAL      = rtl_loop.MANUAL | rtl_loop.RUN_LOOPS
+CLEAR_ERROR = 0x0008
+HELD        = ("pk_gain", "lf_gain", "offset", "level", "dfe_tap", "ffe_pre", "ffe_post",
+               "cal_en", "zero_en") + tuple(f"trim{k}" for k in range(14))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Case:
+    name:    str
+    passed:  bool
+    figures: str
+
+
+# ------------------------------------------------------------------------------
+# Plants
+# ------------------------------------------------------------------------------
+
+def synthetic_plant(source, level=0.092, level_per_pk=0.010, null=9.0, cursor2_per_lf=0.0028,
+                    precursor=0.004, tail=0.0, tail_per_lf=0.0, offset=0.0, offset_per_lf=0.0,
+                    comparator_sigma=0.0, drift=0.0, noise=2.5e-3, jitter=2.5e-12, seed=1):
+    """A first-order lane: h0 = level, h1 = -level, cursor 2 zero at lf_gain null.
+
+    Cursors are the pulse h[k] (one - zero) at the anchor codes pk_gain 2 and
+    lf_gain 8; a tail over cursors 3 to 12 decays by e every 4 UI. Comparator
+    offsets are drawn from seed, with drift added to every one.
+    """
+    index = np.arange(-2, 16)
+    anchor = np.zeros(index.size)
+    anchor[index == -1] = precursor
+    anchor[index == 0] = level + 2 * level_per_pk
+    anchor[index == 1] = -(level + 2 * level_per_pk)
+    anchor[index == 2] = cursor2_per_lf * (null - 8)
+    decay = np.where(index >= 3, np.exp(-(index - 3) / 4.0), 0.0) * (index <= 12)
+    anchor += tail * decay
+    per_pk = np.where(index == 0, level_per_pk, 0.0) - np.where(index == 1, level_per_pk, 0.0)
+    per_lf = -cursor2_per_lf * (index == 2) + tail_per_lf * decay
+    slope = np.zeros(index.size)
+    slope[index == 0] = -0.2e9
+    slope[index == 1] = 0.4e9
+
+    rng = np.random.default_rng(seed)
+    taps = [(k - 3) * 0.040 for k in range(7)]
+    thresholds = [taps[i % 7] + comparator_sigma * rng.standard_normal() + drift for i in range(14)]
+    half = lambda values: {"one": list(values / 2), "zero": list(-values / 2)}
+    flat = [0.0] * index.size
+    return {
+        "format": FORMAT, "source": source, "ui_s": 125e-12, "phase_s": 1.8e-9,
+        "noise_v": noise, "jitter_s": jitter,
+        "cursors": dict(
+            {"pk_gain": 2, "lf_gain": 8, "index": index.tolist()}, **half(anchor),
+            one_slope=list(slope / 2), zero_slope=list(-slope / 2),
+            per_pk_gain=dict(half(per_pk), one_slope=flat, zero_slope=flat),
+            per_lf_gain=dict(half(per_lf), one_slope=flat, zero_slope=flat)),
+        "offset": {"volts": offset, "offset_code": 32, "lf_gain": 8, "per_offset_code": 0.005,
+                   "per_lf_gain": offset_per_lf},
+        "comparators": {"taps": taps, "thresholds": thresholds, "code": 32,
+                        "transfer": [0.003 * (code - 32) for code in range(64)],
+                        "mission_error": [0.0] * 14},
+    }
+
+
+# Stand-ins for the corner plants of the model stage, set from the plan's figures
+CORNERS = {
+    "tt":      dict(level=0.092, level_per_pk=0.010, null=9, tail=0.0015, tail_per_lf=-0.0002,
+                    offset=0.025, offset_per_lf=0.0015, comparator_sigma=0.020, seed=11),
+    "ss_hot":  dict(level=0.100, level_per_pk=0.009, null=13, tail=0.0025, tail_per_lf=-0.0002,
+                    offset=0.030, offset_per_lf=0.0020, comparator_sigma=0.020, drift=0.003,
+                    noise=2.8e-3, seed=12),
+    "ss_cold": dict(level=0.096, level_per_pk=0.010, null=12, tail=0.0020, tail_per_lf=-0.0002,
+                    offset=0.022, offset_per_lf=0.0015, comparator_sigma=0.020, drift=-0.003,
+                    seed=12),
+}
+
+
+def corner_plant(name, **changes):
+    source = (f"synthetic {name}: first-order lane from benches/logic.py with the plan's "
+              f"levels and lf_gain null, comparator offsets from a fixed seed")
+    return Plant(synthetic_plant(source, **dict(CORNERS[name], **changes)))
+
+
+def with_comparators(plant, thresholds=None, mission_error=None):
+    table = plant.to_dict()
+    if thresholds is not None:
+        table["comparators"]["thresholds"] = list(thresholds)
+    if mission_error is not None:
+        table["comparators"]["mission_error"] = list(mission_error)
+    return Plant(table)
+
+
+# ------------------------------------------------------------------------------
+# Figures at given codes
+# ------------------------------------------------------------------------------
+
+def eye_at(plant, codes):
+    """Statistical eye after FFE and DFE in LSB, the lower of the two slices.
+
+    Each slice's trimmed thresholds are applied to every sample, so a sample
+    is judged against the slice that decides it and against the other one.
+    """
+    cursors = plant.cursors(codes["pk_gain"], codes["lf_gain"])
+    offset = plant.offset(codes["offset"], codes["lf_gain"])
+    samples, voltage, slope = sample_voltages(EYE_BITS, cursors, offset)
+    thresholds = plant.comparator_thresholds(codes["trim"])
+    taps = (codes["ffe_pre"], codes["ffe_post"], codes["dfe_tap"])
+    return min(statistical_eye(voltage, slope, EYE_BITS[samples], thresholds[7 * part:7 * part + 7],
+                               plant.noise, plant.jitter, taps)[0] for part in (0, 1))
+
+
+def equalised_cursors(plant, codes):
+    """Cursor 2 and the residual ISI (every cursor but 0 and 1) after the FFE, V.
+
+    g[k] = h[k] + ffe_pre h[k+1] / 16 + ffe_post h[k-1] / 16 with h = one - zero,
+    and a cursor's swing for symbols of +-1 is g[k] / 2.
+    """
+    cursors = plant.cursors(codes["pk_gain"], codes["lf_gain"])
+    pulse = np.concatenate([[0.0], cursors["one"] - cursors["zero"], [0.0]])
+    index = cursors["index"]
+    equalised = (pulse[1:-1] + codes["ffe_pre"] * pulse[2:] / dsp.MAIN_TAP
+                 + codes["ffe_post"] * pulse[:-2] / dsp.MAIN_TAP)
+    rest = (index != 0) & (index != 1)
+    return float(equalised[index == 2][0] / 2), float(np.abs(equalised[rest]).sum() / 2)
+
+
+def codes_at(entry):
+    """Codes of a trace entry in the form eye_at takes."""
+    codes = {name: entry[name] for name in ("pk_gain", "lf_gain", "offset", "level", "dfe_tap",
+                                            "ffe_pre", "ffe_post")}
+    codes["trim"] = [entry[f"trim{k}"] for k in range(14)]
+    return codes
+
+
+def run_entries(result):
+    return [entry for entry in result.trace
+            if result.entered_run is not None and entry["word"] >= result.entered_run]
+
+
+def held_after(result, word):
+    """Codes that changed in the trace after word, by name."""
+    rows = [entry for entry in result.trace if entry["word"] >= word]
+    return sorted({name for name in HELD for a, b in zip(rows, rows[1:]) if a[name] != b[name]})
+
+
+def trained_ok(result):
+    return (result.status["state"] == "run" and result.train_words <= TRAIN_WORDS
+            and not any(result.status[flag] for flag in ("trim_fail", "offset_fail", "adapt_fail")))
+
+
+def code_text(codes):
+    return (f"pk_gain {codes['pk_gain']} lf_gain {codes['lf_gain']} offset {codes['offset']} "
+            f"level {codes['level']} dfe_tap {codes['dfe_tap']} ffe_pre {codes['ffe_pre']} "
+            f"ffe_post {codes['ffe_post']}")
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+def training_and_offset(folder):
+    """Training from reset at tt, then a long run that watches the offset code."""
+    plant = corner_plant("tt")
+    result = rtl_loop.train(plant, folder / "training", seed=1, run_words=LONG_WORDS,
+                            trace_every=256)
+    cases = []
+    if result.entered_run is None:
+        return [Case("training", False, f"state {result.status['state']} "
+                                        f"train_words {result.train_words}"),
+                Case("offset_drift", False, "no run")]
+    trained = codes_at(next(entry for entry in result.trace if entry["word"] >= result.entered_run))
+    eye = eye_at(plant, trained)
+    cases.append(Case("training", trained_ok(result) and eye >= EYE_MIN,
+                      f"train_words {result.train_words} eye_lsb {eye:.3f} {code_text(trained)} "
+                      f"run_errors {result.run_errors} of {result.run_bits}"))
+
+    # offset code over the long run
+    visited = result.visited("offset", since=result.entered_run)
+    codes = [value for _, value in visited]
+    reference = trained["offset"]
+    worst = max(abs(code - reference) for code in codes)
+    cases.append(Case("offset_drift", worst <= 1,
+                      f"trained {reference} visited {sorted(set(codes))} changes "
+                      f"{len(visited) - 1} over {result.words - result.entered_run} words"))
+    return cases
+
+
+def lf_starts(folder, seed):
+    """Training from lf_gain 0 and 15 with one noise seed."""
+    plant = corner_plant("tt")
+    results = {start: rtl_loop.train(plant, folder / f"lf_start_{start}_seed_{seed}", seed=seed,
+                                     lf_start=start, run_words=64)
+               for start in (0, 15)}
+    passed, parts = True, []
+    for start, result in results.items():
+        codes = result.codes
+        cursor2, residual = equalised_cursors(plant, codes)
+        inside = 0 < codes["lf_gain"] < 15
+        passed &= trained_ok(result) and residual <= ISI_MAX and not (inside and codes["ffe_post"])
+        parts.append(f"from {start}: lf_gain {codes['lf_gain']} ffe_post {codes['ffe_post']} "
+                     f"cursor2_mv {cursor2 * 1e3:.2f} isi_mv {residual * 1e3:.2f} "
+                     f"train_words {result.train_words}")
+    passed &= abs(results[0].codes["lf_gain"] - results[15].codes["lf_gain"]) <= LF_SPREAD
+    return [Case(f"lf_start_seed_{seed}", passed, ", ".join(parts))]
+
+
+def fail_case(name, result, flag):
+    """Fail state with its flag, every code held, no hang."""
+    if result.entered_fail is None:
+        return False, f"state {result.status['state']}, never failed"
+    moved = held_after(result, result.entered_fail + 2)
+    passed = result.status["state"] == "fail" and result.status[flag] == 1 and not moved
+    return passed, (f"state {result.status['state']} {flag} {result.status[flag]} "
+                    f"fail at word {result.entered_fail} codes moved {moved or 'none'}")
+
+
+def trim_beyond_range(folder):
+    """Comparator 9 (slice 1, k = 2) sits 120 mV above its tap, beyond the trim."""
+    plant = corner_plant("tt")
+    thresholds = plant.thresholds.copy()
+    thresholds[9] = plant.taps[2] + 0.120
+    plant = with_comparators(plant, thresholds=thresholds)
+    result = rtl_loop.train(plant, folder / "trim_fail", seed=1, trace_every=16,
+                            fail_words=FAIL_WORDS)
+    passed, text = fail_case("trim_fail", result, "trim_fail")
+    mask = result.status["trim_fail_mask"]
+    return [Case("trim_fail", passed and mask == 1 << 9, f"{text} mask 0x{mask:04x}")]
+
+
+def offset_beyond_range(folder):
+    """A CTLE offset of +200 mV against the DAC's +-160 mV."""
+    plant = corner_plant("tt", offset=0.200)
+    result = rtl_loop.train(plant, folder / "offset_fail", seed=1, trace_every=16,
+                            fail_words=FAIL_WORDS)
+    passed, text = fail_case("offset_fail", result, "offset_fail")
+    return [Case("offset_fail", passed, text)]
+
+
+def low_pass_offset(folder, per_code):
+    """Offset that moves with lf_gain, trained from lf_gain 0."""
+    plant = corner_plant("tt", offset_per_lf=per_code)
+    name = f"lf_offset_{'plus' if per_code > 0 else 'minus'}"
+    result = rtl_loop.train(plant, folder / name, seed=2, lf_start=0, run_words=64)
+    eye = eye_at(plant, result.codes)
+    return [Case(name, trained_ok(result) and eye >= EYE_MIN,
+                 f"per_lf_gain_mv {per_code * 1e3:+.1f} train_words {result.train_words} "
+                 f"eye_lsb {eye:.3f} {code_text(result.codes)}")]
+
+
+def temperature_swing(folder):
+    """Trained at -20 C, then the 105 C plant swapped in while running."""
+    cold, hot = corner_plant("ss_cold"), corner_plant("ss_hot")
+    job = {"plants": {"cold": cold, "hot": hot}, "plant": "cold", "seed": 3,
+           "max_words": TRAIN_WORDS + FOLLOW_WORDS + 512, "run_words": FOLLOW_WORDS,
+           "trace_every": 256, "events": [{"run_word": 64, "swap": "hot"}]}
+    result = rtl_loop.run(job, folder / "temperature")
+    if result.entered_run is None:
+        return [Case("temperature", False, f"state {result.status['state']}, never trained")]
+    trained = codes_at(next(entry for entry in result.trace if entry["word"] >= result.entered_run))
+    eye_cold = eye_at(cold, trained)
+    eye_swapped = eye_at(hot, trained)
+    eye_hot = eye_at(hot, result.codes)
+    passed = trained_ok(result) and eye_hot >= EYE_MIN
+    return [Case("temperature", passed,
+                 f"eye_lsb cold {eye_cold:.3f} hot at cold codes {eye_swapped:.3f} "
+                 f"hot after {FOLLOW_WORDS} words {eye_hot:.3f}; cold {code_text(trained)}; "
+                 f"hot {code_text(result.codes)}")]
+
+
+def agc_in_run(folder, name, plant):
+    """Trained, then a long run with the slow loops: every pk_gain code and its eye."""
+    result = rtl_loop.train(plant, folder / name, seed=4, run_words=LONG_WORDS, trace_every=256)
+    if result.entered_run is None:
+        return [Case(name, False, f"state {result.status['state']}, never trained")]
+    eyes = {}
+    for entry in run_entries(result):
+        codes = codes_at(entry)
+        key = tuple(codes[name] for name in ("pk_gain", "lf_gain", "offset", "dfe_tap", "ffe_pre",
+                                             "ffe_post")) + tuple(codes["trim"])
+        if key not in eyes:
+            eyes[key] = (codes["pk_gain"], eye_at(plant, codes))
+    worst = {}
+    for pk_gain, eye in eyes.values():
+        worst[pk_gain] = min(eye, worst.get(pk_gain, eye))
+    training_path = [value for _, value in result.visited("pk_gain")]
+    passed = trained_ok(result) and min(worst.values()) >= EYE_MIN
+    visited = " ".join(f"pk_gain {code} eye_lsb {eye:.3f}" for code, eye in sorted(worst.items()))
+    return [Case(name, passed, f"{visited}; codes from reset {training_path}; "
+                               f"run_errors {result.run_errors} of {result.run_bits}")]
+
+
+def equaliser_match(folder):
+    """Decisions of the RTL in manual mode against the model's equaliser, bit for bit."""
+    taps = {"ffe_pre": 3, "ffe_post": -4, "dfe_tap": -50}
+    events = [{"word": rtl_loop.FIRST_WRITE, "write": [CONTROL, MANUAL]}]
+    events += [{"word": rtl_loop.FIRST_WRITE, "write": [CODE_REGISTERS[name], value & 0xFFFF]}
+               for name, value in taps.items()]
+    job = {"plants": {"tt": corner_plant("tt")}, "plant": "tt", "seed": 5, "max_words": 3000,
+           "words": 2600, "events": events, "record": {"word": 400, "words": 2000}}
+    result = rtl_loop.run(job, folder / "equaliser")
+    codes = np.array([int(c) for c in result.record["codes"]])
+    decided = np.array([int(c) for c in result.record["decisions"]], dtype=np.uint8)
+    reference = dsp.equalise(codes, taps["ffe_pre"], taps["ffe_post"], taps["dfe_tap"])
+
+    # reference[i] decides sample i + 1; the RTL's decisions trail by a fixed lag
+    settle, span = 64, reference.size - 512
+    best = min(range(0, 257), key=lambda lag: np.count_nonzero(
+        reference[settle:span] != decided[settle + lag:span + lag]))
+    mismatches = int(np.count_nonzero(reference[settle:span] != decided[settle + best:span + best]))
+    return [Case("equaliser", mismatches == 0,
+                 f"ffe_pre {taps['ffe_pre']} ffe_post {taps['ffe_post']} dfe_tap {taps['dfe_tap']} "
+                 f"bits {span - settle} mismatches {mismatches} lag {best}")]
+
+
+# Writes that don't fit, each refused with write_error set
+BAD_WRITES = [
+    ("pk_gain 8",              0x10, 8),
+    ("lf_corner 4",            0x11, 4),
+    ("lf_gain 16",             0x12, 16),
+    ("lf_start 16",            0x13, 16),
+    ("offset 64",              0x14, 64),
+    ("level 0",                0x15, 0),
+    ("level 128",              0x15, 128),
+    ("dfe_tap +1",             0x16, 1),
+    ("dfe_tap -129",           0x16, -129 & 0xFFFF),
+    ("ffe_pre 32",             0x17, 32),
+    ("ffe_post -33",           0x18, -33 & 0xFFFF),
+    ("trim13 64",              0x2D, 64),
+    ("reserved 0x05",          0x05, 1),
+    ("reserved 0x2e",          0x2E, 1),
+    ("status, read-only",      0x01, 0),
+    ("prbs_errors, read-only", 0x30, 0),
+]
+NO_REGISTER = (0x01, 0x05, 0x2E, 0x30)
+
+# Writes in range, with the value read back (signed fields sign-extended)
+GOOD_WRITES = [
+    ("lf_corner 1",            0x11, 1,              1),
+    ("dfe_tap -128",           0x16, -128 & 0xFFFF,  -128),
+    ("ffe_pre -32",            0x17, -32 & 0xFFFF,   -32),
+]
+
+
+def register_writes(folder):
+    """Writes out of range refused and flagged, writes in range taken."""
+    plan = [(label, address, value, None) for label, address, value in BAD_WRITES] + GOOD_WRITES
+    word, events = 16, [{"word": rtl_loop.FIRST_WRITE, "write": [CONTROL, MANUAL]}]
+    for _, address, value, _ in plan:
+        steps = [{"read": address}, {"write": [address, value]}, {"read": STATUS},
+                 {"read": address}, {"write": [CONTROL, MANUAL | CLEAR_ERROR]}, {"read": STATUS}]
+        for step in steps:
+            events.append(dict(step, word=word))
+            word += 4
+    job = {"plants": {"tt": corner_plant("tt")}, "plant": "tt", "seed": 6,
+           "max_words": word + 256, "words": word + 16, "events": events}
+    result = rtl_loop.run(job, folder / "writes")
+    reads = result.reads
+    if len(reads) != 4 * len(plan):
+        raise BenchError(f"writes: {len(reads)} reads returned, expected {4 * len(plan)}")
+    missed = []
+    for n, (label, address, value, expected) in enumerate(plan):
+        (_, before), (_, status), (_, after), (_, cleared) = reads[4 * n:4 * n + 4]
+        refused = expected is None
+        if address in NO_REGISTER:
+            kept = True
+        else:
+            kept = after == before if refused else after == expected
+        if bool(status >> 6 & 1) != refused or not kept or cleared >> 6 & 1:
+            missed.append(label)
+    return [Case("register_writes", not missed,
+                 f"{len(BAD_WRITES)} refused writes, {len(GOOD_WRITES)} taken, "
+                 f"missed {missed or 'none'}")]
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+def jobs(folder):
+    """Every case as (name, call), in the order printed."""
+    errors = [0.0] * 14
+    errors[6] = errors[13] = -0.008
+    tt_low_six = with_comparators(corner_plant("tt"), mission_error=errors)
+    work = [("training", lambda: training_and_offset(folder))]
+    work += [(f"lf_start_seed_{seed}", lambda seed=seed: lf_starts(folder, seed)) for seed in SEEDS]
+    work += [("trim_fail", lambda: trim_beyond_range(folder)),
+             ("offset_fail", lambda: offset_beyond_range(folder)),
+             ("lf_offset_plus", lambda: low_pass_offset(folder, 0.004)),
+             ("lf_offset_minus", lambda: low_pass_offset(folder, -0.004)),
+             ("temperature", lambda: temperature_swing(folder)),
+             ("agc_ss_hot", lambda: agc_in_run(folder, "agc_ss_hot", corner_plant("ss_hot"))),
+             ("agc_tt_comparator6", lambda: agc_in_run(folder, "agc_tt_comparator6", tt_low_six)),
+             ("equaliser", lambda: equaliser_match(folder)),
+             ("register_writes", lambda: register_writes(folder))]
+    return work
+
+
+def attempt(name, call):
+    """A case's lines; a run that neither trains nor fails is a miss of its own."""
+    try:
+        return call()
+    except rtl_loop.LoopTimeout as error:
+        return [Case(name, False, f"hung: {error}")]
+
+
+def main():
+    argparse.ArgumentParser(description="logic bench: the loops closed around the plant").parse_args()
+    folder = spice.work_dir("logic")
+    try:
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            results = list(pool.map(lambda job: attempt(*job), jobs(folder)))
+    except (rtl_loop.LoopError, PlantError, BenchError, ValueError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        return 1
+    cases = [case for group in results for case in group]
+    for case in cases:
+        print(f"{case.name:<22} {'pass' if case.passed else 'miss'}  {case.figures}")
+    print(f"failures = {sum(not case.passed for case in cases)}")
+    print(f"cases = {len(cases)}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

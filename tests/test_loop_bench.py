@@ -1,0 +1,93 @@
+# ==============================================================================
+# test_loop_bench.py : figures of the logic bench
+# ==============================================================================
+
+import pytest
+
+from benches.logic import equalised_cursors, eye_at, held_after, synthetic_plant
+from model.plant import Plant
+from model.rtl_loop import result_of
+from tests.test_loop_api import raw_result
+
+DICODE = dict(level=0.12, level_per_pk=0.0, null=9, precursor=0.0, noise=1e-3, jitter=0.0)
+CODES  = dict(pk_gain=2, lf_gain=9, offset=32, trim=[32] * 14, ffe_pre=0, ffe_post=0, dfe_tap=-48)
+
+
+def clean(**changes):
+    return synthetic_plant("test: clean dicode", **dict(DICODE, **changes))
+
+
+# ------------------------------------------------------------------------------
+# Synthetic plant
+# ------------------------------------------------------------------------------
+
+def test_synthetic_cursor2_crosses_zero_at_its_null():
+    plant = Plant(clean(cursor2_per_lf=0.003, null=9))
+    pulse = lambda lf: plant.cursors(2, lf)["one"] - plant.cursors(2, lf)["zero"]
+    index = list(plant.index)
+    assert pulse(9)[index.index(2)] == pytest.approx(0.0)
+    assert pulse(7)[index.index(2)] == pytest.approx(0.006)
+    assert pulse(12)[index.index(2)] == pytest.approx(-0.009)
+
+
+def test_synthetic_level_follows_pk_gain():
+    plant = Plant(clean(level=0.092, level_per_pk=0.010))
+    for pk_gain, level in ((0, 0.092), (3, 0.122)):
+        cursors = plant.cursors(pk_gain, 9)
+        index = list(plant.index)
+        assert cursors["one"][index.index(0)] - cursors["zero"][index.index(0)] == pytest.approx(level)
+        assert cursors["one"][index.index(1)] - cursors["zero"][index.index(1)] == pytest.approx(-level)
+
+
+# ------------------------------------------------------------------------------
+# Equalised cursors
+# ------------------------------------------------------------------------------
+
+def test_equalised_cursors_of_both_ffe_taps():
+    # h[-1] = 4, h0 = 100, h1 = -100, h2 = 6 mV, no tail
+    plant = Plant(clean(level=0.100, precursor=0.004, cursor2_per_lf=0.003, null=11))
+    codes = dict(CODES, ffe_pre=-2, ffe_post=3)
+    cursor2, residual = equalised_cursors(plant, codes)
+    g2 = 0.006 + 3 / 16 * -0.100
+    g_minus1 = 0.004 - 2 / 16 * 0.100
+    g_minus2 = -2 / 16 * 0.004
+    g3 = 3 / 16 * 0.006
+    assert cursor2 == pytest.approx(g2 / 2)
+    assert residual == pytest.approx((abs(g2) + abs(g_minus1) + abs(g_minus2) + abs(g3)) / 2)
+
+
+def test_equalised_cursors_with_the_taps_swapped_differ():
+    plant = Plant(clean(level=0.100, precursor=0.004, cursor2_per_lf=0.003, null=11))
+    first = equalised_cursors(plant, dict(CODES, ffe_pre=-2, ffe_post=3))
+    second = equalised_cursors(plant, dict(CODES, ffe_pre=3, ffe_post=-2))
+    assert abs(first[0] - second[0]) > 0.01
+
+
+# ------------------------------------------------------------------------------
+# Eye of both slices
+# ------------------------------------------------------------------------------
+
+def test_eye_of_a_clean_dicode():
+    assert eye_at(Plant(clean()), CODES) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("comparator", [2, 9])
+def test_eye_takes_the_worse_slice(comparator):
+    # comparator 2 of either slice moved into the 0-level cloud costs one LSB
+    table = clean()
+    table["comparators"]["thresholds"][comparator] = -0.002
+    assert eye_at(Plant(table), CODES) == pytest.approx(1.0)
+
+
+def test_eye_falls_with_a_missing_dfe_tap():
+    assert eye_at(Plant(clean()), dict(CODES, dfe_tap=0)) <= 0
+
+
+# ------------------------------------------------------------------------------
+# Codes held
+# ------------------------------------------------------------------------------
+
+def test_codes_held_after_a_word():
+    result = result_of(raw_result())
+    assert set(held_after(result, 0)) >= {"pk_gain", "lf_gain", "level", "dfe_tap", "trim0"}
+    assert held_after(result, 448) == []

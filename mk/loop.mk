@@ -11,6 +11,8 @@ COCOTB_LIBS   = $(shell cocotb-config --lib-dir)
 
 .PHONY: rtl-loop logic
 
+setup: rtl-loop
+
 rtl-loop: $(LOOP_SIM)
 
 # RTL_SOURCES is set in rtl.mk, which is read after this file.

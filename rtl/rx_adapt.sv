@@ -32,137 +32,184 @@ module rx_adapt (
 );
 
   // ---------------------------------------------------------------------------
-  // Rates
+  // Rates, dead zones and settling counts
   // ---------------------------------------------------------------------------
 
-  // level, dfe_tap and ffe_pre
-  localparam int TapWords        = 8;
-  localparam int TapWordsSlow    = 256;
-  localparam int TapDeadZone     = 16;
-  localparam int TapDeadZoneSlow = 128;
-  localparam int TapUpdates      = 32;
+  // Words a loop update, in training and in run (powers of two). lf_gain
+  // waits 256 words a step in training, which a VGA unit's gate needs to
+  // settle after a step.
+  localparam int LevelWords     = 32;
+  localparam int LevelWordsSlow = 256;
+  localparam int PreWords       = 64;
+  localparam int PreWordsSlow   = 512;
+  localparam int PostWords      = 64;
+  localparam int PostWordsSlow  = 1024;
+  localparam int AgcWords       = 128;
+  localparam int AgcWordsSlow   = 2048;
+  localparam int LfWords        = 256;
+  localparam int LfWordsSlow    = 4096;
 
-  // lf_gain, ffe_post and the AGC. The interval in adaptation can't be
-  // shorter than 256 words, which a VGA unit's gate needs to settle after a
-  // step of lf_gain.
-  localparam int GainWords       = 256;
-  localparam int GainWordsSlow   = 4096;
-  localparam int LfDeadZone      = 128;
-  localparam int LfDeadZoneSlow  = 512;
+  // Words of acquisition at the start of training
+  localparam int AcquireWords   = 512;
 
-  // The AGC steps up when more than one outer sample in eight (2 ** ShortShift)
-  // falls inside +-120 mV over an interval.
-  localparam int ShortShift      = 3;
-  localparam int GainUpdates     = 4;
+  // Dead zones on the summed votes, training and run
+  localparam int LevelDead      = 96;
+  localparam int LevelDeadSlow  = 384;
+  localparam int TapDead        = 64;
+  localparam int TapDeadSlow    = 256;
+  localparam int PreDead        = 160;
+  localparam int PreDeadSlow    = 640;
+  localparam int LfDead         = 192;
+  localparam int LfDeadSlow     = 768;
 
-  localparam int ErrorWidth      = 12;
-  localparam int TapSumWidth     = 14;
-  localparam int LfSumWidth      = 18;
-  localparam int PostSumWidth    = 28;
-  localparam int CountWidth      = 17;
+  // The AGC steps up when more than one transition in AgcShare reads inside
+  // the outer thresholds over a window, which lifts the outer level onto them.
+  localparam int AgcShare       = 2;
 
-  logic [17:0]                     decided;
-  logic [15:0]                     negative;
-  logic [15:0]                     zero;
-  logic signed [ErrorWidth-1:0]    error [16];
-  logic signed [5:0]               vote_level;
-  logic signed [5:0]               vote_tap;
-  logic signed [5:0]               vote_pre;
-  logic signed [5:0]               vote_tail;
-  logic signed [15:0]              word_post;
-  logic [4:0]                      word_outer;
-  logic [4:0]                      word_short;
+  // Updates on two adjacent codes that count as settled, and AGC windows
+  // without a step
+  localparam int LevelSettle    = 16;
+  localparam int PreSettle      = 8;
+  localparam int LfSettle       = 4;
+  localparam int PostSettle     = 4;
+  localparam int AgcSettle      = 3;
 
-  logic [7:0]                      tap_word;
-  logic [11:0]                     gain_word;
-  logic                            slow_before;
-  logic                            active;
-  logic                            restart;
-  logic                            tap_end;
-  logic                            gain_end;
-  logic signed [TapSumWidth-1:0]   sum_level;
-  logic signed [TapSumWidth-1:0]   sum_tap;
-  logic signed [TapSumWidth-1:0]   sum_pre;
-  logic signed [LfSumWidth-1:0]    sum_tail;
-  logic signed [PostSumWidth-1:0]  sum_post;
-  logic [CountWidth-1:0]           outer;
-  logic [CountWidth-1:0]           short;
-  logic signed [TapSumWidth-1:0]   next_level;
-  logic signed [TapSumWidth-1:0]   next_tap;
-  logic signed [TapSumWidth-1:0]   next_pre;
-  logic signed [LfSumWidth-1:0]    next_tail;
-  logic signed [PostSumWidth-1:0]  next_post;
-  logic [CountWidth-1:0]           next_outer;
-  logic [CountWidth-1:0]           next_short;
-  logic signed [TapSumWidth-1:0]   tap_dead_zone;
-  logic signed [LfSumWidth-1:0]    lf_dead_zone;
-  logic signed [PostSumWidth-1:0]  post_dead_zone;
-
-  logic                            pre_enabled;
-  logic                            post_enabled;
-  logic                            post_enabled_before;
-  logic                            lf_up;
-  logic                            lf_down;
-  logic                            pk_up;
-  logic                            tap_updated;
-  logic                            gain_updated;
-  logic                            pk_stepped;
-  logic                            level_settled;
-  logic                            tap_settled;
-  logic                            pre_settled;
-  logic                            lf_settled;
-  logic                            pk_settled;
-  logic                            post_settled;
+  localparam int ErrorWidth     = 13;
+  localparam int WordCount      = 12;
 
   // ---------------------------------------------------------------------------
-  // Errors, s[n] = 2 d[n] - 1
+  // Declarations
   // ---------------------------------------------------------------------------
 
-  // decided[n + 2] is d[n] for n = -2 .. 15
-  assign decided = {decisions, history};
+  // votes of one word
+  logic [17:0]          decided;
+  logic [16:0][2:0]     code_window;
+  logic [2:0]           last_code;
+  logic signed [5:0]    vote_level;
+  logic signed [5:0]    vote_tap;
+  logic signed [5:0]    vote_pre;
+  logic signed [5:0]    vote_post;
+  logic signed [5:0]    vote_post_up;
+  logic signed [5:0]    vote_post_down;
+  logic [4:0]           transitions;
+  logic [4:0]           inner;
 
-  // z[n] = y[n] - dfe_tap s[n-1], e[n] = z[n] - level s[n]
-  always_comb
-    for (int n = 0; n < 16; n++) begin
-      error[n] = ErrorWidth'($signed(equalised[n]))
-               + (decided[n+1] ? -ErrorWidth'(dfe_tap) : ErrorWidth'(dfe_tap))
-               + (decided[n+2] ? -$signed(ErrorWidth'(level)) : $signed(ErrorWidth'(level)));
-      negative[n] = error[n] < 0;
-      zero[n]     = error[n] == '0;
-    end
+  // intervals
+  logic [WordCount-1:0] words;
+  logic                 active;
+  logic                 slow_before;
+  logic                 restart;
+  logic                 acquire;
+  logic                 level_update;
+  logic                 tap_update;
+  logic                 pre_update;
+  logic                 post_update;
+  logic                 agc_update;
+  logic                 lf_update;
+
+  // vote sums
+  logic signed [13:0]   sum_level,       next_level;
+  logic signed [13:0]   sum_tap,         next_tap;
+  logic signed [15:0]   sum_pre,         next_pre;
+  logic signed [17:0]   sum_post,        next_post;
+  logic signed [17:0]   sum_post_up,     next_post_up;
+  logic signed [17:0]   sum_post_down,   next_post_down;
+  logic signed [19:0]   sum_lf,          next_lf;
+  logic [15:0]          sum_transitions, next_transitions;
+  logic [15:0]          sum_inner,       next_inner;
+
+  // steps
+  logic [7:0]           outer;
+  logic signed [9:0]    level_sum;
+  logic signed [7:0]    tap_rest;
+  logic signed [13:0]   level_dead;
+  logic signed [13:0]   tap_dead;
+  logic signed [15:0]   pre_dead;
+  logic signed [19:0]   lf_dead;
+  logic signed [7:0]    level_step;
+  logic signed [7:0]    tap_step;
+  logic                 tap_up;
+  logic                 tap_down;
+  logic                 lf_up;
+  logic                 lf_ask;
+  logic                 lf_step;
+  logic                 lf_resting;
+  logic                 lf_arrived;
+  logic                 lf_moved;
+  logic                 lf_last_up;
+  logic                 agc_ready;
+  logic                 agc_step;
+  logic [1:0]           agc_quiet;
+  logic                 post_free;
+  logic                 acquired;
+
+  // settling
+  logic                 clear;
+  logic                 level_near, tap_near, pre_near, lf_near, post_near;
+  logic                 level_done, tap_done, pre_done, lf_done, post_done;
 
   // ---------------------------------------------------------------------------
-  // Votes of one word: sign(e[n]) s[n-c]
+  // Errors and votes of one word
   // ---------------------------------------------------------------------------
 
-  // sign(e[n]) s[m] is -1 where e[n] < 0 and d[m] = 1 or e[n] > 0 and d[m] = 0.
-  // Cursor -1 needs d[n+1], so the last sample of a word has no vote on it.
-  function automatic logic signed [5:0] vote(input logic is_zero, input logic is_negative,
-                                             input logic other);
-    return is_zero ? 6'sd0 : (is_negative == other) ? -6'sd1 : 6'sd1;
+  // decided[n + 2] is d[n] for n = -2 .. 15, code_window[n + 1] the code of
+  // sample n for n = -1 .. 15
+  assign decided     = {decisions, history};
+  assign code_window = {codes, last_code};
+
+  always_ff @(posedge word_clock or negedge word_rst_n)
+    if (!word_rst_n) last_code <= '0;
+    else             last_code <= codes[15];
+
+  // sign(e) s: +1 where the error has the sign of the symbol, 0 where e = 0
+  function automatic logic signed [5:0] agree(input logic signed [ErrorWidth-1:0] error,
+                                              input logic bit_value);
+    if (error == '0)                           return '0;
+    else if (error[ErrorWidth-1] != bit_value) return 6'sd1;
+    else                                       return -6'sd1;
   endfunction
 
   always_comb begin
-    vote_level = '0;
-    vote_tap   = '0;
-    vote_pre   = '0;
-    vote_tail  = '0;
-    word_post  = '0;
-    word_outer = '0;
-    word_short = '0;
-    for (int n = 0; n < 16; n++) begin
-      vote_level = vote_level + vote(zero[n], negative[n], decided[n+2]);
-      vote_tap   = vote_tap   + vote(zero[n], negative[n], decided[n+1]);
-      vote_tail  = vote_tail  + vote(zero[n], negative[n], decided[n]);
-      if (n < 15)
-        vote_pre = vote_pre + vote(zero[n], negative[n], decided[n+3]);
-      word_post = word_post + (decided[n] ? 16'(error[n]) : -16'(error[n]));
+    logic signed [ErrorWidth-1:0] error;
+    logic signed [ErrorWidth-1:0] previous_x;
 
-      // outer samples of either polarity inside +-120 mV
+    vote_level     = '0;
+    vote_tap       = '0;
+    vote_pre       = '0;
+    vote_post      = '0;
+    vote_post_up   = '0;
+    vote_post_down = '0;
+    transitions    = '0;
+    inner          = '0;
+    for (int n = 0; n < 16; n++) begin
+      // z = y - dfe_tap s[n-1], e = z - level s[n]
+      error = ErrorWidth'($signed(equalised[n]))
+            + (decided[n+1] ? -ErrorWidth'(dfe_tap) : ErrorWidth'(dfe_tap))
+            + (decided[n+2] ? -ErrorWidth'($signed({1'b0, level}))
+                            : ErrorWidth'($signed({1'b0, level})));
+
+      // The level votes on the transitions, against the outer threshold, and
+      // the DFE tap on the 0 level, so that neither loop's dead zone leaks
+      // into the other. Cursor -1 needs d[n+1], so the last sample of a word
+      // has no vote on it.
+      if (decided[n+2] != decided[n+1])
+        vote_level = vote_level + agree(error, decided[n+2]);
+      else
+        vote_tap = vote_tap + agree(error, decided[n+1]);
+      vote_post = vote_post + agree(error, decided[n]);
+      if (n < 15)
+        vote_pre = vote_pre + agree(error, decided[n+3]);
+
+      // cursor 2 again with ffe_post half a step either way: 2 e +- x[n-1]
+      previous_x     = ErrorWidth'($signed({1'b0, code_window[n], 1'b0})) - ErrorWidth'(7);
+      vote_post_up   = vote_post_up + agree((error <<< 1) + previous_x, decided[n]);
+      vote_post_down = vote_post_down + agree((error <<< 1) - previous_x, decided[n]);
+
+      // outer samples inside +-120 mV: below code 7 after a rise, above 0 after a fall
       if (decided[n+2] != decided[n+1]) begin
-        word_outer = word_outer + 5'd1;
+        transitions = transitions + 5'd1;
         if (decided[n+2] ? codes[n] != 3'd7 : codes[n] != 3'd0)
-          word_short = word_short + 5'd1;
+          inner = inner + 5'd1;
       end
     end
   end
@@ -171,147 +218,233 @@ module rx_adapt (
   // Intervals
   // ---------------------------------------------------------------------------
 
-  assign active   = enable && !hold;
-  assign restart  = start || load || slow != slow_before;
-  assign tap_end  = active && tap_word == (slow ? 8'(TapWordsSlow - 1) : 8'(TapWords - 1));
-  assign gain_end = active && gain_word == (slow ? 12'(GainWordsSlow - 1) : 12'(GainWords - 1));
-
-  assign next_level = sum_level + TapSumWidth'(vote_level);
-  assign next_tap   = sum_tap   + TapSumWidth'(vote_tap);
-  assign next_pre   = sum_pre   + TapSumWidth'(vote_pre);
-  assign next_tail  = sum_tail  + LfSumWidth'(vote_tail);
-  assign next_post  = sum_post  + PostSumWidth'(word_post);
-  assign next_outer = outer + CountWidth'(word_outer);
-  assign next_short = short + CountWidth'(word_short);
-
   // A change of rate restarts every interval, so no sum spans two rates.
+  assign active  = enable && !hold;
+  assign restart = start || load || slow != slow_before;
+
   always_ff @(posedge word_clock or negedge word_rst_n)
     if (!word_rst_n) begin
-      slow_before  <= 1'b0;
-      tap_word     <= '0;
-      gain_word    <= '0;
-      sum_level    <= '0;
-      sum_tap      <= '0;
-      sum_pre      <= '0;
-      sum_tail     <= '0;
-      sum_post     <= '0;
-      outer        <= '0;
-      short        <= '0;
-      tap_updated  <= 1'b0;
-      gain_updated <= 1'b0;
+      slow_before <= 1'b0;
+      words       <= '0;
+      acquire     <= 1'b1;
     end else begin
-      slow_before  <= slow;
-      tap_updated  <= tap_end && !restart;
-      gain_updated <= gain_end && !restart;
+      slow_before <= slow;
+      if (restart)     words <= '0;
+      else if (active) words <= words + 1'b1;
+      if (start)                                                acquire <= 1'b1;
+      else if (load || slow)                                    acquire <= 1'b0;
+      else if (active && words == WordCount'(AcquireWords - 1)) acquire <= 1'b0;
+    end
 
-      if (restart || tap_end) begin
-        tap_word  <= '0;
-        sum_level <= '0;
-        sum_tap   <= '0;
-        sum_pre   <= '0;
-      end else if (active) begin
-        tap_word  <= tap_word + 1'b1;
-        sum_level <= next_level;
-        sum_tap   <= next_tap;
-        sum_pre   <= next_pre;
-      end
+  function automatic logic due(input logic [WordCount-1:0] count, input int interval);
+    return (count & WordCount'(interval - 1)) == WordCount'(interval - 1);
+  endfunction
 
-      if (restart || gain_end) begin
-        gain_word <= '0;
-        sum_tail  <= '0;
-        sum_post  <= '0;
-        outer     <= '0;
-        short     <= '0;
-      end else if (active) begin
-        gain_word <= gain_word + 1'b1;
-        sum_tail  <= next_tail;
-        sum_post  <= next_post;
-        outer     <= next_outer;
-        short     <= next_short;
-      end
+  // The tap updates half an interval after the level, so that the level has
+  // followed the last tap step before the tap's votes are counted again.
+  assign level_update = active && !restart
+                        && (acquire || due(words, slow ? LevelWordsSlow : LevelWords));
+  assign tap_update   = active && !restart && !acquire
+                        && (slow ? due(words + WordCount'(LevelWordsSlow / 2), LevelWordsSlow)
+                                 : due(words + WordCount'(LevelWords / 2), LevelWords));
+  assign pre_update   = active && !restart && due(words, slow ? PreWordsSlow : PreWords);
+  assign post_update  = active && !restart && due(words, slow ? PostWordsSlow : PostWords);
+  assign agc_update   = active && !restart && due(words, slow ? AgcWordsSlow : AgcWords);
+  assign lf_update    = active && !restart && due(words, slow ? LfWordsSlow : LfWords);
+
+  // ---------------------------------------------------------------------------
+  // Vote sums
+  // ---------------------------------------------------------------------------
+
+  assign next_level       = sum_level + 14'(vote_level);
+  assign next_tap         = sum_tap + 14'(vote_tap);
+  assign next_pre         = sum_pre + 16'(vote_pre);
+  assign next_post        = sum_post + 18'(vote_post);
+  assign next_post_up     = sum_post_up + 18'(vote_post_up);
+  assign next_post_down   = sum_post_down + 18'(vote_post_down);
+  assign next_lf          = sum_lf + 20'(vote_post);
+  assign next_transitions = sum_transitions + 16'(transitions);
+  assign next_inner       = sum_inner + 16'(inner);
+
+  always_ff @(posedge word_clock or negedge word_rst_n)
+    if (!word_rst_n) begin
+      sum_level       <= '0;
+      sum_tap         <= '0;
+      sum_pre         <= '0;
+      sum_post        <= '0;
+      sum_post_up     <= '0;
+      sum_post_down   <= '0;
+      sum_lf          <= '0;
+      sum_transitions <= '0;
+      sum_inner       <= '0;
+    end else if (restart) begin
+      sum_level       <= '0;
+      sum_tap         <= '0;
+      sum_pre         <= '0;
+      sum_post        <= '0;
+      sum_post_up     <= '0;
+      sum_post_down   <= '0;
+      sum_lf          <= '0;
+      sum_transitions <= '0;
+      sum_inner       <= '0;
+    end else if (active) begin
+      sum_level       <= level_update ? '0 : next_level;
+      sum_tap         <= tap_update || acquire ? '0 : next_tap;
+      sum_pre         <= pre_update ? '0 : next_pre;
+      sum_post        <= post_update ? '0 : next_post;
+      sum_post_up     <= post_update ? '0 : next_post_up;
+      sum_post_down   <= post_update ? '0 : next_post_down;
+      sum_lf          <= lf_update ? '0 : next_lf;
+      sum_transitions <= agc_update ? '0 : next_transitions;
+      sum_inner       <= agc_update ? '0 : next_inner;
     end
 
   // ---------------------------------------------------------------------------
   // Steps
   // ---------------------------------------------------------------------------
 
-  assign tap_dead_zone = slow ? TapSumWidth'(TapDeadZoneSlow) : TapSumWidth'(TapDeadZone);
-  assign lf_dead_zone  = slow ? LfSumWidth'(LfDeadZoneSlow)   : LfSumWidth'(LfDeadZone);
+  assign level_dead = slow ? 14'(LevelDeadSlow) : 14'(LevelDead);
+  assign tap_dead   = slow ? 14'(TapDeadSlow)   : 14'(TapDead);
+  assign pre_dead   = slow ? 16'(PreDeadSlow)   : 16'(PreDead);
+  assign lf_dead    = slow ? 20'(LfDeadSlow)    : 20'(LfDead);
 
-  // ffe_post's dead zone is half its own step on cursor 2: a count moves
-  // cursor 2 by dfe_tap / 16, and the sum runs over 16 samples a word.
-  assign post_dead_zone = -PostSumWidth'(dfe_tap) * (slow ? PostSumWidth'(GainWordsSlow / 2)
-                                                          : PostSumWidth'(GainWords / 2));
+  // The level loop adapts the outer level of z, where the transitions meet
+  // the outer threshold. The level is that less the tap's magnitude, so it
+  // moves with every tap step while the outer level settles on its own.
+  assign level_sum = $signed({2'b00, outer}) + 10'(dfe_tap);
+  assign level     = level_sum < 10'sd1 ? 7'd1 : level_sum > 10'sd127 ? 7'd127 : level_sum[6:0];
 
-  assign post_enabled = (lf_gain == 4'd0 || lf_gain == 4'd15) && lf_settled;
-  assign lf_up        = gain_end && !restart && next_tail >  lf_dead_zone && lf_gain != 4'd15;
-  assign lf_down      = gain_end && !restart && next_tail < -lf_dead_zone && lf_gain != 4'd0;
-  assign pk_up        = gain_end && !restart && pk_gain != 3'd7
-                        && ({next_short, ShortShift'(0)} > (CountWidth + ShortShift)'(next_outer));
+  // While acquiring, the level takes the transitions' votes with no dead zone
+  // and the tap follows -level (the dicode shape, h1 = -h0), so that poor
+  // decisions on the 0 level can't hold the tap at zero.
+  assign level_step = next_level > 14'sd0 && level != 7'd127 ? 8'sd1
+                    : next_level < 14'sd0 && level != 7'd1   ? -8'sd1 : 8'sd0;
+  assign tap_step   = 9'(dfe_tap) > -$signed({2'b00, level}) ? -8'sd1
+                    : 9'(dfe_tap) < -$signed({2'b00, level}) ? 8'sd1 : 8'sd0;
+
+  // The tap stays at or below zero, because with a positive tap the votes
+  // can balance on a second, inverted solution. Inside its dead zone it moves
+  // to the nearest ADC code value (an odd multiple of 16): the threshold after
+  // a bit then sits in the middle of a code, which centres the eye of the
+  // 3-bit decisions.
+  assign tap_rest = {dfe_tap[7:5], 5'b10000};
+  assign tap_up   = dfe_tap != 8'sd0
+                    && (next_tap > tap_dead || next_tap >= -tap_dead && dfe_tap < tap_rest);
+  assign tap_down = dfe_tap != -8'sd128
+                    && (next_tap < -tap_dead || next_tap <= tap_dead && dfe_tap > tap_rest);
+
+  // lf_gain asks for a step when its summed vote on cursor 2 clears the dead
+  // zone; a positive cursor 2 asks for more low-pass gain. It stays at an end
+  // while ffe_post is away from zero.
+  assign lf_up   = next_lf > lf_dead;
+  assign lf_ask  = lf_up || next_lf < -lf_dead;
+  assign lf_step = lf_update && acquired && lf_ask && ffe_post == '0
+                   && !(lf_up ? lf_gain == 4'd15 : lf_gain == 4'd0);
+
+  // The AGC waits for lf_gain to first reach its null or an end, so that the
+  // ISI of a far-off lf_gain doesn't lift the level. It only steps up,
+  // because the ADC reads every level above +120 mV alike.
+  assign agc_ready = acquired && lf_arrived;
+  assign agc_step  = agc_update && agc_ready && pk_gain != 3'd7
+                     && 19'(next_inner) * 19'(AgcShare) > 19'(next_transitions);
+
+  // ffe_post adapts only while lf_gain rests at an end, or to return to zero
+  assign post_free = lf_resting || ffe_post != '0;
 
   always_ff @(posedge word_clock or negedge word_rst_n)
     if (!word_rst_n) begin
-      pk_gain     <= '0;
-      lf_gain     <= 4'd8;
-      level       <= 7'd32;
-      dfe_tap     <= '0;
-      ffe_pre     <= '0;
-      ffe_post    <= '0;
-      pre_enabled <= 1'b0;
-      lf_changed  <= 1'b0;
-      pk_stepped  <= 1'b0;
+      pk_gain    <= '0;
+      lf_gain    <= 4'd8;
+      outer      <= 8'd32;
+      dfe_tap    <= '0;
+      ffe_pre    <= '0;
+      ffe_post   <= '0;
+      lf_changed <= 1'b0;
+      lf_resting <= 1'b0;
+      lf_arrived <= 1'b0;
+      lf_moved   <= 1'b0;
+      lf_last_up <= 1'b0;
+      agc_quiet  <= '0;
     end else if (start) begin
-      pk_gain     <= '0;
-      lf_gain     <= lf_start;
-      level       <= 7'd32;
-      dfe_tap     <= '0;
-      ffe_pre     <= '0;
-      ffe_post    <= '0;
-      pre_enabled <= 1'b0;
-      lf_changed  <= 1'b0;
-      pk_stepped  <= 1'b0;
+      pk_gain    <= '0;
+      lf_gain    <= lf_start;
+      outer      <= 8'd32;
+      dfe_tap    <= '0;
+      ffe_pre    <= '0;
+      ffe_post   <= '0;
+      lf_changed <= 1'b0;
+      lf_resting <= 1'b0;
+      lf_arrived <= 1'b0;
+      lf_moved   <= 1'b0;
+      lf_last_up <= 1'b0;
+      agc_quiet  <= '0;
     end else if (load) begin
-      pk_gain     <= load_pk_gain;
-      lf_gain     <= load_lf_gain;
-      level       <= load_level;
-      dfe_tap     <= load_dfe_tap;
-      ffe_pre     <= load_ffe_pre;
-      ffe_post    <= load_ffe_post;
-      lf_changed  <= 1'b0;
-      pk_stepped  <= 1'b0;
+      pk_gain    <= load_pk_gain;
+      lf_gain    <= load_lf_gain;
+      outer      <= 8'($signed({1'b0, load_level}) - 9'(load_dfe_tap));
+      dfe_tap    <= load_dfe_tap;
+      ffe_pre    <= load_ffe_pre;
+      ffe_post   <= load_ffe_post;
+      lf_changed <= 1'b0;
+      lf_resting <= load_ffe_post != '0;
+      lf_arrived <= 1'b1;
     end else begin
-      lf_changed  <= lf_up || lf_down;
-      pk_stepped  <= pk_up;
-      if (tap_settled) pre_enabled <= 1'b1;
+      lf_changed <= lf_step;
 
-      // level in 1..127, dfe_tap in -128..0, ffe_pre against its vote
-      if (tap_end && !restart) begin
-        if (next_level > tap_dead_zone && level != 7'd127) level <= level + 1'b1;
-        if (next_level < -tap_dead_zone && level != 7'd1)  level <= level - 1'b1;
-        if (next_tap > tap_dead_zone && dfe_tap != 8'sd0)      dfe_tap <= dfe_tap + 1'b1;
-        if (next_tap < -tap_dead_zone && dfe_tap != -8'sd128)  dfe_tap <= dfe_tap - 1'b1;
-        if (pre_enabled) begin
-          if (next_pre > tap_dead_zone && ffe_pre != -6'sd32)  ffe_pre <= ffe_pre - 1'b1;
-          if (next_pre < -tap_dead_zone && ffe_pre != 6'sd31)  ffe_pre <= ffe_pre + 1'b1;
+      // level and DFE tap
+      if (acquire) begin
+        if (level_update) begin
+          outer   <= outer + 8'(level_step) - 8'(tap_step);
+          dfe_tap <= dfe_tap + tap_step;
+        end
+      end else begin
+        if (level_update) begin
+          if (next_level > level_dead && outer != 8'd255)  outer <= outer + 8'd1;
+          if (next_level < -level_dead && outer != 8'd1)   outer <= outer - 8'd1;
+        end
+        if (tap_update) begin
+          if (tap_up)   dfe_tap <= dfe_tap + 8'sd1;
+          if (tap_down) dfe_tap <= dfe_tap - 8'sd1;
         end
       end
 
-      // A positive cursor 2 asks for more low-pass gain. The AGC only steps up,
-      // because the ADC reads every level above +120 mV alike.
-      if (lf_up)   lf_gain <= lf_gain + 1'b1;
-      if (lf_down) lf_gain <= lf_gain - 1'b1;
-      if (pk_up)   pk_gain <= pk_gain + 1'b1;
+      // -1 tap steps against its vote, once the DFE tap has settled
+      if (pre_update && acquired) begin
+        if (next_pre > pre_dead && ffe_pre != -6'sd32)  ffe_pre <= ffe_pre - 6'sd1;
+        if (next_pre < -pre_dead && ffe_pre != 6'sd31)  ffe_pre <= ffe_pre + 6'sd1;
+      end
 
-      // ffe_post moves cursor 2 through h1 < 0, so its update takes the sign
-      // of -dfe_tap. It stays at 0, or returns there a step an interval, while
-      // lf_gain rests inside its range.
-      if (gain_end && !restart) begin
-        if (!post_enabled) begin
-          if (ffe_post > 6'sd0) ffe_post <= ffe_post - 1'b1;
-          if (ffe_post < 6'sd0) ffe_post <= ffe_post + 1'b1;
-        end else if (dfe_tap < 8'sd0) begin
-          if (next_post > post_dead_zone && ffe_post != 6'sd31)   ffe_post <= ffe_post + 1'b1;
-          if (next_post < -post_dead_zone && ffe_post != -6'sd32) ffe_post <= ffe_post - 1'b1;
+      // AGC
+      if (agc_update && agc_ready) begin
+        if (agc_step)                         pk_gain   <= pk_gain + 3'd1;
+        if (agc_step)                         agc_quiet <= '0;
+        else if (int'(agc_quiet) < AgcSettle) agc_quiet <= agc_quiet + 2'd1;
+      end
+
+      // lf_gain on cursor 2; arrival is its first interval without a step or
+      // its first reversal
+      if (lf_update && acquired) begin
+        if (!lf_step || lf_moved && lf_up != lf_last_up)
+          lf_arrived <= 1'b1;
+        if (lf_ask)
+          lf_resting <= lf_up ? lf_gain == 4'd15 : lf_gain == 4'd0;
+        if (lf_step) begin
+          lf_gain    <= lf_up ? lf_gain + 4'd1 : lf_gain - 4'd1;
+          lf_moved   <= 1'b1;
+          lf_last_up <= lf_up;
+        end
+      end
+
+      // +1 tap: cursor 2 through h1 < 0, so its step takes the sign of the vote
+      // times -sign(dfe_tap). The step is taken only if the vote still asks
+      // for it half a step further on, a dead zone of half its own step.
+      if (post_update && acquired) begin
+        if (!post_free || dfe_tap == '0) begin
+          ffe_post <= '0;
+        end else if (next_post > 0 && next_post_up > 0 && ffe_post != 6'sd31) begin
+          ffe_post <= ffe_post + 6'sd1;
+        end else if (next_post < 0 && next_post_down < 0 && ffe_post != -6'sd32) begin
+          ffe_post <= ffe_post - 6'sd1;
         end
       end
     end
@@ -320,68 +453,76 @@ module rx_adapt (
   // Settling
   // ---------------------------------------------------------------------------
 
-  // A pk_gain step restarts lf_gain's count, and a change of lf_gain or of
-  // the ffe_post rule restarts ffe_post's. Signed codes are compared as
-  // offset binary.
-  always_ff @(posedge word_clock or negedge word_rst_n)
-    if (!word_rst_n) post_enabled_before <= 1'b0;
-    else             post_enabled_before <= post_enabled;
+  // A loop has settled once it has stayed on two adjacent codes for its count
+  // of updates. A pk_gain step starts every count again, lf_gain's included.
+  assign clear = start || load || agc_step;
 
-  rx_settle #(.Width(7), .Updates(TapUpdates)) level_settle (
+  rx_settle #(.Width(8), .Updates(LevelSettle)) level_settle (
     .word_clock (word_clock),
     .word_rst_n (word_rst_n),
-    .clear      (start || load),
-    .update     (tap_updated),
-    .code       (level),
-    .settled    (level_settled)
+    .clear      (clear),
+    .update     (level_update && !acquire),
+    .code       (outer),
+    .settled    (level_near)
   );
 
-  rx_settle #(.Width(8), .Updates(TapUpdates)) tap_settle (
+  rx_settle #(.Width(8), .Updates(LevelSettle)) tap_settle (
     .word_clock (word_clock),
     .word_rst_n (word_rst_n),
-    .clear      (start || load),
-    .update     (tap_updated),
+    .clear      (clear),
+    .update     (tap_update),
     .code       ({~dfe_tap[7], dfe_tap[6:0]}),
-    .settled    (tap_settled)
+    .settled    (tap_near)
   );
 
-  rx_settle #(.Width(6), .Updates(TapUpdates)) pre_settle (
+  rx_settle #(.Width(6), .Updates(PreSettle)) pre_settle (
     .word_clock (word_clock),
     .word_rst_n (word_rst_n),
-    .clear      (start || load),
-    .update     (tap_updated && pre_enabled),
+    .clear      (clear),
+    .update     (pre_update && acquired),
     .code       ({~ffe_pre[5], ffe_pre[4:0]}),
-    .settled    (pre_settled)
+    .settled    (pre_near)
   );
 
-  rx_settle #(.Width(4), .Updates(GainUpdates)) lf_settle (
+  rx_settle #(.Width(4), .Updates(LfSettle)) lf_settle (
     .word_clock (word_clock),
     .word_rst_n (word_rst_n),
-    .clear      (start || load || pk_stepped),
-    .update     (gain_updated),
+    .clear      (clear),
+    .update     (lf_update && acquired),
     .code       (lf_gain),
-    .settled    (lf_settled)
+    .settled    (lf_near)
   );
 
-  rx_settle #(.Width(3), .Updates(GainUpdates)) pk_settle (
+  rx_settle #(.Width(6), .Updates(PostSettle)) post_settle (
     .word_clock (word_clock),
     .word_rst_n (word_rst_n),
-    .clear      (start || load),
-    .update     (gain_updated),
-    .code       (pk_gain),
-    .settled    (pk_settled)
-  );
-
-  rx_settle #(.Width(6), .Updates(GainUpdates)) post_settle (
-    .word_clock (word_clock),
-    .word_rst_n (word_rst_n),
-    .clear      (start || load || lf_changed || post_enabled != post_enabled_before),
-    .update     (gain_updated),
+    .clear      (clear),
+    .update     (post_update && acquired),
     .code       ({~ffe_post[5], ffe_post[4:0]}),
-    .settled    (post_settled)
+    .settled    (post_near)
   );
 
-  assign settled = level_settled && tap_settled && pre_settled
-                && lf_settled && pk_settled && post_settled;
+  // The DFE tap's first settling ends the acquisition of the other loops:
+  // until then the decisions of the 0 level bias their votes.
+  always_ff @(posedge word_clock or negedge word_rst_n)
+    if (!word_rst_n) begin
+      acquired   <= 1'b0;
+      level_done <= 1'b0;
+      tap_done   <= 1'b0;
+      pre_done   <= 1'b0;
+      lf_done    <= 1'b0;
+      post_done  <= 1'b0;
+    end else begin
+      if (start)                 acquired <= 1'b0;
+      else if (load || tap_near) acquired <= 1'b1;
+      level_done <= !clear && (level_done || level_near);
+      tap_done   <= !clear && (tap_done || tap_near);
+      pre_done   <= !clear && (pre_done || pre_near);
+      lf_done    <= !clear && (lf_done || lf_near);
+      post_done  <= !clear && (post_done || post_near);
+    end
+
+  assign settled = level_done && tap_done && pre_done && lf_done && (post_done || !post_free)
+                   && int'(agc_quiet) >= AgcSettle;
 
 endmodule

@@ -14,8 +14,8 @@ import numpy as np
 from benches import spice
 from model import dsp, rtl_loop
 from model.eye import statistical_eye
-from model.plant import FORMAT, Plant, PlantError
-from model.prbs import prbs_order
+from model.link import equalised_cursors as ffe_cursors, eye_pattern, per_sample
+from model.plant import Plant, PlantError
 from model.pulse import sample_voltages
 
 JOBS          = 2           # simulators at once
@@ -27,7 +27,8 @@ SEEDS         = range(1, 11)
 LONG_WORDS    = 100_000
 FOLLOW_WORDS  = 40_000      # run after the hot plant replaces the cold one
 FAIL_WORDS    = 512         # words watched in the fail state
-EYE_BITS      = prbs_order(2 * 2047, 11, 9)
+EYE_BITS      = eye_pattern()
+CASES         = spice.ROOT / "tests" / "cases" / "logic"
 
 # Register addresses and control values
 CONTROL, STATUS = 0x00, 0x01
@@ -54,67 +55,17 @@ class Case:
 # Plants
 # ------------------------------------------------------------------------------
 
-def synthetic_plant(source, level=0.092, level_per_pk=0.010, null=9.0, cursor2_per_lf=0.0028,
-                    precursor=0.004, tail=0.0, tail_per_lf=0.0, offset=0.0, offset_per_lf=0.0,
-                    comparator_sigma=0.0, drift=0.0, noise=2.5e-3, jitter=2.5e-12, seed=1):
-    """A first-order lane: h0 = level, h1 = -level, cursor 2 zero at lf_gain null.
-
-    Cursors are the pulse h[k] (one - zero) at the anchor codes pk_gain 2 and
-    lf_gain 8; a tail over cursors 3 to 12 decays by e every 4 UI. Comparator
-    offsets are drawn from seed, with drift added to every one.
-    """
-    index = np.arange(-2, 16)
-    anchor = np.zeros(index.size)
-    anchor[index == -1] = precursor
-    anchor[index == 0] = level + 2 * level_per_pk
-    anchor[index == 1] = -(level + 2 * level_per_pk)
-    anchor[index == 2] = cursor2_per_lf * (null - 8)
-    decay = np.where(index >= 3, np.exp(-(index - 3) / 4.0), 0.0) * (index <= 12)
-    anchor += tail * decay
-    per_pk = np.where(index == 0, level_per_pk, 0.0) - np.where(index == 1, level_per_pk, 0.0)
-    per_lf = -cursor2_per_lf * (index == 2) + tail_per_lf * decay
-    slope = np.zeros(index.size)
-    slope[index == 0] = -0.2e9
-    slope[index == 1] = 0.4e9
-
-    rng = np.random.default_rng(seed)
-    taps = [(k - 3) * 0.040 for k in range(7)]
-    thresholds = [taps[i % 7] + comparator_sigma * rng.standard_normal() + drift for i in range(14)]
-    half = lambda values: {"one": list(values / 2), "zero": list(-values / 2)}
-    flat = [0.0] * index.size
-    return {
-        "format": FORMAT, "source": source, "ui_s": 125e-12, "phase_s": 1.8e-9,
-        "noise_v": noise, "jitter_s": jitter,
-        "cursors": dict(
-            {"pk_gain": 2, "lf_gain": 8, "index": index.tolist()}, **half(anchor),
-            one_slope=list(slope / 2), zero_slope=list(-slope / 2),
-            per_pk_gain=dict(half(per_pk), one_slope=flat, zero_slope=flat),
-            per_lf_gain=dict(half(per_lf), one_slope=flat, zero_slope=flat)),
-        "offset": {"volts": offset, "offset_code": 32, "lf_gain": 8, "per_offset_code": 0.005,
-                   "per_lf_gain": offset_per_lf},
-        "comparators": {"taps": taps, "thresholds": thresholds, "code": 32,
-                        "transfer": [0.003 * (code - 32) for code in range(64)],
-                        "mission_error": [0.0] * 14},
-    }
-
-
-# Stand-ins for the corner plants of the model stage, set from the plan's figures
-CORNERS = {
-    "tt":      dict(level=0.092, level_per_pk=0.010, null=9, tail=0.0015, tail_per_lf=-0.0002,
-                    offset=0.025, offset_per_lf=0.0015, comparator_sigma=0.020, seed=11),
-    "ss_hot":  dict(level=0.100, level_per_pk=0.009, null=13, tail=0.0025, tail_per_lf=-0.0002,
-                    offset=0.030, offset_per_lf=0.0020, comparator_sigma=0.020, drift=0.003,
-                    noise=2.8e-3, seed=12),
-    "ss_cold": dict(level=0.096, level_per_pk=0.010, null=12, tail=0.0020, tail_per_lf=-0.0002,
-                    offset=0.022, offset_per_lf=0.0015, comparator_sigma=0.020, drift=-0.003,
-                    seed=12),
-}
-
-
-def corner_plant(name, **changes):
-    source = (f"synthetic {name}: first-order lane from benches/logic.py with the plan's "
-              f"levels and lf_gain null, comparator offsets from a fixed seed")
-    return Plant(synthetic_plant(source, **dict(CORNERS[name], **changes)))
+def corner_plant(name, offset=None, offset_per_lf=None):
+    """A corner's plant from the model stage, with its offset changed if asked."""
+    path = CASES / f"{name}.json"
+    if not path.exists():
+        raise BenchError(f"missing corner plant {path} (make logic-cases)")
+    table = Plant.load(path).to_dict()
+    if offset is not None:
+        table["offset"]["volts"] = offset
+    if offset_per_lf is not None:
+        table["offset"]["per_lf_gain"] = offset_per_lf
+    return Plant(table)
 
 
 def with_comparators(plant, thresholds=None, mission_error=None):
@@ -131,31 +82,24 @@ def with_comparators(plant, thresholds=None, mission_error=None):
 # ------------------------------------------------------------------------------
 
 def eye_at(plant, codes):
-    """Statistical eye after FFE and DFE in LSB, the lower of the two slices.
-
-    Each slice's trimmed thresholds are applied to every sample, so a sample
-    is judged against the slice that decides it and against the other one.
-    """
+    """Statistical eye after FFE and DFE in LSB, each sample against its slice."""
     cursors = plant.cursors(codes["pk_gain"], codes["lf_gain"])
     offset = plant.offset(codes["offset"], codes["lf_gain"])
     samples, voltage, slope = sample_voltages(EYE_BITS, cursors, offset)
-    thresholds = plant.comparator_thresholds(codes["trim"])
+    rows = plant.comparator_thresholds(codes["trim"]).reshape(2, dsp.COMPARATORS)
     taps = (codes["ffe_pre"], codes["ffe_post"], codes["dfe_tap"])
-    return min(statistical_eye(voltage, slope, EYE_BITS[samples], thresholds[7 * part:7 * part + 7],
-                               plant.noise, plant.jitter, taps)[0] for part in (0, 1))
+    eye, _, _ = statistical_eye(voltage, slope, EYE_BITS[samples], per_sample(rows, samples),
+                                plant.noise, plant.jitter, taps)
+    return eye
 
 
 def equalised_cursors(plant, codes):
     """Cursor 2 and the residual ISI (every cursor but 0 and 1) after the FFE, V.
 
-    g[k] = h[k] + ffe_pre h[k+1] / 16 + ffe_post h[k-1] / 16 with h = one - zero,
-    and a cursor's swing for symbols of +-1 is g[k] / 2.
+    A cursor's swing for symbols of +-1 is half of g[k] after the FFE.
     """
     cursors = plant.cursors(codes["pk_gain"], codes["lf_gain"])
-    pulse = np.concatenate([[0.0], cursors["one"] - cursors["zero"], [0.0]])
-    index = cursors["index"]
-    equalised = (pulse[1:-1] + codes["ffe_pre"] * pulse[2:] / dsp.MAIN_TAP
-                 + codes["ffe_post"] * pulse[:-2] / dsp.MAIN_TAP)
+    index, _, equalised = ffe_cursors(cursors, (codes["ffe_pre"], codes["ffe_post"], 0))
     rest = (index != 0) & (index != 1)
     return float(equalised[index == 2][0] / 2), float(np.abs(equalised[rest]).sum() / 2)
 
@@ -287,7 +231,7 @@ def temperature_swing(folder):
     """Trained at -20 C, then the 105 C plant swapped in while running."""
     cold, hot = corner_plant("ss_cold"), corner_plant("ss_hot")
     job = {"plants": {"cold": cold, "hot": hot}, "plant": "cold", "seed": 3,
-           "max_words": TRAIN_WORDS + FOLLOW_WORDS + 512, "run_words": FOLLOW_WORDS,
+           "max_words": TRAIN_WORDS + rtl_loop.HANG_WORDS, "run_words": FOLLOW_WORDS,
            "trace_every": 256, "events": [{"run_word": 64, "swap": "hot"}]}
     result = rtl_loop.run(job, folder / "temperature")
     if result.entered_run is None:

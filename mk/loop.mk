@@ -15,11 +15,12 @@ setup: rtl-loop
 
 rtl-loop: $(LOOP_SIM)
 
-# RTL_SOURCES is set in rtl.mk, which is read after this file.
-# Only the top-level ports are reached through VPI, so nothing is made public
-# and Verilator optimises the core as it would for the lane harness.
+# RTL_SOURCES is set in rtl.mk, which is read after this file. Only the
+# wrapper's ports are public (rx_loop_tb.vlt), so Verilator optimises the core
+# as it does for the lane harness.
 .SECONDEXPANSION:
 $(LOOP_SIM): $$(RTL_SOURCES) tb/rx_loop_tb.sv tb/rx_loop_tb.vlt mk/loop.mk
+	@test -n "$(COCOTB_SHARE)" || { echo "cocotb-config not found (pip install -r requirements.txt)"; exit 1; }
 	@mkdir -p $(LOOP_BUILD)
 	$(VERILATOR) --cc --exe --build -j 2 --vpi --top-module rx_loop_tb --prefix Vtop \
 	    --timescale 1ps/1ps -Mdir $(LOOP_BUILD)/obj -o $(abspath $(LOOP_SIM)) \

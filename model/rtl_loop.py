@@ -86,11 +86,12 @@ def run(job, folder):
     """Run one job in its own folder and return its Result.
 
     job holds "plants" (name to plant, path or table), "plant" (the first),
-    "seed", "max_words", and optionally "words", "run_words", "fail_words",
+    "seed", "max_words" (to reach run or fail), and optionally "words",
+    "run_words", "fail_words",
     "events" (each at "word" or "run_word", with "write": [address, value],
     "read": address, "swap": plant name, or "restart": true), "trace_every"
     and "record" ({"word" or "run_word", "words"}). A run that crashes,
-    returns nothing or reaches max_words without an end raises.
+    returns nothing or reaches max_words in neither run nor fail raises.
     """
     from cocotb_tools.runner import get_results, get_runner
 

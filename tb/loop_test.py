@@ -143,7 +143,8 @@ async def loop(dut):
     port = RegisterPort(dut)
     last = {name: None for name in WATCHED}
     events, trace = [], []
-    decisions = np.zeros(max_words + len(REGISTERS) + 8, dtype=np.uint16)
+    longest = max(job.get("words", 0), max_words + max(job.get("run_words", 0), fail_words))
+    decisions = np.zeros(longest + len(REGISTERS) + 8, dtype=np.uint16)
     recorded_codes, recorded_decisions = [], []
     entered_run = entered_fail = None
     rearm = False
@@ -213,7 +214,7 @@ async def loop(dut):
                 end = "run_words"
             elif "words" in job and word >= job["words"]:
                 end = "words"
-            elif word >= max_words:
+            elif word >= max_words and entered_run is None and entered_fail is None:
                 end = "timeout"
             if end is not None:
                 final_ports = dict(ports, trim=trim)

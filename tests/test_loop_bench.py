@@ -2,15 +2,51 @@
 # test_loop_bench.py : figures of the logic bench
 # ==============================================================================
 
+import numpy as np
 import pytest
 
-from benches.logic import equalised_cursors, eye_at, held_after, synthetic_plant
-from model.plant import Plant
+from benches.logic import equalised_cursors, eye_at, held_after
+from model.plant import FORMAT, Plant
 from model.rtl_loop import result_of
 from tests.test_loop_api import raw_result
 
 DICODE = dict(level=0.12, level_per_pk=0.0, null=9, precursor=0.0, noise=1e-3, jitter=0.0)
 CODES  = dict(pk_gain=2, lf_gain=9, offset=32, trim=[32] * 14, ffe_pre=0, ffe_post=0, dfe_tap=-48)
+
+
+def synthetic_plant(source, level=0.092, level_per_pk=0.010, null=9.0, cursor2_per_lf=0.0028,
+                    precursor=0.004, noise=2.5e-3, jitter=2.5e-12):
+    """A first-order lane: h0 = level, h1 = -level, cursor 2 zero at lf_gain null.
+
+    Cursors are the pulse h[k] (one - zero) at the anchor codes pk_gain 2 and
+    lf_gain 8, comparators at their ladder taps.
+    """
+    index = np.arange(-2, 16)
+    anchor = np.zeros(index.size)
+    anchor[index == -1] = precursor
+    anchor[index == 0] = level + 2 * level_per_pk
+    anchor[index == 1] = -(level + 2 * level_per_pk)
+    anchor[index == 2] = cursor2_per_lf * (null - 8)
+    per_pk = level_per_pk * ((index == 0).astype(float) - (index == 1))
+    per_lf = -cursor2_per_lf * (index == 2).astype(float)
+    slope = 0.4e9 * (index == 1) - 0.2e9 * (index == 0)
+    taps = [(k - 3) * 0.040 for k in range(7)]
+    half = lambda values: {"one": list(values / 2), "zero": list(-values / 2)}
+    flat = [0.0] * index.size
+    return {
+        "format": FORMAT, "source": source, "ui_s": 125e-12, "phase_s": 1.8e-9,
+        "noise_v": noise, "jitter_s": jitter,
+        "cursors": dict(
+            {"pk_gain": 2, "lf_gain": 8, "index": index.tolist()}, **half(anchor),
+            one_slope=list(slope / 2), zero_slope=list(-slope / 2),
+            per_pk_gain=dict(half(per_pk), one_slope=flat, zero_slope=flat),
+            per_lf_gain=dict(half(per_lf), one_slope=flat, zero_slope=flat)),
+        "offset": {"volts": 0.0, "offset_code": 32, "lf_gain": 8, "per_offset_code": 0.005,
+                   "per_lf_gain": 0.0},
+        "comparators": {"taps": taps, "thresholds": taps + taps, "code": 32,
+                        "transfer": [0.003 * (code - 32) for code in range(64)],
+                        "mission_error": [0.0] * 14},
+    }
 
 
 def clean(**changes):

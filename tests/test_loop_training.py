@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from benches.logic import synthetic_plant
 from model import rtl_loop
+from tests.test_loop_bench import synthetic_plant
 
 ROOT      = Path(__file__).resolve().parents[1]
 NULL      = 9

@@ -62,9 +62,10 @@ module rx_adapt (
   localparam int LfDead         = 192;
   localparam int LfDeadSlow     = 768;
 
-  // The AGC steps up when more than one transition in AgcShare reads inside
+  // The AGC steps up when more than AgcInside transitions in AgcOf read inside
   // the outer thresholds over a window, which lifts the outer level onto them.
-  localparam int AgcShare       = 2;
+  localparam int AgcInside      = 1;
+  localparam int AgcOf          = 2;
 
   // Updates on two adjacent codes that count as settled, and AGC windows
   // without a step
@@ -346,7 +347,7 @@ module rx_adapt (
   // because the ADC reads every level above +120 mV alike.
   assign agc_ready = acquired && lf_arrived;
   assign agc_step  = agc_update && agc_ready && pk_gain != 3'd7
-                     && 19'(next_inner) * 19'(AgcShare) > 19'(next_transitions);
+                     && 19'(next_inner) * 19'(AgcOf) > 19'(next_transitions) * 19'(AgcInside);
 
   // ffe_post adapts only while lf_gain rests at an end, or to return to zero
   assign post_free = lf_resting || ffe_post != '0;

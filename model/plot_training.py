@@ -2,7 +2,8 @@
 # plot_training.py : trained codes against word clocks
 # ==============================================================================
 # Run as python3 -m model.plot_training RESULT.json FILE.png from the project
-# root, RESULT.json being the result file of a loop run.
+# root, RESULT.json being the result file of a loop run or a file that holds
+# its trace as a list of entries under "trace".
 
 import argparse
 import io
@@ -47,9 +48,18 @@ def shade_phases(axes, word, state):
             start = n
 
 
-def plot(result, path, title="training"):
-    """Codes against word clocks from a Result, as a small PNG."""
-    table = columns(result.trace)
+def trace_of(data):
+    """The trace of a loop run's result file, or of a file that holds it alone."""
+    if "trace_columns" in data:
+        return result_of(data).trace
+    if not isinstance(data.get("trace"), list):
+        raise ValueError("no trace in the file")
+    return data["trace"]
+
+
+def plot(trace, path, title="training"):
+    """Codes against word clocks from a trace, as a small PNG."""
+    table = columns(trace)
     word = table["word"]
     figure, panels = plt.subplots(3, 1, figsize=(6.0, 5.4), dpi=80, sharex=True)
 
@@ -95,14 +105,15 @@ def plot(result, path, title="training"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trained codes against word clocks")
-    parser.add_argument("result", help="result.json of a loop run")
+    parser.add_argument("result", help="result.json of a loop run, or a file with its trace")
     parser.add_argument("output", help="PNG file")
-    parser.add_argument("--title", default="training")
+    parser.add_argument("--title", help="title, by default the file's corner")
     args = parser.parse_args(argv)
     try:
         with open(args.result) as handle:
-            result = result_of(json.load(handle))
-        plot(result, args.output, args.title)
+            data = json.load(handle)
+        title = args.title or f"training at {data.get('corner', 'an unnamed plant')}"
+        plot(trace_of(data), args.output, title)
     except (OSError, json.JSONDecodeError, KeyError, ValueError, LoopError) as error:
         print(f"plot_training: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ import pytest
 
 from model import rtl_loop
 from model.plant import LEAD, PlantRun, Plant
-from model.plot_training import columns, plot
+from model.plot_training import columns, main as plot_main, plot
 from tb.loop_test import run_errors, signed, trims_of, word_value
 from tests.test_plant import table
 
@@ -126,8 +126,19 @@ def test_plot_columns_and_file(tmp_path):
     table_of = columns(result.trace)
     assert list(table_of["lf_gain"]) == [8, 9, 9, 9, 9, 9, 9, 9]
     assert table_of["trim"].shape == (8, 14) and table_of["trim"][4, 0] == 31
-    plot(result, tmp_path / "training.png")
+    plot(result.trace, tmp_path / "training.png")
     assert (tmp_path / "training.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_plot_command_takes_both_files(tmp_path):
+    result_file = tmp_path / "result.json"
+    result_file.write_text(json.dumps(raw_result()))
+    assert plot_main([str(result_file), str(tmp_path / "a.png")]) == 0
+    trace_file = tmp_path / "training.json"
+    trace = rtl_loop.result_of(raw_result()).trace
+    trace_file.write_text(json.dumps({"corner": "tt", "codes": {}, "trace": trace}))
+    assert plot_main([str(trace_file), str(tmp_path / "b.png")]) == 0
+    assert (tmp_path / "b.png").read_bytes()[:4] == b"\x89PNG"
 
 
 def test_plot_of_a_garbled_trace_fails():
@@ -140,8 +151,7 @@ def test_plot_of_a_garbled_trace_fails():
 
 
 def test_plot_command_fails_on_a_missing_file(tmp_path):
-    from model.plot_training import main
-    assert main([str(tmp_path / "absent.json"), str(tmp_path / "out.png")]) == 1
+    assert plot_main([str(tmp_path / "absent.json"), str(tmp_path / "out.png")]) == 1
     broken = tmp_path / "result.json"
     broken.write_text(json.dumps({"complete": True}))
-    assert main([str(broken), str(tmp_path / "out.png")]) == 1
+    assert plot_main([str(broken), str(tmp_path / "out.png")]) == 1

@@ -139,7 +139,11 @@ def code_text(codes):
 # ------------------------------------------------------------------------------
 
 def training_and_offset(folder):
-    """Training from reset at tt, then a long run that watches the offset code."""
+    """Training from reset at tt, then a long run that watches the offset code.
+
+    An eye of 1.5 LSB or more leaves no error in the run's bits at the plant's
+    noise, so any error there is a miss of the logic.
+    """
     plant = corner_plant("tt")
     result = rtl_loop.train(plant, folder / "training", seed=1, run_words=LONG_WORDS,
                             trace_every=256)
@@ -150,7 +154,7 @@ def training_and_offset(folder):
                 Case("offset_drift", False, "no run")]
     trained = codes_at(next(entry for entry in result.trace if entry["word"] >= result.entered_run))
     eye = eye_at(plant, trained)
-    cases.append(Case("training", trained_ok(result) and eye >= EYE_MIN,
+    cases.append(Case("training", trained_ok(result) and eye >= EYE_MIN and result.run_errors == 0,
                       f"train_words {result.train_words} eye_lsb {eye:.3f} {code_text(trained)} "
                       f"run_errors {result.run_errors} of {result.run_bits}"))
 
@@ -263,7 +267,7 @@ def agc_in_run(folder, name, plant):
     for pk_gain, eye in eyes.values():
         worst[pk_gain] = min(eye, worst.get(pk_gain, eye))
     training_path = [value for _, value in result.visited("pk_gain")]
-    passed = trained_ok(result) and min(worst.values()) >= EYE_MIN
+    passed = trained_ok(result) and min(worst.values()) >= EYE_MIN and result.run_errors == 0
     visited = " ".join(f"pk_gain {code} eye_lsb {eye:.3f}" for code, eye in sorted(worst.items()))
     return [Case(name, passed, f"{visited}; codes from reset {training_path}; "
                                f"run_errors {result.run_errors} of {result.run_bits}")]

@@ -14,11 +14,11 @@ from cocotb.triggers import RisingEdge, Timer
 from model.bits import align
 from model.plant import WORD, Plant, PlantRun
 
-HALF_UI_PS  = 125
-RESET_PS    = 20_000
+HALF_UI_PS   = 125
+RESET_PS     = 20_000
 SETTLE_WORDS = 16           # run words left out of the error count
-ALIGN_BITS  = 4096
-MAX_LAG     = 256
+ALIGN_BITS   = 4096
+MAX_LAG      = 256
 
 # Registers polled one a word while nothing is written
 POLLED = (0x15, 0x16, 0x17, 0x18, 0x01, 0x02)
@@ -52,8 +52,7 @@ def word_value(thermometer):
 
 
 def unsigned(handle):
-    value = handle.value
-    return int(value) if handle is not None and len(handle) == 1 else value.to_unsigned()
+    return int(handle.value) if len(handle) == 1 else handle.value.to_unsigned()
 
 
 def trims_of(value):
@@ -125,7 +124,7 @@ async def loop(dut):
     max_words = job["max_words"]
     trace_every = job.get("trace_every", 64)
     fail_words = job.get("fail_words", 256)
-    schedule = sorted(job.get("events", []), key=lambda event: event.get("word", 0))
+    schedule = list(job.get("events", []))
     record = job.get("record")
 
     # clocks and reset
@@ -174,9 +173,9 @@ async def loop(dut):
             if ports["failed"] and entered_fail is None:
                 entered_fail = word
 
-        # scheduled writes and plant swaps
-        while schedule and due(schedule[0], word, entered_run):
-            event = schedule.pop(0)
+        # scheduled writes, reads and plant swaps, in the job's order
+        for event in [event for event in schedule if due(event, word, entered_run)]:
+            schedule.remove(event)
             if "write" in event:
                 port.writes.append(tuple(event["write"]))
             if "read" in event:

@@ -108,7 +108,7 @@ def test_eye_of_a_clean_dicode():
 
 
 @pytest.mark.parametrize("comparator", [2, 9])
-def test_eye_takes_the_worse_slice(comparator):
+def test_each_slice_counts_in_the_eye(comparator):
     # comparator 2 of either slice moved into the 0-level cloud costs one LSB
     table = clean()
     table["comparators"]["thresholds"][comparator] = -0.002

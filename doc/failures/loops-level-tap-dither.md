@@ -6,4 +6,4 @@ With a 3-bit ADC the equalised output z takes values 32 apart, so the votes of t
 
 ## 2. Fix
 
-The level loop votes on the transitions only and adapts the outer level of z against the outer threshold; the level is the outer level less the tap's magnitude, so it moves with every tap step. The tap votes on the 0-level samples only and updates half an interval after the level. Inside its dead zone the tap moves to the nearest ADC code value, which centres the quantised eye. A settling count, once reached, holds until the next pk_gain step. On the corner plants adaptation now settles in 5,000 to 7,500 words.
+The level loop votes on the transitions only and adapts the outer level of z against the outer threshold; the level is the outer level less the tap's magnitude, so it moves with every tap step. The tap votes on the 0-level samples only and updates half an interval after the level. Inside its dead zone the tap moves to the nearest ADC code value, which centres the quantised eye. A settling count, once reached, holds until the next pk_gain step. Training from reset at tt now ends in 6,837 to 9,717 words, trim and offset cal included (logic bench, lf_gain starts 8, 0 and 15).

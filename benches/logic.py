@@ -188,7 +188,7 @@ def lf_starts(folder, seed):
     return [Case(f"lf_start_seed_{seed}", passed, ", ".join(parts))]
 
 
-def fail_case(name, result, flag):
+def fail_case(result, flag):
     """Fail state with its flag, every code held, no hang."""
     if result.entered_fail is None:
         return False, f"state {result.status['state']}, never failed"
@@ -206,17 +206,17 @@ def trim_beyond_range(folder):
     plant = with_comparators(plant, thresholds=thresholds)
     result = rtl_loop.train(plant, folder / "trim_fail", seed=1, trace_every=16,
                             fail_words=FAIL_WORDS)
-    passed, text = fail_case("trim_fail", result, "trim_fail")
+    passed, text = fail_case(result, "trim_fail")
     mask = result.status["trim_fail_mask"]
     return [Case("trim_fail", passed and mask == 1 << 9, f"{text} mask 0x{mask:04x}")]
 
 
 def offset_beyond_range(folder):
-    """A CTLE offset of +200 mV against the DAC's +-160 mV."""
+    """A CTLE offset of +200 mV, beyond the reach of the offset DAC."""
     plant = corner_plant("tt", offset=0.200)
     result = rtl_loop.train(plant, folder / "offset_fail", seed=1, trace_every=16,
                             fail_words=FAIL_WORDS)
-    passed, text = fail_case("offset_fail", result, "offset_fail")
+    passed, text = fail_case(result, "offset_fail")
     return [Case("offset_fail", passed, text)]
 
 
@@ -259,8 +259,8 @@ def agc_in_run(folder, name, plant):
     eyes = {}
     for entry in run_entries(result):
         codes = codes_at(entry)
-        key = tuple(codes[name] for name in ("pk_gain", "lf_gain", "offset", "dfe_tap", "ffe_pre",
-                                             "ffe_post")) + tuple(codes["trim"])
+        key = tuple(codes[field] for field in ("pk_gain", "lf_gain", "offset", "dfe_tap", "ffe_pre",
+                                               "ffe_post")) + tuple(codes["trim"])
         if key not in eyes:
             eyes[key] = (codes["pk_gain"], eye_at(plant, codes))
     worst = {}

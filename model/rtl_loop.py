@@ -9,17 +9,17 @@ from pathlib import Path
 
 from model.plant import Plant
 
-ROOT       = Path(__file__).resolve().parents[1]
-SIMULATOR  = ROOT / "build" / "rtl" / "loop" / "rx_loop_tb"
-TEST       = "tb.loop_test"
-HANG_WORDS = 256            # words past the budget before a run counts as hung
+ROOT        = Path(__file__).resolve().parents[1]
+SIMULATOR   = ROOT / "build" / "rtl" / "loop" / "rx_loop_tb"
+TEST        = "tb.loop_test"
+HANG_WORDS  = 256           # words past the budget before a run counts as hung
 FIRST_WRITE = 8             # first word with the core out of reset, with margin
-STATES     = {0: "reset", 1: "trim", 2: "offset", 3: "adapt", 4: "run", 5: "fail"}
+STATES      = {0: "reset", 1: "trim", 2: "offset", 3: "adapt", 4: "run", 5: "fail"}
 
 # Control register values
-RUN_LOOPS  = 0x0004
-RESTART    = 0x0002
-MANUAL     = 0x0001
+RUN_LOOPS   = 0x0004
+RESTART     = 0x0002
+MANUAL      = 0x0001
 
 
 class LoopError(RuntimeError):
@@ -166,8 +166,9 @@ def train(plant, folder, seed, lf_start=None, max_words=20000, trace_every=64, r
           events=(), fail_words=256):
     """Train from reset release (from a restart when lf_start is given).
 
-    lf_start other than the register's reset value is written and the sequence
-    restarted from trim, so train_words counts from that restart.
+    A given lf_start is written and the sequence restarted from trim, so
+    train_words counts from that restart. The run ends run_words after entering
+    run or fail_words after entering fail.
     """
     schedule = list(events)
     if lf_start is not None:

@@ -425,7 +425,15 @@ def trimmed_thresholds(plant, trims):
 def train_logic(plant, folder, seed):
     """The logic trained from reset around the plant; its codes and word count."""
     from model import rtl_loop
-    result = rtl_loop.train(plant, folder, seed=seed)
+    try:
+        result = rtl_loop.train(plant, folder, seed=seed)
+    except rtl_loop.LoopError as error:
+        raise BenchError(f"training: {error}") from None
+    if result.status["state"] != "run":
+        flags = ", ".join(name for name in ("trim_fail", "offset_fail", "adapt_fail")
+                          if result.status.get(name))
+        raise BenchError(f"the logic's training ended in {result.status['state']} ({flags}) "
+                         f"after {result.words} words")
     codes = dict(result.codes)
     if codes.get("lf_corner") != START["lf_corner"]:
         raise BenchError(f"the logic runs lf_corner {codes.get('lf_corner')}, the pulses "
@@ -477,47 +485,45 @@ def model_stage(folder, standin, long=True, plant_path=None):
     source = f"model stage at {corner['name']}, schematic block simulations"
 
     # Train at the main cursor, simulate the trained codes, sweep the phase and
-    # train again there from reset. The pass with the larger eye is kept.
+    # train again there from reset. Each pass is judged with the noise gain at
+    # its own codes, and the pass with the larger eye is kept.
     phase = base.main_cursor_time()
     simulated = {(start["pk_gain"], start["lf_gain"]): base}
+    noise = {(start["pk_gain"], start["lf_gain"]): static["noise_gain"]}
     passes = []
     interpolation_error = 0.0
     for seed in (SEED, SEED + 1):
         plant = plant_dict(library, phase, impairments, offset_step, comparators, source)
         codes, result = train_logic(plant, folder / f"train{seed}", seed)
         key = (codes["pk_gain"], codes["lf_gain"])
+        trained = dict(start, pk_gain=key[0], lf_gain=key[1])
         if key not in simulated:
             estimate = library(*key)
-            simulated[key], = simulate_pulses([dict(start, **{name: codes[name] for name in
-                                                              ("pk_gain", "lf_gain")})],
-                                              folder, standin)
+            simulated[key], = simulate_pulses([trained], folder, standin)
             interpolation_error = max(interpolation_error, float(np.abs(
                 simulated[key].rise - estimate.rise).max()))
+        if key not in noise:
+            noise[key] = static_run(trained, folder, standin,
+                                    name=f"static_{code_tag(trained)}")["noise_gain"]
         library = library.rebased(key, simulated[key])
+        impairments = Impairments(PAD_NOISE * noise[key], JITTER)
         pulse = at_offset_code(simulated[key], codes["offset"], offset_step)
         rows = trimmed_thresholds(plant, codes["trim"])
         phases, eyes, margins, best, width = phase_sweep(pulse, rows, impairments, taps_of(codes))
         passes.append({"codes": codes, "result": result, "plant": plant, "pulse": pulse,
-                       "rows": rows, "phase": float(phases[best]), "eye": float(eyes[best]),
-                       "margin": float(margins[best]), "width": width})
+                       "rows": rows, "impairments": impairments, "phase": float(phases[best]),
+                       "eye": float(eyes[best]), "margin": float(margins[best]), "width": width})
         phase = float(phases[best])
     chosen = max(passes, key=lambda entry: (entry["eye"], entry["margin"]))
-    codes, pulse, rows, phase = chosen["codes"], chosen["pulse"], chosen["rows"], chosen["phase"]
-
-    # noise gain at the trained codes
-    trained = {name: codes[name] for name in ("pk_gain", "lf_corner", "lf_gain", "offset")}
-    if (trained["pk_gain"], trained["lf_gain"]) != (start["pk_gain"], start["lf_gain"]):
-        static_trained = static_run(trained, folder, standin, name="static_trained")
-        impairments = Impairments(PAD_NOISE * static_trained["noise_gain"], JITTER)
-        phases, eyes, _, best, width = phase_sweep(pulse, rows, impairments, taps_of(codes))
-        phase, chosen["eye"], chosen["width"] = float(phases[best]), float(eyes[best]), width
+    codes, pulse, rows = chosen["codes"], chosen["pulse"], chosen["rows"]
+    phase, impairments = chosen["phase"], chosen["impairments"]
     budget = levels(pulse, phase, rows, impairments, taps_of(codes), static["taps"])
     full_sum = float(np.sum(pulse.cursors(phase)["one"] - pulse.cursors(phase)["zero"]))
 
     figures = {
         "eye_lsb":        chosen["eye"],
         "margin_ui":      chosen["width"] / UI,
-        "train_words":    chosen["result"].train_words,
+        "train_words":    max(entry["result"].train_words for entry in passes),
         "phase_ps":       phase * 1e12,
         "clock_path_ps":  delay * 1e12,
         "noise_gain":     impairments.noise / PAD_NOISE,

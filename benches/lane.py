@@ -21,6 +21,7 @@ from channel.transmitter import UI, transmitter_lines
 from model.bits import align, write_capture
 from model.energy import energy_per_bit
 from model.eye import adc_eye_height
+from model import rtl_loop
 from model.link import Impairments, levels, long_run, phase_sweep
 from model.prbs import prbs7
 from model.pulse import AffinePulses, Pulse, RecordTooShort, check_record, sample_voltages
@@ -424,7 +425,6 @@ def trimmed_thresholds(plant, trims):
 
 def train_logic(plant, folder, seed):
     """The logic trained from reset around the plant; its codes and word count."""
-    from model import rtl_loop
     try:
         result = rtl_loop.train(plant, folder, seed=seed)
     except rtl_loop.LoopError as error:
@@ -698,11 +698,15 @@ def lane_stage(folder, standin, state):
     decide = TX_DELAY + state["phase"] + pattern * UI
     lane_voltage = np.interp(decide, waves["time"], waves["adc"])
     lane_eye = adc_eye_height(lane_voltage, bits[pattern], bits[pattern - 1])
-    samples_n, model_voltage, _ = sample_voltages(bits, state["pulse"].cursors(state["phase"]),
-                                                  state["pulse"].offset)
-    model_at = np.interp(pattern, samples_n, model_voltage)
-    if pattern[0] < samples_n[0]:
-        raise BenchError("preamble shorter than the model pulse")
+    # The transmitter holds the first bit's level from the operating point on,
+    # so the model sees that bit repeated before the run.
+    cursors = state["pulse"].cursors(state["phase"])
+    lead = int(cursors["index"][-1])
+    history = np.concatenate([np.full(lead, bits[0]), bits])
+    samples_n, model_voltage, _ = sample_voltages(history, cursors, state["pulse"].offset)
+    if pattern[0] + lead < samples_n[0] or pattern[-1] + lead > samples_n[-1]:
+        raise BenchError("the lane's bits do not cover the model pulse")
+    model_at = np.interp(pattern + lead, samples_n, model_voltage)
     model_eye = adc_eye_height(model_at, bits[pattern], bits[pattern - 1])
 
     # supply energy over the PRBS period

@@ -494,6 +494,9 @@ def model_stage(folder, standin, long=True, plant_path=None):
     interpolation_error = 0.0
     for seed in (SEED, SEED + 1):
         plant = plant_dict(library, phase, impairments, offset_step, comparators, source)
+        if plant_path and not passes:
+            # kept even when the training below fails, for the logic bench
+            save_plant(plant, plant_path, corner["name"])
         codes, result = train_logic(plant, folder / f"train{seed}", seed)
         key = (codes["pk_gain"], codes["lf_gain"])
         trained = dict(start, pk_gain=key[0], lf_gain=key[1])

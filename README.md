@@ -39,7 +39,7 @@ The datasheet gives every figure by corner, and signoff/pending lists what is no
 
 ## 3. Use
 
-The project needs these tools on the machine: ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Verilator, Yosys, Python 3.11 and `signoff`, the project's sign-off command. `signoff run signoff/lane.toml` judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing row stands in `signoff/pending`, the list of rows and parts not met or not built yet.
+The project needs these tools on the machine: ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys, Python 3.11 with the packages of requirements.txt (cocotb among them), and `signoff`, the project's sign-off command. `signoff run signoff/lane.toml` judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing row stands in `signoff/pending`, the list of rows and parts not met or not built yet.
 
 Two commands do all the set-up on a fresh machine. The first runs the lane at the typical corner and prints its figures, the second runs the tests.
 
@@ -55,12 +55,17 @@ Other targets are listed below.
 | `make channel` | channel bench (loss, coupler slope, pulse fit) |
 | `make channel-plot` | doc/channel_loss.png |
 | `make ctle CORNER=ss_cold` | CTLE bench at one corner |
+| `make lf-sweep CORNER=tt` | AGC's pk_gain, cursor-2 null and residual ISI against lf_gain at one corner |
 | `make adc-cmp CORNER=tt` | comparator and clock buffer bench at one corner |
-| `make model CORNER=tt` | model stage alone (block simulations, training, eye) |
+| `make model CORNER=tt` | model stage alone (block simulations, training of the logic, eye, long run) |
 | `make lane CORNER=tt` | model stage, then the transistor lane |
+| `make logic` | logic bench: the logic's loops closed around the model's corner plants |
+| `make reset` | reset test of rx_top in Icarus |
+| `make logic-cases` | the corner plants of the logic bench, from the model stage (tests/cases/logic/) |
 | `make lane-standin` | the lane on behavioural stand-ins, outside sign-off |
 | `make lane-plot` | doc/eye_tt.png |
-| `make rtl-lint rtl-synth` | Verilator lint and a Yosys synthesis check of the datapath |
+| `make training-plot` | doc/training_tt.png, from the last model run at tt |
+| `make rtl-lint rtl-synth` | Verilator lint and a Yosys synthesis check of rx_top |
 | `make signoff` | prints the pending list, then the whole sign-off run |
 | `make cpu-time` | times a whole sign-off run on two cores |
 

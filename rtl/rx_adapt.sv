@@ -55,8 +55,8 @@ module rx_adapt (
   // Dead zones on the summed votes, training and run
   localparam int LevelDead      = 96;
   localparam int LevelDeadSlow  = 384;
-  localparam int TapDead        = 64;
-  localparam int TapDeadSlow    = 256;
+  localparam int ModelDead      = 64;
+  localparam int ModelDeadSlow  = 256;
   localparam int PreDead        = 160;
   localparam int PreDeadSlow    = 640;
   localparam int LfDead         = 192;
@@ -75,6 +75,11 @@ module rx_adapt (
   localparam int PostSettle     = 4;
   localparam int AgcSettle      = 3;
 
+  // One ADC code in y (x steps by 2, main tap 16), and the dead zone of an
+  // edge vote on the DFE tap, where one tap step moves two edges 2 apart
+  localparam int CodeStep       = 32;
+  localparam int EdgeDead       = 2;
+
   localparam int ErrorWidth     = 13;
   localparam int WordCount      = 12;
 
@@ -87,7 +92,7 @@ module rx_adapt (
   logic [16:0][2:0]     code_window;
   logic [2:0]           last_code;
   logic signed [5:0]    vote_level;
-  logic signed [5:0]    vote_tap;
+  logic signed [5:0]    vote_model;
   logic signed [5:0]    vote_pre;
   logic signed [5:0]    vote_post;
   logic signed [5:0]    vote_post_up;
@@ -110,7 +115,7 @@ module rx_adapt (
 
   // vote sums
   logic signed [13:0]   sum_level,       next_level;
-  logic signed [13:0]   sum_tap,         next_tap;
+  logic signed [13:0]   sum_model,       next_model;
   logic signed [15:0]   sum_pre,         next_pre;
   logic signed [17:0]   sum_post,        next_post;
   logic signed [17:0]   sum_post_up,     next_post_up;
@@ -119,16 +124,30 @@ module rx_adapt (
   logic [15:0]          sum_transitions, next_transitions;
   logic [15:0]          sum_inner,       next_inner;
 
+  // clouds by {d[n-1], d[n]}: the inner extreme of y (lowest 1, highest 0),
+  // and whether a code on the inner side of the cloud's comparator was read
+  logic [3:0][10:0]     extreme, next_extreme;
+  logic [3:0]           seen,    next_seen;
+  logic [3:0]           crossed, next_crossed;
+
   // steps
   logic [7:0]           outer;
+  logic signed [7:0]    model_tap;
   logic signed [9:0]    level_sum;
-  logic signed [7:0]    tap_rest;
   logic signed [13:0]   level_dead;
-  logic signed [13:0]   tap_dead;
+  logic signed [13:0]   model_dead;
+  logic signed [7:0]    model_rest;
   logic signed [15:0]   pre_dead;
   logic signed [19:0]   lf_dead;
   logic signed [7:0]    level_step;
   logic signed [7:0]    tap_step;
+  logic                 model_up;
+  logic                 model_down;
+  logic signed [12:0]   rise_edge, one_edge, zero_edge, fall_edge;
+  logic signed [13:0]   ones_apart, zeros_apart;
+  logic signed [2:0]    ones_vote;
+  logic signed [2:0]    zeros_vote;
+  logic signed [2:0]    edge_vote;
   logic                 tap_up;
   logic                 tap_down;
   logic                 lf_up;
@@ -146,8 +165,8 @@ module rx_adapt (
 
   // settling
   logic                 clear;
-  logic                 level_near, tap_near, pre_near, lf_near, post_near;
-  logic                 level_done, tap_done, pre_done, lf_done, post_done;
+  logic                 level_near, model_near, tap_near, pre_near, lf_near, post_near;
+  logic                 level_done, model_done, tap_done, pre_done, lf_done, post_done;
 
   // ---------------------------------------------------------------------------
   // Errors and votes of one word
@@ -170,12 +189,21 @@ module rx_adapt (
     else                                       return -6'sd1;
   endfunction
 
+  // inner edge of a cloud in y, one code further in if it never crossed
+  function automatic logic signed [ErrorWidth-1:0] edge_of(input logic [10:0] extreme_y,
+                                                           input logic       crossed_over,
+                                                           input logic       ones);
+    logic signed [ErrorWidth-1:0] reach;
+    reach = crossed_over ? '0 : ones ? -ErrorWidth'(CodeStep) : ErrorWidth'(CodeStep);
+    return ErrorWidth'($signed(extreme_y)) + reach;
+  endfunction
+
   always_comb begin
     logic signed [ErrorWidth-1:0] error;
     logic signed [ErrorWidth-1:0] previous_x;
 
     vote_level     = '0;
-    vote_tap       = '0;
+    vote_model     = '0;
     vote_pre       = '0;
     vote_post      = '0;
     vote_post_up   = '0;
@@ -183,20 +211,20 @@ module rx_adapt (
     transitions    = '0;
     inner          = '0;
     for (int n = 0; n < 16; n++) begin
-      // z = y - dfe_tap s[n-1], e = z - level s[n]
+      // e = y - model_tap s[n-1] - level s[n]
       error = ErrorWidth'($signed(equalised[n]))
-            + (decided[n+1] ? -ErrorWidth'(dfe_tap) : ErrorWidth'(dfe_tap))
+            + (decided[n+1] ? -ErrorWidth'(model_tap) : ErrorWidth'(model_tap))
             + (decided[n+2] ? -ErrorWidth'($signed({1'b0, level}))
                             : ErrorWidth'($signed({1'b0, level})));
 
       // The level votes on the transitions, against the outer threshold, and
-      // the DFE tap on the 0 level, so that neither loop's dead zone leaks
+      // the model tap on the 0 level, so that neither loop's dead zone leaks
       // into the other. Cursor -1 needs d[n+1], so the last sample of a word
       // has no vote on it.
       if (decided[n+2] != decided[n+1])
         vote_level = vote_level + agree(error, decided[n+2]);
       else
-        vote_tap = vote_tap + agree(error, decided[n+1]);
+        vote_model = vote_model + agree(error, decided[n+1]);
       vote_post = vote_post + agree(error, decided[n]);
       if (n < 15)
         vote_pre = vote_pre + agree(error, decided[n+3]);
@@ -214,6 +242,45 @@ module rx_adapt (
       end
     end
   end
+
+  // Inner extreme of each cloud over the word, by a tree of pairwise choices,
+  // and over the tap interval. The transitions sit on the outer comparators
+  // (the AGC) and the 0 level on comparator 3 (the offset loop), so a cloud
+  // crosses when a rise reads below code 7, a repeated 1 below code 4, a
+  // repeated 0 above code 3 or a fall above code 0.
+  always_comb
+    for (int cloud = 0; cloud < 4; cloud++) begin
+      logic [15:0][10:0] inner_y;
+      logic [15:0]       member;
+      logic [15:0]       across;
+      logic              ones;
+      logic              beyond;
+
+      ones = cloud[0];
+      for (int n = 0; n < 16; n++) begin
+        inner_y[n] = equalised[n];
+        member[n]  = {decided[n+1], decided[n+2]} == 2'(cloud);
+        case (2'(cloud))
+          2'b01:   across[n] = codes[n] != 3'd7;
+          2'b11:   across[n] = codes[n] < 3'd4;
+          2'b00:   across[n] = codes[n] >= 3'd4;
+          default: across[n] = codes[n] != 3'd0;
+        endcase
+      end
+      next_crossed[cloud] = crossed[cloud] || |(member & across);
+      for (int stage = 0; stage < 4; stage++)
+        for (int n = 0; n < 8; n++)
+          if (n < 8 >> stage) begin
+            inner_y[n] = !member[2*n+1]
+                         || member[2*n] && ($signed(inner_y[2*n]) < $signed(inner_y[2*n+1])) == ones
+                         ? inner_y[2*n] : inner_y[2*n+1];
+            member[n]  = member[2*n] || member[2*n+1];
+          end
+
+      beyond = ($signed(inner_y[0]) < $signed(extreme[cloud])) == ones;
+      next_extreme[cloud] = member[0] && (!seen[cloud] || beyond) ? inner_y[0] : extreme[cloud];
+      next_seen[cloud]    = seen[cloud] || member[0];
+    end
 
   // ---------------------------------------------------------------------------
   // Intervals
@@ -258,7 +325,7 @@ module rx_adapt (
   // ---------------------------------------------------------------------------
 
   assign next_level       = sum_level + 14'(vote_level);
-  assign next_tap         = sum_tap + 14'(vote_tap);
+  assign next_model       = sum_model + 14'(vote_model);
   assign next_pre         = sum_pre + 16'(vote_pre);
   assign next_post        = sum_post + 18'(vote_post);
   assign next_post_up     = sum_post_up + 18'(vote_post_up);
@@ -270,7 +337,7 @@ module rx_adapt (
   always_ff @(posedge word_clock or negedge word_rst_n)
     if (!word_rst_n) begin
       sum_level       <= '0;
-      sum_tap         <= '0;
+      sum_model       <= '0;
       sum_pre         <= '0;
       sum_post        <= '0;
       sum_post_up     <= '0;
@@ -280,7 +347,7 @@ module rx_adapt (
       sum_inner       <= '0;
     end else if (restart) begin
       sum_level       <= '0;
-      sum_tap         <= '0;
+      sum_model       <= '0;
       sum_pre         <= '0;
       sum_post        <= '0;
       sum_post_up     <= '0;
@@ -290,7 +357,7 @@ module rx_adapt (
       sum_inner       <= '0;
     end else if (active) begin
       sum_level       <= level_update ? '0 : next_level;
-      sum_tap         <= tap_update || acquire ? '0 : next_tap;
+      sum_model       <= tap_update || acquire ? '0 : next_model;
       sum_pre         <= pre_update ? '0 : next_pre;
       sum_post        <= post_update ? '0 : next_post;
       sum_post_up     <= post_update ? '0 : next_post_up;
@@ -300,39 +367,85 @@ module rx_adapt (
       sum_inner       <= agc_update ? '0 : next_inner;
     end
 
+  // extremes of one tap interval
+  always_ff @(posedge word_clock or negedge word_rst_n)
+    if (!word_rst_n) begin
+      extreme <= '0;
+      seen    <= '0;
+      crossed <= '0;
+    end else if (restart || active && (tap_update || acquire)) begin
+      seen    <= '0;
+      crossed <= '0;
+    end else if (active) begin
+      extreme <= next_extreme;
+      seen    <= next_seen;
+      crossed <= next_crossed;
+    end
+
   // ---------------------------------------------------------------------------
   // Steps
   // ---------------------------------------------------------------------------
 
   assign level_dead = slow ? 14'(LevelDeadSlow) : 14'(LevelDead);
-  assign tap_dead   = slow ? 14'(TapDeadSlow)   : 14'(TapDead);
+  assign model_dead = slow ? 14'(ModelDeadSlow) : 14'(ModelDead);
   assign pre_dead   = slow ? 16'(PreDeadSlow)   : 16'(PreDead);
   assign lf_dead    = slow ? 20'(LfDeadSlow)    : 20'(LfDead);
 
-  // The level loop adapts the outer level of z, where the transitions meet
-  // the outer threshold. The level is that less the tap's magnitude, so it
-  // moves with every tap step while the outer level settles on its own.
-  assign level_sum = $signed({2'b00, outer}) + 10'(dfe_tap);
+  // The level loop adapts the outer level, where the transitions meet the
+  // outer threshold. The level is that less the model tap's magnitude, so it
+  // moves with every model tap step while the outer level settles on its own.
+  assign level_sum = $signed({2'b00, outer}) + 10'(model_tap);
   assign level     = level_sum < 10'sd1 ? 7'd1 : level_sum > 10'sd127 ? 7'd127 : level_sum[6:0];
 
   // While acquiring, the level takes the transitions' votes with no dead zone
-  // and the tap follows -level (the dicode shape, h1 = -h0), so that poor
-  // decisions on the 0 level can't hold the tap at zero.
+  // and both taps follow -level (the dicode shape, h1 = -h0), so that poor
+  // decisions on the 0 level can't hold them at zero.
   assign level_step = next_level > 14'sd0 && level != 7'd127 ? 8'sd1
                     : next_level < 14'sd0 && level != 7'd1   ? -8'sd1 : 8'sd0;
-  assign tap_step   = 9'(dfe_tap) > -$signed({2'b00, level}) ? -8'sd1
-                    : 9'(dfe_tap) < -$signed({2'b00, level}) ? 8'sd1 : 8'sd0;
+  assign tap_step   = 9'(model_tap) > -$signed({2'b00, level}) ? -8'sd1
+                    : 9'(model_tap) < -$signed({2'b00, level}) ? 8'sd1 : 8'sd0;
 
-  // The tap stays at or below zero, because with a positive tap the votes
-  // can balance on a second, inverted solution. Inside its dead zone it moves
-  // to the nearest ADC code value (an odd multiple of 16): the threshold after
-  // a bit then sits in the middle of a code, which centres the eye of the
-  // 3-bit decisions.
-  assign tap_rest = {dfe_tap[7:5], 5'b10000};
-  assign tap_up   = dfe_tap != 8'sd0
-                    && (next_tap > tap_dead || next_tap >= -tap_dead && dfe_tap < tap_rest);
-  assign tap_down = dfe_tap != -8'sd128
-                    && (next_tap < -tap_dead || next_tap <= tap_dead && dfe_tap > tap_rest);
+  // The model tap is cursor 1 of the error that every loop votes with, from
+  // sign-sign LMS on the 0 level. Both taps stay at or below zero, because
+  // with a positive tap the votes can balance on a second, inverted solution.
+  // Inside its dead zone the model tap moves to the nearest ADC code value
+  // (an odd multiple of 16). Without that rest, training with a low-pass
+  // offset of -4 mV a code ended in adapt_fail, the level moving over four codes.
+  assign model_rest = {model_tap[7:5], 5'b10000};
+  assign model_up   = model_tap != 8'sd0
+                      && (next_model > model_dead
+                          || next_model >= -model_dead && model_tap < model_rest);
+  assign model_down = model_tap != -8'sd128
+                      && (next_model < -model_dead
+                          || next_model <= model_dead && model_tap > model_rest);
+
+  // The DFE tap sets the decision threshold. With 3-bit codes z takes few
+  // values, and the eye is set by the inner edges of the clouds, not their
+  // medians, so the tap centres the threshold between the edges. A cloud
+  // that never crossed its comparator in an interval is taken to reach one
+  // code further in, because its 1e-12 tail across the comparator is too
+  // rare to be seen in training. A step of the tap's magnitude lowers z
+  // after a 0 and raises it after a 1, so it is asked for when the lowest 1
+  // after a 0 lies above the lowest 1 after a 1, or the highest 0 after a 0
+  // above the highest 0 after a 1. Pairs that disagree hold the tap, and a
+  // pair votes only when both of its clouds have been seen.
+  assign rise_edge   = edge_of(extreme[2'b01], crossed[2'b01], 1'b1);
+  assign one_edge    = edge_of(extreme[2'b11], crossed[2'b11], 1'b1);
+  assign zero_edge   = edge_of(extreme[2'b00], crossed[2'b00], 1'b0);
+  assign fall_edge   = edge_of(extreme[2'b10], crossed[2'b10], 1'b0);
+
+  // edges apart in z, which is y + dfe_tap after a 0 and y - dfe_tap after a 1
+  assign ones_apart  = 14'(rise_edge) - 14'(one_edge) + 14'(dfe_tap) * 2;
+  assign zeros_apart = 14'(zero_edge) - 14'(fall_edge) + 14'(dfe_tap) * 2;
+  assign ones_vote   = !(seen[2'b01] && seen[2'b11]) ? 3'sd0
+                     : ones_apart >= 14'(EdgeDead)   ? 3'sd1
+                     : ones_apart <= -14'(EdgeDead)  ? -3'sd1 : 3'sd0;
+  assign zeros_vote  = !(seen[2'b00] && seen[2'b10]) ? 3'sd0
+                     : zeros_apart >= 14'(EdgeDead)  ? 3'sd1
+                     : zeros_apart <= -14'(EdgeDead) ? -3'sd1 : 3'sd0;
+  assign edge_vote   = ones_vote + zeros_vote;
+  assign tap_up      = dfe_tap != 8'sd0    && edge_vote < 3'sd0;
+  assign tap_down    = dfe_tap != -8'sd128 && edge_vote > 3'sd0;
 
   // lf_gain asks for a step when its summed vote on cursor 2 clears the dead
   // zone; a positive cursor 2 asks for more low-pass gain. It stays at an end
@@ -357,6 +470,7 @@ module rx_adapt (
       pk_gain    <= '0;
       lf_gain    <= 4'd8;
       outer      <= 8'd32;
+      model_tap  <= '0;
       dfe_tap    <= '0;
       ffe_pre    <= '0;
       ffe_post   <= '0;
@@ -370,6 +484,7 @@ module rx_adapt (
       pk_gain    <= '0;
       lf_gain    <= lf_start;
       outer      <= 8'd32;
+      model_tap  <= '0;
       dfe_tap    <= '0;
       ffe_pre    <= '0;
       ffe_post   <= '0;
@@ -383,6 +498,7 @@ module rx_adapt (
       pk_gain    <= load_pk_gain;
       lf_gain    <= load_lf_gain;
       outer      <= 8'($signed({1'b0, load_level}) - 9'(load_dfe_tap));
+      model_tap  <= load_dfe_tap;
       dfe_tap    <= load_dfe_tap;
       ffe_pre    <= load_ffe_pre;
       ffe_post   <= load_ffe_post;
@@ -392,11 +508,12 @@ module rx_adapt (
     end else begin
       lf_changed <= lf_step;
 
-      // level and DFE tap
+      // level and taps
       if (acquire) begin
         if (level_update) begin
-          outer   <= outer + 8'(level_step) - 8'(tap_step);
-          dfe_tap <= dfe_tap + tap_step;
+          outer     <= outer + 8'(level_step) - 8'(tap_step);
+          model_tap <= model_tap + tap_step;
+          dfe_tap   <= model_tap + tap_step;
         end
       end else begin
         if (level_update) begin
@@ -404,12 +521,14 @@ module rx_adapt (
           if (next_level < -level_dead && outer != 8'd1)   outer <= outer - 8'd1;
         end
         if (tap_update) begin
-          if (tap_up)   dfe_tap <= dfe_tap + 8'sd1;
-          if (tap_down) dfe_tap <= dfe_tap - 8'sd1;
+          if (model_up)   model_tap <= model_tap + 8'sd1;
+          if (model_down) model_tap <= model_tap - 8'sd1;
+          if (tap_up)     dfe_tap   <= dfe_tap + 8'sd1;
+          if (tap_down)   dfe_tap   <= dfe_tap - 8'sd1;
         end
       end
 
-      // -1 tap steps against its vote, once the DFE tap has settled
+      // -1 tap steps against its vote, once both taps have settled
       if (pre_update && acquired) begin
         if (next_pre > pre_dead && ffe_pre != -6'sd32)  ffe_pre <= ffe_pre - 6'sd1;
         if (next_pre < -pre_dead && ffe_pre != 6'sd31)  ffe_pre <= ffe_pre + 6'sd1;
@@ -437,10 +556,10 @@ module rx_adapt (
       end
 
       // +1 tap: cursor 2 through h1 < 0, so its step takes the sign of the vote
-      // times -sign(dfe_tap). The step is taken only if the vote still asks
+      // times -sign(model_tap). The step is taken only if the vote still asks
       // for it half a step further on, a dead zone of half its own step.
       if (post_update && acquired) begin
-        if (!post_free || dfe_tap == '0) begin
+        if (!post_free || model_tap == '0) begin
           ffe_post <= '0;
         end else if (next_post > 0 && next_post_up > 0 && ffe_post != 6'sd31) begin
           ffe_post <= ffe_post + 6'sd1;
@@ -465,6 +584,15 @@ module rx_adapt (
     .update     (level_update && !acquire),
     .code       (outer),
     .settled    (level_near)
+  );
+
+  rx_settle #(.Width(8), .Updates(LevelSettle)) model_settle (
+    .word_clock (word_clock),
+    .word_rst_n (word_rst_n),
+    .clear      (clear),
+    .update     (tap_update),
+    .code       ({~model_tap[7], model_tap[6:0]}),
+    .settled    (model_near)
   );
 
   rx_settle #(.Width(8), .Updates(LevelSettle)) tap_settle (
@@ -503,27 +631,30 @@ module rx_adapt (
     .settled    (post_near)
   );
 
-  // The DFE tap's first settling ends the acquisition of the other loops:
-  // until then the decisions of the 0 level bias their votes.
+  // The first settling of both taps ends the acquisition of the other loops:
+  // until then the decisions and the error of the 0 level bias their votes.
   always_ff @(posedge word_clock or negedge word_rst_n)
     if (!word_rst_n) begin
       acquired   <= 1'b0;
       level_done <= 1'b0;
+      model_done <= 1'b0;
       tap_done   <= 1'b0;
       pre_done   <= 1'b0;
       lf_done    <= 1'b0;
       post_done  <= 1'b0;
     end else begin
       if (start)                 acquired <= 1'b0;
-      else if (load || tap_near) acquired <= 1'b1;
+      else if (load || (model_done || model_near) && (tap_done || tap_near))
+        acquired <= 1'b1;
       level_done <= !clear && (level_done || level_near);
+      model_done <= !clear && (model_done || model_near);
       tap_done   <= !clear && (tap_done || tap_near);
       pre_done   <= !clear && (pre_done || pre_near);
       lf_done    <= !clear && (lf_done || lf_near);
       post_done  <= !clear && (post_done || post_near);
     end
 
-  assign settled = level_done && tap_done && pre_done && lf_done && (post_done || !post_free)
-                   && int'(agc_quiet) >= AgcSettle;
+  assign settled = level_done && model_done && tap_done && pre_done && lf_done
+                   && (post_done || !post_free) && int'(agc_quiet) >= AgcSettle;
 
 endmodule

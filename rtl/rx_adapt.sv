@@ -136,11 +136,11 @@ module rx_adapt (
   logic signed [9:0]    level_sum;
   logic signed [13:0]   level_dead;
   logic signed [13:0]   model_dead;
-  logic signed [7:0]    model_rest;
   logic signed [15:0]   pre_dead;
   logic signed [19:0]   lf_dead;
   logic signed [7:0]    level_step;
   logic signed [7:0]    tap_step;
+  logic                 model_weak;
   logic                 model_up;
   logic                 model_down;
   logic signed [12:0]   rise_edge, one_edge, zero_edge, fall_edge;
@@ -408,16 +408,17 @@ module rx_adapt (
   // The model tap is cursor 1 of the error that every loop votes with, from
   // sign-sign LMS on the 0 level. Both taps stay at or below zero, because
   // with a positive tap the votes can balance on a second, inverted solution.
-  // Inside its dead zone the model tap moves to the nearest ADC code value
-  // (an odd multiple of 16). Without that rest, training with a low-pass
-  // offset of -4 mV a code ended in adapt_fail, the level moving over four codes.
-  assign model_rest = {model_tap[7:5], 5'b10000};
+  // While its vote lies within half the dead zone, the model tap moves toward
+  // the DFE tap, so that the error and the decisions share cursor 1 where the
+  // votes allow. With no such rest, lf_gain alternated between two codes with
+  // a low-pass offset of -4 mV a code and training timed out. A rest over the
+  // whole dead zone opposed the votes beyond it with like odds, and the tap
+  // wandered over eight codes at ss_cold.
+  assign model_weak = next_model <= model_dead >>> 1 && next_model >= -(model_dead >>> 1);
   assign model_up   = model_tap != 8'sd0
-                      && (next_model > model_dead
-                          || next_model >= -model_dead && model_tap < model_rest);
+                      && (next_model > model_dead || model_weak && model_tap < dfe_tap);
   assign model_down = model_tap != -8'sd128
-                      && (next_model < -model_dead
-                          || next_model <= model_dead && model_tap > model_rest);
+                      && (next_model < -model_dead || model_weak && model_tap > dfe_tap);
 
   // The DFE tap sets the decision threshold. With 3-bit codes z takes few
   // values, and the eye is set by the inner edges of the clouds, not their

@@ -11,3 +11,5 @@ The DFE tap centres the threshold between the inner edges. Over each tap interva
 The error that the other loops vote with keeps its own cursor 1, the model tap, adapted by the former LMS rule. With the error taken at the DFE tap instead, ffe_post ran to 3 at ss_hot and the eye fell to 0.75 LSB. While its vote lies within half its dead zone, the model tap moves toward the DFE tap. The former rest, the nearest odd multiple of 16 anywhere in the dead zone, repels the tap from multiples of 32: in the model stage at ss_cold the tap wandered over five codes before the first AGC step, and training ended in adapt_fail with the former rx_adapt as well. A rest toward the DFE tap over the whole dead zone let it wander over eight codes there.
 
 The tap now trains to -48 at tt, at ss_cold and at ss_hot with ffe_post 0, and at ss_hot to -45 or -46 with ffe_post 1 and to -42 with ffe_post 2, within one code of the best for the eye. The eye at the trained codes is 2.0 LSB at tt and ss_cold and at least 1.5 LSB at ss_hot, and training from reset on the corner plants ends within 9,600 words from lf_start 0, 8 and 15 (logic bench and its corner plants, seeds 1 and 2).
+
+In the model stage of the lane bench the eye at the trained codes is now 2.0 LSB at each of the five corners, with dfe_tap -48, where the former rx_adapt gave 1.06 LSB with dfe_tap -63 at ss_hot, ff_cold and ff_hot and ended in adapt_fail at ss_cold.

@@ -37,8 +37,9 @@ The first review found the ten faults below.
      - Offset DAC in ctle_sum (os[5:0]), offset cal with the pad pair shorted
        by rx_term (zero_en) and nulled on comparator 3, then a slow background
        loop. Mismatch on every front-end device in the lane and the model.
-     - The DAC and the short are in the first-cut cells. Not yet run: the
-       mismatch draw, rx_offset and the lane with mismatch are not built.
+     - rx_offset runs the offset cal and the background loop, and bench
+       logic's offset_fail and lf_offset cases cover it. Not yet run: the
+       mismatch draw and the lane with mismatch are not built.
    * - R2
      - Trim at zero differential nulls the comparator offset only. The
        reference pair's gain error leaves 6 to 15 mV at the outer thresholds,
@@ -64,8 +65,9 @@ The first review found the ten faults below.
      - serious
      - The +1 tap's update is multiplied by -sign(h1) and enabled after
        lf_gain and the DFE tap settle.
-     - The model's training uses this rule (model stage of the lane bench).
-       Not yet run: the RTL loops and the logic bench are not built.
+     - rx_adapt keeps the rule, and ffe_post adapts only while lf_gain rests
+       at an end (F4 below). Bench logic's lf_start cases and the model
+       stage's training of the logic at every corner (training_time).
    * - R5
      - Meeting the PRBS row first on behavioural stand-ins would make it a
        met row that the first transistor lane could then fail for good, and a
@@ -87,7 +89,8 @@ The first review found the ten faults below.
        35 mV, the quantised-eye rule, transmitter swing defined into a
        matched load.
      - The model stage prints the eye with its level, tail and noise gain
-       (bench model, every corner). Not yet run: the AGC of rx_adapt.
+       (bench model, every corner), with the AGC of rx_adapt in the
+       training.
    * - R7
      - Two PRBS7 periods, a long run inside the lane bench and unvectorised
        model work came to more CPU time than the 120-minute limit allows.
@@ -124,7 +127,9 @@ The first review found the ten faults below.
      - 6 bits at 3 mV, range at least 4.5 sigma of the raw offset at the
        corner with the smallest step.
      - The comparator bench prints trim_range_mv and trim_step_mv (make
-       adc-cmp). Not yet run: the raw offset over seeds (adc bench).
+       adc-cmp). Bench logic's trim_fail case takes a comparator beyond its
+       range to the fail state. Not yet run: the raw offset over seeds
+       (adc bench).
 
 3. Second review
 ----------------
@@ -159,10 +164,12 @@ below. Nothing was simulated for them before the design work.
        the next threshold, less than the 34 mV tail, so the eye falls to
        1 LSB at an amplitude between corners.
      - serious
-     - The AGC settles at the lowest pk_gain whose outer level is at least
-       120 mV, every code below 7 voting for more gain, and the eye is
-       checked at both ends of one gain step.
-     - Not yet run: rx_adapt is not built (pending row agc-outer-level).
+     - The AGC of rx_adapt starts at 0 and steps pk_gain up while more than
+       half of the transitions read inside the outer thresholds, so it
+       settles on the lowest code that lifts the outer level onto them (F1
+       below).
+     - Bench logic, cases agc_ss_hot and agc_tt_comparator6, every pk_gain
+       code visited with its eye.
    * - S3
      - Offset cal runs at the starting lf_gain, adaptation then raises the
        low-pass gain and with it the uncorrected offset. The AGC sets signal
@@ -172,8 +179,8 @@ below. Nothing was simulated for them before the design work.
      - The offset loop runs during adaptation and settles after the last
        lf_gain change, before pk_gain freezes. A training case with large
        low-pass offsets of both signs.
-     - Not yet run: rx_offset and rx_seq are not built (pending row
-       offset-during-adapt).
+     - Bench logic, cases lf_offset_plus and lf_offset_minus (a low-pass
+       offset of plus and minus 4 mV a code).
    * - S4
      - Codes trained at -20 °C are frozen while the board warms to 105 °C.
        gm falls with temperature at a fixed iref, the outer level drops to
@@ -183,4 +190,175 @@ below. Nothing was simulated for them before the design work.
      - The AGC and the adaptation loops keep running slowly in run. A model
        case trains at one end of the temperature range and checks the eye at
        the other without a reset.
-     - Not yet run: rx_adapt is not built (pending row loops-in-run).
+     - Bench logic, case temperature: trained on the ss_cold plant, then
+       the ss_hot plant swapped in without a reset.
+
+4. Review of the first lane
+---------------------------
+
+The first lane as built was reviewed by reading its netlists, benches, model,
+logic and tests, and by a whole sign-off run at its commit. The findings are
+below, in the order of the review. Runs named "bench X" are benches of the
+sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The lf_gain loop voted on the tail over cursors 3 to 10, which kept one
+       sign at every code, so training railed at 15 with 9 to 47 mV of
+       residual ISI, and at ff_cold the trained code gave 1.375 LSB where
+       code 1 gave 2.0.
+     - serious
+     - lf_gain adapts on cursor 2 of the equalised output in rx_adapt. The
+       low-pass path was redesigned (gm-C filter, steered lf_gain units) and
+       its range centred on the cursor-2 null. The +1 FFE tap is held at 0
+       while lf_gain rests inside its range.
+     - tests/test_loop_training.py (a synthetic null at code 9, trained
+       within two codes of it from lf_start 0 and 15). Bench model prints
+       lf_gain, cursor2_mv and isi_mv at every corner, held by
+       eye_equalised and the project row residual_isi. Bench logic's
+       lf_start cases, ten seeds each. make lf-sweep at every corner.
+   * - L2
+     - ctle_lpf was a resistor-loaded pair whose pole was R C, not the gm-C
+       filter of the specification.
+     - serious
+     - ctle_lpf is a gm-C filter: the pole is the transconductance of the
+       diode-connected loads that fc selects over a fixed capacitance.
+     - Bench ctle prints the -3 dB corner at every fc code
+       (lpf_corner_fc0_mhz to lpf_corner_fc3_mhz) at every corner it runs.
+   * - L3
+     - The trim's three LSBs were capacitors below one wire load, the trim
+       was not monotonic at ss_cold and left gaps up to 9 mV.
+     - serious
+     - Redundant trim with no gap over 6 mV. Not built yet: with junction
+       areas on every device the capacitor bits lost most of their weight
+       (bits 2 to 0 of 4.9, 2.4 and 1.1 mV against bit 3's 21 mV at tt), see
+       doc/failures/adc-trim-junctions.md.
+     - Not yet run: pending row comparator-trim.
+   * - L4
+     - Comparator figures came from ideal sources and the ladder taps carried
+       no decoupling, so kickback moved the outer thresholds by up to 5 mV.
+     - serious
+     - Taps decoupled, and the ADC bench driven from ctle_sum and the real
+       ladder. Not built yet.
+     - Not yet run: pending rows adc-bench and ladder-kickback.
+   * - L5
+     - The offset-cal short measured 132 to 161 ohm, so a module still
+       sending during offset cal moves comparator 3's balance.
+     - moderate
+     - A zero at the CTLE inputs or a short under 10 ohm. Not built yet.
+     - Not yet run: pending row offset-cal-isolation.
+   * - L6
+     - The statistical eye's FFE path had no known-answer test, so swapping
+       the pre and post taps passed every test.
+     - serious
+     - A test with one nonzero FFE tap on each side.
+     - tests/test_model_eye.py, test_ffe_taps_on_both_sides_and_their_swap
+       (make test), and tests/test_model_link.py for the equalised cursors.
+   * - L7
+     - Pulse records ended 22 UI after the main cursor, and their cursors
+       summed to +9.7 to +14.6 mV.
+     - moderate
+     - Records run 60 UI after the pulsed bit, judged by the rule of F5 below;
+       a shorter record is refused.
+     - model/pulse.py check_record and its tests (make test). Bench model
+       prints small_sum_mv, small_last_uv and compression_mv at every corner.
+   * - L8
+     - The interpolation of pulses between lf_gain codes had no test.
+     - moderate
+     - Pulses over both gain codes are affine in the codes
+       (model/pulse.py AffinePulses), and the trained codes are simulated.
+     - tests/test_model_pulse.py on pulses that are exact multiples, between,
+       below and above the anchors, with a swapped axis caught. Bench model
+       prints interpolation_mv, the largest difference between the affine
+       estimate and the simulated pulse at the trained codes.
+   * - L9
+     - The ADC input common mode leaves the comparator's characterised range
+       at crossed corners.
+     - moderate
+     - Not built yet: the crossed corners are not run.
+     - Not yet run: pending row crossed-corners.
+   * - L10
+     - The timing margin (stretch, 0.55 UI) was missed at every corner and
+       the datasheet didn't say so.
+     - moderate
+     - The datasheet states the margin by corner, re-measured after L1.
+     - Bench model (margin_ui, stretch row timing_margin), datasheet
+       section 7.
+   * - L11
+     - No device carried junction areas, so every junction capacitance was
+       zero.
+     - moderate
+     - Every device carries asej, adej, psej and pdej from one per-fin
+       estimate (918 nm2 and 68 nm a fin on either side).
+     - tests/test_netlist_rules.py fails a device without them or off the
+       estimate by more than 1 % (make test). Every figure of this datasheet
+       was re-run with them.
+
+5. Review of the changed plan
+-----------------------------
+
+One reviewer read the changed parts of the plan against the specification
+and the first lane's figures. Each finding is fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - With no threshold above +120 mV, a trial at a lower pk_gain closes the
+       eye: at ss_hot pk_gain 1 gave 1 LSB, and at tt with comparator 6
+       trimmed 8 mV low a trial at pk_gain 0 erred with no noise.
+     - serious
+     - pk_gain starts at 0 and only steps up, in training and in run.
+     - Bench logic, cases agc_ss_hot and agc_tt_comparator6: trained, then
+       100,000 words of run, every pk_gain code visited printed with its
+       eye.
+   * - F2
+     - A one-sided trim end, kickback absent in cal and a dithering offset
+       DAC add up to 14.9 mV of threshold error.
+     - serious
+     - The trim and the offset cal end on the code nearer the balance, and
+       the offset's background loop has a dead zone. The error as the
+       decisions see it, kickback included, belongs to the ADC bench, which
+       is not built yet.
+     - Bench logic, case offset_drift (the offset code over 100,000 words of
+       run) and the directed trim tests (make test). The ADC bench is
+       pending (adc-bench).
+   * - F3
+     - The listed benches could not meet the CPU budget on two cores.
+     - serious
+     - A whole run is held to 200 CPU minutes. The lane's rate and the ADC
+       bench's budget belong to the corners' work.
+     - Each bench prints its CPU seconds. The whole run's CPU time is in the
+       datasheet's status section.
+   * - F4
+     - One count of the +1 FFE tap moves cursor 2 more than twice as far as
+       an lf_gain step, so the tap froze at +-1 and left 6.2 mV of ISI.
+     - moderate
+     - ffe_post is held at 0 while lf_gain rests inside its range, and
+       adapts at an end with a dead zone of half its own step.
+     - Bench logic, cases lf_start_seed_1 to 10: from lf_gain 0 and 15 at
+       tt, ffe_post, cursor 2 and the residual ISI printed, a miss on
+       ffe_post other than 0 inside the range or ISI over 5 mV.
+   * - F5
+     - Judging truncation by the cursor sum at the bench amplitude measures
+       the front end's compression, so the rule would refuse every record.
+     - moderate
+     - Truncation is judged on a pulse at a tenth of the bench amplitude
+       (sum within 0.1 mV, last cursor under 5 uV), and the full-amplitude
+       sum is printed as the compression offset.
+     - model/pulse.py check_record and its tests (make test). Bench model
+       prints both sums at every corner.

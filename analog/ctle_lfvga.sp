@@ -1,13 +1,14 @@
 * ==============================================================================
 * ctle_lfvga.sp : low-pass path transconductor, 16 gain codes
 * ==============================================================================
-* Pseudo-differential units of 3 fins share one pair of gates, ac-coupled from
-* the filter and biased as mirrors of nb. One unit always drives the summing
-* node and lfg adds 1, 2, 4 and 8 more, so the gain runs from 1 to 16 units in
-* equal, monotonic steps. Each unit's drain reaches the summing node through a
-* cascode on its own side; a unit that is off also opens a switch of the same
-* size to the other side, so its current splits evenly and its signal
-* cancels. No gate moves when the code changes: the gates see the same load at
+* Pseudo-differential units of 4 fins share one pair of gates, ac-coupled from
+* the filter and biased as mirrors of nb. Half a unit always drives the summing
+* node and lfg adds 1, 2, 4 and 8 more, so the gain runs from 0.5 to 15.5 units
+* in equal, monotonic steps. The unit's size and the half unit centre the
+* cursor-2 null in the code range over the corners. Each unit's drain reaches
+* the summing node through a cascode on its own side; a unit that is off also
+* opens a switch of the same size to the other side, so its current splits
+* evenly and its signal cancels. No gate moves when the code changes: the gates see the same load at
 * every code, and the summing node the same current. After a step from code 7
 * to 8 the units' drains settle to 1 mV in under 0.1 ns at every corner and the
 * shared gates move by about 2 mV (CTLE bench). Each fin adds 918 nm2
@@ -41,46 +42,46 @@ Rbn    gn    nb    {1meg*rfac}
 * ------------------------------------------------------------------------------
 * Units
 * ------------------------------------------------------------------------------
-* One unit: 3 fins at 5 uA a fin. A group of m units has m times the fins in
+* One unit: 4 fins at 5 uA a fin. A group of m units has m times the fins in
 * every device.
 
-* always on, one unit
-Nv0p   a0p   gp    vss   vss  nmos_lvt  l=20n nfin=3   asej=2754a adej=2754a psej=204n pdej=204n      $ 1 unit
-Nv0n   a0n   gn    vss   vss  nmos_lvt  l=20n nfin=3   asej=2754a adej=2754a psej=204n pdej=204n      $ 1 unit
-Nc0p   sumn  vdd   a0p   vss  nmos_lvt  l=20n nfin=3   asej=2754a adej=2754a psej=204n pdej=204n      $ cascode, as the unit
-Nc0n   sump  vdd   a0n   vss  nmos_lvt  l=20n nfin=3   asej=2754a adej=2754a psej=204n pdej=204n      $ cascode, as the unit
+* always on, half a unit
+Nv0p   a0p   gp    vss   vss  nmos_lvt  l=20n nfin=2   asej=1836a adej=1836a psej=136n pdej=136n       $ half a unit
+Nv0n   a0n   gn    vss   vss  nmos_lvt  l=20n nfin=2   asej=1836a adej=1836a psej=136n pdej=136n       $ half a unit
+Nc0p   sumn  vdd   a0p   vss  nmos_lvt  l=20n nfin=2   asej=1836a adej=1836a psej=136n pdej=136n       $ cascode, as the half unit
+Nc0n   sump  vdd   a0n   vss  nmos_lvt  l=20n nfin=2   asej=1836a adej=1836a psej=136n pdej=136n       $ cascode, as the half unit
 
 * lfg0, one unit
-Nv1p   a1p   gp    vss   vss  nmos_lvt  l=20n nfin=3   asej=2754a adej=2754a psej=204n pdej=204n      $ 1 unit
-Nv1n   a1n   gn    vss   vss  nmos_lvt  l=20n nfin=3   asej=2754a adej=2754a psej=204n pdej=204n      $ 1 unit
-Nc1p   sumn  vdd   a1p   vss  nmos_lvt  l=20n nfin=3   asej=2754a adej=2754a psej=204n pdej=204n      $ cascode, as the unit
-Nc1n   sump  vdd   a1n   vss  nmos_lvt  l=20n nfin=3   asej=2754a adej=2754a psej=204n pdej=204n      $ cascode, as the unit
-Ns1p   sump  lfgb0 a1p   vss  nmos_lvt  l=20n nfin=3   asej=2754a adej=2754a psej=204n pdej=204n      $ splits the unit off, as the cascode
-Ns1n   sumn  lfgb0 a1n   vss  nmos_lvt  l=20n nfin=3   asej=2754a adej=2754a psej=204n pdej=204n      $ splits the unit off, as the cascode
+Nv1p   a1p   gp    vss   vss  nmos_lvt  l=20n nfin=4   asej=3672a adej=3672a psej=272n pdej=272n       $ 1 unit
+Nv1n   a1n   gn    vss   vss  nmos_lvt  l=20n nfin=4   asej=3672a adej=3672a psej=272n pdej=272n       $ 1 unit
+Nc1p   sumn  vdd   a1p   vss  nmos_lvt  l=20n nfin=4   asej=3672a adej=3672a psej=272n pdej=272n       $ cascode, as the unit
+Nc1n   sump  vdd   a1n   vss  nmos_lvt  l=20n nfin=4   asej=3672a adej=3672a psej=272n pdej=272n       $ cascode, as the unit
+Ns1p   sump  lfgb0 a1p   vss  nmos_lvt  l=20n nfin=4   asej=3672a adej=3672a psej=272n pdej=272n       $ splits the unit off, as the cascode
+Ns1n   sumn  lfgb0 a1n   vss  nmos_lvt  l=20n nfin=4   asej=3672a adej=3672a psej=272n pdej=272n       $ splits the unit off, as the cascode
 
 * lfg1, two units
-Nv2p   a2p   gp    vss   vss  nmos_lvt  l=20n nfin=6   asej=5508a adej=5508a psej=408n pdej=408n      $ 2 units
-Nv2n   a2n   gn    vss   vss  nmos_lvt  l=20n nfin=6   asej=5508a adej=5508a psej=408n pdej=408n      $ 2 units
-Nc2p   sumn  vdd   a2p   vss  nmos_lvt  l=20n nfin=6   asej=5508a adej=5508a psej=408n pdej=408n      $ cascode, as the units
-Nc2n   sump  vdd   a2n   vss  nmos_lvt  l=20n nfin=6   asej=5508a adej=5508a psej=408n pdej=408n      $ cascode, as the units
-Ns2p   sump  lfgb1 a2p   vss  nmos_lvt  l=20n nfin=6   asej=5508a adej=5508a psej=408n pdej=408n      $ splits the units off, as the cascode
-Ns2n   sumn  lfgb1 a2n   vss  nmos_lvt  l=20n nfin=6   asej=5508a adej=5508a psej=408n pdej=408n      $ splits the units off, as the cascode
+Nv2p   a2p   gp    vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n       $ 2 units
+Nv2n   a2n   gn    vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n       $ 2 units
+Nc2p   sumn  vdd   a2p   vss  nmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n       $ cascode, as the units
+Nc2n   sump  vdd   a2n   vss  nmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n       $ cascode, as the units
+Ns2p   sump  lfgb1 a2p   vss  nmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n       $ splits the units off, as the cascode
+Ns2n   sumn  lfgb1 a2n   vss  nmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n       $ splits the units off, as the cascode
 
 * lfg2, four units
-Nv4p   a4p   gp    vss   vss  nmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n    $ 4 units
-Nv4n   a4n   gn    vss   vss  nmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n    $ 4 units
-Nc4p   sumn  vdd   a4p   vss  nmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n    $ cascode, as the units
-Nc4n   sump  vdd   a4n   vss  nmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n    $ cascode, as the units
-Ns4p   sump  lfgb2 a4p   vss  nmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n    $ splits the units off, as the cascode
-Ns4n   sumn  lfgb2 a4n   vss  nmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n    $ splits the units off, as the cascode
+Nv4p   a4p   gp    vss   vss  nmos_lvt  l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n   $ 4 units
+Nv4n   a4n   gn    vss   vss  nmos_lvt  l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n   $ 4 units
+Nc4p   sumn  vdd   a4p   vss  nmos_lvt  l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n   $ cascode, as the units
+Nc4n   sump  vdd   a4n   vss  nmos_lvt  l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n   $ cascode, as the units
+Ns4p   sump  lfgb2 a4p   vss  nmos_lvt  l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n   $ splits the units off, as the cascode
+Ns4n   sumn  lfgb2 a4n   vss  nmos_lvt  l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n   $ splits the units off, as the cascode
 
 * lfg3, eight units
-Nv8p   a8p   gp    vss   vss  nmos_lvt  l=20n nfin=24  asej=22032a adej=22032a psej=1632n pdej=1632n  $ 8 units
-Nv8n   a8n   gn    vss   vss  nmos_lvt  l=20n nfin=24  asej=22032a adej=22032a psej=1632n pdej=1632n  $ 8 units
-Nc8p   sumn  vdd   a8p   vss  nmos_lvt  l=20n nfin=24  asej=22032a adej=22032a psej=1632n pdej=1632n  $ cascode, as the units
-Nc8n   sump  vdd   a8n   vss  nmos_lvt  l=20n nfin=24  asej=22032a adej=22032a psej=1632n pdej=1632n  $ cascode, as the units
-Ns8p   sump  lfgb3 a8p   vss  nmos_lvt  l=20n nfin=24  asej=22032a adej=22032a psej=1632n pdej=1632n  $ splits the units off, as the cascode
-Ns8n   sumn  lfgb3 a8n   vss  nmos_lvt  l=20n nfin=24  asej=22032a adej=22032a psej=1632n pdej=1632n  $ splits the units off, as the cascode
+Nv8p   a8p   gp    vss   vss  nmos_lvt  l=20n nfin=32  asej=29376a adej=29376a psej=2176n pdej=2176n   $ 8 units
+Nv8n   a8n   gn    vss   vss  nmos_lvt  l=20n nfin=32  asej=29376a adej=29376a psej=2176n pdej=2176n   $ 8 units
+Nc8p   sumn  vdd   a8p   vss  nmos_lvt  l=20n nfin=32  asej=29376a adej=29376a psej=2176n pdej=2176n   $ cascode, as the units
+Nc8n   sump  vdd   a8n   vss  nmos_lvt  l=20n nfin=32  asej=29376a adej=29376a psej=2176n pdej=2176n   $ cascode, as the units
+Ns8p   sump  lfgb3 a8p   vss  nmos_lvt  l=20n nfin=32  asej=29376a adej=29376a psej=2176n pdej=2176n   $ splits the units off, as the cascode
+Ns8n   sumn  lfgb3 a8n   vss  nmos_lvt  l=20n nfin=32  asej=29376a adej=29376a psej=2176n pdej=2176n   $ splits the units off, as the cascode
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -178,6 +178,7 @@ def main():
             print(f"channel: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.3f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

@@ -411,6 +411,7 @@ def main(argv=None):
         value = figures[name]
         text = f"{value:d}" if isinstance(value, int) else f"{value:.2f}"
         print(f"{name} = {text}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     if figures["cal_failures"]:
         print("comparator: cal_en decisions disagree with the trim map", file=sys.stderr)
         return 1

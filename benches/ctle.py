@@ -506,6 +506,7 @@ def main(argv=None):
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

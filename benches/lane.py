@@ -7,7 +7,6 @@
 import argparse
 import json
 import os
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -45,7 +44,7 @@ CLOCK_ROUNDS = 3            # bracket rounds of the clock-path search, 0.4 ps
 
 # Codes of the logic after reset, where training starts, and the low-pass
 # corner that the lf_corner register holds. The trims start at mid-scale.
-START      = {"pk_gain": 0, "lf_corner": 2, "lf_gain": 8, "offset": 32}
+START      = {"pk_gain": 0, "lf_corner": 3, "lf_gain": 8, "offset": 32}
 TRIM_START = 32
 TRIMS      = 14
 
@@ -55,10 +54,11 @@ PK_ANCHOR  = 7
 LF_ANCHOR  = 15
 
 # Pulse runs: bits before the pulsed bit and after it. The tail must reach the
-# record rule of the model on a pulse at a tenth of the bench amplitude, about
-# 40 UI after the main cursor, which lies 14 UI after the pulsed bit.
+# record rule of the model on a pulse at a tenth of the bench amplitude. The
+# low-pass filter's 50 MHz corner decays by 28 UI a neper, and 60 UI left
+# sums of -0.13 to -0.18 mV at tt, ss_cold and ff_cold.
 PULSE_LEAD   = 4
-PULSE_TAIL   = 60
+PULSE_TAIL   = 100
 SMALL_SCALE  = 0.1
 TIME_STEP    = 1e-12        # record step of the pulses
 
@@ -569,7 +569,7 @@ def model_stage(folder, standin, long=True, plant_path=None):
     (folder / "training.json").write_text(json.dumps(
         {"corner": corner["name"], "codes": codes, "trace": chosen["result"].trace}))
     state = {"codes": codes, "pulse": pulse, "phase": phase, "delay": delay,
-             "cpu": cpu_seconds()}
+             "cpu": spice.cpu_seconds()}
     return figures, state
 
 
@@ -747,13 +747,6 @@ def lane_stage(folder, standin, state):
 # Main
 # ------------------------------------------------------------------------------
 
-def cpu_seconds():
-    """CPU time of this bench and the simulators it ran."""
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser(description="model and lane benches")
     parser.add_argument("--stage", choices=["model", "lane"], required=True)
@@ -774,11 +767,11 @@ def main():
     try:
         figures, state = model_stage(folder, standin, long=args.stage == "model",
                                      plant_path=args.save_plant)
-        figures["model_cpu_s"] = cpu_seconds()
+        figures["model_cpu_s"] = spice.cpu_seconds()
         report(figures)
         if args.stage == "lane":
             figures = lane_stage(folder, standin, state)
-            figures["lane_cpu_s"] = cpu_seconds() - state["cpu"]
+            figures["lane_cpu_s"] = spice.cpu_seconds() - state["cpu"]
             report(figures)
             if figures["prbs_lock"] != 1 or figures["prbs_bits"] < PERIOD:
                 raise BenchError(f"the logic's PRBS checker (lock {figures['prbs_lock']}) checked "

@@ -26,13 +26,12 @@
 #                 within 0.1 mV of zero with its last cursor under 5 uV.
 
 import argparse
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import adc_timing, ctle, lane, spice
+from benches import ctle, lane, spice
 from channel.transmitter import UI
 from model.pulse import Pulse
 
@@ -160,9 +159,8 @@ def pulse_run(codes, polarity, scale, folder):
     stop = lane.TX_DELAY + len(bits) * UI
     body = (ctle.transmitter_lines(bits, scale, "padp", "padn")
             + lane.supplies(["afe", "s0", "s1"]) + lane.afe_line(codes, "vdd_afe")
-            + lane.slice_line("s0", "0", "vdd_s0", codes["trim"])
-            + lane.slice_line("s1", "0", "vdd_s1", codes["trim"]))
-    name = (f"pulse_pkg{codes['pkg']}_lfg{codes['lfg']}_x{scale:g}_"
+            + lane.slices_lines([lane.TRIM_START] * lane.TRIMS))
+    name = (f"pulse_pkg{codes['pk_gain']}_lfg{codes['lf_gain']}_x{scale:g}_"
             f"{'rise' if polarity else 'fall'}")
     controls = [f"tran {step:g} {stop:g} 0 {step:g}\nwrdata {name}.txt v(adp)-v(adn)"
                 for step in lane.PULSE_STEPS]
@@ -183,7 +181,7 @@ class Sweeper:
 
     def __init__(self, folder):
         self.folder = folder
-        self.base = {"fc": ctle.FC_CODE, "os": ctle.OS_CODE, "trim": adc_timing.ZERO_CODE}
+        self.base = {"lf_corner": ctle.FC_CODE, "offset": ctle.OS_CODE}
         self.figures = {}
         self.runs = 0
 
@@ -194,7 +192,7 @@ class Sweeper:
             return
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
             results = list(pool.map(
-                lambda job: pulse_run(dict(self.base, pkg=job[0][0], lfg=job[0][1]), job[1],
+                lambda job: pulse_run(dict(self.base, pk_gain=job[0][0], lf_gain=job[0][1]), job[1],
                                       job[0][2], self.folder), jobs))
         self.runs += len(jobs)
         for point in wanted:
@@ -297,11 +295,6 @@ def row(pkg, code, figures):
             f"  {figures['phase'] * 1e12:7.1f}")
 
 
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return children.ru_utime + children.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="cursor-2 null of lf_gain at one corner")
     parser.add_argument("--codes", nargs="+", type=int, default=list(SWEEP_CODES),
@@ -350,8 +343,8 @@ def main(argv=None):
             "small_last_uv":        small["last"] * 1e6,
             "full_sum_mv":          full["sum"] * 1e3,
             "pulse_runs":           sweeper.runs,
-            "cpu_s":                cpu_seconds(),
-            "pulse_cpu_s":          cpu_seconds() / max(sweeper.runs, 1),
+            "cpu_s":                spice.cpu_seconds(),
+            "pulse_cpu_s":          spice.cpu_seconds() / max(sweeper.runs, 1),
         }
     except (spice.SimulationError, lane.BenchError, SweepError, ValueError) as error:
         print(f"lf_sweep: {error}", file=sys.stderr)

@@ -4,7 +4,6 @@
 # Run as python3 -m benches.logic from the project root.
 
 import argparse
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -360,12 +359,6 @@ def register_writes(folder):
 # Main
 # ------------------------------------------------------------------------------
 
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
-
-
 def jobs(folder):
     """Every case as (name, call), in the order printed."""
     errors = [0.0] * 14
@@ -407,7 +400,7 @@ def main():
         print(f"{case.name:<22} {'pass' if case.passed else 'miss'}  {case.figures}")
     print(f"failures = {sum(not case.passed for case in cases)}")
     print(f"cases = {len(cases)}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

@@ -4,7 +4,6 @@
 # Run as python3 -m benches.reset from the project root.
 
 import re
-import resource
 import subprocess
 import sys
 
@@ -74,13 +73,6 @@ def parse_figures(text):
     return values
 
 
-def cpu_seconds():
-    """CPU time of this bench and the simulators it ran."""
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
-
-
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -94,7 +86,7 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value}")
-    print(f"cpu_seconds = {cpu_seconds():.2f}")
+    print(f"cpu_s = {spice.cpu_seconds():.2f}")
     return 0
 
 

@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import threading
 import tomllib
@@ -98,6 +99,13 @@ def cells_text(cells):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+
+def cpu_seconds():
+    """CPU time of this bench and the simulators it ran."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
 
 def work_dir(name):
     """A run folder of its own, under $SIGNOFF_DIR or build/."""

@@ -450,10 +450,12 @@ module rx_adapt (
 
   // lf_gain asks for a step when its summed vote on cursor 2 clears the dead
   // zone; a positive cursor 2 asks for more low-pass gain. It stays at an end
-  // while ffe_post is away from zero.
+  // while ffe_post is away from zero. In training it holds once settled: at a
+  // null between two codes it would alternate between them, and every step
+  // moves the low-pass offset and restarts the offset loop's settling count.
   assign lf_up   = next_lf > lf_dead;
   assign lf_ask  = lf_up || next_lf < -lf_dead;
-  assign lf_step = lf_update && acquired && lf_ask && ffe_post == '0
+  assign lf_step = lf_update && acquired && lf_ask && ffe_post == '0 && (slow || !lf_done)
                    && !(lf_up ? lf_gain == 4'd15 : lf_gain == 4'd0);
 
   // The AGC waits for lf_gain to first reach its null or an end, so that the

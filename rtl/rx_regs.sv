@@ -104,7 +104,7 @@ module rx_regs (
       run_loops     <= 1'b1;
       write_error   <= 1'b0;
       reg_pk_gain   <= '0;
-      reg_lf_corner <= 2'd2;
+      reg_lf_corner <= 2'd3;
       reg_lf_gain   <= 4'd8;
       reg_lf_start  <= 4'd8;
       reg_offset    <= 6'd32;

@@ -95,7 +95,7 @@ def balances(codes=(), offset=None):
 # ------------------------------------------------------------------------------
 
 RESET_VALUES = {
-    CONTROL: 0x0004, TRIM_FAIL_MASK: 0, PK_GAIN: 0, LF_CORNER: 2, LF_GAIN: 8,
+    CONTROL: 0x0004, TRIM_FAIL_MASK: 0, PK_GAIN: 0, LF_CORNER: 3, LF_GAIN: 8,
     LF_START: 8, OFFSET_CODE: 32, LEVEL: 32, DFE_TAP: 0, FFE_PRE: 0, FFE_POST: 0,
     **{TRIM0 + j: 32 for j in range(14)},
     ERRORS_LOW: 0, ERRORS_HIGH: 0, BITS_LOW: 0, BITS_HIGH: 0, LOCK: 0,

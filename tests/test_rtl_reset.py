@@ -33,9 +33,9 @@ def test_every_output_bit_is_known_after_reset():
     result = run_bench()
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(figures) == {"unknown_bits", "checked_bits", "cpu_seconds"}
+    assert set(figures) == {"unknown_bits", "checked_bits", "cpu_s"}
     assert (int(figures["unknown_bits"]), int(figures["checked_bits"])) == (0, CHECKED_BITS)
-    assert float(figures["cpu_seconds"]) > 0
+    assert float(figures["cpu_s"]) > 0
 
 
 def test_count_of_set_vectors(tmp_path):

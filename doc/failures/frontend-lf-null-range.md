@@ -11,4 +11,6 @@ Two ways of flattening the gain over temperature were tried on the new filter, e
 
 ## 2. Fix
 
-The transconductor's range became 1 to 16 units (one always on, lfg adding 1, 2, 4 and 8) instead of 4 to 19, so codes 2 to 13 span 3 to 14 units, a ratio of 4.7, and the path's gain was set to centre the nulls in it. The gain range is 24 dB in 15 equal steps. The price is a coarse step at the low codes: at ff_cold, where the null lies near 4.6 units, one code moves cursor 2 by 3.2 mV.
+The transconductor's range became 1 to 16 units of 3 fins (one always on, lfg adding 1, 2, 4 and 8) instead of 4 to 19, so codes 2 to 13 spanned 3 to 14 units, a ratio of 4.7. On the gm-C filter at fc 3 that still left the null at ss_hot above the range: the logic trained to lf_gain 15 at pk_gain 4 with cursor 2 at +0.8 mV and 6.2 mV of residual ISI. The nulls at the pk_gain that the AGC picked, from the model stage's pulses, lay at 4.8 units (ff_cold) to 16.1 units (ss_hot).
+
+The units then grew to 4 fins and the always-on part to half a unit, so the gain runs from 0.5 to 15.5 units of 4/3 the former size and a null of U former units lies at code 0.75 U - 0.5. In the model stage of the lane bench the logic now trains lf_gain to 3 at ff_cold, 6 at ss_cold, 7 at tt and ff_hot and 12 at ss_hot, every one at least two codes inside the range. The price is a coarse step at the low codes: at ff_cold one code moves cursor 2 by about 3 mV.

@@ -266,8 +266,8 @@ sign-off configuration.
      - Pulse records ended 22 UI after the main cursor, and their cursors
        summed to +9.7 to +14.6 mV.
      - moderate
-     - Records run 60 UI after the pulsed bit, judged by the rule of F5 below;
-       a shorter record is refused.
+     - Records run 100 UI after the pulsed bit, judged by the rule of F5
+       below; a shorter record is refused.
      - model/pulse.py check_record and its tests (make test). Bench model
        prints small_sum_mv, small_last_uv and compression_mv at every corner.
    * - L8

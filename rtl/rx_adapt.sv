@@ -80,6 +80,9 @@ module rx_adapt (
   localparam int CodeStep       = 32;
   localparam int EdgeDead       = 2;
 
+  // Decisions a word that toggle, below which the DFE tap is too large (3 in 8)
+  localparam int FlipsLow       = 6;
+
   localparam int ErrorWidth     = 13;
   localparam int WordCount      = 12;
 
@@ -123,6 +126,7 @@ module rx_adapt (
   logic signed [19:0]   sum_lf,          next_lf;
   logic [15:0]          sum_transitions, next_transitions;
   logic [15:0]          sum_inner,       next_inner;
+  logic signed [12:0]   sum_flips,       next_flips;
 
   // clouds by {d[n-1], d[n]}: the inner extreme of y (lowest 1, highest 0),
   // and whether a code on the inner side of the cloud's comparator was read
@@ -148,15 +152,22 @@ module rx_adapt (
   logic signed [2:0]    ones_vote;
   logic signed [2:0]    zeros_vote;
   logic signed [2:0]    edge_vote;
+  logic                 few_flips;
   logic                 tap_up;
   logic                 tap_down;
   logic                 lf_up;
   logic                 lf_ask;
+  logic [18:0]          lf_vote;
+  logic                 lf_reverse;
+  logic                 lf_inward;
+  logic                 lf_stronger;
+  logic                 lf_hold;
   logic                 lf_step;
   logic                 lf_resting;
   logic                 lf_arrived;
   logic                 lf_moved;
   logic                 lf_last_up;
+  logic [18:0]          lf_strength;
   logic                 agc_ready;
   logic                 agc_step;
   logic [1:0]           agc_quiet;
@@ -333,6 +344,7 @@ module rx_adapt (
   assign next_lf          = sum_lf + 20'(vote_post);
   assign next_transitions = sum_transitions + 16'(transitions);
   assign next_inner       = sum_inner + 16'(inner);
+  assign next_flips       = sum_flips + 13'(transitions) - 13'(FlipsLow);
 
   always_ff @(posedge word_clock or negedge word_rst_n)
     if (!word_rst_n) begin
@@ -345,6 +357,7 @@ module rx_adapt (
       sum_lf          <= '0;
       sum_transitions <= '0;
       sum_inner       <= '0;
+      sum_flips       <= '0;
     end else if (restart) begin
       sum_level       <= '0;
       sum_model       <= '0;
@@ -355,6 +368,7 @@ module rx_adapt (
       sum_lf          <= '0;
       sum_transitions <= '0;
       sum_inner       <= '0;
+      sum_flips       <= '0;
     end else if (active) begin
       sum_level       <= level_update ? '0 : next_level;
       sum_model       <= tap_update || acquire ? '0 : next_model;
@@ -365,6 +379,7 @@ module rx_adapt (
       sum_lf          <= lf_update ? '0 : next_lf;
       sum_transitions <= agc_update ? '0 : next_transitions;
       sum_inner       <= agc_update ? '0 : next_inner;
+      sum_flips       <= tap_update || acquire ? '0 : next_flips;
     end
 
   // extremes of one tap interval
@@ -430,6 +445,15 @@ module rx_adapt (
   // after a 0 lies above the lowest 1 after a 1, or the highest 0 after a 0
   // above the highest 0 after a 1. Pairs that disagree hold the tap, and a
   // pair votes only when both of its clouds have been seen.
+  //
+  // The edges also balance with the tap a code too large, where the decisions
+  // repeat the last bit and a third of them are wrong: at pk_gain 0 and
+  // lf_gain 15 the acquisition can leave the tap beyond -48, and the wrong
+  // decisions turn lf_gain's vote outward. PRBS data toggles on half its bits,
+  // so while fewer than 3 decisions in 8 toggle over an interval a tap beyond
+  // one code steps toward zero whatever the edges say. Within one code the
+  // edges keep the tap, because below one LSB of signal no tap decides well
+  // and the edge rule's choice still gives lf_gain's vote its sign.
   assign rise_edge   = edge_of(extreme[2'b01], crossed[2'b01], 1'b1);
   assign one_edge    = edge_of(extreme[2'b11], crossed[2'b11], 1'b1);
   assign zero_edge   = edge_of(extreme[2'b00], crossed[2'b00], 1'b0);
@@ -445,17 +469,28 @@ module rx_adapt (
                      : zeros_apart >= 14'(EdgeDead)  ? 3'sd1
                      : zeros_apart <= -14'(EdgeDead) ? -3'sd1 : 3'sd0;
   assign edge_vote   = ones_vote + zeros_vote;
-  assign tap_up      = dfe_tap != 8'sd0    && edge_vote < 3'sd0;
-  assign tap_down    = dfe_tap != -8'sd128 && edge_vote > 3'sd0;
+  assign few_flips   = next_flips < 13'sd0 && dfe_tap < -8'(CodeStep);
+  assign tap_up      = dfe_tap != 8'sd0    && (few_flips || edge_vote < 3'sd0);
+  assign tap_down    = dfe_tap != -8'sd128 && !few_flips && edge_vote > 3'sd0;
 
   // lf_gain asks for a step when its summed vote on cursor 2 clears the dead
   // zone; a positive cursor 2 asks for more low-pass gain. It stays at an end
-  // while ffe_post is away from zero. In training it holds once settled: at a
-  // null between two codes it would alternate between them, and every step
-  // moves the low-pass offset and restarts the offset loop's settling count.
-  assign lf_up   = next_lf > lf_dead;
-  assign lf_ask  = lf_up || next_lf < -lf_dead;
-  assign lf_step = lf_update && acquired && lf_ask && ffe_post == '0 && (slow || !lf_done)
+  // while ffe_post is away from zero.
+  assign lf_up       = next_lf > lf_dead;
+  assign lf_ask      = lf_up || next_lf < -lf_dead;
+  assign lf_vote     = lf_up ? next_lf[18:0] : 19'(-next_lf);
+  assign lf_reverse  = lf_moved && lf_up != lf_last_up;
+  assign lf_inward   = lf_up ? lf_gain == 4'd0 : lf_gain == 4'd15;
+  assign lf_stronger = lf_vote > lf_strength && (lf_up ? lf_gain != 4'd14 : lf_gain != 4'd1);
+
+  // At a null between two codes lf_gain alternates, and every step moves the
+  // low-pass offset and restarts the offset loop's settling count. So once
+  // settled in training it turns back only where its vote is stronger than
+  // the one that brought it, which leaves it on the code of the pair with the
+  // weaker vote, but never onto an end. From an end it always turns back
+  // inward, so that an early wrong vote can't hold it there.
+  assign lf_hold = !slow && lf_done && lf_reverse && !lf_inward && !lf_stronger;
+  assign lf_step = lf_update && acquired && lf_ask && ffe_post == '0 && !lf_hold
                    && !(lf_up ? lf_gain == 4'd15 : lf_gain == 4'd0);
 
   // The AGC waits for lf_gain to first reach its null or an end, so that the
@@ -465,51 +500,55 @@ module rx_adapt (
   assign agc_step  = agc_update && agc_ready && pk_gain != 3'd7
                      && 19'(next_inner) * 19'(AgcOf) > 19'(next_transitions) * 19'(AgcInside);
 
-  // ffe_post adapts only while lf_gain rests at an end, or to return to zero
-  assign post_free = lf_resting || ffe_post != '0;
+  // ffe_post adapts only while lf_gain rests at an end, and returns to zero
+  // once lf_gain's vote points inward, which then frees lf_gain to step
+  assign post_free = lf_resting;
 
   always_ff @(posedge word_clock or negedge word_rst_n)
     if (!word_rst_n) begin
-      pk_gain    <= '0;
-      lf_gain    <= 4'd8;
-      outer      <= 8'd32;
-      model_tap  <= '0;
-      dfe_tap    <= '0;
-      ffe_pre    <= '0;
-      ffe_post   <= '0;
-      lf_changed <= 1'b0;
-      lf_resting <= 1'b0;
-      lf_arrived <= 1'b0;
-      lf_moved   <= 1'b0;
-      lf_last_up <= 1'b0;
-      agc_quiet  <= '0;
+      pk_gain     <= '0;
+      lf_gain     <= 4'd8;
+      outer       <= 8'd32;
+      model_tap   <= '0;
+      dfe_tap     <= '0;
+      ffe_pre     <= '0;
+      ffe_post    <= '0;
+      lf_changed  <= 1'b0;
+      lf_resting  <= 1'b0;
+      lf_arrived  <= 1'b0;
+      lf_moved    <= 1'b0;
+      lf_last_up  <= 1'b0;
+      lf_strength <= '0;
+      agc_quiet   <= '0;
     end else if (start) begin
-      pk_gain    <= '0;
-      lf_gain    <= lf_start;
-      outer      <= 8'd32;
-      model_tap  <= '0;
-      dfe_tap    <= '0;
-      ffe_pre    <= '0;
-      ffe_post   <= '0;
-      lf_changed <= 1'b0;
-      lf_resting <= 1'b0;
-      lf_arrived <= 1'b0;
-      lf_moved   <= 1'b0;
-      lf_last_up <= 1'b0;
-      agc_quiet  <= '0;
+      pk_gain     <= '0;
+      lf_gain     <= lf_start;
+      outer       <= 8'd32;
+      model_tap   <= '0;
+      dfe_tap     <= '0;
+      ffe_pre     <= '0;
+      ffe_post    <= '0;
+      lf_changed  <= 1'b0;
+      lf_resting  <= 1'b0;
+      lf_arrived  <= 1'b0;
+      lf_moved    <= 1'b0;
+      lf_last_up  <= 1'b0;
+      lf_strength <= '0;
+      agc_quiet   <= '0;
     end else if (load) begin
-      pk_gain    <= load_pk_gain;
-      lf_gain    <= load_lf_gain;
-      outer      <= 8'($signed({1'b0, load_level}) - 9'(load_dfe_tap));
-      model_tap  <= load_dfe_tap;
-      dfe_tap    <= load_dfe_tap;
-      ffe_pre    <= load_ffe_pre;
-      ffe_post   <= load_ffe_post;
-      lf_changed <= 1'b0;
-      lf_resting <= load_ffe_post != '0;
-      lf_arrived <= 1'b1;
+      pk_gain     <= load_pk_gain;
+      lf_gain     <= load_lf_gain;
+      outer       <= 8'($signed({1'b0, load_level}) - 9'(load_dfe_tap));
+      model_tap   <= load_dfe_tap;
+      dfe_tap     <= load_dfe_tap;
+      ffe_pre     <= load_ffe_pre;
+      ffe_post    <= load_ffe_post;
+      lf_changed  <= 1'b0;
+      lf_resting  <= load_ffe_post != '0;
+      lf_arrived  <= 1'b1;
+      lf_strength <= '0;
     end else begin
-      lf_changed <= lf_step;
+      lf_changed  <= lf_step;
 
       // level and taps
       if (acquire) begin
@@ -552,21 +591,27 @@ module rx_adapt (
         if (lf_ask)
           lf_resting <= lf_up ? lf_gain == 4'd15 : lf_gain == 4'd0;
         if (lf_step) begin
-          lf_gain    <= lf_up ? lf_gain + 4'd1 : lf_gain - 4'd1;
-          lf_moved   <= 1'b1;
-          lf_last_up <= lf_up;
+          lf_gain     <= lf_up ? lf_gain + 4'd1 : lf_gain - 4'd1;
+          lf_moved    <= 1'b1;
+          lf_last_up  <= lf_up;
+          lf_strength <= lf_vote;
         end
       end
 
       // +1 tap: cursor 2 through h1 < 0, so its step takes the sign of the vote
       // times -sign(model_tap). The step is taken only if the vote still asks
-      // for it half a step further on, a dead zone of half its own step.
+      // for it half a step further on, a dead zone of half its own step. It
+      // stays on the side of zero that continues lf_gain beyond its end, so
+      // that a cursor 2 of the other sign returns it to zero and shows in
+      // lf_gain's vote instead of being taken over.
       if (post_update && acquired) begin
         if (!post_free || model_tap == '0) begin
           ffe_post <= '0;
-        end else if (next_post > 0 && next_post_up > 0 && ffe_post != 6'sd31) begin
+        end else if (next_post > 0 && next_post_up > 0 && ffe_post != 6'sd31
+                     && (ffe_post < 0 || lf_gain != 4'd0)) begin
           ffe_post <= ffe_post + 6'sd1;
-        end else if (next_post < 0 && next_post_down < 0 && ffe_post != -6'sd32) begin
+        end else if (next_post < 0 && next_post_down < 0 && ffe_post != -6'sd32
+                     && (ffe_post > 0 || lf_gain != 4'd15)) begin
           ffe_post <= ffe_post - 6'sd1;
         end
       end

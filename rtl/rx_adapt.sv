@@ -157,6 +157,7 @@ module rx_adapt (
   logic                 lf_arrived;
   logic                 lf_moved;
   logic                 lf_last_up;
+  logic                 lf_spanned;
   logic                 agc_ready;
   logic                 agc_step;
   logic [1:0]           agc_quiet;
@@ -458,9 +459,10 @@ module rx_adapt (
   assign lf_step = lf_update && acquired && lf_ask && ffe_post == '0 && (slow || !lf_done)
                    && !(lf_up ? lf_gain == 4'd15 : lf_gain == 4'd0);
 
-  // The AGC waits for lf_gain to first reach its null or an end, so that the
-  // ISI of a far-off lf_gain doesn't lift the level. It only steps up,
-  // because the ADC reads every level above +120 mV alike.
+  // The AGC waits for lf_gain to reach its null or an end, at first and
+  // again after each of its own steps, so that the ISI of a far-off lf_gain
+  // doesn't lift the level. It only steps up, because the ADC reads every
+  // level above +120 mV alike.
   assign agc_ready = acquired && lf_arrived;
   assign agc_step  = agc_update && agc_ready && pk_gain != 3'd7
                      && 19'(next_inner) * 19'(AgcOf) > 19'(next_transitions) * 19'(AgcInside);
@@ -483,6 +485,7 @@ module rx_adapt (
       lf_moved   <= 1'b0;
       lf_last_up <= 1'b0;
       agc_quiet  <= '0;
+      lf_spanned <= 1'b0;
     end else if (start) begin
       pk_gain    <= '0;
       lf_gain    <= lf_start;
@@ -497,6 +500,7 @@ module rx_adapt (
       lf_moved   <= 1'b0;
       lf_last_up <= 1'b0;
       agc_quiet  <= '0;
+      lf_spanned <= 1'b0;
     end else if (load) begin
       pk_gain    <= load_pk_gain;
       lf_gain    <= load_lf_gain;
@@ -508,6 +512,7 @@ module rx_adapt (
       lf_changed <= 1'b0;
       lf_resting <= load_ffe_post != '0;
       lf_arrived <= 1'b1;
+      lf_spanned <= 1'b0;
     end else begin
       lf_changed <= lf_step;
 
@@ -556,6 +561,17 @@ module rx_adapt (
           lf_moved   <= 1'b1;
           lf_last_up <= lf_up;
         end
+      end
+
+      // An AGC step moves the lf_gain null, so lf_gain must arrive again
+      // before the AGC judges another window. The lf_gain interval that spans
+      // the step sums votes at both gains, so it counts neither as arrival
+      // nor as the first step of a reversal.
+      if (agc_step && !lf_update)    lf_spanned <= 1'b1;
+      else if (lf_update || restart) lf_spanned <= 1'b0;
+      if (agc_step || lf_update && lf_spanned) begin
+        lf_arrived <= 1'b0;
+        lf_moved   <= 1'b0;
       end
 
       // +1 tap: cursor 2 through h1 < 0, so its step takes the sign of the vote

@@ -349,7 +349,9 @@ and the first lane's figures. Each finding is fixed in the plan.
        an lf_gain step, so the tap froze at +-1 and left 6.2 mV of ISI.
      - moderate
      - ffe_post is held at 0 while lf_gain rests inside its range, and
-       adapts at an end with a dead zone of half its own step.
+       adapts at an end with a dead zone of half its own step, on the side
+       of zero that continues lf_gain beyond that end. It returns to zero
+       once lf_gain's vote points inward.
      - Bench logic, cases lf_start_seed_1 to 10: from lf_gain 0 and 15 at
        tt, ffe_post, cursor 2 and the residual ISI printed, a miss on
        ffe_post other than 0 inside the range or ISI over 5 mV.

@@ -386,22 +386,31 @@ def attempt(name, call):
         return [Case(name, False, f"hung: {error}")]
 
 
-def main():
-    argparse.ArgumentParser(description="logic bench: the loops closed around the plant").parse_args()
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="logic bench: the loops closed around the plant")
+    parser.add_argument("--case", metavar="NAME",
+                        help="run one case alone; the exit status is then its result")
+    args = parser.parse_args(argv)
     folder = spice.work_dir("logic")
     try:
+        work = jobs(folder)
+        if args.case:
+            work = [job for job in work if job[0] == args.case]
+            if not work:
+                raise BenchError(f"no case named {args.case}")
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            results = list(pool.map(lambda job: attempt(*job), jobs(folder)))
+            results = list(pool.map(lambda job: attempt(*job), work))
     except (rtl_loop.LoopError, PlantError, BenchError, ValueError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
     cases = [case for group in results for case in group]
+    failures = sum(not case.passed for case in cases)
     for case in cases:
         print(f"{case.name:<22} {'pass' if case.passed else 'miss'}  {case.figures}")
-    print(f"failures = {sum(not case.passed for case in cases)}")
+    print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
-    return 0
+    return 1 if args.case and failures else 0
 
 
 if __name__ == "__main__":

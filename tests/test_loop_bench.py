@@ -127,3 +127,23 @@ def test_codes_held_after_a_word():
     result = result_of(raw_result())
     assert set(held_after(result, 0)) >= {"pk_gain", "lf_gain", "level", "dfe_tap", "trim0"}
     assert held_after(result, 448) == []
+
+
+# ------------------------------------------------------------------------------
+# One case alone
+# ------------------------------------------------------------------------------
+
+def test_unknown_case_fails(tmp_path, monkeypatch, capsys):
+    from benches import logic
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["--case", "no_such_case"]) == 1
+    assert "no case named no_such_case" in capsys.readouterr().err
+
+
+def test_register_writes_alone_pass(tmp_path, monkeypatch, capsys):
+    from benches import logic
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["--case", "register_writes"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("register_writes") and " pass " in lines[0]
+    assert "failures = 0" in lines and "cases = 1" in lines

@@ -19,20 +19,23 @@ noachian-rx is a contactless 8 Gb/s NRZ receiver IP on the ASAP7 predictive FinF
 
 ## 2. Results
 
-The table below gives the main figures against the specification's rows. Lane, CTLE and energy figures come from the schematic (transistors in ngspice), the eye and the long run from the model, and the channel figures from the channel model. All come from one run of `signoff run signoff/lane.toml` on this machine. The worst corner is given where a row covers several.
+The table below gives the main figures against the specification's rows. Lane, CTLE and energy figures come from the schematic (transistors in ngspice), the eye, training and long run from the model with the Verilated logic trained around it, and the channel figures from the channel model. Each comes from the bench run that the datasheet names for it. The worst corner is given where a row covers several.
 
 | row | limit | figure | source |
 |---|---|---|---|
 | PRBS7 through the channel, every corner | 0 errors | 0 errors in 127 bits at each of 5 corners (176 bits simulated) | schematic |
-| analog energy at tt | ≤ 1.5 pJ/bit (stretch 1.0) | 0.41 pJ/bit | schematic |
-| low-frequency gain range, slow corners | ≥ 10 dB | 13.5 dB | schematic |
+| analog energy at tt | ≤ 1.5 pJ/bit (stretch 1.0) | 0.434 pJ/bit | schematic |
+| low-frequency gain range, slow corners | ≥ 10 dB | 30.5 dB (ss_cold) | schematic |
 | low-frequency gain steps, slow corners | ≥ 8, monotonic | 15, no reversal | schematic |
-| peaking boost at 4 GHz, slow corners | ≥ 6 dB | 7.06 dB (ss_hot, worst pk_gain code) | schematic |
-| model against transistors, eye at the ADC input | ≤ 20 % | 14.7 % (ff_cold) | model against schematic |
-| equalised eye at 1e-12 | ≥ 1.5 LSB | 0.56 LSB (ff_hot), 1.875 LSB at tt; not met | model |
-| long run with trained codes | 0 errors in ≥ 10⁶ bits | 0 in 1,000,146 bits at each corner | model |
+| peaking boost at 4 GHz, slow corners | ≥ 6 dB | 6.74 dB (ss_hot, worst pk_gain code) | schematic |
+| model against transistors, eye at the ADC input | ≤ 20 % | 17.7 % (ss_cold) | model against schematic |
+| equalised eye at 1e-12 | ≥ 1.5 LSB | 2.0 LSB at each of 5 corners | model |
+| training from reset | ≤ 20,000 word clocks | 11,061 (ff_cold) | model with the logic |
+| long run with trained codes | 0 errors in ≥ 10⁶ bits | 0 in 1,000,082 bits at each corner | model |
+| logic bench | 0 failures, ≥ 5 cases | 10 of 21 cases miss, each for residual ISI alone; not met | logic around the model |
+| reset test | 0 unknown bits | 0 of 16,960 | logic in Icarus |
 | comparator offset after trim | ≤ 12 mV | not built yet | |
-| training from reset | ≤ 20,000 word clocks | not built yet | |
+| routed logic, slack and violations | ≥ 0 ns, none | not built yet | |
 | channel loss at 4 GHz, line alone | 13.5 to 14.5 dB, 8.5 to 9.5 dB | 14.0 dB, 9.0 dB | channel model |
 
 The datasheet gives every figure by corner, and signoff/pending lists what is not met or not built, with the reason.

@@ -55,8 +55,8 @@ LF_ANCHOR  = 15
 
 # Pulse runs: bits before the pulsed bit and after it. The tail must reach the
 # record rule of the model on a pulse at a tenth of the bench amplitude. The
-# low-pass filter's 50 MHz corner decays by 28 UI a neper, and 60 UI left
-# sums of -0.13 to -0.18 mV at tt, ss_cold and ff_cold.
+# low-pass filter's corner of 42 to 52 MHz at fc 3 decays by 25 to 30 UI a
+# neper, and 60 UI left sums of -0.13 to -0.18 mV at tt, ss_cold and ff_cold.
 PULSE_LEAD   = 4
 PULSE_TAIL   = 100
 SMALL_SCALE  = 0.1

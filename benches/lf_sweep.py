@@ -21,9 +21,9 @@
 #                 two simulated codes either side.
 #   AGC pk_gain   the lowest pk_gain code whose outer level at its own null is
 #                 120 mV or more.
-#   truncation    the pulse at a tenth of the bench amplitude, at the AGC's
-#                 pk_gain and the lf_gain code nearest the null, must sum to
-#                 within 0.1 mV of zero with its last cursor under 5 uV.
+#   truncation    the model's record rule (model/pulse.py check_record) on
+#                 the lane bench's pulse at a tenth of the bench amplitude, at
+#                 the AGC's pk_gain and the lf_gain code nearest the null.
 
 import argparse
 import sys
@@ -33,18 +33,14 @@ import numpy as np
 
 from benches import ctle, lane, spice
 from channel.transmitter import UI
-from model.pulse import Pulse
+from model.pulse import Pulse, RecordTooShort
 
 JOBS         = 2            # ngspice runs at once, one thread each
-PULSE_TAIL   = 80           # bits after the pulsed bit; the truncation check holds it
-SMALL_SCALE  = 0.1
 SWEEP_CODES  = (1, 5, 9, 13)
 SCREEN_CODE  = 9            # lf_gain code of the first pass over pk_gain
 PK_CODES     = range(8)
 LF_CODES     = range(16)
 OUTER_MIN    = 0.120        # V, the AGC's target
-SUM_LIMIT    = 0.1e-3       # V, cursor sum at a tenth of the amplitude
-LAST_LIMIT   = 5e-6         # V, last cursor at a tenth of the amplitude
 PHASE_STEP   = 1e-12
 
 
@@ -89,8 +85,7 @@ def pulse_figures(pulse):
             "outer": cursor[0] - cursor[1],
             "tail": float(values[index >= 3].sum()),
             "isi": float(np.abs(values[index >= 2]).sum()),
-            "sum": float(values.sum()),
-            "last": float(values[-1])}
+            "sum": float(values.sum())}
 
 
 def null_code(codes, cursor2):
@@ -136,45 +131,9 @@ def agc_code(outer_at_null):
     return min(passing) if passing else None
 
 
-def truncation_check(figures):
-    """Sum and last cursor of a tenth-amplitude pulse against their limits."""
-    if not (np.isfinite(figures["sum"]) and np.isfinite(figures["last"])):
-        raise ValueError("truncation figures must be finite")
-    return abs(figures["sum"]) <= SUM_LIMIT and abs(figures["last"]) < LAST_LIMIT
-
-
 # ------------------------------------------------------------------------------
 # Pulse runs
 # ------------------------------------------------------------------------------
-
-def pulse_run(codes, polarity, scale, folder):
-    """ADC-input response to one bit against its steady background.
-
-    The deck is the lane bench's pulse deck with the transmitter scaled and the
-    record PULSE_TAIL bits long.
-    """
-    other = 1 - polarity
-    bits = [other] * lane.PULSE_LEAD + [polarity] + [other] * PULSE_TAIL
-    start = lane.TX_DELAY + lane.PULSE_LEAD * UI
-    stop = lane.TX_DELAY + len(bits) * UI
-    body = (ctle.transmitter_lines(bits, scale, "padp", "padn")
-            + lane.supplies(["afe", "s0", "s1"]) + lane.afe_line(codes, "vdd_afe")
-            + lane.slices_lines([lane.TRIM_START] * lane.TRIMS))
-    name = (f"pulse_pkg{codes['pk_gain']}_lfg{codes['lf_gain']}_x{scale:g}_"
-            f"{'rise' if polarity else 'fall'}")
-    controls = [f"tran {step:g} {stop:g} 0 {step:g}\nwrdata {name}.txt v(adp)-v(adn)"
-                for step in lane.PULSE_STEPS]
-    lane.run_with_retry(lambda control: lane.deck(f"lf sweep: {name}", body, control, None),
-                        controls, folder, name)
-    data = lane.load(folder / f"{name}.txt", 2)
-    time, voltage = data[:, 0], data[:, 1]
-    before = (time > start - 200e-12) & (time <= start)
-    if not before.any():
-        raise SweepError(f"{name}: no samples before the pulse")
-    background = float(voltage[before].mean())
-    grid = np.arange(0.0, stop - start, lane.TIME_STEP)
-    return grid, np.interp(start + grid, time, voltage) - background, background
-
 
 class Sweeper:
     """Pulses by (pk_gain, lf_gain, scale), simulated on demand, JOBS at a time."""
@@ -192,8 +151,8 @@ class Sweeper:
             return
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
             results = list(pool.map(
-                lambda job: pulse_run(dict(self.base, pk_gain=job[0][0], lf_gain=job[0][1]), job[1],
-                                      job[0][2], self.folder), jobs))
+                lambda job: lane.pulse_run(dict(self.base, pk_gain=job[0][0], lf_gain=job[0][1]),
+                                           job[1], self.folder, None, scale=job[0][2]), jobs))
         self.runs += len(jobs)
         for point in wanted:
             grid, rise, background_rise = results[jobs.index((point, 1))]
@@ -307,14 +266,15 @@ def main(argv=None):
     folder = spice.work_dir(f"lf_sweep_{corner['name']}")
     sweeper = Sweeper(folder)
     print(f"# corner {corner['name']}, fc {ctle.FC_CODE}, os {ctle.OS_CODE}, "
-          f"record {lane.PULSE_LEAD + 1 + PULSE_TAIL} UI, schematic")
+          f"record {lane.PULSE_LEAD + 1 + lane.PULSE_TAIL} UI, schematic")
     try:
         pkg, null = find_agc(sweeper, sorted(set(args.codes)))
 
         # the codes either side of the null, where the loop settles
         below, above = neighbours(null)
         nearest = int(round(null))
-        sweeper.need([(pkg, nearest, SMALL_SCALE)])
+        small_sum, small_last = lane.record_check(dict(sweeper.base, pk_gain=pkg, lf_gain=nearest),
+                                                  folder, None)
 
         print("# pkg lfg   c-1 (mV)      c0      c1      c2      c3      c4   outer    tail"
               "    ISI  phase (ps)")
@@ -322,7 +282,6 @@ def main(argv=None):
             if scale == 1.0:
                 print(row(row_pkg, code, sweeper.figures[(row_pkg, code, scale)]))
 
-        small = sweeper.figures[(pkg, nearest, SMALL_SCALE)]
         full = sweeper.figures[(pkg, nearest, 1.0)]
         figures = {
             "pk_gain":              pkg,
@@ -338,25 +297,20 @@ def main(argv=None):
             "outer_mv":             value_at([below, above],
                                              [sweeper.figures[(pkg, code, 1.0)]["outer"]
                                               for code in (below, above)], null) * 1e3,
-            "record_ui":            lane.PULSE_LEAD + 1 + PULSE_TAIL,
-            "small_sum_mv":         small["sum"] * 1e3,
-            "small_last_uv":        small["last"] * 1e6,
+            "record_ui":            lane.PULSE_LEAD + 1 + lane.PULSE_TAIL,
+            "small_sum_mv":         small_sum * 1e3,
+            "small_last_uv":        small_last * 1e6,
             "full_sum_mv":          full["sum"] * 1e3,
             "pulse_runs":           sweeper.runs,
             "cpu_s":                spice.cpu_seconds(),
             "pulse_cpu_s":          spice.cpu_seconds() / max(sweeper.runs, 1),
         }
-    except (spice.SimulationError, lane.BenchError, SweepError, ValueError) as error:
+    except (spice.SimulationError, lane.BenchError, SweepError, RecordTooShort, ValueError) as error:
         print(f"lf_sweep: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    if not truncation_check(small):
-        print(f"lf_sweep: a {lane.PULSE_LEAD + 1 + PULSE_TAIL}-UI record is too short: the "
-              f"tenth-amplitude pulse sums to {small['sum'] * 1e3:.3f} mV with its last cursor "
-              f"at {small['last'] * 1e6:.2f} uV", file=sys.stderr)
-        return 1
     return 0
 
 

@@ -224,7 +224,8 @@ sign-off configuration.
        within two codes of it from lf_start 0 and 15). Bench model prints
        lf_gain, cursor2_mv and isi_mv at every corner, held by
        eye_equalised and the project row residual_isi. Bench logic's
-       lf_start cases, ten seeds each. make lf-sweep at every corner.
+       lf_start cases, ten seeds each. make lf-sweep searches the null at
+       one corner; it was run at tt.
    * - L2
      - ctle_lpf was a resistor-loaded pair whose pole was R C, not the gm-C
        filter of the specification.

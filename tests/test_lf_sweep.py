@@ -127,25 +127,6 @@ def test_agc_skips_codes_without_a_null_and_fails_without_a_pass():
     assert lf_sweep.agc_code({0: 0.110, 1: None}) is None
 
 
-# ------------------------------------------------------------------------------
-# Truncation
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("total, last, passes", [(0.05e-3, 1e-6, True),
-                                                 (-0.05e-3, -1e-6, True),
-                                                 (0.2e-3, 1e-6, False),
-                                                 (-0.2e-3, 1e-6, False),
-                                                 (0.05e-3, 6e-6, False),
-                                                 (0.05e-3, -6e-6, False)])
-def test_truncation_limits(total, last, passes):
-    assert lf_sweep.truncation_check({"sum": total, "last": last}) is passes
-
-
-def test_truncation_rejects_garbled_figures():
-    with pytest.raises(ValueError):
-        lf_sweep.truncation_check({"sum": np.nan, "last": 1e-6})
-
-
 def test_neighbours_bracket_the_null_inside_the_range():
     assert lf_sweep.neighbours(4.67) == [4, 5]
     assert lf_sweep.neighbours(6.0) == [6, 7]

@@ -27,67 +27,70 @@ Ncalnp    vrn     calb    sign    vdd  pmos_lvt  l=20n nfin=1  asej=918a  adej=9
 * ------------------------------------------------------------------------------
 * The left side pulls on sigp and vrn, the right side on sign and vrp, so the
 * decision is on (vip - vin) - (vrp - vrn).
-Ntail     tail    clk     vss     vss  nmos_lvt  l=20n nfin=6  asej=5508a adej=5508a psej=408n pdej=408n   $ 6 fins: integration long enough for the trim bits, 1 mV decided inside 80 ps at ss_cold
-Nsigl     dl      sigp    tail    vss  nmos_lvt  l=20n nfin=6  asej=5508a adej=5508a psej=408n pdej=408n   $ 6 fins: 6.1 mV sigma a device against the trim's 2.4 mV mean step
+Ntail     tail    clk     vss     vss  nmos_lvt  l=20n nfin=6  asej=5508a adej=5508a psej=408n pdej=408n   $ 6 fins: integration long enough for the trim bits, 1 mV decided in 75 ps at ss_cold
+Nsigl     dl      sigp    tail    vss  nmos_lvt  l=20n nfin=6  asej=5508a adej=5508a psej=408n pdej=408n   $ 6 fins: 6.1 mV sigma a device, the largest share of the raw offset
 Nsigr     dr      sign    tail    vss  nmos_lvt  l=20n nfin=6  asej=5508a adej=5508a psej=408n pdej=408n   $ matches Nsigl
-Nrefl     dl      vrn     tail    vss  nmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ 2 fins: with the trim weights, reference gain 0.85 of the signal pair's at tt
-Nrefr     dr      vrp     tail    vss  nmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ matches Nrefl
+Nrefl     dl      vrn     tail    vss  nmos_lvt  l=20n nfin=3  asej=2754a adej=2754a psej=204n pdej=204n   $ 3 fins: with the trim weights, reference gain 0.87 of the signal pair's at ss_cold
+Nrefr     dr      vrp     tail    vss  nmos_lvt  l=20n nfin=3  asej=2754a adej=2754a psej=204n pdej=204n   $ matches Nrefl
 
 * ------------------------------------------------------------------------------
 * Trim
 * ------------------------------------------------------------------------------
-* Bits 5 to 3 steer a binary-weighted reference device to the right side when
-* set, which raises the threshold. Their switches sit at the tail end so that
-* dl and dr carry equal capacitance at every code. Bits 2 to 0 are too small
-* for a device, so a set bit grounds a capacitor on dl, which slows the left
-* side and also raises the threshold. An off switch leaves its capacitor in
-* series with the switch junction, so the capacitors are not binary.
+* Every set bit raises the threshold. Bits 5 to 3 steer a reference weight from
+* dl to dr, with their switches at the tail end. Bits 2 to 0 are NMOS varactors
+* whose gate is an integrating node and whose source and drain a static bit
+* line drives: at 0 V the channel holds charge while the node falls through the
+* integration, at vdd it holds none. Bits 1 and 0 move between two varactors of
+* four fins or more on dr, so no trim element is smaller than a wire load and
+* the steps are fin differences. The weights are sub-binary with overlapping
+* ranges, each at most the lower bits' sum plus bit 0, because the varactor
+* steps spread about twice as far over the corners as the current steps.
 
 * bit inverters
-Ninv5n    tb5     trim5   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ static inverter, minimum size
-Ninv5p    tb5     trim5   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ static inverter, minimum size
-Ninv4n    tb4     trim4   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ static inverter, minimum size
-Ninv4p    tb4     trim4   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ static inverter, minimum size
-Ninv3n    tb3     trim3   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ static inverter, minimum size
-Ninv3p    tb3     trim3   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ static inverter, minimum size
-Ninv2n    tb2     trim2   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ static inverter, minimum size
-Ninv2p    tb2     trim2   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ static inverter, minimum size
-Ninv1n    tb1     trim1   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ static inverter, minimum size
-Ninv1p    tb1     trim1   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ static inverter, minimum size
-Ninv0n    tb0     trim0   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ static inverter, minimum size
-Ninv0p    tb0     trim0   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ static inverter, minimum size
+Ninv5n    tb5     trim5   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
+Ninv5p    tb5     trim5   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
+Ninv4n    tb4     trim4   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
+Ninv4p    tb4     trim4   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
+Ninv3n    tb3     trim3   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
+Ninv3p    tb3     trim3   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
+Ninv2n    tb2     trim2   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
+Ninv2p    tb2     trim2   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
+Ninv1n    tb1     trim1   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
+Ninv1p    tb1     trim1   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
+Ninv0n    tb0     trim0   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
+Ninv0p    tb0     trim0   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
 
-* bit 5, 82 mV
-Nw5l      dl      vrn     w5l     vss  nmos_lvt  l=20n nfin=4  asej=3672a adej=3672a psej=272n pdej=272n   $ 4 fins: 82 mV step against the 6-fin signal pair
-Ns5l      w5l     tb5     tail    vss  nmos_lvt  l=20n nfin=8  asej=7344a adej=7344a psej=544n pdej=544n   $ 2x the weight keeps the switch's share of the drop small
-Nw5r      dr      vrp     w5r     vss  nmos_lvt  l=20n nfin=4  asej=3672a adej=3672a psej=272n pdej=272n   $ as the left weight
-Ns5r      w5r     trim5   tail    vss  nmos_lvt  l=20n nfin=8  asej=7344a adej=7344a psej=544n pdej=544n   $ as the left switch
+* bit 5, 64 mV at tt
+Nw5l      dl      vrn     w5l     vss  nmos_lvt  l=20n nfin=4  asej=3672a  adej=3672a  psej=272n pdej=272n  $ 4 fins: about twice bit 4
+Ns5l      w5l     tb5     tail    vss  nmos_lvt  l=20n nfin=3  asej=2754a  adej=2754a  psej=204n pdej=204n  $ 3 fins: keeps the step under the lower bits' sum at ss_cold
+Nw5r      dr      vrp     w5r     vss  nmos_lvt  l=20n nfin=4  asej=3672a  adej=3672a  psej=272n pdej=272n  $ as the left weight
+Ns5r      w5r     trim5   tail    vss  nmos_lvt  l=20n nfin=3  asej=2754a  adej=2754a  psej=204n pdej=204n  $ as the left switch
 
-* bit 4, 42 mV
-Nw4l      dl      vrn     w4l     vss  nmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ half of bit 5
-Ns4l      w4l     tb4     tail    vss  nmos_lvt  l=20n nfin=5  asej=4590a adej=4590a psej=340n pdej=340n   $ 5 fins: brings the step to half of bit 5's
-Nw4r      dr      vrp     w4r     vss  nmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ as the left weight
-Ns4r      w4r     trim4   tail    vss  nmos_lvt  l=20n nfin=5  asej=4590a adej=4590a psej=340n pdej=340n   $ as the left switch
+* bit 4, 34 mV at tt
+Nw4l      dl      vrn     w4l     vss  nmos_lvt  l=20n nfin=2  asej=1836a  adej=1836a  psej=136n pdej=136n  $ 2 fins: about half of bit 5
+Ns4l      w4l     tb4     tail    vss  nmos_lvt  l=20n nfin=2  asej=1836a  adej=1836a  psej=136n pdej=136n  $ as the weight
+Nw4r      dr      vrp     w4r     vss  nmos_lvt  l=20n nfin=2  asej=1836a  adej=1836a  psej=136n pdej=136n  $ as the left weight
+Ns4r      w4r     trim4   tail    vss  nmos_lvt  l=20n nfin=2  asej=1836a  adej=1836a  psej=136n pdej=136n  $ as the left switch
 
-* bit 3, 21 mV
-Nw3l      dl      vrn     w3l     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ minimum weight
-Ns3l      w3l     tb3     tail    vss  nmos_lvt  l=20n nfin=3  asej=2754a adej=2754a psej=204n pdej=204n   $ 3 fins: brings the step to half of bit 4's
-Nw3r      dr      vrp     w3r     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ as the left weight
-Ns3r      w3r     trim3   tail    vss  nmos_lvt  l=20n nfin=3  asej=2754a adej=2754a psej=204n pdej=204n   $ as the left switch
+* bit 3, 16 mV at tt
+Nw3l      dl      vrn     w3l     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ minimum weight
+Ns3l      w3l     tb3     tail    vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ minimum switch, the smallest current step
+Nw3r      dr      vrp     w3r     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ as the left weight
+Ns3r      w3r     trim3   tail    vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ as the left switch
 
-* bits 2 to 0, 4.9, 2.4 and 1.1 mV
-Cf2l      dl      c2l     {0.095f*cfac}                                                                    $ 4.9 mV
-Ns2l      c2l     trim2   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ minimum switch, the smallest junction
-Cf2r      dr      c2r     {0.095f*cfac}                                                                    $ as the left capacitor
-Ns2r      c2r     tb2     vss     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ as the left switch
-Cf1l      dl      c1l     {0.062f*cfac}                                                                    $ 2.4 mV
-Ns1l      c1l     trim1   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ as the bit 2 switch
-Cf1r      dr      c1r     {0.062f*cfac}                                                                    $ as the left capacitor
-Ns1r      c1r     tb1     vss     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ as the bit 2 switch
-Cf0l      dl      c0l     {0.04f*cfac}                                                                     $ 1.1 mV
-Ns0l      c0l     trim0   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ as the bit 2 switch
-Cf0r      dr      c0r     {0.04f*cfac}                                                                     $ as the left capacitor
-Ns0r      c0r     tb0     vss     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ as the bit 2 switch
+* balance of the dr varactors' mean load
+Nvbal     vss     dl      vss     vss  nmos_lvt  l=20n nfin=11 asej=10098a adej=10098a psej=748n pdej=748n  $ 11 fins: always on, centres the range against the dr varactors
+
+* bit 2, 8.7 mV at tt: slows dl when set
+Nv2       tb2     dl      tb2     vss  nmos_lvt  l=20n nfin=4  asej=3672a  adej=3672a  psej=272n pdej=272n  $ 4 fins: the smallest varactor, at most bits 1 and 0 plus bit 0
+
+* bit 1, 5.6 mV at tt: two fins fewer on dr when set
+Nv1s      tb1     dr      tb1     vss  nmos_lvt  l=20n nfin=4  asej=3672a  adej=3672a  psej=272n pdej=272n  $ 4 fins: the smallest varactor
+Nv1c      trim1   dr      trim1   vss  nmos_lvt  l=20n nfin=6  asej=5508a  adej=5508a  psej=408n pdej=408n  $ 6 fins: two more than the set varactor
+
+* bit 0, 3.0 mV at tt: one fin fewer on dr when set
+Nv0s      tb0     dr      tb0     vss  nmos_lvt  l=20n nfin=4  asej=3672a  adej=3672a  psej=272n pdej=272n  $ as bit 1's set varactor
+Nv0c      trim0   dr      trim0   vss  nmos_lvt  l=20n nfin=5  asej=4590a  adej=4590a  psej=340n pdej=340n  $ 5 fins: one more, under 6 mV at ff_hot
 
 * ------------------------------------------------------------------------------
 * Latch and reset
@@ -156,17 +159,11 @@ Cwtb3     tb3     vss  {cwire}
 Cwtb2     tb2     vss  {cwire}
 Cwtb1     tb1     vss  {cwire}
 Cwtb0     tb0     vss  {cwire}
-Cww5l     w5l      vss  {cwire}
-Cww5r     w5r      vss  {cwire}
-Cww4l     w4l      vss  {cwire}
-Cww4r     w4r      vss  {cwire}
-Cww3l     w3l      vss  {cwire}
-Cww3r     w3r      vss  {cwire}
-Cwc2l     c2l      vss  {cwire}
-Cwc2r     c2r      vss  {cwire}
-Cwc1l     c1l      vss  {cwire}
-Cwc1r     c1r      vss  {cwire}
-Cwc0l     c0l      vss  {cwire}
-Cwc0r     c0r      vss  {cwire}
+Cww5l     w5l     vss  {cwire}
+Cww5r     w5r     vss  {cwire}
+Cww4l     w4l     vss  {cwire}
+Cww4r     w4r     vss  {cwire}
+Cww3l     w3l     vss  {cwire}
+Cww3r     w3r     vss  {cwire}
 
 .ends adc_cmp

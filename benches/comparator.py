@@ -4,9 +4,9 @@
 # Run as python3 -m benches.comparator [--corner NAME] from the project root.
 
 import argparse
+import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,10 +17,14 @@ from benches import spice
 # comparator's memory of its previous decision (0.1 to 0.2 mV at ff_hot) as a
 # decision that is not monotonic in the input.
 CODES         = 64
-CM_RANGE      = (0.40, 0.55)          # V, input common mode to hold at every corner
+BITS          = 6
+CM_POINTS     = (0.35, 0.40, 0.47, 0.55, 0.62)   # V, input common modes characterised
+CM_RANGE      = (CM_POINTS[0], CM_POINTS[-1])    # V, input common mode to hold at every corner
 SEARCH_SPAN   = (-0.192, 0.192)       # V, first threshold bracket
 SEARCH_LEVELS = 3                     # levels a round, so a round cuts a bracket by 4
 SEARCH_ROUNDS = 5                     # 384 mV / 4**5 = 0.38 mV between the last levels
+MAP_SPAN      = 0.008                 # V, bracket either side of a code's predicted threshold
+MAP_ROUNDS    = 2                     # 16 mV / 4**2 = 1 mV between the last levels
 DECISION_MV   = 1.0                   # overdrive of the decision-time test
 LARGE_MV      = 200.0                 # input of the slice power test, beyond every tap
 LADDER_STEP   = 0.020                 # V, refp[k] = mid + (k - 3) x 20 mV
@@ -44,16 +48,36 @@ class Probe:
     reference: float = 0.0            # vrp - vrn
 
 
-def probes():
-    """Every code at the middle common mode, then the corner cases."""
-    found = [Probe(f"code{code}", code, timing.CM_NOMINAL) for code in range(CODES)]
-    for cm in CM_RANGE:
-        for code in (timing.MID_CODE - 1, timing.MID_CODE):
-            found.append(Probe(f"cm{cm * 1000:.0f}_code{code}", code, cm))
+def cm_label(cm):
+    return f"cm{cm * 1000:.0f}"
+
+
+def first_probes():
+    """Code 0, each bit alone and code 63, the mid code at every common mode, the outer taps."""
+    codes = [0] + [1 << bit for bit in range(BITS)] + [CODES - 1]
+    found = [Probe(f"code{code}", code, timing.CM_NOMINAL) for code in codes]
+    for cm in CM_POINTS:
+        if cm != timing.CM_NOMINAL:
+            found.append(Probe(f"{cm_label(cm)}_code{timing.MID_CODE}", timing.MID_CODE, cm))
     for reference in (-0.120, 0.120):
         found.append(Probe(f"ref{reference * 1000:+.0f}", timing.MID_CODE, timing.CM_NOMINAL,
                            reference))
     return found
+
+
+def mid_code_threshold(found, cm):
+    """Threshold at the mid code and a common mode, from the first probes."""
+    if cm == timing.CM_NOMINAL:
+        return found[f"code{timing.MID_CODE}"]
+    return found[f"{cm_label(cm)}_code{timing.MID_CODE}"]
+
+
+def predicted_map(found):
+    """Every code's threshold as code 0's plus the steps of its bits alone."""
+    base = found["code0"]
+    steps = [found[f"code{1 << bit}"] - base for bit in range(BITS)]
+    return [base + sum(steps[bit] for bit in range(BITS) if code >> bit & 1)
+            for code in range(CODES)]
 
 
 def cycle_level_points(levels):
@@ -88,11 +112,7 @@ def search_deck(probe_list, level_table, corner=None):
             text += f".meas tran d_{name}_{cycle} find v(q{name}) at={sample:.4e}\n"
     # fill the last buffer to a slice's load
     for spare in range(len(probe_list), buffers * timing.PER_BUFFER):
-        name = f"x{spare}"
-        clock = f"ckc{spare // timing.PER_BUFFER}"
-        text += f"Vrf{name} vrf{name} 0 {timing.CM_NOMINAL}\n"
-        text += timing.comparator_lines(name, f"vrf{name}", f"vrf{name}", f"vrf{name}",
-                                        f"vrf{name}", clock, timing.MID_CODE)
+        text += idle_lines(f"x{spare}", f"ckc{spare // timing.PER_BUFFER}")
     text += timing.transient_line(timing.edge_start(cycles) + 10e-12)
     return text + ".end\n"
 
@@ -108,12 +128,13 @@ def refine(levels, decisions, low, high):
     return low, high
 
 
-def thresholds(folder, probe_list, corner=None, rounds=SEARCH_ROUNDS, tag="thresholds",
-               spans=None):
-    """Input threshold (vip - vin at the flip, V) of every probe, by bracket search.
+def search(folder, probe_list, corner=None, rounds=SEARCH_ROUNDS, tag="thresholds",
+           spans=None):
+    """Bracket search of every probe's input threshold (vip - vin at the flip, V).
 
-    spans gives each probe its first bracket (SEARCH_SPAN by default); a
-    threshold found at a bracket's edge lies outside it and fails.
+    spans gives each probe its first bracket (SEARCH_SPAN by default). Returns
+    the thresholds and, for each probe, whether it ended at an edge of its first
+    bracket, where the threshold lies outside it.
     """
     vdd = (corner or spice.current_corner())["vdd"]
     spans = list(spans) if spans is not None else [SEARCH_SPAN] * len(probe_list)
@@ -138,43 +159,154 @@ def thresholds(folder, probe_list, corner=None, rounds=SEARCH_ROUNDS, tag="thres
             except BenchError as error:
                 raise BenchError(f"{name}, {probe_list[index].label}: {error}") from None
         brackets = updated
-    for probe, (low, high), span in zip(probe_list, brackets, spans):
-        if low == span[0] or high == span[1]:
+    outside = [low == span[0] or high == span[1] for (low, high), span in zip(brackets, spans)]
+    return [(low + high) / 2 for low, high in brackets], outside
+
+
+def thresholds(folder, probe_list, corner=None, rounds=SEARCH_ROUNDS, tag="thresholds",
+               spans=None):
+    """Input threshold (vip - vin at the flip, V) of every probe, by bracket search.
+
+    spans gives each probe its first bracket (SEARCH_SPAN by default); a
+    threshold found at a bracket's edge lies outside it and fails.
+    """
+    spans = list(spans) if spans is not None else [SEARCH_SPAN] * len(probe_list)
+    found, outside = search(folder, probe_list, corner, rounds, tag, spans)
+    for probe, span, missed in zip(probe_list, spans, outside):
+        if missed:
             raise BenchError(f"{probe.label}: threshold outside "
                              f"{span[0] * 1e3:.0f}..{span[1] * 1e3:.0f} mV")
-    return [(low + high) / 2 for low, high in brackets]
+    return found
 
 
-def split_thresholds(folder, probe_list, corner=None):
-    """The threshold search in two halves, one ngspice run each at a time."""
-    half = -(-len(probe_list) // 2)
-    halves = [probe_list[:half], probe_list[half:]]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(thresholds, folder, part, corner, SEARCH_ROUNDS, f"thresholds{i}")
-                for i, part in enumerate(halves)]
-        results = [job.result() for job in jobs]
-    return dict(zip((probe.label for probe in probe_list), results[0] + results[1]))
+def trim_map(folder, found, corner=None):
+    """Thresholds of all 64 codes (V), bracketed around their predicted values.
+
+    A code whose threshold lies outside its bracket is searched again from the
+    full first bracket.
+    """
+    predicted = predicted_map(found)
+    probe_list = [Probe(f"code{code}", code, timing.CM_NOMINAL) for code in range(CODES)]
+    spans = [(value - MAP_SPAN, value + MAP_SPAN) for value in predicted]
+    values, outside = search(folder, probe_list, corner, MAP_ROUNDS, "map", spans)
+    missed = [code for code in range(CODES) if outside[code]]
+    if missed:
+        again = thresholds(folder, [probe_list[code] for code in missed], corner,
+                           SEARCH_ROUNDS, "map_wide")
+        for code, value in zip(missed, again):
+            values[code] = value
+    return values, len(missed)
 
 
 # ------------------------------------------------------------------------------
 # Trim map figures
 # ------------------------------------------------------------------------------
 
+def bit_steps(code_thresholds, bit):
+    """Threshold rise (V) when the bit is set, at every code that has it clear."""
+    return [code_thresholds[code | 1 << bit] - code_thresholds[code]
+            for code in range(CODES) if not code >> bit & 1]
+
+
 def trim_figures(code_thresholds):
-    """Step, range, mid-code offset and zero code from thresholds by code (V)."""
+    """Gap, range, reversals, bit weights and zero code from thresholds by code (V)."""
     if len(code_thresholds) != CODES:
         raise BenchError(f"trim map has {len(code_thresholds)} codes, not {CODES}")
-    steps = [upper - lower for lower, upper in zip(code_thresholds, code_thresholds[1:])]
+    ordered = sorted(code_thresholds)
+    gaps = [upper - lower for lower, upper in zip(ordered, ordered[1:])]
+    steps = {bit: bit_steps(code_thresholds, bit) for bit in range(BITS)}
     zero_code = min(range(CODES), key=lambda code: abs(code_thresholds[code]))
-    return {
-        "trim_step_mv":      min(steps) * 1e3,
-        "trim_step_max_mv":  max(steps) * 1e3,
-        "trim_step_mean_mv": (code_thresholds[-1] - code_thresholds[0]) / (CODES - 1) * 1e3,
-        "trim_range_mv":     min(-code_thresholds[0], code_thresholds[-1]) * 1e3,
-        "cmp_offset_mv":     (code_thresholds[CODES // 2 - 1] + code_thresholds[CODES // 2]) / 2 * 1e3,
+    figures = {
+        "trim_gap_mv":       max(gaps) * 1e3,
+        "trim_low_mv":       ordered[0] * 1e3,
+        "trim_high_mv":      ordered[-1] * 1e3,
+        "trim_range_mv":     min(-ordered[0], ordered[-1]) * 1e3,
+        "trim_reversals":    sum(1 for bit in steps for step in steps[bit] if step < 0),
+        "cmp_offset_mv":     (ordered[0] + ordered[-1]) / 2 * 1e3,
         "trim_zero_code":    zero_code,
         "trim_residual_mv":  code_thresholds[zero_code] * 1e3,
     }
+    for bit in range(BITS):
+        figures[f"trim_bit{bit}_mv"] = sum(steps[bit]) / len(steps[bit]) * 1e3
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# The logic's trim search on a map
+# ------------------------------------------------------------------------------
+
+# rx_search counts the samples that ask for a higher code against a balance of
+# half the samples of a step. The votes here are their expected count for
+# Gaussian comparator noise of SEARCH_NOISE.
+SEARCH_SAMPLES = 1024
+SEARCH_NOISE   = 1e-3                 # V rms, input-referred comparator noise
+
+
+def votes(code_thresholds, code, offset):
+    """Expected samples asking for a higher code: the threshold lies below the balance."""
+    balance = -offset
+    below = 0.5 * math.erfc((code_thresholds[code] - balance) / (SEARCH_NOISE * math.sqrt(2)))
+    return round(SEARCH_SAMPLES * below)
+
+
+def search_code(code_thresholds, offset):
+    """rx_search's rule: six trial steps, then the nearer of two neighbouring codes.
+
+    offset is the comparator's own threshold shift, so code c balances where
+    code_thresholds[c] + offset is zero. Returns (code, fail).
+    """
+    half = SEARCH_SAMPLES // 2
+    code = CODES // 2
+    last_count, last_kept = 0, False
+    for step in range(BITS):
+        position = BITS - 1 - step
+        total = votes(code_thresholds, code, offset)
+        keep = total > half
+        if not keep:
+            code &= ~(1 << position)
+        if position:
+            code |= 1 << (position - 1)
+        if step == BITS - 1:
+            last_count, last_kept = total, keep
+            if keep and code != CODES - 1:
+                code += 1
+    total = votes(code_thresholds, code, offset)
+    if last_kept:
+        if code == CODES - 1:
+            return code, True
+        if code != 0 and abs(last_count - half) <= abs(total - half):
+            code -= 1
+    else:
+        if code == 0 and total < half:
+            return code, True
+        if code != CODES - 1 and abs(total - half) > abs(last_count - half):
+            code += 1
+    return code, False
+
+
+def search_residual(code_thresholds, step=0.1e-3):
+    """Worst |threshold + offset| (V) that the search leaves, over offsets inside the range.
+
+    Offsets run in steps over the range's inner part, one bit 0 step from
+    either end, where the search cannot fail.
+    """
+    ordered = sorted(code_thresholds)
+    margin = max(bit_steps(code_thresholds, 0))
+    offsets = []
+    offset = -ordered[-1] + margin
+    while offset <= -ordered[0] - margin:
+        offsets.append(offset)
+        offset += step
+    if not offsets:
+        raise BenchError("trim range narrower than two bit 0 steps")
+    worst = 0.0
+    for offset in offsets:
+        code, fail = search_code(code_thresholds, offset)
+        if fail:
+            raise BenchError(f"the search fails at an offset of {offset * 1e3:.2f} mV, "
+                             "inside the range")
+        worst = max(worst, abs(code_thresholds[code] + offset))
+    return worst
 
 
 # ------------------------------------------------------------------------------
@@ -194,13 +326,24 @@ def alternating(center, overdrive, start_high, cycles, preset=None):
     return levels
 
 
+def idle_lines(name, clock):
+    """A comparator at its balance that only loads its clock buffer."""
+    return (f"Vrf{name} vrf{name} 0 {timing.CM_NOMINAL}\n"
+            + timing.comparator_lines(name, f"vrf{name}", f"vrf{name}", f"vrf{name}",
+                                      f"vrf{name}", clock, timing.MID_CODE))
+
+
 def decision_deck(centers, corner=None):
-    """One slice at code 32; comparator i alternates about centers[i] = (cm, threshold)."""
+    """Comparators at code 32, seven a clock buffer; comparator i alternates about
+    centers[i] = (cm, threshold)."""
     vdd = (corner or spice.current_corner())["vdd"]
     text = timing.deck_head("adc comparator decision time, 1 mV overdrive", corner)
-    text += timing.clock_lines("0")
+    buffers = -(-len(centers) // timing.PER_BUFFER)
+    for tag in range(buffers):
+        text += timing.clock_lines(str(tag))
     for index, (cm, center) in enumerate(centers):
         name = f"p{index}"
+        clock = f"ckc{index // timing.PER_BUFFER}"
         # the first decision after the operating point is not trusted at 1 mV, so a
         # 20 mV preset sets q before the measured cycles
         levels = alternating(center, DECISION_MV * 1e-3, index % 2 == 0, DECISION_CYCLES,
@@ -208,10 +351,14 @@ def decision_deck(centers, corner=None):
         text += timing.differential_sources(name, cm, cycle_level_points(levels))
         text += f"Vref{name} vref{name} 0 {cm:.6f}\n"
         text += timing.comparator_lines(name, f"vip{name}", f"vin{name}", f"vref{name}",
-                                        f"vref{name}", "ckc0", timing.MID_CODE)
+                                        f"vref{name}", clock, timing.MID_CODE)
         for cycle in range(1, DECISION_CYCLES):
             text += (f".meas tran tq_{name}_{cycle} when v(q{name})={vdd / 2:.4f} cross=1 "
                      f"td={timing.edge_start(cycle):.4e}\n")
+    # fill the last buffer to a slice's load
+    for spare in range(len(centers), buffers * timing.PER_BUFFER):
+        text += idle_lines(f"x{spare}", f"ckc{spare // timing.PER_BUFFER}")
+    # every buffer carries the same load from the same source, so ckc0 times them all
     for cycle in range(1, DECISION_CYCLES):
         text += (f".meas tran tc_{cycle} when v(ckc0)={vdd / 2:.4f} rise=1 "
                  f"td={timing.edge_start(cycle):.4e}\n")
@@ -219,20 +366,25 @@ def decision_deck(centers, corner=None):
     return text + ".end\n"
 
 
-def decision_time(folder, centers, corner=None):
-    """Worst clock-to-q (s) from ckc's 50 % point to q's, over comparators and cycles."""
+def decision_times(folder, centers, corner=None):
+    """Worst clock-to-q (s) of each comparator, from ckc's 50 % point to q's, over cycles."""
     log = spice.run(decision_deck(centers, corner), folder, "decision")
     values = spice.measures(log)
-    worst = 0.0
+    worst = [0.0] * len(centers)
     for cycle in range(1, DECISION_CYCLES):
         clock, = spice.require(values, [f"tc_{cycle}"], "decision")
         names = [f"tq_p{index}_{cycle}" for index in range(len(centers))]
-        for crossing in spice.require(values, names, "decision"):
+        for index, crossing in enumerate(spice.require(values, names, "decision")):
             delay = crossing - clock
             if not 0 < delay < timing.PERIOD:
                 raise BenchError(f"decision: q crossed {delay * 1e12:.1f} ps after the clock")
-            worst = max(worst, delay)
+            worst[index] = max(worst[index], delay)
     return worst
+
+
+def decision_time(folder, centers, corner=None):
+    """Worst clock-to-q (s) over comparators and cycles."""
+    return max(decision_times(folder, centers, corner))
 
 
 # ------------------------------------------------------------------------------
@@ -347,37 +499,85 @@ def cal_failures(folder, code_thresholds, corner=None):
 # Command line
 # ------------------------------------------------------------------------------
 
-def write_map(path, code_thresholds):
-    lines = ["# code  threshold_mv"]
+def write_map(path, code_thresholds, corner):
+    """Thresholds by code, headed by the command that wrote them."""
+    params = corner["params"]
+    lines = [
+        "# trim map written by python3 -m benches.comparator --map, no mismatch",
+        f"# corner {corner['name']}, {corner['process']} devices, vdd {corner['vdd']} V, "
+        f"{corner['temp']} C, cwire {params.get('cwire', 0.0):.3g} F",
+        "# code  threshold_mv",
+    ]
     lines += [f"{code:4d}  {value * 1e3:8.2f}" for code, value in enumerate(code_thresholds)]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
-def run_bench(corner, folder, map_path=None):
-    found = split_thresholds(folder, probes(), corner)
-    code_thresholds = [found[f"code{code}"] for code in range(CODES)]
-    figures = trim_figures(code_thresholds)
-    if map_path:
-        write_map(map_path, code_thresholds)
+def read_map(path):
+    """Thresholds by code (V) from a map file; a missing or garbled line fails."""
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            code, value = int(words[0]), float(words[1])
+        except (IndexError, ValueError):
+            raise BenchError(f"{path}, line {number}: not a code and a threshold") from None
+        if len(words) != 2 or not 0 <= code < CODES or code in values:
+            raise BenchError(f"{path}, line {number}: not a code and a threshold")
+        values[code] = value * 1e-3
+    if sorted(values) != list(range(CODES)):
+        raise BenchError(f"{path}: {len(values)} codes, not {CODES}")
+    return [values[code] for code in range(CODES)]
 
+
+def common_mode_figures(folder, found, corner=None):
+    """Threshold shift at the mid code against CM_NOMINAL and decision time, by common mode."""
+    centers = []
+    for cm in CM_POINTS:
+        centers += [(cm, mid_code_threshold(found, cm))] * 2
+    delays = decision_times(folder, centers, corner)
+    middle = mid_code_threshold(found, timing.CM_NOMINAL)
+    figures = {}
+    for index, cm in enumerate(CM_POINTS):
+        figures[f"cmp_shift_{cm_label(cm)}_mv"] = (mid_code_threshold(found, cm) - middle) * 1e3
+        figures[f"cmp_decision_{cm_label(cm)}_ps"] = max(delays[2 * index:2 * index + 2]) * 1e12
+    shifts = [figures[f"cmp_shift_{cm_label(cm)}_mv"] for cm in CM_POINTS]
+    figures["cmp_offset_cm_shift_mv"] = max(shifts) - min(shifts)
+    figures["cmp_decision_ps"] = max(delays) * 1e12
+    return figures
+
+
+def run_bench(corner, folder, map_path=None, part="all"):
+    """Figures of one part: all, trim (the 64-code map alone) or common_mode."""
+    probe_list = first_probes()
+    if part == "common_mode":
+        probe_list = [probe for probe in probe_list if probe.code == timing.MID_CODE
+                      and not probe.reference]
+    elif part == "trim":
+        probe_list = [probe for probe in probe_list if probe.cm == timing.CM_NOMINAL
+                      and not probe.reference]
+    found = dict(zip((probe.label for probe in probe_list),
+                     thresholds(folder, probe_list, corner)))
+    figures = {}
+    if part != "trim":
+        figures.update(common_mode_figures(folder, found, corner))
+    if part == "common_mode":
+        return figures
+
+    code_thresholds, wide = trim_map(folder, found, corner)
+    figures.update(trim_figures(code_thresholds))
+    figures["trim_wide_searches"] = wide
+    figures["trim_search_residual_mv"] = search_residual(code_thresholds) * 1e3
+    if map_path:
+        write_map(map_path, code_thresholds, corner)
+    if part == "trim":
+        return figures
     mid = timing.MID_CODE
-    offsets = [figures["cmp_offset_mv"]]
-    for cm in CM_RANGE:
-        tag = f"cm{cm * 1000:.0f}"
-        offsets.append((found[f"{tag}_code{mid - 1}"] + found[f"{tag}_code{mid}"]) / 2 * 1e3)
-    figures["cmp_offset_cm_shift_mv"] = max(offsets) - min(offsets)
     errors = [found[f"ref{ref:+.0f}"] - ref * 1e-3 - found[f"code{mid}"] for ref in (-120, 120)]
     figures["cmp_ref_error_mv"] = max(errors, key=abs) * 1e3
-
-    centers = []
-    for cm, label in ((CM_RANGE[0], f"cm{CM_RANGE[0] * 1000:.0f}_code{mid}"),
-                      (timing.CM_NOMINAL, f"code{mid}"),
-                      (CM_RANGE[1], f"cm{CM_RANGE[1] * 1000:.0f}_code{mid}")):
-        centers += [(cm, found[label]), (cm, found[label])]
-    centers.append((timing.CM_NOMINAL, found[f"code{mid}"]))
-    figures["cmp_decision_ps"] = decision_time(folder, centers, corner) * 1e12
 
     figures.update(slice_figures(folder, figures["trim_zero_code"], corner))
     figures["cal_failures"] = cal_failures(folder, code_thresholds, corner)
@@ -385,34 +585,50 @@ def run_bench(corner, folder, map_path=None):
     return figures
 
 
+COMMON_MODE_ORDER = [name for cm in CM_POINTS
+                     for name in (f"cmp_shift_{cm_label(cm)}_mv", f"cmp_decision_{cm_label(cm)}_ps")]
+COMMON_MODE_ORDER += ["cmp_offset_cm_shift_mv", "cmp_decision_ps"]
+
+TRIM_ORDER = [
+    "trim_gap_mv", "trim_low_mv", "trim_high_mv", "trim_range_mv", "trim_reversals",
+    "trim_search_residual_mv", *(f"trim_bit{bit}_mv" for bit in range(BITS)),
+    "trim_zero_code", "trim_residual_mv", "trim_wide_searches", "cmp_offset_mv",
+]
+
 FIGURE_ORDER = [
-    "cmp_decision_ps", "cmp_hold_ps", "trim_step_mv", "trim_step_max_mv", "trim_step_mean_mv",
-    "trim_range_mv", "trim_zero_code", "trim_residual_mv", "cmp_offset_mv",
+    "cmp_decision_ps", "cmp_hold_ps", "trim_gap_mv", "trim_low_mv", "trim_high_mv",
+    "trim_range_mv", "trim_reversals", "trim_search_residual_mv",
+    *(f"trim_bit{bit}_mv" for bit in range(BITS)),
+    "trim_zero_code", "trim_residual_mv", "trim_wide_searches", "cmp_offset_mv",
     "cmp_offset_cm_shift_mv", "cmp_ref_error_mv", "cal_failures", "cmp_power_uw",
     "clkbuf_power_uw", "clock_path_ps",
-]
+] + COMMON_MODE_ORDER[:-2]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="comparator and clock buffer figures")
     parser.add_argument("--corner", help="corner name when not run by signoff")
     parser.add_argument("--map", help="write the trim code map to this file")
+    parser.add_argument("--part", choices=("all", "trim", "common_mode"), default="all",
+                        help="trim: the 64-code map alone; common_mode: threshold shift and "
+                             "decision time over common mode alone")
     args = parser.parse_args(argv)
     if args.corner:
         os.environ["CORNER"] = args.corner
     corner = spice.current_corner()
     folder = spice.work_dir(f"comparator_{corner['name']}")
     try:
-        figures = run_bench(corner, folder, args.map)
+        figures = run_bench(corner, folder, args.map, args.part)
     except (spice.SimulationError, timing.TimingError, BenchError) as error:
         print(f"comparator: {error}", file=sys.stderr)
         return 1
-    for name in FIGURE_ORDER:
+    order = {"all": FIGURE_ORDER, "trim": TRIM_ORDER, "common_mode": COMMON_MODE_ORDER}
+    for name in order[args.part]:
         value = figures[name]
         text = f"{value:d}" if isinstance(value, int) else f"{value:.2f}"
         print(f"{name} = {text}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
-    if figures["cal_failures"]:
+    if figures.get("cal_failures"):
         print("comparator: cal_en decisions disagree with the trim map", file=sys.stderr)
         return 1
     return 0

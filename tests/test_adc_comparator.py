@@ -97,24 +97,56 @@ def linear_map(step, offset):
     return [offset + (code - 31.5) * step for code in range(comparator.CODES)]
 
 
+def weighted_map(weights, base):
+    """Thresholds of an additive trim: base plus the weights of the set bits (V)."""
+    return [base + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+            for code in range(comparator.CODES)]
+
+
 def test_trim_figures_of_a_linear_map():
     figures = comparator.trim_figures(linear_map(3e-3, 1e-3))
-    assert figures["trim_step_mv"] == pytest.approx(3.0)
-    assert figures["trim_step_mean_mv"] == pytest.approx(3.0)
-    assert figures["cmp_offset_mv"] == pytest.approx(1.0)
+    assert figures["trim_gap_mv"] == pytest.approx(3.0)
+    assert figures["trim_low_mv"] == pytest.approx(-31.5 * 3.0 + 1.0)
+    assert figures["trim_high_mv"] == pytest.approx(31.5 * 3.0 + 1.0)
     assert figures["trim_range_mv"] == pytest.approx(31.5 * 3.0 - 1.0)
+    assert figures["cmp_offset_mv"] == pytest.approx(1.0)
+    assert figures["trim_reversals"] == 0
     assert figures["trim_zero_code"] == 31
     assert figures["trim_residual_mv"] == pytest.approx(-0.5)
+    for bit in range(6):
+        assert figures[f"trim_bit{bit}_mv"] == pytest.approx(3.0 * 2 ** bit)
 
 
-@pytest.mark.parametrize("narrow", [5, 50])
-def test_smallest_step_is_found_anywhere(narrow):
+def test_sub_binary_weights_close_the_gaps():
+    weights = [3e-3, 5.5e-3, 10e-3, 18e-3, 33e-3, 60e-3]
+    figures = comparator.trim_figures(weighted_map(weights, -0.06))
+    assert figures["trim_gap_mv"] <= 3.0 + 1e-9
+    assert figures["trim_high_mv"] - figures["trim_low_mv"] == pytest.approx(129.5)
+    assert figures["trim_bit2_mv"] == pytest.approx(10.0)
+
+
+def test_a_heavy_bit_leaves_its_gap():
+    # bit 5 is 9 mV more than the lower bits' sum plus bit 0
+    weights = [3e-3, 5e-3, 9e-3, 16e-3, 30e-3, 75e-3]
+    figures = comparator.trim_figures(weighted_map(weights, -0.07))
+    assert figures["trim_gap_mv"] == pytest.approx(75 - (3 + 5 + 9 + 16 + 30))
+
+
+@pytest.mark.parametrize("where", [3, 40])
+def test_gap_is_found_anywhere_in_the_order(where):
     thresholds = linear_map(3e-3, 0.0)
-    for code in range(narrow + 1, comparator.CODES):
-        thresholds[code] -= 2e-3
-    figures = comparator.trim_figures(thresholds)
-    assert figures["trim_step_mv"] == pytest.approx(1.0)
-    assert figures["trim_step_max_mv"] == pytest.approx(3.0)
+    for code in range(where + 1, comparator.CODES):
+        thresholds[code] += 5e-3
+    assert comparator.trim_figures(thresholds)["trim_gap_mv"] == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("code", [6, 56])
+def test_a_reversed_step_is_counted(code):
+    thresholds = linear_map(3e-3, 0.0)
+    # setting bit 0 on this code lowers the threshold by 1 mV; every other step
+    # into or out of code + 1 still rises
+    thresholds[code + 1] = thresholds[code] - 1e-3
+    assert comparator.trim_figures(thresholds)["trim_reversals"] == 1
 
 
 @pytest.mark.parametrize("shift", [0.02, -0.02])
@@ -126,6 +158,119 @@ def test_range_is_the_shorter_side(shift):
 def test_short_map_fails():
     with pytest.raises(comparator.BenchError):
         comparator.trim_figures(linear_map(3e-3, 0.0)[:-1])
+
+
+def test_predicted_map_adds_the_bits():
+    weights = [3e-3, 6e-3, 10e-3, 16e-3, 35e-3, 72e-3]
+    found = {"code0": -0.07}
+    found.update({f"code{1 << bit}": -0.07 + weight for bit, weight in enumerate(weights)})
+    assert comparator.predicted_map(found) == pytest.approx(weighted_map(weights, -0.07))
+
+
+# ------------------------------------------------------------------------------
+# The logic's search on a map
+# ------------------------------------------------------------------------------
+
+def test_binary_search_lands_on_the_nearer_code():
+    thresholds = linear_map(3e-3, 0.0)
+    # balance at -offset = 10.6 mV: code 35 sits at 10.5 mV
+    code, fail = comparator.search_code(thresholds, -10.6e-3)
+    assert (code, fail) == (35, False)
+    code, fail = comparator.search_code(thresholds, 10.6e-3)
+    assert (code, fail) == (28, False)
+
+
+def test_sub_binary_search_ends_within_bit_0():
+    weights = [3e-3, 5.5e-3, 10e-3, 18e-3, 33e-3, 60e-3]
+    thresholds = weighted_map(weights, -0.065)
+    assert comparator.search_residual(thresholds) <= 3e-3 + 1e-9
+
+
+def test_search_residual_grows_with_a_heavy_bit():
+    # bit 5 is 9 mV over the lower bits' sum plus bit 0, so offsets inside that
+    # hole end 4.5 mV or more from the balance
+    weights = [3e-3, 5e-3, 9e-3, 16e-3, 30e-3, 75e-3]
+    thresholds = weighted_map(weights, -0.07)
+    assert comparator.search_residual(thresholds) >= 4.4e-3
+
+
+@pytest.mark.parametrize("offset", [0.2, -0.2])
+def test_search_beyond_the_range_fails(offset):
+    code, fail = comparator.search_code(linear_map(3e-3, 0.0), offset)
+    assert fail
+
+
+# ------------------------------------------------------------------------------
+# Map files
+# ------------------------------------------------------------------------------
+
+def test_map_file_round_trip(tmp_path):
+    thresholds = linear_map(2.5e-3, 0.004)
+    path = tmp_path / "map.txt"
+    comparator.write_map(path, thresholds, CORNER)
+    assert comparator.read_map(path) == pytest.approx(thresholds, abs=0.006e-3)
+    assert "written by" in path.read_text().splitlines()[0]
+
+
+@pytest.mark.parametrize("damage", ["drop", "garble", "repeat"])
+def test_damaged_map_file_fails(tmp_path, damage):
+    path = tmp_path / "map.txt"
+    comparator.write_map(path, linear_map(2.5e-3, 0.0), CORNER)
+    lines = path.read_text().splitlines()
+    if damage == "drop":
+        del lines[10]
+    elif damage == "garble":
+        lines[10] = "  7  1.5x"
+    else:
+        lines[10] = lines[11]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(comparator.BenchError):
+        comparator.read_map(path)
+
+
+def test_missing_map_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        comparator.read_map(tmp_path / "none.txt")
+
+
+# ------------------------------------------------------------------------------
+# The 64-code search around predicted thresholds
+# ------------------------------------------------------------------------------
+
+def probe_codes(deck):
+    """Map of probe index to the trim code on its comparator line."""
+    codes = {}
+    for index, nodes in re.findall(r"^Xp(\d+) (?:\S+ ){7}((?:\S+ ){6})", deck, re.MULTILINE):
+        bits = ["1" if node == "logic1" else "0" for node in nodes.split()]
+        codes[int(index)] = int("".join(bits), 2)
+    return codes
+
+
+def fake_code_run(by_code):
+    """q = 1 when the input at the sampling edge is above the threshold of the probe's code."""
+    def run(deck, folder, name="deck"):
+        inputs = differential_inputs(deck)
+        codes = probe_codes(deck)
+        lines = []
+        for index, cycle in re.findall(r"^\.meas tran d_p(\d+)_(\d+) ", deck, re.MULTILINE):
+            times, values = inputs[int(index)]
+            level = np.interp(timing.edge_start(int(cycle)), times, values)
+            decided = level > by_code[codes[int(index)]]
+            lines.append(f"d_p{index}_{cycle} = {VDD if decided else 1e-5:.6e}")
+        return "\n".join(lines)
+    return run
+
+
+def test_trim_map_searches_a_missed_code_again(monkeypatch, tmp_path):
+    weights = [3e-3, 6e-3, 10e-3, 16e-3, 35e-3, 72e-3]
+    by_code = weighted_map(weights, -0.07)
+    by_code[45] += 0.02       # far from the sum of its bits
+    monkeypatch.setattr(spice, "run", fake_code_run(by_code))
+    found = {"code0": by_code[0]}
+    found.update({f"code{1 << bit}": by_code[1 << bit] for bit in range(6)})
+    values, wide = comparator.trim_map(tmp_path, found, CORNER)
+    assert wide == 1
+    assert values == pytest.approx(by_code, abs=0.6e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -149,6 +294,22 @@ def test_decision_time_is_the_worst(monkeypatch, tmp_path, slow):
     monkeypatch.setattr(spice, "run", lambda deck, folder, name: decision_log(delays))
     centers = [(timing.CM_NOMINAL, 0.0)] * 7
     assert comparator.decision_time(tmp_path, centers, CORNER) == pytest.approx(42e-12)
+
+
+def test_decision_times_over_two_buffers(monkeypatch, tmp_path):
+    delays = [lambda cycle, k=k: (30 + k) * 1e-12 for k in range(10)]
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return decision_log(delays)
+
+    monkeypatch.setattr(spice, "run", run)
+    centers = [(timing.CM_NOMINAL, 0.0)] * 10
+    worst = comparator.decision_times(tmp_path, centers, CORNER)
+    assert worst == pytest.approx([(30 + k) * 1e-12 for k in range(10)])
+    assert len(re.findall(r"^Xbuf", decks[0], re.MULTILINE)) == 2
+    assert len(re.findall(r"^X\S+ .* adc_cmp$", decks[0], re.MULTILINE)) == 14
 
 
 def test_decision_before_clock_fails(monkeypatch, tmp_path):

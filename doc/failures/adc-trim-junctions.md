@@ -17,4 +17,4 @@ Bits 2 to 0 together reach 8.4 mV against bit 3's 21 mV, so the threshold jumps 
 
 ## 2. Fix
 
-Open. The cell's comments now give the steps and gain measured with junction areas. The trim must be redrawn with the areas on, so that no gap between reachable thresholds exceeds 6 mV at any corner, and the reference pair must be resized for a gain near 1.
+The trim was redrawn as a redundant trim with varactor bits and the reference pair went to 3 fins, as the note on the trim gaps at the bit-3 steps describes. The reference gain is 0.87 at ss_cold.

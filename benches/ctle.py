@@ -1,7 +1,7 @@
 # ==============================================================================
 # ctle.py : CTLE gain, peaking, compression and supply of the front end
 # ==============================================================================
-# Run as python3 -m benches.ctle from the project root.
+# Run as python3 -m benches.ctle [--peaking-only] from the project root.
 #
 # Definitions (schematic, every block loaded by its next stage):
 #   lf gain      |outp - outn| / |padp - padn| of the low-pass path, its
@@ -294,13 +294,14 @@ def pk_deck():
     """Peaking path gain at 1 MHz and 4 GHz for every pkg code, low-pass inputs at vcm."""
     vdd = spice.current_corner()["vdd"]
     body = [".control"]
+    # One sweep of two points a code, so each code costs one operating point
     for code in range(8):
         body += [alter_lines("pkg", code, 3, vdd),
-                 f"ac lin 1 {DC_FREQ:g} {DC_FREQ:g}",
-                 f"let pk_dc_{code} = mag((v(outp)-v(outn))/(v(padp)-v(padn)))",
+                 f"ac lin 2 {DC_FREQ:g} {BOOST_FREQ:g}",
+                 "let pk_gain = mag((v(outp)-v(outn))/(v(padp)-v(padn)))",
+                 f"let pk_dc_{code} = pk_gain[0]",
+                 f"let pk_hf_{code} = pk_gain[1]",
                  f"print pk_dc_{code}",
-                 f"ac lin 1 {BOOST_FREQ:g} {BOOST_FREQ:g}",
-                 f"let pk_hf_{code} = mag((v(outp)-v(outn))/(v(padp)-v(padn)))",
                  f"print pk_hf_{code}"]
     return (deck_head("ctle pk: peaking path boost over pkg codes")
             + front_end_lines(("padp", "padn"), ("vcm", "vcm"))
@@ -479,13 +480,32 @@ def measure_compression():
             "out_peak_mv": float(np.max(np.abs(large - large[0])) * 1e3)}
 
 
+def peaking_only():
+    """The boost and the 4 GHz span alone, from the peaking path's ac runs."""
+    try:
+        figures, low, high = measure_pk()
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"ctle: {error}", file=sys.stderr)
+        return 1
+    print("# pk gain 1 MHz by code: " + " ".join(f"{gain:.3f}" for gain in low))
+    print("# pk gain 4 GHz by code: " + " ".join(f"{gain:.3f}" for gain in high))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CTLE bench at one corner")
-    parser.parse_args(argv)
+    parser.add_argument("--peaking-only", action="store_true",
+                        help="only the peaking path's ac runs over the pkg codes")
+    args = parser.parse_args(argv)
 
     corner = spice.current_corner()
     print(f"# corner {corner['name']}, codes pkg {PKG_CODE} fc {FC_CODE} "
           f"lfg {LFG_CODE} os {OS_CODE}, schematic")
+    if args.peaking_only:
+        return peaking_only()
     figures = {}
     try:
         lf, lf_gains = measure_lf()

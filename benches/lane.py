@@ -2,7 +2,7 @@
 # lane.py : model and transistor lane benches
 # ==============================================================================
 # Run from the project root as python3 -m benches.lane --stage model|lane
-# [--standin [CELL,...]] [--save-plant FILE].
+# [--standin [CELL,...]] [--save-plant FILE] [--skip-long-run].
 
 import argparse
 import json
@@ -754,6 +754,8 @@ def main():
                         help="stand-ins for every cell, or for a comma-separated list")
     parser.add_argument("--save-plant", metavar="FILE",
                         help="also write the corner's plant for the logic bench")
+    parser.add_argument("--skip-long-run", action="store_true",
+                        help="model stage without the long run, for the eye and training rows")
     args = parser.parse_args()
     standin = args.standin
     if standin not in (None, "all"):
@@ -765,7 +767,8 @@ def main():
     corner = spice.current_corner()
     folder = spice.work_dir(f"lane_{args.stage}_{corner['name']}" + ("_standin" if standin else ""))
     try:
-        figures, state = model_stage(folder, standin, long=args.stage == "model",
+        figures, state = model_stage(folder, standin,
+                                     long=args.stage == "model" and not args.skip_long_run,
                                      plant_path=args.save_plant)
         figures["model_cpu_s"] = spice.cpu_seconds()
         report(figures)

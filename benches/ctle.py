@@ -294,13 +294,15 @@ def pk_deck():
     """Peaking path gain at 1 MHz and 4 GHz for every pkg code, low-pass inputs at vcm."""
     vdd = spice.current_corner()["vdd"]
     body = [".control"]
-    # One sweep of two points a code, so each code costs one operating point
+    # One sweep a code, so each code costs one operating point. ngspice's ac
+    # sweep of two linear points returns the first alone, so it takes three
+    # and uses the ends.
     for code in range(8):
         body += [alter_lines("pkg", code, 3, vdd),
-                 f"ac lin 2 {DC_FREQ:g} {BOOST_FREQ:g}",
+                 f"ac lin 3 {DC_FREQ:g} {BOOST_FREQ:g}",
                  "let pk_gain = mag((v(outp)-v(outn))/(v(padp)-v(padn)))",
                  f"let pk_dc_{code} = pk_gain[0]",
-                 f"let pk_hf_{code} = pk_gain[1]",
+                 f"let pk_hf_{code} = pk_gain[2]",
                  f"print pk_dc_{code}",
                  f"print pk_hf_{code}"]
     return (deck_head("ctle pk: peaking path boost over pkg codes")

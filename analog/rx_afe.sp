@@ -11,13 +11,13 @@
 * pads and termination
 Xpadp  padp  vss  rx_pad
 Xpadn  padn  vss  rx_pad
-Xterm  padp  padn vcm zero_en vss  rx_term
+Xterm  padp  padn ctlep ctlen vcm zero_en vss  rx_term
 
 * peaking path
-Xpk    padp  padn sump sumn pkg2 pkg1 pkg0 nb vdd vss  ctle_pk
+Xpk    ctlep ctlen sump sumn pkg2 pkg1 pkg0 nb vdd vss  ctle_pk
 
 * low-pass path
-Xlpf   padp  padn lpp lpn fc1 fc0 nb vdd vss  ctle_lpf
+Xlpf   ctlep ctlen lpp lpn fc1 fc0 nb vdd vss  ctle_lpf
 Xvga   lpp   lpn  sump sumn lfg3 lfg2 lfg1 lfg0 nb vdd vss  ctle_lfvga
 
 * summer

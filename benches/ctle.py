@@ -25,6 +25,14 @@
 #                at full swing against ten times the same at a tenth of the
 #                swing, worst polarity. out_compression_pct is the same at the
 #                ADC input, printed and not judged.
+#   zero_leak_mv   whole rx_afe with zero_en high, driven through the channel
+#                by the bench transmitter: the largest move of the ADC input
+#                differential from its quiet value, at every instant from
+#                QUIET_MARGIN before the first edge can reach the pads to the
+#                end, so at any sampling phase. The quiet value is the mean of
+#                the same record from QUIET_FROM until then, while the
+#                transmitter still holds its first bit (the couplers block its
+#                dc). zero_open_mv is the same with zero_en low, for scale.
 #   afe_supply_ma  every front-end vdd current plus iref.
 #   lf_settle_ns   after lf_gain steps from LFG_CODE to SETTLE_CODE (every bit
 #                toggles), the time until every unit's drain node of
@@ -76,6 +84,14 @@ VGA_DRAINS  = ["a0p", "a0n", "a1p", "a1n", "a2p", "a2n", "a4p", "a4n", "a8p", "a
 SMALL_SCALE = 0.1
 PRBS_BITS   = 24
 CHANNEL_LAG = 2.0e-9     # channel delay (1.8 ns) with margin
+CHANNEL_DELAY = 1.8e-9   # transmitter to pads
+QUIET_FROM  = 0.5e-9     # the ADC load's latches settle from the operating point
+QUIET_MARGIN = 0.3e-9
+# With zero_en high and the ADC input still, Newton missed the default 1 pA
+# current tolerance at most time steps at tt (11 iterations a step, four
+# times the CPU). At 0.1 nA it takes two, and the figures agree within 2 uV.
+ZERO_OPTIONS = ".option abstol=1e-10\n"
+CTLE_IN     = ("ctlep", "ctlen")
 
 
 # ------------------------------------------------------------------------------
@@ -148,6 +164,22 @@ def compression_pct(time, large, small, ratio):
     return float(worst)
 
 
+def largest_move(time, wave, quiet_from, quiet_to):
+    """Largest |wave - quiet| from quiet_to on, quiet the mean over [quiet_from, quiet_to)."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 3:
+        raise ValueError("a move needs one value per instant, three or more")
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(wave)):
+        raise ValueError("time must rise and the record be finite")
+    quiet_span = (time >= quiet_from) & (time < quiet_to)
+    live_span = time >= quiet_to
+    if np.count_nonzero(quiet_span) < 2 or np.count_nonzero(live_span) < 2:
+        raise ValueError("the quiet span and the span after it need two instants each")
+    quiet = wave[quiet_span].mean()
+    return float(np.max(np.abs(wave[live_span] - quiet)))
+
+
 def settle_time(time, waves, step_time, band):
     """Time after step_time until every wave stays within band of its last value."""
     time = np.asarray(time, dtype=float)
@@ -175,13 +207,13 @@ def bits_of(code, width):
     return [(code >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-def code_lines(pkg, fc, lfg, offset):
+def code_lines(pkg, fc, lfg, offset, zero=0):
     """Static code sources, one node a bit, MSB first."""
     lines = []
     for name, code, width in (("pkg", pkg, 3), ("fc", fc, 2), ("lfg", lfg, 4), ("os", offset, 6)):
         for bit, level in zip(range(width - 1, -1, -1), bits_of(code, width)):
             lines.append(f"V{name}{bit}  {name}{bit}  0  {'{vdd}' if level else '0'}")
-    lines.append("Vzero  zero_en  0  0")
+    lines.append(f"Vzero  zero_en  0  {'{vdd}' if zero else '0'}")
     return "\n".join(lines) + "\n"
 
 
@@ -215,13 +247,17 @@ def adc_load_lines():
 
 
 def front_end_lines(pk_in, lf_in):
-    """The front end as rx_afe holds it, with separate path inputs and a vss a block."""
+    """The front end as rx_afe holds it, with separate path inputs and a vss a block.
+
+    CTLE_IN are rx_term's outputs, the CTLE inputs that rx_afe wires to both
+    paths; vcm holds a path's inputs at rest.
+    """
     pkp, pkn = pk_in
     lfp, lfn = lf_in
     lines = [
         "Xpadp  padp  vss_pad  rx_pad",
         "Xpadn  padn  vss_pad  rx_pad",
-        "Xterm  padp  padn  vcm  zero_en  vss_term  rx_term",
+        "Xterm  padp  padn  ctlep  ctlen  vcm  zero_en  vss_term  rx_term",
         f"Xpk    {pkp} {pkn} sump sumn pkg2 pkg1 pkg0 nb vdd vss_pk  ctle_pk",
         f"Xlpf   {lfp} {lfn} lpp lpn fc1 fc0 nb vdd vss_lpf  ctle_lpf",
         "Xvga   lpp lpn sump sumn lfg3 lfg2 lfg1 lfg0 nb vdd vss_vga  ctle_lfvga",
@@ -284,7 +320,7 @@ def lf_deck():
                  f"ac dec 40 {CORNER_BAND[0]:g} {CORNER_BAND[1]:g}",
                  f"wrdata lpf_fc{code}.txt mag((v(outp)-v(outn))/(v(padp)-v(padn)))"]
     return (deck_head("ctle lf: low-pass path gain over lfg and fc codes")
-            + front_end_lines(("vcm", "vcm"), ("padp", "padn"))
+            + front_end_lines(("vcm", "vcm"), CTLE_IN)
             + ac_source_lines() + adc_load_lines()
             + code_lines(PKG_CODE, FC_CODE, 0, OS_CODE)
             + "\n".join(body + [".endc", ".end"]) + "\n")
@@ -303,7 +339,7 @@ def pk_deck():
                  f"let pk_hf_{code} = mag((v(outp)-v(outn))/(v(padp)-v(padn)))",
                  f"print pk_hf_{code}"]
     return (deck_head("ctle pk: peaking path boost over pkg codes")
-            + front_end_lines(("padp", "padn"), ("vcm", "vcm"))
+            + front_end_lines(CTLE_IN, ("vcm", "vcm"))
             + ac_source_lines() + adc_load_lines()
             + code_lines(0, FC_CODE, LFG_CODE, OS_CODE)
             + "\n".join(body + [".endc", ".end"]) + "\n")
@@ -316,7 +352,7 @@ def op_deck():
         body.append(f"let vss_{block}_ma = i(Vss{block})*1e3")
     body += ["print " + " ".join(f"vss_{block}_ma" for block in BLOCKS), ".endc", ".end"]
     return (deck_head("ctle op: block currents")
-            + front_end_lines(("padp", "padn"), ("padp", "padn"))
+            + front_end_lines(CTLE_IN, CTLE_IN)
             + ac_source_lines() + adc_load_lines()
             + code_lines(PKG_CODE, FC_CODE, LFG_CODE, OS_CODE)
             + "\n".join(body) + "\n")
@@ -353,7 +389,7 @@ def settle_deck():
     body = [".control", f"tran 1p {SETTLE_STOP:g} 0 5p",
             f"wrdata settle.txt v(xvga.gp) v(xvga.gn) {nodes}", ".endc", ".end"]
     return (deck_head("ctle settle: lf_gain step, pads at rest")
-            + front_end_lines(("vcm", "vcm"), ("padp", "padn"))
+            + front_end_lines(("vcm", "vcm"), CTLE_IN)
             + adc_load_lines() + codes
             + "\n".join(body) + "\n")
 
@@ -371,13 +407,13 @@ def transmitter_lines(bits, scale, node_p, node_n, name="tx"):
     return "\n".join(lines) + "\n"
 
 
-def tran_deck(title, bits, scale, pk_in, lf_in, codes, stop):
+def tran_deck(title, bits, scale, pk_in, lf_in, codes, stop, options=""):
     """Transient through the channel; whole rx_afe when both paths see the pads."""
-    whole = pk_in == lf_in == ("padp", "padn")
+    whole = pk_in == lf_in == CTLE_IN
     summing = "v(xafe.sump)-v(xafe.sumn)" if whole else "v(sump)-v(sumn)"
     body = [".control", f"tran 1p {stop:.6g} 0 2p",
             f"wrdata out.txt v(outp)-v(outn) v(padp)-v(padn) {summing}", ".endc", ".end"]
-    return (deck_head(title) + channel_text()
+    return (deck_head(title) + options + channel_text()
             + (afe_lines() if whole else front_end_lines(pk_in, lf_in))
             + transmitter_lines(bits, scale, "padp", "padn")
             + adc_load_lines() + code_lines(*codes)
@@ -468,7 +504,7 @@ def measure_compression():
     for tag, scale in (("full", 1.0), ("small", SMALL_SCALE)):
         records[tag] = run_tran(f"ctle_comp_{tag}",
                                 tran_deck(f"ctle compression: peaking path, swing x{scale:g}",
-                                          bits, scale, ("padp", "padn"), ("vcm", "vcm"),
+                                          bits, scale, CTLE_IN, ("vcm", "vcm"),
                                           codes, stop))
     time, large, pad, summing = records["full"]
     small = np.interp(time, records["small"][0], records["small"][1])
@@ -477,6 +513,24 @@ def measure_compression():
             "out_compression_pct": compression_pct(time, large, small, 1 / SMALL_SCALE),
             "pad_peak_mv": float(np.max(np.abs(pad - pad[0])) * 1e3),
             "out_peak_mv": float(np.max(np.abs(large - large[0])) * 1e3)}
+
+
+def measure_zero():
+    bits = list(prbs7(PRBS_BITS))
+    stop = 100e-12 + CHANNEL_LAG + PRBS_BITS * UI
+    points = edge_times(bits)
+    if len(points) < 2:
+        raise ValueError("the zero runs need a transmitter edge")
+    arrival = points[1][0] + CHANNEL_DELAY - QUIET_MARGIN
+    figures = {}
+    for name, zero in (("zero_leak_mv", 1), ("zero_open_mv", 0)):
+        codes = (PKG_CODE, FC_CODE, LFG_CODE, OS_CODE, zero)
+        time, out, _, _ = run_tran(f"ctle_zero{zero}",
+                                   tran_deck(f"ctle zero: whole front end, zero_en {zero}",
+                                             bits, 1.0, CTLE_IN, CTLE_IN, codes, stop,
+                                             ZERO_OPTIONS))
+        figures[name] = largest_move(time, out, QUIET_FROM, arrival) * 1e3
+    return figures
 
 
 def main(argv=None):
@@ -493,6 +547,7 @@ def main(argv=None):
         figures.update(lf)
         figures.update(pk)
         figures.update(measure_compression())
+        figures.update(measure_zero())
         figures.update(measure_op())
         figures.update(measure_settle())
         print("# lf gain by code (V/V): " + " ".join(f"{gain:.3f}" for gain in lf_gains))

@@ -110,6 +110,72 @@ def test_compression_rejects_bad_input():
 
 
 # ------------------------------------------------------------------------------
+# Leak of live data through the offset-cal zero
+# ------------------------------------------------------------------------------
+
+def test_largest_move_known_answer():
+    time = np.arange(0, 2e-9, 1e-12)
+    wave = 0.004 + 0.0007 * np.sin(2 * np.pi * 4e9 * time) * (time >= 1e-9)
+    assert ctle.largest_move(time, wave, 0.2e-9, 1e-9) == pytest.approx(0.0007, rel=1e-3)
+
+
+def test_largest_move_takes_the_worst_sign_in_either_order():
+    time = np.arange(0, 2e-9, 1e-12)
+    bump = np.exp(-((time - 1.3e-9) / 30e-12) ** 2)
+    dip = np.exp(-((time - 1.7e-9) / 30e-12) ** 2)
+    for wave in (0.002 * bump - 0.005 * dip, 0.005 * bump - 0.002 * dip):
+        assert ctle.largest_move(time, 0.1 + wave, 0.2e-9, 1e-9) == pytest.approx(0.005, rel=1e-3)
+
+
+def test_largest_move_is_against_the_quiet_mean_not_zero():
+    time = np.arange(0, 2e-9, 1e-12)
+    wave = np.where(time < 1e-9, 0.030 + 0.001 * np.sign(np.sin(2 * np.pi * 10e9 * time)), 0.030)
+    assert ctle.largest_move(time, wave, 0.0, 1e-9) == pytest.approx(0.0, abs=2e-5)
+    wave = np.where(time < 1e-9, 0.029, 0.030)
+    assert ctle.largest_move(time, wave, 0.0, 1e-9) == pytest.approx(0.001)
+
+
+def test_largest_move_leaves_out_the_start_before_the_quiet_span():
+    time = np.arange(0, 2e-9, 1e-12)
+    wave = 0.002 * np.exp(-((time - 0.1e-9) / 20e-12) ** 2)
+    assert ctle.largest_move(time, wave, 0.5e-9, 1e-9) == pytest.approx(0.0, abs=1e-9)
+    assert ctle.largest_move(time, wave, 0.0, 0.03e-9) == pytest.approx(0.002, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["short", "mismatch", "nan", "reversed", "no quiet span",
+                                    "no live span"])
+def test_largest_move_rejects_garbled_records(damage):
+    time = np.arange(0, 2e-9, 1e-12)
+    wave = 0.001 * np.sin(2 * np.pi * 4e9 * time)
+    quiet_from, quiet_to = 0.2e-9, 1e-9
+    if damage == "short":
+        time, wave = time[:2], wave[:2]
+    elif damage == "mismatch":
+        wave = wave[:-1]
+    elif damage == "nan":
+        wave = wave.copy()
+        wave[1500] = np.nan
+    elif damage == "reversed":
+        time = time[::-1]
+    elif damage == "no quiet span":
+        quiet_from = 0.9999e-9
+    elif damage == "no live span":
+        quiet_from, quiet_to = 0.2e-9, 5e-9
+    with pytest.raises(ValueError):
+        ctle.largest_move(time, wave, quiet_from, quiet_to)
+
+
+def test_zero_decks_set_zero_en_and_drive_the_whole_front_end():
+    bits = [1, 0, 1, 1]
+    high = ctle.tran_deck("t", bits, 1.0, ctle.CTLE_IN, ctle.CTLE_IN,
+                          (2, 3, 7, 32, 1), 1e-9)
+    low = ctle.tran_deck("t", bits, 1.0, ctle.CTLE_IN, ctle.CTLE_IN,
+                         (2, 3, 7, 32, 0), 1e-9)
+    assert "Vzero  zero_en  0  {vdd}" in high and "Vzero  zero_en  0  0" in low
+    assert "Xafe" in high and "Xchannel" in high
+
+
+# ------------------------------------------------------------------------------
 # Low-pass corner
 # ------------------------------------------------------------------------------
 

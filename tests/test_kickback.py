@@ -1,0 +1,126 @@
+# ==============================================================================
+# test_kickback.py : tap move and flip counts against known answers
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from benches import kickback
+from benches import spice
+from benches.kickback import BenchError, flips, largest_move
+
+TIME = np.linspace(0.0, 1e-9, 1001)
+
+
+def tap_record(kicks):
+    """Two tap pairs at +40 and -40 mV; kicks holds (tap, time, volts) steps."""
+    taps = np.column_stack([np.full(TIME.size, 0.040), np.full(TIME.size, -0.040)])
+    for tap, start, volts in kicks:
+        taps[TIME >= start, tap] += volts
+    return taps
+
+
+# ------------------------------------------------------------------------------
+# Largest move
+# ------------------------------------------------------------------------------
+
+def test_known_move_and_its_tap():
+    taps = tap_record([(1, 400e-12, -0.0031)])
+    worst, per_tap = largest_move(TIME, taps, [300e-12, 500e-12], 100e-12)
+    assert worst == pytest.approx(0.0031, rel=1e-6)
+    assert per_tap[0] == pytest.approx(0.0, abs=1e-12)
+    assert per_tap[1] == pytest.approx(0.0031, rel=1e-6)
+
+
+def test_move_only_at_the_instants():
+    # a 20 mV spike between the instants is not a move at a decision
+    taps = tap_record([(0, 400e-12, 0.020), (0, 420e-12, -0.020), (0, 600e-12, 0.0012)])
+    worst, _ = largest_move(TIME, taps, [300e-12, 500e-12, 700e-12], 100e-12)
+    assert worst == pytest.approx(0.0012, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.0025, -0.0011), (-0.0011, 0.0025)])
+def test_worst_of_unequal_moves_in_either_order(first, second):
+    taps = tap_record([(0, 400e-12, first), (1, 400e-12, second)])
+    worst, per_tap = largest_move(TIME, taps, [500e-12], 100e-12)
+    assert worst == pytest.approx(0.0025, rel=1e-6)
+    assert per_tap.tolist() == pytest.approx([abs(first), abs(second)], rel=1e-6)
+
+
+def test_quiet_value_taken_before_the_kick():
+    # the quiet time after the kick would read no move at all
+    taps = tap_record([(0, 200e-12, 0.004)])
+    worst, _ = largest_move(TIME, taps, [500e-12], 100e-12)
+    assert worst == pytest.approx(0.004, rel=1e-6)
+    worst_late, _ = largest_move(TIME, taps, [500e-12], 300e-12)
+    assert worst_late == pytest.approx(0.0, abs=1e-12)
+
+
+def test_instant_outside_the_record_fails():
+    with pytest.raises(BenchError):
+        largest_move(TIME, tap_record([]), [1.2e-9], 100e-12)
+
+
+def test_garbled_record_fails():
+    taps = tap_record([])
+    with pytest.raises(BenchError):
+        largest_move(TIME[:-1], taps, [500e-12], 100e-12)
+    with pytest.raises(BenchError):
+        largest_move(TIME[::-1], taps, [500e-12], 100e-12)
+    with pytest.raises(BenchError):
+        largest_move(TIME, taps, [], 100e-12)
+
+
+# ------------------------------------------------------------------------------
+# Decisions and flips
+# ------------------------------------------------------------------------------
+
+def test_flips_counts_each_comparator():
+    decided = np.array([[1, 0, 1], [0, 0, 1], [1, 0, 0]], dtype=bool)
+    assert flips(decided).tolist() == [2, 0, 1]
+
+
+def test_output_between_levels_fails():
+    outputs = np.column_stack([np.full(TIME.size, 0.70), np.full(TIME.size, 0.35)])
+    with pytest.raises(BenchError):
+        kickback.decisions(TIME, outputs, [300e-12], 0.70)
+
+
+def test_decisions_read_after_the_instant():
+    # output rises 30 ps after the instant, read half a UI later as a 1
+    outputs = np.where(TIME >= 330e-12, 0.70, 0.0)[:, None]
+    assert kickback.decisions(TIME, outputs, [300e-12], 0.70).tolist() == [[True]]
+
+
+# ------------------------------------------------------------------------------
+# Simulator output and deck
+# ------------------------------------------------------------------------------
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(BenchError):
+        kickback.load(tmp_path / "absent.txt", 3)
+
+
+def test_garbled_output_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("time a b\n" + "\n".join("0 1 2" for _ in range(20)) + "\n0 1\n")
+    with pytest.raises(BenchError):
+        kickback.load(path, 3)
+
+
+def test_deck_holds_the_lane_instance_paths(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    text = kickback.deck("cal", [32] * 14, 30e-12)
+    for line in ("Xafe ", "Xs0 ", "Xs1 ", "Xc0 ", "Xc1 "):
+        assert f"\n{line}" in text
+    for name in ("Xsum ", "Xbias ", "Xlad "):
+        assert f"\n{name}" in kickback.afe_text()
+    # cal mode ties both slices' cal_en high
+    assert text.count("+ hi vdd 0  adc_slice") == 2
+    assert spice.current_corner()["name"] in text.splitlines()[1]
+
+
+def test_wrong_trim_count_fails():
+    with pytest.raises(BenchError):
+        kickback.body_text("mission", [32] * 13, 30e-12)

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import adc_timing, comparator, spice
+from benches import adc_timing, comparator, mismatch, spice
 from channel.netlist import channel_text
 from channel.transmitter import UI, transmitter_lines
 from model.bits import align, write_capture
@@ -93,6 +93,10 @@ CLOCK_R      = 50
 # The stand-in comparator samples about 7 ps after its bench clock edge, and the
 # ADC bench's timing function serves the transistor cells only.
 STANDIN_CLOCK_PATH = 7e-12
+
+# The lane seed's mismatch include, once the bench has drawn it; every deck of
+# the model and lane stages then carries it.
+MISMATCH = {"include": None}
 
 
 class BenchError(RuntimeError):
@@ -179,10 +183,11 @@ def supplies(names):
 def deck(title, body, control, standin):
     # As in the ADC bench, a 1 G shunt on every node lets the cold operating
     # point converge.
-    return "\n".join([title, spice.header_text(), library_text(standin), channel_text(),
-                      adc_timing.support_text(), body, ".option rshunt=1e9",
-                      ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-                      control, ".endc", ".end", ""])
+    circuit = "\n".join([title, spice.header_text(), library_text(standin), channel_text(),
+                         adc_timing.support_text(), body, ".option rshunt=1e9"])
+    draw = mismatch.control_lines(MISMATCH["include"], circuit) if MISMATCH["include"] else ""
+    return "\n".join([circuit, ".control", "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=9", draw + control, ".endc", ".end", ""])
 
 
 def run_with_retry(make_deck, controls, folder, name):

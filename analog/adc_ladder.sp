@@ -39,6 +39,31 @@ Rn5    refn5 refn6 {100*rfac}
 Nns    refn6 ib    vss   vss  nmos_lvt l=20n nfin=40  asej=36720a adej=36720a psej=2720n pdej=2720n   $ as the refp sink
 
 * ------------------------------------------------------------------------------
+* Tap decoupling
+* ------------------------------------------------------------------------------
+* With only its wire and gate load a tap pair moved by 12 to 13 mV at the
+* decision instant as the comparators clocked. A capacitor to vss on every tap
+* takes the kick, about 0.06 fC an edge, and the move falls as 1/C. A tap
+* recovers with 70 to 130 ps at tt (up to 170 ps at rfac 1.2 and cfac 1.1),
+* inside the 250 ps half-rate cycle, and the charge of one edge comes back at
+* the next as the comparators reset, so nothing builds up over the cycles.
+
+Cdp6   refp6 vss   {100f*cfac}                                                                        $ 0.06 fC to 0.6 mV against the 2 mV budget
+Cdp5   refp5 vss   {100f*cfac}                                                                        $ as Cdp6
+Cdp4   refp4 vss   {100f*cfac}                                                                        $ as Cdp6
+Cdp3   refp3 vss   {100f*cfac}                                                                        $ as Cdp6, 100 ps with 1 k above it
+Cdp2   refp2 vss   {100f*cfac}                                                                        $ as Cdp6
+Cdp1   refp1 vss   {100f*cfac}                                                                        $ as Cdp6
+Cdp0   refp0 vss   {100f*cfac}                                                                        $ as Cdp6, 130 ps with 1.3 k above it
+Cdn6   refn6 vss   {100f*cfac}                                                                        $ as Cdp6, 130 ps with 1.3 k above it
+Cdn5   refn5 vss   {100f*cfac}                                                                        $ as Cdp6
+Cdn4   refn4 vss   {100f*cfac}                                                                        $ as Cdp6
+Cdn3   refn3 vss   {100f*cfac}                                                                        $ as Cdp6, 100 ps with 1 k above it
+Cdn2   refn2 vss   {100f*cfac}                                                                        $ as Cdp6
+Cdn1   refn1 vss   {100f*cfac}                                                                        $ as Cdp6
+Cdn0   refn0 vss   {100f*cfac}                                                                        $ as Cdp6, 70 ps with 0.7 k above it
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 

@@ -186,7 +186,7 @@ def mismatch_control(seed, folder, text):
     from benches import mismatch
     include = mismatch.lane_include(seed, folder)
     try:
-        return list(mismatch.control_lines(include, text))
+        return mismatch.control_lines(include, text).splitlines()
     except mismatch.MismatchError as error:
         raise BenchError(f"mismatch draw: {error}") from None
 

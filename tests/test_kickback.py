@@ -124,3 +124,27 @@ def test_deck_holds_the_lane_instance_paths(monkeypatch):
 def test_wrong_trim_count_fails():
     with pytest.raises(BenchError):
         kickback.body_text("mission", [32] * 13, 30e-12)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch draw
+# ------------------------------------------------------------------------------
+
+def test_draw_covers_every_device_of_the_deck(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    text = kickback.deck("mission", [32] * 14, 30e-12)
+    lines = kickback.mismatch_control(1, tmp_path, text)
+    assert any(line.startswith("alter @n.xafe.xlad.nps[delvtrand]") for line in lines)
+    assert any(line.startswith("alter @n.xs1.xc6.nsigl[delvtrand]") for line in lines)
+    assert not any(".xls0" in line or ".xdes" in line for line in lines)
+
+
+def test_device_missing_from_the_draw_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    from benches import mismatch
+    partial = tmp_path / "partial.inc"
+    mismatch.write_include(partial, 1, {"n.xafe.xlad.nps": 0.001})
+    monkeypatch.setattr(mismatch, "lane_include", lambda seed, folder: partial)
+    text = kickback.deck("mission", [32] * 14, 30e-12)
+    with pytest.raises(BenchError):
+        kickback.mismatch_control(1, tmp_path, text)

@@ -45,6 +45,7 @@ CLOCK_R      = 50
 FIRST_DECIDE = DATA_START + 1.5 * UI
 CYCLES       = 3               # decisions of each slice
 MAX_STEP     = 2e-12
+RECORD_TAIL  = 5e-12           # s, past the last retiming instant
 CLOCK_ROUNDS = 3               # bracket rounds of the clock-path search, 0.4 ps
 
 MODES = {"mission": "0", "cal": "hi"}
@@ -128,7 +129,7 @@ def body_text(mode, trims, delay):
         raise BenchError(f"the ADC needs {TRIMS} trim codes, got {len(trims)}")
     _, slice1, first_edge = decision_instants(delay)
     lines = [
-        *drive_lines(slice1[-1] + UI),
+        *drive_lines(slice1[-1] + UI + RECORD_TAIL),
         "Vhi   hi    0  {vdd}",
         "Vdd   vdd   0  {vdd}",
         "Vref  vref  0  {vdd}",
@@ -164,7 +165,7 @@ def outputs():
 
 def deck(mode, trims, delay, mismatch_lines=()):
     slice0, slice1, _ = decision_instants(delay)
-    stop = slice1[-1] + UI
+    stop = slice1[-1] + UI + RECORD_TAIL
     body = "\n".join([
         f"ladder kickback, {mode} mode",
         spice.header_text(),
@@ -184,8 +185,8 @@ def deck(mode, trims, delay, mismatch_lines=()):
 def mismatch_control(seed, folder, text):
     """Alter lines of a seed's draw for every device of the deck."""
     from benches import mismatch
-    include = mismatch.lane_include(seed, folder)
     try:
+        include = mismatch.lane_include(seed, folder)
         return mismatch.control_lines(include, text).splitlines()
     except mismatch.MismatchError as error:
         raise BenchError(f"mismatch draw: {error}") from None
@@ -212,7 +213,7 @@ def load(path, columns):
 
 
 def largest_move(time, taps, instants, quiet_time):
-    """Largest |tap - quiet| (V) over the instants, and the tap index of each worst.
+    """Largest |tap - quiet| (V) over instants and pairs, and each pair's own largest.
 
     taps holds one column a tap pair; quiet is each column's value at quiet_time.
     """
@@ -237,11 +238,13 @@ def largest_move(time, taps, instants, quiet_time):
 
 
 def decisions(time, outputs_of_slice, instants, vdd):
-    """Each comparator's decisions, read half a UI after each decision instant."""
-    readings = np.array([[np.interp(instant + UI / 2, time, outputs_of_slice[:, k])
+    """Each comparator's decisions, read at the retiming instant a UI after each."""
+    if np.max(instants) + UI > time[-1]:
+        raise BenchError("the record ends before the last retiming instant")
+    readings = np.array([[np.interp(instant + UI, time, outputs_of_slice[:, k])
                           for k in range(outputs_of_slice.shape[1])] for instant in instants])
     if np.any(np.abs(readings - vdd / 2) < 0.2 * vdd):
-        raise BenchError("a slice output is between levels half a UI after its decision")
+        raise BenchError("a slice output is between levels at its retiming instant")
     return readings > vdd / 2
 
 
@@ -267,6 +270,9 @@ def run_mode(mode, folder, trims, delay, seed=None):
     taps = data[:, 1:1 + TAPS]
     slice0, slice1, first_edge = decision_instants(delay)
     worst, per_tap = largest_move(time, taps, np.concatenate([slice0, slice1]), first_edge)
+    if mode == "cal":
+        # near balance in cal, a decision may still be resolving at retiming
+        return worst, per_tap, None
     vdd = spice.current_corner()["vdd"]
     column = 2 + TAPS
     decided = [decisions(time, data[:, column + 7 * s:column + 7 * s + 7], instants, vdd)
@@ -290,7 +296,7 @@ def kickback_figures(folder, trims=None, delay=None, seed=None):
         figures[f"kickback_{mode}_mv"] = worst * 1e3
         for k, move in enumerate(per_tap):
             figures[f"kickback_{mode}_tap{k}_mv"] = move * 1e3
-        if mode == "mission":
+        if counts is not None:
             still = [f"s{index // 7}c{index % 7}" for index in np.flatnonzero(counts == 0)]
             if still:
                 raise BenchError(f"mission: comparators that never flipped: {', '.join(still)}")

@@ -86,10 +86,17 @@ def test_output_between_levels_fails():
         kickback.decisions(TIME, outputs, [300e-12], 0.70)
 
 
-def test_decisions_read_after_the_instant():
-    # output rises 30 ps after the instant, read half a UI later as a 1
-    outputs = np.where(TIME >= 330e-12, 0.70, 0.0)[:, None]
+def test_decisions_read_at_retiming():
+    # output rises 60 ps after the instant and falls again a UI and a half later
+    outputs = np.where((TIME >= 360e-12) & (TIME < 490e-12), 0.70, 0.0)[:, None]
     assert kickback.decisions(TIME, outputs, [300e-12], 0.70).tolist() == [[True]]
+    assert kickback.decisions(TIME, outputs, [200e-12], 0.70).tolist() == [[False]]
+
+
+def test_decision_past_the_record_fails():
+    outputs = np.zeros((TIME.size, 1))
+    with pytest.raises(BenchError):
+        kickback.decisions(TIME, outputs, [950e-12], 0.70)
 
 
 # ------------------------------------------------------------------------------

@@ -32,7 +32,7 @@ OFFSET  = 32                   # offset DAC code of the logic after reset
 # both paths meet; a bench source drives each through 1 k, far above the 155
 # ohm load as the drains are, and rests at vdd through the operating point.
 PATTERN      = [1, 1, 0, 0]
-DRIVE_SIDE   = 0.34            # V a side, about +-200 mV at the ADC input
+DRIVE_SIDE   = 0.34            # V a side, +-230 mV at the ADC input at tt
 DRIVE_R      = 1000
 EDGE         = 20e-12          # s, as the bench transmitter's
 DATA_START   = 20e-12          # s, first bit boundary
@@ -44,6 +44,9 @@ CLOCK_EDGE   = 15e-12
 CLOCK_R      = 50
 FIRST_DECIDE = DATA_START + 1.5 * UI
 CYCLES       = 3               # decisions of each slice
+
+# A 2 ps step moved the figure by under 0.1 mV against 1 ps at tt, for two
+# thirds of the CPU time.
 MAX_STEP     = 2e-12
 RECORD_TAIL  = 5e-12           # s, past the last retiming instant
 CLOCK_ROUNDS = 3               # bracket rounds of the clock-path search, 0.4 ps

@@ -28,11 +28,14 @@
 #   zero_leak_mv   whole rx_afe with zero_en high, driven through the channel
 #                by the bench transmitter: the largest move of the ADC input
 #                differential from its quiet value, at every instant from
-#                QUIET_MARGIN before the first edge can reach the pads to the
+#                QUIET_GUARD before the first edge can reach the pads to the
 #                end, so at any sampling phase. The quiet value is the mean of
 #                the same record from QUIET_FROM until then, while the
 #                transmitter still holds its first bit (the couplers block its
 #                dc). zero_open_mv is the same with zero_en low, for scale.
+#   pad_cap_ff   capacitance of one pad at PAD_FREQ, rx_afe on the pads with
+#                the ADC load: 2 Im(I / V) / (2 pi f) for the differential
+#                current I into the pads and their voltage V.
 #   afe_supply_ma  every front-end vdd current plus iref.
 #   lf_settle_ns   after lf_gain steps from LFG_CODE to SETTLE_CODE (every bit
 #                toggles), the time until every unit's drain node of
@@ -71,6 +74,7 @@ OS_CODE     = 32
 IREF        = 20e-6
 DC_BLOCK    = "1u"       # between the ac source and the pads
 BOOST_FREQ  = 4e9
+PAD_FREQ    = 4e9
 DC_FREQ     = 1e6
 LF_BAND     = (1e6, 1e9)
 CORNER_BAND = (100e3, 10e9)
@@ -84,14 +88,15 @@ VGA_DRAINS  = ["a0p", "a0n", "a1p", "a1n", "a2p", "a2n", "a4p", "a4n", "a8p", "a
 SMALL_SCALE = 0.1
 PRBS_BITS   = 24
 CHANNEL_LAG = 2.0e-9     # channel delay (1.8 ns) with margin
-CHANNEL_DELAY = 1.8e-9   # transmitter to pads
+PAD_DELAY   = 1.8e-9     # transmitter to pads
 QUIET_FROM  = 0.5e-9     # the ADC load's latches settle from the operating point
-QUIET_MARGIN = 0.3e-9
+QUIET_GUARD = 0.3e-9     # quiet span ends this long before data can arrive
+CTLE_IN     = ("ctlep", "ctlen")
+
 # With zero_en high and the ADC input still, Newton missed the default 1 pA
 # current tolerance at most time steps at tt (11 iterations a step, four
 # times the CPU). At 0.1 nA it takes two, and the figures agree within 2 uV.
-ZERO_OPTIONS = ".option abstol=1e-10\n"
-CTLE_IN     = ("ctlep", "ctlen")
+ZERO_OPTION = ".option abstol=1e-10\n"
 
 
 # ------------------------------------------------------------------------------
@@ -178,6 +183,15 @@ def largest_move(time, wave, quiet_from, quiet_to):
         raise ValueError("the quiet span and the span after it need two instants each")
     quiet = wave[quiet_span].mean()
     return float(np.max(np.abs(wave[live_span] - quiet)))
+
+
+def pad_capacitance(current, voltage, freq):
+    """Capacitance (F) of one pad from the differential current and voltage."""
+    current = complex(current)
+    voltage = complex(voltage)
+    if not (np.isfinite(current) and np.isfinite(voltage)) or voltage == 0 or not freq > 0:
+        raise ValueError("pad capacitance needs a finite current, a voltage and a frequency")
+    return float((2 * current / voltage).imag / (2 * np.pi * freq))
 
 
 def settle_time(time, waves, step_time, band):
@@ -366,7 +380,12 @@ def afe_op_deck():
             "let ladder_mid_v = (v(refp3)+v(refn3))/2",
             "let vcm_v = v(xafe.vcm)",
             "let out_offset_mv = (v(outp)-v(outn))*1e3",
-            "print afe_supply_ma out_cm_v ladder_mid_v vcm_v out_offset_mv", ".endc", ".end"]
+            "print afe_supply_ma out_cm_v ladder_mid_v vcm_v out_offset_mv",
+            f"ac lin 1 {PAD_FREQ:g} {PAD_FREQ:g}",
+            "let pad_current_re = real(-i(Vsp))", "let pad_current_im = imag(-i(Vsp))",
+            "let pad_voltage_re = real(v(padp)-v(padn))",
+            "let pad_voltage_im = imag(v(padp)-v(padn))",
+            "print pad_current_re pad_current_im pad_voltage_re pad_voltage_im", ".endc", ".end"]
     return (deck_head("ctle afe op: supply and common modes")
             + afe_lines() + ac_source_lines() + adc_load_lines()
             + code_lines(PKG_CODE, FC_CODE, LFG_CODE, OS_CODE)
@@ -477,6 +496,11 @@ def measure_op():
     found = dict(zip(names, spice.require(spice.measures(log), names, "ctle_afe_op")))
     figures.update(found)
     figures["afe_supply_ma"] += IREF * 1e3
+    names = ["pad_current_re", "pad_current_im", "pad_voltage_re", "pad_voltage_im"]
+    current_re, current_im, voltage_re, voltage_im = spice.require(
+        spice.measures(log), names, "ctle_afe_op")
+    figures["pad_cap_ff"] = pad_capacitance(complex(current_re, current_im),
+                                            complex(voltage_re, voltage_im), PAD_FREQ) * 1e15
     return figures
 
 
@@ -515,20 +539,28 @@ def measure_compression():
             "out_peak_mv": float(np.max(np.abs(large - large[0])) * 1e3)}
 
 
-def measure_zero():
-    bits = list(prbs7(PRBS_BITS))
-    stop = 100e-12 + CHANNEL_LAG + PRBS_BITS * UI
+def quiet_end(bits):
+    """End of the quiet span: QUIET_GUARD before the first edge can reach the pads."""
     points = edge_times(bits)
     if len(points) < 2:
         raise ValueError("the zero runs need a transmitter edge")
-    arrival = points[1][0] + CHANNEL_DELAY - QUIET_MARGIN
+    end = points[1][0] + PAD_DELAY - QUIET_GUARD
+    if end <= QUIET_FROM:
+        raise ValueError("the first edge leaves no quiet span")
+    return end
+
+
+def measure_zero():
+    bits = list(prbs7(PRBS_BITS))
+    stop = 100e-12 + CHANNEL_LAG + PRBS_BITS * UI
+    arrival = quiet_end(bits)
     figures = {}
     for name, zero in (("zero_leak_mv", 1), ("zero_open_mv", 0)):
         codes = (PKG_CODE, FC_CODE, LFG_CODE, OS_CODE, zero)
         time, out, _, _ = run_tran(f"ctle_zero{zero}",
                                    tran_deck(f"ctle zero: whole front end, zero_en {zero}",
                                              bits, 1.0, CTLE_IN, CTLE_IN, codes, stop,
-                                             ZERO_OPTIONS))
+                                             ZERO_OPTION))
         figures[name] = largest_move(time, out, QUIET_FROM, arrival) * 1e3
     return figures
 

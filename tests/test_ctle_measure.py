@@ -165,6 +165,20 @@ def test_largest_move_rejects_garbled_records(damage):
         ctle.largest_move(time, wave, quiet_from, quiet_to)
 
 
+def test_quiet_span_ends_before_the_first_edge_reaches_the_pads():
+    # first edge starts 10 ps before the boundary of bit 3, at 465 ps
+    expected = 0.465e-9 + ctle.PAD_DELAY - ctle.QUIET_GUARD
+    assert ctle.quiet_end([1, 1, 1, 0, 1]) == pytest.approx(expected, abs=1e-15)
+    assert ctle.quiet_end([0, 0, 0, 1, 0]) == pytest.approx(expected, abs=1e-15)
+    assert ctle.quiet_end([1, 0]) < ctle.quiet_end([1, 1, 1, 1, 0])
+
+
+@pytest.mark.parametrize("bits", [[1, 1, 1, 1], [0], []])
+def test_quiet_span_needs_an_edge(bits):
+    with pytest.raises(ValueError):
+        ctle.quiet_end(bits)
+
+
 def test_zero_decks_set_zero_en_and_drive_the_whole_front_end():
     bits = [1, 0, 1, 1]
     high = ctle.tran_deck("t", bits, 1.0, ctle.CTLE_IN, ctle.CTLE_IN,
@@ -173,6 +187,35 @@ def test_zero_decks_set_zero_en_and_drive_the_whole_front_end():
                          (2, 3, 7, 32, 0), 1e-9)
     assert "Vzero  zero_en  0  {vdd}" in high and "Vzero  zero_en  0  0" in low
     assert "Xafe" in high and "Xchannel" in high
+
+
+# ------------------------------------------------------------------------------
+# Pad capacitance
+# ------------------------------------------------------------------------------
+
+def pad_current(capacitance, resistance, freq, voltage=1.0):
+    """Differential current into two pads, each R || C to ground, at voltage V."""
+    side = 1 / resistance + 2j * np.pi * freq * capacitance
+    return side * voltage / 2
+
+
+def test_pad_capacitance_known_answer():
+    current = pad_current(180e-15, 50.0, 4e9)
+    assert ctle.pad_capacitance(current, 1.0, 4e9) == pytest.approx(180e-15, rel=1e-9)
+
+
+def test_pad_capacitance_scales_with_the_voltage_and_keeps_its_sign():
+    current = pad_current(150e-15, 50.0, 4e9, voltage=0.2 - 0.1j)
+    assert ctle.pad_capacitance(current, 0.2 - 0.1j, 4e9) == pytest.approx(150e-15, rel=1e-9)
+    inductive = 1 / (2j * np.pi * 4e9 * 1e-9) / 2
+    assert ctle.pad_capacitance(inductive, 1.0, 4e9) < 0
+
+
+@pytest.mark.parametrize("current, voltage, freq", [(1e-3j, 0.0, 4e9), (np.nan, 1.0, 4e9),
+                                                    (1e-3j, 1.0, 0.0), (1e-3j, np.inf, 4e9)])
+def test_pad_capacitance_rejects_bad_input(current, voltage, freq):
+    with pytest.raises(ValueError):
+        ctle.pad_capacitance(current, voltage, freq)
 
 
 # ------------------------------------------------------------------------------

@@ -20,7 +20,8 @@ is its subthreshold current into the short: 0.004 mV at ss_hot in the same
 run.
 
 The switches add about 0.12 fF a fin to each pad. At ss_hot a pad measured
-172.6 fF at 4 GHz with the old short, 188.2 fF with 128-fin switches and
-180.3 fF with 64-fin ones (pad_cap_ff), so the smaller switch was taken. Its 165 to 210 ohm and the CTLE inputs put a
-pole near 70 GHz. At ss_hot the boost moved from 6.74 to 6.78 dB and the
-peaking compression from 3.60 to 3.86 % (3.74 % with the 128-fin switches).
+172.6 fF at 4 GHz with the old short, 188.2 fF with 128-fin switches and 180.3
+fF with 64-fin ones (pad_cap_ff), so the smaller switch was taken. Its 165 to
+210 ohm and the CTLE inputs put a pole near 70 GHz. At ss_hot the boost moved
+from 6.74 to 6.78 dB and the peaking compression from 3.60 to 3.86 % (3.74 %
+with the 128-fin switches).

@@ -25,6 +25,17 @@
 #                at full swing against ten times the same at a tenth of the
 #                swing, worst polarity. out_compression_pct is the same at the
 #                ADC input, printed and not judged.
+#   zero_leak_mv   whole rx_afe with zero_en high, driven through the channel
+#                by the bench transmitter: the largest move of the ADC input
+#                differential from its quiet value, at every instant from
+#                QUIET_GUARD before the first edge can reach the pads to the
+#                end, so at any sampling phase. The quiet value is the mean of
+#                the same record from QUIET_FROM until then, while the
+#                transmitter still holds its first bit (the couplers block its
+#                dc). zero_open_mv is the same with zero_en low, for scale.
+#   pad_cap_ff   capacitance of one pad at PAD_FREQ, rx_afe on the pads with
+#                the ADC load: 2 Im(I / V) / (2 pi f) for the differential
+#                current I into the pads and their voltage V.
 #   afe_supply_ma  every front-end vdd current plus iref.
 #   lf_settle_ns   after lf_gain steps from LFG_CODE to SETTLE_CODE (every bit
 #                toggles), the time until every unit's drain node of
@@ -63,6 +74,7 @@ OS_CODE     = 32
 IREF        = 20e-6
 DC_BLOCK    = "1u"       # between the ac source and the pads
 BOOST_FREQ  = 4e9
+PAD_FREQ    = 4e9
 DC_FREQ     = 1e6
 LF_BAND     = (1e6, 1e9)
 CORNER_BAND = (100e3, 10e9)
@@ -76,6 +88,15 @@ VGA_DRAINS  = ["a0p", "a0n", "a1p", "a1n", "a2p", "a2n", "a4p", "a4n", "a8p", "a
 SMALL_SCALE = 0.1
 PRBS_BITS   = 24
 CHANNEL_LAG = 2.0e-9     # channel delay (1.8 ns) with margin
+PAD_DELAY   = 1.8e-9     # transmitter to pads
+QUIET_FROM  = 0.5e-9     # the ADC load's latches settle from the operating point
+QUIET_GUARD = 0.3e-9     # quiet span ends this long before data can arrive
+CTLE_IN     = ("ctlep", "ctlen")
+
+# With zero_en high and the ADC input still, Newton missed the default 1 pA
+# current tolerance at most time steps at tt (11 iterations a step, four
+# times the CPU). At 0.1 nA it takes two, and the figures agree within 2 uV.
+ZERO_OPTION = ".option abstol=1e-10\n"
 
 
 # ------------------------------------------------------------------------------
@@ -148,6 +169,31 @@ def compression_pct(time, large, small, ratio):
     return float(worst)
 
 
+def largest_move(time, wave, quiet_from, quiet_to):
+    """Largest |wave - quiet| from quiet_to on, quiet the mean over [quiet_from, quiet_to)."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 3:
+        raise ValueError("a move needs one value per instant, three or more")
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(wave)):
+        raise ValueError("time must rise and the record be finite")
+    quiet_span = (time >= quiet_from) & (time < quiet_to)
+    live_span = time >= quiet_to
+    if np.count_nonzero(quiet_span) < 2 or np.count_nonzero(live_span) < 2:
+        raise ValueError("the quiet span and the span after it need two instants each")
+    quiet = wave[quiet_span].mean()
+    return float(np.max(np.abs(wave[live_span] - quiet)))
+
+
+def pad_capacitance(current, voltage, freq):
+    """Capacitance (F) of one pad from the differential current and voltage."""
+    current = complex(current)
+    voltage = complex(voltage)
+    if not (np.isfinite(current) and np.isfinite(voltage)) or voltage == 0 or not freq > 0:
+        raise ValueError("pad capacitance needs a finite current, a voltage and a frequency")
+    return float((2 * current / voltage).imag / (2 * np.pi * freq))
+
+
 def settle_time(time, waves, step_time, band):
     """Time after step_time until every wave stays within band of its last value."""
     time = np.asarray(time, dtype=float)
@@ -175,13 +221,13 @@ def bits_of(code, width):
     return [(code >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-def code_lines(pkg, fc, lfg, offset):
+def code_lines(pkg, fc, lfg, offset, zero=0):
     """Static code sources, one node a bit, MSB first."""
     lines = []
     for name, code, width in (("pkg", pkg, 3), ("fc", fc, 2), ("lfg", lfg, 4), ("os", offset, 6)):
         for bit, level in zip(range(width - 1, -1, -1), bits_of(code, width)):
             lines.append(f"V{name}{bit}  {name}{bit}  0  {'{vdd}' if level else '0'}")
-    lines.append("Vzero  zero_en  0  0")
+    lines.append(f"Vzero  zero_en  0  {'{vdd}' if zero else '0'}")
     return "\n".join(lines) + "\n"
 
 
@@ -215,13 +261,17 @@ def adc_load_lines():
 
 
 def front_end_lines(pk_in, lf_in):
-    """The front end as rx_afe holds it, with separate path inputs and a vss a block."""
+    """The front end as rx_afe holds it, with separate path inputs and a vss a block.
+
+    CTLE_IN are rx_term's outputs, the CTLE inputs that rx_afe wires to both
+    paths; vcm holds a path's inputs at rest.
+    """
     pkp, pkn = pk_in
     lfp, lfn = lf_in
     lines = [
         "Xpadp  padp  vss_pad  rx_pad",
         "Xpadn  padn  vss_pad  rx_pad",
-        "Xterm  padp  padn  vcm  zero_en  vss_term  rx_term",
+        "Xterm  padp  padn  ctlep  ctlen  vcm  zero_en  vss_term  rx_term",
         f"Xpk    {pkp} {pkn} sump sumn pkg2 pkg1 pkg0 nb vdd vss_pk  ctle_pk",
         f"Xlpf   {lfp} {lfn} lpp lpn fc1 fc0 nb vdd vss_lpf  ctle_lpf",
         "Xvga   lpp lpn sump sumn lfg3 lfg2 lfg1 lfg0 nb vdd vss_vga  ctle_lfvga",
@@ -284,7 +334,7 @@ def lf_deck():
                  f"ac dec 40 {CORNER_BAND[0]:g} {CORNER_BAND[1]:g}",
                  f"wrdata lpf_fc{code}.txt mag((v(outp)-v(outn))/(v(padp)-v(padn)))"]
     return (deck_head("ctle lf: low-pass path gain over lfg and fc codes")
-            + front_end_lines(("vcm", "vcm"), ("padp", "padn"))
+            + front_end_lines(("vcm", "vcm"), CTLE_IN)
             + ac_source_lines() + adc_load_lines()
             + code_lines(PKG_CODE, FC_CODE, 0, OS_CODE)
             + "\n".join(body + [".endc", ".end"]) + "\n")
@@ -306,7 +356,7 @@ def pk_deck():
                  f"print pk_dc_{code}",
                  f"print pk_hf_{code}"]
     return (deck_head("ctle pk: peaking path boost over pkg codes")
-            + front_end_lines(("padp", "padn"), ("vcm", "vcm"))
+            + front_end_lines(CTLE_IN, ("vcm", "vcm"))
             + ac_source_lines() + adc_load_lines()
             + code_lines(0, FC_CODE, LFG_CODE, OS_CODE)
             + "\n".join(body + [".endc", ".end"]) + "\n")
@@ -319,7 +369,7 @@ def op_deck():
         body.append(f"let vss_{block}_ma = i(Vss{block})*1e3")
     body += ["print " + " ".join(f"vss_{block}_ma" for block in BLOCKS), ".endc", ".end"]
     return (deck_head("ctle op: block currents")
-            + front_end_lines(("padp", "padn"), ("padp", "padn"))
+            + front_end_lines(CTLE_IN, CTLE_IN)
             + ac_source_lines() + adc_load_lines()
             + code_lines(PKG_CODE, FC_CODE, LFG_CODE, OS_CODE)
             + "\n".join(body) + "\n")
@@ -333,7 +383,12 @@ def afe_op_deck():
             "let ladder_mid_v = (v(refp3)+v(refn3))/2",
             "let vcm_v = v(xafe.vcm)",
             "let out_offset_mv = (v(outp)-v(outn))*1e3",
-            "print afe_supply_ma out_cm_v ladder_mid_v vcm_v out_offset_mv", ".endc", ".end"]
+            "print afe_supply_ma out_cm_v ladder_mid_v vcm_v out_offset_mv",
+            f"ac lin 1 {PAD_FREQ:g} {PAD_FREQ:g}",
+            "let pad_current_re = real(-i(Vsp))", "let pad_current_im = imag(-i(Vsp))",
+            "let pad_voltage_re = real(v(padp)-v(padn))",
+            "let pad_voltage_im = imag(v(padp)-v(padn))",
+            "print pad_current_re pad_current_im pad_voltage_re pad_voltage_im", ".endc", ".end"]
     return (deck_head("ctle afe op: supply and common modes")
             + afe_lines() + ac_source_lines() + adc_load_lines()
             + code_lines(PKG_CODE, FC_CODE, LFG_CODE, OS_CODE)
@@ -356,7 +411,7 @@ def settle_deck():
     body = [".control", f"tran 1p {SETTLE_STOP:g} 0 5p",
             f"wrdata settle.txt v(xvga.gp) v(xvga.gn) {nodes}", ".endc", ".end"]
     return (deck_head("ctle settle: lf_gain step, pads at rest")
-            + front_end_lines(("vcm", "vcm"), ("padp", "padn"))
+            + front_end_lines(("vcm", "vcm"), CTLE_IN)
             + adc_load_lines() + codes
             + "\n".join(body) + "\n")
 
@@ -374,13 +429,13 @@ def transmitter_lines(bits, scale, node_p, node_n, name="tx"):
     return "\n".join(lines) + "\n"
 
 
-def tran_deck(title, bits, scale, pk_in, lf_in, codes, stop):
+def tran_deck(title, bits, scale, pk_in, lf_in, codes, stop, options=""):
     """Transient through the channel; whole rx_afe when both paths see the pads."""
-    whole = pk_in == lf_in == ("padp", "padn")
+    whole = pk_in == lf_in == CTLE_IN
     summing = "v(xafe.sump)-v(xafe.sumn)" if whole else "v(sump)-v(sumn)"
     body = [".control", f"tran 1p {stop:.6g} 0 2p",
             f"wrdata out.txt v(outp)-v(outn) v(padp)-v(padn) {summing}", ".endc", ".end"]
-    return (deck_head(title) + channel_text()
+    return (deck_head(title) + options + channel_text()
             + (afe_lines() if whole else front_end_lines(pk_in, lf_in))
             + transmitter_lines(bits, scale, "padp", "padn")
             + adc_load_lines() + code_lines(*codes)
@@ -444,6 +499,11 @@ def measure_op():
     found = dict(zip(names, spice.require(spice.measures(log), names, "ctle_afe_op")))
     figures.update(found)
     figures["afe_supply_ma"] += IREF * 1e3
+    names = ["pad_current_re", "pad_current_im", "pad_voltage_re", "pad_voltage_im"]
+    current_re, current_im, voltage_re, voltage_im = spice.require(
+        spice.measures(log), names, "ctle_afe_op")
+    figures["pad_cap_ff"] = pad_capacitance(complex(current_re, current_im),
+                                            complex(voltage_re, voltage_im), PAD_FREQ) * 1e15
     return figures
 
 
@@ -471,7 +531,7 @@ def measure_compression():
     for tag, scale in (("full", 1.0), ("small", SMALL_SCALE)):
         records[tag] = run_tran(f"ctle_comp_{tag}",
                                 tran_deck(f"ctle compression: peaking path, swing x{scale:g}",
-                                          bits, scale, ("padp", "padn"), ("vcm", "vcm"),
+                                          bits, scale, CTLE_IN, ("vcm", "vcm"),
                                           codes, stop))
     time, large, pad, summing = records["full"]
     small = np.interp(time, records["small"][0], records["small"][1])
@@ -480,6 +540,32 @@ def measure_compression():
             "out_compression_pct": compression_pct(time, large, small, 1 / SMALL_SCALE),
             "pad_peak_mv": float(np.max(np.abs(pad - pad[0])) * 1e3),
             "out_peak_mv": float(np.max(np.abs(large - large[0])) * 1e3)}
+
+
+def quiet_end(bits):
+    """End of the quiet span: QUIET_GUARD before the first edge can reach the pads."""
+    points = edge_times(bits)
+    if len(points) < 2:
+        raise ValueError("the zero runs need a transmitter edge")
+    end = points[1][0] + PAD_DELAY - QUIET_GUARD
+    if end <= QUIET_FROM:
+        raise ValueError("the first edge leaves no quiet span")
+    return end
+
+
+def measure_zero():
+    bits = list(prbs7(PRBS_BITS))
+    stop = 100e-12 + CHANNEL_LAG + PRBS_BITS * UI
+    arrival = quiet_end(bits)
+    figures = {}
+    for name, zero in (("zero_leak_mv", 1), ("zero_open_mv", 0)):
+        codes = (PKG_CODE, FC_CODE, LFG_CODE, OS_CODE, zero)
+        time, out, _, _ = run_tran(f"ctle_zero{zero}",
+                                   tran_deck(f"ctle zero: whole front end, zero_en {zero}",
+                                             bits, 1.0, CTLE_IN, CTLE_IN, codes, stop,
+                                             ZERO_OPTION))
+        figures[name] = largest_move(time, out, QUIET_FROM, arrival) * 1e3
+    return figures
 
 
 def peaking_only():
@@ -515,6 +601,7 @@ def main(argv=None):
         figures.update(lf)
         figures.update(pk)
         figures.update(measure_compression())
+        figures.update(measure_zero())
         figures.update(measure_op())
         figures.update(measure_settle())
         print("# lf gain by code (V/V): " + " ".join(f"{gain:.3f}" for gain in lf_gains))

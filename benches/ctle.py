@@ -1,7 +1,7 @@
 # ==============================================================================
 # ctle.py : CTLE gain, peaking, compression and supply of the front end
 # ==============================================================================
-# Run as python3 -m benches.ctle [--peaking-only] from the project root.
+# Run as python3 -m benches.ctle from the project root.
 #
 # Definitions (schematic, every block loaded by its next stage):
 #   lf gain      |outp - outn| / |padp - padn| of the low-pass path, its
@@ -568,32 +568,13 @@ def measure_zero():
     return figures
 
 
-def peaking_only():
-    """The boost and the 4 GHz span alone, from the peaking path's ac runs."""
-    try:
-        figures, low, high = measure_pk()
-    except (spice.SimulationError, ValueError, OSError) as error:
-        print(f"ctle: {error}", file=sys.stderr)
-        return 1
-    print("# pk gain 1 MHz by code: " + " ".join(f"{gain:.3f}" for gain in low))
-    print("# pk gain 4 GHz by code: " + " ".join(f"{gain:.3f}" for gain in high))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {spice.cpu_seconds():.1f}")
-    return 0
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CTLE bench at one corner")
-    parser.add_argument("--peaking-only", action="store_true",
-                        help="only the peaking path's ac runs over the pkg codes")
     args = parser.parse_args(argv)
 
     corner = spice.current_corner()
     print(f"# corner {corner['name']}, codes pkg {PKG_CODE} fc {FC_CODE} "
           f"lfg {LFG_CODE} os {OS_CODE}, schematic")
-    if args.peaking_only:
-        return peaking_only()
     figures = {}
     try:
         lf, lf_gains = measure_lf()

@@ -12,8 +12,6 @@ from pathlib import Path
 
 import pytest
 
-from benches import row_check
-
 ROOT   = Path(__file__).resolve().parents[1]
 FAULTS = {
     "ctle_degeneration": {
@@ -66,11 +64,7 @@ def test_patch_applies_to_a_copy_and_design_is_clean(name, tmp_path):
 
 
 @pytest.mark.parametrize("name", sorted(FAULTS))
-def test_entry_judges_its_row_and_says_the_miss(name):
+def test_entry_fails_its_row(name):
     entry = entries()[name]
-    row = FAULTS[name]["row"]
     assert entry["patch"] == f"tests/faults/{name}.patch"
-    assert entry["command"].startswith(f"python3 -m benches.row_check {row} ")
-    assert entry["says"] == f"{row:<{row_check.WIDTH}} miss"
-    rows, corners = row_check.read_config(row_check.CONFIG)
-    row_check.find_row(rows, corners, row)
+    assert entry["fails"] == f"spec:{FAULTS[name]['row']}"

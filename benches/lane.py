@@ -284,21 +284,29 @@ def static_run(codes, folder, standin, name="static"):
             + slices_lines([TRIM_START] * TRIMS))
     taps = "\n".join(f"let tap{k} = v(refp{k})-v(refn{k})" for k in range(7))
     prints = " ".join(f"tap{k}" for k in range(7))
-    control = (".options sparse\n"
-               "op\n"
+    control = ("op\n"
                f"{taps}\n"
                "let adc_offset = v(adp)-v(adn)\n"
                "let adc_common = (v(adp)+v(adn))/2\n"
                "let ladder_mid = (v(refp3)+v(refn3))/2\n"
                f"print {prints} adc_offset adc_common ladder_mid\n"
+               f"wrdata {name}_op.txt all\n"
                "ac dec 20 10e6 20e9\n"
                "let gain = mag((v(adp)-v(adn))/(v(padp)-v(padn)))\n"
-               f"wrdata {name}_gain.txt gain\n"
+               f"wrdata {name}_gain.txt gain")
+    (folder / f"{name}_op.txt").unlink(missing_ok=True)
+    log = spice.run(deck("lane model: taps, offset and gain", body, control, standin),
+                    folder, name)
+
+    # ngspice has no noise analysis under KLU, and under the sparse solver the
+    # operating point at the start codes took 28 s of gmin and source stepping.
+    # Started from the first deck's operating point, it converges at once.
+    control = (".options sparse\n"
                "noise v(adp,adn) Vinj dec 20 10e6 20e9\n"
                "setplot noise1\n"
                f"wrdata {name}_noise.txt onoise_spectrum")
-    log = spice.run(deck("lane model: taps, offset and noise gain", body, control, standin),
-                    folder, name)
+    spice.run(deck("lane model: noise", body + nodeset_lines(folder / f"{name}_op.txt"),
+                   control, standin), folder, f"{name}_noise")
     names = [f"tap{k}" for k in range(7)] + ["adc_offset", "adc_common", "ladder_mid"]
     values = spice.require(spice.measures(log), names, name)
     gain = load(folder / f"{name}_gain.txt", 2)
@@ -306,6 +314,27 @@ def static_run(codes, folder, standin, name="static"):
     return {"taps": np.array(values[:7]), "offset": values[7], "common": values[8],
             "ladder_mid": values[9],
             "noise_gain": noise_gain(gain[:, 0], gain[:, 1], noise[:, 0], noise[:, 1])}
+
+
+def nodeset_lines(path):
+    """A .nodeset line for every node voltage of an operating point's wrdata file.
+
+    Branch currents and device-internal nodes, whose names hold '#', are left out.
+    """
+    if not Path(path).exists():
+        raise BenchError(f"missing operating point {path}")
+    lines = Path(path).read_text().splitlines()
+    if len(lines) != 2 or len(lines[0].split()) != len(lines[1].split()):
+        raise BenchError(f"{path}: expected one row of values under their names")
+    try:
+        values = [float(value) for value in lines[1].split()]
+    except ValueError:
+        raise BenchError(f"{path}: a value is not a number") from None
+    nodes = [f".nodeset v({node})={value:.9g}"
+             for node, value in zip(lines[0].split(), values) if "#" not in node]
+    if not nodes:
+        raise BenchError(f"{path}: no node voltages")
+    return "\n".join(nodes) + "\n"
 
 
 def offset_run(codes, folder, standin):

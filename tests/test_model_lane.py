@@ -68,3 +68,32 @@ def test_capture_fails_on_an_output_between_levels():
     waves, state = waves_for([0, 7, 3, 4, 6, 1], middle=True)
     with pytest.raises(lane.BenchError):
         lane.capture(waves, state, 0.7)
+
+
+# ------------------------------------------------------------------------------
+# Nodesets from an operating point
+# ------------------------------------------------------------------------------
+
+def test_nodesets_take_node_voltages_and_leave_branches_out(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(" adp  vdd#branch  xafe.vcm  n.xs0.xc3.nqp1#t\n"
+                    " 0.479  -1.5e-3  0.61  0.2\n")
+    assert lane.nodeset_lines(path).splitlines() == [".nodeset v(adp)=0.479",
+                                                    ".nodeset v(xafe.vcm)=0.61"]
+
+
+def test_nodesets_keep_each_value_with_its_own_node(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(" b  a\n 0.2  0.7\n")
+    assert lane.nodeset_lines(path).splitlines() == [".nodeset v(b)=0.2", ".nodeset v(a)=0.7"]
+
+
+def test_nodesets_refuse_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(lane.BenchError):
+        lane.nodeset_lines(tmp_path / "absent.txt")
+    path = tmp_path / "op.txt"
+    for text in (" adp  adn\n 0.479\n", " adp\n 0.479\n 0.480\n", " adp\n high\n",
+                 " vdd#branch\n 1e-3\n"):
+        path.write_text(text)
+        with pytest.raises(lane.BenchError):
+            lane.nodeset_lines(path)

@@ -695,7 +695,11 @@ def lane_run(state, folder, standin):
             + "Xdes1  ckd1 vdd_load 0  bench_clock_load\n"
             + "".join(f"Xl{name}{kind}{k}  {name}_{kind}{k} vdd_load 0  bench_gate_load\n"
                       for name in ("s0", "s1") for kind in ("q", "qb") for k in range(7))
-            + slices_lines(state["codes"]["trim"], ("ckc0", "ckc1")))
+            + slices_lines(state["codes"]["trim"], ("ckc0", "ckc1"))
+            # Looser absolute tolerances than ngspice's defaults save a tenth of
+            # the Newton iterations. At tt every captured code stayed and the ADC
+            # input at the decisions moved by 0.012 mV.
+            + ".option vntol=1e-5 abstol=1e-10\n")
     supplies_measured = ("afe", "s0", "s1", "c0", "c1")
     outputs = (["v(adp)-v(adn)"]
                + [f"v(s0_q{k})" for k in range(7)] + [f"v(s1_q{k})" for k in range(7)]

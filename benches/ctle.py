@@ -247,12 +247,14 @@ def afe_lines():
             f"Iref  vdd   iref  {IREF:g}\n")
 
 
-def deck_head(title):
+def deck_head(title, klu=False):
     # As in the lane and ADC benches, a 1 G shunt on every node lets the
     # operating point converge at -20 C; without it the lf deck's op fails at
-    # ss_cold after an fc step.
+    # ss_cold after an fc step. KLU runs the operating points and ac sweeps
+    # about three times faster than the sparse solver at tt, but the
+    # compression transient three times slower.
     return "\n".join([title, spice.header_text(), spice.cells_text(FRONT_END + ADC_CELLS),
-                      ".option rshunt=1e9"]) + "\n"
+                      ".option rshunt=1e9" + (" klu" if klu else "")]) + "\n"
 
 
 def ac_source_lines():
@@ -283,7 +285,7 @@ def lf_deck():
         body += [alter_lines("fc", code, 2, vdd),
                  f"ac dec 40 {CORNER_BAND[0]:g} {CORNER_BAND[1]:g}",
                  f"wrdata lpf_fc{code}.txt mag((v(outp)-v(outn))/(v(padp)-v(padn)))"]
-    return (deck_head("ctle lf: low-pass path gain over lfg and fc codes")
+    return (deck_head("ctle lf: low-pass path gain over lfg and fc codes", klu=True)
             + front_end_lines(("vcm", "vcm"), ("padp", "padn"))
             + ac_source_lines() + adc_load_lines()
             + code_lines(PKG_CODE, FC_CODE, 0, OS_CODE)
@@ -293,16 +295,18 @@ def lf_deck():
 def pk_deck():
     """Peaking path gain at 1 MHz and 4 GHz for every pkg code, low-pass inputs at vcm."""
     vdd = spice.current_corner()["vdd"]
+    # One sweep a code, so that each code solves one operating point. A linear
+    # sweep of two points gives one in ngspice, so three put the ends at DC_FREQ
+    # and BOOST_FREQ.
     body = [".control"]
     for code in range(8):
         body += [alter_lines("pkg", code, 3, vdd),
-                 f"ac lin 1 {DC_FREQ:g} {DC_FREQ:g}",
-                 f"let pk_dc_{code} = mag((v(outp)-v(outn))/(v(padp)-v(padn)))",
-                 f"print pk_dc_{code}",
-                 f"ac lin 1 {BOOST_FREQ:g} {BOOST_FREQ:g}",
-                 f"let pk_hf_{code} = mag((v(outp)-v(outn))/(v(padp)-v(padn)))",
-                 f"print pk_hf_{code}"]
-    return (deck_head("ctle pk: peaking path boost over pkg codes")
+                 f"ac lin 3 {DC_FREQ:g} {BOOST_FREQ:g}",
+                 f"let pk_gain_{code} = mag((v(outp)-v(outn))/(v(padp)-v(padn)))",
+                 f"let pk_dc_{code} = pk_gain_{code}[0]",
+                 f"let pk_hf_{code} = pk_gain_{code}[2]",
+                 f"print pk_dc_{code} pk_hf_{code}"]
+    return (deck_head("ctle pk: peaking path boost over pkg codes", klu=True)
             + front_end_lines(("padp", "padn"), ("vcm", "vcm"))
             + ac_source_lines() + adc_load_lines()
             + code_lines(0, FC_CODE, LFG_CODE, OS_CODE)
@@ -315,7 +319,7 @@ def op_deck():
     for block in BLOCKS:
         body.append(f"let vss_{block}_ma = i(Vss{block})*1e3")
     body += ["print " + " ".join(f"vss_{block}_ma" for block in BLOCKS), ".endc", ".end"]
-    return (deck_head("ctle op: block currents")
+    return (deck_head("ctle op: block currents", klu=True)
             + front_end_lines(("padp", "padn"), ("padp", "padn"))
             + ac_source_lines() + adc_load_lines()
             + code_lines(PKG_CODE, FC_CODE, LFG_CODE, OS_CODE)
@@ -331,7 +335,7 @@ def afe_op_deck():
             "let vcm_v = v(xafe.vcm)",
             "let out_offset_mv = (v(outp)-v(outn))*1e3",
             "print afe_supply_ma out_cm_v ladder_mid_v vcm_v out_offset_mv", ".endc", ".end"]
-    return (deck_head("ctle afe op: supply and common modes")
+    return (deck_head("ctle afe op: supply and common modes", klu=True)
             + afe_lines() + ac_source_lines() + adc_load_lines()
             + code_lines(PKG_CODE, FC_CODE, LFG_CODE, OS_CODE)
             + "\n".join(body) + "\n")

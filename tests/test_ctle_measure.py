@@ -223,6 +223,14 @@ def test_lf_deck_sweeps_every_fc_code():
     assert deck.count("let lf_gain_") == 16
 
 
+def test_pk_deck_takes_both_gains_of_a_code_from_one_sweep():
+    deck = ctle.pk_deck()
+    assert deck.count("ac lin 3 1e+06 4e+09") == 8
+    assert "ac lin 1" not in deck
+    assert "let pk_dc_5 = pk_gain_5[0]" in deck
+    assert "let pk_hf_5 = pk_gain_5[2]" in deck
+
+
 def test_code_lines_msb_first():
     lines = ctle.code_lines(4, 1, 9, 32)
     assert "Vpkg2  pkg2  0  {vdd}" in lines

@@ -78,9 +78,18 @@ NOMINAL_STEP    = 3e-3
 NOMINAL_GAIN    = 0.93
 
 # Largest time steps of the pulse and lane runs. A run that ngspice aborts for
-# a time step too small is repeated once at the second value.
+# a time step too small is repeated once at the second value, over the whole
+# record.
 PULSE_STEPS  = (5e-12, 2e-12)
 LANE_STEPS   = (3e-12, 1.5e-12)
+
+# A pulse record takes its first FINE_UI after the pulsed bit from a run at the
+# pulse step and the rest from a second run at TAIL_STEP. The tail is slow: at
+# tt a whole record at 15 ps lies within 0.01 mV of one at 2.5 ps from 24 UI
+# on, though 2.2 mV off in the main lobe, and the joined record costs a quarter
+# less than a whole one at 5 ps.
+FINE_UI      = 24
+TAIL_STEP    = 15e-12
 
 # Lane run: settling preamble, one PRBS7 period, trailer for the logic's latency
 PREAMBLE     = 32
@@ -240,11 +249,20 @@ def pulse_run(codes, polarity, folder, standin, scale=1.0):
             + slices_lines([TRIM_START] * TRIMS))
     name = (f"pulse_{code_tag(codes)}_{'rise' if polarity else 'fall'}"
             + ("" if scale == 1.0 else "_small"))
-    controls = [f"tran {step:g} {stop:g} 0 {step:g}\nwrdata {name}.txt v(adp)-v(adn)"
-                for step in PULSE_STEPS]
-    run_with_retry(lambda control: deck(f"lane model: {name}", body, control, standin),
-                   controls, folder, name)
-    data = load(folder / f"{name}.txt", 2)
+    # Main lobe and tail run as two decks. A second tran in the same ngspice
+    # session ended 37 mV away from the tail of a session of its own at tt.
+    seam = start + FINE_UI * UI
+    make = lambda control: deck(f"lane model: {name}", body, control, standin)
+    fine = [record_control(name, seam, PULSE_STEPS[0])]
+    tail = [record_control(f"{name}_tail", stop, PULSE_STEPS[0], TAIL_STEP)]
+    if run_with_retry(make, fine + whole_controls(name, stop), folder, name) > 0:
+        data = load(folder / f"{name}.txt", 2)
+    elif run_with_retry(make, tail + whole_controls(f"{name}_tail", stop), folder,
+                        f"{name}_tail") > 0:
+        data = load(folder / f"{name}_tail.txt", 2)
+    else:
+        data = join_records(load(folder / f"{name}.txt", 2),
+                            load(folder / f"{name}_tail.txt", 2), seam)
     time, voltage = data[:, 0], data[:, 1]
 
     # The channel blocks dc, so the background before the pulse is the steady one
@@ -254,6 +272,35 @@ def pulse_run(codes, polarity, folder, standin, scale=1.0):
     background = float(voltage[before].mean())
     grid = np.arange(0.0, stop - start, TIME_STEP)
     return grid, np.interp(start + grid, time, voltage) - background, background
+
+
+def record_control(file, stop, step, largest=None):
+    """A transient to stop at a largest step, writing the ADC input to file.txt."""
+    return (f"tran {step:g} {stop:g} 0 {largest or step:g}\n"
+            f"wrdata {file}.txt v(adp)-v(adn)")
+
+
+def whole_controls(file, stop):
+    """Whole records at the retry steps."""
+    return [record_control(file, stop, step) for step in PULSE_STEPS[1:]]
+
+
+def join_records(fine, coarse, seam):
+    """Rows of fine before seam, then rows of coarse from seam on.
+
+    Both are (time, value) rows of one circuit from time 0; fine must reach the
+    seam and coarse run past it.
+    """
+    fine = np.asarray(fine, dtype=float)
+    coarse = np.asarray(coarse, dtype=float)
+    for label, rows in (("fine", fine), ("coarse", coarse)):
+        if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] < 2:
+            raise BenchError(f"{label} record: expected rows of time and value, got {rows.shape}")
+        if np.any(np.diff(rows[:, 0]) <= 0):
+            raise BenchError(f"{label} record: time does not rise")
+    if fine[-1, 0] < seam * (1 - 1e-9) or coarse[-1, 0] <= seam or fine[0, 0] > 0 or coarse[0, 0] > 0:
+        raise BenchError(f"records to join at {seam:.4g} s do not span it")
+    return np.vstack([fine[fine[:, 0] < seam], coarse[coarse[:, 0] >= seam]])
 
 
 def simulate_pulses(code_sets, folder, standin):

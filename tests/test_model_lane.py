@@ -71,6 +71,45 @@ def test_capture_fails_on_an_output_between_levels():
 
 
 # ------------------------------------------------------------------------------
+# Joined pulse records
+# ------------------------------------------------------------------------------
+
+def rows(times, offset):
+    times = np.asarray(times, dtype=float)
+    return np.column_stack([times, times * 1e12 + offset])
+
+
+def test_join_takes_fine_rows_before_the_seam_and_coarse_rows_after():
+    fine = rows(np.arange(0, 31) * 1e-12, 0.0)
+    coarse = rows(np.arange(0, 101, 5) * 1e-12, 100.0)
+    joined = lane.join_records(fine, coarse, 30e-12)
+    assert np.allclose(joined[:, 0], np.r_[np.arange(0, 30), np.arange(30, 101, 5)] * 1e-12)
+    assert np.all(joined[joined[:, 0] < 30e-12, 1] < 50)
+    assert np.all(joined[joined[:, 0] >= 30e-12, 1] > 50)
+    assert joined[30, 1] == pytest.approx(130.0)
+
+
+def test_join_refuses_records_in_the_wrong_order():
+    fine = rows(np.arange(0, 31) * 1e-12, 0.0)
+    coarse = rows(np.arange(0, 101, 5) * 1e-12, 100.0)
+    with pytest.raises(lane.BenchError):
+        lane.join_records(coarse[:4], fine, 30e-12)
+    with pytest.raises(lane.BenchError):
+        lane.join_records(fine, coarse[:6], 30e-12)
+
+
+def test_join_refuses_a_short_or_garbled_record():
+    fine = rows(np.arange(0, 31) * 1e-12, 0.0)
+    coarse = rows(np.arange(0, 101, 5) * 1e-12, 100.0)
+    with pytest.raises(lane.BenchError):
+        lane.join_records(fine[:20], coarse, 30e-12)
+    with pytest.raises(lane.BenchError):
+        lane.join_records(fine[:, :1], coarse, 30e-12)
+    with pytest.raises(lane.BenchError):
+        lane.join_records(fine[::-1], coarse, 30e-12)
+
+
+# ------------------------------------------------------------------------------
 # Nodesets from an operating point
 # ------------------------------------------------------------------------------
 

@@ -251,14 +251,17 @@ def pulse_run(codes, polarity, folder, standin, scale=1.0):
             + ("" if scale == 1.0 else "_small"))
     # Main lobe and tail run as two decks. A second tran in the same ngspice
     # session ended 37 mV away from the tail of a session of its own at tt.
+    # A tail that ngspice aborts (at ff_cold and lf_gain 15 the channel's
+    # delay line stalled it at 0.16 ns) runs whole at the pulse steps instead.
     seam = start + FINE_UI * UI
     make = lambda control: deck(f"lane model: {name}", body, control, standin)
     fine = [record_control(name, seam, PULSE_STEPS[0])]
     tail = [record_control(f"{name}_tail", stop, PULSE_STEPS[0], TAIL_STEP)]
-    if run_with_retry(make, fine + whole_controls(name, stop), folder, name) > 0:
+    if run_with_retry(make, fine + whole_controls(name, stop, PULSE_STEPS[1:]),
+                      folder, name) > 0:
         data = load(folder / f"{name}.txt", 2)
-    elif run_with_retry(make, tail + whole_controls(f"{name}_tail", stop), folder,
-                        f"{name}_tail") > 0:
+    elif run_with_retry(make, tail + whole_controls(f"{name}_tail", stop, PULSE_STEPS),
+                        folder, f"{name}_tail") > 0:
         data = load(folder / f"{name}_tail.txt", 2)
     else:
         data = join_records(load(folder / f"{name}.txt", 2),
@@ -280,9 +283,9 @@ def record_control(file, stop, step, largest=None):
             f"wrdata {file}.txt v(adp)-v(adn)")
 
 
-def whole_controls(file, stop):
-    """Whole records at the retry steps."""
-    return [record_control(file, stop, step) for step in PULSE_STEPS[1:]]
+def whole_controls(file, stop, steps):
+    """Whole records, one control a step."""
+    return [record_control(file, stop, step) for step in steps]
 
 
 def join_records(fine, coarse, seam):

@@ -136,3 +136,24 @@ def test_nodesets_refuse_a_missing_or_garbled_file(tmp_path):
         path.write_text(text)
         with pytest.raises(lane.BenchError):
             lane.nodeset_lines(path)
+
+
+def test_an_aborted_tail_runs_the_whole_record_at_the_pulse_step(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(text, folder, name):
+        control = text.split(".control")[1].splitlines()
+        tran = next(line for line in control if line.startswith("tran "))
+        calls.append((name, tran.split()[4]))
+        if name.endswith("_tail") and tran.split()[4] == "1.5e-11":
+            raise lane.spice.SimulationError(f"{name}: timestep too small")
+        times = np.arange(0, float(tran.split()[2]) + 1e-15, 5e-12)
+        output = next(line for line in control if line.startswith("wrdata")).split()[1]
+        np.savetxt(tmp_path / output, np.column_stack([times, np.zeros_like(times)]),
+                   header="time v", comments="")
+        return ""
+
+    monkeypatch.setattr(lane.spice, "run", fake_run)
+    lane.pulse_run(dict(lane.START), 1, tmp_path, None)
+    assert calls == [("pulse_pk0_lf8_rise", "5e-12"), ("pulse_pk0_lf8_rise_tail", "1.5e-11"),
+                     ("pulse_pk0_lf8_rise_tail", "5e-12")]

@@ -84,12 +84,13 @@ PULSE_STEPS  = (5e-12, 2e-12)
 LANE_STEPS   = (3e-12, 1.5e-12)
 
 # A pulse record takes its first FINE_UI after the pulsed bit from a run at the
-# pulse step and the rest from a second run at TAIL_STEP. The tail is slow: at
-# tt a whole record at 15 ps lies within 0.01 mV of one at 2.5 ps from 24 UI
-# on, though 2.2 mV off in the main lobe, and the joined record costs a quarter
-# less than a whole one at 5 ps.
+# pulse step and the rest from a second run at the first of TAIL_STEPS that
+# ngspice completes. The tail is slow: from 24 UI on, a whole record at 15 ps
+# lies within 0.01 mV of one at 2.5 ps at tt, and one at 12 ps within 0.012 mV
+# at ff_cold, though 2 to 3 mV off in the main lobe. The joined record costs a
+# quarter less than a whole one at 5 ps.
 FINE_UI      = 24
-TAIL_STEP    = 15e-12
+TAIL_STEPS   = (15e-12, 12e-12)
 
 # Lane run: settling preamble, one PRBS7 period, trailer for the logic's latency
 PREAMBLE     = 32
@@ -209,7 +210,8 @@ def run_with_retry(make_deck, controls, folder, name):
             text = (str(error) + (log.read_text() if log.exists() else "")).lower()
             if "timestep too small" not in text or index == len(controls) - 1:
                 raise
-            print(f"{name}: time step too small, repeated with {controls[index + 1].split()[1]} s",
+            largest = controls[index + 1].split()[4]
+            print(f"{name}: time step too small, repeated with a largest step of {largest} s",
                   file=sys.stderr)
     raise BenchError(f"{name}: no control to run")
 
@@ -251,17 +253,19 @@ def pulse_run(codes, polarity, folder, standin, scale=1.0):
             + ("" if scale == 1.0 else "_small"))
     # Main lobe and tail run as two decks. A second tran in the same ngspice
     # session ended 37 mV away from the tail of a session of its own at tt.
-    # A tail that ngspice aborts (at ff_cold and lf_gain 15 the channel's
-    # delay line stalled it at 0.16 ns) runs whole at the pulse steps instead.
+    # ngspice aborts a 15 ps tail at some codes at ff_cold, at 0.16 ns in the
+    # channel's delay line, so the tail steps down, and at last runs whole at
+    # the pulse steps.
     seam = start + FINE_UI * UI
     make = lambda control: deck(f"lane model: {name}", body, control, standin)
     fine = [record_control(name, seam, PULSE_STEPS[0])]
-    tail = [record_control(f"{name}_tail", stop, PULSE_STEPS[0], TAIL_STEP)]
+    tail = [record_control(f"{name}_tail", stop, PULSE_STEPS[0], largest)
+            for largest in TAIL_STEPS]
     if run_with_retry(make, fine + whole_controls(name, stop, PULSE_STEPS[1:]),
                       folder, name) > 0:
         data = load(folder / f"{name}.txt", 2)
     elif run_with_retry(make, tail + whole_controls(f"{name}_tail", stop, PULSE_STEPS),
-                        folder, f"{name}_tail") > 0:
+                        folder, f"{name}_tail") >= len(tail):
         data = load(folder / f"{name}_tail.txt", 2)
     else:
         data = join_records(load(folder / f"{name}.txt", 2),

@@ -145,7 +145,7 @@ def test_an_aborted_tail_runs_the_whole_record_at_the_pulse_step(tmp_path, monke
         control = text.split(".control")[1].splitlines()
         tran = next(line for line in control if line.startswith("tran "))
         calls.append((name, tran.split()[4]))
-        if name.endswith("_tail") and tran.split()[4] == "1.5e-11":
+        if name.endswith("_tail") and float(tran.split()[4]) > 5e-12:
             raise lane.spice.SimulationError(f"{name}: timestep too small")
         times = np.arange(0, float(tran.split()[2]) + 1e-15, 5e-12)
         output = next(line for line in control if line.startswith("wrdata")).split()[1]
@@ -156,4 +156,25 @@ def test_an_aborted_tail_runs_the_whole_record_at_the_pulse_step(tmp_path, monke
     monkeypatch.setattr(lane.spice, "run", fake_run)
     lane.pulse_run(dict(lane.START), 1, tmp_path, None)
     assert calls == [("pulse_pk0_lf8_rise", "5e-12"), ("pulse_pk0_lf8_rise_tail", "1.5e-11"),
-                     ("pulse_pk0_lf8_rise_tail", "5e-12")]
+                     ("pulse_pk0_lf8_rise_tail", "1.2e-11"), ("pulse_pk0_lf8_rise_tail", "5e-12")]
+
+
+def test_a_tail_at_the_second_step_is_joined(tmp_path, monkeypatch):
+    def fake_run(text, folder, name):
+        control = text.split(".control")[1].splitlines()
+        tran = next(line for line in control if line.startswith("tran "))
+        largest = float(tran.split()[4])
+        if name.endswith("_tail") and largest > 12.5e-12:
+            raise lane.spice.SimulationError(f"{name}: timestep too small")
+        times = np.arange(0, float(tran.split()[2]) + 1e-15, 5e-12)
+        level = 1.0 if name.endswith("_tail") else 0.0
+        output = next(line for line in control if line.startswith("wrdata")).split()[1]
+        np.savetxt(tmp_path / output, np.column_stack([times, np.full_like(times, level)]),
+                   header="time v", comments="")
+        return ""
+
+    monkeypatch.setattr(lane.spice, "run", fake_run)
+    grid, rise, _ = lane.pulse_run(dict(lane.START), 1, tmp_path, None)
+    seam = lane.FINE_UI * lane.UI
+    assert np.all(rise[grid < seam - 10e-12] == 0.0)
+    assert np.all(rise[grid > seam + 5e-12] == 1.0)

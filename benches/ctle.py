@@ -297,12 +297,14 @@ def afe_lines():
             f"Iref  vdd   iref  {IREF:g}\n")
 
 
-def deck_head(title):
+def deck_head(title, klu=False):
     # As in the lane and ADC benches, a 1 G shunt on every node lets the
     # operating point converge at -20 C; without it the lf deck's op fails at
-    # ss_cold after an fc step.
+    # ss_cold after an fc step. KLU runs the operating points and ac sweeps
+    # about three times faster than the sparse solver at tt, but the
+    # compression transient three times slower.
     return "\n".join([title, spice.header_text(), spice.cells_text(FRONT_END + ADC_CELLS),
-                      ".option rshunt=1e9"]) + "\n"
+                      ".option rshunt=1e9" + (" klu" if klu else "")]) + "\n"
 
 
 def ac_source_lines():
@@ -333,7 +335,7 @@ def lf_deck():
         body += [alter_lines("fc", code, 2, vdd),
                  f"ac dec 40 {CORNER_BAND[0]:g} {CORNER_BAND[1]:g}",
                  f"wrdata lpf_fc{code}.txt mag((v(outp)-v(outn))/(v(padp)-v(padn)))"]
-    return (deck_head("ctle lf: low-pass path gain over lfg and fc codes")
+    return (deck_head("ctle lf: low-pass path gain over lfg and fc codes", klu=True)
             + front_end_lines(("vcm", "vcm"), CTLE_IN)
             + ac_source_lines() + adc_load_lines()
             + code_lines(PKG_CODE, FC_CODE, 0, OS_CODE)
@@ -343,19 +345,18 @@ def lf_deck():
 def pk_deck():
     """Peaking path gain at 1 MHz and 4 GHz for every pkg code, low-pass inputs at vcm."""
     vdd = spice.current_corner()["vdd"]
+    # One sweep a code, so that each code solves one operating point. A linear
+    # sweep of two points gives one in ngspice, so three put the ends at DC_FREQ
+    # and BOOST_FREQ.
     body = [".control"]
-    # One sweep a code, so each code costs one operating point. ngspice's ac
-    # sweep of two linear points returns the first alone, so it takes three
-    # and uses the ends.
     for code in range(8):
         body += [alter_lines("pkg", code, 3, vdd),
                  f"ac lin 3 {DC_FREQ:g} {BOOST_FREQ:g}",
-                 "let pk_gain = mag((v(outp)-v(outn))/(v(padp)-v(padn)))",
-                 f"let pk_dc_{code} = pk_gain[0]",
-                 f"let pk_hf_{code} = pk_gain[2]",
-                 f"print pk_dc_{code}",
-                 f"print pk_hf_{code}"]
-    return (deck_head("ctle pk: peaking path boost over pkg codes")
+                 f"let pk_gain_{code} = mag((v(outp)-v(outn))/(v(padp)-v(padn)))",
+                 f"let pk_dc_{code} = pk_gain_{code}[0]",
+                 f"let pk_hf_{code} = pk_gain_{code}[2]",
+                 f"print pk_dc_{code} pk_hf_{code}"]
+    return (deck_head("ctle pk: peaking path boost over pkg codes", klu=True)
             + front_end_lines(CTLE_IN, ("vcm", "vcm"))
             + ac_source_lines() + adc_load_lines()
             + code_lines(0, FC_CODE, LFG_CODE, OS_CODE)
@@ -368,7 +369,7 @@ def op_deck():
     for block in BLOCKS:
         body.append(f"let vss_{block}_ma = i(Vss{block})*1e3")
     body += ["print " + " ".join(f"vss_{block}_ma" for block in BLOCKS), ".endc", ".end"]
-    return (deck_head("ctle op: block currents")
+    return (deck_head("ctle op: block currents", klu=True)
             + front_end_lines(CTLE_IN, CTLE_IN)
             + ac_source_lines() + adc_load_lines()
             + code_lines(PKG_CODE, FC_CODE, LFG_CODE, OS_CODE)
@@ -389,7 +390,7 @@ def afe_op_deck():
             "let pad_voltage_re = real(v(padp)-v(padn))",
             "let pad_voltage_im = imag(v(padp)-v(padn))",
             "print pad_current_re pad_current_im pad_voltage_re pad_voltage_im", ".endc", ".end"]
-    return (deck_head("ctle afe op: supply and common modes")
+    return (deck_head("ctle afe op: supply and common modes", klu=True)
             + afe_lines() + ac_source_lines() + adc_load_lines()
             + code_lines(PKG_CODE, FC_CODE, LFG_CODE, OS_CODE)
             + "\n".join(body) + "\n")

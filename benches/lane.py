@@ -78,9 +78,19 @@ NOMINAL_STEP    = 3e-3
 NOMINAL_GAIN    = 0.93
 
 # Largest time steps of the pulse and lane runs. A run that ngspice aborts for
-# a time step too small is repeated once at the second value.
+# a time step too small is repeated once at the second value, over the whole
+# record.
 PULSE_STEPS  = (5e-12, 2e-12)
 LANE_STEPS   = (3e-12, 1.5e-12)
+
+# A pulse record takes its first FINE_UI after the pulsed bit from a run at the
+# pulse step and the rest from a second run at the first of TAIL_STEPS that
+# ngspice completes. The tail is slow: from 24 UI on, a whole record at 15 ps
+# lies within 0.01 mV of one at 2.5 ps at tt, and one at 12 ps within 0.012 mV
+# at ff_cold, though 2 to 3 mV off in the main lobe. The joined record costs a
+# quarter less than a whole one at 5 ps.
+FINE_UI      = 24
+TAIL_STEPS   = (15e-12, 12e-12)
 
 # Lane run: settling preamble, one PRBS7 period, trailer for the logic's latency
 PREAMBLE     = 32
@@ -182,9 +192,10 @@ def supplies(names):
 
 def deck(title, body, control, standin):
     # As in the ADC bench, a 1 G shunt on every node lets the cold operating
-    # point converge.
+    # point converge. KLU takes a tenth off a transient against ngspice's
+    # default sparse solver, with the same waveforms.
     circuit = "\n".join([title, spice.header_text(), library_text(standin), channel_text(),
-                         adc_timing.support_text(), body, ".option rshunt=1e9"])
+                         adc_timing.support_text(), body, ".option rshunt=1e9 klu"])
     draw = mismatch.control_lines(MISMATCH["include"], circuit) if MISMATCH["include"] else ""
     return "\n".join([circuit, ".control", "set wr_singlescale", "set wr_vecnames",
                       "option numdgt=9", draw + control, ".endc", ".end", ""])
@@ -204,7 +215,8 @@ def run_with_retry(make_deck, controls, folder, name):
             text = (str(error) + (log.read_text() if log.exists() else "")).lower()
             if "timestep too small" not in text or index == len(controls) - 1:
                 raise
-            print(f"{name}: time step too small, repeated with {controls[index + 1].split()[1]} s",
+            largest = controls[index + 1].split()[4]
+            print(f"{name}: time step too small, repeated with a largest step of {largest} s",
                   file=sys.stderr)
     raise BenchError(f"{name}: no control to run")
 
@@ -244,11 +256,25 @@ def pulse_run(codes, polarity, folder, standin, scale=1.0):
             + slices_lines([TRIM_START] * TRIMS))
     name = (f"pulse_{code_tag(codes)}_{'rise' if polarity else 'fall'}"
             + ("" if scale == 1.0 else "_small"))
-    controls = [f"tran {step:g} {stop:g} 0 {step:g}\nwrdata {name}.txt v(adp)-v(adn)"
-                for step in PULSE_STEPS]
-    run_with_retry(lambda control: deck(f"lane model: {name}", body, control, standin),
-                   controls, folder, name)
-    data = load(folder / f"{name}.txt", 2)
+    # Main lobe and tail run as two decks. A second tran in the same ngspice
+    # session ended 37 mV away from the tail of a session of its own at tt.
+    # ngspice aborts a 15 ps tail at some codes at ff_cold, at 0.16 ns in the
+    # channel's delay line, so the tail steps down, and at last runs whole at
+    # the pulse steps.
+    seam = start + FINE_UI * UI
+    make = lambda control: deck(f"lane model: {name}", body, control, standin)
+    fine = [record_control(name, seam, PULSE_STEPS[0])]
+    tail = [record_control(f"{name}_tail", stop, PULSE_STEPS[0], largest)
+            for largest in TAIL_STEPS]
+    if run_with_retry(make, fine + whole_controls(name, stop, PULSE_STEPS[1:]),
+                      folder, name) > 0:
+        data = load(folder / f"{name}.txt", 2)
+    elif run_with_retry(make, tail + whole_controls(f"{name}_tail", stop, PULSE_STEPS),
+                        folder, f"{name}_tail") >= len(tail):
+        data = load(folder / f"{name}_tail.txt", 2)
+    else:
+        data = join_records(load(folder / f"{name}.txt", 2),
+                            load(folder / f"{name}_tail.txt", 2), seam)
     time, voltage = data[:, 0], data[:, 1]
 
     # The channel blocks dc, so the background before the pulse is the steady one
@@ -258,6 +284,35 @@ def pulse_run(codes, polarity, folder, standin, scale=1.0):
     background = float(voltage[before].mean())
     grid = np.arange(0.0, stop - start, TIME_STEP)
     return grid, np.interp(start + grid, time, voltage) - background, background
+
+
+def record_control(file, stop, step, largest=None):
+    """A transient to stop at a largest step, writing the ADC input to file.txt."""
+    return (f"tran {step:g} {stop:g} 0 {largest or step:g}\n"
+            f"wrdata {file}.txt v(adp)-v(adn)")
+
+
+def whole_controls(file, stop, steps):
+    """Whole records, one control a step."""
+    return [record_control(file, stop, step) for step in steps]
+
+
+def join_records(fine, coarse, seam):
+    """Rows of fine before seam, then rows of coarse from seam on.
+
+    Both are (time, value) rows of one circuit from time 0; fine must reach the
+    seam and coarse run past it.
+    """
+    fine = np.asarray(fine, dtype=float)
+    coarse = np.asarray(coarse, dtype=float)
+    for label, rows in (("fine", fine), ("coarse", coarse)):
+        if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] < 2:
+            raise BenchError(f"{label} record: expected rows of time and value, got {rows.shape}")
+        if np.any(np.diff(rows[:, 0]) <= 0):
+            raise BenchError(f"{label} record: time does not rise")
+    if fine[-1, 0] < seam * (1 - 1e-9) or coarse[-1, 0] <= seam or fine[0, 0] > 0 or coarse[0, 0] > 0:
+        raise BenchError(f"records to join at {seam:.4g} s do not span it")
+    return np.vstack([fine[fine[:, 0] < seam], coarse[coarse[:, 0] >= seam]])
 
 
 def simulate_pulses(code_sets, folder, standin):
@@ -288,21 +343,29 @@ def static_run(codes, folder, standin, name="static"):
             + slices_lines([TRIM_START] * TRIMS))
     taps = "\n".join(f"let tap{k} = v(refp{k})-v(refn{k})" for k in range(7))
     prints = " ".join(f"tap{k}" for k in range(7))
-    control = (".options sparse\n"
-               "op\n"
+    control = ("op\n"
                f"{taps}\n"
                "let adc_offset = v(adp)-v(adn)\n"
                "let adc_common = (v(adp)+v(adn))/2\n"
                "let ladder_mid = (v(refp3)+v(refn3))/2\n"
                f"print {prints} adc_offset adc_common ladder_mid\n"
+               f"wrdata {name}_op.txt all\n"
                "ac dec 20 10e6 20e9\n"
                "let gain = mag((v(adp)-v(adn))/(v(padp)-v(padn)))\n"
-               f"wrdata {name}_gain.txt gain\n"
+               f"wrdata {name}_gain.txt gain")
+    (folder / f"{name}_op.txt").unlink(missing_ok=True)
+    log = spice.run(deck("lane model: taps, offset and gain", body, control, standin),
+                    folder, name)
+
+    # ngspice has no noise analysis under KLU, and under the sparse solver the
+    # operating point at the start codes took 28 s of gmin and source stepping.
+    # Started from the first deck's operating point, it converges at once.
+    control = (".options sparse\n"
                "noise v(adp,adn) Vinj dec 20 10e6 20e9\n"
                "setplot noise1\n"
                f"wrdata {name}_noise.txt onoise_spectrum")
-    log = spice.run(deck("lane model: taps, offset and noise gain", body, control, standin),
-                    folder, name)
+    spice.run(deck("lane model: noise", body + nodeset_lines(folder / f"{name}_op.txt"),
+                   control, standin), folder, f"{name}_noise")
     names = [f"tap{k}" for k in range(7)] + ["adc_offset", "adc_common", "ladder_mid"]
     values = spice.require(spice.measures(log), names, name)
     gain = load(folder / f"{name}_gain.txt", 2)
@@ -310,6 +373,27 @@ def static_run(codes, folder, standin, name="static"):
     return {"taps": np.array(values[:7]), "offset": values[7], "common": values[8],
             "ladder_mid": values[9],
             "noise_gain": noise_gain(gain[:, 0], gain[:, 1], noise[:, 0], noise[:, 1])}
+
+
+def nodeset_lines(path):
+    """A .nodeset line for every node voltage of an operating point's wrdata file.
+
+    Branch currents and device-internal nodes, whose names hold '#', are left out.
+    """
+    if not Path(path).exists():
+        raise BenchError(f"missing operating point {path}")
+    lines = Path(path).read_text().splitlines()
+    if len(lines) != 2 or len(lines[0].split()) != len(lines[1].split()):
+        raise BenchError(f"{path}: expected one row of values under their names")
+    try:
+        values = [float(value) for value in lines[1].split()]
+    except ValueError:
+        raise BenchError(f"{path}: a value is not a number") from None
+    nodes = [f".nodeset v({node})={value:.9g}"
+             for node, value in zip(lines[0].split(), values) if "#" not in node]
+    if not nodes:
+        raise BenchError(f"{path}: no node voltages")
+    return "\n".join(nodes) + "\n"
 
 
 def offset_run(codes, folder, standin):
@@ -623,7 +707,11 @@ def lane_run(state, folder, standin):
             + "Xdes1  ckd1 vdd_load 0  bench_clock_load\n"
             + "".join(f"Xl{name}{kind}{k}  {name}_{kind}{k} vdd_load 0  bench_gate_load\n"
                       for name in ("s0", "s1") for kind in ("q", "qb") for k in range(7))
-            + slices_lines(state["codes"]["trim"], ("ckc0", "ckc1")))
+            + slices_lines(state["codes"]["trim"], ("ckc0", "ckc1"))
+            # Looser absolute tolerances than ngspice's defaults save a tenth of
+            # the Newton iterations. At tt every captured code stayed and the ADC
+            # input at the decisions moved by 0.012 mV.
+            + ".option vntol=1e-5 abstol=1e-10\n")
     supplies_measured = ("afe", "s0", "s1", "c0", "c1")
     outputs = (["v(adp)-v(adn)"]
                + [f"v(s0_q{k})" for k in range(7)] + [f"v(s1_q{k})" for k in range(7)]

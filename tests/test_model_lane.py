@@ -68,3 +68,113 @@ def test_capture_fails_on_an_output_between_levels():
     waves, state = waves_for([0, 7, 3, 4, 6, 1], middle=True)
     with pytest.raises(lane.BenchError):
         lane.capture(waves, state, 0.7)
+
+
+# ------------------------------------------------------------------------------
+# Joined pulse records
+# ------------------------------------------------------------------------------
+
+def rows(times, offset):
+    times = np.asarray(times, dtype=float)
+    return np.column_stack([times, times * 1e12 + offset])
+
+
+def test_join_takes_fine_rows_before_the_seam_and_coarse_rows_after():
+    fine = rows(np.arange(0, 31) * 1e-12, 0.0)
+    coarse = rows(np.arange(0, 101, 5) * 1e-12, 100.0)
+    joined = lane.join_records(fine, coarse, 30e-12)
+    assert np.allclose(joined[:, 0], np.r_[np.arange(0, 30), np.arange(30, 101, 5)] * 1e-12)
+    assert np.all(joined[joined[:, 0] < 30e-12, 1] < 50)
+    assert np.all(joined[joined[:, 0] >= 30e-12, 1] > 50)
+    assert joined[30, 1] == pytest.approx(130.0)
+
+
+def test_join_refuses_records_in_the_wrong_order():
+    fine = rows(np.arange(0, 31) * 1e-12, 0.0)
+    coarse = rows(np.arange(0, 101, 5) * 1e-12, 100.0)
+    with pytest.raises(lane.BenchError):
+        lane.join_records(coarse[:4], fine, 30e-12)
+    with pytest.raises(lane.BenchError):
+        lane.join_records(fine, coarse[:6], 30e-12)
+
+
+def test_join_refuses_a_short_or_garbled_record():
+    fine = rows(np.arange(0, 31) * 1e-12, 0.0)
+    coarse = rows(np.arange(0, 101, 5) * 1e-12, 100.0)
+    with pytest.raises(lane.BenchError):
+        lane.join_records(fine[:20], coarse, 30e-12)
+    with pytest.raises(lane.BenchError):
+        lane.join_records(fine[:, :1], coarse, 30e-12)
+    with pytest.raises(lane.BenchError):
+        lane.join_records(fine[::-1], coarse, 30e-12)
+
+
+# ------------------------------------------------------------------------------
+# Nodesets from an operating point
+# ------------------------------------------------------------------------------
+
+def test_nodesets_take_node_voltages_and_leave_branches_out(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(" adp  vdd#branch  xafe.vcm  n.xs0.xc3.nqp1#t\n"
+                    " 0.479  -1.5e-3  0.61  0.2\n")
+    assert lane.nodeset_lines(path).splitlines() == [".nodeset v(adp)=0.479",
+                                                    ".nodeset v(xafe.vcm)=0.61"]
+
+
+def test_nodesets_keep_each_value_with_its_own_node(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(" b  a\n 0.2  0.7\n")
+    assert lane.nodeset_lines(path).splitlines() == [".nodeset v(b)=0.2", ".nodeset v(a)=0.7"]
+
+
+def test_nodesets_refuse_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(lane.BenchError):
+        lane.nodeset_lines(tmp_path / "absent.txt")
+    path = tmp_path / "op.txt"
+    for text in (" adp  adn\n 0.479\n", " adp\n 0.479\n 0.480\n", " adp\n high\n",
+                 " vdd#branch\n 1e-3\n"):
+        path.write_text(text)
+        with pytest.raises(lane.BenchError):
+            lane.nodeset_lines(path)
+
+
+def test_an_aborted_tail_runs_the_whole_record_at_the_pulse_step(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(text, folder, name):
+        control = text.split(".control")[1].splitlines()
+        tran = next(line for line in control if line.startswith("tran "))
+        calls.append((name, tran.split()[4]))
+        if name.endswith("_tail") and float(tran.split()[4]) > 5e-12:
+            raise lane.spice.SimulationError(f"{name}: timestep too small")
+        times = np.arange(0, float(tran.split()[2]) + 1e-15, 5e-12)
+        output = next(line for line in control if line.startswith("wrdata")).split()[1]
+        np.savetxt(tmp_path / output, np.column_stack([times, np.zeros_like(times)]),
+                   header="time v", comments="")
+        return ""
+
+    monkeypatch.setattr(lane.spice, "run", fake_run)
+    lane.pulse_run(dict(lane.START), 1, tmp_path, None)
+    assert calls == [("pulse_pk0_lf8_rise", "5e-12"), ("pulse_pk0_lf8_rise_tail", "1.5e-11"),
+                     ("pulse_pk0_lf8_rise_tail", "1.2e-11"), ("pulse_pk0_lf8_rise_tail", "5e-12")]
+
+
+def test_a_tail_at_the_second_step_is_joined(tmp_path, monkeypatch):
+    def fake_run(text, folder, name):
+        control = text.split(".control")[1].splitlines()
+        tran = next(line for line in control if line.startswith("tran "))
+        largest = float(tran.split()[4])
+        if name.endswith("_tail") and largest > 12.5e-12:
+            raise lane.spice.SimulationError(f"{name}: timestep too small")
+        times = np.arange(0, float(tran.split()[2]) + 1e-15, 5e-12)
+        level = 1.0 if name.endswith("_tail") else 0.0
+        output = next(line for line in control if line.startswith("wrdata")).split()[1]
+        np.savetxt(tmp_path / output, np.column_stack([times, np.full_like(times, level)]),
+                   header="time v", comments="")
+        return ""
+
+    monkeypatch.setattr(lane.spice, "run", fake_run)
+    grid, rise, _ = lane.pulse_run(dict(lane.START), 1, tmp_path, None)
+    seam = lane.FINE_UI * lane.UI
+    assert np.all(rise[grid < seam - 10e-12] == 0.0)
+    assert np.all(rise[grid > seam + 5e-12] == 1.0)

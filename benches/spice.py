@@ -56,19 +56,40 @@ def corner_table():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
+CORNER_KEYS = ("process", "vdd", "temp", "rfac", "cfac", "cwire")
+
+
 def current_corner(default="tt"):
-    """The corner signoff set, or the named default when run by hand."""
+    """The corner signoff set, or the named default when run by hand.
+
+    SIGNOFF_PROCESS, _VDD, _TEMP, _RFAC, _CFAC and _CWIRE override the named
+    corner's values. A name outside the locked table (a crossed corner) is
+    taken only with all six given.
+    """
     name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or default
-    corner = dict(corner_table()[name])
+    given = {key: os.environ.get("SIGNOFF_" + key.upper()) for key in CORNER_KEYS}
+    table = corner_table()
+    if name in table:
+        corner = dict(table[name])
+    else:
+        missing = [f"SIGNOFF_{key.upper()}" for key in CORNER_KEYS if not given[key]]
+        if missing:
+            raise KeyError(f"corner {name} is not in {LIMITS_FILE.name} and "
+                           f"{', '.join(missing)} not set")
+        corner = {"name": name, "params": {}}
     params = dict(corner.get("params", {}))
     for key in ("rfac", "cfac", "cwire"):
-        value = os.environ.get("SIGNOFF_" + key.upper())
-        if value:
-            params[key] = float(value)
-    if os.environ.get("SIGNOFF_VDD"):
-        corner["vdd"] = float(os.environ["SIGNOFF_VDD"])
-    if os.environ.get("SIGNOFF_TEMP"):
-        corner["temp"] = float(os.environ["SIGNOFF_TEMP"])
+        if given[key]:
+            params[key] = float(given[key])
+    if given["process"]:
+        if given["process"] not in MODEL_FILES:
+            raise KeyError(f"SIGNOFF_PROCESS {given['process']} is none of "
+                           f"{', '.join(MODEL_FILES)}")
+        corner["process"] = given["process"]
+    if given["vdd"]:
+        corner["vdd"] = float(given["vdd"])
+    if given["temp"]:
+        corner["temp"] = float(given["temp"])
     corner["params"] = params
     return corner
 

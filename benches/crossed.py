@@ -95,8 +95,8 @@ class Bench:
     about:   str
 
 
-# Cheapest first. The model stage runs whole: lane.py has no option that
-# leaves out the long run.
+# Cheapest first. The model stage runs whole, long run included, because
+# its million bits cost under a CPU second against ten minutes of simulation.
 BENCHES = [
     Bench("adc_timing", ("python3", "-m", "benches.adc_timing"),
           "clock path, bench edge to decision instant"),
@@ -150,8 +150,8 @@ BUDGETS = [
     Limit("comparator.cmp_decision_ps", None, 60, "1 mV decision (architecture 4)", row=False),
     Limit("comparator.trim_step_max_mv", None, 6, "largest trim gap (architecture 4)", row=False),
     Limit("comparator.cal_failures", None, 0, "cal decisions against the trim map", row=False),
-    Limit("model.level_mv", 110, 130, "outer level held by the AGC (architecture 4)", row=False),
     Limit("model.noise_gain", None, 1.5, "front-end noise gain (architecture 4)", row=False),
+    Limit("model.tail_mv", None, 35, "tail T at 1e-12 (architecture 4)", row=False),
     Limit("model.common_mode_v", *CM_RANGE, "comparator common mode (architecture 4)", row=False),
     Limit("model.ladder_mid_v", *CM_RANGE, "comparator common mode (architecture 4)", row=False),
     Limit("model.lf_gain", 2, 13, "lf_gain null two codes inside the range (architecture 6)",
@@ -364,7 +364,8 @@ def write_table(results, limits, path=TABLE_FILE, crossings=CROSSINGS, benches=B
                   f"Figures of {bench.about} ({' '.join(bench.command)}). A limit comes "
                   "from a row of the sign-off configuration or a budget of the architecture; "
                   "a miss is marked beside its value."
-                  + (" The locked corners alike are shown last, from the sign-off run."
+                  + (" The locked corners alike are shown last, from the sign-off run, "
+                     "so that a miss already there is told from one the crossing brings."
                      if bases else ""), "",
                   "| figure | limit | from | " + " | ".join(c.name for c in crossings)
                   + "".join(f" | {corner} (locked)" for corner in bases) + " |",
@@ -385,7 +386,10 @@ def write_table(results, limits, path=TABLE_FILE, crossings=CROSSINGS, benches=B
                     marks = ["failed"]
                 cells.append(" ".join([value_text(value)] + marks).strip())
             for corner in bases:
-                cells.append(value_text(reference[(bench.name, corner)].get(name)))
+                value = reference[(bench.name, corner)].get(name)
+                marks = [judge(limit, value, corner) for limit in held] if value is not None else []
+                marks = [mark for mark in marks if mark != "met"]
+                cells.append(" ".join([value_text(value)] + marks).strip())
             lines.append(f"| {name} | {limit_text} | {source} | " + " | ".join(cells) + " |")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -289,3 +289,33 @@ def test_wireload_table_marks_a_doubled_miss(tmp_path, monkeypatch):
                                 "no sign-off report", path) == 1
     assert "| peak_boost_db | >= 6 | ss_hot | 6.74 | 5.9 miss | -0.84 (-12.5 %) |" in \
         path.read_text()
+
+
+def test_locked_corners_shown_beside_the_crossings(tmp_path):
+    log = tmp_path / "spec" / "ctle" / "ss_hot" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("# corner ss_hot\npeak_boost_db = 6.74082\ncpu_s = 316.2\n")
+    bench = crossed.Bench("ctle", ("python3", "-m", "benches.ctle"), "front end")
+    crossing = crossed.crossing_named("ss_hot_lv_rlow")
+    reference = crossed.reference_figures(tmp_path / "report.json", [bench], [crossing])
+    assert reference == {("ctle", "ss_hot"): {"peak_boost_db": 6.74082, "cpu_s": 316.2}}
+    limits = [crossed.Limit("ctle.peak_boost_db", 6, None, "peaking_boost")]
+    results = {("ctle", crossing.name): {"returncode": 0, "error": "", "cpu_s": 300.0,
+                                         "figures": {"peak_boost_db": 6.1}}}
+    path = tmp_path / "table.md"
+    crossed.write_table(results, limits, path, [crossing], [bench], reference)
+    text = path.read_text()
+    assert "| ss_hot_lv_rlow | ss_hot (locked) |" in text
+    assert "| peak_boost_db | >= 6 | peaking_boost | 6.1 | 6.741 |" in text
+
+
+def test_a_miss_at_the_locked_corner_is_marked_too(tmp_path):
+    bench = crossed.Bench("model", ("python3", "-m", "benches.lane"), "model")
+    crossing = crossed.crossing_named("ss_cold_hv_rlow")
+    limits = [crossed.Limit("model.noise_gain", None, 1.5, "noise gain", row=False)]
+    results = {("model", crossing.name): {"returncode": 0, "error": "", "cpu_s": 1.0,
+                                          "figures": {"noise_gain": 1.25}}}
+    reference = {("model", "ss_cold"): {"noise_gain": 2.5}}
+    path = tmp_path / "table.md"
+    crossed.write_table(results, limits, path, [crossing], [bench], reference)
+    assert "| noise_gain | <= 1.5 | noise gain | 1.25 | 2.5 miss |" in path.read_text()

@@ -100,12 +100,14 @@ class Bench:
 BENCHES = [
     Bench("adc_timing", ("python3", "-m", "benches.adc_timing"),
           "clock path, bench edge to decision instant"),
-    Bench("comparator", ("python3", "-m", "benches.comparator"),
-          "comparator and clock buffer, ideal sources"),
+    Bench("kickback",   ("python3", "-m", "benches.kickback"),
+          "ladder taps kicked by both clocked slices"),
     Bench("ctle",       ("python3", "-m", "benches.ctle"),
           "front end: gain, boost, compression, supply, common mode"),
     Bench("model",      ("python3", "-m", "benches.lane", "--stage", "model"),
           "model stage: block simulations, training, eye, long run"),
+    Bench("comparator", ("python3", "-m", "benches.comparator"),
+          "comparator and clock buffer, ideal sources"),
 ]
 
 
@@ -150,6 +152,10 @@ BUDGETS = [
     Limit("comparator.cmp_decision_ps", None, 60, "1 mV decision (architecture 4)", row=False),
     Limit("comparator.trim_step_max_mv", None, 6, "largest trim gap (architecture 4)", row=False),
     Limit("comparator.cal_failures", None, 0, "cal decisions against the trim map", row=False),
+    Limit("kickback.kickback_mission_mv", None, 2, "kickback at the decision (architecture 4)",
+          row=False),
+    Limit("kickback.kickback_cal_mv", None, 2, "kickback at the decision (architecture 4)",
+          row=False),
     Limit("model.noise_gain", None, 1.5, "front-end noise gain (architecture 4)", row=False),
     Limit("model.tail_mv", None, 35, "tail T at 1e-12 (architecture 4)", row=False),
     Limit("model.common_mode_v", *CM_RANGE, "comparator common mode (architecture 4)", row=False),

@@ -57,8 +57,9 @@ LF_ANCHOR  = 15
 # record rule of the model on a pulse at a tenth of the bench amplitude. The
 # low-pass filter's corner of 42 to 52 MHz at fc 3 decays by 25 to 30 UI a
 # neper, and 60 UI left sums of -0.13 to -0.18 mV at tt, ss_cold and ff_cold.
+# 100 UI left -0.105 mV at the crossed corner of ss devices, 0.735 V, -20 C.
 PULSE_LEAD   = 4
-PULSE_TAIL   = 100
+PULSE_TAIL   = 120
 SMALL_SCALE  = 0.1
 TIME_STEP    = 1e-12        # record step of the pulses
 

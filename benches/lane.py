@@ -2,7 +2,7 @@
 # lane.py : model and transistor lane benches
 # ==============================================================================
 # Run from the project root as python3 -m benches.lane --stage model|lane
-# [--standin [CELL,...]] [--save-plant FILE].
+# [--standin [CELL,...]] [--save-plant FILE] [--skip-long-run].
 
 import argparse
 import json
@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import adc_timing, comparator, spice
+from benches import adc_timing, comparator, mismatch, spice
 from channel.netlist import channel_text
 from channel.transmitter import UI, transmitter_lines
 from model.bits import align, write_capture
@@ -94,6 +94,10 @@ CLOCK_R      = 50
 # The stand-in comparator samples about 7 ps after its bench clock edge, and the
 # ADC bench's timing function serves the transistor cells only.
 STANDIN_CLOCK_PATH = 7e-12
+
+# The lane seed's mismatch include, once the bench has drawn it; every deck of
+# the model and lane stages then carries it.
+MISMATCH = {"include": None}
 
 
 class BenchError(RuntimeError):
@@ -180,10 +184,11 @@ def supplies(names):
 def deck(title, body, control, standin):
     # As in the ADC bench, a 1 G shunt on every node lets the cold operating
     # point converge.
-    return "\n".join([title, spice.header_text(), library_text(standin), channel_text(),
-                      adc_timing.support_text(), body, ".option rshunt=1e9",
-                      ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-                      control, ".endc", ".end", ""])
+    circuit = "\n".join([title, spice.header_text(), library_text(standin), channel_text(),
+                         adc_timing.support_text(), body, ".option rshunt=1e9"])
+    draw = mismatch.control_lines(MISMATCH["include"], circuit) if MISMATCH["include"] else ""
+    return "\n".join([circuit, ".control", "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=9", draw + control, ".endc", ".end", ""])
 
 
 def run_with_retry(make_deck, controls, folder, name):
@@ -755,6 +760,8 @@ def main():
                         help="stand-ins for every cell, or for a comma-separated list")
     parser.add_argument("--save-plant", metavar="FILE",
                         help="also write the corner's plant for the logic bench")
+    parser.add_argument("--skip-long-run", action="store_true",
+                        help="model stage without the long run, for the eye and training rows")
     args = parser.parse_args()
     standin = args.standin
     if standin not in (None, "all"):
@@ -766,7 +773,8 @@ def main():
     corner = spice.current_corner()
     folder = spice.work_dir(f"lane_{args.stage}_{corner['name']}" + ("_standin" if standin else ""))
     try:
-        figures, state = model_stage(folder, standin, long=args.stage == "model",
+        figures, state = model_stage(folder, standin,
+                                     long=args.stage == "model" and not args.skip_long_run,
                                      plant_path=args.save_plant)
         figures["model_cpu_s"] = spice.cpu_seconds()
         report(figures)

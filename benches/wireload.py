@@ -272,16 +272,23 @@ def main(argv=None):
         report, note = load_report(args.report)
         limits = crossed.row_limits(rows)
 
+        # The estimate takes each run's CPU from the report even when the
+        # report is stale, and counts it twice where the 0.15 fF run is needed.
         if args.action == "plan":
             total = 0.0
+            unknown = 0
             for bench, corner in runs:
-                base = baseline(bench["name"], corner, args.report, report)
-                cpu = base and base["cpu_s"]
-                total += cpu or 0.0
-                print(f"{bench['name']:8s} {corner:8s} {value(cpu) or 'unknown':>8s} CPU s at 0.15 fF")
+                needed = baseline(bench["name"], corner, args.report, report) is None
+                printed = report_figures(args.report, bench["name"], corner) \
+                    if Path(args.report).exists() else None
+                cpu = run_cpu(printed) if printed else None
+                unknown += cpu is None
+                total += (cpu or 0.0) * (2 if needed else 1)
+                print(f"{bench['name']:8s} {corner:8s} {value(cpu) or 'unknown':>8s} CPU s a run"
+                      + (", 0.15 fF run needed" if needed else ""))
             print(f"runs = {len(runs)}")
             print(f"cpu_estimate_s = {total:.0f}")
-            print(f"# from the {note}; a run without a 0.15 fF figure counts nothing")
+            print(f"# {note}; {unknown} runs of unknown CPU count nothing")
             return 0
 
         if args.action == "run":

@@ -226,10 +226,13 @@ def test_plan_leaves_out_benches_without_corners():
         wireload.plan(benches[:1], rows, CORNERS)
 
 
-def test_real_plan_runs_ctle_at_the_slow_corners():
+def test_real_plan_runs_ctle_at_its_rows_corners():
     benches, rows = crossed.load_config()
     runs = wireload.plan(benches, rows, CORNERS)
-    assert [corner for bench, corner in runs if bench["name"] == "ctle"] == ["ss_hot", "ss_cold"]
+    named = {corner for row in rows if row["figure"].startswith("ctle.")
+             for corner in row.get("corners", CORNERS)}
+    ctle = [corner for bench, corner in runs if bench["name"] == "ctle"]
+    assert {"ss_hot", "ss_cold"} <= set(ctle) and set(ctle) == named
     assert [corner for bench, corner in runs if bench["name"] == "model"] == CORNERS
     assert not [bench for bench, _ in runs if bench["name"] in ("channel", "logic", "reset")]
 

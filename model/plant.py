@@ -62,6 +62,31 @@ def array(table, key, where, length):
     return result
 
 
+def transfer_table(values):
+    """Threshold against trim code of each comparator, 14 x 64.
+
+    A plant gives one transfer of 64 values that every comparator shares, or
+    one for each of the 14 comparators.
+    """
+    where = "comparators.transfer"
+    count = SLICES * COMPARATORS
+    if not isinstance(values, list) or not values:
+        raise PlantError(f"{where}: not a list")
+    if all(isinstance(row, list) for row in values):
+        if len(values) != count or any(len(row) != TRIM_CODES for row in values):
+            raise PlantError(f"{where}: expected {TRIM_CODES} values or {count} lists of "
+                             f"{TRIM_CODES}")
+    elif any(isinstance(row, list) for row in values) or len(values) != TRIM_CODES:
+        raise PlantError(f"{where}: expected {TRIM_CODES} values or {count} lists of {TRIM_CODES}")
+    try:
+        table = np.array(values, dtype=float)
+    except (TypeError, ValueError):
+        raise PlantError(f"{where}: not every value is a number") from None
+    if not np.all(np.isfinite(table)):
+        raise PlantError(f"{where}: not every value is a number")
+    return table if table.ndim == 2 else np.tile(table, (count, 1))
+
+
 def check_code(name, value):
     low, high = CODE_RANGES[name]
     if not low <= value <= high:
@@ -130,7 +155,7 @@ class Plant:
         self.taps = array(comparators, "taps", "comparators", COMPARATORS)
         self.thresholds = array(comparators, "thresholds", "comparators", SLICES * COMPARATORS)
         self.trim_code = code(comparators, "code", "comparators", CODE_RANGES["trim"])
-        self.transfer = array(comparators, "transfer", "comparators", TRIM_CODES)
+        self.transfer = transfer_table(comparators["transfer"])
         self.mission_error = array(comparators, "mission_error", "comparators",
                                    SLICES * COMPARATORS)
 
@@ -164,7 +189,9 @@ class Plant:
             raise PlantError(f"expected {SLICES * COMPARATORS} trim codes")
         if np.any((trim < 0) | (trim >= TRIM_CODES)):
             raise PlantError("trim code outside 0..63")
-        thresholds = self.thresholds + self.transfer[trim] - self.transfer[self.trim_code]
+        rows = np.arange(SLICES * COMPARATORS)
+        thresholds = (self.thresholds + self.transfer[rows, trim]
+                      - self.transfer[rows, self.trim_code])
         return thresholds + self.mission_error if mission else thresholds
 
     # --------------------------------------------------------------------------
@@ -189,9 +216,15 @@ class Plant:
                        "lf_gain": self.offset_lf_gain, "per_offset_code": self.per_offset_code,
                        "per_lf_gain": self.offset_per_lf_gain},
             "comparators": {"taps": self.taps.tolist(), "thresholds": self.thresholds.tolist(),
-                            "code": self.trim_code, "transfer": self.transfer.tolist(),
+                            "code": self.trim_code, "transfer": self.transfer_list(),
                             "mission_error": self.mission_error.tolist()},
         }
+
+    def transfer_list(self):
+        """One list of 64 when every comparator shares the transfer, else 14 of them."""
+        if np.all(self.transfer == self.transfer[0]):
+            return self.transfer[0].tolist()
+        return self.transfer.tolist()
 
     def save(self, path):
         Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")

@@ -204,3 +204,85 @@ def test_garbled_file_fails(tmp_path):
     broken["cursors"]["index"] = [0, 2]
     with pytest.raises(PlantError, match="index"):
         Plant(broken)
+
+
+# ------------------------------------------------------------------------------
+# One transfer for each comparator
+# ------------------------------------------------------------------------------
+
+def own_transfers():
+    """Comparator j steps 0.003 + 0.0001 j a code, and comparator 9 falls by 0.004 at code 40."""
+    rows = [[(0.003 + 0.0001 * j) * (t - 32) for t in range(64)] for j in range(14)]
+    rows[9] = [value - (0.004 if t >= 40 else 0.0) for t, value in enumerate(rows[9])]
+    return rows
+
+
+def test_each_comparator_follows_its_own_transfer():
+    plant = Plant(table(comparators__transfer=own_transfers()))
+    trims = [32 + j for j in range(14)]
+    thresholds = plant.comparator_thresholds(trims, mission=False)
+    expected = np.array(NOMINAL + NOMINAL) + np.array(
+        [(0.003 + 0.0001 * j) * j for j in range(14)])
+    expected[9] -= 0.004
+    assert thresholds == pytest.approx(expected, abs=1e-12)
+
+    # swapping two comparators' rows moves both thresholds
+    swapped = own_transfers()
+    swapped[2], swapped[12] = swapped[12], swapped[2]
+    moved = Plant(table(comparators__transfer=swapped)).comparator_thresholds(trims, mission=False)
+    assert moved[2] != pytest.approx(thresholds[2])
+    assert moved[12] != pytest.approx(thresholds[12])
+
+
+def test_shared_and_own_transfers_agree_when_equal():
+    shared = Plant(table())
+    own = Plant(table(comparators__transfer=[[0.003 * (t - 32) for t in range(64)]] * 14))
+    trims = [5, 63, 0, 31, 32, 33, 17, 48, 2, 61, 40, 9, 26, 55]
+    assert own.comparator_thresholds(trims) == pytest.approx(shared.comparator_thresholds(trims))
+
+
+def test_cal_follows_a_comparators_own_transfer():
+    # comparator 9 sits 10.5 mV above its tap at code 32 and alone steps 6 mV a
+    # code, so it crosses at code 30, where the shared step would cross at 28
+    thresholds = NOMINAL + NOMINAL
+    thresholds[9] += 0.0105
+    rows = [[0.003 * (t - 32) for t in range(64)] for _ in range(14)]
+    rows[9] = [0.006 * (t - 32) for t in range(64)]
+    run = PlantRun(Plant(table(comparators__transfer=rows, comparators__thresholds=thresholds)),
+                   seed=1)
+    decided = [int(run.word(2, 8, 32, [trim] * 14, cal_en=1)[1, 2]) for trim in range(64)]
+    assert decided == [1] * 31 + [0] * 33
+
+
+def test_transfer_shape_round_trips(tmp_path):
+    for transfer in ([0.003 * (t - 32) for t in range(64)], own_transfers()):
+        plant = Plant(table(comparators__transfer=transfer))
+        path = tmp_path / "plant.json"
+        plant.save(path)
+        assert np.allclose(json.loads(path.read_text())["comparators"]["transfer"], transfer)
+        assert np.array_equal(Plant.load(path).transfer, plant.transfer)
+
+
+@pytest.mark.parametrize("transfer", [
+    [[0.0] * 64] * 13,
+    [[0.0] * 64] * 13 + [[0.0] * 63],
+    [[0.0] * 64] * 13 + [0.0],
+    [[0.0] * 64] * 13 + [["a"] * 64],
+    [[0.0] * 64] * 13 + [[float("nan")] * 64],
+    [],
+    "flat",
+])
+def test_garbled_transfer_table_fails(transfer):
+    with pytest.raises(PlantError, match="transfer"):
+        Plant(table(comparators__transfer=transfer))
+
+
+def test_stored_logic_plants_still_load():
+    from pathlib import Path
+    stored = sorted(Path(__file__).parent.glob("cases/logic/*.json"))
+    assert stored
+    for path in stored:
+        plant = Plant.load(path)
+        assert plant.transfer.shape == (14, 64)
+        assert np.allclose(json.loads(path.read_text())["comparators"]["transfer"],
+                           plant.to_dict()["comparators"]["transfer"])

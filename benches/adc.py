@@ -1,0 +1,946 @@
+# ==============================================================================
+# adc.py : ADC thresholds and trim over fixed mismatch seeds
+# ==============================================================================
+# Run as python3 -m benches.adc [--corner NAME] [--seeds N] from the project root.
+#
+# Definitions (schematic, every device with its seed's delvtrand):
+#   tap          refp[k] - refn[k] of the real ladder, simulated, at the bench
+#                clock edge of the sampling slice.
+#   threshold    ADC input (adp - adn at the same instant) where a decision
+#                flips, mission mode, kickback of both slices included; found
+#                by bisection inside a bracket whose edges must both be
+#                crossed by a decision.
+#   error        threshold - tap at the trimmed code (offset_trimmed_mv, the
+#                worst magnitude over seeds and comparators).
+#   decision error  (threshold - threshold of comparator 3 of the same slice)
+#                - (tap - tap 3), the error as the codes see it
+#                (decision_error_mv).
+#   raw error    the error at code 32, derived from the trimmed code through
+#                the corner's transfer (offset_raw_mv).
+#   trim gap     threshold at the upper candidate code less the one at the
+#                lower (trim_gap_mv, the largest seen).
+
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from benches import adc_timing as timing
+from benches import comparator, mismatch, spice
+
+CELLS         = ["ctle_sum", "bias", "adc_ladder", "adc_cmp", "clk_buf"]
+SLICES        = 2
+COMPARATORS   = 7
+TRIMS         = SLICES * COMPARATORS
+CODES         = 64
+START_CODE    = 32
+SAR_STEPS     = 6
+REFERENCE     = 3                 # comparator k = 3, the zero threshold
+ORDER         = [3, 2, 4, 1, 5, 0, 6]   # mission searches, from the middle tap out
+SEEDS         = 10
+JOBS          = 2                 # ngspice runs at once, one thread each
+
+PERIOD        = timing.PERIOD     # 4 GHz phase clock
+EDGE          = timing.EDGE
+FIRST_EDGE    = timing.FIRST_EDGE
+SOURCE_OHMS   = timing.SOURCE_OHMS
+MAX_STEP      = 1e-12
+IREF          = 20e-6
+OFFSET_CODE   = 32                # summer's offset DAC at mid-scale
+SUM_DROP      = 0.2               # V, summing-node drop that the two paths' current sets
+SUM_OHMS      = 155               # summing load, times rfac
+
+# The input and the trim codes of a slice change this long before the slice's
+# bench clock edge, 55 ps after the other slice's edge: late enough for the
+# other slice's decision to have regenerated, early enough for the summer's
+# output (two poles, about 3 and 15 ps) to settle within 1 % of a step. The
+# input and the taps are read a little after the bench edge, before clk_buf's
+# output moves and kicks them.
+SETUP         = 70e-12
+READ_DELAY    = 10e-12
+
+# First brackets (V) about the tap: the lower candidate code sits below the
+# tap in cal by up to a trim gap, and mission mode moves it either way; the
+# upper candidate lies above the lower by about a trim step. Either bracket
+# opens up to LIMIT about the tap when a threshold lies outside it.
+BELOW         = 10e-3
+ABOVE         = 6e-3
+GAP           = 7e-3
+LIMIT         = 0.25
+# A comparator remembers its last decision by 0.1 to 0.2 mV and the input is
+# read 25 ps before the decision instant, so decisions may contradict a
+# bracket by a few tenths of a mV; the search then closes on that edge.
+RESOLUTION    = 1.0e-3            # bracket width where a search stops
+MAX_DECISIONS = 24                # a search that has not converged by then fails
+NON_MONOTONIC = 0.6e-3            # V, decisions contradicting a bracket by more fail
+
+# Input drive: differential current into the summing nodes, calibrated on the
+# fly from the measured ADC input; these levels run during the trim, when the
+# comparators' signal inputs are on their taps.
+CURRENT_GUESS = -400.0            # V/A, ADC input per differential current
+CAL_CURRENTS  = tuple(current * 1e-3 for current in
+                      (0.40, 0.32, 0.24, 0.16, 0.08, 0.0, -0.08, -0.16, -0.24, -0.32, -0.40))
+FIT_WINDOW    = 0.06              # V, points nearer than this to a level fit it
+FIT_POINTS    = 8                 # the latest of them
+CURRENT_LIMIT = 1.0e-3
+
+# Corner transfer for the raw error: seven comparators on one clock buffer at
+# the codes that set each bit alone, searched from +-40 mV about the nominal
+# step of 3 mV a code.
+BIT_SPAN        = 0.3             # first bracket of a bit step, part of the corner's weight
+BIT_SPAN_MIN    = 3e-3
+TRANSFER_CODES  = [0, 1, 2, 4, 8, 16, 32]
+TRANSFER_SPAN   = 0.040
+TRANSFER_ROUNDS = 4
+NOMINAL_STEP    = 3e-3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Trim rule of the logic (rx_search)
+# ------------------------------------------------------------------------------
+
+class TrimSearch:
+    """Successive approximation of one trim code, as rx_search runs it.
+
+    A vote of 1 (the comparator decided 1 in cal) asks for a higher code.
+    Steps 0 to 5 try bit 5 - step; after step 5 the last trial and the code it
+    left behind are the two candidates, and the logic's step 6 keeps the one
+    whose vote lies nearer the balance.
+    """
+
+    def __init__(self):
+        self.code = START_CODE
+        self.step = 0
+        self.kept = False
+        self.trials = []
+
+    def vote(self, higher):
+        if self.step >= SAR_STEPS:
+            raise BenchError("trim: a vote after the last step")
+        position = 5 - self.step
+        self.trials.append((self.code, bool(higher)))
+        if not higher:
+            self.code &= ~(1 << position)
+        if position:
+            self.code |= 1 << (position - 1)
+        elif higher and self.code != CODES - 1:
+            self.code += 1
+        self.kept = bool(higher)
+        self.step += 1
+
+    def candidates(self):
+        """(lower, upper) codes of the last step; upper is None at the top."""
+        if self.step != SAR_STEPS:
+            raise BenchError("trim: candidates asked before the last step")
+        last = self.trials[-1][0]
+        if self.kept:
+            return (last, None) if last == CODES - 1 else (last, last + 1)
+        return self.code, self.code + 1
+
+    def failed_high(self):
+        """The top code still asks for more: the logic's trim fails."""
+        return self.kept and self.trials[-1][0] == CODES - 1
+
+
+def nearer_code(lower, upper, tap):
+    """The logic's last step with distances taken from simulated thresholds.
+
+    lower and upper are (code, threshold); a tie keeps the lower code, as the
+    logic keeps the last trial on an equal distance.
+    """
+    (low_code, low_threshold), (high_code, high_threshold) = lower, upper
+    if high_threshold < low_threshold:
+        raise BenchError(f"trim not monotonic: code {high_code} at "
+                         f"{high_threshold * 1e3:.2f} mV below code {low_code} at "
+                         f"{low_threshold * 1e3:.2f} mV")
+    if abs(high_threshold - tap) < abs(low_threshold - tap):
+        return high_code, high_threshold
+    return low_code, low_threshold
+
+
+# ------------------------------------------------------------------------------
+# Threshold search
+# ------------------------------------------------------------------------------
+
+class Search:
+    """Bisection of one comparator's threshold at one code.
+
+    The bracket's first edges are guesses. When the bisection closes on an edge
+    that no decision has crossed, that side opens by the bracket's first width
+    (doubling each time) up to its limit and the new edge is tried first, so a
+    threshold outside the first bracket costs a few decisions, and one outside
+    the limits fails rather than reading as an edge.
+    """
+
+    def __init__(self, code, low, high, label, floor=None, ceiling=None):
+        if not low < high:
+            raise BenchError(f"{label}: empty bracket {low * 1e3:.2f}..{high * 1e3:.2f} mV")
+        self.code, self.low, self.high, self.label = code, low, high, label
+        self.floor = low if floor is None else floor
+        self.ceiling = high if ceiling is None else ceiling
+        self.low_known = self.high_known = False
+        self.opening = high - low
+        self.probe = None
+        self.decisions = 0
+
+    def level(self):
+        return 0.5 * (self.low + self.high) if self.probe is None else self.probe
+
+    def record(self, level, decided_high):
+        self.decisions += 1
+        self.probe = None
+        if decided_high:
+            if level < self.low - NON_MONOTONIC:
+                raise BenchError(f"{self.label}: decided 1 at {level * 1e3:.2f} mV, below "
+                                 f"a 0 at {self.low * 1e3:.2f} mV")
+            if level < self.high:
+                self.high, self.high_known = max(level, self.low), True
+        else:
+            if level > self.high + NON_MONOTONIC:
+                raise BenchError(f"{self.label}: decided 0 at {level * 1e3:.2f} mV, above "
+                                 f"a 1 at {self.high * 1e3:.2f} mV")
+            if level > self.low:
+                self.low, self.low_known = min(level, self.high), True
+        self.open_edge()
+        if not self.done() and self.decisions >= MAX_DECISIONS:
+            raise BenchError(f"{self.label}: {self.decisions} decisions left "
+                             f"{self.low * 1e3:.2f}..{self.high * 1e3:.2f} mV")
+
+    def open_edge(self):
+        """Move an uncrossed edge outwards once the bracket has closed on it."""
+        if self.high - self.low > RESOLUTION:
+            return
+        if not self.high_known and self.high < self.ceiling:
+            self.high = self.probe = min(self.high + self.opening, self.ceiling)
+        elif not self.low_known and self.low > self.floor:
+            self.low = self.probe = max(self.low - self.opening, self.floor)
+        else:
+            return
+        self.opening *= 2
+
+    def done(self):
+        return self.probe is None and self.high - self.low <= RESOLUTION
+
+    def value(self):
+        if not (self.low_known and self.high_known):
+            edge = "lower" if not self.low_known else "upper"
+            raise BenchError(f"{self.label}: threshold beyond the {edge} bracket limit "
+                             f"({self.low * 1e3:.2f}..{self.high * 1e3:.2f} mV)")
+        return self.level()
+
+
+# ------------------------------------------------------------------------------
+# Requests and results of one slice in one cycle
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Request:
+    cal: bool
+    codes: list                       # trim code of comparators 0..6
+    level: float = None               # wanted ADC input, V; None holds the drive
+
+
+@dataclass
+class Result:
+    decisions: list                   # q of comparators 0..6 as booleans
+    level: float                      # ADC input at the slice's clock edge
+    taps: list                        # refp[k] - refn[k] at the same instant
+
+
+def trim_program(units):
+    """Cal mode: the logic's trim of a slice's seven comparators."""
+    for _ in range(SAR_STEPS):
+        result = yield Request(True, [unit.trim.code for unit in units])
+        for unit, decided, tap in zip(units, result.decisions, result.taps):
+            unit.trim.vote(decided)
+            unit.cal_taps.append(tap)
+
+
+@dataclass
+class Comparator:
+    """Findings of one comparator of one seed."""
+    slice_index: int
+    k: int
+    trim: TrimSearch = field(default_factory=TrimSearch)
+    cal_taps: list = field(default_factory=list)
+    tap_samples: list = field(default_factory=list)
+    thresholds: dict = field(default_factory=dict)    # code: V
+    code: int = None
+    failed: bool = False
+
+    @property
+    def label(self):
+        return f"s{self.slice_index} c{self.k}"
+
+    @property
+    def tap(self):
+        """Mean tap over the comparator's own mission samples, else over cal."""
+        samples = self.tap_samples or self.cal_taps
+        if not samples:
+            raise BenchError(f"{self.label}: no tap sample")
+        return float(np.mean(samples))
+
+    @property
+    def threshold(self):
+        return self.thresholds[self.code]
+
+
+def candidate_searches(unit, shift=0.0):
+    """Searches of one comparator's two candidate codes, the first centred
+    shift from the tap and the second bracketed by the first; the logic's last
+    step then keeps the nearer code."""
+    lower, upper = unit.trim.candidates()
+    tap = unit.tap
+    centre = tap + shift
+
+    first = Search(lower, centre - BELOW, centre + ABOVE, f"{unit.label} code {lower}",
+                   tap - LIMIT, tap + LIMIT)
+    yield first
+    unit.thresholds[lower] = first.value()
+    unit.code = lower
+    if upper is None or (lower == 0 and unit.thresholds[0] > tap):
+        unit.failed = True
+        return
+
+    # The trim rises with the code, so a lower candidate already at or above
+    # the tap is the nearer one; the bench takes that on trust to save the
+    # second search, and checks the rise wherever it runs one.
+    if unit.thresholds[lower] >= tap:
+        return
+    second = Search(upper, first.low, first.high + GAP, f"{unit.label} code {upper}",
+                    first.low, tap + LIMIT)
+    yield second
+    unit.thresholds[upper] = second.value()
+    unit.code, _ = nearer_code((lower, unit.thresholds[lower]),
+                               (upper, unit.thresholds[upper]), unit.tap)
+
+
+class Lockstep:
+    """Holds both slices on the same comparator in mission mode, so that the
+    shared input moves by a few mV from one half cycle to the next, and learns
+    how far mission thresholds lie from their taps to centre the next brackets.
+    """
+
+    def __init__(self):
+        self.finished = [0] * SLICES
+        self.level = [None] * SLICES
+        self.errors = []                  # (tap, lower candidate's threshold - tap)
+
+    def shift(self, tap):
+        """Expected threshold - tap of the lower candidate, from the comparators done."""
+        if not self.errors:
+            return 0.0
+        taps = np.array([point[0] for point in self.errors])
+        errors = np.array([point[1] for point in self.errors])
+        if np.ptp(taps) < 0.010:
+            return float(errors.mean())
+        slope, intercept = np.polyfit(taps, errors, 1)
+        return float(intercept + slope * tap)
+
+
+def mission_program(slice_index, units, plans, lockstep):
+    """Mission mode: each comparator's searches in turn, from the middle tap out."""
+    other = 1 - slice_index
+    codes = [unit.trim.candidates()[0] for unit in units]
+    for done, k in enumerate(ORDER, 1):
+        unit = units[k]
+        plan = plans(unit, lockstep.shift(unit.tap))
+        search = next(plan, None)
+        while search is not None:
+            codes[k] = search.code
+            lockstep.level[slice_index] = search.level()
+            result = yield Request(False, list(codes), search.level())
+            unit.tap_samples.append(result.taps[k])
+            search.record(result.level, result.decisions[k])
+            if search.done():
+                search = next(plan, None)
+        codes[k] = unit.code
+        lower = unit.trim.candidates()[0]
+        lockstep.errors.append((unit.tap, unit.thresholds[lower] - unit.tap))
+        lockstep.finished[slice_index] = done
+
+        # wait for the other slice, holding the input near its levels
+        while lockstep.finished[other] < done:
+            yield Request(False, list(codes), lockstep.level[other])
+
+
+def seed_program(slice_index, units, plans, lockstep):
+    yield from trim_program(units)
+    yield from mission_program(slice_index, units, plans, lockstep)
+
+
+# ------------------------------------------------------------------------------
+# Drive of the input: current into the summing nodes against measured level
+# ------------------------------------------------------------------------------
+
+class Drive:
+    """Differential current for a wanted ADC input, from the points seen so far."""
+
+    def __init__(self):
+        self.points = []
+
+    def add(self, current, level):
+        self.points.append((current, level))
+
+    def current(self, level):
+        # the summer's ac coupling lets a held level drift, so recent points count
+        near = [(i, v) for i, v in self.points if abs(v - level) < FIT_WINDOW][-FIT_POINTS:]
+        points = near if len({i for i, _ in near}) >= 2 else self.points[-FIT_POINTS:]
+        currents = np.array([i for i, _ in points])
+        levels = np.array([v for _, v in points])
+        spread = float(np.ptp(currents)) if len(points) else 0.0
+        if spread > CURRENT_LIMIT * 1e-3:
+            centred = currents - currents.mean()
+            slope = float(np.dot(centred, levels - levels.mean()) / np.dot(centred, centred))
+            intercept = float(levels.mean() - slope * currents.mean())
+        elif len(points):
+            slope, intercept = CURRENT_GUESS, levels[-1] - CURRENT_GUESS * currents[-1]
+        else:
+            slope, intercept = CURRENT_GUESS, 0.0
+        if slope == 0:
+            raise BenchError("input drive: the ADC input does not follow the summer's current")
+        current = (level - intercept) / slope
+        return float(np.clip(current, -CURRENT_LIMIT, CURRENT_LIMIT))
+
+
+# ------------------------------------------------------------------------------
+# Schedule of one seed: both slices, half a cycle apart
+# ------------------------------------------------------------------------------
+
+def edge(slice_index, cycle):
+    """Start of the bench clock's rising ramp of a slice in a cycle."""
+    return FIRST_EDGE + cycle * PERIOD + slice_index * PERIOD / 2
+
+
+def run_schedule(rig, programs):
+    """Drive both slice programs on a rig until both end; returns the cycles run.
+
+    At each slice's stop, SETUP before its clock edge, the slice's decisions of
+    the cycle before are read with the input and taps at that cycle's edge, and
+    its next request is applied. cal_en is one net: it changes at a slice-1
+    stop once slice 0 has asked for the new mode, so slice 0 idles a cycle and
+    the switch falls in its idle decision.
+    """
+    drive = Drive()
+    calibration = list(CAL_CURRENTS)
+    cal = True
+    requests = [None] * SLICES
+    applied = [False] * SLICES
+    active = [True] * SLICES
+    cycle = 0
+    while any(active):
+        for s in range(SLICES):
+            rig.advance(edge(s, cycle) - SETUP)
+            if not active[s]:
+                continue
+
+            # result of the cycle before
+            if requests[s] is None:
+                requests[s] = next(programs[s])
+            else:
+                level, taps = rig.sample(s, edge(s, cycle - 1) + READ_DELAY)
+                drive.add(rig.current_at(edge(s, cycle - 1)), level)
+                if applied[s]:
+                    try:
+                        requests[s] = programs[s].send(Result(rig.decisions(s), level, taps))
+                    except StopIteration:
+                        active[s] = False
+                        continue
+            request = requests[s]
+
+            # cal_en
+            if request.cal != cal:
+                others_ready = all(not active[o] or requests[o] is None
+                                   or requests[o].cal == request.cal
+                                   for o in range(SLICES) if o != s)
+                if (s == SLICES - 1 or not active[SLICES - 1]) and others_ready:
+                    cal = request.cal
+                    rig.set_cal(cal)
+            applied[s] = request.cal == cal
+            if not applied[s]:
+                continue
+
+            rig.set_codes(s, request.codes)
+            if request.level is not None:
+                rig.set_current(drive.current(request.level))
+            elif calibration:
+                rig.set_current(calibration.pop(0))
+        cycle += 1
+    return cycle
+
+
+# ------------------------------------------------------------------------------
+# ngspice rig
+# ------------------------------------------------------------------------------
+
+def bus(prefix, width=7):
+    return " ".join(f"{prefix}{k}" for k in range(width - 1, -1, -1))
+
+
+def bench_afe_text():
+    """The summer, bias and ladder under the lane's instance names."""
+    return "\n".join([
+        f".subckt adc_bench_afe sump sumn outp outn {bus('refp')} {bus('refn')}",
+        "+ os5 os4 os3 os2 os1 os0 iref vdd vss",
+        "Xsum  sump sumn outp outn os5 os4 os3 os2 os1 os0 nb vdd vss  ctle_sum",
+        "Xbias iref nb vcm ib vdd vss  bias",
+        f"Xlad  {bus('refp')} {bus('refn')} ib vdd vss  adc_ladder",
+        ".ends adc_bench_afe",
+    ]) + "\n"
+
+
+def trim_source(s, k, bit):
+    return f"Vt{s}_{k}_{bit}"
+
+
+def circuit_text(corner):
+    """The ADC deck: summer output stage, real ladder, two slices on clk_buf."""
+    vdd = corner["vdd"]
+    library = (spice.cells_text(CELLS) + "\n"
+               + (spice.ROOT / "analog" / "adc_slice.sp").read_text())
+    offset = " ".join("hi" if OFFSET_CODE >> bit & 1 else "0" for bit in range(5, -1, -1))
+    lines = [
+        "adc bench: 14 comparators on the summer and the ladder, both phases",
+        spice.header_text(corner), library, timing.support_text(), bench_afe_text(),
+        "Vafe   vdd_afe  0  {vdd}",
+        "Vs0    vdd_s0   0  {vdd}",
+        "Vs1    vdd_s1   0  {vdd}",
+        "Vc0    vdd_c0   0  {vdd}",
+        "Vc1    vdd_c1   0  {vdd}",
+        "Vload  vload    0  {vdd}",
+        "Vhi    hi       0  {vdd}",
+        "Vref   vref     0  {vdd}",
+        f"Iref   vref iref {IREF:g}",
+        f"Vcal   cal      0  dc {vdd}",
+
+        # the two paths' drain currents into the summing load
+        f"Isp    sump 0  dc {{{SUM_DROP}/({SUM_OHMS}*rfac)}}",
+        f"Isn    sumn 0  dc {{{SUM_DROP}/({SUM_OHMS}*rfac)}}",
+        f"Xafe   sump sumn adp adn {bus('refp')} {bus('refn')} {offset} iref vdd_afe 0  "
+        "adc_bench_afe",
+    ]
+    for s in range(SLICES):
+        start = FIRST_EDGE + s * PERIOD / 2
+        lines += [
+            f"Vck{s}  cks{s} 0  PULSE(0 {{vdd}} {start:.4e} {EDGE:.4e} {EDGE:.4e} "
+            f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+            f"Rck{s}  cks{s} ck{s}  {SOURCE_OHMS}",
+            f"Xc{s}   ck{s} ckc{s} ckd{s} vdd_c{s} 0  clk_buf",
+            f"Xdes{s} ckd{s} vload 0  bench_clock_load",
+        ]
+        trims = " ".join(f"s{s}_t{k}_{bit}" for k in range(6, -1, -1) for bit in range(5, -1, -1))
+        lines.append(f"Xs{s}   adp adn {bus('refp')} {bus('refn')} ckc{s} {bus(f's{s}_q')} "
+                     f"{bus(f's{s}_qb')} {trims} cal vdd_s{s} 0  adc_slice")
+        for k in range(COMPARATORS):
+            lines.append(f"Xlq{s}{k} s{s}_q{k} vload 0  bench_gate_load")
+            lines.append(f"Xlb{s}{k} s{s}_qb{k} vload 0  bench_gate_load")
+            for bit in range(6):
+                level = vdd if START_CODE >> bit & 1 else 0.0
+                lines.append(f"{trim_source(s, k, bit)} s{s}_t{k}_{bit} 0  dc {level}")
+
+    # Gear integration: the trapezoidal rule rang on the shunted nodes after
+    # the operating point and took 5,000 iterations before the first clock edge.
+    lines.append(".option method=gear rshunt=1e9")
+    return "\n".join(lines) + "\n.end\n"
+
+
+# Lines that a paused transient prints and that are no failure. The first
+# pause of a run, straight after the tran command, reports too many
+# iterations although the run stands at its stop time and resumes.
+PAUSE_LINES  = ("doanalyses: pause requested", "simulation interrupted",
+                "tran simulation interrupted")
+FIRST_PAUSE  = "doanalyses: too many iterations without convergence"
+STOP_MET     = "condition met: stop"
+
+
+def unpaused(lines):
+    """Output lines less those that only report a pause at a stop condition."""
+    kept, previous = [], ""
+    for line in lines:
+        lowered = line.strip().lower()
+        if lowered in PAUSE_LINES or (lowered == FIRST_PAUSE and STOP_MET in previous):
+            continue
+        kept.append(line)
+        if lowered:
+            previous = lowered
+    return kept
+
+
+class SpiceRig:
+    """One interactive ngspice run of the ADC deck, paused at every stop."""
+
+    MARK = "adc_bench_ready"
+
+    def __init__(self, folder, corner, include, stop_time):
+        self.folder = Path(folder)
+        self.corner = corner
+        self.vdd = corner["vdd"]
+        self.text = circuit_text(corner)
+        self.draw = mismatch.control_lines(include, self.text) if include else ""
+        self.log = []
+        self.codes = [[START_CODE] * COMPARATORS for _ in range(SLICES)]
+        self.currents = [(0.0, 0.0)]
+        self.time = 0.0
+        self.stop_time = stop_time
+        self.process = None
+        self.commons = []                 # (ADC input, ladder midpoint) common modes
+
+    # session
+    def __enter__(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        spice.write_spiceinit(self.folder)
+        (self.folder / "adc.sp").write_text(self.text)
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, bufsize=1)
+        self.command(["source adc.sp"] + self.draw.splitlines())
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if self.process and self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        (self.folder / "adc.log").write_text("\n".join(self.log) + "\n")
+        return False
+
+    def command(self, lines):
+        """Send commands; return their output, failing on any ngspice error."""
+        self.process.stdin.write("\n".join(lines) + f"\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log += output
+                raise spice.SimulationError(f"adc: ngspice ended early, see "
+                                            f"{self.folder / 'adc.log'}")
+            if line.strip() == self.MARK:
+                break
+            output.append(line.rstrip("\n"))
+        self.log += output
+        spice.check_log("\n".join(unpaused(output)), "adc")
+        return output
+
+    def values(self, lines):
+        found = spice.measures("\n".join(self.command(lines)))
+        return found
+
+    # time
+    def advance(self, time):
+        if time <= self.time:
+            raise BenchError(f"adc: stop at {time * 1e12:.1f} ps is not after "
+                             f"{self.time * 1e12:.1f} ps")
+        if time > self.stop_time:
+            raise BenchError("adc: the schedule runs past the transient's end")
+        first = self.time == 0.0
+        lines = ["delete all", f"stop when time > {time:.6e}"]
+        lines.append(f"tran {MAX_STEP:.3e} {self.stop_time:.6e} 0 {MAX_STEP:.3e}"
+                     if first else "resume")
+        self.command(lines)
+        self.time = time
+
+    # readings
+    def decisions(self, s):
+        names = [f"d{k}" for k in range(COMPARATORS)]
+        at = self.time - 0.5e-12
+        found = self.values([f"meas tran d{k} find v(s{s}_q{k}) at={at:.6e}"
+                             for k in range(COMPARATORS)])
+        levels = spice.require(found, names, "adc")
+        for level in levels:
+            if 0.2 * self.vdd < level < 0.8 * self.vdd:
+                raise BenchError(f"adc: slice {s} output at {level:.3f} V, between levels")
+        return [level > self.vdd / 2 for level in levels]
+
+    def sample(self, s, time):
+        nodes = ["adp", "adn"] + [f"refp{k}" for k in range(COMPARATORS)] \
+            + [f"refn{k}" for k in range(COMPARATORS)]
+        found = self.values([f"meas tran v_{node} find v({node}) at={time:.6e}"
+                             for node in nodes])
+        values = dict(zip(nodes, spice.require(found, [f"v_{node}" for node in nodes], "adc")))
+        taps = [values[f"refp{k}"] - values[f"refn{k}"] for k in range(COMPARATORS)]
+        self.commons.append((0.5 * (values["adp"] + values["adn"]),
+                             0.5 * (values[f"refp{REFERENCE}"] + values[f"refn{REFERENCE}"])))
+        return values["adp"] - values["adn"], taps
+
+    # settings
+    def set_codes(self, s, codes):
+        lines = []
+        for k, code in enumerate(codes):
+            if not 0 <= code < CODES:
+                raise BenchError(f"trim code {code} outside 0..63")
+            old = self.codes[s][k]
+            for bit in range(6):
+                if (old ^ code) >> bit & 1:
+                    level = self.vdd if code >> bit & 1 else 0.0
+                    lines.append(f"alter {trim_source(s, k, bit)} dc = {level}")
+            self.codes[s][k] = code
+        if lines:
+            self.command(lines)
+
+    def set_cal(self, cal):
+        self.command([f"alter Vcal dc = {self.vdd if cal else 0.0}"])
+
+    def set_current(self, current):
+        if current == self.currents[-1][1]:
+            return
+        base = SUM_DROP / (SUM_OHMS * self.corner["params"].get("rfac", 1.0))
+        self.command([f"alter Isp dc = {base + current / 2:.9e}",
+                      f"alter Isn dc = {base - current / 2:.9e}"])
+        self.currents.append((self.time, current))
+
+    def current_at(self, time):
+        return [current for when, current in self.currents if when <= time][-1]
+
+
+# ------------------------------------------------------------------------------
+# One seed
+# ------------------------------------------------------------------------------
+
+# A generous end for the transient: the schedule stops well before it
+STOP_CYCLES = 400
+
+
+def measure_seed(seed, corner, folder, plans=candidate_searches, rig=None):
+    """Trim and thresholds of the 14 comparators of one seed.
+
+    Returns the comparators in order 7 s + k and the cycles run with the
+    median common modes of the ADC input and the ladder.
+    """
+    units = [[Comparator(s, k) for k in range(COMPARATORS)] for s in range(SLICES)]
+    lockstep = Lockstep()
+    programs = [seed_program(s, units[s], plans, lockstep) for s in range(SLICES)]
+    if rig is None:
+        include = mismatch.lane_include(seed, folder)
+        rig = SpiceRig(folder, corner, include, edge(0, STOP_CYCLES))
+    with rig:
+        cycles = run_schedule(rig, programs)
+    commons = np.array(getattr(rig, "commons", []) or [(np.nan, np.nan)])
+    info = {"cycles": cycles, "input_common": float(np.median(commons[:, 0])),
+            "ladder_common": float(np.median(commons[:, 1]))}
+    return [unit for row in units for unit in row], info
+
+
+def corner_transfer(folder, corner):
+    """Threshold against trim code of one mismatch-free comparator (V, 64 codes).
+
+    Every bit is measured alone from code 0, so the transfer is the code-0
+    threshold plus the steps of the bits that are set.
+    """
+    probes = [comparator.Probe(f"code{code}", code, timing.CM_NOMINAL)
+              for code in TRANSFER_CODES]
+    spans = [((code - 31.5) * NOMINAL_STEP - TRANSFER_SPAN,
+              (code - 31.5) * NOMINAL_STEP + TRANSFER_SPAN) for code in TRANSFER_CODES]
+    try:
+        found = comparator.thresholds(folder, probes, corner, TRANSFER_ROUNDS, "transfer", spans)
+    except comparator.BenchError as error:
+        raise BenchError(f"corner transfer: {error}") from None
+    at = dict(zip(TRANSFER_CODES, found))
+    return transfer_from_steps(at[0], [at[1 << bit] - at[0] for bit in range(6)])
+
+
+def transfer_from_steps(base, steps):
+    """Thresholds of all 64 codes from the code-0 threshold and each bit's step."""
+    if len(steps) != 6:
+        raise BenchError(f"a transfer needs 6 bit steps, got {len(steps)}")
+    return np.array([base + sum(steps[bit] for bit in range(6) if code >> bit & 1)
+                     for code in range(CODES)])
+
+
+# ------------------------------------------------------------------------------
+# Characterisation of one seed for the model stage
+# ------------------------------------------------------------------------------
+
+def transfer_searches(weights):
+    """Plan for one comparator: its threshold at the lower candidate code, then
+    at that code with each bit turned over, bracketed by the corner's bit weights.
+    """
+    def plan(unit, shift=0.0):
+        base, _ = unit.trim.candidates()
+        tap = unit.tap
+        first = Search(base, tap + shift - BELOW, tap + shift + ABOVE,
+                       f"{unit.label} code {base}", tap - LIMIT, tap + LIMIT)
+        yield first
+        unit.thresholds[base] = first.value()
+        for bit in range(6):
+            code = base ^ (1 << bit)
+            sign = 1 if code > base else -1
+            guess = unit.thresholds[base] + sign * weights[bit]
+            half = max(BIT_SPAN_MIN, BIT_SPAN * weights[bit])
+            search = Search(code, guess - half, guess + half, f"{unit.label} code {code}",
+                            guess - LIMIT, guess + LIMIT)
+            yield search
+            unit.thresholds[code] = search.value()
+        unit.code = base
+    return plan
+
+
+def unit_transfer(unit):
+    """Threshold of all 64 codes from the steps measured about the unit's code."""
+    base = unit.code
+    steps = []
+    for bit in range(6):
+        code = base ^ (1 << bit)
+        step = unit.thresholds[code] - unit.thresholds[base]
+        steps.append(step if code > base else -step)
+    zero = unit.thresholds[base] - sum(steps[bit] for bit in range(6) if base >> bit & 1)
+    return transfer_from_steps(zero, steps)
+
+
+def characterise(seed, corner, folder, weights=None, rig=None):
+    """The 14 comparators of one seed as the model stage needs them.
+
+    Returns, in comparator order 7 s + k: taps (simulated, V), transfer (14 x 64,
+    mission thresholds against code, from per-bit steps measured about each
+    comparator's own trim), cal (cal threshold less mission threshold, V, from
+    the trim's votes, to within half the step between the nearest votes) and
+    code (the lower candidate of the logic's trim).
+    """
+    if weights is None:
+        corner_curve = corner_transfer(Path(folder) / "transfer", corner)
+        weights = [corner_curve[1 << bit] - corner_curve[0] for bit in range(6)]
+    units, info = measure_seed(seed, corner, folder, plans=transfer_searches(weights), rig=rig)
+    transfer = np.array([unit_transfer(unit) for unit in units])
+    cal = [cal_shift(unit.trim.trials, unit.tap, curve) for unit, curve in zip(units, transfer)]
+    return {"taps": np.array([unit.tap for unit in units]), "transfer": transfer,
+            "cal": np.array(cal), "code": np.array([unit.code for unit in units]),
+            "cycles": info["cycles"]}
+
+
+def cal_shift(trials, tap, curve):
+    """Cal threshold less mission threshold (V), midway in the range the trim's votes allow.
+
+    A vote for a higher code puts the cal threshold at that code below the tap,
+    a vote for a lower one above it; the nearest votes either side bound the
+    shift, and an end of the range stands in for a side with no vote.
+    """
+    higher = [code for code, up in trials if up]
+    lower = [code for code, up in trials if not up]
+    below = max(higher) if higher else 0
+    above = min(lower) if lower else CODES - 1
+    if below >= above:
+        raise BenchError(f"trim votes out of order: higher at {below}, lower at {above}")
+    return tap - 0.5 * (curve[below] + curve[above])
+
+
+def plant_comparators(found, code=START_CODE):
+    """The plant's comparators section from a characterisation."""
+    transfer = found["transfer"]
+    mission = transfer[:, code]
+    taps = found["taps"].reshape(SLICES, COMPARATORS).mean(axis=0)
+    return {"taps": [float(value) for value in taps],
+            "thresholds": [float(value) for value in mission + found["cal"]],
+            "code": code,
+            "transfer": transfer.tolist(),
+            "mission_error": [float(value) for value in -found["cal"]]}
+
+
+def seed_rows(seed, units, transfer):
+    """Figures of each comparator of a seed, in comparator order 0..13."""
+    rows = []
+    for unit in units:
+        reference = units[unit.slice_index * COMPARATORS + REFERENCE]
+        error = unit.threshold - unit.tap
+        decision = (unit.threshold - reference.threshold) - (unit.tap - reference.tap)
+        raw = error - (transfer[unit.code] - transfer[START_CODE])
+        codes = sorted(unit.thresholds)
+        gap = (unit.thresholds[codes[1]] - unit.thresholds[codes[0]]
+               if len(codes) == 2 else float("nan"))
+        rows.append({"seed": seed, "slice": unit.slice_index, "k": unit.k,
+                     "code": unit.code, "tap": unit.tap, "threshold": unit.threshold,
+                     "error": error, "decision": decision, "raw": raw, "gap": gap,
+                     "failed": unit.failed})
+    return rows
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    values = [value for value in values if np.isfinite(value)]
+    if not values:
+        raise BenchError("no value to take the worst of")
+    return max(values, key=abs)
+
+
+def summary(rows, seeds):
+    return {
+        "offset_trimmed_mv": abs(worst([row["error"] for row in rows])) * 1e3,
+        "offset_raw_mv":     abs(worst([row["raw"] for row in rows])) * 1e3,
+        "decision_error_mv": abs(worst([row["decision"] for row in rows])) * 1e3,
+        "trim_gap_mv":       max(row["gap"] for row in rows if np.isfinite(row["gap"])) * 1e3,
+        "trim_failures":     sum(row["failed"] for row in rows),
+        "seeds":             seeds,
+    }
+
+
+def print_rows(rows):
+    print("seed slice k code   tap_mv  threshold_mv  error_mv  decision_mv  raw_mv  gap_mv")
+    for row in rows:
+        print(f"{row['seed']:4d} {row['slice']:5d} {row['k']:1d} {row['code']:4d} "
+              f"{row['tap'] * 1e3:8.2f} {row['threshold'] * 1e3:13.2f} "
+              f"{row['error'] * 1e3:9.2f} {row['decision'] * 1e3:12.2f} "
+              f"{row['raw'] * 1e3:7.2f} {row['gap'] * 1e3:7.2f}"
+              + ("  trim failed" if row["failed"] else ""))
+    sys.stdout.flush()
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ADC thresholds and trim over mismatch seeds")
+    parser.add_argument("--corner", help="corner name when not run by signoff")
+    parser.add_argument("--seeds", type=int, default=SEEDS, help="number of seeds")
+    parser.add_argument("--first-seed", type=int, default=1)
+    args = parser.parse_args(argv)
+    if args.corner:
+        os.environ["CORNER"] = args.corner
+    corner = spice.current_corner()
+    folder = spice.work_dir(f"adc_{corner['name']}")
+    seeds = list(range(args.first_seed, args.first_seed + args.seeds))
+    try:
+        transfer = corner_transfer(folder / "transfer", corner)
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            jobs = {seed: pool.submit(measure_seed, seed, corner, folder / f"seed{seed}")
+                    for seed in seeds}
+            rows, infos = [], []
+            for seed in seeds:
+                units, info = jobs[seed].result()
+                infos.append(info)
+                seed_table = seed_rows(seed, units, transfer)
+                print_rows(seed_table)
+                print(f"seed {seed}: ADC input common mode {info['input_common']:.4f} V, "
+                      f"ladder midpoint {info['ladder_common']:.4f} V, {info['cycles']} cycles")
+                rows += seed_table
+        figures = summary(rows, len(seeds))
+    except (spice.SimulationError, mismatch.MismatchError, BenchError) as error:
+        print(f"adc: {error}", file=sys.stderr)
+        return 1
+    cpu = spice.cpu_seconds()
+    differences = [info["input_common"] - info["ladder_common"] for info in infos]
+    figures["common_gap_mv"] = abs(worst(differences)) * 1e3
+    figures["cycles_per_seed"] = max(info["cycles"] for info in infos)
+    figures["cpu_s"] = cpu
+    figures["cpu_s_per_seed"] = cpu / len(seeds)
+    for name, value in figures.items():
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.2f}")
+    if figures["trim_failures"]:
+        print(f"adc: {figures['trim_failures']} comparator trim(s) failed", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

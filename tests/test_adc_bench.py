@@ -1,0 +1,364 @@
+# ==============================================================================
+# test_adc_bench.py : trim rule, threshold search and schedule of the ADC bench
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from benches import adc, mismatch, spice
+
+TAPS = [(k - 3) * 0.040 for k in range(7)]
+
+
+# ------------------------------------------------------------------------------
+# Synthetic comparators behind the rig interface
+# ------------------------------------------------------------------------------
+
+class SyntheticRig:
+    """Comparators whose thresholds are set: q = 1 when the input (mission) or
+    the own tap (cal) lies above threshold(s, k, code, cal)."""
+
+    def __init__(self, threshold, gain=-380.0, offset=0.004, taps=TAPS):
+        self.threshold = threshold
+        self.gain, self.offset, self.taps = gain, offset, list(taps)
+        self.time = 0.0
+        self.codes = [[adc.START_CODE] * 7 for _ in range(2)]
+        self.cal = True
+        self.currents = [(0.0, 0.0)]
+        self.q = [[False] * 7 for _ in range(2)]
+        self.sampled = []
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *args):
+        return False
+
+    def level(self, time):
+        return self.offset + self.gain * self.current_at(time)
+
+    def advance(self, time):
+        assert time > self.time
+        for s in range(2):
+            cycle = 0
+            while adc.edge(s, cycle) <= time:
+                when = adc.edge(s, cycle)
+                if when > self.time:
+                    for k in range(7):
+                        value = self.taps[k] if self.cal else self.level(when)
+                        self.q[s][k] = value > self.threshold(s, k, self.codes[s][k], self.cal)
+                cycle += 1
+        self.time = time
+
+    def decisions(self, s):
+        return list(self.q[s])
+
+    def sample(self, s, time):
+        self.sampled.append((s, time))
+        return self.level(time), list(self.taps)
+
+    def set_codes(self, s, codes):
+        self.codes[s] = list(codes)
+
+    def set_cal(self, cal):
+        self.cal = cal
+
+    def set_current(self, current):
+        self.currents.append((self.time, current))
+
+    def current_at(self, time):
+        return [current for when, current in self.currents if when <= time][-1]
+
+
+STEP = 0.003
+
+
+def linear(offsets, cal_shift=0.0, step=STEP):
+    """Threshold = tap + offset + (code - 31.5) x step; cal is cal_shift lower."""
+    def threshold(s, k, code, cal):
+        value = TAPS[k] + offsets[s][k] + (code - 31.5) * step
+        return value - cal_shift if cal else value
+    return threshold
+
+
+def run(threshold, **rig_options):
+    rig = SyntheticRig(threshold, **rig_options)
+    units, info = adc.measure_seed(1, None, None, rig=rig)
+    return units, info["cycles"]
+
+
+# ------------------------------------------------------------------------------
+# Trim rule
+# ------------------------------------------------------------------------------
+
+def trim_for(balance):
+    """The logic's search against a comparator balanced between two codes."""
+    search = adc.TrimSearch()
+    for _ in range(adc.SAR_STEPS):
+        search.vote(search.code < balance)
+    return search
+
+
+@pytest.mark.parametrize("balance", [0.5, 9.5, 31.5, 32.5, 40.5, 62.5])
+def test_trim_ends_beside_the_balance(balance):
+    lower, upper = trim_for(balance).candidates()
+    assert (lower, upper) == (int(balance), int(balance) + 1)
+
+
+def test_trim_first_trial_is_mid_scale():
+    search = adc.TrimSearch()
+    assert search.code == 32
+    search.vote(False)
+    assert search.code == 16
+    search.vote(True)
+    assert search.code == 24
+
+
+def test_trim_top_fails_and_bottom_reaches_zero():
+    assert trim_for(70).failed_high()
+    assert trim_for(70).candidates() == (63, None)
+    assert trim_for(-5).candidates() == (0, 1)
+    assert not trim_for(-5).failed_high()
+
+
+def test_nearer_code_in_both_orders():
+    assert adc.nearer_code((10, -0.0020), (11, 0.0010), 0.0) == (11, 0.0010)
+    assert adc.nearer_code((10, -0.0010), (11, 0.0020), 0.0) == (10, -0.0010)
+    assert adc.nearer_code((10, 0.0390), (11, 0.0420), 0.040) == (10, 0.0390)
+    assert adc.nearer_code((10, 0.0370), (11, 0.0405), 0.040) == (11, 0.0405)
+
+
+def test_nearer_code_refuses_a_falling_trim():
+    with pytest.raises(adc.BenchError, match="not monotonic"):
+        adc.nearer_code((10, 0.002), (11, -0.001), 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Threshold search
+# ------------------------------------------------------------------------------
+
+def bisect(search, threshold):
+    while not search.done():
+        level = search.level()
+        search.record(level, level > threshold)
+    return search.value()
+
+
+@pytest.mark.parametrize("threshold", [-0.0123, 0.0, 0.0071])
+def test_search_finds_a_set_threshold(threshold):
+    search = adc.Search(0, -0.020, 0.010, "test")
+    assert bisect(search, threshold) == pytest.approx(threshold, abs=adc.RESOLUTION / 2)
+
+
+@pytest.mark.parametrize("threshold", [-0.030, 0.015])
+def test_search_fails_at_a_bracket_edge(threshold):
+    search = adc.Search(0, -0.020, 0.010, "test")
+    with pytest.raises(adc.BenchError, match="bracket limit"):
+        bisect(search, threshold)
+
+
+@pytest.mark.parametrize("threshold", [-0.0612, -0.0234, 0.0171, 0.0893])
+def test_search_opens_a_bracket_up_to_its_limits(threshold):
+    search = adc.Search(0, -0.020, 0.010, "test", -0.100, 0.100)
+    assert bisect(search, threshold) == pytest.approx(threshold, abs=adc.RESOLUTION / 2)
+    with pytest.raises(adc.BenchError, match="bracket limit"):
+        bisect(adc.Search(0, -0.020, 0.010, "test", -0.050, 0.050), np.sign(threshold) * 0.07)
+
+
+def test_search_refuses_contradicting_decisions():
+    search = adc.Search(0, -0.020, 0.010, "test")
+    search.record(0.0, False)
+    with pytest.raises(adc.BenchError, match="below a 0"):
+        search.record(-0.005, True)
+
+
+# ------------------------------------------------------------------------------
+# Whole seed on synthetic comparators
+# ------------------------------------------------------------------------------
+
+OFFSETS = [[0.011, -0.004, 0.0026, -0.0183, 0.007, 0.0004, -0.0214],
+           [-0.0093, 0.016, -0.0012, 0.0043, -0.0077, 0.019, 0.0034]]
+
+
+def test_seed_finds_codes_and_thresholds():
+    threshold = linear(OFFSETS)
+    units, cycles = run(threshold)
+    for unit in units:
+        s, k = unit.slice_index, unit.k
+        best = min(abs(threshold(s, k, code, False) - TAPS[k]) for code in range(64))
+        assert abs(threshold(s, k, unit.code, False) - TAPS[k]) <= best + adc.RESOLUTION
+        assert unit.threshold == pytest.approx(threshold(s, k, unit.code, False),
+                                               abs=adc.RESOLUTION / 2)
+        assert unit.tap == pytest.approx(TAPS[k])
+    assert cycles < 100
+
+
+def test_seed_trims_in_cal_and_judges_in_mission():
+    # cal sits 2 mV below mission: the trim ends a code lower than mission alone would
+    threshold = linear(OFFSETS, cal_shift=0.002)
+    units, _ = run(threshold)
+    for unit in units:
+        s, k = unit.slice_index, unit.k
+        cal_balance = min(code for code in range(64)
+                          if threshold(s, k, code, True) > TAPS[k])
+        assert unit.code in (cal_balance - 1, cal_balance), unit.label
+        assert unit.threshold == pytest.approx(threshold(s, k, unit.code, False),
+                                               abs=adc.RESOLUTION / 2)
+
+
+def test_seed_rows_count_errors_against_taps_and_comparator_three():
+    threshold = linear(OFFSETS)
+    units, _ = run(threshold)
+    transfer = np.array([(code - 31.5) * STEP for code in range(64)])
+    rows = adc.seed_rows(1, units, transfer)
+    for row, unit in zip(rows, units):
+        s, k = unit.slice_index, unit.k
+        expected = threshold(s, k, unit.code, False) - TAPS[k]
+        assert row["error"] == pytest.approx(expected, abs=adc.RESOLUTION / 2)
+        reference = threshold(s, 3, units[7 * s + 3].code, False)
+        assert row["decision"] == pytest.approx(expected - (reference - TAPS[3]),
+                                                abs=adc.RESOLUTION)
+        assert row["raw"] == pytest.approx(OFFSETS[s][k] + 0.5 * STEP, abs=adc.RESOLUTION / 2)
+        if unit.thresholds[unit.trim.candidates()[0]] < TAPS[k]:
+            assert row["gap"] == pytest.approx(STEP, abs=adc.RESOLUTION)
+        else:
+            assert np.isnan(row["gap"])
+
+
+@pytest.mark.parametrize("shift", [-0.031, 0.043])
+def test_seed_follows_a_mission_threshold_far_from_cal(shift):
+    def threshold(s, k, code, cal):
+        value = linear(OFFSETS)(s, k, code, cal)
+        return value + (shift if (s, k) == (1, 4) and not cal else 0.0)
+    units, _ = run(threshold)
+    unit = units[7 + 4]
+    assert unit.threshold - TAPS[4] == pytest.approx(threshold(1, 4, unit.code, False) - TAPS[4],
+                                                     abs=adc.RESOLUTION / 2)
+    assert abs(unit.threshold - TAPS[4]) > abs(shift) - STEP - adc.RESOLUTION
+
+
+def test_seed_fails_when_a_threshold_leaves_the_limits():
+    def threshold(s, k, code, cal):
+        value = linear(OFFSETS)(s, k, code, cal)
+        return value + (0.300 if (s, k) == (1, 4) and not cal else 0.0)
+    with pytest.raises(adc.BenchError, match="s1 c4.*bracket limit"):
+        run(threshold)
+
+
+def test_seed_marks_a_comparator_out_of_range():
+    offsets = [row[:] for row in OFFSETS]
+    offsets[0][2] = -0.150
+    units, _ = run(linear(offsets))
+    failed = [unit.label for unit in units if unit.failed]
+    assert failed == ["s0 c2"]
+
+
+def test_summary_picks_the_worst_in_either_order():
+    rows = [{"error": 0.004, "raw": -0.030, "decision": 0.002, "gap": 0.003, "failed": False},
+            {"error": -0.006, "raw": 0.020, "decision": -0.005, "gap": 0.005, "failed": False}]
+    for ordered in (rows, rows[::-1]):
+        figures = adc.summary(ordered, 1)
+        assert figures["offset_trimmed_mv"] == pytest.approx(6.0)
+        assert figures["offset_raw_mv"] == pytest.approx(30.0)
+        assert figures["decision_error_mv"] == pytest.approx(5.0)
+        assert figures["trim_gap_mv"] == pytest.approx(5.0)
+
+
+def test_transfer_from_steps():
+    transfer = adc.transfer_from_steps(-0.090, [0.001, 0.002, 0.004, 0.008, 0.016, 0.032])
+    assert transfer[0] == pytest.approx(-0.090)
+    assert transfer[63] == pytest.approx(-0.090 + 0.063)
+    assert transfer[32] - transfer[31] == pytest.approx(0.032 - 0.031)
+    with pytest.raises(adc.BenchError):
+        adc.transfer_from_steps(0.0, [0.001] * 5)
+
+
+# ------------------------------------------------------------------------------
+# Deck and mismatch
+# ------------------------------------------------------------------------------
+
+CORNER = spice.corner_table()["tt"]
+
+
+def test_deck_carries_the_lane_instance_paths(tmp_path):
+    include = mismatch.lane_include(3, tmp_path)
+    text = adc.circuit_text(dict(CORNER, params=dict(CORNER["params"])))
+    lines = mismatch.control_lines(include, text)
+    for key in ("n.xafe.xsum.nop", "n.xafe.xlad.nps", "n.xafe.xbias.nref",
+                "n.xs0.xc3.nsigl", "n.xs1.xc6.nrefr", "n.xc0.ncmp_n", "n.xc1.nin_p"):
+        assert f"alter @{key}[delvtrand]" in lines
+    assert len(lines.splitlines()) == len(mismatch.devices(text, mismatch.BENCH_LOADS))
+
+
+def test_deck_with_a_device_missing_from_the_draw_fails(tmp_path):
+    include = mismatch.lane_include(3, tmp_path)
+    text = adc.circuit_text(dict(CORNER, params=dict(CORNER["params"])))
+    text = text.replace("Xs1   adp adn", "Xs9   adp adn")
+    with pytest.raises(mismatch.MismatchError, match="missing"):
+        mismatch.control_lines(include, text)
+
+
+def test_pause_lines_pass_and_real_failures_do_not():
+    first = [" Reference value :  3.72800e-111 : condition met: stop  when time > 5.5e-11",
+             "doAnalyses: Too many iterations without convergence", "",
+             "tran simulation interrupted"]
+    spice.check_log("\n".join(adc.unpaused(first)), "test")
+    later = ["2 : condition met: stop  when time > 1.8e-10", "doAnalyses: pause requested", "",
+             "simulation interrupted"]
+    spice.check_log("\n".join(adc.unpaused(later)), "test")
+    real = [" Reference value :  3.72800e-11", "doAnalyses: Too many iterations without convergence"]
+    with pytest.raises(spice.SimulationError):
+        spice.check_log("\n".join(adc.unpaused(real)), "test")
+    with pytest.raises(spice.SimulationError):
+        spice.check_log("\n".join(adc.unpaused(["Error: no such device or model name"])), "test")
+
+
+# ------------------------------------------------------------------------------
+# Characterisation for the model stage
+# ------------------------------------------------------------------------------
+
+def own_step(s, k):
+    return 0.0025 + 0.0001 * (7 * s + k)
+
+
+def own_linear(offsets, cal_shift=0.0):
+    def threshold(s, k, code, cal):
+        value = TAPS[k] + offsets[s][k] + (code - 31.5) * own_step(s, k)
+        return value - cal_shift if cal else value
+    return threshold
+
+
+def test_characterise_measures_each_comparators_transfer():
+    threshold = own_linear(OFFSETS, cal_shift=0.0015)
+    weights = [STEP * (1 << bit) for bit in range(6)]
+    found = adc.characterise(1, None, None, weights=weights, rig=SyntheticRig(threshold))
+    assert found["transfer"].shape == (14, 64)
+    for j in range(14):
+        s, k = divmod(j, 7)
+        # each threshold is known to half the resolution, and a code reached by
+        # n bit steps from the measured code carries 2 n of them more
+        base = int(found["code"][j])
+        for code in range(64):
+            bound = adc.RESOLUTION / 2 * (1 + 2 * bin(code ^ base).count("1"))
+            assert found["transfer"][j][code] == pytest.approx(threshold(s, k, code, False),
+                                                               abs=bound)
+        # the trim's votes bound the cal shift to half a step
+        assert found["cal"][j] == pytest.approx(-0.0015, abs=own_step(s, k) / 2 + 1e-4)
+    comparators = adc.plant_comparators(found)
+    from model.plant import Plant
+    from tests.test_plant import table
+    plant = Plant(table(**{f"comparators__{key}": value for key, value in comparators.items()}))
+    trims = [int(code) for code in found["code"]]
+    mission = plant.comparator_thresholds(trims)
+    for j, value in enumerate(mission):
+        s, k = divmod(j, 7)
+        assert value == pytest.approx(threshold(s, k, trims[j], False), abs=adc.RESOLUTION)
+
+
+def test_cal_shift_from_votes():
+    curve = np.array([(code - 31.5) * 0.003 for code in range(64)])
+    trials = [(32, False), (16, True), (24, True), (28, True), (30, False), (29, True)]
+    # votes bound the cal threshold between codes 29 and 30, which straddle -1.5 mV
+    assert adc.cal_shift(trials, 0.0, curve) == pytest.approx(0.0060, abs=1e-9)
+    with pytest.raises(adc.BenchError):
+        adc.cal_shift([(32, False), (16, True), (40, True)], 0.0, curve)

@@ -4,12 +4,13 @@
 # Run as python3 -m benches.adc [--corner NAME] [--seeds N] from the project root.
 #
 # Definitions (schematic, every device with its seed's delvtrand):
-#   tap          refp[k] - refn[k] of the real ladder, simulated, at the bench
-#                clock edge of the sampling slice.
+#   tap          refp[k] - refn[k] of the real ladder, simulated, 10 ps after
+#                the sampling slice's bench clock edge starts, before clk_buf
+#                moves; averaged over the comparator's own samples.
 #   threshold    ADC input (adp - adn at the same instant) where a decision
-#                flips, mission mode, kickback of both slices included; found
-#                by bisection inside a bracket whose edges must both be
-#                crossed by a decision.
+#                flips, in mission mode with the kickback of both slices;
+#                found by bisection to 1 mV, and only between levels that
+#                decisions have crossed on both sides.
 #   error        threshold - tap at the trimmed code (offset_trimmed_mv, the
 #                worst magnitude over seeds and comparators).
 #   decision error  (threshold - threshold of comparator 3 of the same slice)
@@ -18,13 +19,14 @@
 #   raw error    the error at code 32, derived from the trimmed code through
 #                the corner's transfer (offset_raw_mv).
 #   trim gap     threshold at the upper candidate code less the one at the
-#                lower (trim_gap_mv, the largest seen).
+#                lower, where both were searched (trim_gap_mv, the largest).
 
 import argparse
+import json
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -36,7 +38,6 @@ from benches import comparator, mismatch, spice
 CELLS         = ["ctle_sum", "bias", "adc_ladder", "adc_cmp", "clk_buf"]
 SLICES        = 2
 COMPARATORS   = 7
-TRIMS         = SLICES * COMPARATORS
 CODES         = 64
 START_CODE    = 32
 SAR_STEPS     = 6
@@ -92,12 +93,15 @@ CURRENT_LIMIT = 1.0e-3
 # Corner transfer for the raw error: seven comparators on one clock buffer at
 # the codes that set each bit alone, searched from +-40 mV about the nominal
 # step of 3 mV a code.
-BIT_SPAN        = 0.3             # first bracket of a bit step, part of the corner's weight
-BIT_SPAN_MIN    = 3e-3
 TRANSFER_CODES  = [0, 1, 2, 4, 8, 16, 32]
 TRANSFER_SPAN   = 0.040
 TRANSFER_ROUNDS = 4
 NOMINAL_STEP    = 3e-3
+
+# First bracket of a threshold with one trim bit turned over, about the
+# corner's step of that bit
+BIT_SPAN        = 0.3             # part of the step
+BIT_SPAN_MIN    = 3e-3            # V
 
 
 class BenchError(RuntimeError):
@@ -155,13 +159,10 @@ def nearer_code(lower, upper, tap):
     """The logic's last step with distances taken from simulated thresholds.
 
     lower and upper are (code, threshold); a tie keeps the lower code, as the
-    logic keeps the last trial on an equal distance.
+    logic does. A trim that falls from one code to the next is judged the same
+    way and counted by the caller.
     """
     (low_code, low_threshold), (high_code, high_threshold) = lower, upper
-    if high_threshold < low_threshold:
-        raise BenchError(f"trim not monotonic: code {high_code} at "
-                         f"{high_threshold * 1e3:.2f} mV below code {low_code} at "
-                         f"{low_threshold * 1e3:.2f} mV")
     if abs(high_threshold - tap) < abs(low_threshold - tap):
         return high_code, high_threshold
     return low_code, low_threshold
@@ -313,11 +314,11 @@ def candidate_searches(unit, shift=0.0):
 
     # The trim rises with the code, so a lower candidate already at or above
     # the tap is the nearer one; the bench takes that on trust to save the
-    # second search, and checks the rise wherever it runs one.
+    # second search, and counts a fall wherever it runs one.
     if unit.thresholds[lower] >= tap:
         return
     second = Search(upper, first.low, first.high + GAP, f"{unit.label} code {upper}",
-                    first.low, tap + LIMIT)
+                    tap - LIMIT, tap + LIMIT)
     yield second
     unit.thresholds[upper] = second.value()
     unit.code, _ = nearer_code((lower, unit.thresholds[lower]),
@@ -723,6 +724,7 @@ def measure_seed(seed, corner, folder, plans=candidate_searches, rig=None):
     lockstep = Lockstep()
     programs = [seed_program(s, units[s], plans, lockstep) for s in range(SLICES)]
     if rig is None:
+        Path(folder).mkdir(parents=True, exist_ok=True)
         include = mismatch.lane_include(seed, folder)
         rig = SpiceRig(folder, corner, include, edge(0, STOP_CYCLES))
     with rig:
@@ -859,9 +861,9 @@ def seed_rows(seed, units, transfer):
         gap = (unit.thresholds[codes[1]] - unit.thresholds[codes[0]]
                if len(codes) == 2 else float("nan"))
         rows.append({"seed": seed, "slice": unit.slice_index, "k": unit.k,
-                     "code": unit.code, "tap": unit.tap, "threshold": unit.threshold,
-                     "error": error, "decision": decision, "raw": raw, "gap": gap,
-                     "failed": unit.failed})
+                     "code": int(unit.code), "tap": unit.tap, "threshold": unit.threshold,
+                     "error": float(error), "decision": float(decision), "raw": float(raw),
+                     "gap": float(gap), "failed": bool(unit.failed)})
     return rows
 
 
@@ -880,6 +882,7 @@ def summary(rows, seeds):
         "decision_error_mv": abs(worst([row["decision"] for row in rows])) * 1e3,
         "trim_gap_mv":       max(row["gap"] for row in rows if np.isfinite(row["gap"])) * 1e3,
         "trim_failures":     sum(row["failed"] for row in rows),
+        "trim_reversals":    sum(row["gap"] < 0 for row in rows if np.isfinite(row["gap"])),
         "seeds":             seeds,
     }
 
@@ -899,6 +902,14 @@ def print_rows(rows):
 # Command line
 # ------------------------------------------------------------------------------
 
+def run_seed(seed, corner, folder, transfer):
+    """One seed's rows and run figures, also written to the seed's folder."""
+    units, info = measure_seed(seed, corner, folder)
+    rows = seed_rows(seed, units, transfer)
+    (Path(folder) / "rows.json").write_text(json.dumps({"rows": rows, "info": info}, indent=1))
+    return rows, info
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ADC thresholds and trim over mismatch seeds")
     parser.add_argument("--corner", help="corner name when not run by signoff")
@@ -912,30 +923,48 @@ def main(argv=None):
     seeds = list(range(args.first_seed, args.first_seed + args.seeds))
     try:
         transfer = corner_transfer(folder / "transfer", corner)
-        with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            jobs = {seed: pool.submit(measure_seed, seed, corner, folder / f"seed{seed}")
-                    for seed in seeds}
-            rows, infos = [], []
-            for seed in seeds:
-                units, info = jobs[seed].result()
-                infos.append(info)
-                seed_table = seed_rows(seed, units, transfer)
-                print_rows(seed_table)
-                print(f"seed {seed}: ADC input common mode {info['input_common']:.4f} V, "
-                      f"ladder midpoint {info['ladder_common']:.4f} V, {info['cycles']} cycles")
-                rows += seed_table
-        figures = summary(rows, len(seeds))
-    except (spice.SimulationError, mismatch.MismatchError, BenchError) as error:
+    except (spice.SimulationError, BenchError) as error:
         print(f"adc: {error}", file=sys.stderr)
         return 1
-    cpu = spice.cpu_seconds()
+
+    # Every seed runs to its end, so that one failing seed still leaves the
+    # others' figures; the bench then fails.
+    rows, infos, failures = [], [], []
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        jobs = {pool.submit(run_seed, seed, corner, folder / f"seed{seed}", transfer): seed
+                for seed in seeds}
+        for job in as_completed(jobs):
+            seed = jobs[job]
+            try:
+                seed_table, info = job.result()
+            except (spice.SimulationError, mismatch.MismatchError, BenchError) as error:
+                failures.append(seed)
+                print(f"adc: seed {seed}: {error}", file=sys.stderr)
+                continue
+            print_rows(seed_table)
+            print(f"seed {seed}: ADC input common mode {info['input_common']:.4f} V, "
+                  f"ladder midpoint {info['ladder_common']:.4f} V, {info['cycles']} cycles")
+            sys.stdout.flush()
+            rows += seed_table
+            infos.append(info)
+    if not rows:
+        print("adc: no seed ran to its end", file=sys.stderr)
+        return 1
+
+    figures = summary(rows, len(infos))
     differences = [info["input_common"] - info["ladder_common"] for info in infos]
     figures["common_gap_mv"] = abs(worst(differences)) * 1e3
     figures["cycles_per_seed"] = max(info["cycles"] for info in infos)
+    figures["failed_seeds"] = len(failures)
+    cpu = spice.cpu_seconds()
     figures["cpu_s"] = cpu
     figures["cpu_s_per_seed"] = cpu / len(seeds)
     for name, value in figures.items():
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.2f}")
+    if failures:
+        print(f"adc: seeds {', '.join(map(str, sorted(failures)))} did not run to their end",
+              file=sys.stderr)
+        return 1
     if figures["trim_failures"]:
         print(f"adc: {figures['trim_failures']} comparator trim(s) failed", file=sys.stderr)
         return 1

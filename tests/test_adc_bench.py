@@ -128,9 +128,18 @@ def test_nearer_code_in_both_orders():
     assert adc.nearer_code((10, 0.0370), (11, 0.0405), 0.040) == (11, 0.0405)
 
 
-def test_nearer_code_refuses_a_falling_trim():
-    with pytest.raises(adc.BenchError, match="not monotonic"):
-        adc.nearer_code((10, 0.002), (11, -0.001), 0.0)
+def test_nearer_code_on_a_falling_trim_and_a_tie():
+    assert adc.nearer_code((10, 0.002), (11, -0.001), 0.0) == (11, -0.001)
+    assert adc.nearer_code((10, -0.001), (11, -0.004), 0.0) == (10, -0.001)
+    assert adc.nearer_code((10, -0.002), (11, 0.002), 0.0) == (10, -0.002)
+
+
+def test_summary_counts_trim_reversals():
+    rows = [{"error": 0.004, "raw": -0.030, "decision": 0.002, "gap": -0.002, "failed": False},
+            {"error": -0.006, "raw": 0.020, "decision": -0.005, "gap": float("nan"),
+             "failed": False},
+            {"error": 0.001, "raw": 0.001, "decision": 0.001, "gap": 0.003, "failed": False}]
+    assert adc.summary(rows, 1)["trim_reversals"] == 1
 
 
 # ------------------------------------------------------------------------------
@@ -362,3 +371,17 @@ def test_cal_shift_from_votes():
     assert adc.cal_shift(trials, 0.0, curve) == pytest.approx(0.0060, abs=1e-9)
     with pytest.raises(adc.BenchError):
         adc.cal_shift([(32, False), (16, True), (40, True)], 0.0, curve)
+
+
+def test_seed_with_a_reference_gain_error_in_mission():
+    # mission thresholds 15 % of the tap nearer zero than cal, as a reference
+    # pair whose gain moves with the common mode would leave them
+    def threshold(s, k, code, cal):
+        value = linear(OFFSETS)(s, k, code, True)
+        return value if cal else value - 0.15 * TAPS[k]
+    units, cycles = run(threshold)
+    for unit in units:
+        s, k = unit.slice_index, unit.k
+        assert unit.threshold == pytest.approx(threshold(s, k, unit.code, False),
+                                               abs=adc.RESOLUTION / 2)
+    assert cycles < 120

@@ -1,0 +1,19 @@
+# ADC: comparator trim lost between cal and mission common modes
+
+## 1. Cause
+
+The ADC bench trims the fourteen comparators by the logic's rule in cal mode and then searches each one's threshold in mission mode, driven from the summer's output stage with the real ladder. On seed 1 at tt the trimmed thresholds missed their taps by +27 mV at comparator 0 and -30 mV at comparator 6, and by about a fifth of the tap at every comparator, in both slices. The ADC input's common mode sat at 0.483 V and the ladder's midpoint at 0.466 V. In cal both input pairs of a comparator sit at the ladder's common mode, so the trim nulls the offset and the reference-pair gain error there, but in mission the signal pair sits 17 mV higher.
+
+The signal pair (6 fins) and the reference side (2 fins and the bit-5 to bit-3 weights) share one tail node, and the signal pair sets its voltage. A higher signal common mode lifts the tail, takes gate drive from the reference devices and lowers the reference side's gain, which moves every threshold in proportion to its tap. One mismatch-free comparator at code 32 on ideal sources, with the reference pair at 0.466 V, gave the thresholds below.
+
+| tap (mV) | signal pair at 0.466 V | at 0.483 V | at 0.500 V |
+|---|---|---|---|
+| -138 | -110.8 mV | -94.7 mV | -81.2 mV |
+| 0 | 5.8 mV | 4.4 mV | |
+| +142 | 128.4 mV | 108.6 mV | |
+
+The outer thresholds move by about 1 mV for each mV between the two common modes. Without mismatch the gap is -7 mV at tt (section 4.6 of the datasheet), and the seed's draw on the bias mirrors, which set the summer's 0.4 mA and the ladder's 0.2 mA separately, took it to +17 mV.
+
+## 2. Fix
+
+Not made here. The trim carries over only when the ADC input's common mode follows the ladder's midpoint to about 2 mV at every corner and seed, or when the reference side no longer shares its tail with the signal pair. Either holding the summer's output common mode to the ladder's midpoint with a servo, or giving each input pair of adc_cmp its own tail, would do. The ADC bench prints the gap as common_gap_mv, so the change can be judged on the same seeds.

@@ -409,7 +409,15 @@ class Drive:
             slope, intercept = CURRENT_GUESS, 0.0
         if slope == 0:
             raise BenchError("input drive: the ADC input does not follow the summer's current")
-        current = (level - intercept) / slope
+
+        # A least-squares line misses a narrow bracket by its own error, again
+        # and again; a step from the measured point nearest the wanted level
+        # does not.
+        if near:
+            anchor_current, anchor_level = min(reversed(near), key=lambda p: abs(p[1] - level))
+            current = anchor_current + (level - anchor_level) / slope
+        else:
+            current = (level - intercept) / slope
         return float(np.clip(current, -CURRENT_LIMIT, CURRENT_LIMIT))
 
 

@@ -385,3 +385,30 @@ def test_seed_with_a_reference_gain_error_in_mission():
         assert unit.threshold == pytest.approx(threshold(s, k, unit.code, False),
                                                abs=adc.RESOLUTION / 2)
     assert cycles < 120
+
+
+# ------------------------------------------------------------------------------
+# Input drive
+# ------------------------------------------------------------------------------
+
+def test_drive_places_levels_inside_a_narrow_bracket():
+    # a bent, drifting transfer: the level misses by less than 0.1 mV once a
+    # point lies near it
+    def level_of(current, time):
+        return 0.004 - 380.0 * current + 9.0e4 * current ** 2 + 2e-5 * time
+    drive = adc.Drive()
+    for time, current in enumerate(adc.CAL_CURRENTS):
+        drive.add(current, level_of(current, time))
+    misses = []
+    for time, wanted in enumerate([-0.1834, -0.1837, -0.0412, -0.0409, 0.1371, 0.1366], 20):
+        for repeat in range(3):
+            current = drive.current(wanted)
+            measured = level_of(current, time)
+            drive.add(current, measured)
+        misses.append(abs(measured - wanted))
+    assert max(misses) < 1e-4
+
+
+def test_drive_with_no_point_uses_the_guess():
+    drive = adc.Drive()
+    assert drive.current(0.040) == pytest.approx(0.040 / adc.CURRENT_GUESS)

@@ -12,7 +12,7 @@ The signal pair (6 fins) and the reference side (2 fins and the bit-5 to bit-3 w
 | 0 | 5.8 mV | 4.4 mV | |
 | +142 | 128.4 mV | 108.6 mV | |
 
-The outer thresholds move by about 1 mV for each mV between the two common modes. Without mismatch the gap is -7 mV at tt (section 4.6 of the datasheet), and the seed's draw on the bias mirrors, which set the summer's 0.4 mA and the ladder's 0.2 mA separately, took it to +17 mV.
+The outer thresholds move by about 1 mV for each mV between the two common modes. The seeds of the bench follow the same rule: seed 3, with the input 33.5 mV above the ladder, left comparator 6 of slice 1 at -41.2 mV, and seed 4, with the input 30.3 mV below it, left the same comparator at +30.6 mV. Without mismatch the gap is -7 mV at tt (section 4.6 of the datasheet), and the seed's draw on the bias mirrors, which set the summer's 0.4 mA and the ladder's 0.2 mA separately, took it to +17 mV.
 
 ## 2. Fix
 

@@ -253,7 +253,7 @@ class Request:
 @dataclass
 class Result:
     decisions: list                   # q of comparators 0..6 as booleans
-    level: float                      # ADC input at the slice's clock edge
+    level: float                      # ADC input just after the slice's bench clock edge
     taps: list                        # refp[k] - refn[k] at the same instant
 
 

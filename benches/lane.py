@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import adc_timing, comparator, mismatch, spice
+from benches import adc, adc_timing, comparator, mismatch, spice
 from channel.netlist import channel_text
 from channel.transmitter import UI, transmitter_lines
 from model.bits import align, write_capture
@@ -37,7 +37,8 @@ TX_DELAY     = 100e-12      # transmitter's first bit boundary
 IREF         = 20e-6
 PAD_NOISE    = 2e-3         # V rms at the pad
 JITTER       = 0.02 * UI    # s rms
-SEED         = 1
+SEED         = 1            # noise seed of the model's training and long run
+LANE_SEED    = 1            # mismatch seed of every device in the lane
 LONG_BITS    = 1_000_000
 JOBS         = 2            # ngspice runs at once, one thread each
 CLOCK_ROUNDS = 3            # bracket rounds of the clock-path search, 0.4 ps
@@ -72,11 +73,9 @@ OFFSET_PROBE = 16
 # so their steps are taken as a half and a quarter of its own. Each search
 # starts from a bracket of +-40 mV around the nominal threshold (3 mV a code,
 # reference gain 0.93) and takes 4 rounds, to 0.3 mV.
-TRANSFER_CODES  = [0, 4, 8, 16, 32]
 TRANSFER_SPAN   = 0.040
 TRANSFER_ROUNDS = 4
-NOMINAL_STEP    = 3e-3
-NOMINAL_GAIN    = 0.93
+NOMINAL_GAIN    = 0.88
 
 # Largest time steps of the pulse and lane runs. A run that ngspice aborts for
 # a time step too small is repeated once at the second value, over the whole
@@ -425,38 +424,39 @@ def noise_gain(gain_freq, gain, noise_freq, density):
     return float(np.sqrt(output / referred))
 
 
-def comparator_transfer(folder, common_mode, taps, standin):
-    """One comparator's threshold against trim code and against its reference.
+def shared_comparator(folder, common_mode, taps, standin):
+    """The plant's comparators from one mismatch-free comparator.
 
-    Returns (transfer, thresholds): transfer[c] is the threshold at ladder tap 0
-    for every code, built from the trim bits' steps, and thresholds[k] the
-    threshold at TRIM_START for ladder tap k, interpolated between the
-    simulated taps 0 and the outer ones.
+    The transfer over the 64 trim codes is code 0 plus the steps of the set
+    bits, each bit measured alone (the ADC bench's corner transfer). The
+    thresholds at TRIM_START are interpolated between the simulated outer
+    taps and the transfer at TRIM_START. All 14 comparators share both.
     """
     if standin:
         raise BenchError("the comparator transfer needs the transistor comparator")
-    outer = (float(taps[0]), float(taps[6]))
-    probes = [comparator.Probe(f"code{code}", code, common_mode) for code in TRANSFER_CODES]
-    probes += [comparator.Probe(f"tap{k}", TRIM_START, common_mode, outer[i])
-               for i, k in enumerate((0, 6))]
-    nominal = [(code - 31.5) * NOMINAL_STEP for code in TRANSFER_CODES]
-    nominal += [NOMINAL_GAIN * reference + NOMINAL_STEP / 2 for reference in outer]
-    spans = [(value - TRANSFER_SPAN, value + TRANSFER_SPAN) for value in nominal]
     try:
-        found = comparator.thresholds(folder, probes, None, TRANSFER_ROUNDS, "transfer", spans)
-    except comparator.BenchError as error:
+        transfer = adc.corner_transfer(folder / "transfer", spice.current_corner())
+    except adc.BenchError as error:
         raise BenchError(f"comparator transfer: {error}") from None
-    at = dict(zip(TRANSFER_CODES, found))
-    bits = {bit: at[1 << bit] - at[0] for bit in range(2, 6)}
-    bits[1], bits[0] = bits[2] / 2, bits[2] / 4
-    transfer = np.array([at[0] + sum(bits[bit] for bit in range(6) if code >> bit & 1)
-                         for code in range(64)])
+    outer = (float(taps[0]), float(taps[6]))
+    probes = [comparator.Probe(f"tap{k}", TRIM_START, common_mode, outer[i])
+              for i, k in enumerate((0, 6))]
+    spans = [(NOMINAL_GAIN * reference + transfer[TRIM_START] - TRANSFER_SPAN,
+              NOMINAL_GAIN * reference + transfer[TRIM_START] + TRANSFER_SPAN)
+             for reference in outer]
+    try:
+        found = comparator.thresholds(folder, probes, None, TRANSFER_ROUNDS, "taps", spans)
+    except comparator.BenchError as error:
+        raise BenchError(f"comparator thresholds: {error}") from None
     references = np.array([outer[0], 0.0, outer[1]])
-    values = np.array([found[-2], at[TRIM_START], found[-1]])
     if not np.all(np.diff(references) > 0):
         raise BenchError(f"ladder taps out of order: {outer}")
-    thresholds = np.interp(taps, references, values)
-    return transfer, thresholds
+    thresholds = np.interp(taps, references, [found[0], transfer[TRIM_START], found[1]])
+    return {"taps":          [float(value) for value in taps],
+            "thresholds":    [float(value) for value in np.tile(thresholds, 2)],
+            "code":          TRIM_START,
+            "transfer":      [float(value) for value in transfer],
+            "mission_error": [0.0] * TRIMS}
 
 
 def clock_path(folder, standin):
@@ -483,7 +483,6 @@ def plant_dict(library, phase, impairments, offset_step, comparators, source):
     per_lf, index_lf = cursor_arrays(library.per_lf, phase)
     if not index == index_pk == index_lf:
         raise BenchError("pulse steps and base lie on different cursor spans")
-    transfer, thresholds, taps = comparators
     return {
         "format":   "noachian-rx plant 1",
         "source":   source,
@@ -496,11 +495,7 @@ def plant_dict(library, phase, impairments, offset_step, comparators, source):
         "offset":   {"volts": float(library.base.offset), "offset_code": START["offset"],
                      "lf_gain": library.codes[1], "per_offset_code": float(offset_step),
                      "per_lf_gain": float(library.per_lf.offset)},
-        "comparators": {"taps": [float(value) for value in taps],
-                        "thresholds": [float(value) for value in np.tile(thresholds, 2)],
-                        "code": TRIM_START,
-                        "transfer": [float(value) for value in transfer],
-                        "mission_error": [0.0] * TRIMS},
+        "comparators": comparators,
     }
 
 
@@ -508,8 +503,12 @@ def trimmed_thresholds(plant, trims):
     """Mission thresholds (V) of both slices at the trained trims, 2 x 7."""
     comparators = plant["comparators"]
     transfer = np.asarray(comparators["transfer"])
+    if transfer.ndim == 1:
+        transfer = np.tile(transfer, (TRIMS, 1))
+    rows = np.arange(TRIMS)
     base = np.asarray(comparators["thresholds"]) + np.asarray(comparators["mission_error"])
-    values = base + transfer[np.asarray(trims)] - transfer[comparators["code"]]
+    values = (base + transfer[rows, np.asarray(trims)]
+              - transfer[rows, comparators["code"]])
     return values.reshape(2, 7)
 
 
@@ -547,7 +546,7 @@ def at_offset_code(pulse, code, offset_step):
 # Model stage
 # ------------------------------------------------------------------------------
 
-def model_stage(folder, standin, long=True, plant_path=None):
+def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None):
     corner = spice.current_corner()
     start = dict(START)
     pk_codes = dict(start, pk_gain=PK_ANCHOR)
@@ -559,7 +558,16 @@ def model_stage(folder, standin, long=True, plant_path=None):
     offset_high = offset_run(dict(start, offset=start["offset"] + OFFSET_PROBE), folder, standin)
     offset_step = (offset_high - offset_low) / OFFSET_PROBE
     delay = clock_path(folder, standin)
-    transfer, thresholds = comparator_transfer(folder, static["common"], static["taps"], standin)
+    if mismatch_seed is None:
+        comparators = shared_comparator(folder, static["common"], static["taps"], standin)
+    elif standin:
+        raise BenchError("the comparators' characterisation needs the transistor ADC")
+    else:
+        try:
+            found = adc.characterise(mismatch_seed, corner, folder / "adc")
+            comparators = adc.plant_comparators(found)
+        except (adc.BenchError, mismatch.MismatchError) as error:
+            raise BenchError(f"comparators: {error}") from None
 
     # pulses at the start codes and one step along each gain axis
     try:
@@ -571,8 +579,8 @@ def model_stage(folder, standin, long=True, plant_path=None):
                                         (PK_ANCHOR, start["lf_gain"]), pk_pulse,
                                         (start["pk_gain"], LF_ANCHOR), lf_pulse)
     impairments = Impairments(PAD_NOISE * static["noise_gain"], JITTER)
-    comparators = (transfer, thresholds, static["taps"])
-    source = f"model stage at {corner['name']}, schematic block simulations"
+    source = (f"model stage at {corner['name']}, schematic block simulations, "
+              + ("no mismatch" if mismatch_seed is None else f"mismatch seed {mismatch_seed}"))
 
     # Train at the main cursor, simulate the trained codes, sweep the phase and
     # train again there from reset. Each pass is judged with the noise gain at
@@ -646,6 +654,8 @@ def model_stage(folder, standin, long=True, plant_path=None):
         "trim_high":      max(codes["trim"]),
         "pulses_simulated": len(simulated),
     }
+    if mismatch_seed is not None:
+        figures["mismatch_seed"] = mismatch_seed
     for index, entry in enumerate(passes, 1):
         figures[f"pass{index}_eye_lsb"] = entry["eye"]
         figures[f"pass{index}_train_words"] = entry["result"].train_words
@@ -659,6 +669,8 @@ def model_stage(folder, standin, long=True, plant_path=None):
     (folder / "training.json").write_text(json.dumps(
         {"corner": corner["name"], "codes": codes, "trace": chosen["result"].trace}))
     state = {"codes": codes, "pulse": pulse, "phase": phase, "delay": delay,
+             "adc_include": (None if mismatch_seed is None else
+                             folder / "adc" / mismatch.INCLUDE_NAME.format(seed=mismatch_seed)),
              "cpu": spice.cpu_seconds()}
     return figures, state
 
@@ -769,9 +781,29 @@ def run_harness(capture_path, codes):
     return values
 
 
+def comparator_draw_differences(lane_deck, adc_include):
+    """Comparator devices whose offset in the lane deck is not the one the model trained on."""
+    lane = {}
+    for line in Path(lane_deck).read_text().splitlines():
+        match = mismatch.ALTER_LINE.match(line.strip())
+        if match and match.group(1).startswith(("n.xs0.", "n.xs1.")):
+            lane[match.group(1)] = float(match.group(2))
+    trained = {key: value for key, value in mismatch.read_include(adc_include).items()
+               if key.startswith(("n.xs0.", "n.xs1."))}
+    if not lane:
+        raise BenchError(f"{Path(lane_deck).name} carries no comparator mismatch")
+    keys = set(lane) | set(trained)
+    return len(keys), sum(1 for key in keys if lane.get(key) != trained.get(key))
+
+
 def lane_stage(folder, standin, state):
     vdd = spice.current_corner()["vdd"]
     waves = lane_run(state, folder, standin)
+    checked, differing = (0, 0) if state["adc_include"] is None else \
+        comparator_draw_differences(folder / "lane.sp", state["adc_include"])
+    if differing:
+        raise BenchError(f"{differing} of {checked} comparator devices carry other offsets in "
+                         "the lane than in the model's characterisation")
     bits = waves["bits"]
     samples = capture(waves, state, vdd)
 
@@ -824,6 +856,8 @@ def lane_stage(folder, standin, state):
         "eye_lane_mv":    lane_eye * 1e3,
         "eye_model_mv":   model_eye * 1e3,
         "energy_pj_bit":  energy * 1e12,
+        "comparator_devices_checked": checked,
+        "comparator_devices_differing": differing,
     }
     for name, power in powers.items():
         figures[f"power_{name}_mw"] = power * 1e3
@@ -848,6 +882,9 @@ def main():
                         help="stand-ins for every cell, or for a comma-separated list")
     parser.add_argument("--save-plant", metavar="FILE",
                         help="also write the corner's plant for the logic bench")
+    parser.add_argument("--mismatch", nargs="?", type=int, const=LANE_SEED, default=None,
+                        metavar="SEED", help="the seed's mismatch on every device, with the "
+                        "14 comparators characterised on the ADC bench's rig")
     parser.add_argument("--skip-long-run", action="store_true",
                         help="model stage without the long run, for the eye and training rows")
     args = parser.parse_args()
@@ -861,7 +898,9 @@ def main():
     corner = spice.current_corner()
     folder = spice.work_dir(f"lane_{args.stage}_{corner['name']}" + ("_standin" if standin else ""))
     try:
-        figures, state = model_stage(folder, standin,
+        if args.mismatch is not None and not standin:
+            MISMATCH["include"] = mismatch.lane_include(args.mismatch, folder)
+        figures, state = model_stage(folder, standin, args.mismatch,
                                      long=args.stage == "model" and not args.skip_long_run,
                                      plant_path=args.save_plant)
         figures["model_cpu_s"] = spice.cpu_seconds()
@@ -875,7 +914,8 @@ def main():
                                  f"{figures['prbs_bits']} bits, fewer than one period")
             if "eye_err_pct" not in figures:
                 raise BenchError("the transistor eye at the ADC input is closed: no eye_err_pct")
-    except (spice.SimulationError, adc_timing.TimingError, BenchError, ValueError) as error:
+    except (spice.SimulationError, adc_timing.TimingError, BenchError, mismatch.MismatchError,
+            ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -41,19 +41,10 @@ class MismatchError(RuntimeError):
 
 def logical_lines(text):
     """Lines with continuations joined and comments dropped, lower case."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise MismatchError(f"continuation with no line before it: {raw.strip()}")
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return [line.lower() for line in lines]
+    try:
+        return [line.lower() for line in spice.logical_lines(text)]
+    except ValueError as error:
+        raise MismatchError(str(error)) from None
 
 
 def parse(text):

@@ -118,6 +118,27 @@ def cells_text(cells):
 
 
 # ------------------------------------------------------------------------------
+# Netlist text
+# ------------------------------------------------------------------------------
+
+def logical_lines(text):
+    """Lines with continuations joined and comments removed."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise ValueError("continuation line with nothing to continue")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 

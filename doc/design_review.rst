@@ -238,24 +238,36 @@ sign-off configuration.
      - The trim's three LSBs were capacitors below one wire load, the trim
        was not monotonic at ss_cold and left gaps up to 9 mV.
      - serious
-     - Redundant trim with no gap over 6 mV. Not built yet: with junction
-       areas on every device the capacitor bits lost most of their weight
-       (bits 2 to 0 of 4.9, 2.4 and 1.1 mV against bit 3's 21 mV at tt), see
-       doc/failures/adc-trim-junctions.md.
-     - Not yet run: pending row comparator-trim.
+     - Redundant trim with sub-binary weights: bits 5 to 3 steer reference
+       devices, bits 2 to 0 are varactors of 4 to 6 fins whose steps are fin
+       differences, so no element is smaller than a wire load. Gaps 3.25 to
+       5.13 mV at cwire 0.15 fF; at 0.30 fF 6.63 mV at ss_hot remains over
+       6 mV and ff_cold is not run (pending row comparator-trim).
+     - Bench comparator at the five corners and at cwire 0.30 fF
+       (trim_gap_mv, trim_reversals, the trim map), tests/test_trim_maps.py
+       on the committed maps with the misses listed. The ADC bench at tt
+       ran with the earlier trim only.
    * - L4
      - Comparator figures came from ideal sources and the ladder taps carried
        no decoupling, so kickback moved the outer thresholds by up to 5 mV.
      - serious
-     - Taps decoupled, and the ADC bench driven from ctle_sum and the real
-       ladder. Not built yet.
-     - Not yet run: pending rows adc-bench and ladder-kickback.
+     - Every tap carries 100 fF to vss. The ADC bench drives the comparators
+       from ctle_sum's output stage and the real ladder, both slices clocked
+       through clk_buf.
+     - Bench kickback at the five corners, mission and cal: at most 0.84 and
+       1.10 mV (ff_hot), from 12 to 13 mV before. The ADC bench ran at tt
+       over seeds 1 to 10 and is not yet in the sign-off run (pending rows
+       adc_offset_trimmed, adc_seeds, adc-bench-cpu).
    * - L5
      - The offset-cal short measured 132 to 161 ohm, so a module still
        sending during offset cal moves comparator 3's balance.
      - moderate
-     - A zero at the CTLE inputs or a short under 10 ohm. Not built yet.
-     - Not yet run: pending row offset-cal-isolation.
+     - A zero at the CTLE inputs: series PMOS switches from the pads, a short
+       of the CTLE inputs and a hold to vcm, all in rx_term.
+     - Bench ctle at ss_hot, ss_cold and tt, project row zero_leak: live
+       PRBS7 at the pads with zero_en high moves the ADC input by at most
+       0.004 mV (ss_hot). The logic-bench case with data during offset cal
+       is not built.
    * - L6
      - The statistical eye's FFE path had no known-answer test, so swapping
        the pre and post taps passed every test.
@@ -284,8 +296,12 @@ sign-off configuration.
      - The ADC input common mode leaves the comparator's characterised range
        at crossed corners.
      - moderate
-     - Not built yet: the crossed corners are not run.
-     - Not yet run: pending row crossed-corners.
+     - The comparator is characterised from 0.35 to 0.62 V, where its
+       threshold moves by at most 0.75 mV; the common mode stays inside it.
+     - make common-mode: 0.390 to 0.565 V over the locked and crossed
+       corners. make crossed runs each block's shortest bench at six
+       crossings; slow hot devices with low resistors close the eye
+       (pending row crossed-rfac-gain).
    * - L10
      - The timing margin (stretch, 0.55 UI) was missed at every corner and
        the datasheet didn't say so.

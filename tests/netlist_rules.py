@@ -6,6 +6,8 @@ import re
 import tomllib
 from pathlib import Path
 
+from benches.spice import logical_lines
+
 ROOT    = Path(__file__).resolve().parent.parent
 PARENTS = ["adc_slice", "rx_afe"]
 
@@ -53,23 +55,6 @@ def listed_cells():
 # ------------------------------------------------------------------------------
 # Parsing
 # ------------------------------------------------------------------------------
-
-def logical_lines(text):
-    """Lines with continuations joined and comments removed."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise ValueError("continuation line with nothing to continue")
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
 
 def subcircuits(text):
     """Map of subcircuit name to (ports, element lines)."""

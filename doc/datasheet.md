@@ -55,14 +55,15 @@ The front end terminates the pads at vcm and splits the signal into two paths wh
 
 ### 4.1 rx_pad and rx_term
 
-rx_pad is 150 fF × cfac. rx_term has 50 ohm × rfac from each pad to vcm and 10 pF on vcm. With zero_en high, a 64-fin PMOS, whose gate comes from an inverter supplied by vcm, and a 16-fin NMOS short the pads for offset calibration. rx_term has no vdd port, which is why the short's driver runs from vcm.
+rx_pad is 150 fF × cfac. rx_term has 50 ohm × rfac from each pad to vcm and 10 pF on vcm, so the pads stay terminated in every mode. Two 64-fin PMOS switches gated by zero_en carry the pads to the CTLE inputs, 165 to 210 ohm on at the slow corners. With zero_en high they open, a 64-fin PMOS shorts the CTLE inputs and two 8-fin PMOS hold them at vcm, so a module that keeps sending during offset calibration moves the ADC input by at most 0.004 mV (section 4.6). The zero's gates come from an inverter supplied by vcm, since rx_term has no vdd port.
 
 | cell | port | function |
 |---|---|---|
 | rx_pad | pad, vss | pad node, ground |
 | rx_term | inp, inn | pad pair |
+| rx_term | outp, outn | CTLE inputs |
 | rx_term | vcm | termination common mode from bias |
-| rx_term | zero_en | 1 shorts the pads |
+| rx_term | zero_en | 1 opens the CTLE inputs from the pads and holds them at vcm |
 | rx_term | vss | ground |
 
 ### 4.2 ctle_pk
@@ -107,7 +108,19 @@ The summing load is 155 Ω × rfac to vdd, a drop of 0.2 V. The sum is ac-couple
 
 ### 4.5 bias and adc_ladder
 
-The bench's 20 µA flows from vdd into iref. A PMOS mirror makes nb (80 µA into 16 fins), ib (40 µA into 8 fins) and vcm, a replica of a peaking device at 10 µA a fin standing on 0.18 V of tail headroom. The ladder is two equal 0.2 mA strings, each 700 Ω followed by six 100 Ω steps of 20 mV, so refp[k] equals refn[6-k] and the midpoint, vdd - 0.2 mA × 1 kΩ, copies the summer's output common mode.
+The bench's 20 µA flows from vdd into iref. A PMOS mirror makes nb (80 µA into 16 fins), ib (40 µA into 8 fins) and vcm, a replica of a peaking device at 10 µA a fin standing on 0.18 V of tail headroom. The ladder is two equal 0.2 mA strings, each 700 Ω followed by six 100 Ω steps of 20 mV, so refp[k] equals refn[6-k] and the midpoint, vdd - 0.2 mA × 1 kΩ, copies the summer's output common mode. Every tap carries 100 fF × cfac to vss against the comparators' kickback: the kick's charge of about 0.06 fC an edge then moves a tap by well under the 2 mV budget, and a tap behind its 0.7 to 1.3 kΩ settles within 170 ps, inside the 250 ps cycle of a phase. Capacitors across each tap pair did worse, since the kick's common part meets unequal resistances above the two taps of a pair.
+
+The kickback bench (`make kickback CORNER=<corner>`, python3 -m benches.kickback, schematic, trim 32, no mismatch) drives both slices through clk_buf from the summer's output stage with a signal that toggles every comparator, and prints the largest move of a tap pair's difference at the decision instants, in mission and in cal. A tap move d moves the threshold by g·d in mission, g the reference pair's gain against the signal pair's, so the printed move bounds the threshold's.
+
+| corner | mission before decoupling (mV) | cal before (mV) | mission (mV) | cal (mV) |
+|---|---|---|---|---|
+| tt | 11.95 | 2.12 | 0.59 | 0.70 |
+| ss_cold | 13.31 | 1.73 | 0.48 | 0.49 |
+| ss_hot | | | 0.44 | 0.52 |
+| ff_cold | | | 0.84 | 1.05 |
+| ff_hot | 12.02 | 3.19 | 0.84 | 1.10 |
+
+With mismatch seeds 1 to 3 at tt the moves stay within 0.62 and 0.78 mV, and at cwire 0.30 fF within 0.56 and 0.68 mV. The ss_cold, ff_cold and ff_hot rows, the wire-load run and the seed runs came from the bench before its decisions were read at the retiming instant; the tap figures do not depend on that read, and tt, rerun after it, matched.
 
 | cell | port | function |
 |---|---|---|
@@ -135,8 +148,13 @@ The figures below come from `make ctle CORNER=<corner>` (bench ctle, schematic) 
 | peaking compression at the pad's peak (%) | 3.51 | 3.60 | 1.99 |
 | compression at the ADC input (%) | 5.45 | 4.13 | 3.07 |
 | front-end supply, iref included (mA) | 4.08 | 4.23 | 4.56 |
+| ADC input moved by live data in offset cal (mV) | 0.00006 | 0.0040 | 0.00004 |
+| the same with zero_en low, for scale (mV) | 177.9 | 115.2 | 136.7 |
+| one pad's capacitance at 4 GHz (fF) | 180.4 | 180.3 | 166.1 |
 | output common mode, ladder midpoint (V) | 0.426, 0.434 | 0.411, 0.421 | 0.478, 0.485 |
 | bench CPU time (s) | 370 | 218 | 335 |
+
+The last three rows come from the bench with the zero in rx_term and the other rows from the run before it. With the zero, the boost reads 8.63, 6.78 and 8.46 dB, the peaking compression 3.59, 3.86 and 1.63 % and the bench 424, 294 and 326 CPU s at ss_cold, ss_hot and tt. The offset-cal figure is the largest move of the ADC-input difference from its quiet value at any instant while the bench transmitter sends PRBS7 through the channel with zero_en high, a project row of at most 1 mV.
 
 The low-pass gain a unit gives falls from cold to hot by a factor of 2.5, because the filter's gain stages and the transconductor are gm stages at constant current. The AGC adds peaking slices where the gain is low, which moves the cursor-2 null the same way, and the lf_gain range is centred on the nulls over the five corners (section 7). The ff corners have not been run on this bench.
 
@@ -144,15 +162,15 @@ The low-pass gain a unit gives falls from cold to hot by a factor of 2.5, becaus
 
 ### 5.1 adc_cmp
 
-The comparator is a StrongARM latch with two input pairs on shared integrating nodes, so it decides on the sign of (vip - vin) - (vrp - vrn). It evaluates while clk is high and resets while clk is low. An inverter on each latch output drives a NOR SR latch, which holds q and qb rail to rail through reset until the next decision. The 6-bit trim raises the threshold by 2.2 to 2.7 mV a code on average over ±67 to ±84 mV. Bits 5 to 3 steer binary-weighted reference devices, and bits 2 to 0 ground small capacitors on one integrating node. With cal_en = 1, transmission gates move the signal pair's gates onto vrp and vrn, so the trim nulls offset and reference gain error at the comparator's own threshold.
+The comparator is a StrongARM latch with two input pairs on shared integrating nodes, so it decides on the sign of (vip - vin) - (vrp - vrn). It evaluates while clk is high and resets while clk is low. An inverter on each latch output drives a NOR SR latch, which holds q and qb rail to rail through reset until the next decision. The 6-bit trim is redundant: its weights are sub-binary, so the ranges of neighbouring codes overlap and the logic's successive approximation recovers from a bit that weighs more or less than planned. Bits 5 to 3 steer reference devices of 4, 2 and 1 fins with switches of 3, 2 and 1 fins. Bits 2 to 0 are NMOS varactors on the integrating nodes, driven from the static bit lines: bit 2 a 4-fin varactor on dl, and bits 1 and 0 each swap a pair of varactors on dr (4 against 6 and 4 against 5 fins), so their steps are fin differences while no element is smaller than a wire load. An always-on 11-fin varactor on dl centres the range. The reference pair has 3 fins. With cal_en = 1, transmission gates move the signal pair's gates onto vrp and vrn, so the trim nulls offset and reference gain error at the comparator's own threshold.
 
 | port | direction | function |
 |---|---|---|
-| vip, vin | input | signal pair, common mode 0.40 to 0.55 V |
+| vip, vin | input | signal pair, common mode 0.35 to 0.62 V |
 | vrp, vrn | input | reference taps refp[k], refn[k] |
 | clk | input | evaluate while high, reset while low |
 | q, qb | output | q = 1 when (vip - vin) > (vrp - vrn) |
-| trim5..trim0 | input | trim code, threshold rises with the code, code 31 nearest zero |
+| trim5..trim0 | input | trim code, bits raise the threshold, code 29 nearest zero at tt |
 | cal_en | input | 1 puts the signal pair on vrp and vrn |
 | vdd, vss | supply | |
 
@@ -173,23 +191,39 @@ One clk_buf serves one clock phase. An input inverter of 3 + 3 fins takes the be
 
 ### 5.3 ADC figures
 
-The figures below come from `make adc-cmp CORNER=<corner>` (bench comparator, schematic, no mismatch). The decision time is from ckc at 50 % to q at 50 % for 1 mV, the worst over input common modes of 0.40, 0.47 and 0.55 V and both signs. The clock-path delay runs from the bench clock's ideal 50 % point to the decision instant, found by bisection on an input step.
+The figures below come from `make adc-cmp CORNER=<corner>` (bench comparator, schematic, no mismatch), which maps the threshold of every trim code, and with SIGNOFF_CWIRE=0.30e-15 for the doubled wire loads. A gap is the largest step between the 64 reachable thresholds in order. The decision time is from ckc at 50 % to q at 50 % for 1 mV at a common mode of 0.47 V. The clock-path delay runs from the bench clock's ideal 50 % point to the decision instant, found by bisection on an input step.
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| decision time for 1 mV (ps) | 63.67 | 79.32 | 54.58 |
-| shortest clock to q (ps) | 34.01 | 41.00 | 29.79 |
-| trim step, smallest, largest, mean (mV) | 0.75, 12.75, 2.42 | 1.12, 9.75, 2.15 | 0.75, 16.12, 2.69 |
-| trim range, the smaller side (mV) | 75.56 | 67.31 | 83.81 |
-| code nearest zero, its residual (mV) | 31, -4.69 | 31, -3.56 | 31, -6.19 |
-| offset without mismatch, its shift over common mode (mV) | 0.56, 0.75 | 0.38, 0.94 | 0.75, 0.94 |
-| threshold error at the ±120 mV taps before trim (mV) | 18.75 | 21.38 | 20.25 |
-| comparator power at 4 GHz (µW) | 17.79 | 15.00 | 21.79 |
-| clock buffer power, one phase (µW) | 30.55 | 24.35 | 40.07 |
-| clock-path delay (ps) | 28.29 | 33.12 | 25.26 |
-| bench CPU time (s) | 731 | 709 | 720 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| largest trim gap at cwire 0.15 fF (mV) | 3.25 | 5.13 | 4.37 | 4.75 | 4.50 |
+| largest trim gap at cwire 0.30 fF (mV) | 3.63 | 6.63 | 5.25 | not run | 4.75 |
+| thresholds reached, low and high (mV) | -62.9, +68.9 | -65.3, +69.4 | -55.4, +58.1 | -58.9, +70.8 | -70.8, +83.4 |
+| bit 0 to bit 5 mean steps (mV) | 3.0, 5.6, 8.7, 16.3, 34.4, 63.8 | 2.7, 4.5, 7.4, 16.7, 36.2, 67.7 | 2.2, 3.9, 6.2, 14.3, 30.3, 56.0 | 4.0, 6.8, 9.9, 15.5, 32.7, 60.3 | 4.7, 8.1, 11.5, 18.2, 38.8, 72.3 |
+| search ends from the balance, worst (mV) | 1.62 | 2.55 | 2.18 | 2.37 | 2.77 |
+| decision time for 1 mV (ps) | 61.4 | 81.8 | 74.6 | 48.7 | 54.1 |
+| comparator power at 4 GHz (µW) | 18.1 | | 15.0 | | 22.1 |
 
-The trim rises at every code, but the steps where bit 3 turns on reach 9.75 to 16.12 mV. The junction capacitance of the integrating nodes took most of the capacitor bits' weight, so bits 2 to 0 now give 1.1 to 4.9 mV at tt against 21 mV for bit 3. The decision time for 1 mV at ss_cold, 79 ps, is over the plan's 60 ps, for the same junction load. The SR latch output changes no sooner than 30 to 41 ps after the comparator clock rises, so it holds past the retiming edge of the other phase, 125 ps after sampling.
+No single bit lowers the threshold at any corner. The search's end comes from a model of the logic's rule run on each map. The weights meet the search's condition (each bit at most the lower bits' sum plus bit 0) at tt, ff_cold and ff_hot, but bit 4 exceeds it by 1.5 and 2.2 mV at ss_cold and ss_hot, and by 3.2 and 4.3 mV with doubled wire loads, which leaves the 6.63 mV gap at ss_hot. The raw offset at ss_cold is 12.4 mV rms from the devices' simulated sensitivities, mostly the signal pair (71 mV²), the reference pair (47 mV²) and the latch's n pair (19 mV²), so the smallest range, 55.4 mV, is 4.46 sigma against the plan's 4.5.
+
+The threshold moves by at most 0.75 mV anywhere between common modes of 0.35 and 0.62 V, the range characterised at the five corners and at ss devices, 0.735 V, -20 °C and ff devices, 0.665 V, 105 °C. The decision time rises at the low end of that range.
+
+| decision time for 1 mV (ps) | 0.35 V | 0.40 V | 0.47 V | 0.55 V | 0.62 V |
+|---|---|---|---|---|---|
+| tt | 80.5 | 68.2 | 61.4 | 60.0 | 59.9 |
+| ss_hot | 97.5 | 87.3 | 81.8 | 81.6 | 82.1 |
+| ss_cold | 102.6 | 83.4 | 74.6 | 72.8 | 72.2 |
+| ff_cold | 67.6 | 55.6 | 48.7 | 46.0 | 45.6 |
+| ff_hot | 65.2 | 58.7 | 54.1 | 52.7 | 51.9 |
+| ss devices, 0.735 V, -20 °C | 97.6 | 77.4 | 68.0 | 63.6 | 62.7 |
+| ff devices, 0.665 V, 105 °C | 69.6 | 63.1 | 59.4 | 58.4 | 59.1 |
+
+The ADC input and the ladder midpoint stay between 0.390 and 0.565 V at every locked and crossed corner (`make common-mode`, operating points of the lane deck at the start codes), inside the characterised range. The SR latch output changes no sooner than 30 to 41 ps after the comparator clock rises, so it holds past the retiming edge of the other phase, 125 ps after sampling (figure of the earlier trim).
+
+### 5.4 Mismatch and the ADC bench
+
+Mismatch is a delvtrand value on every device of the lane, drawn by `benches/mismatch.py` from a seed and the device's instance path with a sigma of 15 mV / sqrt(nfin), and written once a seed as one include of alter lines. A device keeps its value in every deck that holds it, and a deck that holds a device the draw lacks fails. Stand-in bench loads of the deserialiser's pins are exempt.
+
+The ADC bench (`make adc-bench CORNER=<corner>`, python3 -m benches.adc) drives both slices through clk_buf from the summer's output stage and the real ladder, at the lane's instance paths, with a seed's mismatch on every device. It runs the logic's trim rule in cal, one decision a step, then bisects each comparator's mission threshold to 1 mV and keeps the candidate code nearer the tap. Its one run, at tt over seeds 1 to 10 with the earlier capacitor trim, finished 7 seeds. The worst trimmed threshold error against the comparator's own tap is 59.85 mV, 60.24 mV against comparator 3 and 70.93 mV before trim, at 718 CPU s a seed. The trim balances each comparator in cal with both input pairs at the ladder's common mode, and mission moves the signal pair to the summer's output common mode. The two pairs share one tail, so the outer thresholds move by about 1 mV a mV of that gap, and the bias mirrors' mismatch spreads the gap from -30 to +34 mV over the seeds. The rows adc_offset_trimmed and adc_seeds therefore stand open, and the bench is not yet in the sign-off run.
 
 ## 6. Logic
 
@@ -410,8 +444,36 @@ Energy counts every analog supply current of the lane and iref × vdd, over 8 Gb
 | iref × vdd | 0.014 |
 | total | 3.472 (0.434 pJ/bit) |
 
-## 10. Status
+## 10. Crossed corners and wire loads
 
-The sign-off configuration signoff/lane.toml holds every row of the specification and the project's rows for the peaking gain span, its compression and the residual ISI. The benches of a whole run took 7,600 CPU seconds, about 127 CPU minutes, in the runs that this datasheet names (model 2,711 s and lane 3,996 s over the five corners, CTLE 588 s at the two slow corners, logic 134 s, and about 150 s for the logic bench again under the planted fault). `make cpu-time` times a whole run on two cores and has not been run.
+The crossed corners pair each axis of the specification's ranges against the locked corners' pairing: supply 0.665 or 0.735 V, -20 or 105 °C, and the passives at the end opposite the devices (rlow: rfac 0.8, cfac 0.9; rhigh: rfac 1.2, cfac 1.1). `make crossed` runs each block's shortest bench once at each of them, outside the sign-off run, and writes build/crossed/crossed.md. The table below comes from that target's runs on the cells before the redundant trim, the ladder's decoupling and the offset-cal zero, except the kickback row, which ran after them (schematic, no mismatch). Bold marks a miss of a row or of a plan budget.
 
-Every row that is not met yet, and every part of the plan not built yet, stands in signoff/pending with its reason. The rows not met are the residual ISI at tt, ss_hot and ss_cold and the logic bench, whose lf_start cases miss for the same residual ISI. The plan's budgets missed are the comparator's decision time at ss_cold, its trim gaps, the noise gain, the tail at 1e-12 and the AGC's level. The parts not yet built are the adc bench over mismatch seeds and the mismatch draw, the ladder's decoupling, the offset-cal isolation, the crossed corners, the OpenROAD flow, three of the four planned faults and the wire-load sweep.
+| bench | ss_cold_hv_rhigh | ss_cold_hv_rlow | ss_hot_hv_rlow | ss_hot_lv_rlow | ff_hot_lv_rlow | ff_hot_lv_rhigh |
+|---|---|---|---|---|---|---|
+| devices, supply, temperature, passives | ss, 0.735 V, -20 °C, rhigh | ss, 0.735 V, -20 °C, rlow | ss, 0.735 V, 105 °C, rlow | ss, 0.665 V, 105 °C, rlow | ff, 0.665 V, 105 °C, rlow | ff, 0.665 V, 105 °C, rhigh |
+| clock path (ps) | 30.6 | 30.2 | 32.4 | 34.5 | 26.8 | 27.1 |
+| kickback, mission and cal (mV) | 0.52, 0.57 | 0.64, 0.84 | 0.65, 0.90 | 0.55, 0.77 | 0.70, 0.95 | 0.55, 0.64 |
+| peaking boost, low-pass range (dB) | 9.17, 30.9 | 8.07, 30.1 | 7.04, 30.3 | 6.63, 30.2 | 7.54, 30.7 | 8.58, 34.8 |
+| ADC input, ladder common mode (V) | 0.480, 0.487 | 0.558, 0.565 | 0.546, 0.556 | 0.488, 0.497 | 0.473, 0.480 | 0.390, 0.398 |
+| model eye (LSB), pk_gain, training words | 2, 2, 7,925 | 2, 6, 12,341 | **1**, 7, 17,845 | **-0.625**, 0, 10,677 | 2, 6, 10,677 | 2, 4, 8,021 |
+| model residual ISI (mV) | **9.90** | 3.44 | 3.33 | 2.29 | 3.34 | **6.81** |
+
+Slow hot devices with the resistors at 0.8 close the eye. The front end's signal crosses two resistor loads (the summer's 155 Ω and the low-pass stages' 500 Ω, each times rfac) while the ladder crosses one, so against ss_hot the peaking gain falls to 0.49 to 0.51 and the low-pass gain to 0.43 where the outer tap falls only to 0.69. At 0.735 V the AGC rails at pk_gain 7 with the outer level at 94.8 mV against the 100.5 mV tap, and at 0.665 V training leaves pk_gain and lf_gain at their start codes yet the sequencer ends in run. Both stand open in signoff/pending, with the residual ISI at ss_cold_hv_rhigh and ff_hot_lv_rhigh. In the ctle bench the low-pass path kept 15 rising steps and no reversal, and the peaking compression stayed under 3.6 %, at every crossing. The model's 100-UI record fell short of the truncation rule at ss_cold_hv_rhigh (cursor sum -0.105 mV), so the records now run 120 UI past the pulsed bit.
+
+`make wire-load` runs every bench at cwire 0.30 fF at the corners its rows name and tables each figure at 0.15 and 0.30 fF (build/wireload/wireload.md). It has run once, for the ctle bench at ss_hot (schematic, the cells before the offset-cal zero).
+
+| figure at ss_hot | cwire 0.15 fF | cwire 0.30 fF | moved |
+|---|---|---|---|
+| peaking boost (dB) | 6.741 | 6.498 | -3.6 % |
+| lf_gain step settled (ns) | 0.0675 | 0.0725 | +7.4 % |
+| every other ctle figure | | | under 0.5 % |
+
+The full sweep, about 19,000 CPU s with its own 0.15 fF runs, has not been made. The comparator's trim gaps at 0.30 fF are in section 5.3.
+
+## 11. Status
+
+The sign-off configuration signoff/lane.toml holds every row of the specification and the project's rows for the peaking gain span, its compression, the offset-cal isolation and the residual ISI. Three faults are planted, each a patch that the sign-off run applies to a copy: the DFE select taken from the wrong sample (logic bench, equaliser case), group 4's degeneration capacitor in ctle_pk a decade low (peaking_boost, 4.36 dB at ss_hot and 5.69 dB at ss_cold against 6 dB, where the design reads 6.78 and 8.63 dB), and lf_gain's bits wired in reverse in ctle_lfvga (eye_equalised, where training at ff_cold settled on lf_gain 6 and the eye fell from 2.0 to 1.0 LSB). These two circuit catches come from runs of the ctle bench and the model stage without mismatch before the CPU work on the benches.
+
+CPU time per corner, from the runs on the benches' present sequencing at tt: the model stage 346 CPU s (527 before, the pulses' records now joined from a 24-UI head at 5 ps and a tail at 15 ps), the lane transient 1.52 CPU s a bit at tt, 1.48 at ss_cold and 1.60 at ff_cold against the plan's 1.5, and the ctle bench 311 CPU s before its two offset-cal transients, which add about 90 s. `make cpu-time` times a whole run on two cores and has not been run.
+
+Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the two rows of the ADC bench (section 5.4) and the four flow rows. The plan's budgets missed are the comparator's decision time and its trim gap at ss_hot with doubled wire loads, the noise gain, the tail at 1e-12, the AGC's level and the CPU of the ADC bench and the lane. The lane and the model run without mismatch, the crossed corners close the eye at slow hot devices with low resistors (section 10), the wire-load sweep has one bench, and the OpenROAD flow and its fault are not built.

@@ -856,9 +856,10 @@ def lane_stage(folder, standin, state):
         "eye_lane_mv":    lane_eye * 1e3,
         "eye_model_mv":   model_eye * 1e3,
         "energy_pj_bit":  energy * 1e12,
-        "comparator_devices_checked": checked,
-        "comparator_devices_differing": differing,
     }
+    if checked:
+        figures["comparator_devices_checked"] = checked
+        figures["comparator_devices_differing"] = differing
     for name, power in powers.items():
         figures[f"power_{name}_mw"] = power * 1e3
 

@@ -20,13 +20,8 @@ GAP_MAX = 6e-3           # V, the architecture's largest trim gap
 
 # Listed misses of the present design. Each case stays in and runs; a listed
 # case that starts to pass fails, so that the list follows the design.
-NOT_RUN = "the ff_cold map at 0.30 fF is not simulated yet"
 BIT_4   = "bit 4 exceeds the lower bits' sum plus bit 0 at the slow corners"
 MISSES  = {
-    ("gap", "ff_cold", "cwire30"):      NOT_RUN,
-    ("search", "ff_cold", "cwire30"):   NOT_RUN,
-    ("reversals", "ff_cold", "cwire30"): NOT_RUN,
-    ("overlap", "ff_cold", "cwire30"):  NOT_RUN,
     ("gap", "ss_hot", "cwire30"):       "6.63 mV at ss_hot with doubled wire loads, from " + BIT_4,
     ("search", "ss_hot", "cwire30"):    "ends 3.3 mV from the balance at ss_hot with doubled wire loads, from " + BIT_4,
     ("overlap", "ss_cold", "cwire15"):  BIT_4,

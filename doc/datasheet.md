@@ -196,7 +196,7 @@ The figures below come from `make adc-cmp CORNER=<corner>` (bench comparator, sc
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | largest trim gap at cwire 0.15 fF (mV) | 3.25 | 5.13 | 4.37 | 4.75 | 4.50 |
-| largest trim gap at cwire 0.30 fF (mV) | 3.63 | 6.63 | 5.25 | not run | 4.75 |
+| largest trim gap at cwire 0.30 fF (mV) | 3.63 | 6.63 | 5.25 | 3.38 | 4.75 |
 | thresholds reached, low and high (mV) | -62.9, +68.9 | -65.3, +69.4 | -55.4, +58.1 | -58.9, +70.8 | -70.8, +83.4 |
 | bit 0 to bit 5 mean steps (mV) | 3.0, 5.6, 8.7, 16.3, 34.4, 63.8 | 2.7, 4.5, 7.4, 16.7, 36.2, 67.7 | 2.2, 3.9, 6.2, 14.3, 30.3, 56.0 | 4.0, 6.8, 9.9, 15.5, 32.7, 60.3 | 4.7, 8.1, 11.5, 18.2, 38.8, 72.3 |
 | search ends from the balance, worst (mV) | 1.62 | 2.55 | 2.18 | 2.37 | 2.77 |

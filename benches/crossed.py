@@ -150,7 +150,7 @@ BUDGETS = [
     Limit("ctle.out_cm_v", *CM_RANGE, "comparator common mode (architecture 4)", row=False),
     Limit("ctle.ladder_mid_v", *CM_RANGE, "comparator common mode (architecture 4)", row=False),
     Limit("comparator.cmp_decision_ps", None, 60, "1 mV decision (architecture 4)", row=False),
-    Limit("comparator.trim_step_max_mv", None, 6, "largest trim gap (architecture 4)", row=False),
+    Limit("comparator.trim_gap_mv",      None, 6, "largest trim gap (architecture 4)", row=False),
     Limit("comparator.cal_failures", None, 0, "cal decisions against the trim map", row=False),
     Limit("kickback.kickback_mission_mv", None, 2, "kickback at the decision (architecture 4)",
           row=False),

@@ -495,18 +495,6 @@ def bus(prefix, width=7):
     return " ".join(f"{prefix}{k}" for k in range(width - 1, -1, -1))
 
 
-def bench_afe_text():
-    """The summer, bias and ladder under the lane's instance names."""
-    return "\n".join([
-        f".subckt adc_bench_afe sump sumn outp outn {bus('refp')} {bus('refn')}",
-        "+ os5 os4 os3 os2 os1 os0 iref vdd vss",
-        "Xsum  sump sumn outp outn os5 os4 os3 os2 os1 os0 nb vdd vss  ctle_sum",
-        "Xbias iref nb vcm ib vdd vss  bias",
-        f"Xlad  {bus('refp')} {bus('refn')} ib vdd vss  adc_ladder",
-        ".ends adc_bench_afe",
-    ]) + "\n"
-
-
 def trim_source(s, k, bit):
     return f"Vt{s}_{k}_{bit}"
 
@@ -519,7 +507,7 @@ def circuit_text(corner):
     offset = " ".join("hi" if OFFSET_CODE >> bit & 1 else "0" for bit in range(5, -1, -1))
     lines = [
         "adc bench: 14 comparators on the summer and the ladder, both phases",
-        spice.header_text(corner), library, timing.support_text(), bench_afe_text(),
+        spice.header_text(corner), library, timing.support_text(), timing.summer_ladder_text(),
         "Vafe   vdd_afe  0  {vdd}",
         "Vs0    vdd_s0   0  {vdd}",
         "Vs1    vdd_s1   0  {vdd}",
@@ -535,7 +523,7 @@ def circuit_text(corner):
         f"Isp    sump 0  dc {{{SUM_DROP}/({SUM_OHMS}*rfac)}}",
         f"Isn    sumn 0  dc {{{SUM_DROP}/({SUM_OHMS}*rfac)}}",
         f"Xafe   sump sumn adp adn {bus('refp')} {bus('refn')} {offset} iref vdd_afe 0  "
-        "adc_bench_afe",
+        "bench_summer_ladder",
     ]
     for s in range(SLICES):
         start = FIRST_EDGE + s * PERIOD / 2

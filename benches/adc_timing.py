@@ -45,6 +45,25 @@ def edge_middle(cycle):
     return edge_start(cycle) + EDGE / 2
 
 
+def summer_ladder_text():
+    """Summer, bias and ladder under rx_afe's instance names, for a bench's Xafe.
+
+    The ADC and kickback benches drive the comparators from the summer's
+    output stage and the real ladder at the lane's instance paths, so that
+    one mismatch draw serves them and the lane.
+    """
+    taps = " ".join(f"{{side}}{k}" for k in range(6, -1, -1))
+    refp, refn = taps.format(side="refp"), taps.format(side="refn")
+    return "\n".join([
+        f".subckt bench_summer_ladder sump sumn outp outn {refp} {refn}",
+        "+ os5 os4 os3 os2 os1 os0 iref vdd vss",
+        "Xsum  sump sumn outp outn os5 os4 os3 os2 os1 os0 nb vdd vss  ctle_sum",
+        "Xbias iref nb vcm ib vdd vss  bias",
+        f"Xlad  {refp} {refn} ib vdd vss  adc_ladder",
+        ".ends bench_summer_ladder",
+    ]) + "\n"
+
+
 def support_text():
     """Gate loads: a flip-flop data pin on q/qb, sixteen clock pins on ckd."""
     # junction areas as in the cells

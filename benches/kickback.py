@@ -80,19 +80,7 @@ def library_text():
     if missing:
         raise BenchError(f"missing parent: {', '.join(missing)}")
     return "\n".join([spice.cells_text(CELLS), *(path.read_text() for path in parents),
-                      afe_text()])
-
-
-def afe_text():
-    """Summer, bias and ladder under rx_afe's instance names, so Xafe holds them."""
-    return "\n".join([
-        f".subckt kickback_afe sump sumn outp outn {bus('refp')} {bus('refn')}",
-        f"+ {bus('os', 6)} iref vdd vss",
-        f"Xsum  sump sumn outp outn {bus('os', 6)} nb vdd vss  ctle_sum",
-        "Xbias iref nb vcm ib vdd vss  bias",
-        f"Xlad  {bus('refp')} {bus('refn')} ib vdd vss  adc_ladder",
-        ".ends kickback_afe",
-    ]) + "\n"
+                      adc_timing.summer_ladder_text()])
 
 
 def decision_instants(delay, cycles=CYCLES):
@@ -138,7 +126,7 @@ def body_text(mode, trims, delay):
         "Vref  vref  0  {vdd}",
         "Iref  vref iref 20u",
         f"Xafe  sump sumn adp adn {bus('refp')} {bus('refn')}",
-        f"+ {code_nodes(OFFSET, 6)} iref vdd 0  kickback_afe",
+        f"+ {code_nodes(OFFSET, 6)} iref vdd 0  bench_summer_ladder",
     ]
     for index, (name, clock) in enumerate((("s0", "ckc0"), ("s1", "ckc1"))):
         codes = " ".join(code_nodes(trims[7 * index + k], 6) for k in range(6, -1, -1))

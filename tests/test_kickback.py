@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches import kickback
+from benches import adc_timing, kickback
 from benches import spice
 from benches.kickback import BenchError, flips, largest_move
 
@@ -122,7 +122,7 @@ def test_deck_holds_the_lane_instance_paths(monkeypatch):
     for line in ("Xafe ", "Xs0 ", "Xs1 ", "Xc0 ", "Xc1 "):
         assert f"\n{line}" in text
     for name in ("Xsum ", "Xbias ", "Xlad "):
-        assert f"\n{name}" in kickback.afe_text()
+        assert f"\n{name}" in adc_timing.summer_ladder_text()
     # cal mode ties both slices' cal_en high
     assert text.count("+ hi vdd 0  adc_slice") == 2
     assert spice.current_corner()["name"] in text.splitlines()[1]

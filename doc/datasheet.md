@@ -110,7 +110,7 @@ The summing load is 155 Ω × rfac to vdd, a drop of 0.2 V. The sum is ac-couple
 
 The bench's 20 µA flows from vdd into iref. A PMOS mirror makes nb (80 µA into 16 fins), ib (40 µA into 8 fins) and vcm, a replica of a peaking device at 10 µA a fin standing on 0.18 V of tail headroom. The ladder is two equal 0.2 mA strings, each 700 Ω followed by six 100 Ω steps of 20 mV, so refp[k] equals refn[6-k] and the midpoint, vdd - 0.2 mA × 1 kΩ, copies the summer's output common mode. Every tap carries 100 fF × cfac to vss against the comparators' kickback: the kick's charge of about 0.06 fC an edge then moves a tap by well under the 2 mV budget, and a tap behind its 0.7 to 1.3 kΩ settles within 170 ps, inside the 250 ps cycle of a phase. Capacitors across each tap pair did worse, since the kick's common part meets unequal resistances above the two taps of a pair.
 
-The kickback bench (`make kickback CORNER=<corner>`, python3 -m benches.kickback, schematic, trim 32, no mismatch) drives both slices through clk_buf from the summer's output stage with a signal that toggles every comparator, and prints the largest move of a tap pair's difference at the decision instants, in mission and in cal. A tap move d moves the threshold by g·d in mission, g the reference pair's gain against the signal pair's, so the printed move bounds the threshold's.
+The kickback bench (`make kickback CORNER=<corner>`, python3 -m benches.kickback, schematic, trim 32, no mismatch, the comparator with the earlier capacitor trim) drives both slices through clk_buf from the summer's output stage with a signal that toggles every comparator, and prints the largest move of a tap pair's difference at the decision instants, in mission and in cal. A tap move d moves the threshold by g·d in mission, g the reference pair's gain against the signal pair's, so the printed move bounds the threshold's.
 
 | corner | mission before decoupling (mV) | cal before (mV) | mission (mV) | cal (mV) |
 |---|---|---|---|---|
@@ -120,7 +120,7 @@ The kickback bench (`make kickback CORNER=<corner>`, python3 -m benches.kickback
 | ff_cold | | | 0.84 | 1.05 |
 | ff_hot | 12.02 | 3.19 | 0.84 | 1.10 |
 
-With mismatch seeds 1 to 3 at tt the moves stay within 0.62 and 0.78 mV, and at cwire 0.30 fF within 0.56 and 0.68 mV. The ss_cold, ff_cold and ff_hot rows, the wire-load run and the seed runs came from the bench before its decisions were read at the retiming instant; the tap figures do not depend on that read, and tt, rerun after it, matched.
+Rerun at tt with the redundant trim's 3-fin reference pair, the moves are 0.70 mV in mission and 0.72 mV in cal. With mismatch seeds 1 to 3 at tt the moves stay within 0.62 and 0.78 mV, and at cwire 0.30 fF within 0.56 and 0.68 mV. The ss_cold, ff_cold and ff_hot rows, the wire-load run and the seed runs came from the bench before its decisions were read at the retiming instant; the tap figures do not depend on that read, and tt, rerun after it, matched.
 
 | cell | port | function |
 |---|---|---|

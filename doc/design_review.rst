@@ -57,8 +57,11 @@ The first review found the ten faults below.
      - Project code draws delvtrand for every device from the seed, keyed by
        instance path, into one include read by the adc bench, the model and
        the lane. A device without a value fails the deck.
-     - Not yet run: the draw is not built (pending row mismatch-draw). The
-       first lane runs without mismatch.
+     - tests/test_mismatch.py (same seed repeats, keys unique, a missing
+       device fails, sigma by fin count). The kickback and adc benches read
+       the draw; the lane's check of its comparators' offsets against the
+       model's exists behind --mismatch and has not run, so the lane runs
+       without mismatch (pending row lane-mismatch).
    * - R4
      - The FFE +1 tap, updated on cursor 2 by the plain sign-sign rule, has
        positive feedback because h1 is negative, and runs to its limit.
@@ -349,18 +352,21 @@ and the first lane's figures. Each finding is fixed in the plan.
      - serious
      - The trim and the offset cal end on the code nearer the balance, and
        the offset's background loop has a dead zone. The error as the
-       decisions see it, kickback included, belongs to the ADC bench, which
-       is not built yet.
+       decisions see it, kickback included, is printed by the adc bench for
+       every comparator and seed.
      - Bench logic, case offset_drift (the offset code over 100,000 words of
-       run) and the directed trim tests (make test). The ADC bench is
-       pending (adc-bench).
+       run) and the directed trim tests (make test). The adc bench ran at tt
+       over seeds 1 to 10 with the earlier trim and is not in the sign-off
+       run (pending rows adc_offset_trimmed, adc_seeds, adc-bench-cpu).
    * - F3
      - The listed benches could not meet the CPU budget on two cores.
      - serious
      - A whole run is held to 200 CPU minutes. The lane's rate and the ADC
        bench's budget belong to the corners' work.
-     - Each bench prints its CPU seconds. The whole run's CPU time is in the
-       datasheet's status section.
+     - Each bench prints its CPU seconds; the sign-off run on 8 cores printed
+       11,899 CPU s over its benches and faults. make cpu-time on 2 cores has
+       not run, and the lane and adc benches miss their rates (pending rows
+       lane-cpu, adc-bench-cpu).
    * - F4
      - One count of the +1 FFE tap moves cursor 2 more than twice as far as
        an lf_gain step, so the tap froze at +-1 and left 6.2 mV of ISI.

@@ -2,28 +2,32 @@
 * adc_ladder.sp : reference taps of the flash ADC
 * ==============================================================================
 * Two equal strings of 20 mV steps, one for each reference side, so refp[k]
-* and refn[6-k] are equal by construction. The midpoint drop (1 k at 0.2 mA)
-* copies the summer's (500 ohm at 0.4 mA): both are R x rfac times a current
-* mirrored from iref, so the ADC's common mode tracks the summer's output.
+* and refn[6-k] are equal by construction. A two-stage servo sets the sinks'
+* gate so that the strings' midpoint equals the ADC input's common mode,
+* sensed by two resistors from inp and inn. The trim balances a comparator in
+* cal with both of its input pairs on the taps, and an outer threshold moves
+* by about 1 mV for each mV between the signal and tap common modes in
+* mission. Mirrored from iref separately, the summer's output and the ladder
+* differed by up to 34 mV with mismatch; the servo leaves its own offset.
 * Each fin adds 918 nm2 (918a) of junction area and 68 nm (68n) of perimeter
 * to either side, the 27 nm fin pitch by the 34 nm between 20 nm gates at
 * 54 nm pitch (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4).
 
 .subckt adc_ladder refp6 refp5 refp4 refp3 refp2 refp1 refp0
-+ refn6 refn5 refn4 refn3 refn2 refn1 refn0 ib vdd vss
++ refn6 refn5 refn4 refn3 refn2 refn1 refn0 inp inn ib vdd vss
 
 * ------------------------------------------------------------------------------
 * refp string, refp6 on top
 * ------------------------------------------------------------------------------
 
-Rpt    vdd   refp6 {700*rfac}                                                                         $ midpoint 0.2 V below vdd
+Rpt    vdd   refp6 {700*rfac}                                                                         $ midpoint 0.2 V below vdd at 0.2 mA
 Rp6    refp6 refp5 {100*rfac}                                                                         $ 20 mV at 0.2 mA
 Rp5    refp5 refp4 {100*rfac}
 Rp4    refp4 refp3 {100*rfac}
 Rp3    refp3 refp2 {100*rfac}
 Rp2    refp2 refp1 {100*rfac}
 Rp1    refp1 refp0 {100*rfac}
-Nps    refp0 ib    vss   vss  nmos_lvt l=20n nfin=40  asej=36720a adej=36720a psej=2720n pdej=2720n   $ 0.2 mA at 5 uA a fin
+Nps    refp0 lg    vss   vss  nmos_lvt l=20n nfin=40  asej=36720a adej=36720a psej=2720n pdej=2720n   $ 0.2 mA at 5 uA a fin, gate from the servo
 
 * ------------------------------------------------------------------------------
 * refn string, refn0 on top
@@ -36,7 +40,27 @@ Rn2    refn2 refn3 {100*rfac}
 Rn3    refn3 refn4 {100*rfac}
 Rn4    refn4 refn5 {100*rfac}
 Rn5    refn5 refn6 {100*rfac}
-Nns    refn6 ib    vss   vss  nmos_lvt l=20n nfin=40  asej=36720a adej=36720a psej=2720n pdej=2720n   $ as the refp sink
+Nns    refn6 lg    vss   vss  nmos_lvt l=20n nfin=40  asej=36720a adej=36720a psej=2720n pdej=2720n   $ as the refp sink
+
+* ------------------------------------------------------------------------------
+* Common-mode servo
+* ------------------------------------------------------------------------------
+Rsp    inp   scm   {50k*rfac}                                                                       $ 1 % of the summer's 500 ohm load
+Rsn    inn   scm   {50k*rfac}                                                                       $ as Rsp
+
+* first stage, midpoint against the ADC input
+Nmp    o1    refp3 tl    vss  nmos_lvt l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n   $ half of the midpoint side, 2.7 mV sigma of offset with the rest
+Nmn    o1    refn3 tl    vss  nmos_lvt l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n   $ as Nmp, on the other string
+Nsc    dd    scm   tl    vss  nmos_lvt l=20n nfin=128 asej=117504a adej=117504a psej=8704n pdej=8704n  $ matches Nmp and Nmn together
+Npd    dd    dd    vdd   vdd  pmos_lvt l=20n nfin=128 asej=117504a adej=117504a psej=8704n pdej=8704n  $ 5 uA on 128 fins, a load of low mismatch
+Npo    o1    dd    vdd   vdd  pmos_lvt l=20n nfin=128 asej=117504a adej=117504a psej=8704n pdej=8704n  $ matches Npd
+Ntl    tl    ib    vss   vss  nmos_lvt l=20n nfin=2   asej=1836a adej=1836a psej=136n pdej=136n     $ 10 uA, twice a diode fin of ib
+
+* second stage, the sinks' gate
+Np2    lg    o1    vdd   vdd  pmos_lvt l=20n nfin=256 asej=235008a adej=235008a psej=17408n pdej=17408n  $ twice Npo for twice its current: no systematic offset
+Nl2    lg    ib    vss   vss  nmos_lvt l=20n nfin=2   asej=1836a adej=1836a psej=136n pdej=136n     $ 10 uA
+Rz     lg    lz    {10k*rfac}                                                                       $ puts the Miller zero in the left half plane
+Ccm    lz    o1    {1p*cfac}                                                                        $ Miller capacitor, the loop's dominant pole
 
 * ------------------------------------------------------------------------------
 * Tap decoupling
@@ -82,6 +106,14 @@ Cwrefn2  refn2  vss  {cwire}
 Cwrefn1  refn1  vss  {cwire}
 Cwrefn0  refn0  vss  {cwire}
 Cwib     ib     vss  {cwire}
+Cwinp    inp    vss  {cwire}
+Cwinn    inn    vss  {cwire}
+Cwscm    scm    vss  {cwire}
+Cwo1     o1     vss  {cwire}
+Cwdd     dd     vss  {cwire}
+Cwtl     tl     vss  {cwire}
+Cwlg     lg     vss  {cwire}
+Cwlz     lz     vss  {cwire}
 Cwvdd    vdd    vss  {cwire}
 
 .ends adc_ladder

@@ -278,7 +278,7 @@ def front_end_lines(pk_in, lf_in):
         "Xsum   sump sumn outp outn os5 os4 os3 os2 os1 os0 nb vdd vss_sum  ctle_sum",
         "Xbias  iref nb vcm ib vdd vss_bias  bias",
         "Xlad   " + " ".join(f"refp{k}" for k in range(6, -1, -1)) + " "
-        + " ".join(f"refn{k}" for k in range(6, -1, -1)) + " ib vdd vss_lad  adc_ladder",
+        + " ".join(f"refn{k}" for k in range(6, -1, -1)) + " outp outn ib vdd vss_lad  adc_ladder",
     ]
     lines += [f"Vss{block}  vss_{block}  0  0" for block in BLOCKS]
     lines += ["Vdd    vdd   0  {vdd}",

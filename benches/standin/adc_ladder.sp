@@ -4,7 +4,7 @@
 * Taps (k - 3) x 20 mV either side of the summer's 0.47 V common mode.
 
 .subckt adc_ladder refp6 refp5 refp4 refp3 refp2 refp1 refp0
-+ refn6 refn5 refn4 refn3 refn2 refn1 refn0 ib vdd vss
++ refn6 refn5 refn4 refn3 refn2 refn1 refn0 inp inn ib vdd vss
 Bp6   refp6 vss V = 0.53
 Bp5   refp5 vss V = 0.51
 Bp4   refp4 vss V = 0.49

@@ -26,6 +26,6 @@ Xsum   sump  sumn outp outn os5 os4 os3 os2 os1 os0 nb vdd vss  ctle_sum
 * bias and ladder
 Xbias  iref  nb   vcm ib vdd vss  bias
 Xlad   refp6 refp5 refp4 refp3 refp2 refp1 refp0
-+      refn6 refn5 refn4 refn3 refn2 refn1 refn0 ib vdd vss  adc_ladder
++      refn6 refn5 refn4 refn3 refn2 refn1 refn0 outp outn ib vdd vss  adc_ladder
 
 .ends rx_afe

@@ -17,10 +17,10 @@ Nsigpn    vip     calb    sigp    vss  nmos_lvt  l=20n nfin=2  asej=1836a adej=1
 Nsigpp    vip     cal_en  sigp    vdd  pmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ p side carries the upper input common mode
 Nsignn    vin     calb    sign    vss  nmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ as the vip switch
 Nsignp    vin     cal_en  sign    vdd  pmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ as the vip switch
-Ncalpn    vrp     cal_en  sigp    vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ static in cal, on-resistance unimportant
-Ncalpp    vrp     calb    sigp    vdd  pmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ static in cal, on-resistance unimportant
-Ncalnn    vrn     cal_en  sign    vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ as the vrp switch
-Ncalnp    vrn     calb    sign    vdd  pmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ as the vrp switch
+Ncalpn    vrp     cal_en  sigp    vss  nmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ as Nsigpn: the gate's kick in cal must match mission's
+Ncalpp    vrp     calb    sigp    vdd  pmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ as Nsigpp
+Ncalnn    vrn     cal_en  sign    vss  nmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ as the vrp switch
+Ncalnp    vrn     calb    sign    vdd  pmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ as the vrp switch
 
 * ------------------------------------------------------------------------------
 * Input pairs and tail

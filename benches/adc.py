@@ -9,8 +9,9 @@
 #                moves; averaged over the comparator's own samples.
 #   threshold    ADC input (adp - adn at the same instant) where a decision
 #                flips, in mission mode with the kickback of both slices;
-#                found by bisection to 1 mV, and only between levels that
-#                decisions have crossed on both sides.
+#                found to 1 mV by a walk from its prediction and bisection,
+#                and only between levels that decisions have crossed on both
+#                sides.
 #   error        threshold - tap at the trimmed code (offset_trimmed_mv, the
 #                worst magnitude over seeds and comparators).
 #   decision error  (threshold - threshold of comparator 3 of the same slice)
@@ -50,7 +51,6 @@ PERIOD        = timing.PERIOD     # 4 GHz phase clock
 EDGE          = timing.EDGE
 FIRST_EDGE    = timing.FIRST_EDGE
 SOURCE_OHMS   = timing.SOURCE_OHMS
-MAX_STEP      = 1e-12
 IREF          = 20e-6
 OFFSET_CODE   = 32                # summer's offset DAC at mid-scale
 SUM_DROP      = 0.2               # V, summing-node drop that the two paths' current sets
@@ -65,13 +65,16 @@ SUM_OHMS      = 155               # summing load, times rfac
 SETUP         = 70e-12
 READ_DELAY    = 10e-12
 
-# First brackets (V) about the tap: the lower candidate code sits below the
-# tap in cal by up to a trim gap, and mission mode moves it either way; the
-# upper candidate lies above the lower by about a trim step. Either bracket
-# opens up to LIMIT about the tap when a threshold lies outside it.
+# Largest transient step with the KLU solver. Thresholds at 5 ps match those
+# of a 1 ps run without KLU (the step check below); 7 and 8 ps stop with a
+# time step too small at a clock edge.
+MAX_STEP      = 5e-12
+SOLVER        = "klu"
+
+# First bracket (V) about the tap of the characterisation's searches. Every
+# search opens up to LIMIT about the tap when a threshold lies outside it.
 BELOW         = 10e-3
 ABOVE         = 6e-3
-GAP           = 7e-3
 LIMIT         = 0.25
 # A comparator remembers its last decision by 0.1 to 0.2 mV and the input is
 # read 25 ps before the decision instant, so decisions may contradict a
@@ -79,6 +82,20 @@ LIMIT         = 0.25
 RESOLUTION    = 1.0e-3            # bracket width where a search stops
 MAX_DECISIONS = 24                # a search that has not converged by then fails
 NON_MONOTONIC = 0.6e-3            # V, decisions contradicting a bracket by more fail
+
+# A guided search walks from its predicted level by a stride that doubles
+# after the second step. The stride is 0.8 of the resolution, so that the
+# drive's misses of about 0.1 mV still leave a bracket within the resolution.
+STRIDE        = 0.8               # part of the resolution
+EDGE_MARGIN   = 0.1e-3            # V, an edge test's level beyond the edge
+
+# Step check: thresholds of a few comparators at code 32, found to a tenth of
+# the search resolution at two steps
+CHECK_COMPARATORS = (3, 4, 5)
+CHECK_RESOLUTION  = 0.1e-3
+CHECK_DECISIONS   = 40
+CHECK_TOLERANCE   = 0.2e-3        # V, largest difference between the two steps
+REFERENCE_STEP    = 1e-12         # the step and sparse solver the bench ran at before
 
 # Input drive: differential current into the summing nodes, calibrated on the
 # fly from the measured ADC input; these levels run during the trim, when the
@@ -88,6 +105,7 @@ CAL_CURRENTS  = tuple(current * 1e-3 for current in
                       (0.40, 0.32, 0.24, 0.16, 0.08, 0.0, -0.08, -0.16, -0.24, -0.32, -0.40))
 FIT_WINDOW    = 0.06              # V, points nearer than this to a level fit it
 FIT_POINTS    = 8                 # the latest of them
+DRIFT_LIMIT   = 0.5e-3            # V, largest miss taken as drift
 CURRENT_LIMIT = 1.0e-3
 
 # Corner transfer for the raw error: seven comparators on one clock buffer at
@@ -239,6 +257,96 @@ class Search:
         return self.level()
 
 
+class GuidedSearch:
+    """Threshold of one comparator at one code, walked from a predicted level.
+
+    The first decision is taken at the prediction and the next ones a stride
+    apart towards the threshold until a decision flips; the bracket then halves
+    to the resolution. An edge that an earlier decision crossed may be given.
+    A walk that passes the floor or the ceiling fails.
+    """
+
+    def __init__(self, code, guess, label, floor, ceiling, resolution=RESOLUTION,
+                 low=None, high=None, max_decisions=MAX_DECISIONS):
+        if not floor < ceiling:
+            raise BenchError(f"{label}: empty range {floor * 1e3:.2f}..{ceiling * 1e3:.2f} mV")
+        self.code, self.label = code, label
+        self.guess = min(max(guess, floor), ceiling)
+        self.floor, self.ceiling = floor, ceiling
+        self.resolution, self.max_decisions = resolution, max_decisions
+        self.low, self.high = low, high       # highest level decided 0, lowest decided 1
+        self.steps = 0
+        self.decisions = 0
+
+    def level(self):
+        low, high = self.low, self.high
+        if low is not None and high is not None:
+            return 0.5 * (low + high)
+        if self.decisions == 0 and (low is None or self.guess > low) \
+                and (high is None or self.guess < high):
+            return self.guess
+        stride = STRIDE * self.resolution * 2 ** max(0, self.steps - 1)
+        if high is None:
+            return min(low + stride, self.ceiling)
+        return max(high - stride, self.floor)
+
+    def record(self, level, decided_high):
+        self.decisions += 1
+        walking = self.low is None or self.high is None
+        if decided_high:
+            if self.low is not None and level < self.low - NON_MONOTONIC:
+                raise BenchError(f"{self.label}: decided 1 at {level * 1e3:.2f} mV, below "
+                                 f"a 0 at {self.low * 1e3:.2f} mV")
+            if self.high is None or level < self.high:
+                self.high = level if self.low is None else max(level, self.low)
+        else:
+            if self.high is not None and level > self.high + NON_MONOTONIC:
+                raise BenchError(f"{self.label}: decided 0 at {level * 1e3:.2f} mV, above "
+                                 f"a 1 at {self.high * 1e3:.2f} mV")
+            if self.low is None or level > self.low:
+                self.low = level if self.high is None else min(level, self.high)
+        if walking and self.decisions > 1:
+            self.steps += 1
+        if self.high is None and self.low >= self.ceiling:
+            raise BenchError(f"{self.label}: threshold beyond the upper bracket limit "
+                             f"({self.ceiling * 1e3:.2f} mV)")
+        if self.low is None and self.high <= self.floor:
+            raise BenchError(f"{self.label}: threshold beyond the lower bracket limit "
+                             f"({self.floor * 1e3:.2f} mV)")
+        if not self.done() and self.decisions >= self.max_decisions:
+            edges = [edge * 1e3 if edge is not None else float("nan")
+                     for edge in (self.low, self.high)]
+            raise BenchError(f"{self.label}: {self.decisions} decisions left "
+                             f"{edges[0]:.2f}..{edges[1]:.2f} mV")
+
+    def done(self):
+        return (self.low is not None and self.high is not None
+                and self.high - self.low <= self.resolution)
+
+    def value(self):
+        if not self.done():
+            raise BenchError(f"{self.label}: search read before it closed")
+        return 0.5 * (self.low + self.high)
+
+
+class EdgeTest:
+    """One decision of a comparator at one code: on which side of a level its
+    threshold lies."""
+
+    def __init__(self, code, target, label):
+        self.code, self.target, self.label = code, target, label
+        self.measured = self.decided_high = None
+
+    def level(self):
+        return self.target
+
+    def record(self, level, decided_high):
+        self.measured, self.decided_high = level, bool(decided_high)
+
+    def done(self):
+        return self.decided_high is not None
+
+
 # ------------------------------------------------------------------------------
 # Requests and results of one slice in one cycle
 # ------------------------------------------------------------------------------
@@ -277,6 +385,7 @@ class Comparator:
     thresholds: dict = field(default_factory=dict)    # code: V
     code: int = None
     failed: bool = False
+    decisions: int = 0                                # mission decisions searched
 
     @property
     def label(self):
@@ -295,49 +404,130 @@ class Comparator:
         return self.thresholds[self.code]
 
 
-def candidate_searches(unit, shift=0.0):
-    """Searches of one comparator's two candidate codes, the first centred
-    shift from the tap and the second bracketed by the first; the logic's last
-    step then keeps the nearer code."""
-    lower, upper = unit.trim.candidates()
-    tap = unit.tap
-    centre = tap + shift
+def cal_offset(trials, tap, curve):
+    """Comparator offset in cal against the corner's transfer, midway in the
+    range the trim's votes allow: a vote for a higher code puts curve[code]
+    plus the offset below the tap, a vote for a lower code above it."""
+    higher = [curve[code] for code, up in trials if up]
+    lower = [curve[code] for code, up in trials if not up]
+    below = max(higher) if higher else curve[0]
+    above = min(lower) if lower else curve[CODES - 1]
+    return tap - 0.5 * (below + above)
 
-    first = Search(lower, centre - BELOW, centre + ABOVE, f"{unit.label} code {lower}",
-                   tap - LIMIT, tap + LIMIT)
-    yield first
-    unit.thresholds[lower] = first.value()
-    unit.code = lower
-    if upper is None or (lower == 0 and unit.thresholds[0] > tap):
-        unit.failed = True
-        return
 
-    # The trim rises with the code, so a lower candidate already at or above
-    # the tap is the nearer one; the bench takes that on trust to save the
-    # second search, and counts a fall wherever it runs one.
-    if unit.thresholds[lower] >= tap:
-        return
-    second = Search(upper, first.low, first.high + GAP, f"{unit.label} code {upper}",
-                    tap - LIMIT, tap + LIMIT)
-    yield second
-    unit.thresholds[upper] = second.value()
-    unit.code, _ = nearer_code((lower, unit.thresholds[lower]),
-                               (upper, unit.thresholds[upper]), unit.tap)
+def candidate_plan(curve):
+    """Plan for one comparator: its two candidate codes, the one predicted
+    nearer the tap searched first; the logic's last step then keeps the nearer.
+
+    The other code's threshold is nearer only inside the interval about the tap
+    that the first one's distance spans. When the corner's transfer puts it
+    outside, one decision at the interval's edge on that side settles the
+    choice; otherwise, or when that decision falls inside, it is searched too.
+    """
+    def plan(unit, lockstep):
+        lower, upper = unit.trim.candidates()
+        tap = unit.tap
+        offset = cal_offset(unit.trim.trials, float(np.mean(unit.cal_taps)), curve)
+        shift = lockstep.shift(tap)
+
+        def predicted(code):
+            return offset + curve[code] + shift
+
+        def search(code, guess, low=None, high=None):
+            return GuidedSearch(code, guess, f"{unit.label} code {code}", tap - LIMIT,
+                                tap + LIMIT, low=low, high=high)
+
+        def learn(code):
+            lockstep.learn(tap, unit.thresholds[code] - offset - curve[code])
+
+        first = lower
+        if upper is not None and lower != 0 \
+                and abs(predicted(upper) - tap) < abs(predicted(lower) - tap):
+            first = upper
+        found = search(first, predicted(first))
+        yield found
+        unit.thresholds[first] = found.value()
+        unit.code = first
+        learn(first)
+        tap = unit.tap                    # now over the comparator's own mission samples
+        if upper is None or (lower == 0 and unit.thresholds[0] > tap):
+            unit.failed = True
+            return
+
+        # the other code, against the first one's distance from the tap
+        other = upper if first == lower else lower
+        distance = abs(unit.thresholds[first] - tap)
+        guess = unit.thresholds[first] + curve[other] - curve[first]
+        low = high = None
+        if abs(guess - tap) >= distance:
+            side = 1 if guess > tap else -1
+            test = EdgeTest(other, tap + side * (distance + EDGE_MARGIN),
+                            f"{unit.label} code {other}")
+            yield test
+            beyond = test.measured - tap if side > 0 else tap - test.measured
+            if test.decided_high == (side < 0) and beyond >= distance:
+                return
+            if test.decided_high:
+                high = test.measured
+            else:
+                low = test.measured
+        second = search(other, guess, low, high)
+        yield second
+        unit.thresholds[other] = second.value()
+        learn(other)
+        unit.code, _ = nearer_code((lower, unit.thresholds[lower]),
+                                   (upper, unit.thresholds[upper]), unit.tap)
+    return plan
+
+
+def candidate_searches(unit, lockstep):
+    """The candidate plan on the nominal transfer of NOMINAL_STEP a code."""
+    return candidate_plan(nominal_transfer())(unit, lockstep)
+
+
+def nominal_transfer():
+    return np.array([(code - 31.5) * NOMINAL_STEP for code in range(CODES)])
+
+
+def check_plan(curve, comparators=CHECK_COMPARATORS):
+    """Step check: every comparator at START_CODE in mission, whatever its
+    trim, and the listed ones' thresholds there to CHECK_RESOLUTION.
+
+    The code is fixed because a cal vote within microvolts of its balance may
+    fall either way at two steps and move the trim by a code.
+    """
+    def plan(unit, lockstep):
+        unit.code = START_CODE
+        if unit.k not in comparators:
+            return
+        tap = unit.tap
+        offset = cal_offset(unit.trim.trials, float(np.mean(unit.cal_taps)), curve)
+        found = GuidedSearch(START_CODE, offset + curve[START_CODE] + lockstep.shift(tap),
+                             f"{unit.label} code {START_CODE}", tap - LIMIT, tap + LIMIT,
+                             resolution=CHECK_RESOLUTION, max_decisions=CHECK_DECISIONS)
+        yield found
+        unit.thresholds[START_CODE] = found.value()
+        lockstep.learn(tap, unit.thresholds[START_CODE] - offset - curve[START_CODE])
+    return plan
 
 
 class Lockstep:
     """Holds both slices on the same comparator in mission mode, so that the
     shared input moves by a few mV from one half cycle to the next, and learns
-    how far mission thresholds lie from their taps to centre the next brackets.
+    how far mission thresholds lie from their prediction to centre the next
+    searches.
     """
 
     def __init__(self):
         self.finished = [0] * SLICES
         self.level = [None] * SLICES
-        self.errors = []                  # (tap, lower candidate's threshold - tap)
+        self.errors = []                  # (tap, threshold less its prediction)
+
+    def learn(self, tap, error):
+        self.errors.append((tap, error))
 
     def shift(self, tap):
-        """Expected threshold - tap of the lower candidate, from the comparators done."""
+        """Expected threshold less prediction at a tap, from the comparators done."""
         if not self.errors:
             return 0.0
         taps = np.array([point[0] for point in self.errors])
@@ -354,19 +544,28 @@ def mission_program(slice_index, units, plans, lockstep):
     codes = [unit.trim.candidates()[0] for unit in units]
     for done, k in enumerate(ORDER, 1):
         unit = units[k]
-        plan = plans(unit, lockstep.shift(unit.tap))
+        plan = plans(unit, lockstep)
         search = next(plan, None)
+
+        # The summer's ac coupling drifts a held level by up to 0.07 mV a half
+        # cycle, so each request is aimed off by the slice's last miss. A
+        # larger miss (a clipped drive, a level far from every point) is not
+        # drift and is not carried over.
+        miss = 0.0
         while search is not None:
             codes[k] = search.code
             lockstep.level[slice_index] = search.level()
-            result = yield Request(False, list(codes), search.level())
+            aim = search.level() - miss
+            result = yield Request(False, list(codes), aim)
+            miss = result.level - aim
+            if abs(miss) > DRIFT_LIMIT:
+                miss = 0.0
+            unit.decisions += 1
             unit.tap_samples.append(result.taps[k])
             search.record(result.level, result.decisions[k])
             if search.done():
                 search = next(plan, None)
         codes[k] = unit.code
-        lower = unit.trim.candidates()[0]
-        lockstep.errors.append((unit.tap, unit.thresholds[lower] - unit.tap))
         lockstep.finished[slice_index] = done
 
         # wait for the other slice, holding the input near its levels
@@ -499,7 +698,7 @@ def trim_source(s, k, bit):
     return f"Vt{s}_{k}_{bit}"
 
 
-def circuit_text(corner):
+def circuit_text(corner, solver=SOLVER):
     """The ADC deck: summer output stage, real ladder, two slices on clk_buf."""
     vdd = corner["vdd"]
     library = (spice.cells_text(CELLS) + "\n"
@@ -544,9 +743,15 @@ def circuit_text(corner):
                 level = vdd if START_CODE >> bit & 1 else 0.0
                 lines.append(f"{trim_source(s, k, bit)} s{s}_t{k}_{bit} 0  dc {level}")
 
+    # saved nodes
+    saved = ["adp", "adn"] + [f"{side}{k}" for side in ("refp", "refn")
+                              for k in range(COMPARATORS)]
+    saved += [f"s{s}_q{k}" for s in range(SLICES) for k in range(COMPARATORS)]
+    lines.append(".save " + " ".join(f"v({node})" for node in saved))
+
     # Gear integration: the trapezoidal rule rang on the shunted nodes after
     # the operating point and took 5,000 iterations before the first clock edge.
-    lines.append(".option method=gear rshunt=1e9")
+    lines.append(f".option method=gear rshunt=1e9 {solver}".rstrip())
     return "\n".join(lines) + "\n.end\n"
 
 
@@ -572,16 +777,23 @@ def unpaused(lines):
     return kept
 
 
+def process_cpu_seconds(pid):
+    """User and system CPU seconds of a running process, from /proc."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
 class SpiceRig:
     """One interactive ngspice run of the ADC deck, paused at every stop."""
 
     MARK = "adc_bench_ready"
 
-    def __init__(self, folder, corner, include, stop_time):
+    def __init__(self, folder, corner, include, stop_time, max_step=MAX_STEP, solver=SOLVER):
         self.folder = Path(folder)
         self.corner = corner
         self.vdd = corner["vdd"]
-        self.text = circuit_text(corner)
+        self.max_step = max_step
+        self.text = circuit_text(corner, solver)
         self.draw = mismatch.control_lines(include, self.text) if include else ""
         self.log = []
         self.codes = [[START_CODE] * COMPARATORS for _ in range(SLICES)]
@@ -590,6 +802,7 @@ class SpiceRig:
         self.stop_time = stop_time
         self.process = None
         self.commons = []                 # (ADC input, ladder midpoint) common modes
+        self.cpu = float("nan")           # ngspice's CPU seconds, read before it quits
 
     # session
     def __enter__(self):
@@ -604,12 +817,12 @@ class SpiceRig:
 
     def __exit__(self, kind, error, trace):
         if self.process and self.process.poll() is None:
+            self.cpu = process_cpu_seconds(self.process.pid)
             try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
+                output, _ = self.process.communicate("rusage all\nquit\n")
+                self.log += output.splitlines()
             except BrokenPipeError:
-                pass
-            self.process.wait()
+                self.process.wait()
         (self.folder / "adc.log").write_text("\n".join(self.log) + "\n")
         return False
 
@@ -644,7 +857,7 @@ class SpiceRig:
             raise BenchError("adc: the schedule runs past the transient's end")
         first = self.time == 0.0
         lines = ["delete all", f"stop when time > {time:.6e}"]
-        lines.append(f"tran {MAX_STEP:.3e} {self.stop_time:.6e} 0 {MAX_STEP:.3e}"
+        lines.append(f"tran {self.max_step:.3e} {self.stop_time:.6e} 0 {self.max_step:.3e}"
                      if first else "resume")
         self.command(lines)
         self.time = time
@@ -710,7 +923,8 @@ class SpiceRig:
 STOP_CYCLES = 400
 
 
-def measure_seed(seed, corner, folder, plans=candidate_searches, rig=None):
+def measure_seed(seed, corner, folder, plans=candidate_searches, rig=None,
+                 max_step=MAX_STEP, solver=SOLVER):
     """Trim and thresholds of the 14 comparators of one seed.
 
     Returns the comparators in order 7 s + k and the cycles run with the
@@ -722,12 +936,13 @@ def measure_seed(seed, corner, folder, plans=candidate_searches, rig=None):
     if rig is None:
         Path(folder).mkdir(parents=True, exist_ok=True)
         include = mismatch.lane_include(seed, folder)
-        rig = SpiceRig(folder, corner, include, edge(0, STOP_CYCLES))
+        rig = SpiceRig(folder, corner, include, edge(0, STOP_CYCLES), max_step, solver)
     with rig:
         cycles = run_schedule(rig, programs)
     commons = np.array(getattr(rig, "commons", []) or [(np.nan, np.nan)])
     info = {"cycles": cycles, "input_common": float(np.median(commons[:, 0])),
-            "ladder_common": float(np.median(commons[:, 1]))}
+            "ladder_common": float(np.median(commons[:, 1])),
+            "cpu_s": float(getattr(rig, "cpu", float("nan")))}
     return [unit for row in units for unit in row], info
 
 
@@ -765,13 +980,15 @@ def transfer_searches(weights):
     """Plan for one comparator: its threshold at the lower candidate code, then
     at that code with each bit turned over, bracketed by the corner's bit weights.
     """
-    def plan(unit, shift=0.0):
+    def plan(unit, lockstep):
         base, _ = unit.trim.candidates()
         tap = unit.tap
+        shift = lockstep.shift(tap)
         first = Search(base, tap + shift - BELOW, tap + shift + ABOVE,
                        f"{unit.label} code {base}", tap - LIMIT, tap + LIMIT)
         yield first
         unit.thresholds[base] = first.value()
+        lockstep.learn(tap, unit.thresholds[base] - tap)
         for bit in range(6):
             code = base ^ (1 << bit)
             sign = 1 if code > base else -1
@@ -859,7 +1076,8 @@ def seed_rows(seed, units, transfer):
         rows.append({"seed": seed, "slice": unit.slice_index, "k": unit.k,
                      "code": int(unit.code), "tap": unit.tap, "threshold": unit.threshold,
                      "error": float(error), "decision": float(decision), "raw": float(raw),
-                     "gap": float(gap), "failed": bool(unit.failed)})
+                     "gap": float(gap), "decisions": unit.decisions,
+                     "failed": bool(unit.failed)})
     return rows
 
 
@@ -884,12 +1102,13 @@ def summary(rows, seeds):
 
 
 def print_rows(rows):
-    print("seed slice k code   tap_mv  threshold_mv  error_mv  decision_mv  raw_mv  gap_mv")
+    print("seed slice k code   tap_mv  threshold_mv  error_mv  decision_mv  raw_mv  gap_mv"
+          "  decisions")
     for row in rows:
         print(f"{row['seed']:4d} {row['slice']:5d} {row['k']:1d} {row['code']:4d} "
               f"{row['tap'] * 1e3:8.2f} {row['threshold'] * 1e3:13.2f} "
               f"{row['error'] * 1e3:9.2f} {row['decision'] * 1e3:12.2f} "
-              f"{row['raw'] * 1e3:7.2f} {row['gap'] * 1e3:7.2f}"
+              f"{row['raw'] * 1e3:7.2f} {row['gap'] * 1e3:7.2f} {row['decisions']:10d}"
               + ("  trim failed" if row["failed"] else ""))
     sys.stdout.flush()
 
@@ -900,10 +1119,57 @@ def print_rows(rows):
 
 def run_seed(seed, corner, folder, transfer):
     """One seed's rows and run figures, also written to the seed's folder."""
-    units, info = measure_seed(seed, corner, folder)
+    units, info = measure_seed(seed, corner, folder, plans=candidate_plan(transfer))
     rows = seed_rows(seed, units, transfer)
     (Path(folder) / "rows.json").write_text(json.dumps({"rows": rows, "info": info}, indent=1))
     return rows, info
+
+
+# ------------------------------------------------------------------------------
+# Step check
+# ------------------------------------------------------------------------------
+
+def check_thresholds(seed, corner, folder, transfer, max_step, solver):
+    """(slice, k): (code, threshold) of the step check's comparators."""
+    units, info = measure_seed(seed, corner, folder, plans=check_plan(transfer),
+                               max_step=max_step, solver=solver)
+    return {(unit.slice_index, unit.k): (unit.code, unit.threshold)
+            for unit in units if unit.k in CHECK_COMPARATORS}, info["cycles"]
+
+
+def step_differences(reference, candidate):
+    """Threshold differences (V) by comparator; codes that differ fail."""
+    if set(reference) != set(candidate):
+        raise BenchError("step check: the two runs hold different comparators")
+    differences = {}
+    for key in sorted(reference):
+        (code, threshold), (other_code, other_threshold) = reference[key], candidate[key]
+        if code != other_code:
+            raise BenchError(f"step check: s{key[0]} c{key[1]} trimmed to code {code} at "
+                             f"one step and {other_code} at the other")
+        differences[key] = other_threshold - threshold
+    return differences
+
+
+def step_check(seed, corner, folder, transfer):
+    """Thresholds at the bench's step and solver against the reference run."""
+    runs = {"reference": (REFERENCE_STEP, ""), "bench": (MAX_STEP, SOLVER)}
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        jobs = {name: pool.submit(check_thresholds, seed, corner, folder / f"check_{name}",
+                                  transfer, step, solver)
+                for name, (step, solver) in runs.items()}
+        found = {name: job.result() for name, job in jobs.items()}
+    reference, candidate = found["reference"][0], found["bench"][0]
+    differences = step_differences(reference, candidate)
+    print(f"step check, seed {seed}: {REFERENCE_STEP * 1e12:g} ps sparse against "
+          f"{MAX_STEP * 1e12:g} ps {SOLVER}")
+    print("slice k code  reference_mv  bench_mv  difference_mv")
+    for (s, k), difference in differences.items():
+        code, threshold = reference[(s, k)]
+        print(f"{s:5d} {k:1d} {code:4d} {threshold * 1e3:13.2f} "
+              f"{candidate[(s, k)][1] * 1e3:9.2f} {difference * 1e3:14.3f}")
+    return {"step_difference_mv": abs(worst(list(differences.values()))) * 1e3,
+            "reference_cycles": found["reference"][1], "bench_cycles": found["bench"][1]}
 
 
 def main(argv=None):
@@ -911,6 +1177,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner name when not run by signoff")
     parser.add_argument("--seeds", type=int, default=SEEDS, help="number of seeds")
     parser.add_argument("--first-seed", type=int, default=1)
+    parser.add_argument("--step-check", action="store_true",
+                        help="thresholds of the first seed at the bench's step and at 1 ps")
     args = parser.parse_args(argv)
     if args.corner:
         os.environ["CORNER"] = args.corner
@@ -922,6 +1190,22 @@ def main(argv=None):
     except (spice.SimulationError, BenchError) as error:
         print(f"adc: {error}", file=sys.stderr)
         return 1
+    transfer_cpu = spice.cpu_seconds()
+
+    if args.step_check:
+        try:
+            figures = step_check(args.first_seed, corner, folder, transfer)
+        except (spice.SimulationError, mismatch.MismatchError, BenchError) as error:
+            print(f"adc: {error}", file=sys.stderr)
+            return 1
+        figures["cpu_s"] = spice.cpu_seconds()
+        for name, value in figures.items():
+            print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.3f}")
+        if figures["step_difference_mv"] > CHECK_TOLERANCE * 1e3:
+            print(f"adc: thresholds moved by more than {CHECK_TOLERANCE * 1e3:.1f} mV "
+                  f"with the step", file=sys.stderr)
+            return 1
+        return 0
 
     # Every seed runs to its end, so that one failing seed still leaves the
     # others' figures; the bench then fails.
@@ -939,7 +1223,8 @@ def main(argv=None):
                 continue
             print_rows(seed_table)
             print(f"seed {seed}: ADC input common mode {info['input_common']:.4f} V, "
-                  f"ladder midpoint {info['ladder_common']:.4f} V, {info['cycles']} cycles")
+                  f"ladder midpoint {info['ladder_common']:.4f} V, {info['cycles']} cycles, "
+                  f"{info['cpu_s']:.1f} CPU s in ngspice")
             sys.stdout.flush()
             rows += seed_table
             infos.append(info)
@@ -954,6 +1239,7 @@ def main(argv=None):
     figures["failed_seeds"] = len(failures)
     cpu = spice.cpu_seconds()
     figures["cpu_s"] = cpu
+    figures["cpu_s_transfer"] = transfer_cpu
     figures["cpu_s_per_seed"] = cpu / len(seeds)
     for name, value in figures.items():
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.2f}")

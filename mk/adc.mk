@@ -1,11 +1,11 @@
 # ==============================================================================
-# adc.mk : comparator, clock buffer and clock-path benches
+# adc.mk : comparator, clock-path and ADC benches
 # ==============================================================================
 
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: adc-cmp adc-timing adc-bench
+.PHONY: adc-cmp adc-timing adc-bench adc-step-check
 
 adc-cmp:
 	$(PYTHON) -m benches.comparator --corner $(CORNER) --map build/adc/trim_map_$(CORNER).txt
@@ -15,3 +15,6 @@ adc-timing:
 
 adc-bench:
 	$(PYTHON) -m benches.adc --corner $(CORNER)
+
+adc-step-check:
+	$(PYTHON) -m benches.adc --corner $(CORNER) --seeds 1 --step-check

@@ -181,6 +181,75 @@ def test_search_refuses_contradicting_decisions():
         search.record(-0.005, True)
 
 
+def walk(search, threshold):
+    while not search.done():
+        level = search.level()
+        search.record(level, level > threshold)
+    return search
+
+
+@pytest.mark.parametrize("threshold", [-0.0213, -0.0031, -0.0004, 0.0006, 0.0027, 0.0388])
+def test_guided_search_finds_a_set_threshold(threshold):
+    search = walk(adc.GuidedSearch(0, 0.0, "test", -0.100, 0.100), threshold)
+    assert search.value() == pytest.approx(threshold, abs=adc.RESOLUTION / 2)
+    assert search.high - search.low <= adc.RESOLUTION
+
+
+def test_guided_search_costs_two_decisions_near_its_guess():
+    for threshold in (-0.0007, 0.0007):
+        assert walk(adc.GuidedSearch(0, 0.0, "test", -0.1, 0.1), threshold).decisions == 2
+    assert walk(adc.GuidedSearch(0, 0.0, "test", -0.1, 0.1), 0.0012).decisions == 3
+    assert walk(adc.GuidedSearch(0, 0.0, "test", -0.1, 0.1), 0.0300).decisions <= 14
+
+
+def test_guided_search_starts_from_a_given_edge():
+    # a guess beyond a known 1 is skipped: the walk starts below the edge
+    search = adc.GuidedSearch(0, 0.005, "test", -0.1, 0.1, high=0.002)
+    assert search.level() == pytest.approx(0.002 - adc.STRIDE * adc.RESOLUTION)
+    assert walk(search, 0.0013).value() == pytest.approx(0.0013, abs=adc.RESOLUTION / 2)
+    search = adc.GuidedSearch(0, -0.005, "test", -0.1, 0.1, low=-0.002)
+    assert search.level() == pytest.approx(-0.002 + adc.STRIDE * adc.RESOLUTION)
+
+
+@pytest.mark.parametrize("threshold", [-0.080, 0.080])
+def test_guided_search_fails_beyond_its_limits(threshold):
+    with pytest.raises(adc.BenchError, match="bracket limit"):
+        walk(adc.GuidedSearch(0, 0.0, "test", -0.050, 0.050), threshold)
+
+
+def test_guided_search_refuses_contradicting_decisions():
+    search = adc.GuidedSearch(0, 0.0, "test", -0.1, 0.1)
+    search.record(0.0, False)
+    with pytest.raises(adc.BenchError, match="below a 0"):
+        search.record(-0.005, True)
+    search = adc.GuidedSearch(0, 0.0, "test", -0.1, 0.1)
+    search.record(0.0, True)
+    with pytest.raises(adc.BenchError, match="above a 1"):
+        search.record(0.005, False)
+    with pytest.raises(adc.BenchError, match="before it closed"):
+        search.value()
+
+
+def test_guided_search_stops_after_its_decisions():
+    # decisions that never close the bracket: the drive keeps missing below it
+    search = adc.GuidedSearch(0, 0.0, "test", -0.1, 0.1, max_decisions=6)
+    search.record(0.0, True)
+    with pytest.raises(adc.BenchError, match="6 decisions"):
+        for _ in range(5):
+            search.record(0.001, True)
+
+
+def test_cal_offset_from_votes_on_a_falling_step():
+    # votes bound the offset between curve[29] and curve[30] below the tap; a
+    # curve that falls from 28 to 29 takes the bound from its values, not codes
+    curve = np.array([(code - 31.5) * 0.003 for code in range(64)])
+    trials = [(32, False), (16, True), (24, True), (28, True), (30, False), (29, True)]
+    assert adc.cal_offset(trials, 0.010, curve) == pytest.approx(0.010 + 0.0060)
+    curve[28] = curve[29] + 0.001
+    assert adc.cal_offset(trials, 0.0, curve) == pytest.approx(-0.5 * (curve[28] + curve[30]))
+    assert adc.cal_offset(trials, 0.0, curve) == pytest.approx(0.0055)
+
+
 # ------------------------------------------------------------------------------
 # Whole seed on synthetic comparators
 # ------------------------------------------------------------------------------
@@ -228,7 +297,7 @@ def test_seed_rows_count_errors_against_taps_and_comparator_three():
         assert row["decision"] == pytest.approx(expected - (reference - TAPS[3]),
                                                 abs=adc.RESOLUTION)
         assert row["raw"] == pytest.approx(OFFSETS[s][k] + 0.5 * STEP, abs=adc.RESOLUTION / 2)
-        if unit.thresholds[unit.trim.candidates()[0]] < TAPS[k]:
+        if len(unit.thresholds) == 2:
             assert row["gap"] == pytest.approx(STEP, abs=adc.RESOLUTION)
         else:
             assert np.isnan(row["gap"])
@@ -260,6 +329,93 @@ def test_seed_marks_a_comparator_out_of_range():
     units, _ = run(linear(offsets))
     failed = [unit.label for unit in units if unit.failed]
     assert failed == ["s0 c2"]
+
+
+def test_seed_cycles_stay_near_three_decisions_a_comparator():
+    # 7 trim cycles, then per comparator two or three decisions for the first
+    # code and one for the other in most cases; 46 cycles on these offsets
+    units, cycles = run(linear(OFFSETS))
+    assert 40 <= cycles <= 52
+    assert sum(unit.decisions for unit in units) <= 14 * 5
+
+
+def test_seed_searches_the_other_code_only_when_it_may_be_nearer():
+    # s0 c3 sits 0.3 mV below its tap at code 31 and 2.7 mV above at 32: one
+    # edge test settles code 31. s1 c3 sits 0.3 mV above at code 32 and 2.7 mV
+    # below at 31: code 31, searched first, leaves code 32 inside its interval.
+    offsets = [row[:] for row in OFFSETS]
+    offsets[0][3] = -0.0003 + 0.5 * STEP
+    offsets[1][3] = 0.0003 - 0.5 * STEP
+    units, _ = run(linear(offsets))
+    assert sorted(units[3].thresholds) == [31]
+    assert units[3].threshold == pytest.approx(-0.0003, abs=adc.RESOLUTION / 2)
+    assert sorted(units[10].thresholds) == [31, 32]
+    assert units[10].code == 32
+    assert units[10].threshold == pytest.approx(0.0003, abs=adc.RESOLUTION / 2)
+
+
+def plan_run(plan, threshold_of, tap, trials, shift=0.0):
+    """Drive one comparator's plan against a threshold function of the code."""
+    unit = adc.Comparator(0, 3)
+    for code, up in trials:
+        unit.trim.vote(up)
+    unit.cal_taps = [tap]
+    lockstep = adc.Lockstep()
+    if shift:
+        lockstep.learn(tap, shift)
+    for search in plan(unit, lockstep):
+        while not search.done():
+            level = search.level()
+            search.record(level, level > threshold_of(search.code))
+    return unit
+
+
+def test_plan_keeps_the_nearer_code_across_a_falling_step():
+    # codes 31 and 32 straddle a carry where the threshold falls by 4.4 mV;
+    # the tap lies nearer code 32's threshold, which sits below code 31's
+    curve = np.array([(code - 31.5) * STEP for code in range(64)])
+    curve[32:] -= 0.0074
+    thresholds = {31: 0.0030, 32: -0.0014}
+    trials = [(32, False), (16, True), (24, True), (28, True), (30, True), (31, True)]
+    unit = plan_run(adc.candidate_plan(curve), lambda code: thresholds[code], 0.0, trials)
+    assert unit.trim.candidates() == (31, 32)
+    assert unit.code == 32
+    assert unit.threshold == pytest.approx(-0.0014, abs=adc.RESOLUTION / 2)
+
+
+@pytest.mark.parametrize("lower, upper, kept", [(-0.0021, 0.0009, 31), (-0.0009, 0.0021, 30),
+                                                (0.0015, 0.0045, 30), (-0.0047, -0.0017, 31)])
+def test_plan_keeps_the_nearer_of_two_codes(lower, upper, kept):
+    curve = np.array([(code - 31.5) * STEP for code in range(64)])
+    thresholds = {30: lower, 31: upper}
+    trials = [(32, False), (16, True), (24, True), (28, True), (30, True), (31, False)]
+    unit = plan_run(adc.candidate_plan(curve), lambda code: thresholds[code], 0.0, trials)
+    assert unit.trim.candidates() == (30, 31)
+    assert unit.code == kept
+    assert unit.threshold == pytest.approx(thresholds[kept], abs=adc.RESOLUTION / 2)
+
+
+def test_check_plan_searches_only_its_comparators_at_code_32_to_a_tenth():
+    curve = np.array([(code - 31.5) * STEP for code in range(64)])
+    trials = [(32, False), (16, True), (24, True), (28, True), (30, True), (31, False)]
+    thresholds = {32: 0.00723}
+    unit = plan_run(adc.check_plan(curve), lambda code: thresholds[code], 0.0, trials)
+    assert unit.code == 32
+    assert unit.threshold == pytest.approx(0.00723, abs=adc.CHECK_RESOLUTION / 2)
+    unit = plan_run(adc.check_plan(curve, comparators=(0,)), lambda code: thresholds[code],
+                    0.0, trials)
+    assert unit.code == 32 and unit.thresholds == {}
+
+
+def test_step_differences_in_both_orders_and_on_garbled_runs():
+    one = {(0, 3): (30, 0.0012), (1, 0): (33, -0.1101)}
+    two = {(0, 3): (30, 0.0010), (1, 0): (33, -0.1098)}
+    assert adc.step_differences(one, two)[(1, 0)] == pytest.approx(0.0003)
+    assert adc.worst(list(adc.step_differences(two, one).values())) == pytest.approx(-0.0003)
+    with pytest.raises(adc.BenchError, match="code 33 at one step and 34"):
+        adc.step_differences(one, {(0, 3): (30, 0.0010), (1, 0): (34, -0.1098)})
+    with pytest.raises(adc.BenchError, match="different comparators"):
+        adc.step_differences(one, {(0, 3): (30, 0.0010)})
 
 
 def test_summary_picks_the_worst_in_either_order():
@@ -307,6 +463,24 @@ def test_deck_with_a_device_missing_from_the_draw_fails(tmp_path):
         mismatch.control_lines(include, text)
 
 
+def test_deck_takes_its_solver_and_saves_only_the_read_nodes():
+    corner = dict(CORNER, params=dict(CORNER["params"]))
+    text = adc.circuit_text(corner)
+    assert ".option method=gear rshunt=1e9 klu" in text
+    saved = next(line for line in text.splitlines() if line.startswith(".save"))
+    for node in ("v(adp)", "v(adn)", "v(refp0)", "v(refn6)", "v(s0_q0)", "v(s1_q6)"):
+        assert node in saved.split()
+    assert len(saved.split()) == 1 + 2 + 14 + 14
+    assert "klu" not in adc.circuit_text(corner, solver="")
+
+
+def test_process_cpu_seconds_of_this_process_and_of_none():
+    import os
+    assert 0.0 < adc.process_cpu_seconds(os.getpid()) < 1e5
+    with pytest.raises(FileNotFoundError):
+        adc.process_cpu_seconds(2 ** 22 + 7)
+
+
 def test_pause_lines_pass_and_real_failures_do_not():
     first = [" Reference value :  3.72800e-111 : condition met: stop  when time > 5.5e-11",
              "doAnalyses: Too many iterations without convergence", "",
@@ -351,8 +525,20 @@ def test_characterise_measures_each_comparators_transfer():
             bound = adc.RESOLUTION / 2 * (1 + 2 * bin(code ^ base).count("1"))
             assert found["transfer"][j][code] == pytest.approx(threshold(s, k, code, False),
                                                                abs=bound)
-        # the trim's votes bound the cal shift to half a step
-        assert found["cal"][j] == pytest.approx(-0.0015, abs=own_step(s, k) / 2 + 1e-4)
+        # the trim's votes bound the cal shift to half a step, read on the
+        # measured transfer at the two codes nearest the balance
+        trim = adc.TrimSearch()
+        for _ in range(adc.SAR_STEPS):
+            trim.vote(threshold(s, k, trim.code, True) < TAPS[k])
+        below = max(code for code, up in trim.trials if up)
+        above = min(code for code, up in trim.trials if not up)
+        read = max(adc.RESOLUTION / 2 * (1 + 2 * bin(code ^ base).count("1"))
+                   for code in (below, above))
+        assert found["cal"][j] == pytest.approx(-0.0015, abs=own_step(s, k) / 2 + read)
+
+    # over the 14 comparators the reading errors average out: a lost sign or
+    # a factor of 2 stands out
+    assert np.mean(found["cal"]) == pytest.approx(-0.0015, abs=0.00075)
     comparators = adc.plant_comparators(found)
     from model.plant import Plant
     from tests.test_plant import table

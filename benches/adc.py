@@ -65,10 +65,11 @@ SUM_OHMS      = 155               # summing load, times rfac
 SETUP         = 70e-12
 READ_DELAY    = 10e-12
 
-# Largest transient step with the KLU solver. Thresholds at 5 ps match those
-# of a 1 ps run without KLU (the step check below); 7 and 8 ps stop with a
-# time step too small at a clock edge.
-MAX_STEP      = 5e-12
+# Largest transient step with the KLU solver. Against a 1 ps run without KLU
+# (the step check below, seed 1 at tt) code-32 thresholds move by up to
+# 0.16 mV at 2 ps, 0.23 mV at 3 ps and 1.0 mV at 5 ps, the 5 ps error growing
+# with the input level; a tighter truncation tolerance at 5 ps leaves it.
+MAX_STEP      = 2e-12
 SOLVER        = "klu"
 
 # First bracket (V) about the tap of the characterisation's searches. Every

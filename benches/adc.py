@@ -66,9 +66,10 @@ SETUP         = 70e-12
 READ_DELAY    = 10e-12
 
 # Largest transient step with the KLU solver. Against a 1 ps run without KLU
-# (the step check below, seed 1 at tt) code-32 thresholds move by up to
-# 0.16 mV at 2 ps, 0.23 mV at 3 ps and 1.0 mV at 5 ps, the 5 ps error growing
-# with the input level; a tighter truncation tolerance at 5 ps leaves it.
+# (the step check below, seed 1) code-32 thresholds move by up to 0.16 mV at
+# 2 ps, 0.23 mV at 3 ps and 1.0 mV at 5 ps at tt, and by 0.01 mV at 2 ps and
+# 0.39 mV at 5 ps at ss_cold. The 5 ps error grows with the input level, and
+# a tighter truncation tolerance at 5 ps leaves it.
 MAX_STEP      = 2e-12
 SOLVER        = "klu"
 

@@ -218,7 +218,7 @@ The threshold moves by at most 0.75 mV anywhere between common modes of 0.35 and
 | ss devices, 0.735 V, -20 °C | 97.6 | 77.4 | 68.0 | 63.6 | 62.7 |
 | ff devices, 0.665 V, 105 °C | 69.6 | 63.1 | 59.4 | 58.4 | 59.1 |
 
-The ADC input and the ladder midpoint stay between 0.390 and 0.565 V at every locked and crossed corner (`make common-mode`, operating points of the lane deck at the start codes), inside the characterised range. The SR latch output changes no sooner than 30 to 41 ps after the comparator clock rises, so it holds past the retiming edge of the other phase, 125 ps after sampling (figure of the earlier trim).
+The ADC input and the ladder midpoint stay between 0.388 and 0.558 V at every locked and crossed corner (`make common-mode`, operating points of the lane deck at the start codes, with the ladder's servo), inside the characterised range. The SR latch output changes no sooner than 30 to 41 ps after the comparator clock rises, so it holds past the retiming edge of the other phase, 125 ps after sampling (figure of the earlier trim).
 
 ### 5.4 Mismatch and the ADC bench
 
@@ -447,7 +447,7 @@ Energy counts every analog supply current of the lane and iref × vdd, over 8 Gb
 
 ## 10. Crossed corners and wire loads
 
-The crossed corners pair each axis of the specification's ranges against the locked corners' pairing: supply 0.665 or 0.735 V, -20 or 105 °C, and the passives at the end opposite the devices (rlow: rfac 0.8, cfac 0.9; rhigh: rfac 1.2, cfac 1.1). `make crossed` runs each block's shortest bench once at each of them, outside the sign-off run, and writes build/crossed/crossed.md. The table below comes from that target's runs on the cells before the redundant trim, the ladder's decoupling and the offset-cal zero, except the kickback row and the last two rows, which ran after them (schematic, no mismatch). The comparator bench has no resistor or capacitor that rfac or cfac scales, so its two ss_cold crossings read alike. Bold marks a miss of a row or of a plan budget.
+The crossed corners pair each axis of the specification's ranges against the locked corners' pairing: supply 0.665 or 0.735 V, -20 or 105 °C, and the passives at the end opposite the devices (rlow: rfac 0.8, cfac 0.9; rhigh: rfac 1.2, cfac 1.1). `make crossed` runs each block's shortest bench once at each of them, outside the sign-off run, and writes build/crossed/crossed.md. The table below comes from that target's runs on the cells before the redundant trim, the ladder's decoupling and the offset-cal zero, except the kickback row and the last two rows, which ran after them (schematic, no mismatch). The comparator ran at ss_hot_lv_rlow and ff_hot_lv_rlow with the two-fin cal gates, which its mission figures do not see. The comparator bench has no resistor or capacitor that rfac or cfac scales, so its two ss_cold crossings read alike. Bold marks a miss of a row or of a plan budget.
 
 | bench | ss_cold_hv_rhigh | ss_cold_hv_rlow | ss_hot_hv_rlow | ss_hot_lv_rlow | ff_hot_lv_rlow | ff_hot_lv_rhigh |
 |---|---|---|---|---|---|---|
@@ -455,11 +455,11 @@ The crossed corners pair each axis of the specification's ranges against the loc
 | clock path (ps) | 30.6 | 30.2 | 32.4 | 34.5 | 26.8 | 27.1 |
 | kickback, mission and cal (mV) | 0.52, 0.57 | 0.64, 0.84 | 0.65, 0.90 | 0.55, 0.77 | 0.70, 0.95 | 0.55, 0.64 |
 | peaking boost, low-pass range (dB) | 9.17, 30.9 | 8.07, 30.1 | 7.04, 30.3 | 6.63, 30.2 | 7.54, 30.7 | 8.58, 34.8 |
-| ADC input, ladder common mode (V) | 0.480, 0.487 | 0.558, 0.565 | 0.546, 0.556 | 0.488, 0.497 | 0.473, 0.480 | 0.390, 0.398 |
+| ADC input, ladder common mode, with the servo (V) | 0.480, 0.479 | 0.558, 0.558 | 0.546, 0.545 | 0.488, 0.487 | 0.473, 0.471 | 0.390, 0.388 |
 | model eye (LSB), pk_gain, training words | 2, 2, 7,925 | 2, 6, 12,341 | **1**, 7, 17,845 | **-0.625**, 0, 10,677 | 2, 6, 10,677 | 2, 4, 8,021 |
 | model residual ISI (mV) | **9.90** | 3.44 | 3.33 | 2.29 | 3.34 | **6.81** |
-| largest trim gap, redundant trim (mV) | 3.25 | 3.25 | 4.00 | not run | not run | 4.13 |
-| decision time for 1 mV, worst common mode (ps) | **97.6** | **97.6** | **92.0** | not run | not run | **69.6** |
+| largest trim gap, redundant trim (mV) | 3.25 | 3.25 | 4.00 | 3.87 | 5.12 | 4.13 |
+| decision time for 1 mV, worst common mode (ps) | **97.6** | **97.6** | **92.0** | **97.5** | **69.6** | **69.6** |
 
 Slow hot devices with the resistors at 0.8 close the eye. The front end's signal crosses two resistor loads (the summer's 155 Ω and the low-pass stages' 500 Ω, each times rfac) while the ladder crosses one, so against ss_hot the peaking gain falls to 0.49 to 0.51 and the low-pass gain to 0.43 where the outer tap falls only to 0.69. At 0.735 V the AGC rails at pk_gain 7 with the outer level at 94.8 mV against the 100.5 mV tap, and at 0.665 V training leaves pk_gain and lf_gain at their start codes yet the sequencer ends in run. Both stand open in signoff/pending, with the residual ISI at ss_cold_hv_rhigh and ff_hot_lv_rhigh. In the ctle bench the low-pass path kept 15 rising steps and no reversal, and the peaking compression stayed under 3.6 %, at every crossing. The model's 100-UI record fell short of the truncation rule at ss_cold_hv_rhigh (cursor sum -0.105 mV), so the records now run 120 UI past the pulsed bit.
 

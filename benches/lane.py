@@ -239,12 +239,14 @@ def code_tag(codes):
 # Block simulations for the model
 # ------------------------------------------------------------------------------
 
-def pulse_run(codes, polarity, folder, standin, scale=1.0):
+def pulse_run(codes, polarity, folder, standin, scale=1.0, tail=True, nodesets=""):
     """ADC-input response to one bit against its steady background.
 
     polarity 1 sends a single 1 in 0s, polarity 0 a single 0 in 1s, at scale
     times the bench amplitude. Both slices load the summer with their clocks
-    held low (reset).
+    held low (reset). With tail False only the main lobe is simulated, and the
+    response ends at the seam unless the lobe's run fell back to a whole record.
+    nodesets, .nodeset lines of an operating point, start every run's own.
     """
     other = 1 - polarity
     bits = [other] * PULSE_LEAD + [polarity] + [other] * PULSE_TAIL
@@ -253,24 +255,25 @@ def pulse_run(codes, polarity, folder, standin, scale=1.0):
     body = (transmitter_lines(bits, "txp", "txn", scale=scale)
             + "Xch  txp txn padp padn  channel\n"
             + supplies(["afe", "s0", "s1"]) + afe_line(codes, "vdd_afe")
-            + slices_lines([TRIM_START] * TRIMS))
+            + slices_lines([TRIM_START] * TRIMS) + nodesets)
     name = (f"pulse_{code_tag(codes)}_{'rise' if polarity else 'fall'}"
             + ("" if scale == 1.0 else "_small"))
     # Main lobe and tail run as two decks. A second tran in the same ngspice
     # session ended 37 mV away from the tail of a session of its own at tt.
-    # ngspice aborts a 15 ps tail at some codes at ff_cold, at 0.16 ns in the
-    # channel's delay line, so the tail steps down, and at last runs whole at
-    # the pulse steps.
+    # ngspice aborts a 15 ps tail at some codes at tt and ff_cold (at ff_cold
+    # at 0.16 ns in the channel's delay line), so the tail steps down, and at
+    # last runs whole at the pulse steps.
     seam = start + FINE_UI * UI
     make = lambda control: deck(f"lane model: {name}", body, control, standin)
     fine = [record_control(name, seam, PULSE_STEPS[0])]
-    tail = [record_control(f"{name}_tail", stop, PULSE_STEPS[0], largest)
-            for largest in TAIL_STEPS]
+    coarse = [record_control(f"{name}_tail", stop, PULSE_STEPS[0], largest)
+              for largest in TAIL_STEPS]
     if run_with_retry(make, fine + whole_controls(name, stop, PULSE_STEPS[1:]),
-                      folder, name) > 0:
+                      folder, name) > 0 or not tail:
         data = load(folder / f"{name}.txt", 2)
-    elif run_with_retry(make, tail + whole_controls(f"{name}_tail", stop, PULSE_STEPS),
-                        folder, f"{name}_tail") >= len(tail):
+        stop = min(stop, float(data[-1, 0]))
+    elif run_with_retry(make, coarse + whole_controls(f"{name}_tail", stop, PULSE_STEPS),
+                        folder, f"{name}_tail") >= len(coarse):
         data = load(folder / f"{name}_tail.txt", 2)
     else:
         data = join_records(load(folder / f"{name}.txt", 2),
@@ -315,27 +318,53 @@ def join_records(fine, coarse, seam):
     return np.vstack([fine[fine[:, 0] < seam], coarse[coarse[:, 0] >= seam]])
 
 
-def simulate_pulses(code_sets, folder, standin):
-    """Pulses (both polarities) at each set of codes, two ngspice runs at a time."""
+def simulate_pulses(code_sets, folder, standin, nodesets=""):
+    """Pulses (both polarities) at each set of codes, two ngspice runs at a time.
+
+    The fall pulse is simulated over its main lobe only and takes the rise
+    pulse's tail with its sign turned over. From the seam on, the two tails
+    at tt summed to 0.007 mV or less at every instant, within the tail's own
+    accuracy, and the tail session is the dearest run of a pulse.
+    """
     jobs = [(codes, polarity) for codes in code_sets for polarity in (1, 0)]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        results = list(pool.map(lambda job: pulse_run(job[0], job[1], folder, standin), jobs))
+        results = list(pool.map(lambda job: pulse_run(job[0], job[1], folder, standin,
+                                                      tail=bool(job[1]), nodesets=nodesets),
+                                jobs))
     pulses = []
     for index in range(len(code_sets)):
         grid, rise, background_rise = results[2 * index]
-        _, fall, background_fall = results[2 * index + 1]
+        lobe_grid, lobe, background_fall = results[2 * index + 1]
+        fall = mirrored_tail(grid, rise, lobe_grid, lobe)
         pulses.append(Pulse(grid, rise, fall, 0.5 * (background_rise + background_fall), UI))
     return pulses
 
 
-def record_check(codes, folder, standin):
+def mirrored_tail(grid, rise, lobe_grid, lobe):
+    """The fall response on the rise's grid: its own record, then minus the rise.
+
+    lobe_grid must be the start of grid, as pulse_run gives it.
+    """
+    grid, rise = np.asarray(grid, dtype=float), np.asarray(rise, dtype=float)
+    lobe_grid, lobe = np.asarray(lobe_grid, dtype=float), np.asarray(lobe, dtype=float)
+    if grid.shape != rise.shape or lobe_grid.shape != lobe.shape or grid.ndim != 1:
+        raise BenchError("pulse records and their time axes differ in shape")
+    if not 0 < lobe.size <= grid.size or not np.allclose(lobe_grid, grid[:lobe.size],
+                                                          rtol=0, atol=1e-15):
+        raise BenchError("the fall pulse's record is not the start of the rise's time axis")
+    fall = -rise
+    fall[:lobe.size] = lobe
+    return fall
+
+
+def record_check(codes, folder, standin, nodesets=""):
     """The record rule on a pulse at a tenth of the bench amplitude (V, V)."""
-    grid, small, _ = pulse_run(codes, 1, folder, standin, scale=SMALL_SCALE)
+    grid, small, _ = pulse_run(codes, 1, folder, standin, scale=SMALL_SCALE, nodesets=nodesets)
     phase = float(grid[np.argmax(small)])
     return check_record(grid, small, phase, UI)
 
 
-def static_run(codes, folder, standin, name="static"):
+def static_run(codes, folder, standin, name="static", nodesets=""):
     """Ladder taps (op), ADC-input offset and common mode, and the noise gain."""
     body = (transmitter_lines([0], "txp", "txn") + "Xch  txp txn rxp padn  channel\n"
             + "Vinj  rxp padp  dc 0 ac 1\n"
@@ -354,7 +383,7 @@ def static_run(codes, folder, standin, name="static"):
                "let gain = mag((v(adp)-v(adn))/(v(padp)-v(padn)))\n"
                f"wrdata {name}_gain.txt gain")
     (folder / f"{name}_op.txt").unlink(missing_ok=True)
-    log = spice.run(deck("lane model: taps, offset and gain", body, control, standin),
+    log = spice.run(deck("lane model: taps, offset and gain", body + nodesets, control, standin),
                     folder, name)
 
     # ngspice has no noise analysis under KLU, and under the sparse solver the
@@ -396,11 +425,11 @@ def nodeset_lines(path):
     return "\n".join(nodes) + "\n"
 
 
-def offset_run(codes, folder, standin):
+def offset_run(codes, folder, standin, nodesets=""):
     """ADC-input offset (V) at the operating point, zero_en high."""
     body = (transmitter_lines([0], "txp", "txn") + "Xch  txp txn padp padn  channel\n"
             + supplies(["afe", "s0", "s1"]) + afe_line(codes, "vdd_afe", zero="hi")
-            + slices_lines([TRIM_START] * TRIMS))
+            + slices_lines([TRIM_START] * TRIMS) + nodesets)
     name = f"offset_os{codes['offset']}"
     control = "op\nlet adc_offset = v(adp)-v(adn)\nprint adc_offset"
     log = spice.run(deck("lane model: offset DAC", body, control, standin), folder, name)
@@ -552,10 +581,14 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None):
     pk_codes = dict(start, pk_gain=PK_ANCHOR)
     lf_codes = dict(start, lf_gain=LF_ANCHOR)
 
-    # operating point, thresholds, offset DAC and clock path
+    # Operating point, thresholds, offset DAC and clock path. The start
+    # codes' operating point seeds every later run's own: at tt a pulse's
+    # took 1.4 s from scratch and 0.3 s from it, and landed within 4 nV.
     static = static_run(start, folder, standin)
-    offset_low = offset_run(start, folder, standin)
-    offset_high = offset_run(dict(start, offset=start["offset"] + OFFSET_PROBE), folder, standin)
+    nodesets = nodeset_lines(folder / "static_op.txt")
+    offset_low = offset_run(start, folder, standin, nodesets)
+    offset_high = offset_run(dict(start, offset=start["offset"] + OFFSET_PROBE), folder, standin,
+                             nodesets)
     offset_step = (offset_high - offset_low) / OFFSET_PROBE
     delay = clock_path(folder, standin)
     if mismatch_seed is None:
@@ -571,10 +604,11 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None):
 
     # pulses at the start codes and one step along each gain axis
     try:
-        small_sum, small_last = record_check(start, folder, standin)
+        small_sum, small_last = record_check(start, folder, standin, nodesets)
     except RecordTooShort as error:
         raise BenchError(str(error)) from None
-    base, pk_pulse, lf_pulse = simulate_pulses([start, pk_codes, lf_codes], folder, standin)
+    base, pk_pulse, lf_pulse = simulate_pulses([start, pk_codes, lf_codes], folder, standin,
+                                               nodesets)
     library = AffinePulses.from_anchors((start["pk_gain"], start["lf_gain"]), base,
                                         (PK_ANCHOR, start["lf_gain"]), pk_pulse,
                                         (start["pk_gain"], LF_ANCHOR), lf_pulse)
@@ -600,12 +634,12 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None):
         trained = dict(start, pk_gain=key[0], lf_gain=key[1])
         if key not in simulated:
             estimate = library(*key)
-            simulated[key], = simulate_pulses([trained], folder, standin)
+            simulated[key], = simulate_pulses([trained], folder, standin, nodesets)
             interpolation_error = max(interpolation_error, float(np.abs(
                 simulated[key].rise - estimate.rise).max()))
         if key not in noise:
-            noise[key] = static_run(trained, folder, standin,
-                                    name=f"static_{code_tag(trained)}")["noise_gain"]
+            noise[key] = static_run(trained, folder, standin, name=f"static_{code_tag(trained)}",
+                                    nodesets=nodesets)["noise_gain"]
         library = library.rebased(key, simulated[key])
         impairments = Impairments(PAD_NOISE * noise[key], JITTER)
         pulse = at_offset_code(simulated[key], codes["offset"], offset_step)

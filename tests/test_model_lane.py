@@ -178,3 +178,67 @@ def test_a_tail_at_the_second_step_is_joined(tmp_path, monkeypatch):
     seam = lane.FINE_UI * lane.UI
     assert np.all(rise[grid < seam - 10e-12] == 0.0)
     assert np.all(rise[grid > seam + 5e-12] == 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Fall pulses with the rise pulse's tail
+# ------------------------------------------------------------------------------
+
+def test_mirrored_tail_keeps_the_lobe_then_turns_the_rise_over():
+    grid = np.arange(10) * 1e-12
+    rise = np.arange(10, dtype=float) + 1.0
+    fall = lane.mirrored_tail(grid, rise, grid[:4], np.array([-5.0, -6.0, -7.0, -8.0]))
+    assert list(fall) == [-5.0, -6.0, -7.0, -8.0, -5.0, -6.0, -7.0, -8.0, -9.0, -10.0]
+    assert list(rise) == list(np.arange(10, dtype=float) + 1.0)
+
+
+def test_mirrored_tail_takes_a_whole_fall_record_as_it_is():
+    grid = np.arange(10) * 1e-12
+    fall = np.linspace(-1.0, 1.0, 10)
+    assert np.array_equal(lane.mirrored_tail(grid, np.ones(10), grid, fall), fall)
+
+
+def test_mirrored_tail_refuses_records_that_do_not_line_up():
+    grid = np.arange(10) * 1e-12
+    rise = np.ones(10)
+    with pytest.raises(lane.BenchError):
+        lane.mirrored_tail(grid, rise, grid[1:5], np.zeros(4))
+    with pytest.raises(lane.BenchError):
+        lane.mirrored_tail(grid[:5], rise[:5], grid[:5] * 2, np.zeros(5))
+    with pytest.raises(lane.BenchError):
+        lane.mirrored_tail(grid[:5], rise[:5], np.arange(6) * 1e-12, np.zeros(6))
+    with pytest.raises(lane.BenchError):
+        lane.mirrored_tail(grid, rise[:9], grid[:4], np.zeros(4))
+    with pytest.raises(lane.BenchError):
+        lane.mirrored_tail(grid, rise, grid[:0], np.zeros(0))
+
+
+def test_a_fall_pulse_runs_its_lobe_alone_and_ends_as_the_negative_rise(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(text, folder, name):
+        control = text.split(".control")[1].splitlines()
+        tran = next(line for line in control if line.startswith("tran "))
+        calls.append((name, ".nodeset v(adp)=0.479" in text))
+        times = np.arange(0, float(tran.split()[2]) + 1e-15, 5e-12)
+        start = lane.TX_DELAY + lane.PULSE_LEAD * lane.UI
+        if "fall" in name:
+            level = -3.0
+        else:
+            level = 2.0 if name.endswith("_tail") else 1.0
+        values = np.where(times > start, level, 0.0)
+        output = next(line for line in control if line.startswith("wrdata")).split()[1]
+        np.savetxt(tmp_path / output, np.column_stack([times, values]),
+                   header="time v", comments="")
+        return ""
+
+    monkeypatch.setattr(lane.spice, "run", fake_run)
+    pulse, = lane.simulate_pulses([dict(lane.START)], tmp_path, None,
+                                  nodesets=".nodeset v(adp)=0.479\n")
+    assert sorted(calls) == [("pulse_pk0_lf8_fall", True), ("pulse_pk0_lf8_rise", True),
+                             ("pulse_pk0_lf8_rise_tail", True)]
+    seam = lane.FINE_UI * lane.UI
+    lobe = (pulse.time > 10e-12) & (pulse.time < seam - 10e-12)
+    tail = pulse.time > seam + 10e-12
+    assert np.all(pulse.rise[lobe] == 1.0) and np.all(pulse.rise[tail] == 2.0)
+    assert np.all(pulse.fall[lobe] == -3.0) and np.all(pulse.fall[tail] == -2.0)

@@ -1,14 +1,15 @@
 * ==============================================================================
 * adc_ladder.sp : reference taps of the flash ADC
 * ==============================================================================
-* Two equal strings of 20 mV steps, one for each reference side, so refp[k]
-* and refn[6-k] are equal by construction. A two-stage servo sets the sinks'
-* gate so that the strings' midpoint equals the ADC input's common mode,
-* sensed by two resistors from inp and inn. The trim balances a comparator in
-* cal with both of its input pairs on the taps, and an outer threshold moves
-* by about 1 mV for each mV between the signal and tap common modes in
-* mission. Mirrored from iref separately, the summer's output and the ladder
-* differed by up to 34 mV with mismatch; the servo leaves its own offset.
+* Two equal strings of 20 mV steps at tt, one for each reference side, so
+* refp[k] and refn[6-k] are equal by construction. A two-stage servo sets the
+* sinks' gate so that the strings' midpoint equals the ADC input's common
+* mode, sensed by two resistors from inp and inn, so a step is the summer's
+* drop over 11.1. The trim balances a comparator in cal with both of its
+* input pairs on the taps, and in mission an outer threshold moves by about
+* 1 mV for each mV between the signal and tap common modes. Mirrored from
+* iref separately, the summer's output and the ladder differed by up to 34 mV
+* with mismatch; the servo leaves its own offset.
 * Each fin adds 918 nm2 (918a) of junction area and 68 nm (68n) of perimeter
 * to either side, the 27 nm fin pitch by the 34 nm between 20 nm gates at
 * 54 nm pitch (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4).
@@ -20,7 +21,7 @@
 * refp string, refp6 on top
 * ------------------------------------------------------------------------------
 
-Rpt    vdd   refp6 {700*rfac}                                                                         $ midpoint 0.2 V below vdd at 0.2 mA
+Rpt    vdd   refp6 {810*rfac}                                                                         $ 1.11 k above the midpoint: the summer's 0.222 V drop at tt gives 0.2 mA, 40 mV LSB
 Rp6    refp6 refp5 {100*rfac}                                                                         $ 20 mV at 0.2 mA
 Rp5    refp5 refp4 {100*rfac}
 Rp4    refp4 refp3 {100*rfac}
@@ -33,7 +34,7 @@ Nps    refp0 lg    vss   vss  nmos_lvt l=20n nfin=40  asej=36720a adej=36720a ps
 * refn string, refn0 on top
 * ------------------------------------------------------------------------------
 
-Rnt    vdd   refn0 {700*rfac}
+Rnt    vdd   refn0 {810*rfac}                                                                         $ as Rpt
 Rn0    refn0 refn1 {100*rfac}
 Rn1    refn1 refn2 {100*rfac}
 Rn2    refn2 refn3 {100*rfac}

@@ -38,8 +38,9 @@ The first review found the ten faults below.
        by rx_term (zero_en) and nulled on comparator 3, then a slow background
        loop. Mismatch on every front-end device in the lane and the model.
      - rx_offset runs the offset cal and the background loop, and bench
-       logic's offset_fail and lf_offset cases cover it. Not yet run: the
-       mismatch draw and the lane with mismatch are not built.
+       logic's offset_fail and lf_offset cases cover it. The mismatch draw is
+       built; the lane and the model run without it (pending row
+       lane-mismatch).
    * - R2
      - Trim at zero differential nulls the comparator offset only. The
        reference pair's gain error leaves 6 to 15 mV at the outer thresholds,
@@ -47,8 +48,13 @@ The first review found the ten faults below.
      - serious
      - In cal the ladder stays on and each comparator's inputs switch onto its
        own taps (cal_en), so the trim nulls the error at the real threshold.
-     - The cal_en switches are in adc_cmp. Not yet run: the adc bench over
-       seeds is not built.
+       The cal switches match the signal switches, and a servo holds the
+       ladder's midpoint on the ADC input's common mode, since the trim holds
+       only where both were equal.
+     - make adc-bench (schematic, ten seeds each, outside the sign-off run):
+       worst trimmed error 8.87 mV at ss_hot, 8.20 mV at ss_cold and 6.80 mV
+       at tt on the ladder before its 810 ohm top; pending rows
+       adc_offset_trimmed and adc_seeds for the sign-off run.
    * - R3
      - Trim codes trained on the model did not fit the lane, because ngspice
        draws its random values in parse order and the same seed gave the lane
@@ -59,9 +65,10 @@ The first review found the ten faults below.
        the lane. A device without a value fails the deck.
      - tests/test_mismatch.py (same seed repeats, keys unique, a missing
        device fails, sigma by fin count). The kickback and adc benches read
-       the draw; the lane's check of its comparators' offsets against the
-       model's exists behind --mismatch and has not run, so the lane runs
-       without mismatch (pending row lane-mismatch).
+       the draw, and the adc bench ran thirty seed-corners on it; the lane's
+       check of its comparators' offsets against the model's exists behind
+       --mismatch and has not run, so the lane runs without mismatch
+       (pending row lane-mismatch).
    * - R4
      - The FFE +1 tap, updated on cursor 2 by the plain sign-sign rule, has
        positive feedback because h1 is negative, and runs to its limit.
@@ -246,10 +253,12 @@ sign-off configuration.
        differences, so no element is smaller than a wire load. Gaps 3.25 to
        5.13 mV at cwire 0.15 fF; at 0.30 fF 6.63 mV at ss_hot remains over
        6 mV and ff_cold is not run (pending row comparator-trim).
-     - Bench comparator at the five corners and at cwire 0.30 fF
-       (trim_gap_mv, trim_reversals, the trim map), tests/test_trim_maps.py
-       on the committed maps with the misses listed. The ADC bench at tt
-       ran with the earlier trim only.
+     - Bench comparator at the five corners, at cwire 0.30 fF and at the six
+       crossings (trim_gap_mv, trim_reversals, the trim map),
+       tests/test_trim_maps.py on the committed maps with the misses listed.
+       With mismatch the adc bench found candidate codes up to 14.85 mV apart
+       and four reversals over thirty seed-corners, mostly at the step from
+       code 31 to 32, yet every trimmed error within 8.87 mV.
    * - L4
      - Comparator figures came from ideal sources and the ladder taps carried
        no decoupling, so kickback moved the outer thresholds by up to 5 mV.
@@ -258,9 +267,9 @@ sign-off configuration.
        from ctle_sum's output stage and the real ladder, both slices clocked
        through clk_buf.
      - Bench kickback at the five corners, mission and cal: at most 0.84 and
-       1.10 mV (ff_hot), from 12 to 13 mV before. The ADC bench ran at tt
-       over seeds 1 to 10 and is not yet in the sign-off run (pending rows
-       adc_offset_trimmed, adc_seeds, adc-bench-cpu).
+       1.10 mV (ff_hot), from 12 to 13 mV before. make adc-bench at tt,
+       ss_cold and ss_hot over ten seeds each; not in the sign-off run for its
+       CPU (pending rows adc_offset_trimmed, adc_seeds, adc-bench-cpu).
    * - L5
      - The offset-cal short measured 132 to 161 ohm, so a module still
        sending during offset cal moves comparator 3's balance.
@@ -301,10 +310,11 @@ sign-off configuration.
      - moderate
      - The comparator is characterised from 0.35 to 0.62 V, where its
        threshold moves by at most 0.75 mV; the common mode stays inside it.
-     - make common-mode: 0.390 to 0.565 V over the locked and crossed
-       corners. make crossed runs each block's shortest bench at six
-       crossings; slow hot devices with low resistors close the eye
-       (pending row crossed-rfac-gain).
+     - make common-mode: 0.388 to 0.558 V over the locked and crossed
+       corners, the ADC input and the ladder's midpoint within 2.0 mV of each
+       other; make servo-step for the servo's loop. make crossed runs each
+       block's shortest bench at six crossings; slow hot devices with low
+       resistors close the eye (pending row crossed-rfac-gain).
    * - L10
      - The timing margin (stretch, 0.55 UI) was missed at every corner and
        the datasheet didn't say so.
@@ -355,9 +365,11 @@ and the first lane's figures. Each finding is fixed in the plan.
        decisions see it, kickback included, is printed by the adc bench for
        every comparator and seed.
      - Bench logic, case offset_drift (the offset code over 100,000 words of
-       run) and the directed trim tests (make test). The adc bench ran at tt
-       over seeds 1 to 10 with the earlier trim and is not in the sign-off
-       run (pending rows adc_offset_trimmed, adc_seeds, adc-bench-cpu).
+       run) and the directed trim tests (make test). make adc-bench prints
+       the decision error of every comparator and seed: at most 8.32 mV at
+       tt, 7.14 mV at ss_cold and 8.27 mV at ss_hot over ten seeds each;
+       not in the sign-off run (pending rows adc_offset_trimmed, adc_seeds,
+       adc-bench-cpu).
    * - F3
      - The listed benches could not meet the CPU budget on two cores.
      - serious

@@ -108,7 +108,7 @@ The summing load is 155 Ω × rfac to vdd, a drop of 0.2 V. The sum is ac-couple
 
 ### 4.5 bias and adc_ladder
 
-The bench's 20 µA flows from vdd into iref. A PMOS mirror makes nb (80 µA into 16 fins), ib (40 µA into 8 fins) and vcm, a replica of a peaking device at 10 µA a fin standing on 0.18 V of tail headroom. The ladder is two equal strings, each 700 Ω followed by six 100 Ω steps, so refp[k] equals refn[6-k]. A two-stage servo sets the sinks' gate so that the strings' midpoint equals the ADC input's common mode, which two 50 kΩ resistors sense from the summer's outputs. The midpoint drop therefore equals the summer's, 0.4 mA × 500 Ω, and a step is a tenth of it, 22 mV at tt. The servo exists because the comparator's trim holds only at the common mode where it was found: in cal both input pairs sit on the taps, and in mission an outer threshold moves by about 1 mV for each mV between the signal's and the taps' common modes. Mirrored from iref separately, the two common modes differed by up to 34 mV with mismatch. The first stage compares the two midpoint taps, on 64-fin halves, with the sensed common mode on 128 fins, into 128-fin PMOS loads, so that its offset is 2.7 mV sigma. A 256-fin PMOS drives the sinks' gate against a 10 µA sink, and 1 pF with 10 kΩ in series closes the loop over the second stage. The two common modes agree within 2.0 mV without mismatch at every locked and crossed corner (`make common-mode`), and within 4.1 mV over seeds 1 to 10 at tt. A step of 10 µA into both summer outputs moves the ADC input's common mode by about 5 mV, and 2 ns after the step the gap is back within 1.24 mV of its rest at every locked corner (`make servo-step`, schematic, no mismatch). Every tap carries 100 fF × cfac to vss against the comparators' kickback: the kick's charge of about 0.06 fC an edge then moves a tap by well under the 2 mV budget, and a tap behind its 0.7 to 1.3 kΩ settles within 170 ps, inside the 250 ps cycle of a phase. Capacitors across each tap pair did worse, since the kick's common part meets unequal resistances above the two taps of a pair.
+The bench's 20 µA flows from vdd into iref. A PMOS mirror makes nb (80 µA into 16 fins), ib (40 µA into 8 fins) and vcm, a replica of a peaking device at 10 µA a fin standing on 0.18 V of tail headroom. The ladder is two equal strings, each 810 Ω followed by six 100 Ω steps, so refp[k] equals refn[6-k]. A two-stage servo sets the sinks' gate so that the strings' midpoint equals the ADC input's common mode, which two 50 kΩ resistors sense from the summer's outputs. The midpoint drop therefore equals the summer's, 0.4 mA × 500 Ω, and a step is that drop over 11.1, 20 mV at tt, so the LSB (two steps) is the specification's 40 mV at tt and 35 to 46 mV over the corners. The servo exists because the comparator's trim holds only at the common mode where it was found: in cal both input pairs sit on the taps, and in mission an outer threshold moves by about 1 mV for each mV between the signal's and the taps' common modes. Mirrored from iref separately, the two common modes differed by up to 34 mV with mismatch. The first stage compares the two midpoint taps, on 64-fin halves, with the sensed common mode on 128 fins, into 128-fin PMOS loads, so that its offset is 2.7 mV sigma. A 256-fin PMOS drives the sinks' gate against a 10 µA sink, and 1 pF with 10 kΩ in series closes the loop over the second stage. The two common modes agree within 2.0 mV without mismatch at every locked and crossed corner (`make common-mode`), and within 4.1 mV over seeds 1 to 10 at tt. A step of 10 µA into both summer outputs moves the ADC input's common mode by about 5 mV, and 2 ns after the step the gap is back within 1.21 mV of its rest at every locked corner (`make servo-step`, schematic, no mismatch). Every tap carries 100 fF × cfac to vss against the comparators' kickback: the kick's charge of about 0.06 fC an edge then moves a tap by well under the 2 mV budget, and a tap behind its 0.7 to 1.3 kΩ settles within 170 ps, inside the 250 ps cycle of a phase. Capacitors across each tap pair did worse, since the kick's common part meets unequal resistances above the two taps of a pair.
 
 The kickback bench (`make kickback CORNER=<corner>`, python3 -m benches.kickback, schematic, trim 32, no mismatch, the comparator with the earlier capacitor trim) drives both slices through clk_buf from the summer's output stage with a signal that toggles every comparator, and prints the largest move of a tap pair's difference at the decision instants, in mission and in cal. A tap move d moves the threshold by g·d in mission, g the reference pair's gain against the signal pair's, so the printed move bounds the threshold's.
 
@@ -127,8 +127,8 @@ Rerun at tt with the redundant trim's 3-fin reference pair, the moves are 0.70 m
 | bias | iref | 20 µA in, from a source on vdd |
 | bias | nb, ib | gate bias at 5 µA a fin |
 | bias | vcm | termination common mode |
-| adc_ladder | refp6..refp0 | Vmid + (k-3) × 20 mV |
-| adc_ladder | refn6..refn0 | Vmid - (k-3) × 20 mV |
+| adc_ladder | refp6..refp0 | Vmid + (k-3) × step, 20 mV at tt |
+| adc_ladder | refn6..refn0 | Vmid - (k-3) × step |
 | adc_ladder | inp, inn | ADC input, the servo's sense |
 | adc_ladder | ib | servo bias |
 | both | vdd, vss | supply |
@@ -224,7 +224,24 @@ The ADC input and the ladder midpoint stay between 0.388 and 0.558 V at every lo
 
 Mismatch is a delvtrand value on every device of the lane, drawn by `benches/mismatch.py` from a seed and the device's instance path with a sigma of 15 mV / sqrt(nfin), and written once a seed as one include of alter lines. A device keeps its value in every deck that holds it, and a deck that holds a device the draw lacks fails. Stand-in bench loads of the deserialiser's pins are exempt.
 
-The ADC bench (`make adc-bench CORNER=<corner>`, python3 -m benches.adc) drives both slices through clk_buf from the summer's output stage and the real ladder, at the lane's instance paths, with a seed's mismatch on every device. It runs the logic's trim rule in cal, one decision a step, then bisects each comparator's mission threshold to 1 mV and keeps the candidate code nearer the tap. Its one run, at tt over seeds 1 to 10 with the earlier capacitor trim, finished 7 seeds. The worst trimmed threshold error against the comparator's own tap is 59.85 mV, 60.24 mV against comparator 3 and 70.93 mV before trim, at 718 CPU s a seed. The trim balances each comparator in cal with both input pairs at the ladder's common mode, and mission moves the signal pair to the summer's output common mode. The two pairs share one tail, so the outer thresholds move by about 1 mV a mV of that gap, and the bias mirrors' mismatch spreads the gap from -30 to +34 mV over the seeds. The rows adc_offset_trimmed and adc_seeds therefore stand open, and the bench is not yet in the sign-off run.
+The ADC bench (`make adc-bench CORNER=<corner>`, python3 -m benches.adc) drives both slices through clk_buf from the summer's output stage and the real ladder, at the lane's instance paths, with a seed's mismatch on every device. It runs the logic's trim rule in cal, one decision a step for all 14 comparators at once. In mission it then finds each comparator's threshold to 1 mV, starting where the trim's votes and the corner's transfer put it, and settles the other candidate code with one decision where that code could be the nearer. It prints for every comparator and seed the error against the comparator's own tap, the decision error against comparator 3 and the raw error at code 32. The bench runs at a largest step of 2 ps with KLU: against 1 ps the thresholds agree within 0.16 mV at tt and 0.01 mV at ss_cold, and 5 ps moved them by up to 1 mV (`make adc-step-check`).
+
+Ten seeds ran at each of three corners on the ladder with its servo and the two-fin cal gates, before the ladder's top resistors went from 700 to 810 Ω (schematic, `make adc-bench`). The table below gives the worst of 140 comparators at each corner.
+
+| figure | tt | ss_cold | ss_hot |
+|---|---|---|---|
+| worst trimmed error against the own tap (mV) | 6.80 | 8.20 | 8.87 |
+| worst decision error against comparator 3 (mV) | 8.32 | 7.14 | 8.27 |
+| worst raw error at code 32 (mV) | 47.82 | 40.97 | 49.24 |
+| largest step between the two candidate codes (mV) | 7.37 | 12.98 | 14.85 |
+| candidate pairs in reverse order | 1 | 2 | 1 |
+| ADC input less ladder midpoint, worst seed (mV) | 4.25 | 4.75 | 4.90 |
+| cycles a seed | 56 to 82 | 61 to 107 | 62 to 100 |
+| ngspice CPU a seed (s) | 221 to 291 | 219 to 418 | 214 to 358 |
+
+Every trimmed error is within the specification's 12 mV. Mismatch on the trim's small devices spreads the bit weights, so the step from one candidate code to the next reaches 14.85 mV, mostly at the carry from code 31 to 32, and four pairs reversed, but the trim ends on the nearer code and its error stays under 9 mV. Two earlier faults set the trim's error before these runs, each with a note in doc/failures: the summer's output and the ladder sat at common modes up to 34 mV apart (59.85 mV of trimmed error at tt), and the one-fin cal gates left every threshold about 7 % short of its tap (14.46 mV).
+
+The bench is not in the sign-off run. Ten seeds at five corners cost about 13,000 CPU s against the whole run's 200 CPU minutes, and the plan's 36 CPU s a seed is out of reach on this deck: the trim needs 7 cycles and each of a slice's seven comparators at least 3 decisions, 28 cycles at about 3.2 CPU s a cycle at 2 ps, so about 90 CPU s a seed at best. The rows adc_offset_trimmed and adc_seeds therefore stand open in signoff/pending with these figures.
 
 ## 6. Logic
 

@@ -63,6 +63,7 @@ ADC_CELLS   = ["adc_cmp"]
 BLOCKS      = ["pad", "term", "pk", "lpf", "vga", "sum", "bias", "lad"]
 CURRENT_OF  = {"pk": "ctle_pk_ma", "lpf": "ctle_lpf_ma", "vga": "ctle_lfvga_ma",
                "sum": "ctle_sum_ma", "bias": "bias_ma", "lad": "adc_ladder_ma"}
+SERVO_HINT  = 0.35      # V, start of the ladder servo's output, 0.32 to 0.37 V over the corners
 
 # lane codes: pk_gain of the first lane, the fc register's reset value, the
 # lf_gain reset value at mid-range, offset DAC at mid-scale
@@ -260,6 +261,16 @@ def adc_load_lines():
     return "\n".join(lines) + "\n"
 
 
+def servo_hint(ladder):
+    """Start of the ladder servo's output for the operating point.
+
+    A transient's operating point at ss_cold failed with the servo (gmin and
+    source stepping both gave up) where a plain op converged, so every deck
+    that holds the ladder starts the servo's output inside its range.
+    """
+    return f".nodeset v({ladder}.lg)={SERVO_HINT:g}"
+
+
 def front_end_lines(pk_in, lf_in):
     """The front end as rx_afe holds it, with separate path inputs and a vss a block.
 
@@ -279,6 +290,7 @@ def front_end_lines(pk_in, lf_in):
         "Xbias  iref nb vcm ib vdd vss_bias  bias",
         "Xlad   " + " ".join(f"refp{k}" for k in range(6, -1, -1)) + " "
         + " ".join(f"refn{k}" for k in range(6, -1, -1)) + " outp outn ib vdd vss_lad  adc_ladder",
+        servo_hint("xlad"),
     ]
     lines += [f"Vss{block}  vss_{block}  0  0" for block in BLOCKS]
     lines += ["Vdd    vdd   0  {vdd}",
@@ -293,6 +305,7 @@ def afe_lines():
     codes = "pkg2 pkg1 pkg0 fc1 fc0 lfg3 lfg2 lfg1 lfg0 os5 os4 os3 os2 os1 os0"
     return (f".include {spice.ROOT / 'analog' / 'rx_afe.sp'}\n"
             f"Xafe  padp padn outp outn {refs} {codes} zero_en iref vdd 0  rx_afe\n"
+            + servo_hint("xafe.xlad") + "\n"
             "Vdd   vdd   0  {vdd}\n"
             f"Iref  vdd   iref  {IREF:g}\n")
 

@@ -51,10 +51,11 @@ The first review found the ten faults below.
        The cal switches match the signal switches, and a servo holds the
        ladder's midpoint on the ADC input's common mode, since the trim holds
        only where both were equal.
-     - make adc-bench (schematic, ten seeds each, outside the sign-off run):
-       worst trimmed error 8.87 mV at ss_hot, 8.20 mV at ss_cold and 6.80 mV
-       at tt on the ladder before its 810 ohm top; pending rows
-       adc_offset_trimmed and adc_seeds for the sign-off run.
+     - make adc-bench (schematic, ten seeds a corner, outside the sign-off
+       run): worst trimmed error 5.49, 5.96, 4.40 and 3.98 mV at tt, ss_hot,
+       ff_cold and ff_hot, and 8.20 mV at ss_cold on the earlier 700 ohm
+       ladder top; pending rows adc_offset_trimmed and adc_seeds for the
+       sign-off run.
    * - R3
      - Trim codes trained on the model did not fit the lane, because ngspice
        draws its random values in parse order and the same seed gave the lane
@@ -65,7 +66,7 @@ The first review found the ten faults below.
        the lane. A device without a value fails the deck.
      - tests/test_mismatch.py (same seed repeats, keys unique, a missing
        device fails, sigma by fin count). The kickback and adc benches read
-       the draw, and the adc bench ran thirty seed-corners on it; the lane's
+       the draw, and the adc bench ran ten seeds at every corner on it; the lane's
        check of its comparators' offsets against the model's exists behind
        --mismatch and has not run, so the lane runs without mismatch
        (pending row lane-mismatch).
@@ -257,8 +258,8 @@ sign-off configuration.
        crossings (trim_gap_mv, trim_reversals, the trim map),
        tests/test_trim_maps.py on the committed maps with the misses listed.
        With mismatch the adc bench found candidate codes up to 14.85 mV apart
-       and four reversals over thirty seed-corners, mostly at the step from
-       code 31 to 32, yet every trimmed error within 8.87 mV.
+       and four reversals over its seeds, mostly at the step from code 31 to
+       32, yet every trimmed error within 8.87 mV.
    * - L4
      - Comparator figures came from ideal sources and the ladder taps carried
        no decoupling, so kickback moved the outer thresholds by up to 5 mV.
@@ -267,9 +268,9 @@ sign-off configuration.
        from ctle_sum's output stage and the real ladder, both slices clocked
        through clk_buf.
      - Bench kickback at the five corners, mission and cal: at most 0.84 and
-       1.10 mV (ff_hot), from 12 to 13 mV before. make adc-bench at tt,
-       ss_cold and ss_hot over ten seeds each; not in the sign-off run for its
-       CPU (pending rows adc_offset_trimmed, adc_seeds, adc-bench-cpu).
+       1.10 mV (ff_hot), from 12 to 13 mV before. make adc-bench at every
+       corner over ten seeds each; not in the sign-off run for its CPU
+       (pending rows adc_offset_trimmed, adc_seeds, adc-bench-cpu).
    * - L5
      - The offset-cal short measured 132 to 161 ohm, so a module still
        sending during offset cal moves comparator 3's balance.
@@ -366,19 +367,22 @@ and the first lane's figures. Each finding is fixed in the plan.
        every comparator and seed.
      - Bench logic, case offset_drift (the offset code over 100,000 words of
        run) and the directed trim tests (make test). make adc-bench prints
-       the decision error of every comparator and seed: at most 8.32 mV at
-       tt, 7.14 mV at ss_cold and 8.27 mV at ss_hot over ten seeds each;
-       not in the sign-off run (pending rows adc_offset_trimmed, adc_seeds,
+       the decision error of every comparator and seed: at most 5.82, 6.86,
+       4.65 and 6.03 mV at tt, ss_hot, ff_cold and ff_hot over ten seeds
+       each, and 7.14 mV at ss_cold on the earlier ladder top; not in the
+       sign-off run (pending rows adc_offset_trimmed, adc_seeds,
        adc-bench-cpu).
    * - F3
      - The listed benches could not meet the CPU budget on two cores.
      - serious
      - A whole run is held to 200 CPU minutes. The lane's rate and the ADC
        bench's budget belong to the corners' work.
-     - Each bench prints its CPU seconds; the sign-off run on 8 cores printed
-       11,899 CPU s over its benches and faults. make cpu-time on 2 cores has
-       not run, and the lane and adc benches miss their rates (pending rows
-       lane-cpu, adc-bench-cpu).
+     - Each bench prints its CPU seconds. make cpu-time on 2 cores: 8,881 CPU
+       s and 4,958 s wall, with the ctle bench at ss_cold and its fault left
+       out by a failure since mended (about 1,100 CPU s). The lane at 1.47 to
+       1.54 CPU s a bit and the adc bench at 192 to 418 CPU s a seed miss
+       their rates (pending rows lane-cpu, adc-bench-cpu), and the adc bench
+       is not in the sign-off run.
    * - F4
      - One count of the +1 FFE tap moves cursor 2 more than twice as far as
        an lf_gain step, so the tap froze at +-1 and left 6.2 mV of ISI.

@@ -141,21 +141,21 @@ The figures below come from `make ctle CORNER=<corner>` (bench ctle, schematic) 
 |---|---|---|---|
 | low-pass gain range (dB) | 30.51 | 31.49 | 30.68 |
 | low-pass rising steps, reversals | 15, 0 | 15, 0 | 15, 0 |
-| low-pass gain a step at lf_gain 15 (V/V) | 4.55 | 1.82 | 3.62 |
+| low-pass gain a step at lf_gain 15 (V/V), earlier run | 4.55 | 1.82 | 3.62 |
 | low-pass corner at fc 0, 1, 2, 3 (MHz) | 361, 184, 88, 42 | 284, 151, 79, 46 | 405, 208, 102, 52 |
 | lf_gain step settled, shared gates' move (ns, mV) | 0.063, 2.2 | 0.068, 2.2 | 0.058, 2.2 |
-| peaking boost, worst pkg code (dB) | 8.59 | 6.74 | 8.42 |
-| peaking gain span at 4 GHz over pkg codes (dB) | 8.63 | 8.55 | 8.69 |
-| peaking compression at the pad's peak (%) | 3.51 | 3.60 | 1.99 |
-| compression at the ADC input (%) | 5.45 | 4.13 | 3.07 |
-| front-end supply, iref included (mA) | 4.08 | 4.23 | 4.56 |
-| ADC input moved by live data in offset cal (mV) | 0.00006 | 0.0040 | 0.00004 |
-| the same with zero_en low, for scale (mV) | 177.9 | 115.2 | 136.7 |
+| peaking boost, worst pkg code (dB) | 8.57 | 6.71 | 8.41 |
+| peaking gain span at 4 GHz over pkg codes (dB) | 8.66 | 8.57 | 8.72 |
+| peaking compression at the pad's peak (%) | 3.59 | 3.86 | 2.06 |
+| compression at the ADC input (%) | 5.43 | 4.29 | 3.09 |
+| front-end supply, iref included (mA) | 4.07 | 4.23 | 4.55 |
+| ADC input moved by live data in offset cal (mV) | 0.0002 | 0.0040 | 0.0001 |
+| the same with zero_en low, for scale (mV) | 175.4 | 113.4 | 134.9 |
 | one pad's capacitance at 4 GHz (fF) | 180.4 | 180.3 | 166.1 |
-| output common mode, ladder midpoint (V) | 0.426, 0.434 | 0.411, 0.421 | 0.478, 0.485 |
-| bench CPU time (s) | 370 | 218 | 335 |
+| output common mode, ladder midpoint (V) | 0.426, 0.426 | 0.411, 0.410 | 0.478, 0.478 |
+| bench CPU time (s) | 378 | 276 | 422 |
 
-The last three rows come from the bench with the zero in rx_term and the other rows from the run before it. With the zero, the boost reads 8.63, 6.78 and 8.46 dB, the peaking compression 3.59, 3.86 and 1.63 % and the bench 424, 294 and 326 CPU s at ss_cold, ss_hot and tt. The offset-cal figure is the largest move of the ADC-input difference from its quiet value at any instant while the bench transmitter sends PRBS7 through the channel with zero_en high, a project row of at most 1 mV.
+The figures come from the ctle bench in this round's clean-clone sign-off run, with the ladder's servo, except the gain a step, which comes from a run before the zero in rx_term. The offset-cal figure is the largest move of the ADC-input difference from its quiet value at any instant while the bench transmitter sends PRBS7 through the channel with zero_en high, a project row of at most 1 mV.
 
 The low-pass gain a unit gives falls from cold to hot by a factor of 2.5, because the filter's gain stages and the transconductor are gm stages at constant current. The AGC adds peaking slices where the gain is low, which moves the cursor-2 null the same way, and the lf_gain range is centred on the nulls over the five corners (section 7). The ff corners have not been run on this bench.
 
@@ -226,22 +226,22 @@ Mismatch is a delvtrand value on every device of the lane, drawn by `benches/mis
 
 The ADC bench (`make adc-bench CORNER=<corner>`, python3 -m benches.adc) drives both slices through clk_buf from the summer's output stage and the real ladder, at the lane's instance paths, with a seed's mismatch on every device. It runs the logic's trim rule in cal, one decision a step for all 14 comparators at once. In mission it then finds each comparator's threshold to 1 mV, starting where the trim's votes and the corner's transfer put it, and settles the other candidate code with one decision where that code could be the nearer. It prints for every comparator and seed the error against the comparator's own tap, the decision error against comparator 3 and the raw error at code 32. The bench runs at a largest step of 2 ps with KLU: against 1 ps the thresholds agree within 0.16 mV at tt and 0.01 mV at ss_cold, and 5 ps moved them by up to 1 mV (`make adc-step-check`).
 
-Ten seeds ran at each of three corners on the ladder with its servo and the two-fin cal gates, before the ladder's top resistors went from 700 to 810 Ω (schematic, `make adc-bench`). The table below gives the worst of 140 comparators at each corner.
+Ten seeds ran at each of four corners on the present cells (schematic, `make adc-bench`). The table below gives the worst of 140 comparators at each corner; ss_cold ran only before the ladder's top resistors went from 700 to 810 Ω, and its figures are given after the table.
 
-| figure | tt | ss_cold | ss_hot |
-|---|---|---|---|
-| worst trimmed error against the own tap (mV) | 6.80 | 8.20 | 8.87 |
-| worst decision error against comparator 3 (mV) | 8.32 | 7.14 | 8.27 |
-| worst raw error at code 32 (mV) | 47.82 | 40.97 | 49.24 |
-| largest step between the two candidate codes (mV) | 7.37 | 12.98 | 14.85 |
-| candidate pairs in reverse order | 1 | 2 | 1 |
-| ADC input less ladder midpoint, worst seed (mV) | 4.25 | 4.75 | 4.90 |
-| cycles a seed | 56 to 82 | 61 to 107 | 62 to 100 |
-| ngspice CPU a seed (s) | 221 to 291 | 219 to 418 | 214 to 358 |
+| figure | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| worst trimmed error against the own tap (mV) | 5.49 | 5.96 | 4.40 | 3.98 |
+| worst decision error against comparator 3 (mV) | 5.82 | 6.86 | 4.65 | 6.03 |
+| worst raw error at code 32 (mV) | 47.98 | 50.69 | 48.27 | 56.66 |
+| largest step between the two candidate codes (mV) | 7.39 | 14.13 | 6.84 | 7.14 |
+| candidate pairs in reverse order | 0 | 0 | 0 | 0 |
+| ADC input less ladder midpoint, worst seed (mV) | 4.20 | 4.77 | 3.89 | 5.47 |
+| cycles a seed | 55 to 76 | 57 to 87 | 59 to 85 | 58 to 78 |
+| ngspice CPU a seed (s) | 192 to 263 | 196 to 289 | 202 to 287 | 196 to 275 |
 
-Every trimmed error is within the specification's 12 mV. Mismatch on the trim's small devices spreads the bit weights, so the step from one candidate code to the next reaches 14.85 mV, mostly at the carry from code 31 to 32, and four pairs reversed, but the trim ends on the nearer code and its error stays under 9 mV. Two earlier faults set the trim's error before these runs, each with a note in doc/failures: the summer's output and the ladder sat at common modes up to 34 mV apart (59.85 mV of trimmed error at tt), and the one-fin cal gates left every threshold about 7 % short of its tap (14.46 mV).
+With the 700 Ω top the worst trimmed errors were 6.80 mV at tt, 8.20 mV at ss_cold and 8.87 mV at ss_hot, the decision errors 8.32, 7.14 and 8.27 mV, the candidate codes up to 14.85 mV apart, and four candidate pairs reversed over the three corners. Every trimmed error is within the specification's 12 mV. Mismatch on the trim's small devices spreads the bit weights, so the step from one candidate code to the next reaches 14.13 mV, mostly at the carry from code 31 to 32, but the trim ends on the nearer code and its error stays under 6 mV. Two earlier faults set the trim's error before these runs, each with a note in doc/failures: the summer's output and the ladder sat at common modes up to 34 mV apart (59.85 mV of trimmed error at tt), and the one-fin cal gates left every threshold about 7 % short of its tap (14.46 mV).
 
-The bench is not in the sign-off run. Ten seeds at five corners cost about 13,000 CPU s against the whole run's 200 CPU minutes, and the plan's 36 CPU s a seed is out of reach on this deck: the trim needs 7 cycles and each of a slice's seven comparators at least 3 decisions, 28 cycles at about 3.2 CPU s a cycle at 2 ps, so about 90 CPU s a seed at best. The rows adc_offset_trimmed and adc_seeds therefore stand open in signoff/pending with these figures.
+The bench is not in the sign-off run. Ten seeds at five corners cost about 12,000 CPU s against the whole run's 200 CPU minutes, and the plan's 36 CPU s a seed is out of reach on this deck: the trim needs 7 cycles and each of a slice's seven comparators at least 3 decisions, 28 cycles at about 3.2 CPU s a cycle at 2 ps, so about 90 CPU s a seed at best. The rows adc_offset_trimmed and adc_seeds therefore stand open in signoff/pending with these figures.
 
 ## 6. Logic
 
@@ -492,8 +492,8 @@ The full sweep, about 19,000 CPU s with its own 0.15 fF runs, has not been made.
 
 ## 11. Status
 
-The sign-off configuration signoff/lane.toml holds every row of the specification and the project's rows for the peaking gain span, its compression, the offset-cal isolation and the residual ISI. Three faults are planted, each a patch that the sign-off run applies to a copy: the DFE select taken from the wrong sample (logic bench, equaliser case), group 4's degeneration capacitor in ctle_pk a decade low (peaking_boost, 4.36 dB at ss_hot and 5.69 dB at ss_cold against 6 dB, where the design reads 6.78 and 8.63 dB), and lf_gain's bits wired in reverse in ctle_lfvga (eye_equalised, where training at ff_cold settled on lf_gain 6 and the eye fell from 2.0 to 1.0 LSB). These two circuit catches come from runs of the ctle bench and the model stage without mismatch before the CPU work on the benches.
+The sign-off configuration signoff/lane.toml holds every row of the specification and the project's rows for the peaking gain span, its compression, the offset-cal isolation and the residual ISI. Three faults are planted, each a patch that the sign-off run applies to a copy: the DFE select taken from the wrong sample (logic bench, equaliser case), group 4's degeneration capacitor in ctle_pk a decade low (peaking_boost, 4.29 dB at ss_hot and 5.62 dB at ss_cold against 6 dB, where the design reads 6.71 and 8.57 dB), and lf_gain's bits wired in reverse in ctle_lfvga (eye_equalised, where training at ff_cold settled on lf_gain 6 and the eye fell from 2.0 to 0 LSB). All three were caught in this round's clean-clone sign-off run (SIGNOFF OPEN, 23 of 31 spec items passed, 36.7 minutes on six cores, 154 CPU minutes for the whole of .ci/run with its builds and tests).
 
-CPU time per corner, from this round's clean-clone sign-off run on 8 cores: the model stage 358 to 492 CPU s (a fall pulse now takes the rise pulse's tail, turned over, and every later run starts from the start codes' operating point; 476 against 584 CPU s at tt in a run before and after), the lane transient 259 to 271 CPU s for 176 bits, 1.47 to 1.54 CPU s a bit against the plan's 1.5, and the ctle bench 324 to 488 CPU s. `make cpu-time` times a whole run on two cores.
+CPU time per corner, from this round's clean-clone sign-off run on 8 cores: the model stage 358 to 492 CPU s (a fall pulse now takes the rise pulse's tail, turned over, and every later run starts from the start codes' operating point; 476 against 584 CPU s at tt in a run before and after), the lane transient 259 to 271 CPU s for 176 bits, 1.47 to 1.54 CPU s a bit against the plan's 1.5, and the ctle bench 324 to 488 CPU s. `make cpu-time` times a whole run on two cores. It ran once, on the cells of this round before the ctle bench's node set, so the ctle bench stopped at ss_cold before its transients and the fault ctle_degeneration had nothing to catch there: 4,958 s wall and 8,881 CPU s (148 CPU minutes) on cores 0 and 1. The two runs it left out cost about 1,100 CPU s on 8 cores, so a whole run is about 167 CPU minutes and 93 minutes on two cores, within the 200 CPU minutes and the 120-minute limit. The ADC bench, about 200 CPU minutes more, does not fit.
 
 Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the two rows of the ADC bench (section 5.4) and the four flow rows. The plan's budgets missed are the comparator's decision time, its trim gap at ss_hot with doubled wire loads and with mismatch, the noise gain, the tail at 1e-12, the AGC's level and the CPU of the ADC bench and the lane. The lane and the model run without mismatch, the crossed corners close the eye at slow hot devices with low resistors (section 10), the wire-load sweep has one bench, and the OpenROAD flow and its fault are not built.

@@ -52,10 +52,9 @@ The first review found the ten faults below.
        ladder's midpoint on the ADC input's common mode, since the trim holds
        only where both were equal.
      - make adc-bench (schematic, ten seeds a corner, outside the sign-off
-       run): worst trimmed error 5.49, 5.96, 4.40 and 3.98 mV at tt, ss_hot,
-       ff_cold and ff_hot, and 8.20 mV at ss_cold on the earlier 700 ohm
-       ladder top; pending rows adc_offset_trimmed and adc_seeds for the
-       sign-off run.
+       run): worst trimmed error 5.49, 5.96, 9.67, 4.40 and 3.98 mV at tt,
+       ss_hot, ss_cold, ff_cold and ff_hot; pending rows adc_offset_trimmed
+       and adc_seeds for the sign-off run.
    * - R3
      - Trim codes trained on the model did not fit the lane, because ngspice
        draws its random values in parse order and the same seed gave the lane
@@ -258,8 +257,8 @@ sign-off configuration.
        crossings (trim_gap_mv, trim_reversals, the trim map),
        tests/test_trim_maps.py on the committed maps with the misses listed.
        With mismatch the adc bench found candidate codes up to 14.85 mV apart
-       and four reversals over its seeds, mostly at the step from code 31 to
-       32, yet every trimmed error within 8.87 mV.
+       and five reversals over eighty seed-corners, mostly at the step from code 31 to
+       32, yet every trimmed error within 9.67 mV.
    * - L4
      - Comparator figures came from ideal sources and the ladder taps carried
        no decoupling, so kickback moved the outer thresholds by up to 5 mV.
@@ -368,10 +367,9 @@ and the first lane's figures. Each finding is fixed in the plan.
      - Bench logic, case offset_drift (the offset code over 100,000 words of
        run) and the directed trim tests (make test). make adc-bench prints
        the decision error of every comparator and seed: at most 5.82, 6.86,
-       4.65 and 6.03 mV at tt, ss_hot, ff_cold and ff_hot over ten seeds
-       each, and 7.14 mV at ss_cold on the earlier ladder top; not in the
-       sign-off run (pending rows adc_offset_trimmed, adc_seeds,
-       adc-bench-cpu).
+       9.51, 4.65 and 6.03 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot over
+       ten seeds each; not in the sign-off run (pending rows
+       adc_offset_trimmed, adc_seeds, adc-bench-cpu).
    * - F3
      - The listed benches could not meet the CPU budget on two cores.
      - serious

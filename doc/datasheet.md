@@ -226,20 +226,20 @@ Mismatch is a delvtrand value on every device of the lane, drawn by `benches/mis
 
 The ADC bench (`make adc-bench CORNER=<corner>`, python3 -m benches.adc) drives both slices through clk_buf from the summer's output stage and the real ladder, at the lane's instance paths, with a seed's mismatch on every device. It runs the logic's trim rule in cal, one decision a step for all 14 comparators at once. In mission it then finds each comparator's threshold to 1 mV, starting where the trim's votes and the corner's transfer put it, and settles the other candidate code with one decision where that code could be the nearer. It prints for every comparator and seed the error against the comparator's own tap, the decision error against comparator 3 and the raw error at code 32. The bench runs at a largest step of 2 ps with KLU: against 1 ps the thresholds agree within 0.16 mV at tt and 0.01 mV at ss_cold, and 5 ps moved them by up to 1 mV (`make adc-step-check`).
 
-Ten seeds ran at each of four corners on the present cells (schematic, `make adc-bench`). The table below gives the worst of 140 comparators at each corner; ss_cold ran only before the ladder's top resistors went from 700 to 810 Ω, and its figures are given after the table.
+Ten seeds ran at each corner on the present cells (schematic, `make adc-bench`). The table below gives the worst of 140 comparators at each corner.
 
-| figure | tt | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|
-| worst trimmed error against the own tap (mV) | 5.49 | 5.96 | 4.40 | 3.98 |
-| worst decision error against comparator 3 (mV) | 5.82 | 6.86 | 4.65 | 6.03 |
-| worst raw error at code 32 (mV) | 47.98 | 50.69 | 48.27 | 56.66 |
-| largest step between the two candidate codes (mV) | 7.39 | 14.13 | 6.84 | 7.14 |
-| candidate pairs in reverse order | 0 | 0 | 0 | 0 |
-| ADC input less ladder midpoint, worst seed (mV) | 4.20 | 4.77 | 3.89 | 5.47 |
-| cycles a seed | 55 to 76 | 57 to 87 | 59 to 85 | 58 to 78 |
-| ngspice CPU a seed (s) | 192 to 263 | 196 to 289 | 202 to 287 | 196 to 275 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| worst trimmed error against the own tap (mV) | 5.49 | 5.96 | 9.67 | 4.40 | 3.98 |
+| worst decision error against comparator 3 (mV) | 5.82 | 6.86 | 9.51 | 4.65 | 6.03 |
+| worst raw error at code 32 (mV) | 47.98 | 50.69 | 42.86 | 48.27 | 56.66 |
+| largest step between the two candidate codes (mV) | 7.39 | 14.13 | 12.30 | 6.84 | 7.14 |
+| candidate pairs in reverse order | 0 | 0 | 1 | 0 | 0 |
+| ADC input less ladder midpoint, worst seed (mV) | 4.20 | 4.77 | 4.67 | 3.89 | 5.47 |
+| cycles a seed | 55 to 76 | 57 to 87 | 57 to 97 | 59 to 85 | 58 to 78 |
+| ngspice CPU a seed (s) | 192 to 263 | 196 to 289 | 167 to 299 | 202 to 287 | 196 to 275 |
 
-With the 700 Ω top the worst trimmed errors were 6.80 mV at tt, 8.20 mV at ss_cold and 8.87 mV at ss_hot, the decision errors 8.32, 7.14 and 8.27 mV, the candidate codes up to 14.85 mV apart, and four candidate pairs reversed over the three corners. Every trimmed error is within the specification's 12 mV. Mismatch on the trim's small devices spreads the bit weights, so the step from one candidate code to the next reaches 14.13 mV, mostly at the carry from code 31 to 32, but the trim ends on the nearer code and its error stays under 6 mV. Two earlier faults set the trim's error before these runs, each with a note in doc/failures: the summer's output and the ladder sat at common modes up to 34 mV apart (59.85 mV of trimmed error at tt), and the one-fin cal gates left every threshold about 7 % short of its tap (14.46 mV).
+The same bench on the ladder's earlier 700 Ω top gave 6.80, 8.20 and 8.87 mV at tt, ss_cold and ss_hot. Every trimmed error is within the specification's 12 mV. Mismatch on the trim's small devices spreads the bit weights, so the step from one candidate code to the next reaches 14.13 mV, mostly at the carry from code 31 to 32, but the trim ends on the nearer code and its error stays under 10 mV. Two earlier faults set the trim's error before these runs, each with a note in doc/failures: the summer's output and the ladder sat at common modes up to 34 mV apart (59.85 mV of trimmed error at tt), and the one-fin cal gates left every threshold about 7 % short of its tap (14.46 mV).
 
 The bench is not in the sign-off run. Ten seeds at five corners cost about 12,000 CPU s against the whole run's 200 CPU minutes, and the plan's 36 CPU s a seed is out of reach on this deck: the trim needs 7 cycles and each of a slice's seven comparators at least 3 decisions, 28 cycles at about 3.2 CPU s a cycle at 2 ps, so about 90 CPU s a seed at best. The rows adc_offset_trimmed and adc_seeds therefore stand open in signoff/pending with these figures.
 

@@ -60,6 +60,13 @@ Other targets are listed below.
 | `make ctle CORNER=ss_cold` | CTLE bench at one corner |
 | `make lf-sweep CORNER=tt` | AGC's pk_gain, cursor-2 null and residual ISI against lf_gain at one corner |
 | `make adc-cmp CORNER=tt` | comparator and clock buffer bench at one corner |
+| `make adc-bench CORNER=tt` | ADC bench: 14 comparators on the summer and ladder, trim and thresholds over ten mismatch seeds, outside sign-off |
+| `make adc-step-check CORNER=tt` | the ADC bench's thresholds at its time step against 1 ps |
+| `make kickback CORNER=tt` | ladder taps' move at the decision instants, mission and cal |
+| `make common-mode` | ADC input and ladder midpoint at the locked and crossed corners |
+| `make servo-step` | the ladder servo's response to a common-mode step at the locked corners |
+| `make crossed` | each block's shortest bench at the crossed corners, outside sign-off |
+| `make wire-load` | every sign-off bench at cwire 0.30 fF at its rows' corners |
 | `make model CORNER=tt` | model stage alone (block simulations, training of the logic, eye, long run) |
 | `make lane CORNER=tt` | model stage, then the transistor lane |
 | `make logic` | logic bench: the logic's loops closed around the model's corner plants |

@@ -23,11 +23,11 @@
 
 Rpt    vdd   refp6 {810*rfac}                                                                         $ 1.11 k above the midpoint: the summer's 0.222 V drop at tt gives 0.2 mA, 40 mV LSB
 Rp6    refp6 refp5 {100*rfac}                                                                         $ 20 mV at 0.2 mA
-Rp5    refp5 refp4 {100*rfac}
-Rp4    refp4 refp3 {100*rfac}
-Rp3    refp3 refp2 {100*rfac}
-Rp2    refp2 refp1 {100*rfac}
-Rp1    refp1 refp0 {100*rfac}
+Rp5    refp5 refp4 {100*rfac}                                                                         $ as Rp6
+Rp4    refp4 refp3 {100*rfac}                                                                         $ as Rp6
+Rp3    refp3 refp2 {100*rfac}                                                                         $ as Rp6
+Rp2    refp2 refp1 {100*rfac}                                                                         $ as Rp6
+Rp1    refp1 refp0 {100*rfac}                                                                         $ as Rp6
 Nps    refp0 lg    vss   vss  nmos_lvt l=20n nfin=40  asej=36720a adej=36720a psej=2720n pdej=2720n   $ 0.2 mA at 5 uA a fin, gate from the servo
 
 * ------------------------------------------------------------------------------
@@ -35,12 +35,12 @@ Nps    refp0 lg    vss   vss  nmos_lvt l=20n nfin=40  asej=36720a adej=36720a ps
 * ------------------------------------------------------------------------------
 
 Rnt    vdd   refn0 {810*rfac}                                                                         $ as Rpt
-Rn0    refn0 refn1 {100*rfac}
-Rn1    refn1 refn2 {100*rfac}
-Rn2    refn2 refn3 {100*rfac}
-Rn3    refn3 refn4 {100*rfac}
-Rn4    refn4 refn5 {100*rfac}
-Rn5    refn5 refn6 {100*rfac}
+Rn0    refn0 refn1 {100*rfac}                                                                         $ as Rp6
+Rn1    refn1 refn2 {100*rfac}                                                                         $ as Rp6
+Rn2    refn2 refn3 {100*rfac}                                                                         $ as Rp6
+Rn3    refn3 refn4 {100*rfac}                                                                         $ as Rp6
+Rn4    refn4 refn5 {100*rfac}                                                                         $ as Rp6
+Rn5    refn5 refn6 {100*rfac}                                                                         $ as Rp6
 Nns    refn6 lg    vss   vss  nmos_lvt l=20n nfin=40  asej=36720a adej=36720a psej=2720n pdej=2720n   $ as the refp sink
 
 * ------------------------------------------------------------------------------

@@ -58,11 +58,16 @@ def set_crossing(base, vdd, temp, rfac, cfac):
             os.environ[key] = f"{value:g}"
 
 
-def operating_point(folder, name):
-    """ADC input and ladder midpoint common mode (V) of the lane deck's operating point."""
-    body = (transmitter_lines([0], "txp", "txn") + "Xch  txp txn padp padn  channel\n"
+def lane_body():
+    """The lane deck's circuit at the start codes, the transmitter at rest."""
+    return (transmitter_lines([0], "txp", "txn") + "Xch  txp txn padp padn  channel\n"
             + lane.supplies(["afe", "s0", "s1"]) + lane.afe_line(lane.START, "vdd_afe")
             + lane.slices_lines([lane.TRIM_START] * lane.TRIMS))
+
+
+def operating_point(folder, name):
+    """ADC input and ladder midpoint common mode (V) of the lane deck's operating point."""
+    body = lane_body()
     control = ("op\n"
                "let adc_common = (v(adp)+v(adn))/2\n"
                "let ladder_mid = (v(refp3)+v(refn3))/2\n"
@@ -75,10 +80,7 @@ def step_response(folder, name):
     """Gap (ADC input less ladder midpoint common mode, V) at rest, its worst
     after the step, and its worst from SETTLE_AFTER past the step to the end."""
     pulse = f"pulse(0 {STEP_CURRENT:g} {STEP_AT:g} {STEP_EDGE:g} {STEP_EDGE:g} 1 2)"
-    body = (transmitter_lines([0], "txp", "txn") + "Xch  txp txn padp padn  channel\n"
-            + lane.supplies(["afe", "s0", "s1"]) + lane.afe_line(lane.START, "vdd_afe")
-            + lane.slices_lines([lane.TRIM_START] * lane.TRIMS)
-            + f"Istp adp 0 {pulse}\nIstn adn 0 {pulse}\n")
+    body = lane_body() + f"Istp adp 0 {pulse}\nIstn adn 0 {pulse}\n"
     settled = STEP_AT + SETTLE_AFTER
     control = (f"tran 5p {STEP_STOP:g}\n"
                "let gap = (v(adp)+v(adn))/2 - (v(refp3)+v(refn3))/2\n"
@@ -99,7 +101,7 @@ def step_response(folder, name):
 
 
 def step_main(folder):
-    """Servo step at the locked corners; fails when the gap has not settled."""
+    """Servo step at the locked corners, with the worst gap left 2 ns after it."""
     print(f"{'corner':<8} {'gap_mv':>7} {'peak_mv':>8} {'late_mv':>8}")
     worst_late = 0.0
     for name, base, *_ in CROSSINGS[:5]:

@@ -108,7 +108,7 @@ The summing load is 155 Ω × rfac to vdd, a drop of 0.2 V. The sum is ac-couple
 
 ### 4.5 bias and adc_ladder
 
-The bench's 20 µA flows from vdd into iref. A PMOS mirror makes nb (80 µA into 16 fins), ib (40 µA into 8 fins) and vcm, a replica of a peaking device at 10 µA a fin standing on 0.18 V of tail headroom. The ladder is two equal strings, each 810 Ω followed by six 100 Ω steps, so refp[k] equals refn[6-k]. A two-stage servo sets the sinks' gate so that the strings' midpoint equals the ADC input's common mode, which two 50 kΩ resistors sense from the summer's outputs. The midpoint drop therefore equals the summer's, 0.4 mA × 500 Ω, and a step is that drop over 11.1, 20 mV at tt, so the LSB (two steps) is the specification's 40 mV at tt and 35 to 46 mV over the corners. The servo exists because the comparator's trim holds only at the common mode where it was found: in cal both input pairs sit on the taps, and in mission an outer threshold moves by about 1 mV for each mV between the signal's and the taps' common modes. Mirrored from iref separately, the two common modes differed by up to 34 mV with mismatch. The first stage compares the two midpoint taps, on 64-fin halves, with the sensed common mode on 128 fins, into 128-fin PMOS loads, so that its offset is 2.7 mV sigma. A 256-fin PMOS drives the sinks' gate against a 10 µA sink, and 1 pF with 10 kΩ in series closes the loop over the second stage. The two common modes agree within 2.0 mV without mismatch at every locked and crossed corner (`make common-mode`), and within 4.1 mV over seeds 1 to 10 at tt. A step of 10 µA into both summer outputs moves the ADC input's common mode by about 5 mV, and 2 ns after the step the gap is back within 1.21 mV of its rest at every locked corner (`make servo-step`, schematic, no mismatch). Every tap carries 100 fF × cfac to vss against the comparators' kickback: the kick's charge of about 0.06 fC an edge then moves a tap by well under the 2 mV budget, and a tap behind its 0.7 to 1.3 kΩ settles within 170 ps, inside the 250 ps cycle of a phase. Capacitors across each tap pair did worse, since the kick's common part meets unequal resistances above the two taps of a pair.
+The bench's 20 µA flows from vdd into iref. A PMOS mirror makes nb (80 µA into 16 fins), ib (40 µA into 8 fins) and vcm, a replica of a peaking device at 10 µA a fin standing on 0.18 V of tail headroom. The ladder is two equal strings, each 810 Ω followed by six 100 Ω steps, so refp[k] equals refn[6-k]. A two-stage servo sets the sinks' gate so that the strings' midpoint equals the ADC input's common mode, which two 50 kΩ resistors sense from the summer's outputs. The midpoint drop therefore equals the summer's, 0.4 mA × 500 Ω, and a step is that drop over 11.1, 20 mV at tt, so the LSB (two steps) is the specification's 40 mV at tt and 35 to 46 mV over the corners, from the common modes that `make common-mode` printed. The servo exists because the comparator's trim holds only at the common mode where it was found: in cal both input pairs sit on the taps, and in mission an outer threshold moves by about 1 mV for each mV between the signal's and the taps' common modes. Mirrored from iref separately, the two common modes differed by up to 34 mV with mismatch. The first stage compares the two midpoint taps, on 64-fin halves, with the sensed common mode on 128 fins, into 128-fin PMOS loads, so that its offset is 2.7 mV sigma by the mismatch draw's 15 mV / sqrt(nfin). A 256-fin PMOS drives the sinks' gate against a 10 µA sink, and 1 pF with 10 kΩ in series closes the loop over the second stage. The two common modes agree within 2.0 mV without mismatch at every locked and crossed corner (`make common-mode`), and within 4.20 mV over seeds 1 to 10 at tt (the ADC bench's common_gap_mv, table in section 5.4). A step of 10 µA into both summer outputs moves the ADC input's common mode by about 5 mV, and 2 ns after the step the gap is back within 1.21 mV of its rest at every locked corner (`make servo-step`, schematic, no mismatch). Every tap carries 100 fF × cfac to vss against the comparators' kickback: the kick's charge of about 0.06 fC an edge then moves a tap by well under the 2 mV budget, and a tap behind its 0.7 to 1.3 kΩ settles within 170 ps, inside the 250 ps cycle of a phase. Capacitors across each tap pair did worse, since the kick's common part meets unequal resistances above the two taps of a pair.
 
 The kickback bench (`make kickback CORNER=<corner>`, python3 -m benches.kickback, schematic, trim 32, no mismatch, the comparator with the earlier capacitor trim) drives both slices through clk_buf from the summer's output stage with a signal that toggles every comparator, and prints the largest move of a tap pair's difference at the decision instants, in mission and in cal. A tap move d moves the threshold by g·d in mission, g the reference pair's gain against the signal pair's, so the printed move bounds the threshold's.
 
@@ -163,7 +163,7 @@ The low-pass gain a unit gives falls from cold to hot by a factor of 2.5, becaus
 
 ### 5.1 adc_cmp
 
-The comparator is a StrongARM latch with two input pairs on shared integrating nodes, so it decides on the sign of (vip - vin) - (vrp - vrn). It evaluates while clk is high and resets while clk is low. An inverter on each latch output drives a NOR SR latch, which holds q and qb rail to rail through reset until the next decision. The 6-bit trim is redundant: its weights are sub-binary, so the ranges of neighbouring codes overlap and the logic's successive approximation recovers from a bit that weighs more or less than planned. Bits 5 to 3 steer reference devices of 4, 2 and 1 fins with switches of 3, 2 and 1 fins. Bits 2 to 0 are NMOS varactors on the integrating nodes, driven from the static bit lines: bit 2 a 4-fin varactor on dl, and bits 1 and 0 each swap a pair of varactors on dr (4 against 6 and 4 against 5 fins), so their steps are fin differences while no element is smaller than a wire load. An always-on 11-fin varactor on dl centres the range. The reference pair has 3 fins. With cal_en = 1, transmission gates move the signal pair's gates onto vrp and vrn, so the trim nulls offset and reference gain error at the comparator's own threshold. The cal gates have two fins, as the signal gates do: the falling tail and drains kick the pair's gates during a decision, and behind one-fin cal gates that kick left every trimmed threshold about 7 % short of its tap.
+The comparator is a StrongARM latch with two input pairs on shared integrating nodes, so it decides on the sign of (vip - vin) - (vrp - vrn). It evaluates while clk is high and resets while clk is low. An inverter on each latch output drives a NOR SR latch, which holds q and qb rail to rail through reset until the next decision. The 6-bit trim is redundant: its weights are sub-binary, so the ranges of neighbouring codes overlap and the logic's successive approximation recovers from a bit that weighs more or less than planned. Bits 5 to 3 steer reference devices of 4, 2 and 1 fins with switches of 3, 2 and 1 fins. Bits 2 to 0 are NMOS varactors on the integrating nodes, driven from the static bit lines: bit 2 a 4-fin varactor on dl, and bits 1 and 0 each swap a pair of varactors on dr (4 against 6 and 4 against 5 fins), so their steps are fin differences while no element is smaller than a wire load. An always-on 11-fin varactor on dl centres the range. The reference pair has 3 fins. With cal_en = 1, transmission gates move the signal pair's gates onto vrp and vrn, so the trim nulls offset and reference gain error at the comparator's own threshold. The cal gates have two fins, as the signal gates do: the falling tail and drains kick the pair's gates during a decision, and behind one-fin cal gates that kick left every trimmed threshold about 7 % short of its tap (ADC bench at tt, seeds 1 and 2).
 
 | port | direction | function |
 |---|---|---|
@@ -224,7 +224,7 @@ The ADC input and the ladder midpoint stay between 0.388 and 0.558 V at every lo
 
 Mismatch is a delvtrand value on every device of the lane, drawn by `benches/mismatch.py` from a seed and the device's instance path with a sigma of 15 mV / sqrt(nfin), and written once a seed as one include of alter lines. A device keeps its value in every deck that holds it, and a deck that holds a device the draw lacks fails. Stand-in bench loads of the deserialiser's pins are exempt.
 
-The ADC bench (`make adc-bench CORNER=<corner>`, python3 -m benches.adc) drives both slices through clk_buf from the summer's output stage and the real ladder, at the lane's instance paths, with a seed's mismatch on every device. It runs the logic's trim rule in cal, one decision a step for all 14 comparators at once. In mission it then finds each comparator's threshold to 1 mV, starting where the trim's votes and the corner's transfer put it, and settles the other candidate code with one decision where that code could be the nearer. It prints for every comparator and seed the error against the comparator's own tap, the decision error against comparator 3 and the raw error at code 32. The bench runs at a largest step of 2 ps with KLU: against 1 ps the thresholds agree within 0.16 mV at tt and 0.01 mV at ss_cold, and 5 ps moved them by up to 1 mV (`make adc-step-check`).
+The ADC bench (`make adc-bench CORNER=<corner>`, python3 -m benches.adc) drives both slices through clk_buf from the summer's output stage and the real ladder, at the lane's instance paths, with a seed's mismatch on every device. It runs the logic's trim rule in cal, one decision a step for all 14 comparators at once. In mission it then finds each comparator's threshold to 1 mV, starting where the trim's votes and the corner's transfer put it, and settles the other candidate code with one decision where that code could be the nearer. It prints for every comparator and seed the error against the comparator's own tap, the decision error against comparator 3 and the raw error at code 32. The bench runs at a largest step of 2 ps with KLU: against 1 ps the thresholds of comparators 3 to 5 at code 32, seed 1, agree within 0.16 mV at tt and 0.01 mV at ss_cold, and 5 ps moved them by up to 1 mV. These come from the bench's step check (`python3 -m benches.adc --step-check`, run at 5 ps, and its function called at 2 ps from a script not kept); `make adc-step-check` at the committed 2 ps has not been run end to end.
 
 Ten seeds ran at each corner on the present cells (schematic, `make adc-bench`). The table below gives the worst of 140 comparators at each corner.
 

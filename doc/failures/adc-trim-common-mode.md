@@ -16,4 +16,4 @@ The outer thresholds move by about 1 mV for each mV between the two common modes
 
 ## 2. Fix
 
-The ladder's sinks now take their gate from a two-stage servo that holds the strings' midpoint on the ADC input's common mode, sensed by two 50 kΩ resistors from the summer's outputs. Without mismatch the two common modes agree within 2 mV at every locked and crossed corner (`make common-mode`), and over seeds 1 to 10 at tt within 4.1 mV, the servo's own offset. On seeds 1 and 2 at tt the worst trimmed error fell from 59.85 to 14.46 mV, and the rest came from the cal switches (see the note on them).
+The ladder's sinks now take their gate from a two-stage servo that holds the strings' midpoint on the ADC input's common mode, sensed by two 50 kΩ resistors from the summer's outputs. Without mismatch the two common modes agree within 2 mV at every locked and crossed corner (`make common-mode`), and over seeds 1 to 10 at tt within 4.20 mV, the servo's own offset (`make adc-bench`, common_gap_mv). On seeds 1 and 2 at tt the worst trimmed error fell from 59.85 to 14.46 mV, and the rest came from the cal switches (see the note on them).

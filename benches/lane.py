@@ -23,7 +23,8 @@ from model.eye import adc_eye_height
 from model import rtl_loop
 from model.link import Impairments, levels, long_run, phase_sweep
 from model.prbs import prbs7
-from model.pulse import AffinePulses, Pulse, RecordTooShort, check_record, sample_voltages
+from model.pulse import (AffinePulses, Pulse, RecordTooShort, TailRefused, check_record,
+                         sample_voltages)
 
 ROOT     = spice.ROOT
 STANDIN  = ROOT / "benches" / "standin"
@@ -59,6 +60,9 @@ LF_ANCHOR  = 15
 # low-pass filter's corner of 42 to 52 MHz at fc 3 decays by 25 to 30 UI a
 # neper, and 60 UI left sums of -0.13 to -0.18 mV at tt, ss_cold and ff_cold.
 # 100 UI left -0.105 mV at the crossed corner of ss devices, 0.735 V, -20 C.
+# Every record carries the exponential fitted to its last 48 UI past its end
+# (model/pulse.py), so a slower pole needs no longer record while one
+# exponential fits its tail.
 PULSE_LEAD   = 4
 PULSE_TAIL   = 120
 SMALL_SCALE  = 0.1
@@ -324,7 +328,8 @@ def simulate_pulses(code_sets, folder, standin, nodesets=""):
     The fall pulse is simulated over its main lobe only and takes the rise
     pulse's tail with its sign turned over. From the seam on, the two tails
     at tt summed to 0.007 mV or less at every instant, within the tail's own
-    accuracy, and the tail session is the dearest run of a pulse.
+    accuracy, and the tail session is the dearest run of a pulse. Each pulse
+    carries the exponential fitted to its late tail past the record's end.
     """
     jobs = [(codes, polarity) for codes in code_sets for polarity in (1, 0)]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -336,7 +341,8 @@ def simulate_pulses(code_sets, folder, standin, nodesets=""):
         grid, rise, background_rise = results[2 * index]
         lobe_grid, lobe, background_fall = results[2 * index + 1]
         fall = mirrored_tail(grid, rise, lobe_grid, lobe)
-        pulses.append(Pulse(grid, rise, fall, 0.5 * (background_rise + background_fall), UI))
+        pulses.append(Pulse(grid, rise, fall, 0.5 * (background_rise + background_fall), UI)
+                      .with_remainder())
     return pulses
 
 
@@ -568,7 +574,7 @@ def taps_of(codes):
 def at_offset_code(pulse, code, offset_step):
     """A pulse simulated at the start's offset code, moved to another code."""
     offset = pulse.offset + (code - START["offset"]) * offset_step
-    return Pulse(pulse.time, pulse.rise, pulse.fall, offset, pulse.ui)
+    return Pulse(pulse.time, pulse.rise, pulse.fall, offset, pulse.ui, pulse.remainder)
 
 
 # ------------------------------------------------------------------------------
@@ -605,8 +611,8 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None):
     # pulses at the start codes and one step along each gain axis
     try:
         small_sum, small_last = record_check(start, folder, standin, nodesets)
-    except RecordTooShort as error:
-        raise BenchError(str(error)) from None
+    except (RecordTooShort, TailRefused) as error:
+        raise BenchError(f"tenth-amplitude pulse: {error}") from None
     base, pk_pulse, lf_pulse = simulate_pulses([start, pk_codes, lf_codes], folder, standin,
                                                nodesets)
     library = AffinePulses.from_anchors((start["pk_gain"], start["lf_gain"]), base,
@@ -653,6 +659,8 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None):
     codes, pulse, rows = chosen["codes"], chosen["pulse"], chosen["rows"]
     phase, impairments = chosen["phase"], chosen["impairments"]
     budget = levels(pulse, phase, rows, impairments, taps_of(codes), static["taps"])
+    record_only = levels(pulse.without_remainder(), phase, rows, impairments, taps_of(codes),
+                         static["taps"])
     full_sum = float(np.sum(pulse.cursors(phase)["one"] - pulse.cursors(phase)["zero"]))
 
     figures = {
@@ -665,6 +673,9 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None):
         "noise_mv":       impairments.noise * 1e3,
         "level_mv":       budget["level"] * 1e3,
         "isi_mv":         budget["isi"] * 1e3,
+        "isi_record_mv":  record_only["isi"] * 1e3,
+        "tail_past12_mv": budget["slow_tail"] * 1e3,
+        "tail_tau_ui":    max(term.tau for term in pulse.remainder) / UI,
         "cursor2_mv":     budget["cursor2"] * 1e3,
         "tail_mv":        budget["tail"] * 1e3,
         "offset_mv":      pulse.offset * 1e3,

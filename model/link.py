@@ -12,6 +12,7 @@ from model.prbs import prbs31, prbs_order
 from model.pulse import sample_voltages
 
 NOMINAL_THRESHOLDS = np.array([-0.120, -0.080, -0.040, 0.0, 0.040, 0.080, 0.120])
+SLOW_TAIL_FROM     = 12     # cursors past this one make the slow tail
 
 
 @dataclass
@@ -85,21 +86,22 @@ def levels(pulse, phase, thresholds, impairments, taps=(0, 0, 0), taps_v=NOMINAL
 
     The outer level is the mean transition sample, (h[0] - h[1]) / 2. Residual
     ISI is the peak sum of every cursor after the FFE but 0 and 1 (the DFE
-    takes cursor 1), half of each swing. T adds 7.03 sigma of noise and jitter
-    and the worst inner-threshold error of either slice against its ladder tap
-    (taps_v).
+    takes cursor 1), half of each swing, and the slow tail its share past
+    cursor SLOW_TAIL_FROM. T adds 7.03 sigma of noise and jitter and the worst
+    inner-threshold error of either slice against its ladder tap (taps_v).
     """
     cursors = pulse.cursors(phase)
     index, swing, equalised = equalised_cursors(cursors, taps)
     outer = float(swing[index == 0][0] - swing[index == 1][0]) / 2
     residual = float(np.abs(equalised[(index != 0) & (index != 1)]).sum() / 2)
+    slow_tail = float(np.abs(equalised[index > SLOW_TAIL_FROM]).sum() / 2)
     bits = eye_pattern()
     _, _, slope = sample_voltages(bits, cursors, pulse.offset)
     sigma = np.sqrt(impairments.noise ** 2 + (np.abs(slope).max() * impairments.jitter) ** 2)
     rows = np.atleast_2d(np.asarray(thresholds, dtype=float))
     inner = np.abs(rows - np.asarray(taps_v))[:, [1, 2, 4, 5]].max()
     cursor2 = equalised[index == 2]
-    return {"level": outer, "isi": residual, "sigma": float(sigma),
+    return {"level": outer, "isi": residual, "slow_tail": slow_tail, "sigma": float(sigma),
             "cursor2": float(cursor2[0]) if cursor2.size else 0.0,
             "tail": Q_1E12 * float(sigma) + residual + float(inner)}
 
@@ -107,8 +109,9 @@ def levels(pulse, phase, thresholds, impairments, taps=(0, 0, 0), taps_v=NOMINAL
 def long_run(pulse, phase, thresholds, impairments, taps, count, seed):
     """Errors of the trained lane over count PRBS31 bits with noise and jitter."""
     rng = np.random.default_rng(seed)
-    bits = prbs31(count + 200)
-    samples, voltage, slope = sample_voltages(bits, pulse.cursors(phase), pulse.offset)
+    cursors = pulse.cursors(phase)
+    bits = prbs31(count + 80 + int(cursors["index"][-1] - cursors["index"][0]))
+    samples, voltage, slope = sample_voltages(bits, cursors, pulse.offset)
     voltage = (voltage + impairments.noise * rng.standard_normal(voltage.size)
                + slope * impairments.jitter * rng.standard_normal(voltage.size))
     code = dsp.quantise(voltage, per_sample(thresholds, samples))

@@ -2,7 +2,37 @@
 # pulse.py : lane response built from simulated pulse responses
 # ==============================================================================
 
+from dataclasses import dataclass
+
 import numpy as np
+from scipy.optimize import minimize_scalar
+
+from model.plant import LEAD
+
+# Remainder past the record's end: the late tail's window, the largest rms
+# misfit against the window's rms, and the slowest decay that the window can
+# tell. Cursors past the record run to HORIZON, the plant's longest history,
+# and the last of them carries the exponential's sum from there on.
+TAIL_WINDOW = 48          # UI
+FIT_LIMIT   = 0.05
+TAU_LIMIT   = 240         # UI
+HORIZON     = LEAD
+
+
+class RecordTooShort(ValueError):
+    pass
+
+
+class TailRefused(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Exponential:
+    """rise exp(-(t - end) / tau) past the rise record's end, fall likewise."""
+    rise: float
+    fall: float
+    tau:  float
 
 
 class Pulse:
@@ -10,20 +40,33 @@ class Pulse:
 
     time is measured from the start of the pulsed bit at the transmitter. rise is
     the response to a single 1 in 0s, fall to a single 0 in 1s, each minus its
-    steady background, and offset is the background itself.
+    steady background, and offset is the background itself. remainder holds the
+    exponentials that continue both records past their end.
     """
 
-    def __init__(self, time, rise, fall, offset, ui):
+    def __init__(self, time, rise, fall, offset, ui, remainder=()):
         self.time = np.asarray(time, dtype=float)
         self.rise = np.asarray(rise, dtype=float)
         self.fall = np.asarray(fall, dtype=float)
         self.offset = float(offset)
         self.ui = float(ui)
+        self.remainder = tuple(remainder)
         if not (self.time.shape == self.rise.shape == self.fall.shape) or self.time.ndim != 1:
             raise ValueError("pulse arrays differ in shape")
         if np.any(np.diff(self.time) <= 0):
             raise ValueError("pulse time must rise")
         self.step = self.time[1] - self.time[0]
+
+    def with_remainder(self, window=TAIL_WINDOW):
+        """The same records with each one's fitted exponential past its end."""
+        rise_amplitude, rise_tau = fit_tail(self.time, self.rise, self.ui, window)
+        fall_amplitude, fall_tau = fit_tail(self.time, self.fall, self.ui, window)
+        return Pulse(self.time, self.rise, self.fall, self.offset, self.ui,
+                     (Exponential(rise_amplitude, 0.0, rise_tau),
+                      Exponential(0.0, fall_amplitude, fall_tau)))
+
+    def without_remainder(self):
+        return Pulse(self.time, self.rise, self.fall, self.offset, self.ui)
 
     def main_cursor_time(self):
         """Time of the largest difference between the two polarities."""
@@ -43,13 +86,29 @@ class Pulse:
         when = phase + index * self.ui
         rise_slope = np.gradient(self.rise, self.time)
         fall_slope = np.gradient(self.fall, self.time)
-        return {
+        cursors = {
             "index":      index,
             "one":        0.5 * np.interp(when, self.time, self.rise),
             "zero":       0.5 * np.interp(when, self.time, self.fall),
             "one_slope":  0.5 * np.interp(when, self.time, rise_slope),
             "zero_slope": 0.5 * np.interp(when, self.time, fall_slope),
         }
+        if not self.remainder:
+            return cursors
+        if last >= HORIZON:
+            raise ValueError(f"the record reaches past cursor {HORIZON}")
+        extra = np.arange(last + 1, HORIZON + 1)
+        past = {name: np.zeros(extra.size) for name in ("one", "zero", "one_slope", "zero_slope")}
+        for term in self.remainder:
+            weight = remainder_weights(phase + extra * self.ui - self.time[-1], term.tau, self.ui)
+            past["one"] += 0.5 * term.rise * weight
+            past["zero"] += 0.5 * term.fall * weight
+            past["one_slope"] -= 0.5 * term.rise * weight / term.tau
+            past["zero_slope"] -= 0.5 * term.fall * weight / term.tau
+        cursors["index"] = np.concatenate([index, extra])
+        for name, values in past.items():
+            cursors[name] = np.concatenate([cursors[name], values])
+        return cursors
 
 
 def sample_voltages(bits, cursors, offset):
@@ -75,15 +134,71 @@ def sample_voltages(bits, cursors, offset):
 
 
 # ------------------------------------------------------------------------------
+# Remainder past the record's end
+# ------------------------------------------------------------------------------
+
+def remainder_weights(delay, tau, ui):
+    """exp(-delay / tau) at each cursor past the end; the last also sums all beyond it."""
+    weight = np.exp(-np.asarray(delay, dtype=float) / tau)
+    weight[-1] /= 1 - np.exp(-ui / tau)
+    return weight
+
+
+def fit_tail(time, response, ui, window=TAIL_WINDOW):
+    """Amplitude at the record's end and time constant of its last window UI.
+
+    Fits a exp(-(t - end) / tau) by least squares. Raises TailRefused when the
+    fit leaves an rms misfit over FIT_LIMIT of the window's rms, or when the
+    tail grows or decays slower than TAU_LIMIT UI.
+    """
+    time = np.asarray(time, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if time.shape != response.shape or time.ndim != 1 or not np.all(np.isfinite(response)):
+        raise ValueError("record and time axis differ, or the record is not finite")
+    span = window * ui
+    if time[-1] - time[0] < span:
+        raise RecordTooShort(f"record of {(time[-1] - time[0]) / ui:.1f} UI is shorter than "
+                             f"the {window}-UI tail window")
+    inside = time >= time[-1] - span
+    delay = time[inside] - time[-1]
+    values = response[inside]
+    scale = np.sqrt(np.mean(values ** 2))
+    if scale == 0:
+        raise TailRefused("the record's tail is zero over the window")
+
+    def misfit(rate):
+        shape = np.exp(-rate * delay)
+        amplitude = values @ shape / (shape @ shape)
+        return np.sqrt(np.mean((values - amplitude * shape) ** 2)) / scale, amplitude
+
+    # coarse grid of decay rates, growth included, then a bounded refinement
+    rates = np.linspace(-1 / span, 1 / ui, 401)
+    best = int(np.argmin([misfit(rate)[0] for rate in rates]))
+    low, high = rates[max(best - 1, 0)], rates[min(best + 1, rates.size - 1)]
+    rate = minimize_scalar(lambda value: misfit(value)[0], bounds=(low, high),
+                           method="bounded", options={"xatol": 1e-6 / ui}).x
+    error, amplitude = misfit(rate)
+    if rate * TAU_LIMIT * ui <= 1:
+        raise TailRefused(f"the tail does not decay: time constant "
+                          f"{'infinite' if rate <= 0 else f'{1 / rate / ui:.0f} UI'} "
+                          f"against {TAU_LIMIT} UI")
+    if error > FIT_LIMIT:
+        raise TailRefused(f"one exponential fits the last {window} UI with a misfit of "
+                          f"{error * 100:.1f} % against {FIT_LIMIT * 100:.0f} %")
+    return float(amplitude), float(1 / rate)
+
+
+def remainder_sum(amplitude, tau, first_delay, ui):
+    """Sum of a exp(-(d + k ui) / tau) over k >= 0, the cursors past the end."""
+    return amplitude * np.exp(-first_delay / tau) / (1 - np.exp(-ui / tau))
+
+
+# ------------------------------------------------------------------------------
 # Record length
 # ------------------------------------------------------------------------------
 
 SUM_LIMIT  = 0.1e-3       # V, cursor sum of the small pulse
 LAST_LIMIT = 5e-6         # V, its last cursor
-
-
-class RecordTooShort(ValueError):
-    pass
 
 
 def record_cursors(time, response, phase, ui):
@@ -100,17 +215,23 @@ def record_cursors(time, response, phase, ui):
 
 
 def check_record(time, response, phase, ui):
-    """Cursor sum and last cursor of a small pulse; raise when the record is too short.
+    """Cursor sum with the remainder, and last cursor, of a small pulse.
 
     On a pulse small enough for the front end to be linear, the channel's dc
-    block makes the cursors sum to zero, so a record that has not reached
-    |sum| <= SUM_LIMIT with |last cursor| < LAST_LIMIT has cut its tail off.
+    block makes the cursors sum to zero, the remainder past the record's end
+    included. A record whose sum is not within SUM_LIMIT, or whose last cursor
+    is not under LAST_LIMIT, has cut its tail off or fitted it wrongly, and is
+    refused. A tail that the fit refuses raises TailRefused.
     """
     cursors = record_cursors(time, response, phase, ui)
-    total, last = float(cursors.sum()), float(cursors[-1])
+    amplitude, tau = fit_tail(time, response, ui)
+    end = float(np.asarray(time)[-1])
+    first_delay = phase + (np.floor((end - phase) / ui) + 1) * ui - end
+    total = float(cursors.sum() + remainder_sum(amplitude, tau, first_delay, ui))
+    last = float(cursors[-1])
     if abs(total) > SUM_LIMIT or abs(last) >= LAST_LIMIT:
-        raise RecordTooShort(f"record too short: cursor sum {total * 1e3:.3f} mV, "
-                             f"last cursor {last * 1e6:.2f} uV")
+        raise RecordTooShort(f"record too short: cursor sum {total * 1e3:.3f} mV with the "
+                             f"remainder, last cursor {last * 1e6:.2f} uV")
     return total, last
 
 
@@ -119,13 +240,15 @@ def check_record(time, response, phase, ui):
 # ------------------------------------------------------------------------------
 
 def combine(weights_and_pulses):
-    """sum of w p over (w, p), on the first pulse's time axis."""
+    """sum of w p over (w, p), on the first pulse's time axis, remainders included."""
     (_, first), *_ = weights_and_pulses
     for _, pulse in weights_and_pulses:
         if pulse.time.shape != first.time.shape or not np.allclose(pulse.time, first.time):
             raise ValueError("pulses to combine lie on different time axes")
     total = lambda name: sum(weight * getattr(pulse, name) for weight, pulse in weights_and_pulses)
-    return Pulse(first.time, total("rise"), total("fall"), total("offset"), first.ui)
+    remainder = [Exponential(weight * term.rise, weight * term.fall, term.tau)
+                 for weight, pulse in weights_and_pulses if weight for term in pulse.remainder]
+    return Pulse(first.time, total("rise"), total("fall"), total("offset"), first.ui, remainder)
 
 
 class AffinePulses:

@@ -222,10 +222,13 @@ def test_a_fall_pulse_runs_its_lobe_alone_and_ends_as_the_negative_rise(tmp_path
         calls.append((name, ".nodeset v(adp)=0.479" in text))
         times = np.arange(0, float(tran.split()[2]) + 1e-15, 5e-12)
         start = lane.TX_DELAY + lane.PULSE_LEAD * lane.UI
+        # the tail run decays with 10 ns, so that the pulse carries its remainder
         if "fall" in name:
-            level = -3.0
+            level = np.full_like(times, -3.0)
+        elif name.endswith("_tail"):
+            level = 2.0 * np.exp(-(times - start) / 10e-9)
         else:
-            level = 2.0 if name.endswith("_tail") else 1.0
+            level = np.full_like(times, 1.0)
         values = np.where(times > start, level, 0.0)
         output = next(line for line in control if line.startswith("wrdata")).split()[1]
         np.savetxt(tmp_path / output, np.column_stack([times, values]),
@@ -240,5 +243,10 @@ def test_a_fall_pulse_runs_its_lobe_alone_and_ends_as_the_negative_rise(tmp_path
     seam = lane.FINE_UI * lane.UI
     lobe = (pulse.time > 10e-12) & (pulse.time < seam - 10e-12)
     tail = pulse.time > seam + 10e-12
-    assert np.all(pulse.rise[lobe] == 1.0) and np.all(pulse.rise[tail] == 2.0)
-    assert np.all(pulse.fall[lobe] == -3.0) and np.all(pulse.fall[tail] == -2.0)
+    decay = 2.0 * np.exp(-pulse.time[tail] / 10e-9)
+    assert np.all(pulse.rise[lobe] == 1.0) and np.allclose(pulse.rise[tail], decay, rtol=1e-3)
+    assert np.all(pulse.fall[lobe] == -3.0) and np.array_equal(pulse.fall[tail], -pulse.rise[tail])
+    rise_term, fall_term = pulse.remainder
+    assert rise_term.tau == pytest.approx(10e-9, rel=1e-3)
+    assert rise_term.rise == pytest.approx(2.0 * np.exp(-pulse.time[-1] / 10e-9), rel=1e-3)
+    assert fall_term.fall == pytest.approx(-rise_term.rise, rel=1e-6)

@@ -95,6 +95,35 @@ def test_residual_isi_counts_after_the_ffe():
     assert equalised["cursor2"] == pytest.approx(0.008, abs=1e-9)
 
 
+def test_slow_tail_counts_the_cursors_past_12_only():
+    # cursor 12 lies outside the slow tail, 13 and 20 inside; the FFE's post tap
+    # moves g[13] by 4 h[12] / 16 = -0.5 mV from +1.5 to +1.0 mV, and adds
+    # g[14] = 4 h[13] / 16 = +0.375 mV and g[21] = 4 h[20] / 16 = -0.25 mV
+    pulse = cursor_pulse({0: 0.1, 1: -0.05, 12: -0.002, 13: 0.0015, 20: -0.001})
+    quiet = Impairments(1e-4, 0.0)
+    raw = levels(pulse, 1e-9, NOMINAL_THRESHOLDS, quiet)
+    equalised = levels(pulse, 1e-9, NOMINAL_THRESHOLDS, quiet, (0, 4, 0))
+    assert raw["slow_tail"] == pytest.approx((0.0015 + 0.001) / 2, abs=1e-9)
+    assert equalised["slow_tail"] == pytest.approx((1.0 + 0.375 + 1.0 + 0.25) / 2 * 1e-3, abs=1e-9)
+    assert raw["isi"] == pytest.approx(raw["slow_tail"] + 0.001, abs=1e-9)
+
+
+def test_slow_tail_holds_the_remainder_past_the_record():
+    # a tail of -0.2 mV exp(-t / 8 ns) from 1 ns + 13 UI, cut at 12 ns
+    time = np.arange(0, 12e-9, 1e-12)
+    start = 1e-9 + 13 * UI
+    lobe = 0.1 * bump(1e-9) - 0.05 * bump(1e-9 + UI)
+    tail = np.where(time > start - 10e-12, -0.2e-3 * np.exp(-(time - start) / 8e-9), 0.0)
+    rise = np.concatenate([lobe, np.zeros(time.size - TIME.size)]) + tail
+    pulse = Pulse(time, rise, -rise, 0.0, UI).with_remainder()
+    quiet = Impairments(1e-4, 0.0)
+    whole = 0.2e-3 * np.exp(-np.arange(20000) * UI / 8e-9).sum()
+    assert levels(pulse, 1e-9, NOMINAL_THRESHOLDS, quiet)["slow_tail"] == pytest.approx(
+        whole / 2, rel=5e-3)
+    assert levels(pulse.without_remainder(), 1e-9, NOMINAL_THRESHOLDS,
+                  quiet)["slow_tail"] < 0.75 * whole / 2
+
+
 def test_threshold_rows_of_each_slice():
     rows = np.vstack([NOMINAL_THRESHOLDS, NOMINAL_THRESHOLDS + 0.005])
     picked = per_sample(rows, np.array([4, 5, 6]))

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from model.pulse import AffinePulses, Pulse, RecordTooShort, check_record, sample_voltages
+from model.pulse import (HORIZON, AffinePulses, Pulse, RecordTooShort, TailRefused, check_record,
+                         fit_tail, sample_voltages)
 
 UI = 125e-12
 
@@ -94,6 +95,124 @@ def test_garbled_record_fails():
     time, response = dc_blocked(40e-9)
     with pytest.raises(ValueError):
         check_record(time, response[:-5], 500e-12, UI)
+
+
+def slow_dc_blocked(stop, tau=8e-9, main=1.2e-3):
+    """A zero-area pulse whose tail decays with tau: the main lobe, then -main spread out."""
+    time = np.arange(0, stop, 1e-12)
+    lobe = main * triangle(time, 500e-12, UI)
+    instants = 500e-12 + UI * np.arange(1, 20000)
+    tail = -main / np.exp(-(instants - 625e-12) / tau).sum()
+    # from 600 ps, so that cursor 1 at 625 ps takes the tail's first value
+    return time, lobe + np.where(time > 600e-12, tail * np.exp(-(time - 625e-12) / tau), 0.0)
+
+
+def test_record_cut_short_is_kept_whole_by_its_remainder():
+    # 15 ns of a 64-UI tail: the record alone sums to +0.2 mV, the remainder takes it back
+    time, response = slow_dc_blocked(15e-9)
+    cursors = np.interp(500e-12 + UI * np.arange(0, 115), time, response)
+    assert cursors.sum() > 0.15e-3
+    total, last = check_record(time, response, 500e-12, UI)
+    assert abs(total) < 0.01e-3 and abs(last) < 5e-6
+
+
+# ------------------------------------------------------------------------------
+# Remainder past the record's end
+# ------------------------------------------------------------------------------
+
+def exponential_pulse(stop, tau, amplitude=-0.2e-3, start=2e-9):
+    """A main lobe, then amplitude exp(-(t - start) / tau) from start on."""
+    time = np.arange(0, stop, 1e-12)
+    lobe = 0.1 * triangle(time, 500e-12, UI)
+    tail = np.where(time >= start, amplitude * np.exp(-(time - start) / tau), 0.0)
+    return time, lobe + tail
+
+
+@pytest.mark.parametrize("tau", [3e-9, 12.5e-9, 25e-9])
+def test_fit_gives_back_the_tail(tau):
+    time, response = exponential_pulse(15e-9, tau)
+    amplitude, fitted = fit_tail(time, response, UI)
+    assert fitted == pytest.approx(tau, rel=1e-3)
+    assert amplitude == pytest.approx(-0.2e-3 * np.exp(-(time[-1] - 2e-9) / tau), rel=1e-3)
+
+
+@pytest.mark.parametrize("tau", [3e-9, 12.5e-9, 25e-9])
+def test_remainder_cursors_give_back_the_cut_tail(tau):
+    # the same pulse simulated ten times longer holds the cursors that the remainder must give
+    time, response = exponential_pulse(15e-9, tau)
+    pulse = Pulse(time, response, -0.5 * response, 0.0, UI).with_remainder()
+    cursors = pulse.cursors(500e-12)
+    index = cursors["index"]
+    past = index > np.floor((time[-1] - 500e-12) / UI)
+    assert index[-1] == HORIZON and past.sum() > 100
+    instants = 500e-12 + index[past] * UI
+    exact = -0.2e-3 * np.exp(-(instants - 2e-9) / tau)
+    assert np.allclose(2 * cursors["one"][past][:-1], exact[:-1], rtol=2e-3, atol=0)
+    assert np.allclose(-4 * cursors["zero"][past][:-1], exact[:-1], rtol=2e-3, atol=0)
+    assert np.allclose(2 * cursors["one_slope"][past][:-1], -exact[:-1] / tau, rtol=2e-3, atol=0)
+    # the last cursor carries everything from the horizon on
+    beyond = -0.2e-3 * np.exp(-(instants[-1] + UI * np.arange(20000) - 2e-9) / tau).sum()
+    assert 2 * cursors["one"][past][-1] == pytest.approx(beyond, rel=2e-3)
+    whole = -0.2e-3 * np.exp(-(500e-12 + UI * np.arange(15, 20000) - 2e-9) / tau).sum()
+    assert 2 * cursors["one"][index >= 15].sum() == pytest.approx(whole, rel=2e-3)
+
+
+def test_pulse_without_remainder_ends_with_its_record():
+    time, response = exponential_pulse(15e-9, 12.5e-9)
+    pulse = Pulse(time, response, -response, 0.0, UI)
+    assert pulse.cursors(500e-12)["index"][-1] == 115
+    assert pulse.with_remainder().without_remainder().cursors(500e-12)["index"][-1] == 115
+
+
+@pytest.mark.parametrize("tail", [
+    lambda t: np.full_like(t, -20e-6),                             # flat
+    lambda t: -20e-6 * np.exp((t - 15e-9) / 20e-9),                 # growing
+    lambda t: -20e-6 * np.exp(-(t - 15e-9) / 60e-9),                # 480 UI, too slow to tell
+])
+def test_tail_that_does_not_decay_is_refused(tail):
+    time = np.arange(0, 15e-9, 1e-12)
+    response = 0.1 * triangle(time, 500e-12, UI) + np.where(time > 2e-9, tail(time), 0.0)
+    with pytest.raises(TailRefused):
+        fit_tail(time, response, UI)
+    with pytest.raises(TailRefused):
+        Pulse(time, response, -response, 0.0, UI).with_remainder()
+
+
+def test_tail_of_two_exponentials_is_refused():
+    # the sum crosses zero inside the window: -30 uV at 9 ns, +10 uV at 15 ns
+    time = np.arange(0, 15e-9, 1e-12)
+    response = (-60e-6 * np.exp(-(time - 9e-9) / 3e-9) + 30e-6 * np.exp(-(time - 9e-9) / 12e-9))
+    with pytest.raises(TailRefused):
+        fit_tail(time, response, UI)
+
+
+def test_garbled_tail_fails():
+    time, response = exponential_pulse(15e-9, 12.5e-9)
+    broken = response.copy()
+    broken[-100] = np.nan
+    with pytest.raises(ValueError):
+        fit_tail(time, broken, UI)
+    with pytest.raises(ValueError):
+        fit_tail(time, response[:-3], UI)
+    with pytest.raises(RecordTooShort):
+        fit_tail(time[:4000], response[:4000], UI)
+    with pytest.raises(TailRefused):
+        fit_tail(time, np.where(time > 5e-9, 0.0, response), UI)
+
+
+def test_remainders_combine_with_their_pulses():
+    time, slow = exponential_pulse(15e-9, 12.5e-9)
+    _, fast = exponential_pulse(15e-9, 3e-9, amplitude=0.3e-3)
+    one = Pulse(time, slow, -slow, 0.0, UI).with_remainder()
+    two = Pulse(time, fast, -fast, 0.0, UI).with_remainder()
+    both = Pulse(time, 3 * slow - fast, -(3 * slow - fast), 0.0, UI)
+    got = AffinePulses(one, (0, 0), two, two)(-1, 0).cursors(500e-12)
+    # one pulse minus the other: its remainder is the difference of the two exponentials
+    instants = 500e-12 + got["index"][-10:-1] * UI
+    exact = (-0.2e-3 * np.exp(-(instants - 2e-9) / 12.5e-9)
+             - 0.3e-3 * np.exp(-(instants - 2e-9) / 3e-9))
+    assert np.allclose(2 * got["one"][-10:-1], exact, rtol=2e-3, atol=0)
+    assert both.cursors(500e-12)["index"][-1] < got["index"][-1]
 
 
 # ------------------------------------------------------------------------------

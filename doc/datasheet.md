@@ -391,18 +391,19 @@ The bit-by-bit model in model/ describes the lane with the logic's own integer e
 
 | input | source |
 |---|---|
-| front end | transient pulse at the ADC input from transmitter, channel, pads and rx_afe with both slices as load, a single 1 in 0s and a single 0 in 1s at the bench amplitude, each less its steady background, recorded 100 bits past the pulsed bit |
+| front end | transient pulse at the ADC input from transmitter, channel, pads and rx_afe with both slices as load, a single 1 in 0s and a single 0 in 1s at the bench amplitude, each less its steady background, recorded 120 bits past the pulsed bit |
+| remainder | one decaying exponential fitted to each record's last 48 UI, which continues the record past its end; a misfit over 5 % rms of the tail, or a time constant over 240 UI, stops the bench |
 | codes | pulses at pk_gain 0 and lf_gain 8 (the reset codes), one step along each gain axis (pk_gain 7, lf_gain 15), others by superposition of the two paths' steps, and the trained codes simulated before the eye is taken |
-| record length | a pulse at a tenth of the bench amplitude, whose cursors must sum to within 0.1 mV of zero with the last below 5 µV, or the bench stops |
+| record length | a pulse at a tenth of the bench amplitude, whose cursors with its remainder must sum to within 0.1 mV of zero with the last inside the record below 5 µV, or the bench stops |
 | offset | ADC-input offset at the operating point with zero_en high, at offset codes 32 and 48 for the DAC's step |
 | thresholds | ladder tap differences at the operating point, and each comparator's threshold against its trim code from seven bisection runs of one comparator (trim codes 0, 4, 8, 16 and 32, and the outer taps at code 32) |
 | noise | 2 mV rms at the pads times the noise gain (ADC-input noise over pad-referred noise, 10 MHz to 20 GHz) at the trained codes |
 | jitter | 0.02 UI rms through the slope at each sample |
 | clock path | bench clock edge to the comparators' decision instant, found by bisection on an input step |
 
-Each bit adds half of its own polarity's pulse, so compression in either direction is kept. The model stage saves these figures as a plant, and the Verilated rx_top trains from reset around it under cocotb (section 6.6), with PRBS31 data and noise and jitter from a fixed seed. Training runs twice, first at the main cursor's phase and then from reset again at the best phase of the first pass, and the pass with the larger eye is kept. The codes that the logic found, trims included, are the only codes that the eye, the long run and the lane use.
+Each bit adds half of its own polarity's pulse, so compression in either direction is kept. The remainder adds cursors from the record's end to cursor 256, the longest history that the plant holds, and the last of them carries the exponential's sum from there on, so the tail's whole sum enters the residual ISI, the eye, the long run and the training plant. The model stage saves these figures as a plant, and the Verilated rx_top trains from reset around it under cocotb (section 6.6), with PRBS31 data and noise and jitter from a fixed seed. Training runs twice, first at the main cursor's phase and then from reset again at the best phase of the first pass, and the pass with the larger eye is kept. The codes that the logic found, trims included, are the only codes that the eye, the long run and the lane use.
 
-The eye is statistical: each sample's code probabilities at the trimmed thresholds are convolved through the FFE and split by the previous bit, and the eye is the gap in z between the lowest 1 and the highest 0 whose tails lie below 1e-12, in LSB (32 counts of y), over one PRBS11 period. The phase is swept in 2.5 ps steps, and the timing margin is the open range around the best phase. Residual ISI is the sum of every cursor after the FFE but 0 and 1, half of each swing. The long run sends 10⁶ PRBS31 bits with noise and jitter at the trained codes.
+The eye is statistical: each sample's code probabilities at the trimmed thresholds are convolved through the FFE and split by the previous bit, and the eye is the gap in z between the lowest 1 and the highest 0 whose tails lie below 1e-12, in LSB (32 counts of y), over one PRBS11 period. The phase is swept in 2.5 ps steps, and the timing margin is the open range around the best phase. Residual ISI is the sum of every cursor after the FFE but 0 and 1, half of each swing, and the slow tail is its share past cursor 12, the remainder included. The long run sends 10⁶ PRBS31 bits with noise and jitter at the trained codes.
 
 The model's results are given below (run: bench model in this round's clean-clone sign-off run, with the ladder's servo and 810 Ω top, model on schematic block simulations, with the logic trained around it; `make model CORNER=<corner>` repeats one corner). The eye and the long run are estimates with 2 mV rms input noise and 0.02 UI rms jitter. Both training passes gave an eye of 2.0 LSB at every corner, and train_words is the larger of the two.
 

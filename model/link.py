@@ -115,10 +115,16 @@ def long_run(pulse, phase, thresholds, impairments, taps, count, seed):
     voltage = (voltage + impairments.noise * rng.standard_normal(voltage.size)
                + slope * impairments.jitter * rng.standard_normal(voltage.size))
     code = dsp.quantise(voltage, per_sample(thresholds, samples))
-    decisions = dsp.equalise(code, *taps)
+
+    # The DFE starts from the bit sent before its first decision, as in a lane
+    # already running. A wrong start copies itself through a run of equal bits,
+    # and PRBS31 from its all-ones seed opens with runs of up to 31.
+    ffe_pre, ffe_post, dfe_tap = taps
+    decisions = dsp.dfe(dsp.ffe(dsp.symbols(code), ffe_pre, ffe_post), dfe_tap,
+                        previous=bits[samples[0]])
     sent = bits[samples[1:-1]]
 
-    # the first decisions depend on the DFE's start-up value
+    # the first decisions depend on the FFE's and DFE's start-up values
     settle = 16
     errors = int(np.count_nonzero(decisions[settle:] != sent[settle:]))
     return errors, int(sent.size - settle)

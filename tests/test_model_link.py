@@ -39,6 +39,20 @@ def test_long_run_counts_errors_of_a_wrong_tap():
     assert bad[0] > 1000
 
 
+def test_long_run_starts_its_dfe_from_the_bit_sent():
+    # With cursors to 256 the first decision falls on PRBS31's run of 24 ones
+    # at bits 254 to 277; a DFE started at 0 copies its error through the run.
+    time = np.arange(0, 10e-9, 1e-12)
+    rise = 0.12 * (np.exp(-0.5 * ((time - 1e-9) / 35e-12) ** 2)
+                   - 0.95 * np.exp(-0.5 * ((time - 1e-9 - UI) / 35e-12) ** 2))
+    rise += np.where(time > 2e-9, 1e-4 * np.exp(-(time - 2e-9) / 3e-9), 0.0)
+    pulse = Pulse(time, rise, -rise, 0.0, UI).with_remainder()
+    assert pulse.cursors(1e-9)["index"][-1] == 256
+    errors, compared = long_run(pulse, 1e-9, NOMINAL_THRESHOLDS, Impairments(1e-4, 0.0),
+                                (0, 0, -48), 2000, 1)
+    assert errors == 0 and compared == 2062
+
+
 def test_levels_of_the_synthetic_dicode():
     pulse = synthetic(BEST_LF)
     budget = levels(pulse, pulse.main_cursor_time(), NOMINAL_THRESHOLDS, IMPAIRMENTS)

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import adc, adc_timing, comparator, mismatch, spice
+from benches import adc, adc_timing, comparator, mismatch, retiming, spice
 from channel.netlist import channel_text
 from channel.transmitter import UI, transmitter_lines
 from model.bits import align, write_capture
@@ -713,7 +713,7 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None):
         save_plant(chosen["plant"], plant_path, corner["name"])
     (folder / "training.json").write_text(json.dumps(
         {"corner": corner["name"], "codes": codes, "trace": chosen["result"].trace}))
-    state = {"codes": codes, "pulse": pulse, "phase": phase, "delay": delay,
+    state = {"codes": codes, "pulse": pulse, "phase": phase, "delay": delay, "rows": rows,
              "adc_include": (None if mismatch_seed is None else
                              folder / "adc" / mismatch.INCLUDE_NAME.format(seed=mismatch_seed)),
              "cpu": spice.cpu_seconds()}
@@ -773,7 +773,9 @@ def lane_run(state, folder, standin):
     supplies_measured = ("afe", "s0", "s1", "c0", "c1")
     outputs = (["v(adp)-v(adn)"]
                + [f"v(s0_q{k})" for k in range(7)] + [f"v(s1_q{k})" for k in range(7)]
-               + [f"i(V{name})" for name in supplies_measured])
+               + [f"i(V{name})" for name in supplies_measured]
+               + ["v(ckc0)", "v(ckc1)", "v(ckd0)", "v(ckd1)"]
+               + [f"v(s0_qb{k})" for k in range(7)] + [f"v(s1_qb{k})" for k in range(7)])
     controls = [f"tran {step:g} {stop:g} 0 {step:g}\nwrdata lane.txt {' '.join(outputs)}"
                 for step in LANE_STEPS]
     step = run_with_retry(lambda control: deck("lane: PRBS7 through the transistor lane", body,
@@ -786,18 +788,21 @@ def lane_run(state, folder, standin):
             "q0":     data[:, 2:9],
             "q1":     data[:, 9:16],
             "supply": {name: -data[:, 16 + i] for i, name in enumerate(supplies_measured)},
+            "ckc0":   data[:, 21],
+            "ckc1":   data[:, 22],
+            "ckd0":   data[:, 23],
+            "ckd1":   data[:, 24],
+            "qb0":    data[:, 25:32],
+            "qb1":    data[:, 32:39],
             "bits":   bits}
 
 
-def capture(waves, state, vdd):
-    """Slice outputs at the retiming instants, 125 ps after each decision."""
-    bits = waves["bits"]
-    decide = TX_DELAY + state["phase"] + np.arange(len(bits)) * UI
-    retime = decide + UI
-    if retime[-1] > waves["time"][-1]:
+def capture(waves, instants, first, vdd):
+    """Slice outputs of bits first on, each read at its own instant."""
+    if instants[-1] > waves["time"][-1]:
         raise BenchError("the run ends before the last retiming instant")
     samples = []
-    for n, instant in enumerate(retime):
+    for n, instant in enumerate(instants, first):
         slice_q = waves["q0"] if n % 2 == 0 else waves["q1"]
         levels_now = np.array([np.interp(instant, waves["time"], slice_q[:, k]) for k in range(7)])
         if np.any(np.abs(levels_now - vdd / 2) < 0.2 * vdd):
@@ -841,7 +846,7 @@ def comparator_draw_differences(lane_deck, adc_include):
     return len(keys), sum(1 for key in keys if lane.get(key) != trained.get(key))
 
 
-def lane_stage(folder, standin, state):
+def lane_stage(folder, standin, state, setup):
     vdd = spice.current_corner()["vdd"]
     waves = lane_run(state, folder, standin)
     checked, differing = (0, 0) if state["adc_include"] is None else \
@@ -850,12 +855,21 @@ def lane_stage(folder, standin, state):
         raise BenchError(f"{differing} of {checked} comparator devices carry other offsets in "
                          "the lane than in the model's characterisation")
     bits = waves["bits"]
-    samples = capture(waves, state, vdd)
+
+    # retiming slack, from the first settled bit on
+    skip = CAPTURE_SKIP
+    decisions = TX_DELAY + state["phase"] + np.arange(len(bits)) * UI
+    timing = retiming.retiming(waves, decisions, state["rows"], setup, vdd, UI, first=skip)
+    slack = timing.figures()
+    if slack["retiming_slack_ps"] < 0:
+        report(slack)
+        raise BenchError(f"retiming slack {slack['retiming_slack_ps']:.1f} ps is below zero: a "
+                         "slice output settles after its retiming edge less the setup time")
 
     # capture file from the first settled bit, an even number of samples
-    skip = CAPTURE_SKIP
+    samples = capture(waves, timing.capture, skip, vdd)
     count = (len(bits) - skip) // 2 * 2
-    kept = samples[skip:skip + count]
+    kept = samples[:count]
     capture_path = folder / "lane_capture.txt"
     write_capture(capture_path, kept[0::2], kept[1::2],
                   comments=[f"lane bench, bits {skip} to {skip + count - 1} of a PRBS7 run",
@@ -902,6 +916,7 @@ def lane_stage(folder, standin, state):
         "eye_model_mv":   model_eye * 1e3,
         "energy_pj_bit":  energy * 1e12,
     }
+    figures.update(slack)
     if checked:
         figures["comparator_devices_checked"] = checked
         figures["comparator_devices_differing"] = differing
@@ -944,6 +959,8 @@ def main():
     corner = spice.current_corner()
     folder = spice.work_dir(f"lane_{args.stage}_{corner['name']}" + ("_standin" if standin else ""))
     try:
+        # the flip-flop's Liberty first, so that a missing file stops the lane at once
+        setup = retiming.flip_flop_setup(corner["process"]) if args.stage == "lane" else None
         if args.mismatch is not None and not standin:
             MISMATCH["include"] = mismatch.lane_include(args.mismatch, folder)
         figures, state = model_stage(folder, standin, args.mismatch,
@@ -952,7 +969,7 @@ def main():
         figures["model_cpu_s"] = spice.cpu_seconds()
         report(figures)
         if args.stage == "lane":
-            figures = lane_stage(folder, standin, state)
+            figures = lane_stage(folder, standin, state, setup)
             figures["lane_cpu_s"] = spice.cpu_seconds() - state["cpu"]
             report(figures)
             if figures["prbs_lock"] != 1 or figures["prbs_bits"] < PERIOD:
@@ -961,7 +978,7 @@ def main():
             if "eye_err_pct" not in figures:
                 raise BenchError("the transistor eye at the ADC input is closed: no eye_err_pct")
     except (spice.SimulationError, adc_timing.TimingError, BenchError, mismatch.MismatchError,
-            ValueError) as error:
+            retiming.RetimingError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
     return 0

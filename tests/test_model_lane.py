@@ -41,7 +41,6 @@ def test_noise_gain_fails_on_bad_input():
 def waves_for(codes, vdd=0.7, middle=False):
     """Slice outputs holding each bit's thermometer code from its decision on."""
     count = len(codes)
-    state = {"phase": 0.0}
     decide = lane.TX_DELAY + np.arange(count) * lane.UI
     time = np.arange(0, decide[-1] + 3 * lane.UI, 1e-12)
     q0 = np.zeros((time.size, 7))
@@ -53,21 +52,27 @@ def waves_for(codes, vdd=0.7, middle=False):
         if middle and n == 3:
             level = np.full(7, vdd / 2)
         target[held] = level
-    return {"time": time, "q0": q0, "q1": q1, "bits": np.zeros(count, dtype=int)}, state
+    return {"time": time, "q0": q0, "q1": q1, "bits": np.zeros(count, dtype=int)}, decide + 100e-12
 
 
 def test_capture_reads_each_slice_at_its_retiming_instant():
     codes = [0, 7, 3, 4, 6, 1, 5, 2]
-    waves, state = waves_for(codes)
-    samples = lane.capture(waves, state, 0.7)
+    waves, instants = waves_for(codes)
+    samples = lane.capture(waves, instants, 0, 0.7)
     assert list(samples.sum(axis=1)) == codes
     assert list(samples[2]) == [1, 1, 1, 0, 0, 0, 0]
 
 
+def test_capture_from_a_later_bit_reads_its_own_slice():
+    codes = [0, 7, 3, 4, 6, 1, 5, 2]
+    waves, instants = waves_for(codes)
+    assert list(lane.capture(waves, instants[3:], 3, 0.7).sum(axis=1)) == codes[3:]
+
+
 def test_capture_fails_on_an_output_between_levels():
-    waves, state = waves_for([0, 7, 3, 4, 6, 1], middle=True)
+    waves, instants = waves_for([0, 7, 3, 4, 6, 1], middle=True)
     with pytest.raises(lane.BenchError):
-        lane.capture(waves, state, 0.7)
+        lane.capture(waves, instants, 0, 0.7)
 
 
 # ------------------------------------------------------------------------------

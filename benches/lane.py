@@ -862,7 +862,7 @@ def lane_stage(folder, standin, state, setup):
     timing = retiming.retiming(waves, decisions, state["rows"], setup, vdd, UI, first=skip)
     slack = timing.figures()
     if slack["retiming_slack_ps"] < 0:
-        report(slack)
+        report(dict(slack, lane_cpu_s=spice.cpu_seconds() - state["cpu"]))
         raise BenchError(f"retiming slack {slack['retiming_slack_ps']:.1f} ps is below zero: a "
                          "slice output settles after its retiming edge less the setup time")
 

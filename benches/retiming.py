@@ -3,11 +3,11 @@
 # ==============================================================================
 # rx_deser retimes slice 0 on ck180's rising edge and slice 1 on ck0's, which
 # the lane drives from ckd1 and ckd0. The OpenROAD flow's asap7 platform loads
-# the RVT NLDM libraries by default (config.mk: VT_LIST), and synthesis maps
-# every rx_deser register, each with an asynchronous reset, to DFFASRHQNx1
-# (dfflibmap on the SEQ library; yosys, this machine). Its setup comes from the
-# SEQ library of the lane's process: TT at 0.70 V and 25 C, SS at 0.63 V and
-# 100 C, FF at 0.77 V and 0 C, the only three characterised.
+# the RVT NLDM libraries by default (config.mk, VT_LIST), and yosys's dfflibmap
+# on their SEQ library maps every rx_deser register, each with an asynchronous
+# reset, to DFFASRHQNx1. Its setup comes from the SEQ library of the lane's
+# process, the kit's only three: TT at 0.70 V and 25 C, SS at 0.63 V and
+# 100 C, FF at 0.77 V and 0 C.
 
 import os
 from dataclasses import dataclass
@@ -68,7 +68,8 @@ def crossings(time, wave, level, rising):
     before, after = wave[:-1], wave[1:]
     found = (before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0)
     index = np.flatnonzero(found)
-    return time[index] - before[index] * (time[index + 1] - time[index]) / (after[index] - before[index])
+    fraction = before[index] / (before[index] - after[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def transition_time(time, wave, instant, vdd, rising):
@@ -177,9 +178,10 @@ def retiming(waves, decide, thresholds, setup, vdd, ui, first=0):
         for k in range(7):
             found = []
             for name in (f"q{own}", f"qb{own}"):
+                wave = waves[name][window, k]
                 for rising in (True, False):
                     found += [(instant, name, rising)
-                              for instant in crossings(span, waves[name][window, k], middle, rising)]
+                              for instant in crossings(span, wave, middle, rising)]
             if not found:
                 continue
             valid = max(found)[0]

@@ -431,9 +431,24 @@ The model's results are given below (run: bench model in this round's clean-clon
 
 lf_gain trains to codes 3 to 12, at least two codes inside either end of its range at every corner, and ffe_post stays at 0. The residual ISI misses the plan's 5 mV at tt, ss_hot and ss_cold. At the cursor-2 null cursors 3 to 5 stay negative and the 50 MHz filter leaves a slow positive tail of about 2 mV past cursor 12, and the ISI grows with the level that the AGC sets, which lands within one pk_gain step above the outer threshold. The noise gain of 1.67 to 2.36, above the plan's 1.5, comes from the low-pass path's gain. The superposition error is the largest difference between the pulse that the two paths' steps predict at the trained codes and the one simulated there. doc/training_tt.png plots every code against word clocks for the kept training at tt (run: the same model run at tt, `make training-plot` on its training.json).
 
+### 7.1 Slow tail and the records' remainder
+
+Each pulse record ends 120 UI after the pulsed bit, and the exponential fitted to its last 48 UI continues it. At today's low-pass corner the fit's time constant is 25 to 34 UI, so the remainder past the record is small, but a pole four times lower would leave about a third of the slow tail past the record's end. The plan holds the slow tail past cursor 12 to 0.5 mV, and it is missed. The figures are given below (runs: the model stage of `make lane CORNER=tt`, `CORNER=ss_hot` and `CORNER=ss_cold` on this round's cells, model on schematic block simulations, at the codes that each trained).
+
+| figure | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| residual ISI, remainder included (mV) | 7.25 | 5.90 | 5.22 |
+| residual ISI of the record alone (mV) | 7.17 | 5.84 | 5.09 |
+| slow tail past cursor 12, remainder included (mV) | 1.92 | 2.02 | 1.63 |
+| fitted time constant of the tail (UI) | 27.1 | 24.6 | 33.5 |
+| tenth-amplitude record: cursor sum with the remainder (mV) | +0.010 | +0.002 | -0.020 |
+| compression offset at the bench amplitude, remainder included (mV) | 4.57 | 6.11 | 6.78 |
+
+With the remainder the tenth-amplitude cursor sums lie within 0.02 mV of zero, where the records alone summed to -0.014, -0.008 and -0.049 mV in the sign-off run of section 7, so the fitted tails agree with the channel's dc block.
+
 ## 8. Lane bench
 
-The lane bench repeats the model stage without the long run, then simulates the whole transistor lane at the corner. The bench transmitter sends 176 bits of PRBS7 (a 32-bit preamble, one 127-bit period and a 17-bit trailer) through the channel and pads into rx_afe, then into two clk_buf and two adc_slice, at the codes and trims that the logic found on the model and with cal_en low. The bench clocks ck0 and ck180 run at 4 GHz with 15 ps edges through 50 Ω, and their 50 % points lead the model's best phase by the measured clock-path delay. The 20 µA iref comes from the bench, and each analog supply has its own source. Each slice's outputs are read 125 ps after its decision and written into the capture file, and the Verilated rx_top decodes the capture with the trained codes written into its registers in manual mode. The bench aligns the decisions with the bits sent over the PRBS period and counts errors, and the logic's PRBS checker counts them as well. The eye at the ADC input is compared between transistors and model on the same pattern and phase. The lane runs at a largest time step of 3 ps, and once more at 1.5 ps if ngspice aborts. The lane carries no mismatch yet.
+The lane bench repeats the model stage without the long run, then simulates the whole transistor lane at the corner. The bench transmitter sends 176 bits of PRBS7 (a 32-bit preamble, one 127-bit period and a 17-bit trailer) through the channel and pads into rx_afe, then into two clk_buf and two adc_slice, at the codes and trims that the logic found on the model and with cal_en low. The bench clocks ck0 and ck180 run at 4 GHz with 15 ps edges through 50 Ω, and their 50 % points lead the model's best phase by the measured clock-path delay. The 20 µA iref comes from the bench, and each analog supply has its own source. From bit 16 on, each slice's outputs are read where rx_deser retimes them, at the rising crossing of the other phase's ckd (ckd1 for slice 0, ckd0 for slice 1) less the setup time of the kit's flip-flop, and written into the capture file, and the Verilated rx_top decodes the capture with the trained codes written into its registers in manual mode. The bench aligns the decisions with the bits sent over the PRBS period and counts errors, and the logic's PRBS checker counts them as well. The eye at the ADC input is compared between transistors and model on the same pattern and phase. The lane runs at a largest time step of 3 ps, and once more at 1.5 ps if ngspice aborts. The lane carries no mismatch yet.
 
 The lane's results are given below (run: bench lane in this round's clean-clone sign-off run, schematic, at the codes and trims of its own model stage, which trained them as in section 7; `make lane CORNER=<corner>` repeats one corner). A run of 176 bits proves no low error rate.
 
@@ -450,6 +465,26 @@ The lane's results are given below (run: bench lane in this round's clean-clone 
 | transient CPU time (s) | 259 | 263 | 266 | 264 | 271 |
 
 doc/eye_tt.png shows the ADC input at tt, folded on the sampling instant (run: the same lane run at tt, `make lane-plot` on its record).
+
+### 8.1 Retiming slack
+
+The retiming flip-flop is DFFASRHQNx1_ASAP7_75t_R, to which synthesis maps rx_deser's registers, since each has an asynchronous reset. Its setup comes from the RVT NLDM sequential library that the OpenROAD flow's asap7 platform loads by default, the TT library at tt, SS at ss_hot and ss_cold and FF at ff_cold and ff_hot. These are the kit's only characterised corners (TT at 0.70 V and 25 °C, SS at 0.63 V and 100 °C, FF at 0.77 V and 0 °C), so a corner's supply and temperature need not match its library's. The setup is interpolated in the unconditional setup_rising table at the direction of the q edge, at the q edge's own 10 to 90 % time and at the retiming ckd edge's, both measured in the lane run, since those are the slews that the flip-flop's pins see. The lane's waveform file (lane.txt) records ckc0, ckc1, ckd0, ckd1 and every q and qb.
+
+For each decision from bit 16 on, a comparator whose latch changes is valid at the last crossing of vdd/2 by its q or qb after its clock (ckc0 or ckc1 rising through vdd/2) and before that clock's next edge. Its slack runs from there to the retiming edge less the setup time. The plan's 15 ps budget is stated for a 1 mV input, so the slack figure takes only decisions whose ADC input at the decision instant lay at least 1 mV from that comparator's trimmed threshold in the model. The decisions nearer than 1 mV, changed or not, are counted, and the worst slack with them is printed beside it. A slack below zero stops the bench. The figures are given below (runs: `make lane CORNER=tt`, `CORNER=ss_hot` and `CORNER=ss_cold` on this round's cells, schematic, no mismatch).
+
+| figure | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| retiming slack, inputs at least 1 mV from the threshold (ps) | 46.2 | **-5.3** | 21.7 |
+| retiming slack, the nearer decisions included (ps) | 41.6 | -5.3 | 21.0 |
+| comparator decisions nearer than 1 mV | 15 | 14 | 23 |
+| latch outputs changed, at least 1 mV away | 435 | 443 | 412 |
+| latest latch output valid after its clock (ps) | 71.2 | 104.0 | 75.2 |
+| comparator clock to retiming edge, shortest (ps) | 123.8 | 123.3 | 123.4 |
+| largest setup time (ps) | 14.9 | 24.8 | 26.7 |
+| ckd edge, mean 10 to 90 % time (ps) | 16.8 | 22.8 | 18.7 |
+| latch output, largest 10 to 90 % time (ps) | 13.2 | 18.2 | 14.6 |
+
+The slack misses the plan's 15 ps at ss_hot, where the bench stops. The latest output there is comparator 6 of slice 0 on bit 152. The ADC input peaks at 154 mV, 15 mV above that comparator's 139 mV threshold at the decision instant, but it lies above the threshold for only about 35 ps, so the decision takes as long as one on a much smaller input. qb falls 90.6 ps after the clock and q rises at 104.0 ps, against the ckd1 edge 123.3 ps after the clock less 24.8 ps of setup. The next outputs are valid at 96.0 ps (comparator 3, 0.25 mV from its threshold) and 89.5 ps (comparator 6 again). The comparator is slow there. At ss_hot its decision time for 1 mV is 87.3 ps at a common mode of 0.40 V and 81.8 ps at 0.47 V against the plan's 60 ps (section 5.3), and the ADC input's common mode in this run is 0.41 V.
 
 ## 9. Energy
 

@@ -1,21 +1,22 @@
 * ==============================================================================
-* ctle_lpf.sp : low-pass path filter, gm-C corner 50 to 400 MHz
+* ctle_lpf.sp : low-pass path filter, gm-C corner 12 to 100 MHz
 * ==============================================================================
 * A degenerated pair turns the pad voltage into current on nodes fp and fn,
 * where a fixed capacitance meets PMOS loads. At dc every load is a diode, so
 * the loads absorb any offset current. In the signal band the loads whose gate
 * sits on the servo node q are current sources, and the pole is the
 * transconductance of the loads that fc connects as diodes over the
-* capacitance: 5, 15, 37 and 80 of 96 fins for codes 3 to 0 (50, 100, 200 and
-* 400 MHz at tt). At code 3 the diodes give about half of the pole's
-* conductance, the output conductance of the pair and the loads the rest. Two
-* ac-coupled stages then add gain. Rz puts a zero near 2.6 GHz in the filter,
-* which brings the low-pass pulse forward to line up with the peaking path's.
-* Each fin adds 918 nm2 (918a) of junction area and 68 nm (68n) of perimeter to
-* either side, the 27 nm fin pitch by the 34 nm between 20 nm gates at 54 nm
-* pitch.
+* capacitance: 5, 15, 37 and 80 of 96 fins for codes 3 to 0 (12.5, 25, 50 and
+* 100 MHz at tt). At code 3 the diodes give about half of the pole's
+* conductance, the output conductance of the pair and the loads the rest. The
+* loads' current comes from ngm, so the pole follows 1/(R C) as the peaking
+* zero does. Three ac-coupled stages then add gain. Rz puts a zero near
+* 2.6 GHz in the filter, which brings the low-pass pulse forward to line up
+* with the peaking path's. Each fin adds 918 nm2 (918a) of junction area and
+* 68 nm (68n) of perimeter to either side, the 27 nm fin pitch by the 34 nm
+* between 20 nm gates at 54 nm pitch.
 
-.subckt ctle_lpf inp inn lpp lpn fc1 fc0 nb vdd vss
+.subckt ctle_lpf inp inn lpp lpn fc1 fc0 ngm vdd vss
 
 * ------------------------------------------------------------------------------
 * Corner decoder
@@ -44,8 +45,8 @@ Nfi2   fc1b  fc1   vss   vss  nmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=
 
 Nip    fn    inp   sp    vss  nmos_lvt  l=20n nfin=24  asej=22032a adej=22032a psej=1632n pdej=1632n  $ 2.5 uA a fin: a low vgs lifts sp, room for the tail at ff_hot
 Nin    fp    inn   sn    vss  nmos_lvt  l=20n nfin=24  asej=22032a adej=22032a psej=1632n pdej=1632n  $ as Nip
-Ntp    sp    nb    vss   vss  nmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n    $ 60 uA at 5 uA a fin
-Ntn    sn    nb    vss   vss  nmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n    $ as Ntp
+Ntp    sp    ngm   vss   vss  nmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n    $ 60 uA at 5 uA a fin
+Ntn    sn    ngm   vss   vss  nmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n    $ as Ntp
 Rd     sp    sn    {7.5k*rfac}                                  $ 0.45 V at 60 uA, linear over the pad's peak
 
 * ------------------------------------------------------------------------------
@@ -56,10 +57,10 @@ Rd     sp    sn    {7.5k*rfac}                                  $ 0.45 V at 60 u
 * diode in the signal band) or to q (a current source); both sit at the same
 * dc level, so fc moves no operating point.
 
-Nldp   fp    fp    vdd   vdd  pmos_slvt l=20n nfin=5   asej=4590a adej=4590a psej=340n pdej=340n      $ always a diode: 50 MHz with Cf
-Nl2p   fp    dg2p  vdd   vdd  pmos_slvt l=20n nfin=10  asej=9180a adej=9180a psej=680n pdej=680n      $ diode for fc 0 to 2: 15 fins, 100 MHz
-Nl1p   fp    dg1p  vdd   vdd  pmos_slvt l=20n nfin=22  asej=20196a adej=20196a psej=1496n pdej=1496n  $ diode for fc 0 and 1: 37 fins, 200 MHz
-Nl0p   fp    dg0p  vdd   vdd  pmos_slvt l=20n nfin=43  asej=39474a adej=39474a psej=2924n pdej=2924n  $ diode for fc 0: 80 fins, 400 MHz
+Nldp   fp    fp    vdd   vdd  pmos_slvt l=20n nfin=5   asej=4590a adej=4590a psej=340n pdej=340n      $ always a diode: 12.5 MHz with Cf
+Nl2p   fp    dg2p  vdd   vdd  pmos_slvt l=20n nfin=10  asej=9180a adej=9180a psej=680n pdej=680n      $ diode for fc 0 to 2: 15 fins, 25 MHz
+Nl1p   fp    dg1p  vdd   vdd  pmos_slvt l=20n nfin=22  asej=20196a adej=20196a psej=1496n pdej=1496n  $ diode for fc 0 and 1: 37 fins, 50 MHz
+Nl0p   fp    dg0p  vdd   vdd  pmos_slvt l=20n nfin=43  asej=39474a adej=39474a psej=2924n pdej=2924n  $ diode for fc 0: 80 fins, 100 MHz
 Nlsp   fp    qp    vdd   vdd  pmos_slvt l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n  $ a current source at every fc
 Nd2p   dg2p  t3    fp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
 Ns2p   dg2p  t3b   qp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
@@ -67,8 +68,8 @@ Nd1p   dg1p  fc1   fp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=
 Ns1p   dg1p  fc1b  qp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
 Nd0p   dg0p  t1    fp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
 Ns0p   dg0p  t1b   qp    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
-Rqp    fp    qp    {200k*rfac}                                  $ servo, 0.8 us with Cqp
-Cqp    qp    vdd   {4p*cfac}
+Rqp    fp    qp    {200k*rfac}                                  $ servo, 3.2 us with Cqp
+Cqp    qp    vdd   {16p*cfac}
 
 Nldn   fn    fn    vdd   vdd  pmos_slvt l=20n nfin=5   asej=4590a adej=4590a psej=340n pdej=340n      $ as Nldp
 Nl2n   fn    dg2n  vdd   vdd  pmos_slvt l=20n nfin=10  asej=9180a adej=9180a psej=680n pdej=680n      $ as Nl2p
@@ -82,37 +83,59 @@ Ns1n   dg1n  fc1b  qn    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=
 Nd0n   dg0n  t1    fn    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
 Ns0n   dg0n  t1b   qn    vdd  pmos_lvt  l=20n nfin=1   asej=918a adej=918a psej=68n pdej=68n          $ gate switch, no dc current
 Rqn    fn    qn    {200k*rfac}
-Cqn    qn    vdd   {4p*cfac}
+Cqn    qn    vdd   {16p*cfac}
 
-* The servo's corner (200 kHz) times the ratio of all loads to the diode loads
+* The servo's corner (50 kHz) times the ratio of all loads to the diode loads
 * (19 at fc 3) must stay far below the filter's corner, or the servo cuts into
 * the band. Keep Rqp small: the loads' gate leakage (a few nA) flows through
 * it, and with 8 M it held q 50 mV below fp, which starved the diode loads.
-Cf     fp    fz    {225f*cfac}                                  $ 450 fF a side for the differential mode
-Rz     fz    fn    {270*rfac}                                   $ zero near 2.6 GHz
+Cf     fp    fz    {900f*cfac}                                  $ 1.8 pF a side for the differential mode
+Rz     fz    fn    {68*rfac}                                    $ zero near 2.6 GHz
 
 * ------------------------------------------------------------------------------
 * Gain stages
 * ------------------------------------------------------------------------------
-* Pseudo-differential, ac-coupled at 0.4 MHz, devices mirrors of nb.
+* Pseudo-differential, ac-coupled at 0.4 MHz, each about 4. The devices run
+* at 0.31 uA a fin, in weak inversion, where gm follows the ngm current and
+* the gain is a ratio of resistors over rfac; at 1.25 uA a fin it followed
+* only the square root at ss_hot. Equal currents put each stage's pole near
+* 3.5 GHz. Their gates are mirrors of nw, a local diode at that density.
 
+Nwt    wp    ngm   vss   vss  nmos_lvt  l=20n nfin=4   asej=3672a adej=3672a psej=272n pdej=272n      $ 20 uA at tt
+Nwp    wp    wp    vdd   vdd  pmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n      $ mirror diode
+Nwm    nw    wp    vdd   vdd  pmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n      $ as Nwp
+Nwd    nw    nw    vss   vss  nmos_lvt  l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n  $ 0.31 uA a fin
+Cnw    nw    vss   {1p*cfac}
+
+* first stage
 Ccap   fp    ap    {200f*cfac}
 Ccan   fn    an    {200f*cfac}
-Rbap   ap    nb    {2meg*rfac}
-Rban   an    nb    {2meg*rfac}
-Nap    on    ap    vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n      $ 40 uA at 5 uA a fin
-Nan    op    an    vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n      $ as Nap
-Rlap   vdd   op    {8.2k*rfac}                                  $ 0.33 V drop, gain about 4
-Rlan   vdd   on    {8.2k*rfac}
+Rbap   ap    nw    {2meg*rfac}
+Rban   an    nw    {2meg*rfac}
+Nap    on    ap    vss   vss  nmos_lvt  l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n  $ 20 uA at 0.31 uA a fin
+Nan    op    an    vss   vss  nmos_lvt  l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n  $ as Nap
+Rlap   vdd   op    {8.35k*rfac}                                 $ 0.167 V drop
+Rlan   vdd   on    {8.35k*rfac}
 
+* second stage
 Ccbp   op    bp    {200f*cfac}
 Ccbn   on    bn    {200f*cfac}
-Rbbp   bp    nb    {2meg*rfac}
-Rbbn   bn    nb    {2meg*rfac}
-Nbp    lpn   bp    vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n      $ as Nap
-Nbn    lpp   bn    vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n      $ as Nap
-Rlbp   vdd   lpp   {8.7k*rfac}                                  $ 0.35 V drop, sets the path's gain
-Rlbn   vdd   lpn   {8.7k*rfac}
+Rbbp   bp    nw    {2meg*rfac}
+Rbbn   bn    nw    {2meg*rfac}
+Nbp    mn    bp    vss   vss  nmos_lvt  l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n  $ as Nap
+Nbn    mp    bn    vss   vss  nmos_lvt  l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n  $ as Nap
+Rlbp   vdd   mp    {8.35k*rfac}
+Rlbn   vdd   mn    {8.35k*rfac}
+
+* third stage, into the transconductor's gates
+Cccp   mp    cp    {200f*cfac}
+Cccn   mn    cn    {200f*cfac}
+Rbcp   cp    nw    {2meg*rfac}
+Rbcn   cn    nw    {2meg*rfac}
+Ncp    lpn   cp    vss   vss  nmos_lvt  l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n  $ as Nap
+Ncn    lpp   cn    vss   vss  nmos_lvt  l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n  $ as Nap
+Rlcp   vdd   lpp   {8.35k*rfac}                                 $ sets the path's gain
+Rlcn   vdd   lpn   {8.35k*rfac}
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -124,7 +147,7 @@ Cwlpp    lpp    vss  {cwire}
 Cwlpn    lpn    vss  {cwire}
 Cwfc1    fc1    vss  {cwire}
 Cwfc0    fc0    vss  {cwire}
-Cwnb     nb     vss  {cwire}
+Cwngm    ngm    vss  {cwire}
 Cwvdd    vdd    vss  {cwire}
 Cwnorm   norm   vss  {cwire}
 Cwt1b    t1b    vss  {cwire}
@@ -152,5 +175,11 @@ Cwop     op     vss  {cwire}
 Cwon     on     vss  {cwire}
 Cwbp     bp     vss  {cwire}
 Cwbn     bn     vss  {cwire}
+Cwmp     mp     vss  {cwire}
+Cwmn     mn     vss  {cwire}
+Cwcp     cp     vss  {cwire}
+Cwcn     cn     vss  {cwire}
+Cwwp     wp     vss  {cwire}
+Cwnw     nw     vss  {cwire}
 
 .ends ctle_lpf

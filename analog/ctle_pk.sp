@@ -1,16 +1,18 @@
 * ==============================================================================
 * ctle_pk.sp : peaking path, degenerated pairs with gain code
 * ==============================================================================
-* Eleven identical slices, each a pair with Rs || Cs between its two tails.
-* Four are always on and pkg switches groups of 1, 2 and 4 by their tail gates,
-* so gain moves with code while the zero, the pole and the boost stay put.
+* Eleven identical slices, each a pair with Rs || (Rz + Cs) between its two
+* tails. Four are always on and pkg switches groups of 1, 2 and 4 by their tail
+* gates, so gain moves with code while the zero, the pole and the boost stay
+* put. Above the shelf the degeneration is Rs || Rz, a resistor, so the gain
+* at 4 GHz is a ratio of resistors and follows the summer's load over rfac.
 * A slice that is off sends its tail current through a dump pair, so the
 * summing node's common mode does not move with code.
 * Each fin adds 918 nm2 (918a) of junction area and 68 nm (68n) of perimeter
 * to either side, the 27 nm fin pitch by the 34 nm between 20 nm gates at
 * 54 nm pitch (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4).
 
-.subckt ctle_pk inp inn sump sumn pkg2 pkg1 pkg0 nb vdd vss
+.subckt ctle_pk inp inn sump sumn pkg2 pkg1 pkg0 ngm vdd vss
 
 * ------------------------------------------------------------------------------
 * Code inverters
@@ -26,74 +28,79 @@ Nivn2  pkgb2 pkg2  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   ps
 * ------------------------------------------------------------------------------
 * Base group, four slices
 * ------------------------------------------------------------------------------
-* One slice: 9-fin input devices at 10 uA a fin (gm about 0.8 mS, overdrive
-* enough for the pad's peak), 18-fin tails at 5 uA a fin, Rs 9.6 k (k = gm Rs
-* / 2 near 3 with the tails' own output resistance in parallel) and Cs 16 fF
-* (zero near 1 GHz, which keeps 6 dB of boost at ss_hot). A group of m
-* slices has m times the fins and Cs, and Rs / m.
+* One slice: 18-fin input devices and 18-fin tails at 5 uA a fin from ngm (gm
+* about 1.2 mS at tt), Rs 9.6 k (gm Rs / 2 near 6), and Rz 3.2 k in series
+* with Cs 30 fF (gm (Rs || Rz) / 2 near 1.5 above the shelf, which runs from
+* about 0.4 to 1.7 GHz). With 10 uA a fin the pair's gm saturated at ss_hot
+* and could not follow the tail current. A group of m slices has m times the
+* fins and Cs, and Rs / m and Rz / m.
 
-Nb0p   sumn  inp   s0p   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ 4 slices
-Nb0n   sump  inn   s0n   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ as Nb0p
+Nb0p   sumn  inp   s0p   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n pdej=4896n    $ 4 slices
+Nb0n   sump  inn   s0n   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n pdej=4896n    $ as Nb0p
 Rs0    s0p   s0n   {2400*rfac}
-Cs0    s0p   s0n   {64f*cfac}
-Nt0p   s0p   nb    vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 90 uA
-Nt0n   s0n   nb    vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 18 fins, 90 uA a slice
+Cs0    s0p   z0    {120f*cfac}
+Rz0    z0    s0n   {800*rfac}
+Nt0p   s0p   ngm   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 90 uA
+Nt0n   s0n   ngm   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 18 fins, 90 uA a slice
 
 * ------------------------------------------------------------------------------
 * Group 1, one slice on pkg0
 * ------------------------------------------------------------------------------
 
-Nb1p   sumn  inp   s1p   vss  nmos_lvt l=20n nfin=9   asej=8262a  adej=8262a  psej=612n  pdej=612n    $ 1 slice
-Nb1n   sump  inn   s1n   vss  nmos_lvt l=20n nfin=9   asej=8262a  adej=8262a  psej=612n  pdej=612n    $ as Nb1p
+Nb1p   sumn  inp   s1p   vss  nmos_lvt l=20n nfin=18  asej=16524a  adej=16524a  psej=1224n pdej=1224n     $ 1 slice
+Nb1n   sump  inn   s1n   vss  nmos_lvt l=20n nfin=18  asej=16524a  adej=16524a  psej=1224n pdej=1224n     $ as Nb1p
 Rs1    s1p   s1n   {9600*rfac}
-Cs1    s1p   s1n   {16f*cfac}
+Cs1    s1p   z1    {30f*cfac}
+Rz1    z1    s1n   {3200*rfac}
 Nt1p   s1p   tg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ 1 x 18 fins, 90 uA a slice
 Nt1n   s1n   tg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ 1 x 18 fins, 90 uA a slice
-Ntw1   tg1   pkg0  nb    vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes nb, gate charge only
+Ntw1   tg1   pkg0  ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ntz1   tg1   pkgb0 vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the tails off
 Nd1p   sump  vdd   d1p   vss  nmos_lvt l=20n nfin=4   asej=3672a  adej=3672a  psej=272n  pdej=272n    $ dump, 4 fins a slice, no gm needed
 Nd1n   sumn  vdd   d1n   vss  nmos_lvt l=20n nfin=4   asej=3672a  adej=3672a  psej=272n  pdej=272n    $ dump, 4 fins a slice, no gm needed
 Nu1p   d1p   dg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ dump tail, as the tail
 Nu1n   d1n   dg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ dump tail, as the tail
-Ndw1   dg1   pkgb0 nb    vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes nb, gate charge only
+Ndw1   dg1   pkgb0 ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ndz1   dg1   pkg0  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the dump off
 
 * ------------------------------------------------------------------------------
 * Group 2, two slices on pkg1
 * ------------------------------------------------------------------------------
 
-Nb2p   sumn  inp   s2p   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ 2 slices
-Nb2n   sump  inn   s2n   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ as Nb2p
+Nb2p   sumn  inp   s2p   vss  nmos_lvt l=20n nfin=36  asej=33048a  adej=33048a  psej=2448n pdej=2448n    $ 2 slices
+Nb2n   sump  inn   s2n   vss  nmos_lvt l=20n nfin=36  asej=33048a  adej=33048a  psej=2448n pdej=2448n    $ as Nb2p
 Rs2    s2p   s2n   {4800*rfac}
-Cs2    s2p   s2n   {32f*cfac}
+Cs2    s2p   z2    {60f*cfac}
+Rz2    z2    s2n   {1600*rfac}
 Nt2p   s2p   tg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ 2 x 18 fins, 90 uA a slice
 Nt2n   s2n   tg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ 2 x 18 fins, 90 uA a slice
-Ntw2   tg2   pkg1  nb    vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes nb, gate charge only
+Ntw2   tg2   pkg1  ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ntz2   tg2   pkgb1 vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the tails off
 Nd2p   sump  vdd   d2p   vss  nmos_lvt l=20n nfin=8   asej=7344a  adej=7344a  psej=544n  pdej=544n    $ dump, 4 fins a slice, no gm needed
 Nd2n   sumn  vdd   d2n   vss  nmos_lvt l=20n nfin=8   asej=7344a  adej=7344a  psej=544n  pdej=544n    $ dump, 4 fins a slice, no gm needed
 Nu2p   d2p   dg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ dump tail, as the tail
 Nu2n   d2n   dg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ dump tail, as the tail
-Ndw2   dg2   pkgb1 nb    vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes nb, gate charge only
+Ndw2   dg2   pkgb1 ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ndz2   dg2   pkg1  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the dump off
 
 * ------------------------------------------------------------------------------
 * Group 4, four slices on pkg2
 * ------------------------------------------------------------------------------
 
-Nb4p   sumn  inp   s4p   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ 4 slices
-Nb4n   sump  inn   s4n   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ as Nb4p
+Nb4p   sumn  inp   s4p   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n pdej=4896n    $ 4 slices
+Nb4n   sump  inn   s4n   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n pdej=4896n    $ as Nb4p
 Rs4    s4p   s4n   {2400*rfac}
-Cs4    s4p   s4n   {64f*cfac}
+Cs4    s4p   z4    {120f*cfac}
+Rz4    z4    s4n   {800*rfac}
 Nt4p   s4p   tg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 18 fins, 90 uA a slice
 Nt4n   s4n   tg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 18 fins, 90 uA a slice
-Ntw4   tg4   pkg2  nb    vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes nb, gate charge only
+Ntw4   tg4   pkg2  ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ntz4   tg4   pkgb2 vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the tails off
 Nd4p   sump  vdd   d4p   vss  nmos_lvt l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n   $ dump, 4 fins a slice, no gm needed
 Nd4n   sumn  vdd   d4n   vss  nmos_lvt l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n   $ dump, 4 fins a slice, no gm needed
 Nu4p   d4p   dg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ dump tail, as the tail
 Nu4n   d4n   dg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ dump tail, as the tail
-Ndw4   dg4   pkgb2 nb    vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes nb, gate charge only
+Ndw4   dg4   pkgb2 ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ndz4   dg4   pkg2  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the dump off
 
 * ------------------------------------------------------------------------------
@@ -107,27 +114,31 @@ Cwsumn   sumn   vss  {cwire}
 Cwpkg2   pkg2   vss  {cwire}
 Cwpkg1   pkg1   vss  {cwire}
 Cwpkg0   pkg0   vss  {cwire}
-Cwnb     nb     vss  {cwire}
+Cwngm    ngm   vss  {cwire}
 Cwvdd    vdd    vss  {cwire}
 Cwpkgb0  pkgb0  vss  {cwire}
 Cwpkgb1  pkgb1  vss  {cwire}
 Cwpkgb2  pkgb2  vss  {cwire}
 Cws0p    s0p    vss  {cwire}
 Cws0n    s0n    vss  {cwire}
+Cwz0     z0     vss  {cwire}
 Cws1p    s1p    vss  {cwire}
 Cws1n    s1n    vss  {cwire}
+Cwz1     z1     vss  {cwire}
 Cwtg1    tg1    vss  {cwire}
 Cwd1p    d1p    vss  {cwire}
 Cwd1n    d1n    vss  {cwire}
 Cwdg1    dg1    vss  {cwire}
 Cws2p    s2p    vss  {cwire}
 Cws2n    s2n    vss  {cwire}
+Cwz2     z2     vss  {cwire}
 Cwtg2    tg2    vss  {cwire}
 Cwd2p    d2p    vss  {cwire}
 Cwd2n    d2n    vss  {cwire}
 Cwdg2    dg2    vss  {cwire}
 Cws4p    s4p    vss  {cwire}
 Cws4n    s4n    vss  {cwire}
+Cwz4     z4     vss  {cwire}
 Cwtg4    tg4    vss  {cwire}
 Cwd4p    d4p    vss  {cwire}
 Cwd4n    d4n    vss  {cwire}

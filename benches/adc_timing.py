@@ -58,7 +58,7 @@ def summer_ladder_text():
         f".subckt bench_summer_ladder sump sumn outp outn {refp} {refn}",
         "+ os5 os4 os3 os2 os1 os0 iref vdd vss",
         "Xsum  sump sumn outp outn os5 os4 os3 os2 os1 os0 nb vdd vss  ctle_sum",
-        "Xbias iref nb vcm ib vdd vss  bias",
+        "Xbias iref nb ngm vcm ib vdd vss  bias",
         f"Xlad  {refp} {refn} outp outn ib vdd vss  adc_ladder",
         ".ends bench_summer_ladder",
     ]) + "\n"

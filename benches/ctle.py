@@ -38,8 +38,8 @@
 #                current I into the pads and their voltage V.
 #   afe_supply_ma  every front-end vdd current plus iref.
 #   lf_settle_ns   after lf_gain steps from LFG_CODE to SETTLE_CODE (every bit
-#                toggles), the time until every unit's drain node of
-#                ctle_lfvga stays within SETTLE_BAND of its final voltage;
+#                toggles), the time until the summing node and the units'
+#                tail gates stay within SETTLE_BAND of their final voltage;
 #                lf_gate_step_mv is the largest move of the units' shared
 #                gates meanwhile.
 # Block currents are the currents each block returns to vss, so a path's
@@ -85,7 +85,7 @@ SETTLE_CODE = 8
 SETTLE_AT   = 1e-9       # code step, after a settled start
 SETTLE_STOP = 10e-9
 SETTLE_BAND = 1e-3       # V
-VGA_DRAINS  = ["a0p", "a0n", "a1p", "a1n", "a2p", "a2n", "a4p", "a4n", "a8p", "a8n"]
+SETTLE_NODES = ["sump", "sumn", "xvga.tg1", "xvga.tg2", "xvga.tg4", "xvga.tg8"]
 SMALL_SCALE = 0.1
 PRBS_BITS   = 24
 CHANNEL_LAG = 2.0e-9     # channel delay (1.8 ns) with margin
@@ -283,11 +283,11 @@ def front_end_lines(pk_in, lf_in):
         "Xpadp  padp  vss_pad  rx_pad",
         "Xpadn  padn  vss_pad  rx_pad",
         "Xterm  padp  padn  ctlep  ctlen  vcm  zero_en  vss_term  rx_term",
-        f"Xpk    {pkp} {pkn} sump sumn pkg2 pkg1 pkg0 nb vdd vss_pk  ctle_pk",
-        f"Xlpf   {lfp} {lfn} lpp lpn fc1 fc0 nb vdd vss_lpf  ctle_lpf",
-        "Xvga   lpp lpn sump sumn lfg3 lfg2 lfg1 lfg0 nb vdd vss_vga  ctle_lfvga",
+        f"Xpk    {pkp} {pkn} sump sumn pkg2 pkg1 pkg0 ngm vdd vss_pk  ctle_pk",
+        f"Xlpf   {lfp} {lfn} lpp lpn fc1 fc0 ngm vdd vss_lpf  ctle_lpf",
+        "Xvga   lpp lpn sump sumn lfg3 lfg2 lfg1 lfg0 ngm vcm vdd vss_vga  ctle_lfvga",
         "Xsum   sump sumn outp outn os5 os4 os3 os2 os1 os0 nb vdd vss_sum  ctle_sum",
-        "Xbias  iref nb vcm ib vdd vss_bias  bias",
+        "Xbias  iref nb ngm vcm ib vdd vss_bias  bias",
         "Xlad   " + " ".join(f"refp{k}" for k in range(6, -1, -1)) + " "
         + " ".join(f"refn{k}" for k in range(6, -1, -1)) + " outp outn ib vdd vss_lad  adc_ladder",
         servo_hint("xlad"),
@@ -421,7 +421,7 @@ def settle_deck():
             f"Vlfg{bit}  lfg{bit}  0  0\n", "")
         codes += (f"Vlfg{bit}  lfg{bit}  0  PWL(0 {before:g} {SETTLE_AT:g} {before:g} "
                   f"{SETTLE_AT + edge:g} {after:g})\n")
-    nodes = " ".join(f"v(xvga.{node})" for node in VGA_DRAINS)
+    nodes = " ".join(f"v({node})" for node in SETTLE_NODES)
     body = [".control", f"tran 1p {SETTLE_STOP:g} 0 5p",
             f"wrdata settle.txt v(xvga.gp) v(xvga.gn) {nodes}", ".endc", ".end"]
     return (deck_head("ctle settle: lf_gain step, pads at rest")
@@ -527,13 +527,13 @@ def measure_settle():
     if not path.exists():
         raise spice.SimulationError(f"{path} missing")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * (2 + len(VGA_DRAINS)) or data.shape[0] < 10:
+    if data.shape[1] != 2 * (2 + len(SETTLE_NODES)) or data.shape[0] < 10:
         raise spice.SimulationError(f"{path} garbled")
     time = data[:, 0]
     gates = data[:, 1:5:2].T
-    drains = data[:, 5::2].T
+    settling = data[:, 5::2].T
     rest = gates[:, time < SETTLE_AT].mean(axis=1, keepdims=True)
-    return {"lf_settle_ns": settle_time(time, drains, SETTLE_AT, SETTLE_BAND) * 1e9,
+    return {"lf_settle_ns": settle_time(time, settling, SETTLE_AT, SETTLE_BAND) * 1e9,
             "lf_gate_step_mv": float(np.abs(gates - rest).max() * 1e3)}
 
 

@@ -5,7 +5,7 @@
 * was fitted at 100 MHz (code 2). lpp - lpn is the filtered input, centred on
 * vss.
 
-.subckt ctle_lpf inp inn lpp lpn fc1 fc0 nb vdd vss
+.subckt ctle_lpf inp inn lpp lpn fc1 fc0 ngm vdd vss
 Ein   a    vss  inp  inn  1
 Bint  vss  y    I = (v(a, vss) - v(y, vss)) * 6.2832 * 1p
 +     * 400e6 / pow(2, (2*v(fc1) + v(fc0)) / v(vdd, vss))

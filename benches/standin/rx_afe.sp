@@ -14,17 +14,17 @@ Xpadn  padn  vss  rx_pad
 Xterm  padp  padn ctlep ctlen vcm zero_en vss  rx_term
 
 * peaking path
-Xpk    ctlep ctlen sump sumn pkg2 pkg1 pkg0 nb vdd vss  ctle_pk
+Xpk    ctlep ctlen sump sumn pkg2 pkg1 pkg0 ngm vdd vss  ctle_pk
 
 * low-pass path
-Xlpf   ctlep ctlen lpp lpn fc1 fc0 nb vdd vss  ctle_lpf
-Xvga   lpp   lpn  sump sumn lfg3 lfg2 lfg1 lfg0 nb vdd vss  ctle_lfvga
+Xlpf   ctlep ctlen lpp lpn fc1 fc0 ngm vdd vss  ctle_lpf
+Xvga   lpp   lpn  sump sumn lfg3 lfg2 lfg1 lfg0 ngm vcm vdd vss  ctle_lfvga
 
 * summer
 Xsum   sump  sumn outp outn os5 os4 os3 os2 os1 os0 nb vdd vss  ctle_sum
 
 * bias and ladder
-Xbias  iref  nb   vcm ib vdd vss  bias
+Xbias  iref  nb   ngm vcm ib vdd vss  bias
 Xlad   refp6 refp5 refp4 refp3 refp2 refp1 refp0
 +      refn6 refn5 refn4 refn3 refn2 refn1 refn0 outp outn ib vdd vss  adc_ladder
 

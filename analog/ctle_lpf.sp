@@ -10,7 +10,7 @@
 * 100 MHz at tt). At code 3 the diodes give about half of the pole's
 * conductance, the output conductance of the pair and the loads the rest. The
 * loads' current comes from ngm, so the pole follows 1/(R C) as the peaking
-* zero does. Three ac-coupled stages then add gain. Rz puts a zero near
+* zero does. Three ac-coupled differential stages then add gain. Rz puts a zero near
 * 2.6 GHz in the filter, which brings the low-pass pulse forward to line up
 * with the peaking path's. Each fin adds 918 nm2 (918a) of junction area and
 * 68 nm (68n) of perimeter to either side, the 27 nm fin pitch by the 34 nm
@@ -95,48 +95,51 @@ Rz     fz    fn    {68*rfac}                                    $ zero near 2.6 
 * ------------------------------------------------------------------------------
 * Gain stages
 * ------------------------------------------------------------------------------
-* Pseudo-differential, ac-coupled at 0.4 MHz, each about 4. The devices run
-* at 0.31 uA a fin, in weak inversion, where gm follows the ngm current and
-* the gain is a ratio of resistors over rfac; at 1.25 uA a fin it followed
-* only the square root at ss_hot. Equal currents put each stage's pole near
-* 3.5 GHz. Their gates are mirrors of nw, a local diode at that density.
+* Differential pairs, ac-coupled at 0.4 MHz, each about 4. Their gates stand
+* at gb, a replica of a stage's output common mode, so each pair's drain
+* stands one gate-source voltage above its source at every corner. The pairs run at 0.31 uA a fin, in weak inversion, where gm follows
+* the ngm current and the gain is a ratio of resistors over rfac; at 1.25 uA
+* a fin it followed only the square root at ss_hot. Equal currents put each
+* stage's pole near 3.5 GHz. As pseudo-differential stages they amplified
+* the common mode as much as the signal, and an lf_gain step's kick on ngm
+* swung lpp and lpn by 0.45 V.
 
-Nwt    wp    ngm   vss   vss  nmos_lvt  l=20n nfin=4   asej=3672a adej=3672a psej=272n pdej=272n      $ 20 uA at tt
-Nwp    wp    wp    vdd   vdd  pmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n      $ mirror diode
-Nwm    nw    wp    vdd   vdd  pmos_lvt  l=20n nfin=8   asej=7344a adej=7344a psej=544n pdej=544n      $ as Nwp
-Nwd    nw    nw    vss   vss  nmos_lvt  l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n  $ 0.31 uA a fin
-Cnw    nw    vss   {1p*cfac}
+Rgb    vdd   gb    {33.4k*rfac}                                 $ 5 uA gives a stage's 0.167 V drop
+Ngb    gb    ngm   vss   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ 5 uA at tt
+Cgb    gb    vss   {1p*cfac}
 
 * first stage
 Ccap   fp    ap    {200f*cfac}
 Ccan   fn    an    {200f*cfac}
-Rbap   ap    nw    {2meg*rfac}
-Rban   an    nw    {2meg*rfac}
-Nap    on    ap    vss   vss  nmos_lvt  l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n  $ 20 uA at 0.31 uA a fin
-Nan    op    an    vss   vss  nmos_lvt  l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n  $ as Nap
-Rlap   vdd   op    {8.35k*rfac}                                 $ 0.167 V drop
+Rbap   ap    gb    {2meg*rfac}
+Rban   an    gb    {2meg*rfac}
+Nap    on    ap    ta    vss  nmos_lvt  l=20n nfin=64  asej=58752a  adej=58752a  psej=4352n  pdej=4352n  $ 20 uA at 0.31 uA a fin
+Nan    op    an    ta    vss  nmos_lvt  l=20n nfin=64  asej=58752a  adej=58752a  psej=4352n  pdej=4352n  $ 20 uA at 0.31 uA a fin
+Nta    ta    ngm   vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a   adej=7344a   psej=544n   pdej=544n   $ 40 uA at 5 uA a fin
+Rlap   vdd   op    {8.35k*rfac}                                 $ 0.167 V drop at tt
 Rlan   vdd   on    {8.35k*rfac}
 
 * second stage
 Ccbp   op    bp    {200f*cfac}
 Ccbn   on    bn    {200f*cfac}
-Rbbp   bp    nw    {2meg*rfac}
-Rbbn   bn    nw    {2meg*rfac}
-Nbp    mn    bp    vss   vss  nmos_lvt  l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n  $ as Nap
-Nbn    mp    bn    vss   vss  nmos_lvt  l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n  $ as Nap
+Rbbp   bp    gb    {2meg*rfac}
+Rbbn   bn    gb    {2meg*rfac}
+Nbp    mn    bp    tb    vss  nmos_lvt  l=20n nfin=64  asej=58752a  adej=58752a  psej=4352n  pdej=4352n  $ as Nap
+Nbn    mp    bn    tb    vss  nmos_lvt  l=20n nfin=64  asej=58752a  adej=58752a  psej=4352n  pdej=4352n  $ as Nap
+Ntb    tb    ngm   vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a   adej=7344a   psej=544n   pdej=544n   $ as Nta
 Rlbp   vdd   mp    {8.35k*rfac}
 Rlbn   vdd   mn    {8.35k*rfac}
 
 * third stage, into the transconductor's gates
 Cccp   mp    cp    {200f*cfac}
 Cccn   mn    cn    {200f*cfac}
-Rbcp   cp    nw    {2meg*rfac}
-Rbcn   cn    nw    {2meg*rfac}
-Ncp    lpn   cp    vss   vss  nmos_lvt  l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n  $ as Nap
-Ncn    lpp   cn    vss   vss  nmos_lvt  l=20n nfin=64  asej=58752a adej=58752a psej=4352n pdej=4352n  $ as Nap
-Rlcp   vdd   lpp   {8.35k*rfac}                                 $ sets the path's gain
+Rbcp   cp    gb    {2meg*rfac}
+Rbcn   cn    gb    {2meg*rfac}
+Ncp    lpn   cp    tc    vss  nmos_lvt  l=20n nfin=64  asej=58752a  adej=58752a  psej=4352n  pdej=4352n  $ as Nap
+Ncn    lpp   cn    tc    vss  nmos_lvt  l=20n nfin=64  asej=58752a  adej=58752a  psej=4352n  pdej=4352n  $ as Nap
+Ntc    tc    ngm   vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a   adej=7344a   psej=544n   pdej=544n   $ as Nta
+Rlcp   vdd   lpp   {8.35k*rfac}
 Rlcn   vdd   lpn   {8.35k*rfac}
-
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
@@ -179,7 +182,9 @@ Cwmp     mp     vss  {cwire}
 Cwmn     mn     vss  {cwire}
 Cwcp     cp     vss  {cwire}
 Cwcn     cn     vss  {cwire}
-Cwwp     wp     vss  {cwire}
-Cwnw     nw     vss  {cwire}
+Cwta     ta     vss  {cwire}
+Cwtb     tb     vss  {cwire}
+Cwtc     tc     vss  {cwire}
+Cwgb     gb     vss  {cwire}
 
 .ends ctle_lpf

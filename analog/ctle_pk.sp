@@ -29,17 +29,18 @@ Nivn2  pkgb2 pkg2  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   ps
 * Base group, four slices
 * ------------------------------------------------------------------------------
 * One slice: 18-fin input devices and 18-fin tails at 5 uA a fin from ngm (gm
-* about 1.2 mS at tt), Rs 9.6 k (gm Rs / 2 near 6), and Rz 3.2 k in series
-* with Cs 30 fF (gm (Rs || Rz) / 2 near 1.5 above the shelf, which runs from
-* about 0.4 to 1.7 GHz). With 10 uA a fin the pair's gm saturated at ss_hot
+* about 1.26 mS at tt), Rs 12 k (gm Rs / 2 near 7.5), and Rz 2.8 k in series
+* with Cs 30 fF (gm (Rs || Rz) / 2 near 1.4 above the shelf, which runs from
+* about 0.36 to 1.9 GHz). Rs 9.6 k with Rz 3.2 k left 5.7 dB of boost at
+* ss_hot. With 10 uA a fin the pair's gm saturated at ss_hot
 * and could not follow the tail current. A group of m slices has m times the
 * fins and Cs, and Rs / m and Rz / m.
 
 Nb0p   sumn  inp   s0p   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n pdej=4896n    $ 4 slices
 Nb0n   sump  inn   s0n   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n pdej=4896n    $ as Nb0p
-Rs0    s0p   s0n   {2400*rfac}
+Rs0    s0p   s0n   {3k*rfac}
 Cs0    s0p   z0    {120f*cfac}
-Rz0    z0    s0n   {800*rfac}
+Rz0    z0    s0n   {700*rfac}
 Nt0p   s0p   ngm   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 90 uA
 Nt0n   s0n   ngm   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 18 fins, 90 uA a slice
 
@@ -49,9 +50,9 @@ Nt0n   s0n   ngm   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a ps
 
 Nb1p   sumn  inp   s1p   vss  nmos_lvt l=20n nfin=18  asej=16524a  adej=16524a  psej=1224n pdej=1224n     $ 1 slice
 Nb1n   sump  inn   s1n   vss  nmos_lvt l=20n nfin=18  asej=16524a  adej=16524a  psej=1224n pdej=1224n     $ as Nb1p
-Rs1    s1p   s1n   {9600*rfac}
+Rs1    s1p   s1n   {12k*rfac}
 Cs1    s1p   z1    {30f*cfac}
-Rz1    z1    s1n   {3200*rfac}
+Rz1    z1    s1n   {2.8k*rfac}
 Nt1p   s1p   tg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ 1 x 18 fins, 90 uA a slice
 Nt1n   s1n   tg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ 1 x 18 fins, 90 uA a slice
 Ntw1   tg1   pkg0  ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
@@ -69,9 +70,9 @@ Ndz1   dg1   pkg0  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   ps
 
 Nb2p   sumn  inp   s2p   vss  nmos_lvt l=20n nfin=36  asej=33048a  adej=33048a  psej=2448n pdej=2448n    $ 2 slices
 Nb2n   sump  inn   s2n   vss  nmos_lvt l=20n nfin=36  asej=33048a  adej=33048a  psej=2448n pdej=2448n    $ as Nb2p
-Rs2    s2p   s2n   {4800*rfac}
+Rs2    s2p   s2n   {6k*rfac}
 Cs2    s2p   z2    {60f*cfac}
-Rz2    z2    s2n   {1600*rfac}
+Rz2    z2    s2n   {1.4k*rfac}
 Nt2p   s2p   tg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ 2 x 18 fins, 90 uA a slice
 Nt2n   s2n   tg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ 2 x 18 fins, 90 uA a slice
 Ntw2   tg2   pkg1  ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
@@ -89,9 +90,9 @@ Ndz2   dg2   pkg1  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   ps
 
 Nb4p   sumn  inp   s4p   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n pdej=4896n    $ 4 slices
 Nb4n   sump  inn   s4n   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n pdej=4896n    $ as Nb4p
-Rs4    s4p   s4n   {2400*rfac}
+Rs4    s4p   s4n   {3k*rfac}
 Cs4    s4p   z4    {120f*cfac}
-Rz4    z4    s4n   {800*rfac}
+Rz4    z4    s4n   {700*rfac}
 Nt4p   s4p   tg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 18 fins, 90 uA a slice
 Nt4n   s4n   tg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 18 fins, 90 uA a slice
 Ntw4   tg4   pkg2  ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only

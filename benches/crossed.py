@@ -2,7 +2,8 @@
 # crossed.py : block benches at the crossed corners
 # ==============================================================================
 # Run from the project root as python3 -m benches.crossed run [--bench NAME]
-# [--crossing NAME] [--cpus LIST], or python3 -m benches.crossed table.
+# [--crossing NAME] [--cpus LIST], or python3 -m benches.crossed table. The
+# sign-off bench crossed runs python3 -m benches.crossed gain.
 #
 # Each run is one bench at one crossing, in its own folder under
 # build/crossed/CROSSING/BENCH, with the crossing's values in SIGNOFF_PROCESS,
@@ -19,7 +20,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from benches import spice
+import numpy as np
+
+from benches import ctle, spice
 from benches.comparator import CM_RANGE
 
 ROOT        = spice.ROOT
@@ -404,18 +407,142 @@ def write_table(results, limits, path=TABLE_FILE, crossings=CROSSINGS, benches=B
 
 
 # ------------------------------------------------------------------------------
+# Front-end gain over the resistor spread (sign-off bench crossed)
+# ------------------------------------------------------------------------------
+# Slow devices at 105 C and 0.665 V, where the resistors at 0.8 closed the eye,
+# with the resistors and capacitors at each end against their middle. Gains
+# are pads to ADC input over the ladder's LSB from the same operating point,
+# both paths driven, at fixed codes.
+
+GAIN_DEVICES  = ("ss", 0.665, 105)
+GAIN_SPREAD   = [("r10", 1.0, 1.0), ("rlow", 0.8, 0.9), ("rhigh", 1.2, 1.1)]
+GAIN_CODES    = (4, 3, 8, 32)      # pk_gain, lf_corner, lf_gain, offset
+HF_FREQ       = 4e9
+PLATEAU_BAND  = (1e6, 100e6)       # below the peaking shelf, above the ac couplings
+GAIN_SWEEP    = (100e3, 10e9)
+
+
+def spread_corner(rfac, cfac, base="ss_hot"):
+    """The slow hot devices on the low supply with rfac and cfac set."""
+    locked = spice.corner_table()[base]
+    process, vdd, temp = GAIN_DEVICES
+    params = dict(locked.get("params", {}), rfac=rfac, cfac=cfac)
+    return {"name": f"ss_hot_lv_r{rfac:g}", "process": process, "vdd": vdd, "temp": temp,
+            "params": params}
+
+
+def gain_in_lsb(freq, gain, lsb, hf=HF_FREQ, band=PLATEAU_BAND):
+    """Gain at hf and the largest gain over band, each over lsb (1/V per LSB)."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if freq.ndim != 1 or freq.shape != gain.shape or freq.size < 3:
+        raise ValueError("gains need one value per frequency, three or more")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))) or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequencies must rise and gains be finite")
+    if not lsb > 0 or np.any(gain < 0):
+        raise ValueError("the LSB must be positive and gains magnitudes")
+    if not freq[0] <= band[0] < band[1] <= freq[-1] or not freq[0] <= hf <= freq[-1]:
+        raise ValueError("the sweep does not cover the band and the high frequency")
+    inside = (freq >= band[0]) & (freq <= band[1])
+    high = float(np.exp(np.interp(np.log(hf), np.log(freq), np.log(np.maximum(gain, 1e-30)))))
+    return high / lsb, float(gain[inside].max()) / lsb
+
+
+def spread_ratios(gains):
+    """Each end's gains over the middle's: {name: (hf ratio, plateau ratio)}."""
+    if "r10" not in gains or len(gains) < 2:
+        raise ValueError("the ratios need the middle and one end or more")
+    hf_mid, plateau_mid = gains["r10"]
+    if not (hf_mid > 0 and plateau_mid > 0):
+        raise ValueError("the middle's gains must be positive")
+    return {name: (hf / hf_mid, plateau / plateau_mid)
+            for name, (hf, plateau) in gains.items() if name != "r10"}
+
+
+def gain_deck(corner, devices):
+    """Operating point (LSB, summing node) and the front end's gain sweep."""
+    head = "\n".join(["crossed gain: front end over the resistor spread",
+                      spice.header_text(corner, own=True),
+                      spice.cells_text(ctle.FRONT_END + ctle.ADC_CELLS),
+                      ".option rshunt=1e9 klu"]) + "\n"
+    body = [".control", "op",
+            "let lsb = ((v(refp6)-v(refn6))-(v(refp0)-v(refn0)))/6",
+            "let sum_v = (v(sump)+v(sumn))/2",
+            "let vsr_v = v(xbias.vsr)",
+            "print lsb sum_v vsr_v"]
+    for index, (device, drain, source, _) in enumerate(devices):
+        body += [f"let hd{index}_vds = v({drain})-v({source})",
+                 f"let hd{index}_sat = @n.{device}[vdssat]",
+                 f"let hd{index}_ids = @n.{device}[ids]",
+                 f"print hd{index}_vds hd{index}_sat hd{index}_ids"]
+    body += [f"ac dec 40 {GAIN_SWEEP[0]:g} {GAIN_SWEEP[1]:g}",
+             "wrdata gain.txt mag((v(outp)-v(outn))/(v(padp)-v(padn)))", ".endc", ".end"]
+    return (head + ctle.front_end_lines(ctle.CTLE_IN, ctle.CTLE_IN) + ctle.ac_source_lines()
+            + ctle.adc_load_lines() + ctle.code_lines(*GAIN_CODES) + "\n".join(body) + "\n")
+
+
+def gain_main():
+    """The sign-off bench crossed: gain ratios over the resistor spread."""
+    instances = ctle.front_end_lines(ctle.CTLE_IN, ctle.CTLE_IN)
+    devices = ctle.summing_devices(instances, spice.cells_text(ctle.FRONT_END + ctle.ADC_CELLS))
+    gains, figures = {}, {}
+    print(f"# ss devices, 0.665 V, 105 C; codes pk_gain {GAIN_CODES[0]}, lf_corner "
+          f"{GAIN_CODES[1]}, lf_gain {GAIN_CODES[2]}, offset {GAIN_CODES[3]}; schematic")
+    try:
+        for name, rfac, cfac in GAIN_SPREAD:
+            corner = spread_corner(rfac, cfac)
+            folder = spice.work_dir(f"crossed_gain_{name}")
+            log = spice.run(gain_deck(corner, devices), folder, "gain")
+            values = spice.measures(log)
+            lsb, sum_v, vsr_v = spice.require(values, ["lsb", "sum_v", "vsr_v"], "gain")
+            columns = [spice.require(values, [f"hd{index}_{kind}" for index in range(len(devices))],
+                                     "gain") for kind in ("vds", "sat", "ids")]
+            rows, worst = ctle.headroom_rows([device for device, *_ in devices], *columns,
+                                             [nfin for *_, nfin in devices])
+            path = folder / "gain.txt"
+            if not path.exists():
+                raise spice.SimulationError(f"{path} missing")
+            data = np.loadtxt(path, ndmin=2)
+            if data.shape[1] < 2:
+                raise spice.SimulationError(f"{path} garbled")
+            gains[name] = gain_in_lsb(data[:, 0], data[:, 1], lsb)
+            figures.update({f"lsb_{name}_mv": lsb * 1e3,
+                            f"hf_lsb_{name}": gains[name][0],
+                            f"plateau_lsb_{name}": gains[name][1],
+                            f"sum_{name}_v": sum_v, f"vsr_{name}_v": vsr_v,
+                            f"sum_margin_{name}_mv": worst * 1e3})
+            print(f"# rfac {rfac:g}, cfac {cfac:g}: summing-node devices, vds, vdsat, margin (V), on")
+            for device, vds, vdsat, margin, on in rows:
+                print(f"# {device:14s} {vds:7.3f} {vdsat:7.3f} {margin:7.3f}  {'on' if on else 'off'}")
+        for name, (hf, plateau) in spread_ratios(gains).items():
+            figures[f"hf_ratio_{name}"] = hf
+            figures[f"plateau_ratio_{name}"] = plateau
+    except (spice.SimulationError, ValueError, OSError) as error:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"crossed gain: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block benches at the crossed corners")
-    parser.add_argument("action", choices=["run", "table", "list"])
+    parser.add_argument("action", choices=["run", "table", "list", "gain"])
     parser.add_argument("--bench", action="append", help="bench name, repeatable")
     parser.add_argument("--crossing", action="append", help="crossing name, repeatable")
     parser.add_argument("--cpus", help="taskset CPU list for every run (one core: 3)")
     parser.add_argument("--report", default=str(REPORT_FILE),
                         help="sign-off report.json whose locked corners are shown alongside")
     args = parser.parse_args(argv)
+    if args.action == "gain":
+        return gain_main()
     try:
         benches = [bench_named(name) for name in args.bench] if args.bench else BENCHES
         crossings = ([crossing_named(name) for name in args.crossing]

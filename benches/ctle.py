@@ -42,6 +42,16 @@
 #                tail gates stay within SETTLE_BAND of their final voltage;
 #                lf_gate_step_mv is the largest move of the units' shared
 #                gates meanwhile.
+#   sum_margin_mv  every device whose drain or source is on sump or sumn, at
+#                the top codes (pkg 7, lfg 15): vds less its saturation
+#                voltage less HEADROOM_MARGIN, the worst over the devices that
+#                carry current (an off group's dump or tail draws none); the
+#                table of every device is printed above the figures.
+#   startup_error_pct  the bias cell with its termination load, supply and
+#                iref ramped from 0 V over STARTUP_RAMP: the ngm diode's
+#                current over the last tenth of STARTUP_STOP against the deck's operating
+#                point; startup_ngm_ua is the settled current. A core that
+#                has not started stops the bench.
 # Block currents are the currents each block returns to vss, so a path's
 # tail current counts in its own block although it flows through the
 # summer's load.
@@ -86,6 +96,13 @@ SETTLE_AT   = 1e-9       # code step, after a settled start
 SETTLE_STOP = 10e-9
 SETTLE_BAND = 1e-3       # V
 SETTLE_NODES = ["sump", "sumn", "xvga.tg1", "xvga.tg2", "xvga.tg4", "xvga.tg8"]
+SUMMING     = ("sump", "sumn")
+TOP_CODES   = (7, 15)    # pk_gain, lf_gain
+HEADROOM_MARGIN = 0.05   # V above the saturation voltage
+ON_PER_FIN  = 0.5e-6     # A a fin; less is an off device's leakage
+STARTUP_RAMP = 1e-6
+STARTUP_STOP = 4e-6
+STARTUP_LIMIT = 2.0      # %, settled against operating point
 SMALL_SCALE = 0.1
 PRBS_BITS   = 24
 CHANNEL_LAG = 2.0e-9     # channel delay (1.8 ns) with margin
@@ -214,9 +231,72 @@ def settle_time(time, waves, step_time, band):
     return float(time[last[-1] + 1] - step_time)
 
 
+def headroom_rows(names, vds, vdsat, ids, nfins, margin=HEADROOM_MARGIN, on_per_fin=ON_PER_FIN):
+    """Rows (name, vds, vdsat, margin, on) and the worst margin of the devices that are on."""
+    count = len(names)
+    columns = [np.asarray(column, dtype=float) for column in (vds, vdsat, ids, nfins)]
+    if count == 0 or any(column.shape != (count,) for column in columns):
+        raise ValueError("headroom needs one vds, vdsat, current and fin count a device")
+    if not all(np.all(np.isfinite(column)) for column in columns) or np.any(columns[3] < 1):
+        raise ValueError("headroom values must be finite and every device a fin or more")
+    vds, vdsat, ids, nfins = columns
+    margins = vds - vdsat - margin
+    on = np.abs(ids) >= on_per_fin * nfins
+    if not on.any():
+        raise ValueError("no device on the summing node carries current")
+    rows = [(name, float(v), float(s), float(m), bool(o))
+            for name, v, s, m, o in zip(names, vds, vdsat, margins, on)]
+    return rows, float(margins[on].min())
+
+
 # ------------------------------------------------------------------------------
 # Deck parts
 # ------------------------------------------------------------------------------
+
+def subcircuit_devices(text):
+    """Ports and N-device lines (name, drain, gate, source, nfin) of every subcircuit."""
+    found, current = {}, None
+    for line in spice.logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = found.setdefault(words[1], {"ports": words[2:], "devices": []})
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("n"):
+            nfin = [word.split("=", 1)[1] for word in words if word.lower().startswith("nfin=")]
+            if len(words) < 5 or len(nfin) != 1:
+                raise ValueError(f"device line without four nodes and nfin: {line}")
+            current["devices"].append((words[0].lower(), words[1], words[2], words[3], int(nfin[0])))
+    return found
+
+
+def summing_devices(instances, cells):
+    """Devices whose drain or source is on a summing-node net, with their nodes' paths.
+
+    instances are instance lines of the bench, cells the subcircuits' text.
+    Returns (device path, drain path, source path, nfin) in instance order.
+    """
+    library = subcircuit_devices(cells)
+    found = []
+    for line in spice.logical_lines(instances):
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        name, nodes, cell = words[0].lower(), words[1:-1], words[-1]
+        if cell not in library or not set(SUMMING) & set(nodes):
+            continue
+        ports = library[cell]["ports"]
+        if len(ports) != len(nodes):
+            raise ValueError(f"{name}: {len(nodes)} nodes for {len(ports)} ports of {cell}")
+        outside = dict(zip(ports, nodes))
+        path = lambda node: outside.get(node, f"{name}.{node}")
+        for device, drain, _, source, nfin in library[cell]["devices"]:
+            if path(drain) in SUMMING or path(source) in SUMMING:
+                found.append((f"{name}.{device}", path(drain), path(source), nfin))
+    if not found:
+        raise ValueError("no device has its drain or source on the summing node")
+    return found
 
 def bits_of(code, width):
     return [(code >> bit) & 1 for bit in range(width - 1, -1, -1)]
@@ -283,7 +363,7 @@ def front_end_lines(pk_in, lf_in):
         "Xpadp  padp  vss_pad  rx_pad",
         "Xpadn  padn  vss_pad  rx_pad",
         "Xterm  padp  padn  ctlep  ctlen  vcm  zero_en  vss_term  rx_term",
-        f"Xpk    {pkp} {pkn} sump sumn pkg2 pkg1 pkg0 ngm vdd vss_pk  ctle_pk",
+        f"Xpk    {pkp} {pkn} sump sumn pkg2 pkg1 pkg0 ngm vcm vdd vss_pk  ctle_pk",
         f"Xlpf   {lfp} {lfn} lpp lpn fc1 fc0 ngm vdd vss_lpf  ctle_lpf",
         "Xvga   lpp lpn sump sumn lfg3 lfg2 lfg1 lfg0 ngm vcm vdd vss_vga  ctle_lfvga",
         "Xsum   sump sumn outp outn os5 os4 os3 os2 os1 os0 nb vdd vss_sum  ctle_sum",
@@ -409,6 +489,39 @@ def afe_op_deck():
             + "\n".join(body) + "\n")
 
 
+def headroom_deck(devices):
+    """Operating point at the top codes: each summing-node device's vds, vdsat and current."""
+    body = [".control", "op"]
+    for index, (device, drain, source, _) in enumerate(devices):
+        body += [f"let hd{index}_vds = v({drain})-v({source})",
+                 f"let hd{index}_sat = @n.{device}[vdssat]",
+                 f"let hd{index}_ids = @n.{device}[ids]",
+                 f"print hd{index}_vds hd{index}_sat hd{index}_ids"]
+    return (deck_head("ctle headroom: summing node at the top codes", klu=True)
+            + front_end_lines(CTLE_IN, CTLE_IN) + ac_source_lines() + adc_load_lines()
+            + code_lines(TOP_CODES[0], FC_CODE, TOP_CODES[1], OS_CODE)
+            + "\n".join(body + [".endc", ".end"]) + "\n")
+
+
+def startup_deck():
+    """The bias cell and the termination from a supply ramp; the ngm diode's current."""
+    # The operating point takes each source's dc value.
+    lines = ["Xbias  iref nb ngm vcm ib vdd 0  bias",
+             "Xterm  vcm vcm ctlep ctlen vcm 0 0  rx_term",
+             f"Vdd    vdd   0  dc {{vdd}} PWL(0 0 {STARTUP_RAMP:g} {{vdd}})",
+             f"Iref   vdd   iref  dc {IREF:g} PWL(0 0 {STARTUP_RAMP:g} {IREF:g})"]
+    # uic starts the transient from every node at 0 V, as a supply ramp does.
+    body = [".control", "op", "let op_ngm = @n.xbias.nngm[ids]", "print op_ngm",
+            "save @n.xbias.nngm[ids]",
+            f"tran {STARTUP_STOP / 2000:g} {STARTUP_STOP:g} uic",
+            "let ramp_ngm = @n.xbias.nngm[ids]",
+            f"meas tran settled_ngm avg ramp_ngm from={0.9 * STARTUP_STOP:g} to={0.99 * STARTUP_STOP:g}",
+            "print settled_ngm", ".endc", ".end"]
+    return ("ctle startup: bias and termination from a supply ramp\n" + spice.header_text()
+            + spice.cells_text(["bias", "rx_term"]) + "\n"
+            + "\n".join(lines + body) + "\n")
+
+
 def settle_deck():
     """Low-pass path with the pads at rest while lfg steps between two codes."""
     vdd = spice.current_corner()["vdd"]
@@ -521,6 +634,31 @@ def measure_op():
     return figures
 
 
+def measure_headroom():
+    instances = front_end_lines(CTLE_IN, CTLE_IN)
+    devices = summing_devices(instances, spice.cells_text(FRONT_END + ADC_CELLS))
+    log = run_deck("ctle_headroom", headroom_deck(devices))
+    values = spice.measures(log)
+    columns = [spice.require(values, [f"hd{index}_{kind}" for index in range(len(devices))],
+                             "ctle_headroom") for kind in ("vds", "sat", "ids")]
+    return headroom_rows([device for device, *_ in devices], *columns,
+                         [nfin for *_, nfin in devices])
+
+
+def measure_startup():
+    log = run_deck("ctle_startup", startup_deck())
+    op_current, settled = spice.require(spice.measures(log), ["op_ngm", "settled_ngm"],
+                                        "ctle_startup")
+    if not op_current > 0:
+        raise spice.SimulationError("ctle_startup: no current in the ngm diode at the operating point")
+    error = abs(settled - op_current) / op_current * 100
+    if error > STARTUP_LIMIT:
+        raise spice.SimulationError(f"ctle_startup: the bias settled at {settled * 1e6:.2f} uA "
+                                    f"after the supply ramp, against {op_current * 1e6:.2f} uA")
+    return {"startup_ngm_ua": settled * 1e6, "startup_op_ua": op_current * 1e6,
+            "startup_error_pct": error}
+
+
 def measure_settle():
     run_deck("ctle_settle", settle_deck())
     path = spice.work_dir("ctle_settle") / "settle.txt"
@@ -599,6 +737,13 @@ def main(argv=None):
         figures.update(measure_zero())
         figures.update(measure_op())
         figures.update(measure_settle())
+        figures.update(measure_startup())
+        rows, worst = measure_headroom()
+        figures["sum_margin_mv"] = worst * 1e3
+        print(f"# summing node at pkg {TOP_CODES[0]} lfg {TOP_CODES[1]}: device, vds, vdsat, "
+              "margin (V), on")
+        for name, vds, vdsat, margin, on in rows:
+            print(f"# {name:14s} {vds:7.3f} {vdsat:7.3f} {margin:7.3f}  {'on' if on else 'off'}")
         print("# lf gain by code (V/V): " + " ".join(f"{gain:.3f}" for gain in lf_gains))
         print("# pk gain 1 MHz by code: " + " ".join(f"{gain:.3f}" for gain in pk_low))
         print("# pk gain 4 GHz by code: " + " ".join(f"{gain:.3f}" for gain in pk_high))

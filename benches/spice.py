@@ -94,9 +94,13 @@ def current_corner(default="tt"):
     return corner
 
 
-def header_text(corner=None):
-    """Models, temperature and corner parameters, as signoff writes them."""
-    if os.environ.get("SIGNOFF_HEADER"):
+def header_text(corner=None, own=False):
+    """Models, temperature and corner parameters, as signoff writes them.
+
+    own builds the header from corner even where signoff supplies one, for a
+    bench that sets its own conditions.
+    """
+    if os.environ.get("SIGNOFF_HEADER") and not own:
         return Path(os.environ["SIGNOFF_HEADER"]).read_text()
     corner = corner or current_corner()
     lines = [

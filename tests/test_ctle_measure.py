@@ -378,3 +378,75 @@ def test_afe_instance_matches_parent_ports():
     parent = subcircuits((ROOT / "analog" / "rx_afe.sp").read_text())["rx_afe"][0]
     line = next(line for line in ctle.afe_lines().splitlines() if line.startswith("Xafe"))
     assert len(line.split()) - 2 == len(parent)
+
+
+# ------------------------------------------------------------------------------
+# Summing-node headroom and start-up
+# ------------------------------------------------------------------------------
+
+def test_headroom_known_margins_and_worst_in_either_order():
+    names = ["a", "b"]
+    for vds, vdsat in (([0.30, 0.25], [0.10, 0.15]), ([0.25, 0.30], [0.15, 0.10])):
+        rows, worst = ctle.headroom_rows(names, vds, vdsat, [50e-6, 50e-6], [10, 10])
+        assert worst == pytest.approx(0.05)
+        assert sorted(round(row[3], 6) for row in rows) == [0.05, 0.15]
+
+
+def test_headroom_leaves_off_devices_out_of_the_worst():
+    rows, worst = ctle.headroom_rows(["on", "off"], [0.30, 0.0], [0.10, 0.07],
+                                     [40e-6, 1e-9], [8, 8])
+    assert worst == pytest.approx(0.15)
+    assert [row[4] for row in rows] == [True, False]
+
+
+def test_headroom_sign_catches_a_device_in_triode():
+    _, worst = ctle.headroom_rows(["a"], [0.10], [0.12], [20e-6], [4])
+    assert worst == pytest.approx(-0.07)
+
+
+@pytest.mark.parametrize("vds, vdsat, ids, nfins", [
+    ([0.3], [0.1], [1e-5, 1e-5], [4]), ([], [], [], []), ([np.nan], [0.1], [1e-5], [4]),
+    ([0.3], [0.1], [1e-12], [4]), ([0.3], [0.1], [1e-5], [0])])
+def test_headroom_rejects_bad_input(vds, vdsat, ids, nfins):
+    with pytest.raises(ValueError):
+        ctle.headroom_rows(["a"] * len(vds), vds, vdsat, ids, nfins)
+
+
+CELL_TEXT = """
+.subckt pair inp inn sump sumn bias vss
+Nap  sumn inp s vss nmos_lvt l=20n nfin=4
+Nan  sump inn s vss nmos_lvt l=20n nfin=4
+Nt   s    bias vss vss nmos_lvt l=20n nfin=2
+.ends pair
+.subckt load sump sumn vdd
+Rp   vdd sump 100
+.ends load
+"""
+
+
+def test_summing_devices_maps_ports_and_keeps_inner_nodes():
+    instances = "Xa  inp inn sump sumn nb 0  pair\nXl  sump sumn vdd  load\nXb  i1 i2 n1 n2 nb 0  pair\n"
+    found = ctle.summing_devices(instances, CELL_TEXT)
+    assert found == [("xa.nap", "sumn", "xa.s", 4), ("xa.nan", "sump", "xa.s", 4)]
+
+
+def test_summing_devices_fails_without_any():
+    with pytest.raises(ValueError):
+        ctle.summing_devices("Xb  i1 i2 n1 n2 nb 0  pair\n", CELL_TEXT)
+    with pytest.raises(ValueError):
+        ctle.summing_devices("Xa  inp inn sump sumn 0  pair\n", CELL_TEXT)
+
+
+def test_summing_devices_of_the_front_end_cover_both_paths():
+    found = ctle.summing_devices(ctle.front_end_lines(ctle.CTLE_IN, ctle.CTLE_IN),
+                                 "\n".join((ROOT / "analog" / f"{cell}.sp").read_text()
+                                           for cell in ctle.FRONT_END))
+    names = [device for device, *_ in found]
+    assert "xpk.nb0p" in names and "xvga.nv8n" in names
+    assert all(drain in ctle.SUMMING or source in ctle.SUMMING for _, drain, source, _ in found)
+
+
+def test_startup_deck_ramps_from_zero_and_starts_uic():
+    deck = ctle.startup_deck()
+    assert "PWL(0 0 " in deck and " uic" in deck
+    assert "save @n.xbias.nngm[ids]" in deck

@@ -43,7 +43,7 @@ Rbn    gn    vcm   {1meg*rfac}
 * One unit: a 4-fin pair and 4-fin tails at 5 uA a fin, Rd 10 k between the
 * sources (gm Rd / 2 near 1.4, linear for the 0.1 V of the gates' largest
 * swing). A group that is off sends its tails' current into the summing node
-* through a dump pair of the pair's size with its gates at vcm. A group of m units has m times the fins
+* through a dump pair, one fin a unit with its gates at vdd. A group of m units has m times the fins
 * and Rd / m.
 
 * always on, half a unit
@@ -61,9 +61,9 @@ Nt1p   s1p   tg1   vss   vss  nmos_lvt  l=20n nfin=4   asej=3672a   adej=3672a  
 Nt1n   s1n   tg1   vss   vss  nmos_lvt  l=20n nfin=4   asej=3672a   adej=3672a   psej=272n   pdej=272n   $ as the other tail
 Ntw1   tg1   lfg0  ngm   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ passes ngm, gate charge only
 Ntz1   tg1   lfgb0 vss   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ holds the tails off
-Nd1p   sump  vcm   d1p   vss  nmos_lvt l=20n nfin=4   asej=3672a   adej=3672a   psej=272n   pdej=272n   $ dump, as the pair
+Nd1p   sump  vdd   d1p   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ dump, 20 uA a fin, no gm needed
 Nu1p   d1p   dg1   vss   vss  nmos_lvt l=20n nfin=4   asej=3672a   adej=3672a   psej=272n   pdej=272n   $ dump tail, as the tail
-Nd1n   sumn  vcm   d1n   vss  nmos_lvt l=20n nfin=4   asej=3672a   adej=3672a   psej=272n   pdej=272n   $ dump, as the pair
+Nd1n   sumn  vdd   d1n   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ dump, 20 uA a fin, no gm needed
 Nu1n   d1n   dg1   vss   vss  nmos_lvt l=20n nfin=4   asej=3672a   adej=3672a   psej=272n   pdej=272n   $ dump tail, as the tail
 Ndw1   dg1   lfgb0 ngm   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ passes ngm, gate charge only
 Ndz1   dg1   lfg0  vss   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ holds the dump off
@@ -76,9 +76,9 @@ Nt2p   s2p   tg2   vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a   adej=7344a  
 Nt2n   s2n   tg2   vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a   adej=7344a   psej=544n   pdej=544n   $ as the other tail
 Ntw2   tg2   lfg1  ngm   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ passes ngm, gate charge only
 Ntz2   tg2   lfgb1 vss   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ holds the tails off
-Nd2p   sump  vcm   d2p   vss  nmos_lvt l=20n nfin=8   asej=7344a   adej=7344a   psej=544n   pdej=544n   $ dump, as the pair
+Nd2p   sump  vdd   d2p   vss  nmos_lvt  l=20n nfin=2   asej=1836a   adej=1836a   psej=136n   pdej=136n   $ dump, 20 uA a fin, no gm needed
 Nu2p   d2p   dg2   vss   vss  nmos_lvt l=20n nfin=8   asej=7344a   adej=7344a   psej=544n   pdej=544n   $ dump tail, as the tail
-Nd2n   sumn  vcm   d2n   vss  nmos_lvt l=20n nfin=8   asej=7344a   adej=7344a   psej=544n   pdej=544n   $ dump, as the pair
+Nd2n   sumn  vdd   d2n   vss  nmos_lvt  l=20n nfin=2   asej=1836a   adej=1836a   psej=136n   pdej=136n   $ dump, 20 uA a fin, no gm needed
 Nu2n   d2n   dg2   vss   vss  nmos_lvt l=20n nfin=8   asej=7344a   adej=7344a   psej=544n   pdej=544n   $ dump tail, as the tail
 Ndw2   dg2   lfgb1 ngm   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ passes ngm, gate charge only
 Ndz2   dg2   lfg1  vss   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ holds the dump off
@@ -91,9 +91,9 @@ Nt4p   s4p   tg4   vss   vss  nmos_lvt  l=20n nfin=16  asej=14688a  adej=14688a 
 Nt4n   s4n   tg4   vss   vss  nmos_lvt  l=20n nfin=16  asej=14688a  adej=14688a  psej=1088n  pdej=1088n  $ as the other tail
 Ntw4   tg4   lfg2  ngm   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ passes ngm, gate charge only
 Ntz4   tg4   lfgb2 vss   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ holds the tails off
-Nd4p   sump  vcm   d4p   vss  nmos_lvt l=20n nfin=16  asej=14688a  adej=14688a  psej=1088n  pdej=1088n  $ dump, as the pair
+Nd4p   sump  vdd   d4p   vss  nmos_lvt  l=20n nfin=4   asej=3672a   adej=3672a   psej=272n   pdej=272n   $ dump, 20 uA a fin, no gm needed
 Nu4p   d4p   dg4   vss   vss  nmos_lvt l=20n nfin=16  asej=14688a  adej=14688a  psej=1088n  pdej=1088n  $ dump tail, as the tail
-Nd4n   sumn  vcm   d4n   vss  nmos_lvt l=20n nfin=16  asej=14688a  adej=14688a  psej=1088n  pdej=1088n  $ dump, as the pair
+Nd4n   sumn  vdd   d4n   vss  nmos_lvt  l=20n nfin=4   asej=3672a   adej=3672a   psej=272n   pdej=272n   $ dump, 20 uA a fin, no gm needed
 Nu4n   d4n   dg4   vss   vss  nmos_lvt l=20n nfin=16  asej=14688a  adej=14688a  psej=1088n  pdej=1088n  $ dump tail, as the tail
 Ndw4   dg4   lfgb2 ngm   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ passes ngm, gate charge only
 Ndz4   dg4   lfg2  vss   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ holds the dump off
@@ -106,9 +106,9 @@ Nt8p   s8p   tg8   vss   vss  nmos_lvt  l=20n nfin=32  asej=29376a  adej=29376a 
 Nt8n   s8n   tg8   vss   vss  nmos_lvt  l=20n nfin=32  asej=29376a  adej=29376a  psej=2176n  pdej=2176n  $ as the other tail
 Ntw8   tg8   lfg3  ngm   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ passes ngm, gate charge only
 Ntz8   tg8   lfgb3 vss   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ holds the tails off
-Nd8p   sump  vcm   d8p   vss  nmos_lvt l=20n nfin=32  asej=29376a  adej=29376a  psej=2176n  pdej=2176n  $ dump, as the pair
+Nd8p   sump  vdd   d8p   vss  nmos_lvt  l=20n nfin=8   asej=7344a   adej=7344a   psej=544n   pdej=544n   $ dump, 20 uA a fin, no gm needed
 Nu8p   d8p   dg8   vss   vss  nmos_lvt l=20n nfin=32  asej=29376a  adej=29376a  psej=2176n  pdej=2176n  $ dump tail, as the tail
-Nd8n   sumn  vcm   d8n   vss  nmos_lvt l=20n nfin=32  asej=29376a  adej=29376a  psej=2176n  pdej=2176n  $ dump, as the pair
+Nd8n   sumn  vdd   d8n   vss  nmos_lvt  l=20n nfin=8   asej=7344a   adej=7344a   psej=544n   pdej=544n   $ dump, 20 uA a fin, no gm needed
 Nu8n   d8n   dg8   vss   vss  nmos_lvt l=20n nfin=32  asej=29376a  adej=29376a  psej=2176n  pdej=2176n  $ dump tail, as the tail
 Ndw8   dg8   lfgb3 ngm   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ passes ngm, gate charge only
 Ndz8   dg8   lfg3  vss   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ holds the dump off

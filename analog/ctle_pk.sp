@@ -7,14 +7,12 @@
 * put. Above the shelf the degeneration is Rs || Rz, a resistor, so the gain
 * at 4 GHz is a ratio of resistors and follows the summer's load over rfac.
 * A slice that is off sends its tail current through a dump pair, so the
-* summing node's common mode does not move with code. The dumps' gates stand
-* at vcm, so they and their tails sit at the pairs' and tails' voltages and
-* carry their current; with their gates at vdd they ran in triode.
+* summing node's common mode does not move with code.
 * Each fin adds 918 nm2 (918a) of junction area and 68 nm (68n) of perimeter
 * to either side, the 27 nm fin pitch by the 34 nm between 20 nm gates at
 * 54 nm pitch (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4).
 
-.subckt ctle_pk inp inn sump sumn pkg2 pkg1 pkg0 ngm vcm vdd vss
+.subckt ctle_pk inp inn sump sumn pkg2 pkg1 pkg0 ngm vdd vss
 
 * ------------------------------------------------------------------------------
 * Code inverters
@@ -59,10 +57,10 @@ Nt1p   s1p   tg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a ps
 Nt1n   s1n   tg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ 1 x 18 fins, 90 uA a slice
 Ntw1   tg1   pkg0  ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ntz1   tg1   pkgb0 vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the tails off
-Nd1p   sump  vcm   d1p   vss  nmos_lvt l=20n nfin=18  asej=16524a  adej=16524a  psej=1224n  pdej=1224n  $ dump, as the pair: its source stands at vsr
-Nu1p   d1p   dg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a  adej=16524a  psej=1224n  pdej=1224n  $ dump tail, as the tail
-Nd1n   sumn  vcm   d1n   vss  nmos_lvt l=20n nfin=18  asej=16524a  adej=16524a  psej=1224n  pdej=1224n  $ dump, as the pair: its source stands at vsr
-Nu1n   d1n   dg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a  adej=16524a  psej=1224n  pdej=1224n  $ dump tail, as the tail
+Nd1p   sump  vdd   d1p   vss  nmos_lvt l=20n nfin=4   asej=3672a  adej=3672a  psej=272n  pdej=272n    $ dump, 4 fins a slice, no gm needed
+Nd1n   sumn  vdd   d1n   vss  nmos_lvt l=20n nfin=4   asej=3672a  adej=3672a  psej=272n  pdej=272n    $ dump, 4 fins a slice, no gm needed
+Nu1p   d1p   dg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ dump tail, as the tail
+Nu1n   d1n   dg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ dump tail, as the tail
 Ndw1   dg1   pkgb0 ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ndz1   dg1   pkg0  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the dump off
 
@@ -79,10 +77,10 @@ Nt2p   s2p   tg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a ps
 Nt2n   s2n   tg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ 2 x 18 fins, 90 uA a slice
 Ntw2   tg2   pkg1  ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ntz2   tg2   pkgb1 vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the tails off
-Nd2p   sump  vcm   d2p   vss  nmos_lvt l=20n nfin=36  asej=33048a  adej=33048a  psej=2448n  pdej=2448n  $ dump, as the pair: its source stands at vsr
-Nu2p   d2p   dg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a  adej=33048a  psej=2448n  pdej=2448n  $ dump tail, as the tail
-Nd2n   sumn  vcm   d2n   vss  nmos_lvt l=20n nfin=36  asej=33048a  adej=33048a  psej=2448n  pdej=2448n  $ dump, as the pair: its source stands at vsr
-Nu2n   d2n   dg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a  adej=33048a  psej=2448n  pdej=2448n  $ dump tail, as the tail
+Nd2p   sump  vdd   d2p   vss  nmos_lvt l=20n nfin=8   asej=7344a  adej=7344a  psej=544n  pdej=544n    $ dump, 4 fins a slice, no gm needed
+Nd2n   sumn  vdd   d2n   vss  nmos_lvt l=20n nfin=8   asej=7344a  adej=7344a  psej=544n  pdej=544n    $ dump, 4 fins a slice, no gm needed
+Nu2p   d2p   dg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ dump tail, as the tail
+Nu2n   d2n   dg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ dump tail, as the tail
 Ndw2   dg2   pkgb1 ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ndz2   dg2   pkg1  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the dump off
 
@@ -99,10 +97,10 @@ Nt4p   s4p   tg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a ps
 Nt4n   s4n   tg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 18 fins, 90 uA a slice
 Ntw4   tg4   pkg2  ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ntz4   tg4   pkgb2 vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the tails off
-Nd4p   sump  vcm   d4p   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n  pdej=4896n  $ dump, as the pair: its source stands at vsr
-Nu4p   d4p   dg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n  pdej=4896n  $ dump tail, as the tail
-Nd4n   sumn  vcm   d4n   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n  pdej=4896n  $ dump, as the pair: its source stands at vsr
-Nu4n   d4n   dg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n  pdej=4896n  $ dump tail, as the tail
+Nd4p   sump  vdd   d4p   vss  nmos_lvt l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n   $ dump, 4 fins a slice, no gm needed
+Nd4n   sumn  vdd   d4n   vss  nmos_lvt l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n   $ dump, 4 fins a slice, no gm needed
+Nu4p   d4p   dg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ dump tail, as the tail
+Nu4n   d4n   dg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ dump tail, as the tail
 Ndw4   dg4   pkgb2 ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ndz4   dg4   pkg2  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the dump off
 
@@ -117,8 +115,7 @@ Cwsumn   sumn   vss  {cwire}
 Cwpkg2   pkg2   vss  {cwire}
 Cwpkg1   pkg1   vss  {cwire}
 Cwpkg0   pkg0   vss  {cwire}
-Cwngm    ngm    vss  {cwire}
-Cwvcm    vcm    vss  {cwire}
+Cwngm    ngm   vss  {cwire}
 Cwvdd    vdd    vss  {cwire}
 Cwpkgb0  pkgb0  vss  {cwire}
 Cwpkgb1  pkgb1  vss  {cwire}

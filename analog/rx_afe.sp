@@ -14,7 +14,7 @@ Xpadn  padn  vss  rx_pad
 Xterm  padp  padn ctlep ctlen vcm zero_en vss  rx_term
 
 * peaking path
-Xpk    ctlep ctlen sump sumn pkg2 pkg1 pkg0 ngm vcm vdd vss  ctle_pk
+Xpk    ctlep ctlen sump sumn pkg2 pkg1 pkg0 ngm vdd vss  ctle_pk
 
 * low-pass path
 Xlpf   ctlep ctlen lpp lpn fc1 fc0 ngm vdd vss  ctle_lpf

@@ -416,7 +416,7 @@ def write_table(results, limits, path=TABLE_FILE, crossings=CROSSINGS, benches=B
 
 GAIN_DEVICES  = ("ss", 0.665, 105)
 GAIN_SPREAD   = [("r10", 1.0, 1.0), ("rlow", 0.8, 0.9), ("rhigh", 1.2, 1.1)]
-GAIN_CODES    = (4, 3, 8, 32)      # pk_gain, lf_corner, lf_gain, offset
+GAIN_CODES    = (7, 3, 15, 32)     # pk_gain, lf_corner, lf_gain, offset: the top codes
 HF_FREQ       = 4e9
 PLATEAU_BAND  = (1e6, 100e6)       # below the peaking shelf, above the ac couplings
 GAIN_SWEEP    = (100e3, 10e9)

@@ -363,7 +363,7 @@ def front_end_lines(pk_in, lf_in):
         "Xpadp  padp  vss_pad  rx_pad",
         "Xpadn  padn  vss_pad  rx_pad",
         "Xterm  padp  padn  ctlep  ctlen  vcm  zero_en  vss_term  rx_term",
-        f"Xpk    {pkp} {pkn} sump sumn pkg2 pkg1 pkg0 ngm vcm vdd vss_pk  ctle_pk",
+        f"Xpk    {pkp} {pkn} sump sumn pkg2 pkg1 pkg0 ngm vdd vss_pk  ctle_pk",
         f"Xlpf   {lfp} {lfn} lpp lpn fc1 fc0 ngm vdd vss_lpf  ctle_lpf",
         "Xvga   lpp lpn sump sumn lfg3 lfg2 lfg1 lfg0 ngm vcm vdd vss_vga  ctle_lfvga",
         "Xsum   sump sumn outp outn os5 os4 os3 os2 os1 os0 nb vdd vss_sum  ctle_sum",

@@ -5,6 +5,7 @@
 import json
 import sys
 
+import numpy as np
 import pytest
 
 from benches import crossed, spice, wireload
@@ -322,3 +323,89 @@ def test_a_miss_at_the_locked_corner_is_marked_too(tmp_path):
     path = tmp_path / "table.md"
     crossed.write_table(results, limits, path, [crossing], [bench], reference)
     assert "| noise_gain | <= 1.5 | noise gain | 1.25 | 2.5 miss |" in path.read_text()
+
+
+# ------------------------------------------------------------------------------
+# Front-end gain over the resistor spread (sign-off bench crossed)
+# ------------------------------------------------------------------------------
+
+def two_pole(freq, low, high, corner):
+    """A response that sits at low below the corner and rises to high above it."""
+    return low + (high - low) / (1 + (corner / freq) ** 2)
+
+
+def test_gain_in_lsb_known_answer():
+    freq = np.logspace(5, 10, 201)
+    gain = two_pole(freq, 4.0, 1.0, 1e9) * (freq < 3e8) + two_pole(freq, 0.5, 2.0, 1e9) * (freq >= 3e8)
+    high, plateau = crossed.gain_in_lsb(freq, gain, 0.040)
+    assert high == pytest.approx(two_pole(4e9, 0.5, 2.0, 1e9) / 0.040, rel=1e-3)
+    assert plateau == pytest.approx(gain[(freq >= 1e6) & (freq <= 100e6)].max() / 0.040)
+
+
+def test_gain_in_lsb_halves_with_twice_the_lsb():
+    freq = np.logspace(5, 10, 101)
+    gain = np.linspace(1.0, 3.0, 101)
+    one = crossed.gain_in_lsb(freq, gain, 0.02)
+    two = crossed.gain_in_lsb(freq, gain, 0.04)
+    assert one[0] == pytest.approx(2 * two[0]) and one[1] == pytest.approx(2 * two[1])
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "falling", "lsb", "band"])
+def test_gain_in_lsb_rejects_bad_input(damage):
+    freq = np.logspace(5, 10, 101)
+    gain = np.ones(101)
+    lsb = 0.04
+    if damage == "short":
+        freq, gain = freq[:2], gain[:2]
+    elif damage == "nan":
+        gain[5] = np.nan
+    elif damage == "falling":
+        freq = freq[::-1]
+    elif damage == "lsb":
+        lsb = 0.0
+    else:
+        freq = np.logspace(7, 10, 101)
+    with pytest.raises(ValueError):
+        crossed.gain_in_lsb(freq, gain, lsb)
+
+
+def test_spread_ratios_over_the_middle_in_either_order():
+    gains = {"r10": (20.0, 1000.0), "rlow": (18.0, 900.0), "rhigh": (22.0, 1150.0)}
+    ratios = crossed.spread_ratios(gains)
+    assert ratios["rlow"] == pytest.approx((0.9, 0.9))
+    assert ratios["rhigh"] == pytest.approx((1.1, 1.15))
+    swapped = crossed.spread_ratios({"rhigh": gains["rhigh"], "r10": gains["r10"],
+                                     "rlow": gains["rlow"]})
+    assert swapped == ratios
+
+
+@pytest.mark.parametrize("gains", [{"rlow": (1.0, 1.0)}, {"r10": (1.0, 1.0)},
+                                   {"r10": (0.0, 1.0), "rlow": (1.0, 1.0)}])
+def test_spread_ratios_rejects_bad_input(gains):
+    with pytest.raises(ValueError):
+        crossed.spread_ratios(gains)
+
+
+def test_spread_corner_sets_the_slow_hot_devices_and_the_passives():
+    corner = crossed.spread_corner(0.8, 0.9)
+    assert (corner["process"], corner["vdd"], corner["temp"]) == ("ss", 0.665, 105)
+    assert corner["params"]["rfac"] == 0.8 and corner["params"]["cfac"] == 0.9
+    header = spice.header_text(corner, own=True)
+    assert "7nm_SS.pm" in header and ".param rfac=0.8" in header
+
+
+def test_spread_header_ignores_signoff_header(clean_environment, tmp_path):
+    given = tmp_path / "header.sp"
+    given.write_text("* tt\n.param rfac=1.0\n")
+    clean_environment.setenv("SIGNOFF_HEADER", str(given))
+    header = spice.header_text(crossed.spread_corner(1.2, 1.1), own=True)
+    assert ".param rfac=1.2" in header and ".param cfac=1.1" in header
+    assert spice.header_text() == given.read_text()
+
+
+def test_gain_deck_reads_taps_summing_node_and_sweeps():
+    devices = [("xpk.nb0p", "sumn", "xpk.s0p", 72)]
+    deck = crossed.gain_deck(crossed.spread_corner(1.0, 1.0), devices)
+    assert "let lsb = ((v(refp6)-v(refn6))-(v(refp0)-v(refn0)))/6" in deck
+    assert "let hd0_sat = @n.xpk.nb0p[vdssat]" in deck
+    assert "wrdata gain.txt" in deck and "7nm_SS.pm" in deck

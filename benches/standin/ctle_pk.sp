@@ -5,7 +5,7 @@
 * 7.77 mS x 10^((pkg - 4) x 1.5 dB / 20) into the summer, so the path's gain
 * with the stand-in summer (2 x 500 ohm) is 0.74 at dc for pkg = 4.
 
-.subckt ctle_pk inp inn sump sumn pkg2 pkg1 pkg0 ngm vcm vdd vss
+.subckt ctle_pk inp inn sump sumn pkg2 pkg1 pkg0 ngm vdd vss
 Ein   a    vss  inp  inn  1
 R1    a    b    10k
 C1    a    b    5.58f

@@ -478,6 +478,7 @@ def afe_op_deck():
             "let vcm_v = v(xafe.vcm)",
             "let out_offset_mv = (v(outp)-v(outn))*1e3",
             "print afe_supply_ma out_cm_v ladder_mid_v vcm_v out_offset_mv",
+            "set wr_singlescale", "set wr_vecnames", "wrdata afe_op.txt all",
             f"ac lin 1 {PAD_FREQ:g} {PAD_FREQ:g}",
             "let pad_current_re = real(-i(Vsp))", "let pad_current_im = imag(-i(Vsp))",
             "let pad_voltage_re = real(v(padp)-v(padn))",
@@ -567,6 +568,29 @@ def tran_deck(title, bits, scale, pk_in, lf_in, codes, stop, options=""):
             + transmitter_lines(bits, scale, "padp", "padn")
             + adc_load_lines() + code_lines(*codes)
             + "\n".join(body) + "\n")
+
+
+def afe_nodesets(folder):
+    """.nodeset lines for rx_afe's inner nodes from an operating point's wrdata file.
+
+    At ss_cold the zero decks' transient operating point failed after gmin and
+    source stepping, so they start from the whole front end's own one.
+    """
+    path = Path(folder) / "afe_op.txt"
+    if not path.exists():
+        raise spice.SimulationError(f"{path} missing")
+    lines = path.read_text().split("\n")
+    names, values = lines[0].split(), lines[1].split() if len(lines) > 1 else []
+    if not names or len(names) != len(values):
+        raise spice.SimulationError(f"{path} garbled")
+    try:
+        found = [f".nodeset v({name})={float(value):.9g}" for name, value in zip(names, values)
+                 if name.startswith("xafe.") and "#" not in name]
+    except ValueError:
+        raise spice.SimulationError(f"{path}: a value is not a number") from None
+    if not found:
+        raise spice.SimulationError(f"{path}: no node of rx_afe")
+    return "\n".join(found) + "\n"
 
 
 def read_record(folder):
@@ -706,6 +730,7 @@ def quiet_end(bits):
 
 
 def measure_zero():
+    nodesets = afe_nodesets(spice.work_dir("ctle_afe_op"))
     bits = list(prbs7(PRBS_BITS))
     stop = 100e-12 + CHANNEL_LAG + PRBS_BITS * UI
     arrival = quiet_end(bits)
@@ -715,7 +740,7 @@ def measure_zero():
         time, out, _, _ = run_tran(f"ctle_zero{zero}",
                                    tran_deck(f"ctle zero: whole front end, zero_en {zero}",
                                              bits, 1.0, CTLE_IN, CTLE_IN, codes, stop,
-                                             ZERO_OPTION))
+                                             ZERO_OPTION + nodesets))
         figures[name] = largest_move(time, out, QUIET_FROM, arrival) * 1e3
     return figures
 
@@ -734,8 +759,8 @@ def main(argv=None):
         figures.update(lf)
         figures.update(pk)
         figures.update(measure_compression())
-        figures.update(measure_zero())
         figures.update(measure_op())
+        figures.update(measure_zero())
         figures.update(measure_settle())
         figures.update(measure_startup())
         rows, worst = measure_headroom()

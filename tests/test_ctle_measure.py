@@ -450,3 +450,18 @@ def test_startup_deck_ramps_from_zero_and_starts_uic():
     deck = ctle.startup_deck()
     assert "PWL(0 0 " in deck and " uic" in deck
     assert "save @n.xbias.nngm[ids]" in deck
+
+
+def test_afe_nodesets_keep_the_front_end_nodes(tmp_path):
+    (tmp_path / "afe_op.txt").write_text("xafe.vcm outp n.xafe.xpk.nb0p#dbody xafe.sump\n"
+                                         "0.5 0.47 0.1 0.41\n")
+    lines = ctle.afe_nodesets(tmp_path).splitlines()
+    assert lines == [".nodeset v(xafe.vcm)=0.5", ".nodeset v(xafe.sump)=0.41"]
+
+
+@pytest.mark.parametrize("text", [None, "xafe.vcm outp\n0.5\n", "outp\n0.5\n", "xafe.a\nx\n"])
+def test_afe_nodesets_fail_on_missing_or_garbled_file(tmp_path, text):
+    if text is not None:
+        (tmp_path / "afe_op.txt").write_text(text)
+    with pytest.raises(Exception):
+        ctle.afe_nodesets(tmp_path)

@@ -32,16 +32,16 @@ Nivn3  lfgb3 lfg3  vss   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a   
 * Shared gates
 * ------------------------------------------------------------------------------
 
-Ccp    lpp   gp    {400f*cfac}                                  $ 0.4 MHz with Rbp
-Ccn    lpn   gn    {400f*cfac}
+Ccp    lpp   gp    {1.6p*cfac}                                  $ 0.1 MHz with Rbp
+Ccn    lpn   gn    {1.6p*cfac}
 Rbp    gp    vcm   {1meg*rfac}
 Rbn    gn    vcm   {1meg*rfac}
 
 * ------------------------------------------------------------------------------
 * Units
 * ------------------------------------------------------------------------------
-* One unit: a 4-fin pair and 4-fin tails at 5 uA a fin, Rd 10 k between the
-* sources (gm Rd / 2 near 1.4, linear for the 0.1 V of the gates' largest
+* One unit: a 4-fin pair and 4-fin tails at 5 uA a fin, Rd 5 k between the
+* sources (gm Rd / 2 near 0.7, linear over the gates' 0.1 V of largest
 * swing). A group that is off sends its tails' current into the summing node
 * through a dump pair, one fin a unit with its gates at vdd. A group of m units has m times the fins
 * and Rd / m.
@@ -49,14 +49,14 @@ Rbn    gn    vcm   {1meg*rfac}
 * always on, half a unit
 Nv0p   sumn  gp    s0p   vss  nmos_lvt  l=20n nfin=2   asej=1836a   adej=1836a   psej=136n   pdej=136n   $ half a unit
 Nv0n   sump  gn    s0n   vss  nmos_lvt  l=20n nfin=2   asej=1836a   adej=1836a   psej=136n   pdej=136n   $ as Nv0p
-Rd0    s0p   s0n   {20000*rfac}
+Rd0    s0p   s0n   {10k*rfac}
 Nt0p   s0p   ngm   vss   vss  nmos_lvt  l=20n nfin=2   asej=1836a   adej=1836a   psej=136n   pdej=136n   $ tail, 5 uA a fin
 Nt0n   s0n   ngm   vss   vss  nmos_lvt  l=20n nfin=2   asej=1836a   adej=1836a   psej=136n   pdej=136n   $ as the other tail
 
 * lfg0, one unit
 Nv1p   sumn  gp    s1p   vss  nmos_lvt  l=20n nfin=4   asej=3672a   adej=3672a   psej=272n   pdej=272n   $ 1 unit
 Nv1n   sump  gn    s1n   vss  nmos_lvt  l=20n nfin=4   asej=3672a   adej=3672a   psej=272n   pdej=272n   $ as Nv1p
-Rd1    s1p   s1n   {10000*rfac}
+Rd1    s1p   s1n   {5k*rfac}
 Nt1p   s1p   tg1   vss   vss  nmos_lvt  l=20n nfin=4   asej=3672a   adej=3672a   psej=272n   pdej=272n   $ tail, 5 uA a fin
 Nt1n   s1n   tg1   vss   vss  nmos_lvt  l=20n nfin=4   asej=3672a   adej=3672a   psej=272n   pdej=272n   $ as the other tail
 Ntw1   tg1   lfg0  ngm   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ passes ngm, gate charge only
@@ -71,7 +71,7 @@ Ndz1   dg1   lfg0  vss   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a   
 * lfg1, two units
 Nv2p   sumn  gp    s2p   vss  nmos_lvt  l=20n nfin=8   asej=7344a   adej=7344a   psej=544n   pdej=544n   $ 2 units
 Nv2n   sump  gn    s2n   vss  nmos_lvt  l=20n nfin=8   asej=7344a   adej=7344a   psej=544n   pdej=544n   $ as Nv2p
-Rd2    s2p   s2n   {5000*rfac}
+Rd2    s2p   s2n   {2.5k*rfac}
 Nt2p   s2p   tg2   vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a   adej=7344a   psej=544n   pdej=544n   $ tail, 5 uA a fin
 Nt2n   s2n   tg2   vss   vss  nmos_lvt  l=20n nfin=8   asej=7344a   adej=7344a   psej=544n   pdej=544n   $ as the other tail
 Ntw2   tg2   lfg1  ngm   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ passes ngm, gate charge only
@@ -86,7 +86,7 @@ Ndz2   dg2   lfg1  vss   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a   
 * lfg2, four units
 Nv4p   sumn  gp    s4p   vss  nmos_lvt  l=20n nfin=16  asej=14688a  adej=14688a  psej=1088n  pdej=1088n  $ 4 units
 Nv4n   sump  gn    s4n   vss  nmos_lvt  l=20n nfin=16  asej=14688a  adej=14688a  psej=1088n  pdej=1088n  $ as Nv4p
-Rd4    s4p   s4n   {2500*rfac}
+Rd4    s4p   s4n   {1.25k*rfac}
 Nt4p   s4p   tg4   vss   vss  nmos_lvt  l=20n nfin=16  asej=14688a  adej=14688a  psej=1088n  pdej=1088n  $ tail, 5 uA a fin
 Nt4n   s4n   tg4   vss   vss  nmos_lvt  l=20n nfin=16  asej=14688a  adej=14688a  psej=1088n  pdej=1088n  $ as the other tail
 Ntw4   tg4   lfg2  ngm   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ passes ngm, gate charge only
@@ -101,7 +101,7 @@ Ndz4   dg4   lfg2  vss   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a   
 * lfg3, eight units
 Nv8p   sumn  gp    s8p   vss  nmos_lvt  l=20n nfin=32  asej=29376a  adej=29376a  psej=2176n  pdej=2176n  $ 8 units
 Nv8n   sump  gn    s8n   vss  nmos_lvt  l=20n nfin=32  asej=29376a  adej=29376a  psej=2176n  pdej=2176n  $ as Nv8p
-Rd8    s8p   s8n   {1250*rfac}
+Rd8    s8p   s8n   {625*rfac}
 Nt8p   s8p   tg8   vss   vss  nmos_lvt  l=20n nfin=32  asej=29376a  adej=29376a  psej=2176n  pdej=2176n  $ tail, 5 uA a fin
 Nt8n   s8n   tg8   vss   vss  nmos_lvt  l=20n nfin=32  asej=29376a  adej=29376a  psej=2176n  pdej=2176n  $ as the other tail
 Ntw8   tg8   lfg3  ngm   vss  nmos_lvt  l=20n nfin=1   asej=918a    adej=918a    psej=68n    pdej=68n    $ passes ngm, gate charge only

@@ -28,39 +28,39 @@ Nivn2  pkgb2 pkg2  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   ps
 * ------------------------------------------------------------------------------
 * Base group, four slices
 * ------------------------------------------------------------------------------
-* One slice: 18-fin input devices and 18-fin tails at 5 uA a fin from ngm (gm
-* about 1.26 mS at tt), Rs 12 k (gm Rs / 2 near 7.5), and Rz 2.8 k in series
-* with Cs 30 fF (gm (Rs || Rz) / 2 near 1.4 above the shelf, which runs from
-* about 0.36 to 1.9 GHz). Rs 9.6 k with Rz 3.2 k left 5.7 dB of boost at
-* ss_hot. With 10 uA a fin the pair's gm saturated at ss_hot
+* One slice: 15-fin input devices and 15-fin tails at 5 uA a fin from ngm (gm
+* about 1.05 mS at tt), Rs 14.4 k (gm Rs / 2 near 7.5), and Rz 3.36 k in
+* series with Cs 21 fF (gm (Rs || Rz) / 2 near 1.4 above the shelf, which
+* runs from about 0.43 to 2.3 GHz). Rs 9.6 k with Rz 3.2 k left 5.7 dB of
+* boost at ss_hot, and a shelf from 0.36 GHz left cursor 3 at +4 mV at tt. With 10 uA a fin the pair's gm saturated at ss_hot
 * and could not follow the tail current. A group of m slices has m times the
 * fins and Cs, and Rs / m and Rz / m.
 
-Nb0p   sumn  inp   s0p   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n pdej=4896n    $ 4 slices
-Nb0n   sump  inn   s0n   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n pdej=4896n    $ as Nb0p
-Rs0    s0p   s0n   {3k*rfac}
-Cs0    s0p   z0    {120f*cfac}
-Rz0    z0    s0n   {700*rfac}
-Nt0p   s0p   ngm   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 90 uA
-Nt0n   s0n   ngm   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 18 fins, 90 uA a slice
+Nb0p   sumn  inp   s0p   vss  nmos_lvt l=20n nfin=60  asej=55080a adej=55080a psej=4080n pdej=4080n    $ 4 slices
+Nb0n   sump  inn   s0n   vss  nmos_lvt l=20n nfin=60  asej=55080a adej=55080a psej=4080n pdej=4080n    $ as Nb0p
+Rs0    s0p   s0n   {3.6k*rfac}
+Cs0    s0p   z0    {84f*cfac}
+Rz0    z0    s0n   {840*rfac}
+Nt0p   s0p   ngm   vss   vss  nmos_lvt l=20n nfin=60  asej=55080a adej=55080a psej=4080n pdej=4080n   $ 4 x 75 uA
+Nt0n   s0n   ngm   vss   vss  nmos_lvt l=20n nfin=60  asej=55080a adej=55080a psej=4080n pdej=4080n   $ 4 x 15 fins, 75 uA a slice
 
 * ------------------------------------------------------------------------------
 * Group 1, one slice on pkg0
 * ------------------------------------------------------------------------------
 
-Nb1p   sumn  inp   s1p   vss  nmos_lvt l=20n nfin=18  asej=16524a  adej=16524a  psej=1224n pdej=1224n     $ 1 slice
-Nb1n   sump  inn   s1n   vss  nmos_lvt l=20n nfin=18  asej=16524a  adej=16524a  psej=1224n pdej=1224n     $ as Nb1p
-Rs1    s1p   s1n   {12k*rfac}
-Cs1    s1p   z1    {30f*cfac}
-Rz1    z1    s1n   {2.8k*rfac}
-Nt1p   s1p   tg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ 1 x 18 fins, 90 uA a slice
-Nt1n   s1n   tg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ 1 x 18 fins, 90 uA a slice
+Nb1p   sumn  inp   s1p   vss  nmos_lvt l=20n nfin=15  asej=13770a adej=13770a psej=1020n pdej=1020n     $ 1 slice
+Nb1n   sump  inn   s1n   vss  nmos_lvt l=20n nfin=15  asej=13770a adej=13770a psej=1020n pdej=1020n     $ as Nb1p
+Rs1    s1p   s1n   {14.4k*rfac}
+Cs1    s1p   z1    {21f*cfac}
+Rz1    z1    s1n   {3.36k*rfac}
+Nt1p   s1p   tg1   vss   vss  nmos_lvt l=20n nfin=15  asej=13770a adej=13770a psej=1020n pdej=1020n   $ 1 x 15 fins, 75 uA a slice
+Nt1n   s1n   tg1   vss   vss  nmos_lvt l=20n nfin=15  asej=13770a adej=13770a psej=1020n pdej=1020n   $ 1 x 15 fins, 75 uA a slice
 Ntw1   tg1   pkg0  ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ntz1   tg1   pkgb0 vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the tails off
 Nd1p   sump  vdd   d1p   vss  nmos_lvt l=20n nfin=4   asej=3672a  adej=3672a  psej=272n  pdej=272n    $ dump, 4 fins a slice, no gm needed
 Nd1n   sumn  vdd   d1n   vss  nmos_lvt l=20n nfin=4   asej=3672a  adej=3672a  psej=272n  pdej=272n    $ dump, 4 fins a slice, no gm needed
-Nu1p   d1p   dg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ dump tail, as the tail
-Nu1n   d1n   dg1   vss   vss  nmos_lvt l=20n nfin=18  asej=16524a adej=16524a psej=1224n pdej=1224n   $ dump tail, as the tail
+Nu1p   d1p   dg1   vss   vss  nmos_lvt l=20n nfin=15  asej=13770a adej=13770a psej=1020n pdej=1020n   $ dump tail, as the tail
+Nu1n   d1n   dg1   vss   vss  nmos_lvt l=20n nfin=15  asej=13770a adej=13770a psej=1020n pdej=1020n   $ dump tail, as the tail
 Ndw1   dg1   pkgb0 ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ndz1   dg1   pkg0  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the dump off
 
@@ -68,19 +68,19 @@ Ndz1   dg1   pkg0  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   ps
 * Group 2, two slices on pkg1
 * ------------------------------------------------------------------------------
 
-Nb2p   sumn  inp   s2p   vss  nmos_lvt l=20n nfin=36  asej=33048a  adej=33048a  psej=2448n pdej=2448n    $ 2 slices
-Nb2n   sump  inn   s2n   vss  nmos_lvt l=20n nfin=36  asej=33048a  adej=33048a  psej=2448n pdej=2448n    $ as Nb2p
-Rs2    s2p   s2n   {6k*rfac}
-Cs2    s2p   z2    {60f*cfac}
-Rz2    z2    s2n   {1.4k*rfac}
-Nt2p   s2p   tg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ 2 x 18 fins, 90 uA a slice
-Nt2n   s2n   tg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ 2 x 18 fins, 90 uA a slice
+Nb2p   sumn  inp   s2p   vss  nmos_lvt l=20n nfin=30  asej=27540a adej=27540a psej=2040n pdej=2040n    $ 2 slices
+Nb2n   sump  inn   s2n   vss  nmos_lvt l=20n nfin=30  asej=27540a adej=27540a psej=2040n pdej=2040n    $ as Nb2p
+Rs2    s2p   s2n   {7.2k*rfac}
+Cs2    s2p   z2    {42f*cfac}
+Rz2    z2    s2n   {1.68k*rfac}
+Nt2p   s2p   tg2   vss   vss  nmos_lvt l=20n nfin=30  asej=27540a adej=27540a psej=2040n pdej=2040n   $ 2 x 15 fins, 75 uA a slice
+Nt2n   s2n   tg2   vss   vss  nmos_lvt l=20n nfin=30  asej=27540a adej=27540a psej=2040n pdej=2040n   $ 2 x 15 fins, 75 uA a slice
 Ntw2   tg2   pkg1  ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ntz2   tg2   pkgb1 vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the tails off
 Nd2p   sump  vdd   d2p   vss  nmos_lvt l=20n nfin=8   asej=7344a  adej=7344a  psej=544n  pdej=544n    $ dump, 4 fins a slice, no gm needed
 Nd2n   sumn  vdd   d2n   vss  nmos_lvt l=20n nfin=8   asej=7344a  adej=7344a  psej=544n  pdej=544n    $ dump, 4 fins a slice, no gm needed
-Nu2p   d2p   dg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ dump tail, as the tail
-Nu2n   d2n   dg2   vss   vss  nmos_lvt l=20n nfin=36  asej=33048a adej=33048a psej=2448n pdej=2448n   $ dump tail, as the tail
+Nu2p   d2p   dg2   vss   vss  nmos_lvt l=20n nfin=30  asej=27540a adej=27540a psej=2040n pdej=2040n   $ dump tail, as the tail
+Nu2n   d2n   dg2   vss   vss  nmos_lvt l=20n nfin=30  asej=27540a adej=27540a psej=2040n pdej=2040n   $ dump tail, as the tail
 Ndw2   dg2   pkgb1 ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ndz2   dg2   pkg1  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the dump off
 
@@ -88,19 +88,19 @@ Ndz2   dg2   pkg1  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   ps
 * Group 4, four slices on pkg2
 * ------------------------------------------------------------------------------
 
-Nb4p   sumn  inp   s4p   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n pdej=4896n    $ 4 slices
-Nb4n   sump  inn   s4n   vss  nmos_lvt l=20n nfin=72  asej=66096a  adej=66096a  psej=4896n pdej=4896n    $ as Nb4p
-Rs4    s4p   s4n   {3k*rfac}
-Cs4    s4p   z4    {120f*cfac}
-Rz4    z4    s4n   {700*rfac}
-Nt4p   s4p   tg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 18 fins, 90 uA a slice
-Nt4n   s4n   tg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ 4 x 18 fins, 90 uA a slice
+Nb4p   sumn  inp   s4p   vss  nmos_lvt l=20n nfin=60  asej=55080a adej=55080a psej=4080n pdej=4080n    $ 4 slices
+Nb4n   sump  inn   s4n   vss  nmos_lvt l=20n nfin=60  asej=55080a adej=55080a psej=4080n pdej=4080n    $ as Nb4p
+Rs4    s4p   s4n   {3.6k*rfac}
+Cs4    s4p   z4    {84f*cfac}
+Rz4    z4    s4n   {840*rfac}
+Nt4p   s4p   tg4   vss   vss  nmos_lvt l=20n nfin=60  asej=55080a adej=55080a psej=4080n pdej=4080n   $ 4 x 15 fins, 75 uA a slice
+Nt4n   s4n   tg4   vss   vss  nmos_lvt l=20n nfin=60  asej=55080a adej=55080a psej=4080n pdej=4080n   $ 4 x 15 fins, 75 uA a slice
 Ntw4   tg4   pkg2  ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ntz4   tg4   pkgb2 vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the tails off
 Nd4p   sump  vdd   d4p   vss  nmos_lvt l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n   $ dump, 4 fins a slice, no gm needed
 Nd4n   sumn  vdd   d4n   vss  nmos_lvt l=20n nfin=16  asej=14688a adej=14688a psej=1088n pdej=1088n   $ dump, 4 fins a slice, no gm needed
-Nu4p   d4p   dg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ dump tail, as the tail
-Nu4n   d4n   dg4   vss   vss  nmos_lvt l=20n nfin=72  asej=66096a adej=66096a psej=4896n pdej=4896n   $ dump tail, as the tail
+Nu4p   d4p   dg4   vss   vss  nmos_lvt l=20n nfin=60  asej=55080a adej=55080a psej=4080n pdej=4080n   $ dump tail, as the tail
+Nu4n   d4n   dg4   vss   vss  nmos_lvt l=20n nfin=60  asej=55080a adej=55080a psej=4080n pdej=4080n   $ dump tail, as the tail
 Ndw4   dg4   pkgb2 ngm   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ passes ngm, gate charge only
 Ndz4   dg4   pkg2  vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ holds the dump off
 

@@ -18,6 +18,12 @@ FIT_LIMIT   = 0.05
 TAU_LIMIT   = 240         # UI
 HORIZON     = LEAD
 
+# A tail whose window stays under TAIL_FLOOR rms may decay too slowly, or too
+# unevenly, for one exponential: the front end's ac couplings leave a few uV
+# that fade over thousands of UI. Such a tail is continued from its level at
+# the record's end at the slowest decay the window resolves.
+TAIL_FLOOR  = 10e-6       # V
+
 
 class RecordTooShort(ValueError):
     pass
@@ -59,8 +65,8 @@ class Pulse:
 
     def with_remainder(self, window=TAIL_WINDOW):
         """The same records with each one's fitted exponential past its end."""
-        rise_amplitude, rise_tau = fit_tail(self.time, self.rise, self.ui, window)
-        fall_amplitude, fall_tau = fit_tail(self.time, self.fall, self.ui, window)
+        rise_amplitude, rise_tau = fit_or_floor(self.time, self.rise, self.ui, window)
+        fall_amplitude, fall_tau = fit_or_floor(self.time, self.fall, self.ui, window)
         return Pulse(self.time, self.rise, self.fall, self.offset, self.ui,
                      (Exponential(rise_amplitude, 0.0, rise_tau),
                       Exponential(0.0, fall_amplitude, fall_tau)))
@@ -186,6 +192,19 @@ def fit_tail(time, response, ui, window=TAIL_WINDOW):
         raise TailRefused(f"one exponential fits the last {window} UI with a misfit of "
                           f"{error * 100:.1f} % against {FIT_LIMIT * 100:.0f} %")
     return float(amplitude), float(1 / rate)
+
+
+def fit_or_floor(time, response, ui, window=TAIL_WINDOW):
+    """fit_tail, or for a refused tail under TAIL_FLOOR rms, its end level at TAU_LIMIT."""
+    try:
+        return fit_tail(time, response, ui, window)
+    except TailRefused:
+        time = np.asarray(time, dtype=float)
+        response = np.asarray(response, dtype=float)
+        values = response[time >= time[-1] - window * ui]
+        if np.sqrt(np.mean(values ** 2)) > TAIL_FLOOR:
+            raise
+        return float(values[-1]), TAU_LIMIT * ui
 
 
 def remainder_sum(amplitude, tau, first_delay, ui):

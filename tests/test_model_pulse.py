@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from model.pulse import (HORIZON, AffinePulses, Pulse, RecordTooShort, TailRefused, check_record,
-                         fit_tail, sample_voltages)
+from model.pulse import (HORIZON, TAU_LIMIT, AffinePulses, Pulse, RecordTooShort, TailRefused,
+                         check_record, fit_or_floor, fit_tail, sample_voltages)
 
 UI = 125e-12
 
@@ -261,3 +261,25 @@ def test_rebased_library_is_exact_at_its_new_base():
 def test_anchors_on_one_axis_only_fail():
     with pytest.raises(ValueError):
         AffinePulses.from_anchors((1, 4), exact(1, 4), (6, 5), exact(6, 5), (1, 12), exact(1, 12))
+
+
+@pytest.mark.parametrize("level", [3e-6, -4e-6])
+def test_slow_tail_under_the_floor_continues_at_the_slowest_decay(level):
+    time = np.arange(0, 15e-9, 1e-12)
+    response = 0.1 * triangle(time, 500e-12, UI) + np.where(time > 2e-9, level, 0.0)
+    with pytest.raises(TailRefused):
+        fit_tail(time, response, UI)
+    amplitude, tau = fit_or_floor(time, response, UI)
+    assert amplitude == pytest.approx(level)
+    assert tau == pytest.approx(TAU_LIMIT * UI)
+    pulse = Pulse(time, response, -response, 0.0, UI).with_remainder()
+    assert pulse.remainder[0].rise == pytest.approx(level)
+    assert pulse.remainder[1].fall == pytest.approx(-level)
+
+
+def test_two_exponentials_under_the_floor_are_continued_not_refused():
+    time = np.arange(0, 15e-9, 1e-12)
+    response = (-6e-6 * np.exp(-(time - 9e-9) / 3e-9) + 3e-6 * np.exp(-(time - 9e-9) / 12e-9))
+    amplitude, tau = fit_or_floor(time, response, UI)
+    assert amplitude == pytest.approx(response[-1])
+    assert tau == pytest.approx(TAU_LIMIT * UI)

@@ -16,14 +16,14 @@ ROOT   = Path(__file__).resolve().parents[1]
 FAULTS = {
     "ctle_degeneration": {
         "file":    "analog/ctle_pk.sp",
-        "removed": "-Cs4    s4p   s4n   {64f*cfac}",
-        "added":   "+Cs4    s4p   s4n   {6.4f*cfac}",
+        "removed": "-Cs4    s4p   z4    {84f*cfac}",
+        "added":   "+Cs4    s4p   z4    {8.4f*cfac}",
         "row":     "peaking_boost",
     },
     "lf_bit_order": {
         "file":    "analog/ctle_lfvga.sp",
-        "removed": "-.subckt ctle_lfvga lpp lpn sump sumn lfg3 lfg2 lfg1 lfg0 nb vdd vss",
-        "added":   "+.subckt ctle_lfvga lpp lpn sump sumn lfg0 lfg1 lfg2 lfg3 nb vdd vss",
+        "removed": "-.subckt ctle_lfvga lpp lpn sump sumn lfg3 lfg2 lfg1 lfg0 ngm vcm vdd vss",
+        "added":   "+.subckt ctle_lfvga lpp lpn sump sumn lfg0 lfg1 lfg2 lfg3 ngm vcm vdd vss",
         "row":     "eye_equalised",
     },
 }

@@ -27,101 +27,121 @@ Ncalnp    vrn     calb    sign    vdd  pmos_lvt  l=20n nfin=2  asej=1836a adej=1
 * ------------------------------------------------------------------------------
 * The left side pulls on sigp and vrn, the right side on sign and vrp, so the
 * decision is on (vip - vin) - (vrp - vrn).
-Ntail     tail    clk     vss     vss  nmos_lvt  l=20n nfin=6  asej=5508a adej=5508a psej=408n pdej=408n   $ 6 fins: integration long enough for the trim bits, 1 mV decided in 75 ps at ss_cold
-Nsigl     dl      sigp    tail    vss  nmos_lvt  l=20n nfin=6  asej=5508a adej=5508a psej=408n pdej=408n   $ 6 fins: 6.1 mV sigma a device, the largest share of the raw offset
-Nsigr     dr      sign    tail    vss  nmos_lvt  l=20n nfin=6  asej=5508a adej=5508a psej=408n pdej=408n   $ matches Nsigl
-Nrefl     dl      vrn     tail    vss  nmos_lvt  l=20n nfin=3  asej=2754a adej=2754a psej=204n pdej=204n   $ 3 fins: with the trim weights, reference gain 0.87 of the signal pair's at ss_cold
-Nrefr     dr      vrp     tail    vss  nmos_lvt  l=20n nfin=3  asej=2754a adej=2754a psej=204n pdej=204n   $ matches Nrefl
+Ntail     tail    clk     vss     vss  nmos_lvt  l=20n nfin=14 asej=12852a  adej=12852a  psej=952n   pdej=952n   $ 14 fins: fast integration, 1 mV decided in under 55 ps at ss_hot
+Nsigl     dl      sigp    tail    vss  nmos_lvt  l=20n nfin=6  asej=5508a   adej=5508a   psej=408n   pdej=408n   $ 6 fins: 6.1 mV sigma a device, the largest share of the raw offset
+Nsigr     dr      sign    tail    vss  nmos_lvt  l=20n nfin=6  asej=5508a   adej=5508a   psej=408n   pdej=408n   $ matches Nsigl
+Nrefl     dl      vrn     tail    vss  nmos_lvt  l=20n nfin=3  asej=2754a   adej=2754a   psej=204n   pdej=204n   $ 3 fins: with the trim weights, reference gain near 0.9 of the signal pair's
+Nrefr     dr      vrp     tail    vss  nmos_lvt  l=20n nfin=3  asej=2754a   adej=2754a   psej=204n   pdej=204n   $ matches Nrefl
 
 * ------------------------------------------------------------------------------
 * Trim
 * ------------------------------------------------------------------------------
 * Every set bit raises the threshold. Bits 5 to 3 steer a reference weight from
-* dl to dr, with their switches at the tail end. Bits 2 to 0 are NMOS varactors
-* whose gate is an integrating node and whose source and drain a static bit
-* line drives: at 0 V the channel holds charge while the node falls through the
-* integration, at vdd it holds none. Bits 1 and 0 move between two varactors of
-* four fins or more on dr, so no trim element is smaller than a wire load and
-* the steps are fin differences. The weights are sub-binary with overlapping
-* ranges, each at most the lower bits' sum plus bit 0, because the varactor
-* steps spread about twice as far over the corners as the current steps.
+* dl to dr, with their switches at the tail end. Bits 2 to 0 set the gates of a
+* one-fin auxiliary pair on the integrating nodes from a static resistor DAC,
+* so they add two fins of drain there and no varactor. The weights are
+* sub-binary with overlapping ranges, each at most the lower bits' sum plus
+* bit 0.
 
 * bit inverters
-Ninv5n    tb5     trim5   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
-Ninv5p    tb5     trim5   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
-Ninv4n    tb4     trim4   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
-Ninv4p    tb4     trim4   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
-Ninv3n    tb3     trim3   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
-Ninv3p    tb3     trim3   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
-Ninv2n    tb2     trim2   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
-Ninv2p    tb2     trim2   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
-Ninv1n    tb1     trim1   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
-Ninv1p    tb1     trim1   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
-Ninv0n    tb0     trim0   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
-Ninv0p    tb0     trim0   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ static inverter, minimum size
+Ninv5n    tb5     trim5   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ static inverter, minimum size
+Ninv5p    tb5     trim5   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ static inverter, minimum size
+Ninv4n    tb4     trim4   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ static inverter, minimum size
+Ninv4p    tb4     trim4   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ static inverter, minimum size
+Ninv3n    tb3     trim3   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ static inverter, minimum size
+Ninv3p    tb3     trim3   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ static inverter, minimum size
+Ninv2n    tb2     trim2   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ static inverter, minimum size
+Ninv2p    tb2     trim2   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ static inverter, minimum size
+Ninv1n    tb1     trim1   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ static inverter, minimum size
+Ninv1p    tb1     trim1   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ static inverter, minimum size
+Ninv0n    tb0     trim0   vss     vss  nmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ static inverter, minimum size
+Ninv0p    tb0     trim0   vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ static inverter, minimum size
+Nbuf2n    bit2    tb2     vss     vss  nmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ DAC bit line, minimum size
+Nbuf2p    bit2    tb2     vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ DAC bit line, minimum size
+Nbuf1n    bit1    tb1     vss     vss  nmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ DAC bit line, minimum size
+Nbuf1p    bit1    tb1     vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ DAC bit line, minimum size
+Nbuf0n    bit0    tb0     vss     vss  nmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ DAC bit line, minimum size
+Nbuf0p    bit0    tb0     vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ DAC bit line, minimum size
 
-* bit 5, 64 mV at tt
-Nw5l      dl      vrn     w5l     vss  nmos_lvt  l=20n nfin=4  asej=3672a  adej=3672a  psej=272n pdej=272n  $ 4 fins: about twice bit 4
-Ns5l      w5l     tb5     tail    vss  nmos_lvt  l=20n nfin=3  asej=2754a  adej=2754a  psej=204n pdej=204n  $ 3 fins: keeps the step under the lower bits' sum at ss_cold
-Nw5r      dr      vrp     w5r     vss  nmos_lvt  l=20n nfin=4  asej=3672a  adej=3672a  psej=272n pdej=272n  $ as the left weight
-Ns5r      w5r     trim5   tail    vss  nmos_lvt  l=20n nfin=3  asej=2754a  adej=2754a  psej=204n pdej=204n  $ as the left switch
+* bit 5, 72 mV at tt
+Nw5l      dl      vrn     w5l     vss  nmos_lvt  l=20n nfin=4  asej=3672a   adej=3672a   psej=272n   pdej=272n   $ 4 fins: about twice bit 4
+Ns5l      w5l     tb5     tail    vss  nmos_lvt  l=20n nfin=3  asej=2754a   adej=2754a   psej=204n   pdej=204n   $ 3 fins: keeps the step under the lower bits' sum
+Nw5r      dr      vrp     w5r     vss  nmos_lvt  l=20n nfin=4  asej=3672a   adej=3672a   psej=272n   pdej=272n   $ as the left weight
+Ns5r      w5r     trim5   tail    vss  nmos_lvt  l=20n nfin=3  asej=2754a   adej=2754a   psej=204n   pdej=204n   $ as the left switch
 
-* bit 4, 34 mV at tt
-Nw4l      dl      vrn     w4l     vss  nmos_lvt  l=20n nfin=2  asej=1836a  adej=1836a  psej=136n pdej=136n  $ 2 fins: about half of bit 5
-Ns4l      w4l     tb4     tail    vss  nmos_lvt  l=20n nfin=2  asej=1836a  adej=1836a  psej=136n pdej=136n  $ as the weight
-Nw4r      dr      vrp     w4r     vss  nmos_lvt  l=20n nfin=2  asej=1836a  adej=1836a  psej=136n pdej=136n  $ as the left weight
-Ns4r      w4r     trim4   tail    vss  nmos_lvt  l=20n nfin=2  asej=1836a  adej=1836a  psej=136n pdej=136n  $ as the left switch
+* bit 4, 39 mV at tt
+Nw4l      dl      vrn     w4l     vss  nmos_lvt  l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ 2 fins: about half of bit 5
+Ns4l      w4l     tb4     tail    vss  nmos_lvt  l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ as the weight
+Nw4r      dr      vrp     w4r     vss  nmos_lvt  l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ as the left weight
+Ns4r      w4r     trim4   tail    vss  nmos_lvt  l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ as the left switch
 
-* bit 3, 16 mV at tt
-Nw3l      dl      vrn     w3l     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ minimum weight
-Ns3l      w3l     tb3     tail    vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ minimum switch, the smallest current step
-Nw3r      dr      vrp     w3r     vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ as the left weight
-Ns3r      w3r     trim3   tail    vss  nmos_lvt  l=20n nfin=1  asej=918a   adej=918a   psej=68n  pdej=68n   $ as the left switch
+* bit 3, 17 mV at tt
+Nw3l      dl      vrn     w3l     vss  nmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ minimum weight
+Ns3l      w3l     tb3     tail    vss  nmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ minimum switch, the smallest current step
+Nw3r      dr      vrp     w3r     vss  nmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ as the left weight
+Ns3r      w3r     trim3   tail    vss  nmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ as the left switch
 
-* balance of the dr varactors' mean load
-Nvbal     vss     dl      vss     vss  nmos_lvt  l=20n nfin=11 asej=10098a adej=10098a psej=748n pdej=748n  $ 11 fins: always on, centres the range against the dr varactors
-
-* bit 2, 8.7 mV at tt: slows dl when set
-Nv2       tb2     dl      tb2     vss  nmos_lvt  l=20n nfin=4  asej=3672a  adej=3672a  psej=272n pdej=272n  $ 4 fins: the smallest varactor, at most bits 1 and 0 plus bit 0
-
-* bit 1, 5.6 mV at tt: two fins fewer on dr when set
-Nv1s      tb1     dr      tb1     vss  nmos_lvt  l=20n nfin=4  asej=3672a  adej=3672a  psej=272n pdej=272n  $ 4 fins: the smallest varactor
-Nv1c      trim1   dr      trim1   vss  nmos_lvt  l=20n nfin=6  asej=5508a  adej=5508a  psej=408n pdej=408n  $ 6 fins: two more than the set varactor
-
-* bit 0, 3.0 mV at tt: one fin fewer on dr when set
-Nv0s      tb0     dr      tb0     vss  nmos_lvt  l=20n nfin=4  asej=3672a  adej=3672a  psej=272n pdej=272n  $ as bit 1's set varactor
-Nv0c      trim0   dr      trim0   vss  nmos_lvt  l=20n nfin=5  asej=4590a  adej=4590a  psej=340n pdej=340n  $ 5 fins: one more, under 6 mV at ff_hot
+* bits 2 to 0, 12, 7 and 4 mV at tt
+* auxl and auxr sit near the input common mode, sensed from vip and vin, so the
+* auxiliary pair's gain tracks the signal pair's over the 0.35 to 0.62 V range.
+* A set bit lifts auxr and lowers auxl by vdd x Rpar / Rbit, Rpar about 1 Mohm,
+* so the steps are resistor ratios. The 2 fF filters hold the gates against the
+* integrating nodes' swing, so a decision leaves no memory on them.
+Nauxl     dl      auxl    tail    vss  nmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ one fin: the DAC steps of 22 to 70 mV give 4 to 12 mV
+Nauxr     dr      auxr    tail    vss  nmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ matches Nauxl
+Rsenlp    auxl    vip     {2.2e6*rfac}    $ common-mode sense, 8 nA a comparator into the summer's outputs
+Rsenln    auxl    vin     {2.2e6*rfac}   
+Rsenrp    auxr    vip     {2.2e6*rfac}   
+Rsenrn    auxr    vin     {2.2e6*rfac}   
+Rbitl2    auxl    tb2     {20e6*rfac}     $ bit 2: Rpar / 20 Mohm
+Rbitr2    auxr    bit2    {20e6*rfac}    
+Rbitl1    auxl    tb1     {36e6*rfac}     $ bit 1: Rpar / 36 Mohm
+Rbitr1    auxr    bit1    {36e6*rfac}    
+Rbitl0    auxl    tb0     {64e6*rfac}     $ bit 0: Rpar / 64 Mohm
+Rbitr0    auxr    bit0    {64e6*rfac}    
+Cfltl     auxl    vss     {2e-15*cfac}    $ 2 ns with Rpar
+Cfltr     auxr    vss     {2e-15*cfac}   
 
 * ------------------------------------------------------------------------------
 * Latch and reset
 * ------------------------------------------------------------------------------
-Nlatl     outl    outr    dl      vss  nmos_lvt  l=20n nfin=4  asej=3672a adej=3672a psej=272n pdej=272n   $ 4 fins: regeneration time against the output load
-Nlatr     outr    outl    dr      vss  nmos_lvt  l=20n nfin=4  asej=3672a adej=3672a psej=272n pdej=272n   $ matches Nlatl
-Nlapl     outl    outr    vdd     vdd  pmos_lvt  l=20n nfin=3  asej=2754a adej=2754a psej=204n pdej=204n   $ 3 fins: about the n side's strength
-Nlapr     outr    outl    vdd     vdd  pmos_lvt  l=20n nfin=3  asej=2754a adej=2754a psej=204n pdej=204n   $ matches Nlapl
-Nrsol     outl    clk     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ 2 fins: outputs back to vdd well inside the 125 ps reset
-Nrsor     outr    clk     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ matches Nrsol
-Nrsdl     dl      clk     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ 2 fins: clears the integrating node, no memory
-Nrsdr     dr      clk     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ matches Nrsdl
+* The cross-coupled pairs are super-low-threshold devices: at slow corners
+* the outputs sink to about vdd/2 before the lvt PMOS pair would conduct, and
+* regeneration starts that much later.
+Nlatl     outl    outr    dl      vss  nmos_slvt l=20n nfin=4  asej=3672a   adej=3672a   psej=272n   pdej=272n   $ 4 fins: regeneration time against the output load
+Nlatr     outr    outl    dr      vss  nmos_slvt l=20n nfin=4  asej=3672a   adej=3672a   psej=272n   pdej=272n   $ matches Nlatl
+Nlapl     outl    outr    vdd     vdd  pmos_slvt l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ 2 fins: less output load than 3, and faster
+Nlapr     outr    outl    vdd     vdd  pmos_slvt l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ matches Nlapl
+Nrsol     outl    clk     vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ 1 fin: outputs back to vdd well inside the 125 ps reset
+Nrsor     outr    clk     vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ matches Nrsol
+Nrsdl     dl      clk     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ 2 fins: clears the integrating node, no memory
+Nrsdr     dr      clk     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ matches Nrsdl
 
 * ------------------------------------------------------------------------------
 * SR latch
 * ------------------------------------------------------------------------------
-* Inverters sit between the latch outputs and the NOR pair because a gate of the
-* SR latch loads its driver by a charge that depends on the stored state. Driven
-* directly from outl and outr, that charge gave more than 2 mV of hysteresis.
-Nbufln    setl    outl    vss     vss  nmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ 2 fins: drives one NOR input, light on outl
-Nbuflp    setl    outl    vdd     vdd  pmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ as the n side
-Nbufrn    setr    outr    vss     vss  nmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ as the left buffer
-Nbufrp    setr    outr    vdd     vdd  pmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ as the left buffer
-Nqn1      q       setr    vss     vss  nmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ 2 fins: pulls q low inside the valid window
-Nqn2      q       qb      vss     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ hold side only
-Nqp1      q       setr    nq      vdd  pmos_lvt  l=20n nfin=4  asej=3672a adej=3672a psej=272n pdej=272n   $ 4 fins: a stack of two must raise q into its gate load
-Nqp2      nq      qb      vdd     vdd  pmos_lvt  l=20n nfin=4  asej=3672a adej=3672a psej=272n pdej=272n   $ as the upper device
-Nbn1      qb      setl    vss     vss  nmos_lvt  l=20n nfin=2  asej=1836a adej=1836a psej=136n pdej=136n   $ as the q side
-Nbn2      qb      q       vss     vss  nmos_lvt  l=20n nfin=1  asej=918a  adej=918a  psej=68n  pdej=68n    $ as the q side
-Nbp1      qb      setl    nqb     vdd  pmos_lvt  l=20n nfin=4  asej=3672a adej=3672a psej=272n pdej=272n   $ as the q side
-Nbp2      nqb     q       vdd     vdd  pmos_lvt  l=20n nfin=4  asej=3672a adej=3672a psej=272n pdej=272n   $ as the q side
+* Inverters sit between the latch outputs and the SR latch because a gate of
+* the SR latch loads its driver by a charge that depends on the stored state.
+* Driven directly from outl and outr, that charge gave more than 2 mV of
+* hysteresis. Each output has its own pull-up and pull-down, set from both
+* sides at once, and a minimum inverter pair only holds the state through
+* reset, so q rises as soon as qb falls rather than after it.
+Nbufln    setl    outl    vss     vss  nmos_slvt l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ 2 fins: light on outl
+Nbuflp    setl    outl    vdd     vdd  pmos_slvt l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ as the n side
+Nbufrn    setr    outr    vss     vss  nmos_slvt l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ as the left buffer
+Nbufrp    setr    outr    vdd     vdd  pmos_slvt l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ as the left buffer
+Ndrvln    setlb   setl    vss     vss  nmos_slvt l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ 2 fins: drives one output's pull-up
+Ndrvlp    setlb   setl    vdd     vdd  pmos_slvt l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ as the n side
+Ndrvrn    setrb   setr    vss     vss  nmos_slvt l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ as the left driver
+Ndrvrp    setrb   setr    vdd     vdd  pmos_slvt l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ as the left driver
+Nqup      q       setlb   vdd     vdd  pmos_slvt l=20n nfin=4  asej=3672a   adej=3672a   psej=272n   pdej=272n   $ 4 fins: raises q into a flip-flop's data pin
+Nqdn      q       setr    vss     vss  nmos_slvt l=20n nfin=3  asej=2754a   adej=2754a   psej=204n   pdej=204n   $ 3 fins: lowers q, about the pull-up's strength
+Nqbup     qb      setrb   vdd     vdd  pmos_slvt l=20n nfin=4  asej=3672a   adej=3672a   psej=272n   pdej=272n   $ as Nqup
+Nqbdn     qb      setl    vss     vss  nmos_slvt l=20n nfin=3  asej=2754a   adej=2754a   psej=204n   pdej=204n   $ as Nqdn
+Nholdqn   q       qb      vss     vss  nmos_slvt l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ holding inverter, minimum size
+Nholdqp   q       qb      vdd     vdd  pmos_slvt l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ holding inverter, minimum size
+Nholdbn   qb      q       vss     vss  nmos_slvt l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ holding inverter, minimum size
+Nholdbp   qb      q       vdd     vdd  pmos_slvt l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ holding inverter, minimum size
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -151,14 +171,19 @@ Cwoutl    outl    vss  {cwire}
 Cwoutr    outr    vss  {cwire}
 Cwsetl    setl    vss  {cwire}
 Cwsetr    setr    vss  {cwire}
-Cwnq      nq      vss  {cwire}
-Cwnqb     nqb     vss  {cwire}
+Cwsetlb   setlb   vss  {cwire}
+Cwsetrb   setrb   vss  {cwire}
 Cwtb5     tb5     vss  {cwire}
 Cwtb4     tb4     vss  {cwire}
 Cwtb3     tb3     vss  {cwire}
 Cwtb2     tb2     vss  {cwire}
 Cwtb1     tb1     vss  {cwire}
 Cwtb0     tb0     vss  {cwire}
+Cwbit2    bit2    vss  {cwire}
+Cwbit1    bit1    vss  {cwire}
+Cwbit0    bit0    vss  {cwire}
+Cwauxl    auxl    vss  {cwire}
+Cwauxr    auxr    vss  {cwire}
 Cww5l     w5l     vss  {cwire}
 Cww5r     w5r     vss  {cwire}
 Cww4l     w4l     vss  {cwire}

@@ -8,12 +8,12 @@
 .subckt clk_buf ck ckc ckd vdd vss
 
 * input stage
-Nin_n     ckb     ck      vss     vss  nmos_lvt  l=20n nfin=3   asej=2754a  adej=2754a  psej=204n pdej=204n   $ 3 fins: small load on the 50 ohm clock line, fanout 7 to the drivers
-Nin_p     ckb     ck      vdd     vdd  pmos_lvt  l=20n nfin=3   asej=2754a  adej=2754a  psej=204n pdej=204n   $ as the n side, near-symmetric edges
+Nin_n     ckb     ck      vss     vss  nmos_lvt  l=20n nfin=6   asej=5508a  adej=5508a  psej=408n pdej=408n   $ 6 fins: small load on the 50 ohm clock line, fanout about 5 to the drivers
+Nin_p     ckb     ck      vdd     vdd  pmos_lvt  l=20n nfin=6   asej=5508a  adej=5508a  psej=408n pdej=408n   $ as the n side, near-symmetric edges
 
 * comparator clock driver
-Ncmp_n    ckc     ckb     vss     vss  nmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n   $ 12 fins: clock pins of 7 comparators, 98 fins, fanout about 4
-Ncmp_p    ckc     ckb     vdd     vdd  pmos_lvt  l=20n nfin=12  asej=11016a adej=11016a psej=816n pdej=816n   $ as the n side
+Ncmp_n    ckc     ckb     vss     vss  nmos_lvt  l=20n nfin=20  asej=18360a adej=18360a psej=1360n pdej=1360n $ 20 fins: clock pins of 7 comparators, 140 fins, fanout about 4
+Ncmp_p    ckc     ckb     vdd     vdd  pmos_lvt  l=20n nfin=20  asej=18360a adej=18360a psej=1360n pdej=1360n $ as the n side
 
 * deserialiser clock driver
 Ndes_n    ckd     ckb     vss     vss  nmos_lvt  l=20n nfin=8   asej=7344a  adej=7344a  psej=544n pdej=544n   $ 8 fins: about 16 flip-flop clock pins

@@ -18,7 +18,6 @@ MAX_STEP    = 1e-12      # s, largest transient step
 PER_BUFFER  = 7          # comparators on one clk_buf, as in a slice
 CM_NOMINAL  = 0.47       # V, input and reference common mode
 MID_CODE    = 32         # trim code 100000
-ZERO_CODE   = 29         # trim code nearest zero offset at tt, no mismatch (30 at ss_cold, 27 at ff_hot)
 SHUNT_OHMS  = "1e9"      # the operating point at -20 C needs a shunt on every node
 
 STEP_AMPLITUDE = 0.040   # V differential, one LSB either side of the threshold

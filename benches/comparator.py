@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from benches import adc_timing as timing
-from benches import spice
+from benches import kickback, mismatch, spice
 
 # The search stops at 0.38 mV between levels because a finer round sees the
 # comparator's memory of its previous decision (0.1 to 0.2 mV at ff_hot) as a
@@ -41,11 +41,13 @@ class BenchError(RuntimeError):
 
 @dataclass
 class Probe:
-    """One comparator of the threshold search."""
+    """One comparator of the threshold search, one of its devices shifted or none."""
     label: str
     code: int
     cm: float
     reference: float = 0.0            # vrp - vrn
+    device: str = ""                  # device name inside adc_cmp
+    shift: float = 0.0                # V, that device's delvtrand
 
 
 def cm_label(cm):
@@ -114,6 +116,12 @@ def search_deck(probe_list, level_table, corner=None):
     for spare in range(len(probe_list), buffers * timing.PER_BUFFER):
         text += idle_lines(f"x{spare}", f"ckc{spare // timing.PER_BUFFER}")
     text += timing.transient_line(timing.edge_start(cycles) + 10e-12)
+    shifted = [(index, probe) for index, probe in enumerate(probe_list) if probe.device]
+    if shifted:
+        text += ".control\n"
+        text += "".join(f"alter @n.xp{index}.{probe.device.lower()}[delvtrand] = {probe.shift:.6e}\n"
+                        for index, probe in shifted)
+        text += "run\n.endc\n"
     return text + ".end\n"
 
 
@@ -226,9 +234,20 @@ def trim_figures(code_thresholds):
         "trim_zero_code":    zero_code,
         "trim_residual_mv":  code_thresholds[zero_code] * 1e3,
     }
+    weights = [sum(steps[bit]) / len(steps[bit]) for bit in range(BITS)]
     for bit in range(BITS):
-        figures[f"trim_bit{bit}_mv"] = sum(steps[bit]) / len(steps[bit]) * 1e3
+        figures[f"trim_bit{bit}_mv"] = weights[bit] * 1e3
+    figures["trim_overlap_mv"] = overlap_excess(weights) * 1e3
     return figures
+
+
+def overlap_excess(weights):
+    """Largest excess (V) of a bit's weight over the lower bits' sum plus bit 0.
+
+    The logic's search ends on the nearer code only while no weight exceeds that
+    sum, so a positive excess misses the rule.
+    """
+    return max(weights[bit] - sum(weights[:bit]) - weights[0] for bit in range(1, len(weights)))
 
 
 # ------------------------------------------------------------------------------
@@ -315,6 +334,7 @@ def search_residual(code_thresholds, step=0.1e-3):
 
 DECISION_CYCLES = 5
 PRESET_MV       = 20.0
+VALID_FRACTION  = 0.1                 # an output within this part of vdd of its rail is valid
 
 
 def alternating(center, overdrive, start_high, cycles, preset=None):
@@ -353,8 +373,11 @@ def decision_deck(centers, corner=None):
         text += timing.comparator_lines(name, f"vip{name}", f"vin{name}", f"vref{name}",
                                         f"vref{name}", clock, timing.MID_CODE)
         for cycle in range(1, DECISION_CYCLES):
-            text += (f".meas tran tq_{name}_{cycle} when v(q{name})={vdd / 2:.4f} cross=1 "
-                     f"td={timing.edge_start(cycle):.4e}\n")
+            start = timing.edge_start(cycle)
+            text += f".meas tran tq_{name}_{cycle} when v(q{name})={vdd / 2:.4f} cross=1 td={start:.4e}\n"
+            for index_level, (output, level) in enumerate(valid_levels(name, vdd)):
+                text += (f".meas tran tv_{name}_{cycle}_{index_level} when v({output})={level:.4f} "
+                         f"cross=1 td={start:.4e}\n")
     # fill the last buffer to a slice's load
     for spare in range(len(centers), buffers * timing.PER_BUFFER):
         text += idle_lines(f"x{spare}", f"ckc{spare // timing.PER_BUFFER}")
@@ -366,25 +389,43 @@ def decision_deck(centers, corner=None):
     return text + ".end\n"
 
 
+def valid_levels(name, vdd):
+    """(node, level) pairs whose last crossing makes both outputs valid logic levels."""
+    return [(f"{output}{name}", fraction * vdd) for output in ("q", "qb")
+            for fraction in (VALID_FRACTION, 1 - VALID_FRACTION)]
+
+
 def decision_times(folder, centers, corner=None):
-    """Worst clock-to-q (s) of each comparator, from ckc's 50 % point to q's, over cycles."""
+    """Worst clock-to-q and output-valid times (s) of each comparator, over cycles.
+
+    Both run from ckc's 50 % point: clock-to-q to q's 50 % point, output valid
+    to the instant when q and qb have both come within VALID_FRACTION of vdd
+    of their rails, the last of their 10 % and 90 % crossings.
+    """
     log = spice.run(decision_deck(centers, corner), folder, "decision")
     values = spice.measures(log)
-    worst = [0.0] * len(centers)
+    decision = [0.0] * len(centers)
+    valid = [0.0] * len(centers)
     for cycle in range(1, DECISION_CYCLES):
         clock, = spice.require(values, [f"tc_{cycle}"], "decision")
-        names = [f"tq_p{index}_{cycle}" for index in range(len(centers))]
-        for index, crossing in enumerate(spice.require(values, names, "decision")):
-            delay = crossing - clock
-            if not 0 < delay < timing.PERIOD:
-                raise BenchError(f"decision: q crossed {delay * 1e12:.1f} ps after the clock")
-            worst[index] = max(worst[index], delay)
-    return worst
+        for index in range(len(centers)):
+            name = f"p{index}"
+            crossing, = spice.require(values, [f"tq_{name}_{cycle}"], "decision")
+            levels = spice.require(values, [f"tv_{name}_{cycle}_{level}" for level in range(4)],
+                                   "decision")
+            delay, settled = crossing - clock, max(levels) - clock
+            if not 0 < delay <= settled < timing.PERIOD:
+                raise BenchError(f"decision: q crossed {delay * 1e12:.1f} ps and settled "
+                                 f"{settled * 1e12:.1f} ps after the clock")
+            decision[index] = max(decision[index], delay)
+            valid[index] = max(valid[index], settled)
+    return decision, valid
 
 
 def decision_time(folder, centers, corner=None):
-    """Worst clock-to-q (s) over comparators and cycles."""
-    return max(decision_times(folder, centers, corner))
+    """Worst clock-to-q and output-valid times (s) over comparators and cycles."""
+    decision, valid = decision_times(folder, centers, corner)
+    return max(decision), max(valid)
 
 
 # ------------------------------------------------------------------------------
@@ -496,6 +537,66 @@ def cal_failures(folder, code_thresholds, corner=None):
 
 
 # ------------------------------------------------------------------------------
+# Raw offset from device sensitivities
+# ------------------------------------------------------------------------------
+
+# Each device's threshold shift at the mid code is searched with that device's
+# delvtrand at SENSITIVITY_SHIFT, beside an unshifted comparator in the same
+# decks, and the raw offset's variance is the sum of each sensitivity times
+# the mismatch draw's sigma for the device's fins, squared.
+SENSITIVITY_SHIFT  = 20e-3            # V
+SENSITIVITY_SPAN   = 0.025            # V, bracket either side of the unshifted threshold
+SENSITIVITY_ROUNDS = 4                # 50 mV / 4**4 = 0.2 mV between the last levels
+RANGE_SIGMAS       = 4.5              # trim range needed, in sigma of the raw offset
+
+
+def comparator_devices():
+    """Every device of adc_cmp by its name in the cell, with its fin count."""
+    text = "comparator devices\n" + spice.cells_text(["adc_cmp"]) + "\nxc adc_cmp\n"
+    try:
+        found = mismatch.devices(text)
+    except mismatch.MismatchError as error:
+        raise BenchError(f"comparator devices: {error}") from None
+    if not found:
+        raise BenchError("comparator devices: adc_cmp holds no device")
+    return {key.split(".")[-1]: nfin for key, nfin in found.items()}
+
+
+def offset_shares(sensitivities, fins):
+    """Each device's share of the raw offset's variance (V^2), from its
+    sensitivity (threshold shift over its own threshold shift) and fin count."""
+    missing = sorted(set(fins) - set(sensitivities))
+    if missing:
+        raise BenchError(f"no sensitivity for {', '.join(missing)}")
+    return {name: (sensitivities[name] * mismatch.SIGMA_ONE_FIN) ** 2 / fins[name]
+            for name in fins}
+
+
+def offset_sigma(folder, center, corner=None):
+    """Raw offset sigma (V) at the mid code and nominal common mode, and the
+    shares of its variance by device (V^2); center is the unshifted threshold."""
+    fins = comparator_devices()
+    probes = [Probe("unshifted", timing.MID_CODE, timing.CM_NOMINAL)]
+    probes += [Probe(f"shift_{name}", timing.MID_CODE, timing.CM_NOMINAL, device=name,
+                     shift=SENSITIVITY_SHIFT) for name in fins]
+    spans = [(center - SENSITIVITY_SPAN, center + SENSITIVITY_SPAN)] * len(probes)
+    found = thresholds(folder, probes, corner, SENSITIVITY_ROUNDS, "sensitivity", spans)
+    sensitivities = {name: (value - found[0]) / SENSITIVITY_SHIFT
+                     for name, value in zip(fins, found[1:])}
+    shares = offset_shares(sensitivities, fins)
+    return math.sqrt(sum(shares.values())), shares
+
+
+def write_shares(path, shares):
+    """Variance shares by device, largest first, headed by the bench that wrote them."""
+    lines = ["# raw offset variance by device, written by python3 -m benches.comparator",
+             "# device  share_mv2"]
+    lines += [f"{name:<10} {share * 1e6:8.3f}"
+              for name, share in sorted(shares.items(), key=lambda item: -item[1])]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -538,7 +639,7 @@ def common_mode_figures(folder, found, corner=None):
     centers = []
     for cm in CM_POINTS:
         centers += [(cm, mid_code_threshold(found, cm))] * 2
-    delays = decision_times(folder, centers, corner)
+    delays, valid = decision_times(folder, centers, corner)
     middle = mid_code_threshold(found, timing.CM_NOMINAL)
     figures = {}
     for index, cm in enumerate(CM_POINTS):
@@ -547,6 +648,7 @@ def common_mode_figures(folder, found, corner=None):
     shifts = [figures[f"cmp_shift_{cm_label(cm)}_mv"] for cm in CM_POINTS]
     figures["cmp_offset_cm_shift_mv"] = max(shifts) - min(shifts)
     figures["cmp_decision_ps"] = max(delays) * 1e12
+    figures["cmp_valid_ps"] = max(valid) * 1e12
     return figures
 
 
@@ -579,30 +681,39 @@ def run_bench(corner, folder, map_path=None, part="all"):
     errors = [found[f"ref{ref:+.0f}"] - ref * 1e-3 - found[f"code{mid}"] for ref in (-120, 120)]
     figures["cmp_ref_error_mv"] = max(errors, key=abs) * 1e3
 
+    sigma, shares = offset_sigma(folder, found[f"code{mid}"], corner)
+    write_shares(folder / "offset_shares.txt", shares)
+    figures["cmp_offset_sigma_mv"] = sigma * 1e3
+    figures["trim_range_sigmas"] = figures["trim_range_mv"] / figures["cmp_offset_sigma_mv"]
+
     figures.update(slice_figures(folder, figures["trim_zero_code"], corner))
     figures["cal_failures"] = cal_failures(folder, code_thresholds, corner)
-    figures["clock_path_ps"] = timing.clock_path_delay(folder, corner) * 1e12
+    delay = timing.clock_path_delay(folder, corner)
+    figures["clock_path_ps"] = delay * 1e12
+    figures.update(kickback.kickback_figures(folder, delay=delay))
     return figures
 
 
 COMMON_MODE_ORDER = [name for cm in CM_POINTS
                      for name in (f"cmp_shift_{cm_label(cm)}_mv", f"cmp_decision_{cm_label(cm)}_ps")]
-COMMON_MODE_ORDER += ["cmp_offset_cm_shift_mv", "cmp_decision_ps"]
+COMMON_MODE_ORDER += ["cmp_offset_cm_shift_mv", "cmp_valid_ps", "cmp_decision_ps"]
 
 TRIM_ORDER = [
     "trim_gap_mv", "trim_low_mv", "trim_high_mv", "trim_range_mv", "trim_reversals",
-    "trim_search_residual_mv", *(f"trim_bit{bit}_mv" for bit in range(BITS)),
+    "trim_overlap_mv", "trim_search_residual_mv", *(f"trim_bit{bit}_mv" for bit in range(BITS)),
     "trim_zero_code", "trim_residual_mv", "trim_wide_searches", "cmp_offset_mv",
 ]
 
 FIGURE_ORDER = [
-    "cmp_decision_ps", "cmp_hold_ps", "trim_gap_mv", "trim_low_mv", "trim_high_mv",
-    "trim_range_mv", "trim_reversals", "trim_search_residual_mv",
+    "cmp_decision_ps", "cmp_valid_ps", "cmp_hold_ps", "trim_gap_mv", "trim_low_mv",
+    "trim_high_mv", "trim_range_mv", "cmp_offset_sigma_mv", "trim_range_sigmas",
+    "trim_reversals", "trim_overlap_mv", "trim_search_residual_mv",
     *(f"trim_bit{bit}_mv" for bit in range(BITS)),
     "trim_zero_code", "trim_residual_mv", "trim_wide_searches", "cmp_offset_mv",
-    "cmp_offset_cm_shift_mv", "cmp_ref_error_mv", "cal_failures", "cmp_power_uw",
-    "clkbuf_power_uw", "clock_path_ps",
-] + COMMON_MODE_ORDER[:-2]
+    "cmp_offset_cm_shift_mv", "cmp_ref_error_mv", "cal_failures", "kickback_mission_mv",
+    "kickback_cal_mv", "cmp_power_uw", "clkbuf_power_uw", "clock_path_ps",
+]
+FIGURE_ORDER += [name for name in COMMON_MODE_ORDER if name not in FIGURE_ORDER]
 
 
 def main(argv=None):
@@ -619,7 +730,7 @@ def main(argv=None):
     folder = spice.work_dir(f"comparator_{corner['name']}")
     try:
         figures = run_bench(corner, folder, args.map, args.part)
-    except (spice.SimulationError, timing.TimingError, BenchError) as error:
+    except (spice.SimulationError, timing.TimingError, kickback.BenchError, BenchError) as error:
         print(f"comparator: {error}", file=sys.stderr)
         return 1
     order = {"all": FIGURE_ORDER, "trim": TRIM_ORDER, "common_mode": COMMON_MODE_ORDER}

@@ -100,14 +100,13 @@ class Bench:
 BENCHES = [
     Bench("adc_timing", ("python3", "-m", "benches.adc_timing"),
           "clock path, bench edge to decision instant"),
-    Bench("kickback",   ("python3", "-m", "benches.kickback"),
-          "ladder taps kicked by both clocked slices"),
     Bench("ctle",       ("python3", "-m", "benches.ctle"),
           "front end: gain, boost, compression, supply, common mode"),
     Bench("model",      ("python3", "-m", "benches.lane", "--stage", "model"),
           "model stage: block simulations, training, eye, long run"),
     Bench("comparator", ("python3", "-m", "benches.comparator"),
-          "comparator and clock buffer, ideal sources"),
+          "comparator and clock buffer on ideal sources, and the ladder taps kicked by both "
+          "clocked slices"),
 ]
 
 
@@ -149,12 +148,23 @@ class Limit:
 BUDGETS = [
     Limit("ctle.out_cm_v", *CM_RANGE, "comparator common mode (architecture 4)", row=False),
     Limit("ctle.ladder_mid_v", *CM_RANGE, "comparator common mode (architecture 4)", row=False),
-    Limit("comparator.cmp_decision_ps", None, 60, "1 mV decision (architecture 4)", row=False),
-    Limit("comparator.trim_gap_mv",      None, 6, "largest trim gap (architecture 4)", row=False),
-    Limit("comparator.cal_failures", None, 0, "cal decisions against the trim map", row=False),
-    Limit("kickback.kickback_mission_mv", None, 2, "kickback at the decision (architecture 4)",
+    Limit("comparator.cmp_decision_ps",     None, 60, "1 mV decision (architecture 4)", row=False),
+    Limit("comparator.cmp_valid_ps",        None, 80, "SR latch output valid (architecture 4)",
           row=False),
-    Limit("kickback.kickback_cal_mv", None, 2, "kickback at the decision (architecture 4)",
+    Limit("comparator.trim_gap_mv",         None, 6, "largest trim gap (architecture 4)",
+          row=False),
+    Limit("comparator.trim_overlap_mv",     None, 0,
+          "each bit at most the lower bits' sum plus bit 0 (architecture 3)", row=False),
+    Limit("comparator.trim_reversals",      None, 0, "no bit lowers the threshold", row=False),
+    Limit("comparator.trim_range_sigmas",   4.5, None, "trim range in raw offset sigma "
+          "(architecture 3)", row=False),
+    Limit("comparator.cmp_power_uw",        None, 40, "comparator at 4 GHz (architecture 3)",
+          row=False),
+    Limit("comparator.cal_failures",        None, 0, "cal decisions against the trim map",
+          row=False),
+    Limit("comparator.kickback_mission_mv", None, 2, "kickback at the decision (architecture 4)",
+          row=False),
+    Limit("comparator.kickback_cal_mv",     None, 2, "kickback at the decision (architecture 4)",
           row=False),
     Limit("model.noise_gain", None, 1.5, "front-end noise gain (architecture 4)", row=False),
     Limit("model.tail_mv", None, 35, "tail T at 1e-12 (architecture 4)", row=False),

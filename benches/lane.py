@@ -67,12 +67,11 @@ TIME_STEP    = 1e-12        # record step of the pulses
 # Offset DAC step: a second operating point this many codes above the start
 OFFSET_PROBE = 16
 
-# Comparator transfer: seven comparators on one clock buffer at the ADC input's
-# common mode, at code 0 with trim bits 2 to 5 set alone, and at the start
-# code on the ladder's outer taps. Bits 1 and 0 are capacitors of bit 2's kind,
-# so their steps are taken as a half and a quarter of its own. Each search
-# starts from a bracket of +-40 mV around the nominal threshold (3 mV a code,
-# reference gain 0.93) and takes 4 rounds, to 0.3 mV.
+# Comparator transfer: the ADC bench's corner transfer (code 0 and each trim
+# bit set alone), and the start code on the ladder's outer taps at the ADC
+# input's common mode. Each tap search starts from a bracket of +-40 mV around
+# the threshold that the transfer and the nominal reference gain predict, and
+# takes 4 rounds, to 0.3 mV.
 TRANSFER_SPAN   = 0.040
 TRANSFER_ROUNDS = 4
 NOMINAL_GAIN    = 0.88

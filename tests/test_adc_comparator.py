@@ -277,13 +277,25 @@ def test_trim_map_searches_a_missed_code_again(monkeypatch, tmp_path):
 # Decision time and slice power from logs
 # ------------------------------------------------------------------------------
 
-def decision_log(delays, clock=None):
+def decision_log(delays, settle=None, drop=None):
+    """Crossings of q at 50 % and of q and qb at 10 % and 90 %.
+
+    settle(index, cycle) gives the last of those crossings after q's 50 %
+    point, 8 ps by default; the other three fall between the two.
+    """
+    settle = settle or (lambda index, cycle: 8e-12)
     lines = []
     for cycle in range(1, comparator.DECISION_CYCLES):
         edge = timing.edge_start(cycle) + 20e-12
         lines.append(f"tc_{cycle} = {edge:.6e}")
         for index, delay in enumerate(delays):
-            lines.append(f"tq_p{index}_{cycle} = {edge + delay(cycle):.6e}")
+            crossing = edge + delay(cycle)
+            lines.append(f"tq_p{index}_{cycle} = {crossing:.6e}")
+            last = settle(index, cycle)
+            for level, after in enumerate((0.2 * last, last, 0.5 * last, 0.7 * last)):
+                name = f"tv_p{index}_{cycle}_{level}"
+                if name != drop:
+                    lines.append(f"{name} = {crossing + after:.6e}")
     return "\n".join(lines)
 
 
@@ -293,7 +305,41 @@ def test_decision_time_is_the_worst(monkeypatch, tmp_path, slow):
     delays[slow] = lambda cycle: 30e-12 + (12e-12 if cycle == 3 else 0.0)
     monkeypatch.setattr(spice, "run", lambda deck, folder, name: decision_log(delays))
     centers = [(timing.CM_NOMINAL, 0.0)] * 7
-    assert comparator.decision_time(tmp_path, centers, CORNER) == pytest.approx(42e-12)
+    decision, valid = comparator.decision_time(tmp_path, centers, CORNER)
+    assert decision == pytest.approx(42e-12)
+    assert valid == pytest.approx(50e-12)
+
+
+@pytest.mark.parametrize(("slow", "cycle"), [(0, 4), (6, 1)])
+def test_valid_time_is_the_last_crossing_of_the_worst(monkeypatch, tmp_path, slow, cycle):
+    # one comparator settles 20 ps after its 50 % point in one cycle, every
+    # other output 8 ps after it
+    delays = [lambda c: 30e-12] * 7
+
+    def settle(index, c):
+        return 20e-12 if (index, c) == (slow, cycle) else 8e-12
+
+    monkeypatch.setattr(spice, "run",
+                        lambda deck, folder, name: decision_log(delays, settle))
+    centers = [(timing.CM_NOMINAL, 0.0)] * 7
+    decision, valid = comparator.decision_time(tmp_path, centers, CORNER)
+    assert decision == pytest.approx(30e-12)
+    assert valid == pytest.approx(50e-12)
+
+
+def test_decision_deck_measures_both_outputs_at_10_and_90_percent():
+    deck = comparator.decision_deck([(timing.CM_NOMINAL, 0.0)], CORNER)
+    levels = re.findall(r"^\.meas tran tv_p0_1_\d when v\((\w+)\)=(\S+) ", deck, re.MULTILINE)
+    assert sorted(levels) == sorted([("qp0", f"{0.1 * VDD:.4f}"), ("qp0", f"{0.9 * VDD:.4f}"),
+                                     ("qbp0", f"{0.1 * VDD:.4f}"), ("qbp0", f"{0.9 * VDD:.4f}")])
+
+
+def test_missing_valid_crossing_fails(monkeypatch, tmp_path):
+    delays = [lambda cycle: 30e-12] * 7
+    monkeypatch.setattr(spice, "run",
+                        lambda deck, folder, name: decision_log(delays, drop="tv_p3_2_1"))
+    with pytest.raises(spice.SimulationError):
+        comparator.decision_time(tmp_path, [(timing.CM_NOMINAL, 0.0)] * 7, CORNER)
 
 
 def test_decision_times_over_two_buffers(monkeypatch, tmp_path):
@@ -306,8 +352,9 @@ def test_decision_times_over_two_buffers(monkeypatch, tmp_path):
 
     monkeypatch.setattr(spice, "run", run)
     centers = [(timing.CM_NOMINAL, 0.0)] * 10
-    worst = comparator.decision_times(tmp_path, centers, CORNER)
+    worst, valid = comparator.decision_times(tmp_path, centers, CORNER)
     assert worst == pytest.approx([(30 + k) * 1e-12 for k in range(10)])
+    assert valid == pytest.approx([(38 + k) * 1e-12 for k in range(10)])
     assert len(re.findall(r"^Xbuf", decks[0], re.MULTILINE)) == 2
     assert len(re.findall(r"^X\S+ .* adc_cmp$", decks[0], re.MULTILINE)) == 14
 
@@ -315,6 +362,14 @@ def test_decision_times_over_two_buffers(monkeypatch, tmp_path):
 def test_decision_before_clock_fails(monkeypatch, tmp_path):
     delays = [lambda cycle: -5e-12] + [lambda cycle: 30e-12] * 6
     monkeypatch.setattr(spice, "run", lambda deck, folder, name: decision_log(delays))
+    with pytest.raises(comparator.BenchError):
+        comparator.decision_time(tmp_path, [(timing.CM_NOMINAL, 0.0)] * 7, CORNER)
+
+
+def test_output_settled_before_its_50_percent_point_fails(monkeypatch, tmp_path):
+    delays = [lambda cycle: 30e-12] * 7
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name:
+                        decision_log(delays, lambda index, cycle: -4e-12))
     with pytest.raises(comparator.BenchError):
         comparator.decision_time(tmp_path, [(timing.CM_NOMINAL, 0.0)] * 7, CORNER)
 
@@ -365,3 +420,90 @@ def test_cal_check_counts_wrong_signs(monkeypatch, tmp_path):
 
     monkeypatch.setattr(spice, "run", run)
     assert comparator.cal_failures(tmp_path, thresholds, CORNER) == 1
+
+
+# ------------------------------------------------------------------------------
+# Weight overlap
+# ------------------------------------------------------------------------------
+
+def test_overlapping_weights_have_no_excess():
+    weights = [3e-3, 5.5e-3, 10e-3, 18e-3, 33e-3, 60e-3]
+    assert comparator.overlap_excess(weights) <= 0
+
+
+@pytest.mark.parametrize("heavy", [2, 5])
+def test_overlap_excess_names_the_heaviest_bit(heavy):
+    # binary weights meet the rule exactly; one bit 4 mV heavier exceeds it by
+    # 4 mV wherever it sits, and lowers no bit above it under the rule
+    weights = [3e-3 * 2 ** bit for bit in range(6)]
+    weights[heavy] += 4e-3
+    assert comparator.overlap_excess(weights) == pytest.approx(4e-3)
+
+
+def test_trim_figures_print_the_overlap():
+    weights = [3e-3, 5e-3, 9e-3, 16e-3, 30e-3, 75e-3]
+    figures = comparator.trim_figures(weighted_map(weights, -0.07))
+    assert figures["trim_overlap_mv"] == pytest.approx(75 - (3 + 5 + 9 + 16 + 30) - 3)
+
+
+# ------------------------------------------------------------------------------
+# Raw offset from device sensitivities
+# ------------------------------------------------------------------------------
+
+def test_offset_shares_scale_with_fins():
+    shares = comparator.offset_shares({"a": 1.0, "b": -0.5}, {"a": 4, "b": 1})
+    sigma = comparator.mismatch.SIGMA_ONE_FIN
+    assert shares["a"] == pytest.approx(sigma ** 2 / 4)
+    assert shares["b"] == pytest.approx(0.25 * sigma ** 2)
+
+
+def test_offset_shares_need_every_device():
+    with pytest.raises(comparator.BenchError):
+        comparator.offset_shares({"a": 1.0}, {"a": 4, "b": 1})
+
+
+def test_search_deck_shifts_only_the_named_devices():
+    probes = [comparator.Probe("plain", 32, timing.CM_NOMINAL),
+              comparator.Probe("shifted", 32, timing.CM_NOMINAL, device="Nsigl", shift=0.02)]
+    deck = comparator.search_deck(probes, [[0.0, 0.0]] * 2, CORNER)
+    assert re.findall(r"^alter (\S+) = (\S+)$", deck, re.MULTILINE) == [
+        ("@n.xp1.nsigl[delvtrand]", "2.000000e-02")]
+    assert deck.index(".control") > deck.index(".tran")
+    assert "\nrun\n" in deck
+
+
+def fake_sensitivity_run(sensitivity, base):
+    """q = 1 when the input is above base plus the shifted device's sensitivity times its shift."""
+    def run(deck, folder, name="deck"):
+        shifted = {int(index): (device, float(volts)) for index, device, volts in
+                   re.findall(r"^alter @n\.xp(\d+)\.(\w+)\[delvtrand\] = (\S+)$", deck,
+                              re.MULTILINE)}
+        inputs = differential_inputs(deck)
+        lines = []
+        for index, cycle in re.findall(r"^\.meas tran d_p(\d+)_(\d+) ", deck, re.MULTILINE):
+            device, volts = shifted.get(int(index), (None, 0.0))
+            known = base + (sensitivity[device] * volts if device else 0.0)
+            times, values = inputs[int(index)]
+            level = np.interp(timing.edge_start(int(cycle)), times, values)
+            lines.append(f"d_p{index}_{cycle} = {VDD if level > known else 1e-5:.6e}")
+        return "\n".join(lines)
+    return run
+
+
+def test_offset_sigma_sums_the_devices(monkeypatch, tmp_path):
+    fins = {"nsigl": 6, "nsigr": 6, "nlatl": 4, "nlatr": 4, "ntail": 14}
+    sensitivity = {"nsigl": -1.0, "nsigr": 1.0, "nlatl": -0.6, "nlatr": 0.6, "ntail": 0.0}
+    monkeypatch.setattr(comparator, "comparator_devices", lambda: fins)
+    monkeypatch.setattr(spice, "run", fake_sensitivity_run(sensitivity, 2e-3))
+    sigma, shares = comparator.offset_sigma(tmp_path, 2e-3, CORNER)
+    one_fin = comparator.mismatch.SIGMA_ONE_FIN
+    expected = np.sqrt(2 * one_fin ** 2 / 6 + 2 * 0.36 * one_fin ** 2 / 4)
+    assert sigma == pytest.approx(expected, rel=0.02)
+    assert shares["ntail"] == pytest.approx(0.0, abs=1e-8)
+    assert shares["nlatl"] == pytest.approx(0.36 * one_fin ** 2 / 4, rel=0.05)
+
+
+def test_comparator_devices_of_the_cell():
+    fins = comparator.comparator_devices()
+    assert fins["nsigl"] == fins["nsigr"] == 6
+    assert all(count >= 1 for count in fins.values())

@@ -112,8 +112,8 @@ Nlatl     outl    outr    dl      vss  nmos_slvt l=20n nfin=4  asej=3672a   adej
 Nlatr     outr    outl    dr      vss  nmos_slvt l=20n nfin=4  asej=3672a   adej=3672a   psej=272n   pdej=272n   $ matches Nlatl
 Nlapl     outl    outr    vdd     vdd  pmos_slvt l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ 2 fins: less output load than 3, and faster
 Nlapr     outr    outl    vdd     vdd  pmos_slvt l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ matches Nlapl
-Nrsol     outl    clk     vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ 1 fin: outputs back to vdd well inside the 125 ps reset
-Nrsor     outr    clk     vdd     vdd  pmos_lvt  l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ matches Nrsol
+Nrsol     outl    clk     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ 2 fins: the reset holds the latch through the operating point at -20 C
+Nrsor     outr    clk     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ matches Nrsol
 Nrsdl     dl      clk     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ 2 fins: clears the integrating node, no memory
 Nrsdr     dr      clk     vdd     vdd  pmos_lvt  l=20n nfin=2  asej=1836a   adej=1836a   psej=136n   pdej=136n   $ matches Nrsdl
 
@@ -142,6 +142,13 @@ Nholdqn   q       qb      vss     vss  nmos_slvt l=20n nfin=1  asej=918a    adej
 Nholdqp   q       qb      vdd     vdd  pmos_slvt l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ holding inverter, minimum size
 Nholdbn   qb      q       vss     vss  nmos_slvt l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ holding inverter, minimum size
 Nholdbp   qb      q       vdd     vdd  pmos_slvt l=20n nfin=1  asej=918a    adej=918a    psej=68n    pdej=68n    $ holding inverter, minimum size
+
+* The operating point starts from the reset state with q = 0. At -20 C on slow
+* devices, gmin and source stepping otherwise failed and every node read nan
+* in some decks of the comparator bench: the super-low-threshold latch and the
+* SR stage's holding pair give the homotopy more than one state to fall into.
+.nodeset v(outl)={vdd} v(outr)={vdd} v(dl)={vdd} v(dr)={vdd}
+.nodeset v(setl)=0 v(setr)=0 v(setlb)={vdd} v(setrb)={vdd} v(q)=0 v(qb)={vdd}
 
 * ------------------------------------------------------------------------------
 * Wire loads

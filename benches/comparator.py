@@ -547,19 +547,40 @@ def cal_failures(folder, code_thresholds, corner=None):
 SENSITIVITY_SHIFT  = 20e-3            # V
 SENSITIVITY_SPAN   = 0.025            # V, bracket either side of the unshifted threshold
 SENSITIVITY_ROUNDS = 4                # 50 mV / 4**4 = 0.2 mV between the last levels
-RANGE_SIGMAS       = 4.5              # trim range needed, in sigma of the raw offset
+ANALOG_NODES       = {"dl", "dr", "outl", "outr", "tail", "sigp", "sign", "auxl", "auxr",
+                      "w5l", "w5r", "w4l", "w4r", "w3l", "w3r"}
 
 
 def comparator_devices():
-    """Every device of adc_cmp by its name in the cell, with its fin count."""
-    text = "comparator devices\n" + spice.cells_text(["adc_cmp"]) + "\nxc adc_cmp\n"
+    """Devices of adc_cmp with a drain, gate or source on an analog node, by their
+    names in the cell, with their fin counts.
+
+    The others drive the static trim lines, the cal gates' control and the SR
+    stage behind the set inverters; in a run over every device at ff_hot none
+    of them moved the threshold at the search's resolution.
+    """
+    inside, found = False, {}
     try:
-        found = mismatch.devices(text)
-    except mismatch.MismatchError as error:
+        lines = spice.logical_lines(spice.cells_text(["adc_cmp"]))
+    except ValueError as error:
         raise BenchError(f"comparator devices: {error}") from None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1].lower() == "adc_cmp"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("n"):
+            if len(words) < 6 or not ANALOG_NODES & {node.lower() for node in words[1:4]}:
+                continue
+            try:
+                found[keyword] = mismatch.fins(words, keyword)
+            except mismatch.MismatchError as error:
+                raise BenchError(f"comparator devices: {error}") from None
     if not found:
-        raise BenchError("comparator devices: adc_cmp holds no device")
-    return {key.split(".")[-1]: nfin for key, nfin in found.items()}
+        raise BenchError("comparator devices: adc_cmp holds no device on its analog nodes")
+    return found
 
 
 def offset_shares(sensitivities, fins):

@@ -2,14 +2,20 @@
 # kickback.py : ladder tap kickback at the decision instants
 # ==============================================================================
 # Run as python3 -m benches.kickback [--corner NAME] [--seed N] from the project
-# root; the ADC bench calls kickback_figures and report.
+# root; the comparator bench calls kickback_figures.
 #
 # Comparator k decides on (vip - vin) - g (refp[k] - refn[k]), g the reference
-# gain (0.85 to 0.93 of the signal pair's), so in mission a tap pair that moves
+# gain (0.83 to 0.93 of the signal pair's), so in mission a tap pair that moves
 # by d at the decision instant moves the threshold by g d. In cal the input pair
 # sits on the same taps, the trim balances (1 - g) times the cal-mode taps, and
 # the trimmed threshold carries g dm + (1 - g) dc. Neither term exceeds the
 # larger tap move, which is the figure printed here.
+#
+# A move is the clocked deck's tap difference less that of the same deck with
+# both bench clocks held low. The stimulus lowers the ADC input's common mode
+# by about 9 mV as it starts, and the ladder's servo follows it over the first
+# nanosecond, which moves the outer taps by up to 5 mV with no comparator
+# clocked; against a quiet value taken once, that drift read as kickback.
 
 import argparse
 import os
@@ -112,8 +118,9 @@ def drive_lines(stop):
     return lines
 
 
-def body_text(mode, trims, delay):
-    """Front end, ladder, both slices and clocks at the lane's instance names."""
+def body_text(mode, trims, delay, clocked=True):
+    """Front end, ladder, both slices and clocks at the lane's instance names;
+    with clocked False both bench clocks stay low and the comparators in reset."""
     if mode not in MODES:
         raise BenchError(f"unknown mode {mode}")
     if len(trims) != TRIMS:
@@ -139,8 +146,9 @@ def body_text(mode, trims, delay):
     period = 2 * UI
     for index, shift in enumerate((0.0, UI)):
         start = first_edge + shift - CLOCK_EDGE / 2
-        lines += [f"Vck{index}  cks{index} 0  PULSE(0 {{vdd}} {start:.6g} {CLOCK_EDGE:g} "
-                  f"{CLOCK_EDGE:g} {UI - CLOCK_EDGE:.6g} {period:.6g})",
+        source = (f"PULSE(0 {{vdd}} {start:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+                  f"{UI - CLOCK_EDGE:.6g} {period:.6g})" if clocked else "0")
+        lines += [f"Vck{index}  cks{index} 0  {source}",
                   f"Rck{index}  cks{index} ck{index}  {CLOCK_R}",
                   f"Xc{index}  ck{index} ckc{index} ckd{index} vdd 0  clk_buf",
                   f"Xdes{index}  ckd{index} vdd 0  bench_clock_load"]
@@ -154,21 +162,25 @@ def outputs():
     return names
 
 
-def deck(mode, trims, delay, mismatch_lines=()):
+def run_name(mode, clocked=True):
+    return f"kickback_{mode}" if clocked else f"kickback_{mode}_still"
+
+
+def deck(mode, trims, delay, mismatch_lines=(), clocked=True):
     slice0, slice1, _ = decision_instants(delay)
     stop = slice1[-1] + UI + RECORD_TAIL
     body = "\n".join([
-        f"ladder kickback, {mode} mode",
+        f"ladder kickback, {mode} mode" + ("" if clocked else ", clocks held low"),
         spice.header_text(),
         library_text(),
         adc_timing.support_text(),
-        body_text(mode, trims, delay),
+        body_text(mode, trims, delay, clocked),
         ".option rshunt=1e9",
     ])
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                *mismatch_lines,
                f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
-               f"wrdata kickback_{mode}.txt {' '.join(outputs())}",
+               f"wrdata {run_name(mode, clocked)}.txt {' '.join(outputs())}",
                ".endc", ".end", ""]
     return body + "\n" + "\n".join(control)
 
@@ -203,28 +215,35 @@ def load(path, columns):
     return data
 
 
-def largest_move(time, taps, instants, quiet_time):
-    """Largest |tap - quiet| (V) over instants and pairs, and each pair's own largest.
+def largest_move(time, taps, instants, still_time, still_taps):
+    """Largest |tap - still tap| (V) over instants and pairs, and each pair's own largest.
 
-    taps holds one column a tap pair; quiet is each column's value at quiet_time.
+    taps holds one column a tap pair against time; still_taps the same pairs
+    against still_time from the deck with its clocks held low.
     """
-    time = np.asarray(time, dtype=float)
-    taps = np.asarray(taps, dtype=float)
+    moves = []
+    for when, record in ((time, taps), (still_time, still_taps)):
+        when = np.asarray(when, dtype=float)
+        record = np.asarray(record, dtype=float)
+        if record.ndim != 2 or record.shape[0] != when.size or when.size < 2:
+            raise BenchError(f"tap record of shape {record.shape} against {when.size} times")
+        if not np.all(np.diff(when) > 0):
+            raise BenchError("tap record times do not rise")
+        moves.append((when, record))
+    (time, taps), (still_time, still_taps) = moves
+    if taps.shape[1] != still_taps.shape[1]:
+        raise BenchError(f"{taps.shape[1]} tap pairs against {still_taps.shape[1]} held still")
     instants = np.asarray(instants, dtype=float)
-    if taps.ndim != 2 or taps.shape[0] != time.size or time.size < 2:
-        raise BenchError(f"tap record of shape {taps.shape} against {time.size} times")
-    if not np.all(np.diff(time) > 0):
-        raise BenchError("tap record times do not rise")
     if instants.size == 0:
         raise BenchError("no decision instants")
-    every = np.append(instants, quiet_time)
-    if every.min() < time[0] or every.max() > time[-1]:
-        raise BenchError("a decision instant or the quiet time lies outside the record")
-    moves = np.empty((instants.size, taps.shape[1]))
+    for when in (time, still_time):
+        if instants.min() < when[0] or instants.max() > when[-1]:
+            raise BenchError("a decision instant lies outside a record")
+    kicked = np.empty((instants.size, taps.shape[1]))
     for k in range(taps.shape[1]):
-        quiet = np.interp(quiet_time, time, taps[:, k])
-        moves[:, k] = np.interp(instants, time, taps[:, k]) - quiet
-    per_tap = np.abs(moves).max(axis=0)
+        kicked[:, k] = (np.interp(instants, time, taps[:, k])
+                        - np.interp(instants, still_time, still_taps[:, k]))
+    per_tap = np.abs(kicked).max(axis=0)
     return float(per_tap.max()), per_tap
 
 
@@ -249,18 +268,26 @@ def flips(decided):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_mode(mode, folder, trims, delay, seed=None):
-    """One transient; largest tap move (V), per-tap moves and comparator flips."""
-    text = deck(mode, trims, delay)
+def simulate(mode, folder, trims, delay, seed, clocked):
+    """One transient's record: time, then every vector of outputs()."""
+    text = deck(mode, trims, delay, clocked=clocked)
     if seed is not None:
-        text = deck(mode, trims, delay, mismatch_control(seed, folder, text))
-    name = f"kickback_{mode}"
+        text = deck(mode, trims, delay, mismatch_control(seed, folder, text), clocked)
+    name = run_name(mode, clocked)
     spice.run(text, folder, name)
-    data = load(Path(folder) / f"{name}.txt", 1 + len(outputs()))
+    return load(Path(folder) / f"{name}.txt", 1 + len(outputs()))
+
+
+def run_mode(mode, folder, trims, delay, seed=None):
+    """A clocked and a still transient; largest tap move (V), per-tap moves and
+    comparator flips."""
+    data = simulate(mode, folder, trims, delay, seed, clocked=True)
+    still = simulate(mode, folder, trims, delay, seed, clocked=False)
     time = data[:, 0]
     taps = data[:, 1:1 + TAPS]
-    slice0, slice1, first_edge = decision_instants(delay)
-    worst, per_tap = largest_move(time, taps, np.concatenate([slice0, slice1]), first_edge)
+    slice0, slice1, _ = decision_instants(delay)
+    worst, per_tap = largest_move(time, taps, np.concatenate([slice0, slice1]),
+                                  still[:, 0], still[:, 1:1 + TAPS])
     if mode == "cal":
         # near balance in cal, a decision may still be resolving at retiming
         return worst, per_tap, None
@@ -293,14 +320,6 @@ def kickback_figures(folder, trims=None, delay=None, seed=None):
                 raise BenchError(f"mission: comparators that never flipped: {', '.join(still)}")
             figures["kickback_mission_flips_min"] = int(counts.min())
     return figures
-
-
-def report(figures, names=("kickback_mission_mv", "kickback_cal_mv")):
-    """Print the named figures as name = number."""
-    for name in names:
-        if name not in figures:
-            raise BenchError(f"no figure {name}")
-        print(f"{name} = {figures[name]:.4g}")
 
 
 # ------------------------------------------------------------------------------

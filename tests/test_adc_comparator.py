@@ -506,4 +506,15 @@ def test_offset_sigma_sums_the_devices(monkeypatch, tmp_path):
 def test_comparator_devices_of_the_cell():
     fins = comparator.comparator_devices()
     assert fins["nsigl"] == fins["nsigr"] == 6
+    for name in ("ntail", "nrefl", "nauxr", "nlatl", "nlapr", "nrsdl", "nbufln", "nsigpn"):
+        assert name in fins
+    for name in ("ninv5n", "nbuf0p", "nqup", "nholdqn", "ncalinvn"):
+        assert name not in fins
     assert all(count >= 1 for count in fins.values())
+
+
+def test_comparator_devices_without_the_cell_fail(monkeypatch):
+    monkeypatch.setattr(spice, "cells_text", lambda cells: ".subckt other a b\nN1 a b a a nmos_lvt "
+                        "l=20n nfin=1\n.ends other\n")
+    with pytest.raises(comparator.BenchError):
+        comparator.comparator_devices()

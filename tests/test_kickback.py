@@ -24,9 +24,12 @@ def tap_record(kicks):
 # Largest move
 # ------------------------------------------------------------------------------
 
+STILL = tap_record([])
+
+
 def test_known_move_and_its_tap():
     taps = tap_record([(1, 400e-12, -0.0031)])
-    worst, per_tap = largest_move(TIME, taps, [300e-12, 500e-12], 100e-12)
+    worst, per_tap = largest_move(TIME, taps, [300e-12, 500e-12], TIME, STILL)
     assert worst == pytest.approx(0.0031, rel=1e-6)
     assert per_tap[0] == pytest.approx(0.0, abs=1e-12)
     assert per_tap[1] == pytest.approx(0.0031, rel=1e-6)
@@ -35,40 +38,52 @@ def test_known_move_and_its_tap():
 def test_move_only_at_the_instants():
     # a 20 mV spike between the instants is not a move at a decision
     taps = tap_record([(0, 400e-12, 0.020), (0, 420e-12, -0.020), (0, 600e-12, 0.0012)])
-    worst, _ = largest_move(TIME, taps, [300e-12, 500e-12, 700e-12], 100e-12)
+    worst, _ = largest_move(TIME, taps, [300e-12, 500e-12, 700e-12], TIME, STILL)
     assert worst == pytest.approx(0.0012, rel=1e-6)
 
 
 @pytest.mark.parametrize("first, second", [(0.0025, -0.0011), (-0.0011, 0.0025)])
 def test_worst_of_unequal_moves_in_either_order(first, second):
     taps = tap_record([(0, 400e-12, first), (1, 400e-12, second)])
-    worst, per_tap = largest_move(TIME, taps, [500e-12], 100e-12)
+    worst, per_tap = largest_move(TIME, taps, [500e-12], TIME, STILL)
     assert worst == pytest.approx(0.0025, rel=1e-6)
     assert per_tap.tolist() == pytest.approx([abs(first), abs(second)], rel=1e-6)
 
 
-def test_quiet_value_taken_before_the_kick():
-    # the quiet time after the kick would read no move at all
-    taps = tap_record([(0, 200e-12, 0.004)])
-    worst, _ = largest_move(TIME, taps, [500e-12], 100e-12)
-    assert worst == pytest.approx(0.004, rel=1e-6)
-    worst_late, _ = largest_move(TIME, taps, [500e-12], 300e-12)
-    assert worst_late == pytest.approx(0.0, abs=1e-12)
+def test_drift_of_the_still_deck_is_no_move():
+    # both decks drift by 5 mV; the clocked one kicks 0.8 mV on top
+    drift = [(0, 200e-12, -0.005)]
+    taps = tap_record(drift + [(0, 450e-12, 0.0008)])
+    worst, _ = largest_move(TIME, taps, [300e-12, 500e-12], TIME, tap_record(drift))
+    assert worst == pytest.approx(0.0008, rel=1e-6)
 
 
-def test_instant_outside_the_record_fails():
+def test_still_record_on_its_own_time_grid():
+    # the still deck steps on another grid; its values are interpolated
+    still_time = np.linspace(0.0, 1e-9, 377)
+    still = np.column_stack([np.full(still_time.size, 0.040), np.full(still_time.size, -0.040)])
+    taps = tap_record([(1, 400e-12, 0.0017)])
+    worst, _ = largest_move(TIME, taps, [500e-12], still_time, still)
+    assert worst == pytest.approx(0.0017, rel=1e-6)
+
+
+def test_instant_outside_a_record_fails():
     with pytest.raises(BenchError):
-        largest_move(TIME, tap_record([]), [1.2e-9], 100e-12)
+        largest_move(TIME, tap_record([]), [1.2e-9], TIME, STILL)
+    with pytest.raises(BenchError):
+        largest_move(TIME, tap_record([]), [900e-12], TIME[:500], STILL[:500])
 
 
 def test_garbled_record_fails():
     taps = tap_record([])
     with pytest.raises(BenchError):
-        largest_move(TIME[:-1], taps, [500e-12], 100e-12)
+        largest_move(TIME[:-1], taps, [500e-12], TIME, STILL)
     with pytest.raises(BenchError):
-        largest_move(TIME[::-1], taps, [500e-12], 100e-12)
+        largest_move(TIME[::-1], taps, [500e-12], TIME, STILL)
     with pytest.raises(BenchError):
-        largest_move(TIME, taps, [], 100e-12)
+        largest_move(TIME, taps, [], TIME, STILL)
+    with pytest.raises(BenchError):
+        largest_move(TIME, taps, [500e-12], TIME, STILL[:, :1])
 
 
 # ------------------------------------------------------------------------------
@@ -126,6 +141,17 @@ def test_deck_holds_the_lane_instance_paths(monkeypatch):
     # cal mode ties both slices' cal_en high
     assert text.count("+ hi vdd 0  adc_slice") == 2
     assert spice.current_corner()["name"] in text.splitlines()[1]
+
+
+def test_still_deck_holds_both_clocks_low(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    clocked = kickback.deck("mission", [32] * 14, 30e-12)
+    still = kickback.deck("mission", [32] * 14, 30e-12, clocked=False)
+    assert clocked.count("PULSE(") == 2
+    assert "PULSE(" not in still
+    assert "\nVck0  cks0 0  0\n" in still and "\nVck1  cks1 0  0\n" in still
+    assert "kickback_mission_still.txt" in still
 
 
 def test_wrong_trim_count_fails():

@@ -23,7 +23,7 @@ from model.eye import adc_eye_height
 from model import rtl_loop
 from model.link import Impairments, levels, long_run, phase_sweep
 from model.prbs import prbs7
-from model.pulse import (AffinePulses, Pulse, RecordTooShort, TailRefused, check_record,
+from model.pulse import (TAIL_FLOOR, AffinePulses, Pulse, RecordTooShort, TailRefused, check_record,
                          sample_voltages)
 
 ROOT     = spice.ROOT
@@ -366,7 +366,7 @@ def record_check(codes, folder, standin, nodesets=""):
     """The record rule on a pulse at a tenth of the bench amplitude (V, V)."""
     grid, small, _ = pulse_run(codes, 1, folder, standin, scale=SMALL_SCALE, nodesets=nodesets)
     phase = float(grid[np.argmax(small)])
-    return check_record(grid, small, phase, UI)
+    return check_record(grid, small, phase, UI, floor=TAIL_FLOOR * SMALL_SCALE)
 
 
 def static_run(codes, folder, standin, name="static", nodesets=""):

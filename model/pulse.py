@@ -194,15 +194,15 @@ def fit_tail(time, response, ui, window=TAIL_WINDOW):
     return float(amplitude), float(1 / rate)
 
 
-def fit_or_floor(time, response, ui, window=TAIL_WINDOW):
-    """fit_tail, or for a refused tail under TAIL_FLOOR rms, its end level at TAU_LIMIT."""
+def fit_or_floor(time, response, ui, window=TAIL_WINDOW, floor=TAIL_FLOOR):
+    """fit_tail, or for a refused tail under floor rms, its end level at TAU_LIMIT."""
     try:
         return fit_tail(time, response, ui, window)
     except TailRefused:
         time = np.asarray(time, dtype=float)
         response = np.asarray(response, dtype=float)
         values = response[time >= time[-1] - window * ui]
-        if np.sqrt(np.mean(values ** 2)) > TAIL_FLOOR:
+        if np.sqrt(np.mean(values ** 2)) > floor:
             raise
         return float(values[-1]), TAU_LIMIT * ui
 
@@ -233,17 +233,18 @@ def record_cursors(time, response, phase, ui):
     return np.interp(phase + np.arange(first, last + 1) * ui, time, response)
 
 
-def check_record(time, response, phase, ui):
+def check_record(time, response, phase, ui, floor=TAIL_FLOOR):
     """Cursor sum with the remainder, and last cursor, of a small pulse.
 
     On a pulse small enough for the front end to be linear, the channel's dc
     block makes the cursors sum to zero, the remainder past the record's end
     included. A record whose sum is not within SUM_LIMIT, or whose last cursor
     is not under LAST_LIMIT, has cut its tail off or fitted it wrongly, and is
-    refused. A tail that the fit refuses raises TailRefused.
+    refused. A tail that the fit refuses raises TailRefused unless it stays
+    under floor rms, the floor scaled to the pulse as fit_or_floor's.
     """
     cursors = record_cursors(time, response, phase, ui)
-    amplitude, tau = fit_tail(time, response, ui)
+    amplitude, tau = fit_or_floor(time, response, ui, floor=floor)
     end = float(np.asarray(time)[-1])
     first_delay = phase + (np.floor((end - phase) / ui) + 1) * ui - end
     total = float(cursors.sum() + remainder_sum(amplitude, tau, first_delay, ui))

@@ -283,3 +283,15 @@ def test_two_exponentials_under_the_floor_are_continued_not_refused():
     amplitude, tau = fit_or_floor(time, response, UI)
     assert amplitude == pytest.approx(response[-1])
     assert tau == pytest.approx(TAU_LIMIT * UI)
+
+
+@pytest.mark.parametrize("level, refused", [(0.3e-6, False), (3e-6, True)])
+def test_small_pulse_floor_scales_with_the_pulse(level, refused):
+    # a tenth-amplitude record gets a tenth of the floor
+    time, response = slow_dc_blocked(15e-9, main=0.12e-3)
+    response = response + np.where(time > 2e-9, level, 0.0)
+    if refused:
+        with pytest.raises(TailRefused):
+            check_record(time, response, 500e-12, UI, floor=1e-6)
+    else:
+        check_record(time, response, 500e-12, UI, floor=1e-6)

@@ -42,7 +42,7 @@ The datasheet gives every figure by corner, and signoff/pending lists what is no
 
 ## 3. Use
 
-The project needs these tools on the machine: ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys, Python 3.11 with the packages of requirements.txt (cocotb among them), and `signoff`, the project's sign-off command. `signoff run signoff/lane.toml` judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing row stands in `signoff/pending`, the list of rows and parts not met or not built yet.
+The project needs these tools on the machine: ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, the OpenROAD flow's asap7 platform under `$FLOW_HOME` (the lane bench reads the retiming flip-flop's setup from its Liberty), Verilator, Icarus Verilog, Yosys, Python 3.11 with the packages of requirements.txt (cocotb among them), and `signoff`, the project's sign-off command. `signoff run signoff/lane.toml` judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing row stands in `signoff/pending`, the list of rows and parts not met or not built yet.
 
 Two commands do all the set-up on a fresh machine. The first runs the lane at the typical corner and prints its figures, the second runs the tests.
 

@@ -650,12 +650,16 @@ module rx_adapt (
     .settled    (level_near)
   );
 
-  rx_settle #(.Width(8), .Updates(LevelSettle)) model_settle (
+  // The model tap settles on groups of four codes. One step is 1/32 of an ADC
+  // code, and where the 0 level sits near a comparator its vote hardly changes
+  // over a few steps, so the rest toward dfe_tap and the vote can cycle it over
+  // three or four codes for good (ff_hot, dfe_tap -48, model_tap -48 to -51).
+  rx_settle #(.Width(6), .Updates(LevelSettle)) model_settle (
     .word_clock (word_clock),
     .word_rst_n (word_rst_n),
     .clear      (clear),
     .update     (tap_update),
-    .code       ({~model_tap[7], model_tap[6:0]}),
+    .code       ({~model_tap[7], model_tap[6:2]}),
     .settled    (model_near)
   );
 

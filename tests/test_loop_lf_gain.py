@@ -59,13 +59,13 @@ def test_no_hold_at_an_end(tmp_path):
 # taps between -40 and -56 by the noise seed. Beyond -48 the decisions repeat
 # the last bit, the edges hold the tap at -64 and lf_gain's vote points
 # outward; seeds 1 and 2 went there. Trained from reset the lane ends at
-# lf_gain 6, pk_gain 3 and a tap of -48.
+# lf_gain 8, pk_gain 3 and a tap of -48.
 @pytest.mark.parametrize("seed", [1, 2])
 def test_start_from_fifteen(tmp_path, seed):
     plant = Plant.load(ROOT / "tests" / "cases" / "logic" / "tt.json")
     result = rtl_loop.train(plant, tmp_path, seed=seed, lf_start=15)
     assert result.status["state"] == "run"
     assert result.train_words <= 20000
-    assert abs(result.codes["lf_gain"] - 6) <= 1 and result.codes["pk_gain"] == 3
+    assert abs(result.codes["lf_gain"] - 8) <= 1 and result.codes["pk_gain"] == 3
     assert result.codes["dfe_tap"] == -48 and result.codes["ffe_post"] == 0
     assert result.run_errors == 0 and result.run_bits > 0

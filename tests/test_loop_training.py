@@ -39,3 +39,19 @@ def test_training_finds_the_null(tmp_path, start):
     assert abs(result.codes["dfe_tap"] - DICODE) <= TAP_SPAN
     assert result.codes["ffe_post"] == 0
     assert result.run_errors == 0 and result.run_bits > 0
+
+
+# ------------------------------------------------------------------------------
+# Model tap near a comparator
+# ------------------------------------------------------------------------------
+
+# The ff_hot plant of the model stage's first pass, saved when its training
+# ended in fail: cursor 1 matches the main cursor at pk_gain 6, so the 0 level
+# sits near comparator 3 and the model tap cycled from -48 to -51 while every
+# other loop had settled. Settled on groups of four codes, it trains to run.
+def test_model_tap_near_a_comparator(tmp_path):
+    plant = ROOT / "tests" / "cases" / "loops" / "ff_hot_model_tap.json"
+    result = rtl_loop.train(plant, tmp_path, seed=1)
+    assert result.status["state"] == "run"
+    assert result.train_words <= 20000
+    assert result.codes["pk_gain"] == 6 and result.codes["dfe_tap"] == -48

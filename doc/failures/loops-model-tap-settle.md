@@ -8,4 +8,4 @@ The plant was not the cause. At pk_gain 6 and lf_gain 8 its residual ISI is 4.9 
 
 ## 2. Fix
 
-The model tap's settling count now runs on groups of four codes, a quarter of an ADC code. The model tap shapes only the loops' error, the DFE tap makes the decisions, and a spread of four steps moves the error by an eighth of an ADC code. Replayed on the same plants (the loop simulator alone, the model stage's training jobs), ff_hot reaches run after 12,341 words at pk_gain 6 and lf_gain 8, and tt, ss_hot and ff_cold train to the codes that they trained to before, in 7,605 to 9,717 words. The first pass's ff_hot plant, saved by the model stage when the earlier rule ended in fail, is kept as a test input: the earlier rule ends in fail on it after 19,727 words, the new one reaches run.
+The model tap's settling count now runs on groups of four codes, an eighth of an ADC code, so two adjacent groups span at most a quarter. The model tap shapes only the loops' error, the DFE tap makes the decisions, and a spread of four steps moves the error by an eighth of an ADC code. Replayed on the same plants (the loop simulator alone, the model stage's training jobs), ff_hot reaches run after 12,341 words at pk_gain 6 and lf_gain 8, and tt, ss_hot and ff_cold train to the codes that they trained to before, in 7,605 to 9,717 words. The first pass's ff_hot plant, saved by the model stage when the earlier rule ended in fail, is kept as a test input: the earlier rule ends in fail on it after 19,727 words, the new one reaches run.

@@ -333,7 +333,7 @@ Each loop owns one cursor of the FFE output, so no two loops follow the same gra
 | pk_gain (AGC) | level | starts at 0 and only steps up, when more than half of the transitions read inside the outer thresholds, each window judged once lf_gain has reached its null or an end | 128, 2,048 | |
 | offset | comparator 3's balance | runs from the offset phase on, counted afresh after every lf_gain step | 64, 1,024 | 48, 192 |
 
-Too little low-frequency gain leaves the doubly differentiated shape, whose cursor 2 is positive, and too much leaves it negative, so cursor 2 has a null inside the lf_gain range. A sign-sign loop at a null between two codes alternates between them, so a loop counts as settled once it has stayed on two adjacent codes for a set number of updates: 16 for the level and both taps, 8 for ffe_pre, 4 for lf_gain and ffe_post, 16 for the offset, and 3 AGC intervals without a step. A pk_gain step starts every count again. The AGC waits for lf_gain to reach its null or an end, at first and again after each of its own steps, so that the ISI of a far-off lf_gain doesn't lift the level. The ADC has no threshold above +120 mV, so a level of 121 mV and one of 160 mV read alike, which is why the AGC only steps up.
+Too little low-frequency gain leaves the doubly differentiated shape, whose cursor 2 is positive, and too much leaves it negative, so cursor 2 has a null inside the lf_gain range. A sign-sign loop at a null between two codes alternates between them, so a loop counts as settled once it has stayed on two adjacent codes for a set number of updates: 16 for the level and both taps, 8 for ffe_pre, 4 for lf_gain and ffe_post, 16 for the offset, and 3 AGC intervals without a step. The model tap counts on two adjacent groups of four codes, an eighth of an ADC code, since near comparator 3 its vote hardly changes over a few steps and the rest toward dfe_tap can cycle it over three or four codes for good. A pk_gain step starts every count again. The AGC waits for lf_gain to reach its null or an end, at first and again after each of its own steps, so that the ISI of a far-off lf_gain doesn't lift the level. The ADC has no threshold above +120 mV, so a level of 121 mV and one of 160 mV read alike, which is why the AGC only steps up.
 
 The DFE tap is placed by the eye's edges rather than by LMS, because the eye of the 3-bit decisions is set by the inner edges of the clouds, not by their medians. A cloud that never read the code across its comparator is taken to reach that code, since its 1e-12 tail is too rare to show in training. The ADC codes put y on odd multiples of 16, so a tap between -48 and -80 can make decisions that repeat the last bit and still balance the edges of the wrongly sorted clouds. PRBS data toggles on half its bits, which is why a low toggle count pulls the tap back. lf_gain's rule after settling keeps it on the code of its pair with the weaker vote: every lf_gain step moves the low-pass offset and restarts the offset loop's settling count, so an lf_gain that alternated at its null would keep the offset from settling.
 

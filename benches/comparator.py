@@ -18,8 +18,9 @@ from benches import kickback, mismatch, spice
 # decision that is not monotonic in the input.
 CODES         = 64
 BITS          = 6
-CM_POINTS     = (0.35, 0.40, 0.47, 0.55, 0.62)   # V, input common modes characterised
+CM_POINTS     = (0.35, 0.385, 0.47, 0.56, 0.62)  # V, input common modes characterised
 CM_RANGE      = (CM_POINTS[0], CM_POINTS[-1])    # V, input common mode to hold at every corner
+ADC_CM_RANGE  = (0.385, 0.56)         # V, the ADC input's common mode over every corner
 SEARCH_SPAN   = (-0.192, 0.192)       # V, first threshold bracket
 SEARCH_LEVELS = 3                     # levels a round, so a round cuts a bracket by 4
 SEARCH_ROUNDS = 5                     # 384 mV / 4**5 = 0.38 mV between the last levels
@@ -669,6 +670,9 @@ def common_mode_figures(folder, found, corner=None):
     shifts = [figures[f"cmp_shift_{cm_label(cm)}_mv"] for cm in CM_POINTS]
     figures["cmp_offset_cm_shift_mv"] = max(shifts) - min(shifts)
     figures["cmp_decision_ps"] = max(delays) * 1e12
+    figures["cmp_decision_adc_cm_ps"] = max(
+        figures[f"cmp_decision_{cm_label(cm)}_ps"] for cm in CM_POINTS
+        if ADC_CM_RANGE[0] <= cm <= ADC_CM_RANGE[1])
     figures["cmp_valid_ps"] = max(valid) * 1e12
     return figures
 
@@ -717,7 +721,8 @@ def run_bench(corner, folder, map_path=None, part="all"):
 
 COMMON_MODE_ORDER = [name for cm in CM_POINTS
                      for name in (f"cmp_shift_{cm_label(cm)}_mv", f"cmp_decision_{cm_label(cm)}_ps")]
-COMMON_MODE_ORDER += ["cmp_offset_cm_shift_mv", "cmp_valid_ps", "cmp_decision_ps"]
+COMMON_MODE_ORDER += ["cmp_offset_cm_shift_mv", "cmp_valid_ps", "cmp_decision_adc_cm_ps",
+                      "cmp_decision_ps"]
 
 TRIM_ORDER = [
     "trim_gap_mv", "trim_low_mv", "trim_high_mv", "trim_range_mv", "trim_reversals",
@@ -726,7 +731,7 @@ TRIM_ORDER = [
 ]
 
 FIGURE_ORDER = [
-    "cmp_decision_ps", "cmp_valid_ps", "cmp_hold_ps", "trim_gap_mv", "trim_low_mv",
+    "cmp_decision_adc_cm_ps", "cmp_decision_ps", "cmp_valid_ps", "cmp_hold_ps", "trim_gap_mv", "trim_low_mv",
     "trim_high_mv", "trim_range_mv", "cmp_offset_sigma_mv", "trim_range_sigmas",
     "trim_reversals", "trim_overlap_mv", "trim_search_residual_mv",
     *(f"trim_bit{bit}_mv" for bit in range(BITS)),

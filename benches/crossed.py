@@ -151,7 +151,10 @@ class Limit:
 BUDGETS = [
     Limit("ctle.out_cm_v", *CM_RANGE, "comparator common mode (architecture 4)", row=False),
     Limit("ctle.ladder_mid_v", *CM_RANGE, "comparator common mode (architecture 4)", row=False),
-    Limit("comparator.cmp_decision_ps",     None, 60, "1 mV decision (architecture 4)", row=False),
+    Limit("comparator.cmp_decision_adc_cm_ps", None, 60, "1 mV decision at the ADC common mode "
+          "(architecture 4)", row=False),
+    Limit("comparator.cmp_decision_ps",     None, 60, "1 mV decision over the characterised "
+          "common mode", row=False),
     Limit("comparator.cmp_valid_ps",        None, 80, "SR latch output valid (architecture 4)",
           row=False),
     Limit("comparator.trim_gap_mv",         None, 6, "largest trim gap (architecture 4)",

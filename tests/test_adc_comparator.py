@@ -327,6 +327,27 @@ def test_valid_time_is_the_last_crossing_of_the_worst(monkeypatch, tmp_path, slo
     assert valid == pytest.approx(50e-12)
 
 
+@pytest.mark.parametrize("slow_cm", [comparator.ADC_CM_RANGE[0], comparator.ADC_CM_RANGE[1]])
+def test_decision_at_the_adc_common_mode_skips_the_outer_points(monkeypatch, tmp_path, slow_cm):
+    # 80 ps at the outermost points, 50 ps at one end of the ADC range, 40 ps elsewhere
+    def times(folder, centers, corner=None):
+        delays = []
+        for cm, _ in centers:
+            if cm in (comparator.CM_POINTS[0], comparator.CM_POINTS[-1]):
+                delays.append(80e-12)
+            else:
+                delays.append(50e-12 if cm == slow_cm else 40e-12)
+        return delays, [delay + 5e-12 for delay in delays]
+
+    monkeypatch.setattr(comparator, "decision_times", times)
+    found = {"code32": 0.0}
+    found.update({f"{comparator.cm_label(cm)}_code32": 0.0 for cm in comparator.CM_POINTS})
+    figures = comparator.common_mode_figures(tmp_path, found, CORNER)
+    assert figures["cmp_decision_ps"] == pytest.approx(80.0)
+    assert figures["cmp_decision_adc_cm_ps"] == pytest.approx(50.0)
+    assert figures[f"cmp_decision_{comparator.cm_label(slow_cm)}_ps"] == pytest.approx(50.0)
+
+
 def test_decision_deck_measures_both_outputs_at_10_and_90_percent():
     deck = comparator.decision_deck([(timing.CM_NOMINAL, 0.0)], CORNER)
     levels = re.findall(r"^\.meas tran tv_p0_1_\d when v\((\w+)\)=(\S+) ", deck, re.MULTILINE)

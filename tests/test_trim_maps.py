@@ -18,17 +18,10 @@ WIRES   = ("cwire15", "cwire30")
 GAP_MAX = 6e-3           # V, the architecture's largest trim gap
 
 
-# Listed misses of the present design. Each case stays in and runs; a listed
-# case that starts to pass fails, so that the list follows the design.
-BIT_4   = "bit 4 exceeds the lower bits' sum plus bit 0 at the slow corners"
-MISSES  = {
-    ("gap", "ss_hot", "cwire30"):       "6.63 mV at ss_hot with doubled wire loads, from " + BIT_4,
-    ("search", "ss_hot", "cwire30"):    "ends 3.3 mV from the balance at ss_hot with doubled wire loads, from " + BIT_4,
-    ("overlap", "ss_cold", "cwire15"):  BIT_4,
-    ("overlap", "ss_cold", "cwire30"):  BIT_4,
-    ("overlap", "ss_hot", "cwire15"):   BIT_4,
-    ("overlap", "ss_hot", "cwire30"):   BIT_4,
-}
+# Listed misses of the present design, none on the present maps. A listed case
+# stays in and runs; a listed case that starts to pass fails, so that the list
+# follows the design.
+MISSES = {}
 
 
 def cases(check):

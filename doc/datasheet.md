@@ -110,17 +110,19 @@ The summing load is 155 Ω × rfac to vdd, a drop of 0.2 V. The sum is ac-couple
 
 The bench's 20 µA flows from vdd into iref. A PMOS mirror makes nb (80 µA into 16 fins), ib (40 µA into 8 fins) and vcm, a replica of a peaking device at 10 µA a fin standing on 0.18 V of tail headroom. The ladder is two equal strings, each 810 Ω followed by six 100 Ω steps, so refp[k] equals refn[6-k]. A two-stage servo sets the sinks' gate so that the strings' midpoint equals the ADC input's common mode, which two 50 kΩ resistors sense from the summer's outputs. The midpoint drop therefore equals the summer's, 0.4 mA × 500 Ω, and a step is that drop over 11.1, 20 mV at tt, so the LSB (two steps) is the specification's 40 mV at tt and 35 to 46 mV over the corners, from the common modes that `make common-mode` printed. The servo exists because the comparator's trim holds only at the common mode where it was found: in cal both input pairs sit on the taps, and in mission an outer threshold moves by about 1 mV for each mV between the signal's and the taps' common modes. Mirrored from iref separately, the two common modes differed by up to 34 mV with mismatch. The first stage compares the two midpoint taps, on 64-fin halves, with the sensed common mode on 128 fins, into 128-fin PMOS loads, so that its offset is 2.7 mV sigma by the mismatch draw's 15 mV / sqrt(nfin). A 256-fin PMOS drives the sinks' gate against a 10 µA sink, and 1 pF with 10 kΩ in series closes the loop over the second stage. The two common modes agree within 2.0 mV without mismatch at every locked and crossed corner (`make common-mode`), and within 4.20 mV over seeds 1 to 10 at tt (the ADC bench's common_gap_mv, table in section 5.4). A step of 10 µA into both summer outputs moves the ADC input's common mode by about 5 mV, and 2 ns after the step the gap is back within 1.21 mV of its rest at every locked corner (`make servo-step`, schematic, no mismatch). Every tap carries 100 fF × cfac to vss against the comparators' kickback: the kick's charge of about 0.06 fC an edge then moves a tap by well under the 2 mV budget, and a tap behind its 0.7 to 1.3 kΩ settles within 170 ps, inside the 250 ps cycle of a phase. Capacitors across each tap pair did worse, since the kick's common part meets unequal resistances above the two taps of a pair.
 
-The kickback bench (`make kickback CORNER=<corner>`, python3 -m benches.kickback, schematic, trim 32, no mismatch, the comparator with the earlier capacitor trim) drives both slices through clk_buf from the summer's output stage with a signal that toggles every comparator, and prints the largest move of a tap pair's difference at the decision instants, in mission and in cal. A tap move d moves the threshold by g·d in mission, g the reference pair's gain against the signal pair's, so the printed move bounds the threshold's.
+The kickback figures come from the kickback bench's deck, which the comparator bench runs at its end (`make adc-cmp CORNER=<corner>`, schematic, trim 32, no mismatch; at ff_cold `make kickback CORNER=ff_cold`, the same code). It drives both slices through clk_buf from the summer's output stage with a signal that toggles every comparator, runs each mode with the clocks running and with both held low, and prints the largest difference of a tap pair between the two decks at the decision instants, in mission and in cal. A tap move d moves the threshold by g·d in mission, g the reference pair's gain against the signal pair's, so the printed move bounds the threshold's. The moves of the present comparator are given below.
 
-| corner | mission before decoupling (mV) | cal before (mV) | mission (mV) | cal (mV) |
-|---|---|---|---|---|
-| tt | 11.95 | 2.12 | 0.59 | 0.70 |
-| ss_cold | 13.31 | 1.73 | 0.48 | 0.49 |
-| ss_hot | | | 0.44 | 0.52 |
-| ff_cold | | | 0.84 | 1.05 |
-| ff_hot | 12.02 | 3.19 | 0.84 | 1.10 |
+| corner | mission (mV) | cal (mV) |
+|---|---|---|
+| tt | 1.08 | 1.67 |
+| ss_hot | 0.55 | 0.94 |
+| ss_cold | 1.15 | 1.58 |
+| ff_cold | 1.40 | **2.27** |
+| ff_hot | 0.78 | 1.20 |
 
-Rerun at tt with the redundant trim's 3-fin reference pair, the moves are 0.70 mV in mission and 0.72 mV in cal. With mismatch seeds 1 to 3 at tt the moves stay within 0.62 and 0.78 mV, and at cwire 0.30 fF within 0.56 and 0.68 mV. The ss_cold, ff_cold and ff_hot rows, the wire-load run and the seed runs came from the bench before its decisions were read at the retiming instant; the tap figures do not depend on that read, and tt, rerun after it, matched.
+At ff_cold the move in cal misses the 2 mV budget, mostly on the outer pairs, and a 10-fin tail in place of 14 gave 2.22 mV, so the tail's size barely moves it (bold marks the miss).
+
+Before the taps were decoupled the moves were 11.95 to 13.31 mV in mission and 1.73 to 3.19 mV in cal at tt, ss_cold and ff_hot, on the comparator with capacitor trim. On the varactor cell, mismatch seeds 1 to 3 at tt gave moves within 0.62 and 0.78 mV, and cwire 0.30 fF within 0.56 and 0.68 mV; neither has been run on the present comparator.
 
 | cell | port | function |
 |---|---|---|
@@ -163,21 +165,25 @@ The low-pass gain a unit gives falls from cold to hot by a factor of 2.5, becaus
 
 ### 5.1 adc_cmp
 
-The comparator is a StrongARM latch with two input pairs on shared integrating nodes, so it decides on the sign of (vip - vin) - (vrp - vrn). It evaluates while clk is high and resets while clk is low. An inverter on each latch output drives a NOR SR latch, which holds q and qb rail to rail through reset until the next decision. The 6-bit trim is redundant: its weights are sub-binary, so the ranges of neighbouring codes overlap and the logic's successive approximation recovers from a bit that weighs more or less than planned. Bits 5 to 3 steer reference devices of 4, 2 and 1 fins with switches of 3, 2 and 1 fins. Bits 2 to 0 are NMOS varactors on the integrating nodes, driven from the static bit lines: bit 2 a 4-fin varactor on dl, and bits 1 and 0 each swap a pair of varactors on dr (4 against 6 and 4 against 5 fins), so their steps are fin differences while no element is smaller than a wire load. An always-on 11-fin varactor on dl centres the range. The reference pair has 3 fins. With cal_en = 1, transmission gates move the signal pair's gates onto vrp and vrn, so the trim nulls offset and reference gain error at the comparator's own threshold. The cal gates have two fins, as the signal gates do: the falling tail and drains kick the pair's gates during a decision, and behind one-fin cal gates that kick left every trimmed threshold about 7 % short of its tap (ADC bench at tt, seeds 1 and 2).
+The comparator is a StrongARM latch with two input pairs on shared integrating nodes, so it decides on the sign of (vip - vin) - (vrp - vrn). It evaluates while clk is high and resets while clk is low. The tail has 14 fins, the signal pair 6 fins a side and the reference pair 3. The cross-coupled latch pairs are super-low-threshold devices, 4 fins NMOS and 2 fins PMOS, so regeneration starts before the outputs have sunk to the lvt PMOS threshold. An inverter on each latch output drives the SR stage, in which each of q and qb has its own pull-up and pull-down set from both sides at once and a minimum inverter pair holds the state through reset, so q rises as soon as qb falls. The set inverters and the SR stage are super-low-threshold devices as well.
+
+The 6-bit trim is redundant: its weights are sub-binary, so the ranges of neighbouring codes overlap and the logic's successive approximation recovers from a bit that weighs more or less than planned. Every set bit raises the threshold. Bits 5 to 3 steer reference devices of 4, 2 and 1 fins with switches of 3, 2 and 1 fins. Bits 2 to 0 set the gates of a one-fin auxiliary pair on the integrating nodes from a static resistor DAC, so the integrating nodes carry two fins of drain for them and no varactor. Each DAC node senses the input's common mode through 2.2 MΩ from vip and from vin, and a set bit lifts auxr and lowers auxl through 20, 36 or 64 MΩ from its bit line, so the steps are ratios of resistors and the auxiliary pair's gain follows the signal pair's over the common-mode range. 2 fF on each DAC node holds it against the integrating nodes' swing. The sensing loads the summer's outputs by 2.2 MΩ a comparator, differentially.
+
+With cal_en = 1, transmission gates move the signal pair's gates onto vrp and vrn, so the trim nulls offset and reference gain error at the comparator's own threshold. The cal gates have two fins, as the signal gates do: the falling tail and drains kick the pair's gates during a decision, and behind one-fin cal gates that kick left every trimmed threshold about 7 % short of its tap (ADC bench at tt, seeds 1 and 2, earlier cell). The operating point starts from the reset state with q = 0, since at -20 °C on slow devices the homotopy otherwise found no operating point in some decks.
 
 | port | direction | function |
 |---|---|---|
-| vip, vin | input | signal pair, common mode 0.35 to 0.62 V |
+| vip, vin | input | signal pair, common mode 0.35 to 0.62 V, sensed by the trim DAC |
 | vrp, vrn | input | reference taps refp[k], refn[k] |
 | clk | input | evaluate while high, reset while low |
 | q, qb | output | q = 1 when (vip - vin) > (vrp - vrn) |
-| trim5..trim0 | input | trim code, bits raise the threshold, code 29 nearest zero at tt |
+| trim5..trim0 | input | trim code, bits raise the threshold, code 33 nearest zero at tt |
 | cal_en | input | 1 puts the signal pair on vrp and vrn |
 | vdd, vss | supply | |
 
 ### 5.2 clk_buf and adc_slice
 
-One clk_buf serves one clock phase. An input inverter of 3 + 3 fins takes the bench clock and drives a 12 + 12-fin inverter for ckc, the clock of one slice's seven comparators, and an 8 + 8-fin inverter for ckd, the deserialiser's clock. Both outputs have the polarity of ck. The slice, adc_slice, is an include file of the benches that holds seven comparators. Comparator k compares the shared input with refp[k] - refn[k] and takes the trim bits tK_5..tK_0.
+One clk_buf serves one clock phase. An input inverter of 6 + 6 fins takes the bench clock and drives a 20 + 20-fin inverter for ckc, the clock of one slice's seven comparators (140 fins of clock pin), and an 8 + 8-fin inverter for ckd, the deserialiser's clock. Both outputs have the polarity of ck. The slice, adc_slice, is an include file of the benches that holds seven comparators. Comparator k compares the shared input with refp[k] - refn[k] and takes the trim bits tK_5..tK_0.
 
 | cell | port | function |
 |---|---|---|
@@ -192,33 +198,48 @@ One clk_buf serves one clock phase. An input inverter of 3 + 3 fins takes the be
 
 ### 5.3 ADC figures
 
-The figures below come from `make adc-cmp CORNER=<corner>` (bench comparator, schematic, no mismatch), which maps the threshold of every trim code, and with SIGNOFF_CWIRE=0.30e-15 for the doubled wire loads. A gap is the largest step between the 64 reachable thresholds in order. The decision time is from ckc at 50 % to q at 50 % for 1 mV at a common mode of 0.47 V. The clock-path delay runs from the bench clock's ideal 50 % point to the decision instant, found by bisection on an input step.
+The figures below come from `make adc-cmp CORNER=<corner>` (bench comparator, schematic, no mismatch, cwire 0.15 fF), which maps the threshold of every trim code, and from its trim part with doubled wire loads (python3 -m benches.comparator --part trim, SIGNOFF_CWIRE=0.30e-15). At ff_cold the bench ran its trim and common-mode parts alone (python3 -m benches.comparator --part trim and --part common_mode), so the sensitivity, power, hold and clock-path figures there were not run. A gap is the largest step between the 64 reachable thresholds in order. The decision time runs from ckc at 50 % to q at 50 % for 1 mV either side of the code-32 threshold, the worst of both polarities and four cycles. The output-valid time runs from ckc at 50 % to the last instant at which q and qb come within 10 % of vdd of their rails, over the same decisions at every common mode. The raw offset's sigma comes from the devices' simulated sensitivities and the mismatch draw's 15 mV / sqrt(nfin), and the range is the shorter side of the thresholds reached. The clock-path delay runs from the bench clock's ideal 50 % point to the decision instant, found by bisection on an input step. The CPU times come from runs beside other work on the shared machine, three of this bench at once.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| largest trim gap at cwire 0.15 fF (mV) | 3.25 | 5.13 | 4.37 | 4.75 | 4.50 |
-| largest trim gap at cwire 0.30 fF (mV) | 3.63 | 6.63 | 5.25 | 3.38 | 4.75 |
-| thresholds reached, low and high (mV) | -62.9, +68.9 | -65.3, +69.4 | -55.4, +58.1 | -58.9, +70.8 | -70.8, +83.4 |
-| bit 0 to bit 5 mean steps (mV) | 3.0, 5.6, 8.7, 16.3, 34.4, 63.8 | 2.7, 4.5, 7.4, 16.7, 36.2, 67.7 | 2.2, 3.9, 6.2, 14.3, 30.3, 56.0 | 4.0, 6.8, 9.9, 15.5, 32.7, 60.3 | 4.7, 8.1, 11.5, 18.2, 38.8, 72.3 |
-| search ends from the balance, worst (mV) | 1.62 | 2.55 | 2.18 | 2.37 | 2.77 |
-| decision time for 1 mV (ps) | 61.4 | 81.8 | 74.6 | 48.7 | 54.1 |
-| comparator power at 4 GHz (µW) | 18.1 | | 15.0 | | 22.1 |
+| decision time for 1 mV at 0.385 to 0.56 V (ps) | 39.68 | 50.94 | 48.05 | 31.81 | 34.40 |
+| decision time for 1 mV at 0.35 to 0.62 V (ps) | 43.44 | 55.22 | 55.84 | 35.68 | 37.26 |
+| SR latch output valid, 1 mV (ps) | 47.49 | 59.62 | 58.99 | 38.79 | 40.07 |
+| earliest output change after the clock (ps) | 21.88 | 29.04 | 26.16 | not run | 19.14 |
+| largest trim gap at cwire 0.15 fF (mV) | 4.13 | 3.75 | 4.38 | 4.50 | 5.12 |
+| largest trim gap at cwire 0.30 fF (mV) | 4.12 | 3.75 | 4.38 | 4.13 | 4.13 |
+| thresholds reached at 0.15 fF, low and high (mV) | -75.1, 76.6 | -74.3, 77.2 | -66.7, 67.8 | -75.1, 76.6 | -84.7, 86.2 |
+| thresholds reached at 0.30 fF, low and high (mV) | -69.1, 70.2 | -67.2, 69.3 | -60.8, 62.2 | -70.4, 70.7 | -77.9, 78.7 |
+| bit 0 to bit 5 mean steps at 0.15 fF (mV) | 3.8, 7.0, 12.8, 17.3, 39.0, 73.1 | 3.5, 6.7, 11.8, 16.8, 39.5, 73.8 | 3.8, 6.2, 11.6, 15.5, 34.0, 63.2 | 4.2, 7.5, 13.8, 17.4, 38.3, 70.9 | 4.4, 7.6, 13.7, 19.5, 43.8, 81.9 |
+| bit 0 to bit 5 mean steps at 0.30 fF (mV) | 3.7, 7.0, 12.3, 13.9, 35.0, 68.4 | 3.5, 6.2, 11.4, 12.6, 34.6, 68.9 | 3.5, 6.1, 11.0, 12.2, 30.9, 59.8 | 4.1, 7.4, 13.4, 14.4, 35.0, 66.9 | 4.2, 7.5, 13.2, 15.5, 39.5, 76.8 |
+| range in raw offset sigma (sigma in mV) | 5.07 (14.79) | 4.88 (15.22) | 4.81 (13.86) | not run | 5.52 (15.35) |
+| search ends from the balance, worst at 0.15 and 0.30 fF (mV) | 2.05, 2.05 | 1.87, 1.87 | 2.18, 2.18 | 2.25, 2.05 | 2.55, 2.53 |
+| comparator power at 4 GHz (µW) | 17.4 | 15.8 | 14.5 | not run | 21.9 |
+| clk_buf power, one phase (µW) | 40.5 | 33.5 | 32.3 | not run | 52.9 |
+| clock-path delay (ps) | 20.2 | 24.6 | 23.5 | not run | 18.2 |
+| bench CPU time, whole bench (s) | 3528 | 3034 | 2652 | not run | 5103 |
 
-No single bit lowers the threshold at any corner. The search's end comes from a model of the logic's rule run on each map. The weights meet the search's condition (each bit at most the lower bits' sum plus bit 0) at tt, ff_cold and ff_hot, but bit 4 exceeds it by 1.5 and 2.2 mV at ss_cold and ss_hot, and by 3.2 and 4.3 mV with doubled wire loads, which leaves the 6.63 mV gap at ss_hot. The raw offset at ss_cold is 12.4 mV rms from the devices' simulated sensitivities, mostly the signal pair (71 mV²), the reference pair (47 mV²) and the latch's n pair (19 mV²), so the smallest range, 55.4 mV, is 4.46 sigma against the plan's 4.5.
+No single bit lowers the threshold, and each bit is at most the lower bits' sum plus bit 0, at every corner and both wire loads, by a margin of 0.28 mV or more. The search's end comes from a model of the logic's trim rule run on each map. Every cal decision around the zero code agrees with the map at the corners where the whole bench ran. The smallest range, 66.7 mV at ss_cold, is 4.81 sigma of that corner's 13.86 mV raw offset. With doubled wire loads the range there falls to 60.8 mV, 4.39 sigma of the raw offset at 0.15 fF; the sensitivities have not been run at 0.30 fF.
 
-The threshold moves by at most 0.75 mV anywhere between common modes of 0.35 and 0.62 V, the range characterised at the five corners and at ss devices, 0.735 V, -20 °C and ff devices, 0.665 V, 105 °C. The decision time rises at the low end of that range.
+The decision time for 1 mV at each input common mode is given below, at the five corners and at the six crossings of section 10, where the bench ran its common-mode part (python3 -m benches.comparator --part common_mode with the crossing's SIGNOFF_ values). The ADC input's common mode lies between 0.385 and 0.56 V at every locked and crossed corner.
 
-| decision time for 1 mV (ps) | 0.35 V | 0.40 V | 0.47 V | 0.55 V | 0.62 V |
-|---|---|---|---|---|---|
-| tt | 80.5 | 68.2 | 61.4 | 60.0 | 59.9 |
-| ss_hot | 97.5 | 87.3 | 81.8 | 81.6 | 82.1 |
-| ss_cold | 102.6 | 83.4 | 74.6 | 72.8 | 72.2 |
-| ff_cold | 67.6 | 55.6 | 48.7 | 46.0 | 45.6 |
-| ff_hot | 65.2 | 58.7 | 54.1 | 52.7 | 51.9 |
-| ss devices, 0.735 V, -20 °C | 97.6 | 77.4 | 68.0 | 63.6 | 62.7 |
-| ff devices, 0.665 V, 105 °C | 69.6 | 63.1 | 59.4 | 58.4 | 59.1 |
+| decision time for 1 mV (ps) | 0.35 V | 0.385 V | 0.47 V | 0.56 V | 0.62 V | output valid |
+|---|---|---|---|---|---|---|
+| tt | 43.4 | 39.7 | 35.2 | 34.1 | 34.0 | 47.5 |
+| ss_hot | 55.2 | 50.9 | 46.5 | 46.2 | 46.8 | 59.6 |
+| ss_cold | 55.8 | 48.0 | 40.9 | 39.9 | 40.1 | 59.0 |
+| ff_cold | 35.7 | 31.8 | 27.1 | 26.4 | 26.3 | 38.8 |
+| ff_hot | 37.3 | 34.4 | 31.2 | 30.3 | 30.5 | 40.1 |
+| ss devices, 0.735 V, -20 °C, rhigh | 53.0 | 44.8 | 37.7 | 36.2 | 35.6 | 56.5 |
+| ss devices, 0.735 V, -20 °C, rlow | 53.0 | 44.8 | 37.7 | 36.2 | 35.6 | 56.7 |
+| ss devices, 0.735 V, 105 °C, rlow | 53.5 | 47.5 | 43.6 | 41.9 | 41.9 | 57.2 |
+| ss devices, 0.665 V, 105 °C, rlow | 55.2 | 51.0 | 46.5 | 46.1 | 46.8 | 59.9 |
+| ff devices, 0.665 V, 105 °C, rlow | 38.4 | 35.9 | 34.1 | 33.4 | 34.0 | 42.2 |
+| ff devices, 0.665 V, 105 °C, rhigh | 38.4 | 35.9 | 34.2 | 33.5 | 33.2 | 41.9 |
 
-The ADC input and the ladder midpoint stay between 0.388 and 0.558 V at every locked and crossed corner (`make common-mode`, operating points of the lane deck at the start codes, with the ladder's servo), inside the characterised range. The SR latch output changes no sooner than 30 to 41 ps after the comparator clock rises, so it holds past the retiming edge of the other phase, 125 ps after sampling (figure of the earlier trim).
+The trim part ran at two of the crossings, cwire 0.15 fF. At ff devices, 0.665 V, 105 °C, rlow the largest gap is 4.37 mV, and at ss devices, 0.735 V, 105 °C, rlow it is 5.12 mV, with no bit lowering the threshold and each bit inside the lower bits' sum plus bit 0. The trim map at the other four crossings has not run on the present comparator.
+
+The threshold at code 32 moves by 3.75 to 5.62 mV between common modes of 0.35 and 0.62 V at these corners, so the trim holds at the common mode where it was found, which the ladder's servo shares with the taps (section 4.5). The ADC input and the ladder midpoint stay between 0.388 and 0.558 V at every locked and crossed corner (`make common-mode`, operating points of the lane deck at the start codes, with the ladder's servo), inside the characterised range. The SR latch output changes no sooner than 19.1 to 29.0 ps after its own clock rises, so it holds past the retiming edge of the other phase, 125 ps after sampling.
 
 ### 5.4 Mismatch and the ADC bench
 

@@ -262,7 +262,7 @@ Mismatch is a delvtrand value on every device of the lane, drawn by `benches/mis
 
 The ADC bench (`make adc-bench CORNER=<corner>`, python3 -m benches.adc) drives both slices through clk_buf from the summer's output stage and the real ladder, at the lane's instance paths, with a seed's mismatch on every device. It runs the logic's trim rule in cal, one decision a step for all 14 comparators at once. In mission it then finds each comparator's threshold to 1 mV, starting where the trim's votes and the corner's transfer put it, and settles the other candidate code with one decision where that code could be the nearer. It prints for every comparator and seed the error against the comparator's own tap, the decision error against comparator 3 and the raw error at code 32. The bench runs at a largest step of 2 ps with KLU: against 1 ps the thresholds of comparators 3 to 5 at code 32, seed 1, agree within 0.16 mV at tt and 0.01 mV at ss_cold, and 5 ps moved them by up to 1 mV. These come from the bench's step check (`python3 -m benches.adc --step-check`, run at 5 ps, and its function called at 2 ps from a script not kept); `make adc-step-check` at the committed 2 ps has not been run end to end.
 
-Ten seeds ran at each corner on the present cells (schematic, `make adc-bench`). The table below gives the worst of 140 comparators at each corner.
+Ten seeds ran at each corner on the earlier comparator, whose bits 2 to 0 were varactors, and the earlier front end (schematic, `make adc-bench`). The bench has not run on the present comparator. The table below gives the worst of 140 comparators at each corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -535,23 +535,26 @@ Energy counts every analog supply current of the lane and iref × vdd, over 8 Gb
 
 ## 10. Crossed corners and wire loads
 
-The crossed corners pair each axis of the specification's ranges against the locked corners' pairing: supply 0.665 or 0.735 V, -20 or 105 °C, and the passives at the end opposite the devices (rlow: rfac 0.8, cfac 0.9; rhigh: rfac 1.2, cfac 1.1). `make crossed` runs each block's shortest bench once at each of them, outside the sign-off run, and writes build/crossed/crossed.md. The table below comes from that target's runs on the cells before the redundant trim, the ladder's decoupling and the offset-cal zero, except the kickback row and the last two rows, which ran after them (schematic, no mismatch). The comparator ran at ss_hot_lv_rlow and ff_hot_lv_rlow with the two-fin cal gates, which its mission figures do not see. The comparator bench has no resistor or capacitor that rfac or cfac scales, so its two ss_cold crossings read alike. Bold marks a miss of a row or of a plan budget.
+The crossed corners pair each axis of the specification's ranges against the locked corners' pairing: supply 0.665 or 0.735 V, -20 or 105 °C, and the passives at the end opposite the devices (rlow: rfac 0.8, cfac 0.9; rhigh: rfac 1.2, cfac 1.1). `make crossed` runs each block's shortest bench once at each of them, outside the sign-off run, and writes build/crossed/crossed.md. The table below comes from its clock-path, ctle and model runs on the present cells (`python3 -m benches.crossed run --bench adc_timing --bench ctle --bench model --crossing <name>`, schematic, no mismatch, model on schematic block simulations with the logic trained around it). The comparator rows come from the comparator bench's common-mode part at each crossing (section 5.3); its trim part ran at two crossings, and its sensitivities, power and kickback at none. Bold marks a miss of a row or of a plan budget.
 
 | bench | ss_cold_hv_rhigh | ss_cold_hv_rlow | ss_hot_hv_rlow | ss_hot_lv_rlow | ff_hot_lv_rlow | ff_hot_lv_rhigh |
 |---|---|---|---|---|---|---|
 | devices, supply, temperature, passives | ss, 0.735 V, -20 °C, rhigh | ss, 0.735 V, -20 °C, rlow | ss, 0.735 V, 105 °C, rlow | ss, 0.665 V, 105 °C, rlow | ff, 0.665 V, 105 °C, rlow | ff, 0.665 V, 105 °C, rhigh |
-| clock path (ps) | 30.6 | 30.2 | 32.4 | 34.5 | 26.8 | 27.1 |
-| kickback, mission and cal (mV) | 0.52, 0.57 | 0.64, 0.84 | 0.65, 0.90 | 0.55, 0.77 | 0.70, 0.95 | 0.55, 0.64 |
-| peaking boost, low-pass range (dB) | 9.17, 30.9 | 8.07, 30.1 | 7.04, 30.3 | 6.63, 30.2 | 7.54, 30.7 | 8.58, 34.8 |
-| ADC input, ladder common mode, with the servo (V) | 0.480, 0.479 | 0.558, 0.558 | 0.546, 0.545 | 0.488, 0.487 | 0.473, 0.471 | 0.390, 0.388 |
-| model eye (LSB), pk_gain, training words | 2, 2, 7,925 | 2, 6, 12,341 | **1**, 7, 17,845 | **-0.625**, 0, 10,677 | 2, 6, 10,677 | 2, 4, 8,021 |
-| model residual ISI (mV) | **9.90** | 3.44 | 3.33 | 2.29 | 3.34 | **6.81** |
-| largest trim gap, redundant trim (mV) | 3.25 | 3.25 | 4.00 | 3.87 | 5.12 | 4.13 |
-| decision time for 1 mV, worst common mode (ps) | **97.6** | **97.6** | **92.0** | **97.5** | **69.6** | **69.6** |
+| clock path (ps) | 21.8 | 21.8 | 23.2 | 24.6 | 19.2 | 19.2 |
+| peaking boost, low-pass range (dB) | 7.95, 29.7 | 8.85, 29.8 | 7.66, 29.5 | 6.50, 29.5 | 8.82, 29.4 | 8.08, 29.3 |
+| low-pass steps, reversals, peaking compression (%) | 15, 0, 2.40 | 15, 0, 1.00 | 15, 0, 1.12 | 15, 0, 1.62 | 15, 0, 1.69 | 15, 0, 3.25 |
+| summing node's worst margin over vdsat + 50 mV (mV) | 295.6 | 275.1 | 101.4 | 73.3 | 59.6 | 64.2 |
+| start-up, ngm after the ramp against the operating point (%) | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| ADC input, ladder common mode (V) | 0.479, 0.479 | 0.558, 0.558 | 0.546, 0.545 | 0.487, 0.487 | 0.473, 0.471 | 0.390, 0.388 |
+| model eye (LSB), pk_gain, lf_gain | 2, 3, 9 | 2, 5, 8 | 2, **7**, 9 | 2, **7**, 9 | 2, 6, 9 | 2, 3, 9 |
+| training words, long-run errors in 1,000,062 bits | 9,701, 0 | 9,397, 0 | 13,365, 0 | 10,581, 0 | 11,445, 0 | 7,765, 0 |
+| residual ISI, tail past cursor 12 (mV) | **9.56**, **1.20** | 3.44, 0.49 | 4.85, **0.57** | **6.60**, 0.38 | **5.27**, **1.33** | **13.38**, **4.42** |
+| noise gain, tail T at 1e-12 (mV) | **1.56**, **35.4** | 1.35, 23.9 | 1.19, 23.9 | 1.21, 26.0 | 1.40, 26.4 | 1.46, **37.9** |
+| decision time for 1 mV at 0.385 to 0.56 V, output valid (ps) | 44.8, 56.5 | 44.8, 56.7 | 47.5, 57.2 | 51.0, 59.9 | 35.9, 42.2 | 35.9, 41.9 |
 
-Slow hot devices with the resistors at 0.8 close the eye. The front end's signal crosses two resistor loads (the summer's 155 Ω and the low-pass stages' 500 Ω, each times rfac) while the ladder crosses one, so against ss_hot the peaking gain falls to 0.49 to 0.51 and the low-pass gain to 0.43 where the outer tap falls only to 0.69. At 0.735 V the AGC rails at pk_gain 7 with the outer level at 94.8 mV against the 100.5 mV tap, and at 0.665 V training leaves pk_gain and lf_gain at their start codes yet the sequencer ends in run. Both stand open in signoff/pending, with the residual ISI at ss_cold_hv_rhigh and ff_hot_lv_rhigh. In the ctle bench the low-pass path kept 15 rising steps and no reversal, and the peaking compression stayed under 3.6 %, at every crossing. The model's 100-UI record fell short of the truncation rule at ss_cold_hv_rhigh (cursor sum -0.105 mV), so the records now run 120 UI past the pulsed bit.
+Every crossing now trains to an eye of 2 LSB with no error in the long run. At slow hot devices with the resistors at 0.8, where the earlier front end closed the eye (-0.625 LSB at 0.665 V), the AGC reaches pk_gain 7, its top, with the outer level at 100.8 and 102.0 mV against the 120 mV threshold, since the signal in LSB falls with temperature through the output stage's gm over current. The ctle rows (boost 6 dB, low-pass range 10 dB, 8 steps, no reversal, compression 5 %, the offset-cal leak 1 mV and the summing node's margin) hold at every crossing, and the 1/R-tracking core starts from a supply ramp at each of them. The residual ISI, the slow tail, the noise gain and the tail T miss the plan at the crossings marked, most at ff devices with rhigh, where the slow tail past cursor 12 is 4.42 mV. These stand in signoff/pending under crossed-residual-isi, with pk_gain's top under agc-level.
 
-`make wire-load` runs every bench at cwire 0.30 fF at the corners its rows name and tables each figure at 0.15 and 0.30 fF (build/wireload/wireload.md). It has run once, for the ctle bench at ss_hot (schematic, the cells before the offset-cal zero).
+`make wire-load` runs every bench at cwire 0.30 fF at the corners its rows name and tables each figure at 0.15 and 0.30 fF (build/wireload/wireload.md). It has run once, for the ctle bench at ss_hot on the earlier front end (schematic, the cells before the offset-cal zero).
 
 | figure at ss_hot | cwire 0.15 fF | cwire 0.30 fF | moved |
 |---|---|---|---|

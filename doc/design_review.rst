@@ -401,3 +401,205 @@ and the first lane's figures. Each finding is fixed in the plan.
        sum is printed as the compression offset.
      - model/pulse.py check_record and its tests (make test). Bench model
        prints both sums at every corner.
+
+6. Review of the corners round
+------------------------------
+
+The corners round was reviewed as it landed, by reading its netlists, benches,
+logic, model and pending list, by short runs of the comparator, the lane deck
+and the logic's training, and by a whole sign-off run at its commit. Findings
+C6 to C12 concern the loops, the mismatch of the lane and the ADC bench's CPU,
+which are not built yet: their runs are marked "not yet run" and their parts
+stand in the pending list under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - At ss devices, 105 C, 0.665 V and rfac 0.8 the model's eye was -0.625
+       LSB and the AGC never stepped: the signal crossed two loads that scale
+       with rfac at currents fixed by iref, while the ladder's taps fell only
+       once.
+     - serious
+     - bias gains a constant-gm core whose current tracks 1/R. It feeds the
+       peaking tails, the low-pass transconductor, the filter loads and the
+       termination replica. The summer's output stage and the ladder stay on
+       iref, so the signal and the LSB both scale with rfac once.
+     - Bench crossed in the sign-off run, rows crossed_gain_4g_rlow and
+       _rhigh, crossed_gain_lf_rlow and _rhigh: at 4 GHz 0.941 and 1.046, met; on the
+       plateau 0.785 and 1.160, missed after seven recorded attempts
+       (pending crossed_gain_lf_rlow and _rhigh). make crossed, the
+       model stage at every crossing: eye 2 LSB at every crossing, with
+       pk_gain at its top at slow hot devices with rlow (pending
+       crossed-rfac-gain).
+   * - C2
+     - Residual ISI at the trained codes was 7.2, 5.8 and 5.1 mV at tt,
+       ss_hot and ss_cold against 5: the 50 MHz low-pass pole left a slow
+       tail, and the pole followed process and temperature while the peaking
+       zero followed Rs Cs.
+     - serious
+     - A pole about four times lower on the 1/R-tracking loads, the zero kept
+       near 2.6 GHz, and every pulse record carries its fitted exponential
+       remainder.
+     - Bench model in the sign-off run prints residual ISI and the tail past
+       cursor 12 at every corner: 5.12 to 11.31 mV against 5, missed after
+       three recorded attempts (pending residual_isi), and 0.49 to 2.98 mV
+       past cursor 12 against 0.5 (pending front-end-slow-tail). The noise
+       gain of 1.30 to 1.45 and the tail T of 27.2 to 35.0 mV meet the plan. Bench logic's lf_start cases, ten
+       seeds each.
+   * - C3
+     - The comparator decided 1 mV in 75 to 103 ps at the slow corners
+       against 60 ps: its tail discharged integrating nodes loaded by 34 fins
+       of varactor gate.
+     - serious
+     - A 14-fin tail, no varactors, the trim's bits 2 to 0 on a one-fin
+       auxiliary pair driven from a static resistor DAC, and a faster latch
+       and SR stage.
+     - make adc-cmp at every locked corner and the comparator bench's
+       common-mode part at the six crossings (schematic, no mismatch): 1 mV
+       decided in 31.8 to 50.9 ps at the five corners and 35.9 to 51.0 ps at
+       the crossings, at the ADC input's common modes of 0.385 to 0.56 V. Met.
+   * - C4
+     - The lane bench read the slice outputs at an ideal instant, so a setup
+       miss at the deserialiser could never show.
+     - serious
+     - Each slice is read at the other phase's ckd edge less the setup time
+       of the kit's flip-flop, and the lane prints the slack.
+     - Bench lane in the sign-off run prints the slack at every corner:
+       36.1 to 85.4 ps against 15, met.
+   * - C5
+     - At the crossing of C1 the termination replica's vsr and the peaking
+       tails' drains sat at 0.12 V against the 0.14 V that the tails need,
+       and the crossed boost was 6.63 dB.
+     - moderate
+     - The replica's resistor is fed from the 1/R-tracking current, so its
+       drop holds over rfac.
+     - Bench crossed: vsr 0.172 to 0.186 V over rfac 0.8 to 1.2 at ss
+       devices, 105 C, 0.665 V. make crossed, the ctle bench at every
+       crossing: boost 6.50 to 8.85 dB, and the 1/R-tracking core
+       starts from a supply ramp at each crossing. Met.
+   * - C6
+     - The logic bench's lf_start cases judge the front end's residual ISI,
+       not the logic, no fault touches the loops, and the loop bench never
+       judges the RTL's PRBS7 checker.
+     - serious
+     - The logic's own judgement beside those cases, a fault with the
+       lf_gain vote's sign flipped, and a plant that sends PRBS7.
+     - Not yet run (pending logic-null-judgement, fault-lf-vote-sign,
+       logic-loop-prbs7).
+   * - C7
+     - A plant too weak for the top pk_gain enters run with the eye closed
+       and no flag, since the top code and a window without transitions
+       count as quiet.
+     - serious
+     - The AGC judges raw codes, a window with too few transitions is no
+       verdict, pk_gain at its top with rare outer codes ends in fail with
+       gain_short, and run requires the outer level at its threshold.
+     - Not yet run (pending agc-gain-short).
+   * - C8
+     - A silent input in run walks the codes, and when data returns the eye
+       is closed while the state stays run.
+     - serious
+     - A loss-of-signal count that holds every code, and a loss-of-eye rule
+       that restarts training.
+     - Not yet run (pending loss-of-signal).
+   * - C9
+     - The PRBS7 checker locked on PRBS31 data and never dropped lock.
+     - serious
+     - Lock after 32 good bits, drop and reseed after 8 errors in 128, clear
+       on restart and on entering run.
+     - Not yet run (pending prbs7-checker-lock).
+   * - C10
+     - The lane and model benches run without mismatch, and the model's plant
+       gives all 14 comparators one transfer.
+     - serious
+     - The lane seed's comparators characterised on the ADC bench's rig
+       inside the model and lane benches, each with its own threshold.
+     - Not yet run (pending lane-mismatch).
+   * - C11
+     - A manual pause inside trim left trims up to 9 codes off with no flag.
+     - moderate
+     - Leaving manual mode restarts the paused phase.
+     - Not yet run (pending manual-pause-restart).
+   * - C12
+     - The ADC bench costs 167 to 418 CPU s a seed and corner against 36, so
+       its rows stand outside the sign-off run.
+     - serious
+     - The same rig at about 24 cycles a seed, budget 80 CPU s a seed and
+       corner.
+     - Not yet run (pending adc-bench-cpu, adc_offset_trimmed, adc_seeds).
+
+7. Review of the changed plan, corners round
+--------------------------------------------
+
+One reviewer read the changed parts of the plan against the specification and
+findings C1 to C12. Each finding is fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - After offset cal a silent input toggles the decisions on noise, so the
+       AGC would climb to its top and fail, and a module that starts late
+       would never train.
+     - serious
+     - Signal detected by amplitude and watched in every state. No signal
+       holds the codes and pauses the AGC and adapt's time-out.
+     - Not yet run (pending loss-of-signal).
+   * - G2
+     - "A code held at a rail is not settled" would fail good trainings that
+       rest at a rail.
+     - serious
+     - A code at a rail is unsettled only while its vote points past the
+       rail.
+     - Not yet run (pending rail-settled-rule).
+   * - G3
+     - The CPU budget did not close once the new benches, seeds and faults
+       were added.
+     - serious
+     - Every bench's CPU on two cores tabled and summed against 200 minutes,
+       the model stage made cheaper, faults on short benches.
+     - Not yet run (pending cpu-table).
+   * - G4
+     - Fine trim by current steering could not meet the 6 mV gap without
+       raising kickback and power.
+     - serious
+     - The small bits on a one-fin auxiliary pair from a static resistor
+       DAC, kickback and power re-budgeted on the resized comparator.
+     - make adc-cmp at every locked corner (schematic, no mismatch):
+       largest gaps 3.75 to 5.12 mV at cwire 0.15 fF and 3.75 to 4.38 mV at
+       0.30 fF, power 14.5 to 21.9 uW, kickback 0.55 to 1.67 mV but 2.27 mV
+       in cal at ff_cold (pending comparator-kickback). The adc bench with
+       mismatch has not run on this comparator (pending comparator-trim).
+   * - G5
+     - A constant-gm current at slow hot devices and low resistors could
+       push the summing node's devices out of saturation, which the 4 GHz
+       gain alone would not show.
+     - serious
+     - The drain voltage of every device on the summing node budgeted at
+       every corner and crossing at the top codes.
+     - Bench crossed prints the summing node's headroom at rfac 0.8 to
+       1.2, and bench ctle's project row summing_headroom holds it at the
+       slow corners and tt: margins of 73.3, 69.9 and 69.6 mV at rfac 0.8, 1.0 and
+       1.2 on the crossed bench, and 59.6 mV or more at every crossing in
+       make crossed. Met.
+   * - G6
+     - A pole near 12 MHz decays over about 100 UI, so a 120-UI record drops
+       part of the slow tail.
+     - moderate
+     - Every record carries its fitted exponential remainder.
+     - Bench model prints the tail past cursor 12 with the remainder at
+       every corner: 0.49 to 2.98 mV against 0.5, met at
+       tt only (pending front-end-slow-tail).

@@ -485,19 +485,21 @@ A time constant of 240 UI is the slowest decay that the window resolves. At tt a
 
 The lane bench repeats the model stage without the long run, then simulates the whole transistor lane at the corner. The bench transmitter sends 176 bits of PRBS7 (a 32-bit preamble, one 127-bit period and a 17-bit trailer) through the channel and pads into rx_afe, then into two clk_buf and two adc_slice, at the codes and trims that the logic found on the model and with cal_en low. The bench clocks ck0 and ck180 run at 4 GHz with 15 ps edges through 50 Ω, and their 50 % points lead the model's best phase by the measured clock-path delay. The 20 µA iref comes from the bench, and each analog supply has its own source. From bit 16 on, each slice's outputs are read where rx_deser retimes them, at the rising crossing of the other phase's ckd (ckd1 for slice 0, ckd0 for slice 1) less the setup time of the kit's flip-flop, and written into the capture file, and the Verilated rx_top decodes the capture with the trained codes written into its registers in manual mode. The bench aligns the decisions with the bits sent over the PRBS period and counts errors, and the logic's PRBS checker counts them as well. The eye at the ADC input is compared between transistors and model on the same pattern and phase. The lane runs at a largest time step of 3 ps, and once more at 1.5 ps if ngspice aborts. The lane carries no mismatch yet.
 
-The lane's results are given below (run: bench lane in this round's clean-clone sign-off run, schematic, at the codes and trims of its own model stage, which trained them as in section 7; `make lane CORNER=<corner>` repeats one corner). A run of 176 bits proves no low error rate.
+The lane's results are given below (run: bench lane in the clean-clone sign-off run of the present cells, schematic, no mismatch, at the codes and trims of its own model stage, which trained them as in section 7; `make lane CORNER=<corner>` repeats one corner). A run of 176 bits proves no low error rate.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | errors in bits compared | 0 in 127 | 0 in 127 | 0 in 127 | 0 in 127 | 0 in 127 |
 | logic's PRBS checker, errors in bits | 0 in 153 | 0 in 153 | 0 in 153 | 0 in 153 | 0 in 153 |
 | bits simulated | 176 | 176 | 176 | 176 | 176 |
-| eye at the ADC input, transistors (mV) | 121.3 | 142.1 | 113.6 | 109.8 | 110.4 |
-| eye at the ADC input, model (mV) | 132.2 | 149.8 | 134.8 | 124.3 | 115.6 |
-| model against transistors (%) | 9.0 | 5.4 | 18.7 | 13.3 | 4.7 |
-| energy (pJ/bit) | 0.432 | 0.382 | 0.363 | 0.488 | 0.520 |
+| eye at the ADC input, transistors (mV) | 115.4 | 129.5 | 116.4 | 104.3 | 114.3 |
+| eye at the ADC input, model (mV) | 118.2 | 130.4 | 119.4 | 106.4 | 116.6 |
+| model against transistors (%) | 2.4 | 0.7 | 2.6 | 2.1 | 2.0 |
+| energy (pJ/bit) | 0.424 | 0.400 | 0.314 | 0.491 | 0.639 |
 | largest time step (ps) | 3 | 3 | 3 | 3 | 3 |
-| transient CPU time (s) | 259 | 263 | 266 | 264 | 271 |
+| transient CPU time (s) | 453 | 475 | 486 | 470 | 477 |
+
+The transient's CPU rose from the earlier 259 to 271 s to 453 to 486 s, 2.6 to 2.8 CPU s a bit against the plan's 1.5, in a sign-off run that shared the machine with three crossed runs for most of its time.
 
 doc/eye_tt.png shows the ADC input at tt, folded on the sampling instant (run: the same lane run at tt, `make lane-plot` on its record).
 
@@ -505,33 +507,33 @@ doc/eye_tt.png shows the ADC input at tt, folded on the sampling instant (run: t
 
 The retiming flip-flop is DFFASRHQNx1_ASAP7_75t_R, to which synthesis maps rx_deser's registers, since each has an asynchronous reset. Its setup comes from the RVT NLDM sequential library that the OpenROAD flow's asap7 platform loads by default, the TT library at tt, SS at ss_hot and ss_cold and FF at ff_cold and ff_hot. These are the kit's only characterised corners (TT at 0.70 V and 25 °C, SS at 0.63 V and 100 °C, FF at 0.77 V and 0 °C), so a corner's supply and temperature need not match its library's. The setup is interpolated in the unconditional setup_rising table at the direction of the q edge, at the q edge's own 10 to 90 % time and at the retiming ckd edge's, both measured in the lane run, since those are the slews that the flip-flop's pins see. The lane's waveform file (lane.txt) records ckc0, ckc1, ckd0, ckd1 and every q and qb.
 
-For each decision from bit 16 on, a comparator whose latch changes is valid at the last crossing of vdd/2 by its q or qb after its clock (ckc0 or ckc1 rising through vdd/2) and before that clock's next edge. Its slack runs from there to the retiming edge less the setup time. The plan's 15 ps budget is stated for a 1 mV input, so the slack figure takes only decisions whose ADC input at the decision instant lay at least 1 mV from that comparator's trimmed threshold in the model. The decisions nearer than 1 mV, changed or not, are counted, and the worst slack with them is printed beside it. A slack below zero stops the bench. The figures are given below (runs: `make lane CORNER=tt`, `CORNER=ss_hot` and `CORNER=ss_cold` on this round's cells, schematic, no mismatch).
+For each decision from bit 16 on, a comparator whose latch changes is valid at the last crossing of vdd/2 by its q or qb after its clock (ckc0 or ckc1 rising through vdd/2) and before that clock's next edge. Its slack runs from there to the retiming edge less the setup time. The plan's 15 ps budget is stated for a 1 mV input, so the slack figure takes only decisions whose ADC input at the decision instant lay at least 1 mV from that comparator's trimmed threshold in the model. The decisions nearer than 1 mV, changed or not, are counted, and the worst slack with them is printed beside it. A slack below zero stops the bench. The figures are given below (run: bench lane in the clean-clone sign-off run of the present cells, schematic, no mismatch).
 
-| figure | tt | ss_hot | ss_cold |
-|---|---|---|---|
-| retiming slack, inputs at least 1 mV from the threshold (ps) | 46.2 | **-5.3** | 21.7 |
-| retiming slack, the nearer decisions included (ps) | 41.6 | -5.3 | 21.0 |
-| comparator decisions nearer than 1 mV | 15 | 14 | 23 |
-| latch outputs changed, at least 1 mV away | 435 | 443 | 412 |
-| latest latch output valid after its clock (ps) | 71.2 | 104.0 | 75.2 |
-| comparator clock to retiming edge, shortest (ps) | 123.8 | 123.3 | 123.4 |
-| largest setup time (ps) | 14.9 | 24.8 | 26.7 |
-| ckd edge, mean 10 to 90 % time (ps) | 16.8 | 22.8 | 18.7 |
-| latch output, largest 10 to 90 % time (ps) | 13.2 | 18.2 | 14.6 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| retiming slack, inputs at least 1 mV from the threshold (ps) | 78.1 | 36.1 | 58.9 | 85.4 | 82.9 |
+| retiming slack, the nearer decisions included (ps) | 70.5 | 36.1 | 49.9 | 85.4 | 82.9 |
+| comparator decisions nearer than 1 mV | 37 | 19 | 19 | 31 | 8 |
+| latch outputs changed, at least 1 mV away | 313 | 414 | 334 | 351 | 394 |
+| latest latch output valid after its clock (ps) | 35.6 | 63.8 | 47.5 | 28.7 | 31.9 |
+| comparator clock to retiming edge, shortest (ps) | 125.2 | 125.1 | 125.0 | 125.2 | 125.4 |
+| largest setup time (ps) | 14.1 | 25.3 | 26.2 | 11.3 | 10.8 |
+| ckd edge, mean 10 to 90 % time (ps) | 15.8 | 21.6 | 17.6 | 13.0 | 15.5 |
+| latch output, largest 10 to 90 % time (ps) | 9.5 | 12.2 | 10.1 | 7.9 | 9.5 |
 
-The slack misses the plan's 15 ps at ss_hot, where the bench stops. The latest output there is comparator 6 of slice 0 on bit 152. The ADC input peaks at 154 mV, 15 mV above that comparator's 139 mV threshold at the decision instant, but it lies above the threshold for only about 35 ps, so the decision takes as long as one on a much smaller input. qb falls 90.6 ps after the clock and q rises at 104.0 ps, against the ckd1 edge 123.3 ps after the clock less 24.8 ps of setup. The next outputs are valid at 96.0 ps (comparator 3, 0.25 mV from its threshold) and 89.5 ps (comparator 6 again). The comparator is slow there. At ss_hot its decision time for 1 mV is 87.3 ps at a common mode of 0.40 V and 81.8 ps at 0.47 V against the plan's 60 ps (section 5.3), and the ADC input's common mode in this run is 0.41 V.
+The slack meets the plan's 15 ps at every corner, with 36.1 ps at ss_hot, where the slow library's setup is among the largest and the comparator slowest. On the earlier comparator, which decided 1 mV in 81.8 ps at ss_hot, the slack there was -5.3 ps and the bench stopped.
 
 ## 9. Energy
 
-Energy counts every analog supply current of the lane and iref × vdd, over 8 Gb/s. The split at tt is given below (run: bench lane at tt in this round's clean-clone sign-off run, schematic).
+Energy counts every analog supply current of the lane and iref × vdd, over 8 Gb/s. The split at tt is given below (run: bench lane at tt in the clean-clone sign-off run of the present cells, schematic).
 
 | supply | mW |
 |---|---|
-| rx_afe (front end, bias, ladder and its servo) | 3.151 |
-| adc_slice, two slices | 0.227 |
-| clk_buf, two phases | 0.061 |
+| rx_afe (front end, bias, ladder and its servo) | 3.079 |
+| adc_slice, two slices | 0.220 |
+| clk_buf, two phases | 0.081 |
 | iref × vdd | 0.014 |
-| total | 3.453 (0.432 pJ/bit) |
+| total | 3.394 (0.424 pJ/bit) |
 
 ## 10. Crossed corners and wire loads
 

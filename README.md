@@ -19,24 +19,30 @@ noachian-rx is a contactless 8 Gb/s NRZ receiver IP on the ASAP7 predictive FinF
 
 ## 2. Results
 
-The table below gives the main figures against the specification's rows. Lane, CTLE and energy figures come from the schematic (transistors in ngspice), the eye, training and long run from the model with the Verilated logic trained around it, and the channel figures from the channel model. Each comes from the bench run that the datasheet names for it. The worst corner is given where a row covers several.
+The table below gives the main figures against the specification's rows. Lane, CTLE and energy figures come from the schematic (transistors in ngspice), the eye, training and long run from the model with the Verilated logic trained around it, and the channel figures from the channel model. The worst corner is given where a row covers several.
 
 | row | limit | figure | source |
 |---|---|---|---|
 | PRBS7 through the channel, every corner | 0 errors | 0 errors in 127 bits at each of 5 corners (176 bits simulated) | schematic |
-| analog energy at tt | ≤ 1.5 pJ/bit (stretch 1.0) | 0.434 pJ/bit | schematic |
-| low-frequency gain range, slow corners | ≥ 10 dB | 30.5 dB (ss_cold) | schematic |
+| retiming slack at the deserialiser, every corner | ≥ 15 ps (project row) | 36.1 ps (ss_hot) | schematic |
+| analog energy at tt | ≤ 1.5 pJ/bit (stretch 1.0) | 0.424 pJ/bit | schematic |
+| low-frequency gain range, slow corners | ≥ 10 dB | 29.5 dB (ss_hot) | schematic |
 | low-frequency gain steps, slow corners | ≥ 8, monotonic | 15, no reversal | schematic |
-| peaking boost at 4 GHz, slow corners | ≥ 6 dB | 6.74 dB (ss_hot, worst pk_gain code) | schematic |
-| model against transistors, eye at the ADC input | ≤ 20 % | 17.7 % (ss_cold) | model against schematic |
+| peaking boost at 4 GHz, slow corners | ≥ 6 dB | 6.72 dB (ss_hot, worst pk_gain code) | schematic |
+| front-end gain in LSB over rfac 0.8 to 1.2, ss, 105 °C | within ±15 % (project rows) | 4 GHz 0.941 to 1.046, met; plateau 0.785 to 1.160, not met | schematic |
+| model against transistors, eye at the ADC input | ≤ 20 % | 2.6 % (ss_cold) | model against schematic |
 | equalised eye at 1e-12 | ≥ 1.5 LSB | 2.0 LSB at each of 5 corners | model |
-| training from reset | ≤ 20,000 word clocks | 11,061 (ff_cold) | model with the logic |
-| long run with trained codes | 0 errors in ≥ 10⁶ bits | 0 in 1,000,082 bits at each corner | model |
+| residual ISI at the trained codes | ≤ 5 mV (project row) | 11.31 mV (ss_hot), not met at any corner | model |
+| training from reset | ≤ 20,000 word clocks | 12,341 (ff_hot) | model with the logic |
+| long run with trained codes | 0 errors in ≥ 10⁶ bits | 0 in 1,000,062 bits at each corner | model |
 | logic bench | 0 failures, ≥ 5 cases | 10 of 21 cases miss, each for residual ISI alone; not met | logic around the model |
 | reset test | 0 unknown bits | 0 of 16,960 | logic in Icarus |
-| comparator offset after trim | ≤ 12 mV | not built yet | |
+| comparator decision for 1 mV, every corner and crossing | ≤ 60 ps (plan) | 51.0 ps (ss devices, 0.665 V, 105 °C) | schematic |
+| comparator offset after trim | ≤ 12 mV | not in the sign-off run; not yet run on the present comparator | |
 | routed logic, slack and violations | ≥ 0 ns, none | not built yet | |
 | channel loss at 4 GHz, line alone | 13.5 to 14.5 dB, 8.5 to 9.5 dB | 14.0 dB, 9.0 dB | channel model |
+
+The lane, CTLE, crossed-gain, energy and model figures come from the clean-clone sign-off run of the present cells, the comparator's from `make adc-cmp` at every corner and its common-mode part at the crossings (datasheet sections 5.3 and 10).
 
 The datasheet gives every figure by corner, and signoff/pending lists what is not met or not built, with the reason.
 

@@ -568,8 +568,17 @@ The full sweep, about 19,000 CPU s with its own 0.15 fF runs, has not been made.
 
 ## 11. Status
 
-The sign-off configuration signoff/lane.toml holds every row of the specification and the project's rows for the peaking gain span, its compression, the offset-cal isolation and the residual ISI. Three faults are planted, each a patch that the sign-off run applies to a copy: the DFE select taken from the wrong sample (logic bench, equaliser case), group 4's degeneration capacitor in ctle_pk a decade low (peaking_boost, 4.29 dB at ss_hot and 5.62 dB at ss_cold against 6 dB, where the design reads 6.71 and 8.57 dB), and lf_gain's bits wired in reverse in ctle_lfvga (eye_equalised, where training at ff_cold settled on lf_gain 6 and the eye fell from 2.0 to 0 LSB). All three were caught in this round's clean-clone sign-off run (SIGNOFF OPEN, 23 of 31 spec items passed, 36.7 minutes on six cores, 154 CPU minutes for the whole of .ci/run with its builds and tests).
+The sign-off configuration signoff/lane.toml holds every row of the specification and the project's rows for the peaking gain span, its compression, the offset-cal isolation, the summing node's headroom, the front end's gain in LSB over the resistor spread, the residual ISI and the retiming slack. Three faults are planted, each a patch that the sign-off run applies to a copy. The DFE select taken from the wrong sample turns the logic bench's equaliser case. Group 4's degeneration capacitor in ctle_pk a decade low gives a peaking boost of 4.74 dB at ss_hot and 5.52 dB at ss_cold against 6 dB, where the design reads 6.72 and 7.78 dB. lf_gain's bits wired in reverse in ctle_lfvga make training at tt settle on lf_gain 11, and the eye falls from 2.0 to 0 LSB. The figures come from the clean-clone sign-off run of the present cells, whose verdict was SIGNOFF OPEN with every fault caught (27 of 37 spec items passed, each failing row in signoff/pending).
 
-CPU time per corner, from this round's clean-clone sign-off run on 8 cores: the model stage 358 to 492 CPU s (a fall pulse now takes the rise pulse's tail, turned over, and every later run starts from the start codes' operating point; 476 against 584 CPU s at tt in a run before and after), the lane transient 259 to 271 CPU s for 176 bits, 1.47 to 1.54 CPU s a bit against the plan's 1.5, and the ctle bench 324 to 488 CPU s. `make cpu-time` times a whole run on two cores. It ran once, on the cells of this round before the ctle bench's node set, so the ctle bench stopped at ss_cold before its transients and the fault ctle_degeneration had nothing to catch there: 4,958 s wall and 8,881 CPU s (148 CPU minutes) on cores 0 and 1. The two runs it left out cost about 1,100 CPU s on 8 cores, so a whole run is about 167 CPU minutes and 93 minutes on two cores, within the 200 CPU minutes and the 120-minute limit. The ADC bench, about 200 CPU minutes more, does not fit.
+CPU time of that run, the whole of .ci/run with its installs and tests, was 18,759 CPU s (313 CPU minutes) and 4,582 s wall on 8 cores, against the 200 CPU minutes that a two-core machine allows. The benches took 18,401 CPU s of it, as listed below. The model stage costs 650 to 1,150 CPU s a corner on the present front end against 358 to 492 on the earlier one, and it runs three times a corner. The miss stands in signoff/pending as signoff-cpu.
 
-Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the two rows of the ADC bench (section 5.4) and the four flow rows. The plan's budgets missed are the comparator's decision time, its trim gap at ss_hot with doubled wire loads and with mismatch, the noise gain, the tail at 1e-12, the AGC's level and the CPU of the ADC bench and the lane. The lane and the model run without mismatch, the crossed corners close the eye at slow hot devices with low resistors (section 10), the wire-load sweep has one bench, and the OpenROAD flow and its fault are not built.
+| bench | CPU (s) |
+|---|---|
+| model, five corners | 3,632 |
+| lane, five corners, model stage and transient | 5,886 |
+| ctle, three corners | 2,267 |
+| fault lf_bit_order, the model at five corners | 4,727 |
+| fault ctle_degeneration, the ctle bench at two corners | 1,559 |
+| logic, crossed, channel, reset and the fault dfe_select | 330 |
+
+Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the low-pass plateau's gain over the resistor spread, the two rows of the ADC bench (section 5.4) and the four flow rows. The plan's budgets missed are the slow tail past cursor 12, the AGC's level and its top code at slow hot devices with low resistors, the comparator's kickback in cal at ff_cold, and the CPU of the ADC bench and the lane. The comparator's trim has not met mismatch on the ADC bench, the lane and the model run without mismatch, the wire-load sweep has one bench, and the loops' changes from the corners review (design review, section 6), the OpenROAD flow and its fault are not built.

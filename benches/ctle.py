@@ -1,7 +1,10 @@
 # ==============================================================================
 # ctle.py : CTLE gain, peaking, compression and supply of the front end
 # ==============================================================================
-# Run as python3 -m benches.ctle from the project root.
+# Run as python3 -m benches.ctle [ac|transient] from the project root.
+# The ac part holds the small-signal and operating-point decks, the transient
+# part the PRBS7 runs (compression, zero_en, lf_gain settling), so that a
+# check of the gain rows needs no transient. With no part, both run.
 #
 # Definitions (schematic, every block loaded by its next stage):
 #   lf gain      |outp - outn| / |padp - padn| of the low-pass path, its
@@ -745,8 +748,43 @@ def measure_zero():
     return figures
 
 
+def measure_ac():
+    """Small-signal gains, operating point, start-up and headroom."""
+    lf, lf_gains = measure_lf()
+    pk, pk_low, pk_high = measure_pk()
+    figures = dict(lf)
+    figures.update(pk)
+    figures.update(measure_op())
+    figures.update(measure_startup())
+    rows, worst = measure_headroom()
+    figures["sum_margin_mv"] = worst * 1e3
+    print(f"# summing node at pkg {TOP_CODES[0]} lfg {TOP_CODES[1]}: device, vds, vdsat, "
+          "margin (V), on")
+    for name, vds, vdsat, margin, on in rows:
+        print(f"# {name:14s} {vds:7.3f} {vdsat:7.3f} {margin:7.3f}  {'on' if on else 'off'}")
+    print("# lf gain by code (V/V): " + " ".join(f"{gain:.3f}" for gain in lf_gains))
+    print("# pk gain 1 MHz by code: " + " ".join(f"{gain:.3f}" for gain in pk_low))
+    print("# pk gain 4 GHz by code: " + " ".join(f"{gain:.3f}" for gain in pk_high))
+    return figures
+
+
+def measure_transient():
+    """Compression, zero_en leak and lf_gain settling."""
+    figures = measure_compression()
+    # the zero runs start from the front end's own operating point
+    run_deck("ctle_afe_op", afe_op_deck())
+    figures.update(measure_zero())
+    figures.update(measure_settle())
+    return figures
+
+
+PARTS = {"ac": measure_ac, "transient": measure_transient}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CTLE bench at one corner")
+    parser.add_argument("part", nargs="?", choices=sorted(PARTS),
+                        help="one part of the bench; both when left out")
     args = parser.parse_args(argv)
 
     corner = spice.current_corner()
@@ -754,24 +792,8 @@ def main(argv=None):
           f"lfg {LFG_CODE} os {OS_CODE}, schematic")
     figures = {}
     try:
-        lf, lf_gains = measure_lf()
-        pk, pk_low, pk_high = measure_pk()
-        figures.update(lf)
-        figures.update(pk)
-        figures.update(measure_compression())
-        figures.update(measure_op())
-        figures.update(measure_zero())
-        figures.update(measure_settle())
-        figures.update(measure_startup())
-        rows, worst = measure_headroom()
-        figures["sum_margin_mv"] = worst * 1e3
-        print(f"# summing node at pkg {TOP_CODES[0]} lfg {TOP_CODES[1]}: device, vds, vdsat, "
-              "margin (V), on")
-        for name, vds, vdsat, margin, on in rows:
-            print(f"# {name:14s} {vds:7.3f} {vdsat:7.3f} {margin:7.3f}  {'on' if on else 'off'}")
-        print("# lf gain by code (V/V): " + " ".join(f"{gain:.3f}" for gain in lf_gains))
-        print("# pk gain 1 MHz by code: " + " ".join(f"{gain:.3f}" for gain in pk_low))
-        print("# pk gain 4 GHz by code: " + " ".join(f"{gain:.3f}" for gain in pk_high))
+        for name in ([args.part] if args.part else ["ac", "transient"]):
+            figures.update(PARTS[name]())
     except (spice.SimulationError, ValueError, OSError) as error:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

@@ -580,7 +580,7 @@ def at_offset_code(pulse, code, offset_step):
 # Model stage
 # ------------------------------------------------------------------------------
 
-def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None):
+def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None, record_rule=True):
     corner = spice.current_corner()
     start = dict(START)
     pk_codes = dict(start, pk_gain=PK_ANCHOR)
@@ -607,11 +607,15 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None):
         except (adc.BenchError, mismatch.MismatchError) as error:
             raise BenchError(f"comparators: {error}") from None
 
-    # pulses at the start codes and one step along each gain axis
-    try:
-        small_sum, small_last = record_check(start, folder, standin, nodesets)
-    except (RecordTooShort, TailRefused) as error:
-        raise BenchError(f"tenth-amplitude pulse: {error}") from None
+    # record rule on the tenth-amplitude pulse, then pulses at the start codes
+    # and one step along each gain axis
+    small = {}
+    if record_rule:
+        try:
+            small_sum, small_last = record_check(start, folder, standin, nodesets)
+        except (RecordTooShort, TailRefused) as error:
+            raise BenchError(f"tenth-amplitude pulse: {error}") from None
+        small = {"small_sum_mv": small_sum * 1e3, "small_last_uv": small_last * 1e6}
     base, pk_pulse, lf_pulse = simulate_pulses([start, pk_codes, lf_codes], folder, standin,
                                                nodesets)
     library = AffinePulses.from_anchors((start["pk_gain"], start["lf_gain"]), base,
@@ -682,8 +686,6 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None):
         "common_mode_v":  static["common"],
         "ladder_mid_v":   static["ladder_mid"],
         "trim_error_mv":  float(np.abs(rows - static["taps"]).max() * 1e3),
-        "small_sum_mv":   small_sum * 1e3,
-        "small_last_uv":  small_last * 1e6,
         "compression_mv": full_sum * 1e3,
         "interpolation_mv": interpolation_error * 1e3,
         "pk_gain":        codes["pk_gain"],
@@ -698,6 +700,7 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None):
         "trim_high":      max(codes["trim"]),
         "pulses_simulated": len(simulated),
     }
+    figures.update(small)
     if mismatch_seed is not None:
         figures["mismatch_seed"] = mismatch_seed
     for index, entry in enumerate(passes, 1):
@@ -962,9 +965,13 @@ def main():
         setup = retiming.flip_flop_setup(corner["process"]) if args.stage == "lane" else None
         if args.mismatch is not None and not standin:
             MISMATCH["include"] = mismatch.lane_include(args.mismatch, folder)
+        # The lane bench leaves the record rule to the model bench, which
+        # judges it on the same cells, and compares its model with the
+        # transistors directly.
         figures, state = model_stage(folder, standin, args.mismatch,
                                      long=args.stage == "model" and not args.skip_long_run,
-                                     plant_path=args.save_plant)
+                                     plant_path=args.save_plant,
+                                     record_rule=args.stage == "model")
         figures["model_cpu_s"] = spice.cpu_seconds()
         report(figures)
         if args.stage == "lane":

@@ -24,7 +24,7 @@ FAULTS = {
         "file":    "analog/ctle_lfvga.sp",
         "removed": "-.subckt ctle_lfvga lpp lpn sump sumn lfg3 lfg2 lfg1 lfg0 ngm vcm vdd vss",
         "added":   "+.subckt ctle_lfvga lpp lpn sump sumn lfg0 lfg1 lfg2 lfg3 ngm vcm vdd vss",
-        "row":     "eye_equalised",
+        "row":     "lf_gain_monotonic",
     },
 }
 

@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: lane-standin model lane lane-plot training-plot logic-cases cpu-time
+.PHONY: lane-standin model lane lane-plot training-plot logic-cases logic-crossing cpu-time
 
 # Stand-ins close the lane before the transistor cells; never in sign-off
 lane-standin: rtl-harness
@@ -33,6 +33,14 @@ logic-cases: setup
 	    CORNER=$$corner $(PYTHON) -m benches.lane --stage model \
 	        --save-plant tests/cases/logic/$$corner.json || exit 1; \
 	done
+
+# The plant of the least front-end gain for the logic bench: ss devices, 105 C,
+# 0.665 V, rfac 0.8 and cfac 0.9, the crossing ss_hot_lv_rlow of make crossed
+logic-crossing: setup
+	SIGNOFF_CORNER=ss_hot_lv_rlow SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=105 \
+	SIGNOFF_RFAC=0.8 SIGNOFF_CFAC=0.9 SIGNOFF_CWIRE=1.5e-16 \
+	    $(PYTHON) -m benches.lane --stage model --skip-long-run \
+	    --save-plant tests/cases/logic/ss_hot_lv_rlow.json
 
 # A whole sign-off run on two cores, timed
 cpu-time: setup

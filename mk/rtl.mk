@@ -3,7 +3,7 @@
 # ==============================================================================
 
 RTL_SOURCES   := rtl/rx_reset_sync.sv rtl/rx_deser.sv rtl/rx_encode.sv rtl/rx_ffe.sv \
-                 rtl/rx_dfe.sv rtl/rx_prbs.sv rtl/rx_settle.sv rtl/rx_search.sv \
+                 rtl/rx_dfe.sv rtl/rx_prbs.sv rtl/rx_signal.sv rtl/rx_settle.sv rtl/rx_search.sv \
                  rtl/rx_trim.sv rtl/rx_offset.sv rtl/rx_adapt.sv rtl/rx_seq.sv \
                  rtl/rx_regs.sv rtl/rx_core.sv rtl/rx_top.sv
 RTL_BUILD     := build/rtl

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model.dsp import COMPARATORS
-from model.prbs import prbs31
+from model.prbs import prbs7, prbs31
 
 FORMAT      = "noachian-rx plant 1"
 WORD        = 16
@@ -16,6 +16,7 @@ SLICES      = 2
 TRIM_CODES  = 64
 LEAD        = 256           # bits sent before sample 0, longest cursor history
 ARRAYS      = ("one", "zero", "one_slope", "zero_slope")
+PATTERNS    = {"prbs7": prbs7, "prbs31": prbs31}
 CODE_RANGES = {"pk_gain": (0, 7), "lf_gain": (0, 15), "offset": (0, 63), "trim": (0, 63)}
 
 
@@ -226,6 +227,17 @@ class Plant:
             return self.transfer[0].tolist()
         return self.transfer.tolist()
 
+    def scaled(self, factor, source=None):
+        """The same plant with every cursor, and its change per code, times factor."""
+        table = self.to_dict()
+        cursors = table["cursors"]
+        for name in ARRAYS:
+            cursors[name] = [value * factor for value in cursors[name]]
+            for axis in ("per_pk_gain", "per_lf_gain"):
+                cursors[axis][name] = [value * factor for value in cursors[axis][name]]
+        table["source"] = source or f"{self.source}; cursors times {factor:g}"
+        return Plant(table)
+
     def save(self, path):
         Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
 
@@ -245,25 +257,33 @@ class Plant:
 class PlantRun:
     """Thermometer words from the codes that the logic drives, word by word.
 
-    Sample n of the run decides on bit LEAD + n of a PRBS31 stream; even samples
-    go to slice 0 (ck0), odd ones to slice 1. The plant may be swapped while
-    running: the data and the noise go on.
+    Sample n of the run decides on bit LEAD + n of a PRBS31 or PRBS7 stream;
+    even samples go to slice 0 (ck0), odd ones to slice 1. The plant may be
+    swapped while running: the data and the noise go on. A jump skips bits of
+    the stream from the next word on, history included.
     """
 
-    def __init__(self, plant, seed):
+    def __init__(self, plant, seed, pattern="prbs31"):
+        if pattern not in PATTERNS:
+            raise PlantError(f"no pattern {pattern!r}")
         self.plant = plant
         self.rng = np.random.default_rng(seed)
-        self.bits = prbs31(LEAD + 64 * WORD)
+        self.pattern = PATTERNS[pattern]
+        self.bits = self.pattern(LEAD + 64 * WORD)
         self.samples = 0
+        self.skipped = 0
         self.cache = {}
 
     def swap(self, plant):
         self.plant = plant
         self.cache = {}
 
+    def jump(self, bits):
+        self.skipped += bits
+
     @property
     def sent(self):
-        """Bits decided on so far, one a sample."""
+        """Bits decided on so far, one a sample, as if no jump was made."""
         return self.bits[LEAD:LEAD + self.samples]
 
     def cached(self, key, make):
@@ -303,9 +323,10 @@ class PlantRun:
                     cursors["one_slope"] - cursors["zero_slope"], cursors["zero_slope"].sum())
         index, step, base, slope_step, slope_base = self.cached(("cursors", pk_gain, lf_gain),
                                                                 weights)
+        first += self.skipped
         stop = LEAD + first + WORD - index[0]
         while stop > len(self.bits):
-            self.bits = prbs31(2 * len(self.bits))
+            self.bits = self.pattern(2 * len(self.bits))
         window = self.bits[LEAD + first - index[-1]:stop].astype(float)
         signal = np.convolve(window, step, "valid")
         slope = np.convolve(window, slope_step, "valid")

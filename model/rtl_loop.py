@@ -75,7 +75,10 @@ def status_fields(value):
             "trim_fail":   (value >> 3) & 1,
             "offset_fail": (value >> 4) & 1,
             "adapt_fail":  (value >> 5) & 1,
-            "write_error": (value >> 6) & 1}
+            "write_error": (value >> 6) & 1,
+            "gain_short":  (value >> 7) & 1,
+            "no_signal":   (value >> 8) & 1,
+            "eye_lost":    (value >> 9) & 1}
 
 
 # ------------------------------------------------------------------------------
@@ -86,11 +89,11 @@ def run(job, folder):
     """Run one job in its own folder and return its Result.
 
     job holds "plants" (name to plant, path or table), "plant" (the first),
-    "seed", "max_words" (to reach run or fail), and optionally "words",
-    "run_words", "fail_words",
+    "seed", "max_words" (to reach run or fail), and optionally "pattern"
+    ("prbs31", the default, or "prbs7"), "words", "run_words", "fail_words",
     "events" (each at "word" or "run_word", with "write": [address, value],
-    "read": address, "swap": plant name, or "restart": true), "trace_every"
-    and "record" ({"word" or "run_word", "words"}). A run that crashes,
+    "read": address, "swap": plant name, "jump": bits, or "restart": true),
+    "trace_every" and "record" ({"word" or "run_word", "words"}). A run that crashes,
     returns nothing or reaches max_words in neither run nor fail raises.
     """
     from cocotb_tools.runner import get_results, get_runner
@@ -163,19 +166,20 @@ def tail(path, lines=30):
 # ------------------------------------------------------------------------------
 
 def train(plant, folder, seed, lf_start=None, max_words=20000, trace_every=64, run_words=64,
-          events=(), fail_words=256):
+          events=(), fail_words=256, pattern="prbs31", plants=None):
     """Train from reset release (from a restart when lf_start is given).
 
     A given lf_start is written and the sequence restarted from trim, so
     train_words counts from that restart. The run ends run_words after entering
-    run or fail_words after entering fail.
+    run or fail_words after entering fail. plants names further plants that
+    events may swap in.
     """
     schedule = list(events)
     if lf_start is not None:
         schedule = [{"word": FIRST_WRITE, "write": [0x13, lf_start]},
                     {"word": FIRST_WRITE, "write": [0x00, RUN_LOOPS | RESTART], "restart": True}]
         schedule += list(events)
-    job = {"plants": {"plant": plant}, "plant": "plant", "seed": seed,
-           "max_words": max_words + HANG_WORDS, "run_words": run_words,
+    job = {"plants": dict(plants or {}, plant=plant), "plant": "plant", "seed": seed,
+           "pattern": pattern, "max_words": max_words + HANG_WORDS, "run_words": run_words,
            "fail_words": fail_words, "trace_every": trace_every, "events": schedule}
     return run(job, folder)

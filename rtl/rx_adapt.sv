@@ -28,7 +28,9 @@ module rx_adapt (
   output logic signed [5:0] ffe_pre,
   output logic signed [5:0] ffe_post,
   output logic              lf_changed,
-  output logic              settled
+  output logic              settled,
+  output logic              gain_short,
+  output logic              eye_low
 );
 
   // ---------------------------------------------------------------------------
@@ -67,6 +69,21 @@ module rx_adapt (
   localparam int AgcInside      = 1;
   localparam int AgcOf          = 2;
 
+  // A window judges only with at least one transition in JudgeOf samples, of
+  // the raw codes' sign for the AGC and of the decisions for settling. Outer
+  // codes in fewer than one sample in RareOf are rare: the AGC then steps at
+  // once, and at its top code they mean gain_short. Run needs one transition
+  // in OpenOf samples.
+  localparam int JudgeOf        = 8;
+  localparam int RareOf         = 64;
+  localparam int OpenOf         = 4;
+  localparam int BusyWords      = 16;
+
+  // Outer level in y at the outer threshold (+-120 mV, x = 6), and its floor in
+  // run one ADC code below
+  localparam int OuterThreshold = 96;
+  localparam int OuterFloor     = 64;
+
   // Updates on two adjacent codes that count as settled, and AGC windows
   // without a step
   localparam int LevelSettle    = 16;
@@ -102,10 +119,13 @@ module rx_adapt (
   logic signed [5:0]    vote_post_down;
   logic [4:0]           transitions;
   logic [4:0]           inner;
+  logic [4:0]           outer_codes;
+  logic [4:0]           raw_flips;
 
   // intervals
   logic [WordCount-1:0] words;
   logic                 active;
+  logic                 active_before;
   logic                 slow_before;
   logic                 restart;
   logic                 acquire;
@@ -126,6 +146,11 @@ module rx_adapt (
   logic signed [19:0]   sum_lf,          next_lf;
   logic [15:0]          sum_transitions, next_transitions;
   logic [15:0]          sum_inner,       next_inner;
+  logic [15:0]          sum_outer,       next_outer;
+  logic [15:0]          sum_raw_flips,   next_raw_flips;
+  logic [8:0]           busy_transitions;
+  logic [3:0]           busy_words;
+  logic                 busy;
   logic signed [12:0]   sum_flips,       next_flips;
 
   // clouds by {d[n-1], d[n]}: the inner extreme of y (lowest 1, highest 0),
@@ -170,8 +195,15 @@ module rx_adapt (
   logic [18:0]          lf_strength;
   logic                 lf_spanned;
   logic                 agc_ready;
+  logic                 agc_judged;
+  logic                 agc_rare;
+  logic                 agc_ask;
   logic                 agc_step;
   logic [1:0]           agc_quiet;
+  logic [1:0]           agc_short;
+  logic                 toggling;
+  logic                 open_eye;
+  logic                 pre_pushing;
   logic                 post_free;
   logic                 acquired;
 
@@ -213,6 +245,8 @@ module rx_adapt (
   always_comb begin
     logic signed [ErrorWidth-1:0] error;
     logic signed [ErrorWidth-1:0] previous_x;
+    logic [2:0]                   sample_code;
+    logic [2:0]                   previous_code;
 
     vote_level     = '0;
     vote_model     = '0;
@@ -222,6 +256,8 @@ module rx_adapt (
     vote_post_down = '0;
     transitions    = '0;
     inner          = '0;
+    outer_codes    = '0;
+    raw_flips      = '0;
     for (int n = 0; n < 16; n++) begin
       // e = y - model_tap s[n-1] - level s[n]
       error = ErrorWidth'($signed(equalised[n]))
@@ -245,6 +281,14 @@ module rx_adapt (
       previous_x     = ErrorWidth'($signed({1'b0, code_window[n], 1'b0})) - ErrorWidth'(7);
       vote_post_up   = vote_post_up + agree((error <<< 1) + previous_x, decided[n]);
       vote_post_down = vote_post_down + agree((error <<< 1) - previous_x, decided[n]);
+
+      // raw codes beyond +-120 mV and raw sign changes, whatever the decisions
+      if (codes[n] == 3'd0 || codes[n] == 3'd7)
+        outer_codes = outer_codes + 5'd1;
+      sample_code   = code_window[n+1];
+      previous_code = code_window[n];
+      if (sample_code[2] != previous_code[2])
+        raw_flips = raw_flips + 5'd1;
 
       // outer samples inside +-120 mV: below code 7 after a rise, above 0 after a fall
       if (decided[n+2] != decided[n+1]) begin
@@ -298,17 +342,20 @@ module rx_adapt (
   // Intervals
   // ---------------------------------------------------------------------------
 
-  // A change of rate restarts every interval, so no sum spans two rates.
+  // A change of rate or a resumption after a pause restarts every interval,
+  // so no sum spans two rates or a loss of signal.
   assign active  = enable && !hold;
-  assign restart = start || load || slow != slow_before;
+  assign restart = start || load || slow != slow_before || active && !active_before;
 
   always_ff @(posedge word_clock or negedge word_rst_n)
     if (!word_rst_n) begin
-      slow_before <= 1'b0;
-      words       <= '0;
-      acquire     <= 1'b1;
+      slow_before   <= 1'b0;
+      active_before <= 1'b0;
+      words         <= '0;
+      acquire       <= 1'b1;
     end else begin
-      slow_before <= slow;
+      slow_before   <= slow;
+      active_before <= active;
       if (restart)     words <= '0;
       else if (active) words <= words + 1'b1;
       if (start)                                                acquire <= 1'b1;
@@ -345,6 +392,8 @@ module rx_adapt (
   assign next_lf          = sum_lf + 20'(vote_post);
   assign next_transitions = sum_transitions + 16'(transitions);
   assign next_inner       = sum_inner + 16'(inner);
+  assign next_outer       = sum_outer + 16'(outer_codes);
+  assign next_raw_flips   = sum_raw_flips + 16'(raw_flips);
   assign next_flips       = sum_flips + 13'(transitions) - 13'(FlipsLow);
 
   always_ff @(posedge word_clock or negedge word_rst_n)
@@ -358,6 +407,8 @@ module rx_adapt (
       sum_lf          <= '0;
       sum_transitions <= '0;
       sum_inner       <= '0;
+      sum_outer       <= '0;
+      sum_raw_flips   <= '0;
       sum_flips       <= '0;
     end else if (restart) begin
       sum_level       <= '0;
@@ -369,6 +420,8 @@ module rx_adapt (
       sum_lf          <= '0;
       sum_transitions <= '0;
       sum_inner       <= '0;
+      sum_outer       <= '0;
+      sum_raw_flips   <= '0;
       sum_flips       <= '0;
     end else if (active) begin
       sum_level       <= level_update ? '0 : next_level;
@@ -380,6 +433,8 @@ module rx_adapt (
       sum_lf          <= lf_update ? '0 : next_lf;
       sum_transitions <= agc_update ? '0 : next_transitions;
       sum_inner       <= agc_update ? '0 : next_inner;
+      sum_outer       <= agc_update ? '0 : next_outer;
+      sum_raw_flips   <= agc_update ? '0 : next_raw_flips;
       sum_flips       <= tap_update || acquire ? '0 : next_flips;
     end
 
@@ -494,13 +549,19 @@ module rx_adapt (
   assign lf_step = lf_update && acquired && lf_ask && ffe_post == '0 && !lf_hold
                    && !(lf_up ? lf_gain == 4'd15 : lf_gain == 4'd0);
 
-  // The AGC waits for lf_gain to reach its null or an end, at first and
-  // again after each of its own steps, so that the ISI of a far-off lf_gain
-  // doesn't lift the level. It only steps up, because the ADC reads every
-  // level above +120 mV alike.
-  assign agc_ready = acquired && lf_arrived;
-  assign agc_step  = agc_update && agc_ready && pk_gain != 3'd7
-                     && 19'(next_inner) * 19'(AgcOf) > 19'(next_transitions) * 19'(AgcInside);
+  // The AGC judges the raw codes. While outer codes are rare it steps at once,
+  // waiting for no other loop. Once they are seen it waits for lf_gain to
+  // reach its null or an end, at first and again after each of its own steps,
+  // so that the ISI of a far-off lf_gain doesn't lift the level. It only steps
+  // up, because the ADC reads every level above +120 mV alike. A window with
+  // too few sign changes of the raw codes gives no verdict.
+  assign agc_ready  = acquired && lf_arrived;
+  assign agc_judged = 19'(next_raw_flips) * 19'(JudgeOf) >= 19'(AgcWords * 16);
+  assign agc_rare   = 19'(next_outer) * 19'(RareOf) < 19'(AgcWords * 16);
+  assign agc_ask    = agc_judged
+                      && (agc_rare || agc_ready && 19'(next_inner) * 19'(AgcOf)
+                                                   > 19'(next_transitions) * 19'(AgcInside));
+  assign agc_step   = agc_update && agc_ask && pk_gain != 3'd7;
 
   // ffe_post adapts only while lf_gain rests at an end, and returns to zero
   // once lf_gain's vote points inward, which then frees lf_gain to step
@@ -522,6 +583,9 @@ module rx_adapt (
       lf_last_up  <= 1'b0;
       lf_strength <= '0;
       agc_quiet   <= '0;
+      agc_short   <= '0;
+      toggling    <= 1'b0;
+      pre_pushing <= 1'b0;
       lf_spanned  <= 1'b0;
     end else if (start) begin
       pk_gain     <= '0;
@@ -538,6 +602,9 @@ module rx_adapt (
       lf_last_up  <= 1'b0;
       lf_strength <= '0;
       agc_quiet   <= '0;
+      agc_short   <= '0;
+      toggling    <= 1'b0;
+      pre_pushing <= 1'b0;
       lf_spanned  <= 1'b0;
     end else if (load) begin
       pk_gain     <= load_pk_gain;
@@ -551,6 +618,8 @@ module rx_adapt (
       lf_resting  <= load_ffe_post != '0;
       lf_arrived  <= 1'b1;
       lf_strength <= '0;
+      agc_short   <= '0;
+      pre_pushing <= 1'b0;
       lf_spanned  <= 1'b0;
     end else begin
       lf_changed  <= lf_step;
@@ -575,17 +644,29 @@ module rx_adapt (
         end
       end
 
-      // -1 tap steps against its vote, once both taps have settled
+      // -1 tap steps against its vote, once both taps have settled; at a
+      // rail it is unsettled while its vote points past the rail
       if (pre_update && acquired) begin
         if (next_pre > pre_dead && ffe_pre != -6'sd32)  ffe_pre <= ffe_pre - 6'sd1;
         if (next_pre < -pre_dead && ffe_pre != 6'sd31)  ffe_pre <= ffe_pre + 6'sd1;
+        pre_pushing <= next_pre > pre_dead && ffe_pre == -6'sd32
+                       || next_pre < -pre_dead && ffe_pre == 6'sd31;
       end
 
-      // AGC
-      if (agc_update && agc_ready) begin
-        if (agc_step)                         pk_gain   <= pk_gain + 3'd1;
-        if (agc_step)                         agc_quiet <= '0;
-        else if (int'(agc_quiet) < AgcSettle) agc_quiet <= agc_quiet + 2'd1;
+      // AGC. Quiet counts judged windows that ask for no step, and at the top
+      // code a window that still asks counts toward gain_short.
+      if (agc_update) begin
+        if (agc_step) pk_gain <= pk_gain + 3'd1;
+        if (agc_ask)
+          agc_quiet <= '0;
+        else if (agc_judged && agc_ready && int'(agc_quiet) < AgcSettle)
+          agc_quiet <= agc_quiet + 2'd1;
+        if (agc_ask && pk_gain == 3'd7) begin
+          if (int'(agc_short) < AgcSettle) agc_short <= agc_short + 2'd1;
+        end else if (agc_judged) begin
+          agc_short <= '0;
+        end
+        toggling <= 19'(next_transitions) * 19'(OpenOf) >= 19'(AgcWords * 16);
       end
 
       // lf_gain on cursor 2; arrival is its first interval without a step or
@@ -639,13 +720,34 @@ module rx_adapt (
 
   // A loop has settled once it has stayed on two adjacent codes for its count
   // of updates. A pk_gain step starts every count again, lf_gain's included.
+  // An update counts only while the decisions toggle enough to judge.
   assign clear = start || load || agc_step;
+
+  always_ff @(posedge word_clock or negedge word_rst_n)
+    if (!word_rst_n) begin
+      busy_transitions <= '0;
+      busy_words       <= '0;
+      busy             <= 1'b0;
+    end else if (restart) begin
+      busy_transitions <= '0;
+      busy_words       <= '0;
+      busy             <= 1'b0;
+    end else if (active) begin
+      busy_words <= busy_words + 4'd1;
+      if (busy_words == 4'(BusyWords - 1)) begin
+        busy_transitions <= '0;
+        busy             <= 12'(busy_transitions + 9'(transitions)) * 12'(JudgeOf)
+                            >= 12'(BusyWords * 16);
+      end else begin
+        busy_transitions <= busy_transitions + 9'(transitions);
+      end
+    end
 
   rx_settle #(.Width(8), .Updates(LevelSettle)) level_settle (
     .word_clock (word_clock),
     .word_rst_n (word_rst_n),
     .clear      (clear),
-    .update     (level_update && !acquire),
+    .update     (level_update && !acquire && busy),
     .code       (outer),
     .settled    (level_near)
   );
@@ -658,7 +760,7 @@ module rx_adapt (
     .word_clock (word_clock),
     .word_rst_n (word_rst_n),
     .clear      (clear),
-    .update     (tap_update),
+    .update     (tap_update && busy),
     .code       ({~model_tap[7], model_tap[6:2]}),
     .settled    (model_near)
   );
@@ -667,7 +769,7 @@ module rx_adapt (
     .word_clock (word_clock),
     .word_rst_n (word_rst_n),
     .clear      (clear),
-    .update     (tap_update),
+    .update     (tap_update && busy),
     .code       ({~dfe_tap[7], dfe_tap[6:0]}),
     .settled    (tap_near)
   );
@@ -676,7 +778,7 @@ module rx_adapt (
     .word_clock (word_clock),
     .word_rst_n (word_rst_n),
     .clear      (clear),
-    .update     (pre_update && acquired),
+    .update     (pre_update && acquired && busy),
     .code       ({~ffe_pre[5], ffe_pre[4:0]}),
     .settled    (pre_near)
   );
@@ -685,7 +787,7 @@ module rx_adapt (
     .word_clock (word_clock),
     .word_rst_n (word_rst_n),
     .clear      (clear),
-    .update     (lf_update && acquired),
+    .update     (lf_update && acquired && busy),
     .code       (lf_gain),
     .settled    (lf_near)
   );
@@ -694,7 +796,7 @@ module rx_adapt (
     .word_clock (word_clock),
     .word_rst_n (word_rst_n),
     .clear      (clear),
-    .update     (post_update && acquired),
+    .update     (post_update && acquired && busy),
     .code       ({~ffe_post[5], ffe_post[4:0]}),
     .settled    (post_near)
   );
@@ -722,7 +824,12 @@ module rx_adapt (
       post_done  <= !clear && (post_done || post_near);
     end
 
-  assign settled = level_done && model_done && tap_done && pre_done && lf_done
-                   && (post_done || !post_free) && int'(agc_quiet) >= AgcSettle;
+  // Run needs an open eye: the outer level at or above the outer threshold
+  // and the decisions toggling at a data rate.
+  assign open_eye   = outer >= 8'(OuterThreshold) && toggling;
+  assign settled    = level_done && model_done && tap_done && pre_done && !pre_pushing && lf_done
+                      && (post_done || !post_free) && int'(agc_quiet) >= AgcSettle && open_eye;
+  assign gain_short = int'(agc_short) >= AgcSettle;
+  assign eye_low    = outer < 8'(OuterFloor);
 
 endmodule

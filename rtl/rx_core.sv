@@ -47,7 +47,16 @@ module rx_core (
   logic                  trim_failed;
   logic                  offset_failed;
   logic                  adapt_failed;
+  logic                  gain_failed;
+  logic                  eye_lost;
+  logic                  eye_restart;
   logic [15:0]           train_words;
+  logic                  trim_start;
+  logic                  offset_start;
+  logic                  run_entry;
+  logic                  measure;
+  logic                  signal;
+  logic                  signal_lost;
 
   logic [2:0]            reg_pk_gain;
   logic [3:0]            reg_lf_gain;
@@ -75,6 +84,8 @@ module rx_core (
   logic signed [5:0]     adapt_ffe_post;
   logic                  lf_changed;
   logic                  adapt_settled;
+  logic                  gain_short;
+  logic                  eye_low;
 
   logic [6:0]            level;
   logic signed [7:0]     dfe_tap;
@@ -109,9 +120,11 @@ module rx_core (
     .decisions   (decisions)
   );
 
+  // The checker starts afresh on restart and on entering run.
   rx_prbs prbs (
     .word_clock  (word_clock),
     .word_rst_n  (word_rst_n),
+    .clear       (start || run_entry),
     .decisions   (decisions),
     .errors      (prbs_errors),
     .bits        (prbs_bits),
@@ -157,6 +170,11 @@ module rx_core (
     .trim_failed    (trim_failed),
     .offset_failed  (offset_failed),
     .adapt_failed   (adapt_failed),
+    .gain_failed    (gain_failed),
+    .signal         (signal),
+    .eye_lost       (eye_lost),
+    .signal_lost    (signal_lost),
+    .eye_restart    (eye_restart),
     .train_words    (train_words),
     .trim_fail_mask (trim_fail_mask),
     .pk_gain        (pk_gain),
@@ -190,15 +208,22 @@ module rx_core (
     .word_rst_n     (word_rst_n),
     .restart        (restart),
     .manual         (manual),
+    .resume         (load),
     .run_loops      (run_loops),
+    .signal         (signal),
     .trim_done      (trim_done),
     .trim_fail      (trim_fail),
     .offset_done    (offset_done),
     .offset_fail    (offset_fail),
     .adapt_settled  (adapt_settled),
     .offset_settled (offset_settled),
+    .gain_short     (gain_short),
+    .eye_low        (eye_low),
     .state          (state),
     .start          (start),
+    .trim_start     (trim_start),
+    .offset_start   (offset_start),
+    .run_entry      (run_entry),
     .trim_run       (trim_run),
     .offset_run     (offset_run),
     .loops_enable   (loops_enable),
@@ -208,10 +233,14 @@ module rx_core (
     .trim_failed    (trim_failed),
     .offset_failed  (offset_failed),
     .adapt_failed   (adapt_failed),
+    .gain_failed    (gain_failed),
+    .eye_lost       (eye_lost),
+    .eye_restart    (eye_restart),
     .train_words    (train_words)
   );
 
-  // leaving manual mode hands the register codes to the loops
+  // Leaving manual mode hands the register codes to the loops and restarts
+  // the phase that was paused.
   always_ff @(posedge word_clock or negedge word_rst_n)
     if (!word_rst_n) manual_before <= 1'b0;
     else             manual_before <= manual;
@@ -221,13 +250,30 @@ module rx_core (
   assign failed  = state == 3'd5;
 
   // ---------------------------------------------------------------------------
+  // Signal detect
+  // ---------------------------------------------------------------------------
+
+  // Trim and offset cal feed the ADC the taps and the zero, so the verdict is
+  // held through them.
+  assign measure = state != 3'd0 && !cal_en && !zero_en;
+
+  rx_signal signal_detect (
+    .word_clock  (word_clock),
+    .word_rst_n  (word_rst_n),
+    .measure     (measure),
+    .codes       (codes),
+    .signal      (signal),
+    .lost        (signal_lost)
+  );
+
+  // ---------------------------------------------------------------------------
   // Calibration and loops
   // ---------------------------------------------------------------------------
 
   rx_trim trim_cal (
     .word_clock  (word_clock),
     .word_rst_n  (word_rst_n),
-    .start       (start),
+    .start       (start || trim_start),
     .run         (trim_run),
     .load        (load),
     .load_trim   (reg_trim),
@@ -241,7 +287,7 @@ module rx_core (
   rx_offset offset_cal (
     .word_clock  (word_clock),
     .word_rst_n  (word_rst_n),
-    .start       (start),
+    .start       (start || offset_start),
     .calibrate   (offset_run),
     .enable      (loops_enable),
     .slow        (slow),
@@ -283,7 +329,9 @@ module rx_core (
     .ffe_pre       (adapt_ffe_pre),
     .ffe_post      (adapt_ffe_post),
     .lf_changed    (lf_changed),
-    .settled       (adapt_settled)
+    .settled       (adapt_settled),
+    .gain_short    (gain_short),
+    .eye_low       (eye_low)
   );
 
   // ---------------------------------------------------------------------------

@@ -55,6 +55,7 @@ module rx_offset (
   logic [9:0]                 interval_word;
   logic                       interval_end;
   logic                       slow_before;
+  logic                       enable_before;
   logic                       step_up;
   logic                       step_down;
   logic                       stepped;
@@ -123,17 +124,20 @@ module rx_offset (
   assign step_down    = interval_end && sum_next < -dead_zone && offset != 6'd0;
   assign stepped      = step_up || step_down;
 
-  // A change of rate restarts the interval, so no sum spans two rates.
+  // A change of rate or a resumption after a pause restarts the interval, so
+  // no sum spans two rates or a loss of signal.
   always_ff @(posedge word_clock or negedge word_rst_n)
     if (!word_rst_n) begin
       sum           <= '0;
       interval_word <= '0;
       slow_before   <= 1'b0;
+      enable_before <= 1'b0;
       updated       <= 1'b0;
     end else begin
-      slow_before <= slow;
-      updated     <= interval_end;
-      if (start || load || slow != slow_before || interval_end) begin
+      slow_before   <= slow;
+      enable_before <= enable;
+      updated       <= interval_end;
+      if (start || load || slow != slow_before || enable && !enable_before || interval_end) begin
         sum           <= '0;
         interval_word <= '0;
       end else if (enable) begin

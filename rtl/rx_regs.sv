@@ -13,6 +13,11 @@ module rx_regs (
   input  logic              trim_failed,
   input  logic              offset_failed,
   input  logic              adapt_failed,
+  input  logic              gain_failed,
+  input  logic              signal,
+  input  logic              eye_lost,
+  input  logic              signal_lost,
+  input  logic              eye_restart,
   input  logic [15:0]       train_words,
   input  logic [13:0]       trim_fail_mask,
   input  logic [2:0]        pk_gain,
@@ -45,6 +50,7 @@ module rx_regs (
   localparam logic [7:0] Status       = 8'h01;
   localparam logic [7:0] TrainWords   = 8'h02;
   localparam logic [7:0] TrimFailMask = 8'h03;
+  localparam logic [7:0] Events       = 8'h04;
   localparam logic [7:0] PkGain       = 8'h10;
   localparam logic [7:0] LfCorner     = 8'h11;
   localparam logic [7:0] LfGain       = 8'h12;
@@ -66,6 +72,8 @@ module rx_regs (
   logic       accepted;
   logic       write_error;
   logic [3:0] trim_index;
+  logic [7:0] signal_losses;
+  logic [7:0] eye_losses;
 
   assign trim_index = address[3:0];
 
@@ -113,7 +121,13 @@ module rx_regs (
       reg_ffe_pre   <= '0;
       reg_ffe_post  <= '0;
       reg_trim      <= {14{6'd32}};
+      signal_losses <= '0;
+      eye_losses    <= '0;
     end else begin
+      // event counts since reset, saturating
+      if (signal_lost && signal_losses != '1) signal_losses <= signal_losses + 8'd1;
+      if (eye_restart && eye_losses != '1)    eye_losses    <= eye_losses + 8'd1;
+
       if (write && !fits)
         write_error <= 1'b1;
       else if (accepted && address == Control && write_data[3])
@@ -151,9 +165,11 @@ module rx_regs (
     else
       case (address)
         Control:      read_data = {13'd0, run_loops, 1'b0, manual};
-        Status:       read_data = {9'd0, write_error, adapt_failed, offset_failed, trim_failed, state};
+        Status:       read_data = {6'd0, eye_lost, !signal, gain_failed, write_error, adapt_failed,
+                                   offset_failed, trim_failed, state};
         TrainWords:   read_data = train_words;
         TrimFailMask: read_data = {2'd0, trim_fail_mask};
+        Events:       read_data = {eye_losses, signal_losses};
         PkGain:       read_data = {13'd0, pk_gain};
         LfCorner:     read_data = {14'd0, reg_lf_corner};
         LfGain:       read_data = {12'd0, lf_gain};

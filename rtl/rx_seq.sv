@@ -7,15 +7,22 @@ module rx_seq (
   input  logic        word_rst_n,
   input  logic        restart,
   input  logic        manual,
+  input  logic        resume,
   input  logic        run_loops,
+  input  logic        signal,
   input  logic        trim_done,
   input  logic        trim_fail,
   input  logic        offset_done,
   input  logic        offset_fail,
   input  logic        adapt_settled,
   input  logic        offset_settled,
+  input  logic        gain_short,
+  input  logic        eye_low,
   output logic [2:0]  state,
   output logic        start,
+  output logic        trim_start,
+  output logic        offset_start,
+  output logic        run_entry,
   output logic        trim_run,
   output logic        offset_run,
   output logic        loops_enable,
@@ -25,6 +32,9 @@ module rx_seq (
   output logic        trim_failed,
   output logic        offset_failed,
   output logic        adapt_failed,
+  output logic        gain_failed,
+  output logic        eye_lost,
+  output logic        eye_restart,
   output logic [15:0] train_words
 );
 
@@ -42,8 +52,13 @@ module rx_seq (
   localparam int OffsetWatchdog = 1536;
   localparam int AdaptTimeout   = 17500;
 
+  // Words in run with signal and the outer level under its floor that count
+  // as a loss of eye
+  localparam int EyeLossWords   = 4096;
+
   logic [2:0]  state_next;
   logic [14:0] phase_words;
+  logic [12:0] low_words;
   logic        phase_end;
   logic        failing;
 
@@ -51,12 +66,13 @@ module rx_seq (
   // Next state
   // ---------------------------------------------------------------------------
 
-  // Manual mode pauses every phase: no step, no time-out.
+  // Manual mode pauses every phase: no step, no time-out. Adaptation also
+  // waits, time-out and all, while there is no signal.
   always_comb begin
     state_next = state;
     phase_end  = 1'b0;
     failing    = 1'b0;
-    if (restart) begin
+    if (restart || eye_restart) begin
       state_next = Reset;
     end else if (state == Reset) begin
       state_next = Trim;
@@ -71,8 +87,11 @@ module rx_seq (
           else if (offset_done
                    || phase_words == 15'(OffsetWatchdog - 1)) failing = 1'b1;
         Adapt:
-          if (adapt_settled && offset_settled)       state_next = Run;
-          else if (phase_words == 15'(AdaptTimeout - 1))      failing = 1'b1;
+          if (signal) begin
+            if (gain_short)                          failing = 1'b1;
+            else if (adapt_settled && offset_settled) state_next = Run;
+            else if (phase_words == 15'(AdaptTimeout - 1))    failing = 1'b1;
+          end
         default: ;
       endcase
     if (failing) state_next = Fail;
@@ -86,32 +105,50 @@ module rx_seq (
     if (!word_rst_n) begin
       state         <= Reset;
       phase_words   <= '0;
+      low_words     <= '0;
       cal_en        <= 1'b0;
       zero_en       <= 1'b0;
       trim_failed   <= 1'b0;
       offset_failed <= 1'b0;
       adapt_failed  <= 1'b0;
+      gain_failed   <= 1'b0;
+      eye_lost      <= 1'b0;
       train_words   <= '0;
     end else begin
       state   <= state_next;
       cal_en  <= state_next == Trim   && !manual;
       zero_en <= state_next == Offset && !manual;
 
-      if (restart || state == Reset || phase_end)  phase_words <= '0;
-      else if (!manual && state <= Adapt)          phase_words <= phase_words + 1'b1;
+      // leaving manual mode restarts the phase that was paused
+      if (restart || eye_restart || state == Reset || phase_end || resume)
+        phase_words <= '0;
+      else if (!manual && (state < Adapt || state == Adapt && signal))
+        phase_words <= phase_words + 1'b1;
 
-      if (restart) begin
+      if (restart || eye_restart) begin
         trim_failed   <= 1'b0;
         offset_failed <= 1'b0;
         adapt_failed  <= 1'b0;
+        gain_failed   <= 1'b0;
       end else if (failing) begin
-        if (state == Trim)   trim_failed   <= 1'b1;
-        if (state == Offset) offset_failed <= 1'b1;
-        if (state == Adapt)  adapt_failed  <= 1'b1;
+        if (state == Trim)                 trim_failed   <= 1'b1;
+        if (state == Offset)               offset_failed <= 1'b1;
+        if (state == Adapt && !gain_short) adapt_failed  <= 1'b1;
+        if (state == Adapt && gain_short)  gain_failed   <= 1'b1;
       end
 
+      // The loss-of-eye flag outlives the restart that it makes, and only a
+      // restart from the register clears it.
+      if (restart)          eye_lost <= 1'b0;
+      else if (eye_restart) eye_lost <= 1'b1;
+
+      if (restart || eye_restart || state != Run || manual || !signal || !eye_low)
+        low_words <= '0;
+      else
+        low_words <= low_words + 1'b1;
+
       // words from reset release or restart to run, saturating
-      if (restart)                                    train_words <= '0;
+      if (restart || eye_restart)                     train_words <= '0;
       else if (state <= Adapt && train_words != '1)   train_words <= train_words + 1'b1;
     end
 
@@ -120,9 +157,13 @@ module rx_seq (
   // ---------------------------------------------------------------------------
 
   assign start        = state == Reset;
+  assign trim_start   = resume && state == Trim;
+  assign offset_start = resume && state == Offset;
+  assign run_entry    = state_next == Run && state != Run;
+  assign eye_restart  = low_words == 13'(EyeLossWords - 1);
   assign trim_run     = state == Trim   && !manual;
   assign offset_run   = state == Offset && !manual;
-  assign loops_enable = (state == Adapt || (state == Run && run_loops)) && !manual;
+  assign loops_enable = (state == Adapt || (state == Run && run_loops)) && !manual && signal;
   assign slow         = state == Run;
 
 endmodule

@@ -24,7 +24,7 @@ MAX_LAG      = 256
 POLLED = (0x15, 0x16, 0x17, 0x18, 0x01, 0x02)
 
 REGISTERS = {
-    "control": 0x00, "status": 0x01, "train_words": 0x02, "trim_fail_mask": 0x03,
+    "control": 0x00, "status": 0x01, "train_words": 0x02, "trim_fail_mask": 0x03, "events": 0x04,
     "pk_gain": 0x10, "lf_corner": 0x11, "lf_gain": 0x12, "lf_start": 0x13, "offset": 0x14,
     "level": 0x15, "dfe_tap": 0x16, "ffe_pre": 0x17, "ffe_post": 0x18,
     **{f"trim{k}": 0x20 + k for k in range(14)},
@@ -33,8 +33,9 @@ REGISTERS = {
 }
 SIGNED_WIDTH = {0x16: 8, 0x17: 6, 0x18: 6}
 
-PORTS = ("pk_gain", "lf_corner", "lf_gain", "offset", "cal_en", "zero_en", "trained", "failed")
-WATCHED = ("pk_gain", "lf_gain", "offset", "cal_en", "zero_en", "trained", "failed")
+PORTS = ("pk_gain", "lf_corner", "lf_gain", "offset", "cal_en", "zero_en", "trained", "failed",
+         "prbs_lock")
+WATCHED = ("pk_gain", "lf_gain", "offset", "cal_en", "zero_en", "trained", "failed", "prbs_lock")
 
 
 def signed(address, value):
@@ -120,7 +121,7 @@ class RegisterPort:
 async def loop(dut):
     job = json.loads(open(os.environ["LOOP_JOB"]).read())
     plants = {name: Plant(table) for name, table in job["plants"].items()}
-    plant = PlantRun(plants[job["plant"]], job["seed"])
+    plant = PlantRun(plants[job["plant"]], job["seed"], job.get("pattern", "prbs31"))
     max_words = job["max_words"]
     trace_every = job.get("trace_every", 64)
     fail_words = job.get("fail_words", 256)
@@ -183,6 +184,9 @@ async def loop(dut):
             if "swap" in event:
                 plant.swap(plants[event["swap"]])
                 events.append([word, "plant", event["swap"]])
+            if "jump" in event:
+                plant.jump(event["jump"])
+                events.append([word, "jump", event["jump"]])
             if event.get("restart"):
                 entered_run = entered_fail = None
                 rearm = True
@@ -199,7 +203,8 @@ async def loop(dut):
 
         if word % trace_every == 0:
             values = port.values
-            trace.append([word, values.get(0x01, 0) & 7, ports["pk_gain"], ports["lf_corner"],
+            trace.append([word, values.get(0x01, 0) & 7, values.get(0x01, 0) >> 7,
+                          ports["pk_gain"], ports["lf_corner"],
                           ports["lf_gain"], ports["offset"], values.get(0x15), values.get(0x16),
                           values.get(0x17), values.get(0x18), ports["cal_en"], ports["zero_en"]]
                          + trim)
@@ -235,7 +240,7 @@ async def loop(dut):
         "entered_fail": entered_fail,
         "ports":        final_ports,
         "registers":    registers,
-        "trace_columns": ["word", "state", "pk_gain", "lf_corner", "lf_gain", "offset", "level",
+        "trace_columns": ["word", "state", "flags", "pk_gain", "lf_corner", "lf_gain", "offset", "level",
                           "dfe_tap", "ffe_pre", "ffe_post", "cal_en", "zero_en"]
                          + [f"trim{k}" for k in range(14)],
         "trace":        trace,

@@ -1,5 +1,5 @@
 // =============================================================================
-// rx_reset_tb.sv : unknown rx_top output bits after reset (Icarus)
+// rx_reset_tb.sv : unknown rx_top bits after reset (Icarus)
 // =============================================================================
 
 `timescale 1ps / 1ps
@@ -96,6 +96,33 @@ module rx_reset_tb;
     check(reg_rdata, 16);
   endtask
 
+  // Flops of signal detect, the loss-of-eye and gain_short rules and the
+  // checker's drop of lock that no output or register shows whole
+  task automatic check_loop_flops();
+    check(dut.core.signal_detect.word, 5);
+    check(dut.core.signal_detect.sum, 10);
+    check(dut.core.signal_detect.quiet, 2);
+    check(dut.core.signal_detect.signal, 1);
+    check(dut.core.signal_detect.lost, 1);
+    check(dut.core.prbs.window_bits, 8);
+    check(dut.core.prbs.window_errors, 5);
+    check(dut.core.seq.low_words, 13);
+    check(dut.core.seq.gain_failed, 1);
+    check(dut.core.seq.eye_lost, 1);
+    check(dut.core.adapt.active_before, 1);
+    check(dut.core.adapt.sum_outer, 16);
+    check(dut.core.adapt.sum_raw_flips, 16);
+    check(dut.core.adapt.busy_transitions, 9);
+    check(dut.core.adapt.busy_words, 4);
+    check(dut.core.adapt.busy, 1);
+    check(dut.core.adapt.agc_short, 2);
+    check(dut.core.adapt.toggling, 1);
+    check(dut.core.adapt.pre_pushing, 1);
+    check(dut.core.offset_cal.enable_before, 1);
+    check(dut.core.regs.signal_losses, 8);
+    check(dut.core.regs.eye_losses, 8);
+  endtask
+
   // ---------------------------------------------------------------------------
   // Run
   // ---------------------------------------------------------------------------
@@ -120,10 +147,12 @@ module rx_reset_tb;
       repeat (ResetCycles) @(negedge ck0);
       rst_n = 1'b1;
 
-      // every output once a word, then reg_rdata at every address
+      // every output and the loops' flops once a word, then reg_rdata at
+      // every address
       repeat (Checks) begin
         repeat (8) @(negedge ck0);
         check_outputs();
+        check_loop_flops();
       end
       for (int address = 0; address < 256; address++) begin
         reg_addr = 8'(address);

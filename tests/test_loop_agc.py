@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_loop_agc.py : AGC judged with lf_gain at its null
+# test_loop_agc.py : AGC on raw codes, judged with lf_gain at its null
 # ==============================================================================
 
 import subprocess
@@ -100,10 +100,11 @@ def test_agc_stops_at_the_lowest_code_at_its_null(simulator, tmp_path, seed):
     assert result.run_errors == 0 and result.run_bits > 0
 
 
-def test_agc_waits_for_lf_gain_after_each_step(simulator, tmp_path):
+def test_agc_steps_at_once_while_outer_codes_are_rare(simulator, tmp_path):
+    # Below 120 mV at every code up to 3, with 2.5 mV of noise, the outer codes
+    # stay rare, so the AGC waits for no other loop and steps on consecutive
+    # windows of 128 words.
     result = rtl_loop.train(plant(), tmp_path, seed=1)
     steps = [word for word, _ in result.visited("pk_gain")[1:]]
     assert len(steps) == PK_GAIN
-    for before, after in zip(steps, steps[1:]):
-        moves = [code for word, code in result.visited("lf_gain") if before < word < after]
-        assert moves, f"no lf_gain step between AGC steps at words {before} and {after}"
+    assert [after - before for before, after in zip(steps, steps[1:])] == [128] * (PK_GAIN - 1)

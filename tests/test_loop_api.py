@@ -51,10 +51,14 @@ def test_result_takes_codes_from_ports_and_registers():
 
 
 def test_status_fields():
-    assert rtl_loop.status_fields(0x24) == {"state": "run", "trim_fail": 0, "offset_fail": 0,
-                                            "adapt_fail": 1, "write_error": 0}
-    assert rtl_loop.status_fields(0x4D) == {"state": "fail", "trim_fail": 1, "offset_fail": 0,
-                                            "adapt_fail": 0, "write_error": 1}
+    flags = {"gain_short": 0, "no_signal": 0, "eye_lost": 0}
+    assert rtl_loop.status_fields(0x24) == dict(flags, state="run", trim_fail=0, offset_fail=0,
+                                                adapt_fail=1, write_error=0)
+    assert rtl_loop.status_fields(0x4D) == dict(flags, state="fail", trim_fail=1, offset_fail=0,
+                                                adapt_fail=0, write_error=1)
+    assert rtl_loop.status_fields(0x385) == {"state": "fail", "trim_fail": 0, "offset_fail": 0,
+                                             "adapt_fail": 0, "write_error": 0, "gain_short": 1,
+                                             "no_signal": 1, "eye_lost": 1}
 
 
 def test_codes_visited_from_a_word():

@@ -28,6 +28,10 @@ ERRORS_LOW, ERRORS_HIGH, BITS_LOW, BITS_HIGH, LOCK = 0x30, 0x31, 0x32, 0x33, 0x3
 MANUAL, RESTART, RUN_LOOPS, CLEAR_ERROR = 0x1, 0x2, 0x4, 0x8
 WRITE_ERROR = 0x40
 
+# The status reads no signal from reset until a window of data in adapt, run
+# or fail shows signal.
+NO_SIGNAL = 0x100
+
 # Phase lengths from reset release, in words: 2 for the word reset's
 # synchroniser and 1 in reset, then trim 7 x (16 + 128) + 1 and offset cal
 # 128 + 6 x 32 + 7 x 128 + 1.
@@ -108,7 +112,7 @@ def test_reset_values(tmp_path):
     reads, *_ = run(tmp_path, [(READ, address, 0) for address in RESET_VALUES]
                       + [(READ, STATUS, 0)])
     assert dict(reads[:-1]) == RESET_VALUES
-    assert reads[-1] == (STATUS, TRIM)
+    assert reads[-1] == (STATUS, TRIM | NO_SIGNAL)
 
 
 IN_RANGE = [
@@ -224,7 +228,7 @@ def test_restart_and_bits_that_read_zero(tmp_path):
     ])
     assert reached == [TRIM_ENDS]
     assert reads[0] == (CONTROL, RUN_LOOPS)
-    assert reads[1] == (STATUS, TRIM)
+    assert reads[1] == (STATUS, TRIM | NO_SIGNAL)
     assert reads[2][1] <= 3
     assert reads[3] == (LF_GAIN, 15)
     assert reads[4] == (LF_GAIN, 0)
@@ -241,10 +245,10 @@ def test_manual_mode_pauses_and_hands_over(tmp_path):
     reads, reached, shows, _ = run(tmp_path, operations)
 
     # paused in trim with cal_en low; afterwards the loops start from the
-    # register codes, and the trim resumes its search from them
+    # register codes, and the trim search starts again from its first step
     assert (shows[0]["cal_en"], shows[0]["zero_en"]) == (0, 0)
     assert reached[0] is None
-    assert dict(reads) == codes
+    assert dict(reads) == {**codes, TRIM0 + 4: 32}
     assert shows[1]["cal_en"] == 1
     assert reached[1] is not None
 
@@ -280,7 +284,7 @@ def test_trim_finds_the_nearer_code(tmp_path):
         (REACH, OFFSET, 2000), (SHOW, 0, 0), (READ, TRIM_FAIL_MASK, 0), (READ, STATUS, 0)])
     assert reached == [TRIM_ENDS]
     assert [shows[0][f"trim{j}"] for j in range(14)] == [code for _, code in TRIM_CASES.values()]
-    assert reads == [(TRIM_FAIL_MASK, 0), (STATUS, OFFSET)]
+    assert reads == [(TRIM_FAIL_MASK, 0), (STATUS, OFFSET | NO_SIGNAL)]
 
 
 @pytest.mark.parametrize("failing", [
@@ -295,9 +299,9 @@ def test_trim_beyond_its_range_fails_and_holds(tmp_path, failing):
         (IDLE, 1000, 0), (SHOW, 0, 0), (READ, STATUS, 0)])
     assert reached == [TRIM_ENDS]
     mask = sum(1 << j for j in failing)
-    assert reads[0] == (STATUS, FAIL | 0x08)
+    assert reads[0] == (STATUS, FAIL | 0x08 | NO_SIGNAL)
     assert reads[1] == (TRIM_FAIL_MASK, mask)
-    assert reads[2] == (STATUS, FAIL | 0x08)
+    assert reads[2] == (STATUS, FAIL | 0x08 | NO_SIGNAL)
     assert shows[0] == shows[1]
     for j, balance in failing.items():
         assert shows[0][f"trim{j}"] == (63 if balance > 32 else 0)
@@ -326,7 +330,7 @@ def test_offset_beyond_the_dac_fails_and_holds(tmp_path, balance, code):
     reads, reached, shows, _ = run(tmp_path, balances(offset=balance) + [
         (REACH, FAIL, 3000), (SHOW, 0, 0), (READ, STATUS, 0), (IDLE, 1000, 0), (SHOW, 0, 0)])
     assert reached == [OFFSET_ENDS]
-    assert reads == [(STATUS, FAIL | 0x10)]
+    assert reads == [(STATUS, FAIL | 0x10 | NO_SIGNAL)]
     assert shows[0] == shows[1]
     assert shows[0]["offset"] == code
     assert (shows[0]["zero_en"], shows[0]["failed"]) == (0, 1)
@@ -347,6 +351,10 @@ def test_training_on_a_clean_dicode_lane(tmp_path):
     assert reads[0][1] < 20000
     assert -52 <= signed(reads[1][1]) <= -44
     assert shows[0]["pk_gain"] == 3
+
+    # the checker starts afresh on entering run, locks within 3 words and
+    # counts every bit after its 7 seed bits, the 2,000 words apart within 4
+    assert (shows[0]["prbs_lock"], shows[0]["prbs_errors"], shows[0]["prbs_bits"]) == (0, 0, 0)
     assert shows[1]["prbs_lock"] == 1
-    assert shows[1]["prbs_errors"] == shows[0]["prbs_errors"]
-    assert shows[1]["prbs_bits"] == shows[0]["prbs_bits"] + 2000 * 16
+    assert shows[1]["prbs_errors"] == 0
+    assert abs(shows[1]["prbs_bits"] - 2000 * 16) <= 4 * 16

@@ -17,7 +17,7 @@ HARNESS    = ROOT / "build" / "rtl" / "lane_harness"
 THRESHOLDS = (np.arange(7) - 3) * 40.0    # mV, comparator k = 0..6
 LEVEL      = 120.0                        # mV, dicode outer level
 DICODE_TAP = -48                          # h1 = -60 mV in half-LSB units x 16
-LOCK_RUN   = 16                           # bits in a row that lock the checker
+LOCK_RUN   = 32                           # bits in a row that lock the checker
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -69,7 +69,11 @@ def reference_decisions(thermometer, ffe_pre, ffe_post, dfe_tap, idle=8, after=N
 
 
 def reference_checker(decisions, previous):
-    """The checker's rules: lock after LOCK_RUN predicted bits, then run free."""
+    """The checker's rules: lock after LOCK_RUN predicted bits, then run free.
+
+    No capture here holds 8 errors, so the drop of lock (test_rtl_prbs.py) never
+    comes into it.
+    """
     state = [previous] * 7               # state[0] is the newest bit
     run_length, locked, errors, bits = 0, False, 0, 0
     for bit in decisions:

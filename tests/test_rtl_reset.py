@@ -15,9 +15,11 @@ from benches import reset
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# rx_top output bits without reg_rdata, and the two counts of the testbench
+# rx_top output bits without reg_rdata, the loops' flops checked by name, and
+# the two counts of the testbench
 OUTPUT_BITS  = 1 + 3 + 2 + 4 + 6 + 84 + 1 + 1 + 1 + 1 + 16 + 32 + 32 + 1
-CHECKED_BITS = 64 * (OUTPUT_BITS + 16) + 256 * 16
+LOOP_BITS    = 5 + 10 + 2 + 1 + 1 + 8 + 5 + 13 + 1 + 1 + 1 + 16 + 16 + 9 + 4 + 1 + 2 + 1 + 1 + 1 + 8 + 8
+CHECKED_BITS = 64 * (OUTPUT_BITS + 16 + LOOP_BITS) + 256 * 16
 
 
 def run_bench(env=None):

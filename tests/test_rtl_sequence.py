@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_rtl_sequence.py : phases, time-outs, pause and restart of rx_seq
+# test_rtl_sequence.py : phases, time-outs, pause, signal and restart of rx_seq
 # ==============================================================================
 
 import re
@@ -11,12 +11,13 @@ import pytest
 ROOT  = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "build" / "rtl" / "rx_seq_tb"
 
-RUN, FAIL = 4, 5
+ADAPT, RUN, FAIL = 3, 4, 5
 
 # time-outs of rx_seq, in words of their phase
 TRIM_WATCHDOG   = 1536
 OFFSET_WATCHDOG = 1536
 ADAPT_TIMEOUT   = 17500
+EYE_LOSS_WORDS  = 4096
 
 
 @pytest.fixture(scope="module")
@@ -93,10 +94,47 @@ def test_offset_failure_ends_at_once(figures):
 # Manual mode and restart
 # ------------------------------------------------------------------------------
 
-def test_manual_mode_pauses_the_watchdog(figures):
-    assert case(figures, "trim_paused") == (FAIL, TRIM_WATCHDOG + 1000, 0, 0, "001")
-    assert int(figures["trim_paused_cal_words"]) == TRIM_WATCHDOG
+def test_leaving_manual_mode_restarts_the_paused_phase(figures):
+    # paused at word 200 of trim for 1,000 words, then a whole watchdog again
+    assert case(figures, "trim_paused") == (FAIL, 200 + 1000 + TRIM_WATCHDOG, 0, 0, "001")
+    assert int(figures["trim_paused_cal_words"]) == 200 + TRIM_WATCHDOG
     assert figures["trim_paused_paused_cal"] == "0"
+    assert figures["trim_paused_trim_starts"] == "1"
+
+
+# ------------------------------------------------------------------------------
+# Signal, gain_short and loss of eye
+# ------------------------------------------------------------------------------
+
+def test_adaptation_waits_for_signal(figures):
+    # No signal for the first 10,000 words of the case, 3 of them before its
+    # restart ends and 1 in reset, then the whole time-out with signal.
+    state, trim, offset, adapt, flags = case(figures, "silent")
+    assert (state, flags) == (FAIL, "100")
+    assert adapt - ADAPT_TIMEOUT == 10000 - 3 - 1 - trim - offset
+
+
+def test_gain_short_fails_with_its_own_flag(figures):
+    assert case(figures, "short") == (FAIL, 101, 61, 1, "000")
+    assert figures["short_gain_failed"] == "1"
+
+
+def test_trained_sequence_enters_run_once(figures):
+    assert figures["trained_run_entries"] == "1"
+
+
+def test_loss_of_eye_restarts_training(figures):
+    # 5,000 silent words with the outer level low count for nothing; then
+    # EYE_LOSS_WORDS words with signal restart training
+    assert figures["eye_state"] == str(RUN)
+    assert figures["eye_silent_state"] == str(RUN)
+    assert figures["eye_before_state"] == str(RUN)
+    assert figures["eye_after_state"] == "0"
+    assert (figures["eye_lost"], figures["eye_restarts"]) == ("1", "1")
+
+
+def test_register_restart_clears_eye_lost(figures):
+    assert (figures["eye_again_state"], figures["eye_again_lost"]) == (str(RUN), "0")
 
 
 def test_restart_leaves_fail_and_clears_the_flags(figures):

@@ -408,9 +408,11 @@ and the first lane's figures. Each finding is fixed in the plan.
 The corners round was reviewed as it landed, by reading its netlists, benches,
 logic, model and pending list, by short runs of the comparator, the lane deck
 and the logic's training, and by a whole sign-off run at its commit. Findings
-C6 to C12 concern the loops, the mismatch of the lane and the ADC bench's CPU,
-which are not built yet: their runs are marked "not yet run" and their parts
-stand in the pending list under the key named.
+C6 to C9 and C11 concern the loops, each now covered by cases of the logic
+bench (make logic, Verilated RTL around the model's plants). C10 and C12
+concern the mismatch of the lane and the ADC bench's CPU, which are not built
+yet: their runs are marked "not yet run" and their parts stand in the pending
+list under the key named.
 
 .. list-table::
    :header-rows: 1
@@ -491,8 +493,12 @@ stand in the pending list under the key named.
      - serious
      - The logic's own judgement beside those cases, a fault with the
        lf_gain vote's sign flipped, and a plant that sends PRBS7.
-     - Not yet run (pending logic-null-judgement, fault-lf-vote-sign,
-       logic-loop-prbs7).
+     - Bench logic, cases loops_seed_1 to 10: lf_gain 8 from both starts
+       against the tt plant's null at 7.76, residual ISI 5.27 mV against the
+       plant's best of 5.27 mV at pk_gain 3, eye 2.0 LSB. Fault lf_vote_sign,
+       caught by loops_seed_1 alone: lf_gain 15 from both starts, eye -5.06
+       LSB from lf_gain 0. Case checker_run: the RTL's checker locked with 0
+       errors over the 100,000 words of run on the PRBS7 plant.
    * - C7
      - A plant too weak for the top pk_gain enters run with the eye closed
        and no flag, since the top code and a window without transitions
@@ -501,20 +507,31 @@ stand in the pending list under the key named.
      - The AGC judges raw codes, a window with too few transitions is no
        verdict, pk_gain at its top with rare outer codes ends in fail with
        gain_short, and run requires the outer level at its threshold.
-     - Not yet run (pending agc-gain-short).
+     - Bench logic, case gain_short: the tt plant's cursors times 0.5 end in
+       fail with gain_short at word 3,543, pk_gain 7, no code moved. Case
+       crossing: the plant of ss devices, 105 C, 0.665 V and rfac 0.8 (make
+       logic-crossing) trains to run in 5,494 words at pk_gain 7, eye 2.0
+       LSB.
    * - C8
      - A silent input in run walks the codes, and when data returns the eye
        is closed while the state stays run.
      - serious
      - A loss-of-signal count that holds every code, and a loss-of-eye rule
        that restarts training.
-     - Not yet run (pending loss-of-signal).
+     - Bench logic, case stop_return: 25,000 silent words in run move no
+       code, one loss of signal is counted, and the eye is 2.0 LSB after the
+       data returns, with no restart. Case late_start: data from word 6,500
+       trains to run 2,324 words later. The loss-of-eye restart is checked
+       in rx_seq's own testbench (make rtl-test).
    * - C9
      - The PRBS7 checker locked on PRBS31 data and never dropped lock.
      - serious
      - Lock after 32 good bits, drop and reseed after 8 errors in 128, clear
        on restart and on entering run.
-     - Not yet run (pending prbs7-checker-lock).
+     - Bench logic, case checker_random: no lock over 4,000 words of run on
+       PRBS31. Case checker_jump: lock 3 words into run, a jump of 5 bits
+       drops it 8 words later and it returns 2 words after that, and a
+       restart reads every counter 0. Case late_start: lock with 0 errors.
    * - C10
      - The lane and model benches run without mismatch, and the model's plant
        gives all 14 comparators one transfer.
@@ -526,7 +543,8 @@ stand in the pending list under the key named.
      - A manual pause inside trim left trims up to 9 codes off with no flag.
      - moderate
      - Leaving manual mode restarts the paused phase.
-     - Not yet run (pending manual-pause-restart).
+     - Bench logic, case pause_in_trim: a 20-word pause at word 500 leaves
+       every trim on the code of the unpaused run.
    * - C12
      - The ADC bench costs 167 to 418 CPU s a seed and corner against 36, so
        its rows stand outside the sign-off run.
@@ -557,14 +575,17 @@ findings C1 to C12. Each finding is fixed in the plan.
      - serious
      - Signal detected by amplitude and watched in every state. No signal
        holds the codes and pauses the AGC and adapt's time-out.
-     - Not yet run (pending loss-of-signal).
+     - Bench logic, case silence: 30,000 silent words from reset end in
+       adapt with no_signal set and no fail. Cases late_start and
+       stop_return (C8).
    * - G2
      - "A code held at a rail is not settled" would fail good trainings that
        rest at a rail.
      - serious
      - A code at a rail is unsettled only while its vote points past the
        rail.
-     - Not yet run (pending rail-settled-rule).
+     - Bench logic, case pk_gain_0: the ss_cold plant's cursors times 1.6
+       train to run at pk_gain 0 in 5,590 words, eye 2.0 LSB.
    * - G3
      - The CPU budget did not close once the new benches, seeds and faults
        were added.

@@ -110,6 +110,7 @@ module rx_adapt (
   // votes of one word
   logic [17:0]          decided;
   logic [16:0][2:0]     code_window;
+  logic [16:0]          code_sign;
   logic [2:0]           last_code;
   logic signed [5:0]    vote_level;
   logic signed [5:0]    vote_model;
@@ -221,6 +222,10 @@ module rx_adapt (
   assign decided     = {decisions, history};
   assign code_window = {codes, last_code};
 
+  for (genvar n = 0; n < 17; n++) begin : signs
+    assign code_sign[n] = code_window[n][2];
+  end
+
   always_ff @(posedge word_clock or negedge word_rst_n)
     if (!word_rst_n) last_code <= '0;
     else             last_code <= codes[15];
@@ -245,8 +250,6 @@ module rx_adapt (
   always_comb begin
     logic signed [ErrorWidth-1:0] error;
     logic signed [ErrorWidth-1:0] previous_x;
-    logic [2:0]                   sample_code;
-    logic [2:0]                   previous_code;
 
     vote_level     = '0;
     vote_model     = '0;
@@ -285,9 +288,7 @@ module rx_adapt (
       // raw codes beyond +-120 mV and raw sign changes, whatever the decisions
       if (codes[n] == 3'd0 || codes[n] == 3'd7)
         outer_codes = outer_codes + 5'd1;
-      sample_code   = code_window[n+1];
-      previous_code = code_window[n];
-      if (sample_code[2] != previous_code[2])
+      if (code_sign[n+1] != code_sign[n])
         raw_flips = raw_flips + 5'd1;
 
       // outer samples inside +-120 mV: below code 7 after a rise, above 0 after a fall

@@ -286,3 +286,42 @@ def test_stored_logic_plants_still_load():
         assert plant.transfer.shape == (14, 64)
         assert np.allclose(json.loads(path.read_text())["comparators"]["transfer"],
                            plant.to_dict()["comparators"]["transfer"])
+
+
+# ------------------------------------------------------------------------------
+# Scaled plants, PRBS7 data and jumps
+# ------------------------------------------------------------------------------
+
+def test_scaled_plant_scales_every_cursor_and_its_change_per_code():
+    plant = Plant(table())
+    half = plant.scaled(0.5)
+    for pk_gain, lf_gain in ((0, 0), (2, 8), (7, 15)):
+        for name in ("one", "zero", "one_slope", "zero_slope"):
+            assert np.allclose(half.cursors(pk_gain, lf_gain)[name],
+                               0.5 * plant.cursors(pk_gain, lf_gain)[name])
+    assert half.offset(40, 3) == plant.offset(40, 3)
+    assert "times 0.5" in half.source
+
+
+def test_silent_plant_sends_no_data():
+    run = PlantRun(Plant(table()).scaled(0.0), seed=1)
+    words = np.concatenate([run.word(2, 8, 32, MIDDLE) for _ in range(8)])
+    assert words[:, 0].all() and not words[:, 4:].any()
+
+
+def test_prbs7_data_and_a_jump():
+    run = PlantRun(Plant(table()), seed=1, pattern="prbs7")
+    assert list(run.bits[:127]) == list(run.bits[127:254])
+    first = run.word(2, 8, 32, MIDDLE)
+    run.jump(5)
+    second = run.word(2, 8, 32, MIDDLE)
+    again = PlantRun(Plant(table()), seed=1, pattern="prbs7")
+    again.word(2, 8, 32, MIDDLE)
+    again.samples += 5
+    assert (second == again.word(2, 8, 32, MIDDLE)).all()
+    assert first.shape == second.shape
+
+
+def test_unknown_pattern_is_refused():
+    with pytest.raises(PlantError):
+        PlantRun(Plant(table()), seed=1, pattern="prbs9")

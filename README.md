@@ -78,6 +78,7 @@ Other targets are listed below.
 | `make logic` | logic bench: the logic's loops closed around the model's corner plants |
 | `make reset` | reset test of rx_top in Icarus |
 | `make logic-cases` | the corner plants of the logic bench, from the model stage (tests/cases/logic/) |
+| `make logic-crossing` | the logic bench's plant of ss devices, 105 C, 0.665 V and rfac 0.8, from the model stage |
 | `make lane-standin` | the lane on behavioural stand-ins, outside sign-off |
 | `make lane-plot` | doc/eye_tt.png |
 | `make training-plot` | doc/training_tt.png, from the last model run at tt |

@@ -281,7 +281,7 @@ The bench is not in the sign-off run. Ten seeds at five corners cost about 12,00
 
 ## 6. Logic
 
-The receiver logic is synthesisable SystemVerilog in rtl/, one module a file. rx_top holds rx_deser, which runs on the buffered 4 GHz clocks, and rx_core, which runs everything else on the 500 MHz word clock. rx_deser retimes each slice's thermometer outputs on the opposite clock phase 125 ps after sampling, shifts them 1:8 on ck0 and loads a 112-bit word each word clock. rx_core encodes each sample as its count of ones, applies the FFE y[n] = 16 x[n] + ffe_pre x[n+1] + ffe_post x[n-1] with x = 2 code - 7, and resolves the DFE d[n] = (y[n] - dfe_tap s[n-1] ≥ 0) through a loop-unrolled select chain. A PRBS7 checker seeds itself and counts errors and checked bits. Around this datapath, the sequencer trains every analog code and every tap from reset.
+The receiver logic is synthesisable SystemVerilog in rtl/, one module a file. rx_top holds rx_deser, which runs on the buffered 4 GHz clocks, and rx_core, which runs everything else on the 500 MHz word clock. rx_deser retimes each slice's thermometer outputs on the opposite clock phase 125 ps after sampling, shifts them 1:8 on ck0 and loads a 112-bit word each word clock. rx_core encodes each sample as its count of ones, applies the FFE y[n] = 16 x[n] + ffe_pre x[n+1] + ffe_post x[n-1] with x = 2 code - 7, and resolves the DFE d[n] = (y[n] - dfe_tap s[n-1] ≥ 0) through a loop-unrolled select chain. A PRBS7 checker seeds itself, drops lock on a burst of errors and counts errors and checked bits. A signal detect watches the raw codes' amplitude. Around this datapath, the sequencer trains every analog code and every tap from reset.
 
 ### 6.1 Ports
 
@@ -300,19 +300,20 @@ The ports of rx_top are listed below. Every analog code of the front end and the
 | cal_en, zero_en | out | 1 | comparator cal, offset cal |
 | trained, failed | out | 1 | sequence in run, sequence in fail |
 | decisions | out | 16 | decided bits, bit 0 the earliest |
-| prbs_errors, prbs_bits | out | 32 | error and checked-bit counters, saturating |
+| prbs_errors, prbs_bits | out | 32 | error and checked-bit counters, saturating, cleared on restart and on entering run |
 | prbs_lock | out | 1 | checker locked |
 
 ### 6.2 Registers
 
-The register map is given below. Every address not listed is reserved. A code register reads the code in use; a write lands in the register at any time and drives the code only in manual mode, and leaving manual mode hands the register values to the loops. A write that doesn't fit (a bit above the field's width, a signed value whose upper bits don't copy its sign, a dfe_tap above 0, a level of 0, a reserved or read-only address) is refused, leaves the register unchanged and sets status.write_error, which stays set until an accepted control write clears it.
+The register map is given below. Every address not listed is reserved. A code register reads the code in use; a write lands in the register at any time and drives the code only in manual mode, and leaving manual mode hands the register values to the loops and restarts the phase that was paused (section 6.3). A write that doesn't fit (a bit above the field's width, a signed value whose upper bits don't copy its sign, a dfe_tap above 0, a level of 0, a reserved or read-only address) is refused, leaves the register unchanged and sets status.write_error, which stays set until an accepted control write clears it.
 
 | address | name | bits | reset | access |
 |---|---|---|---|---|
 | 0x00 | control | [0] manual, [1] restart (reads 0), [2] run_loops, [3] clear_error (reads 0) | 0x0004 | rw |
-| 0x01 | status | [2:0] state (0 reset, 1 trim, 2 offset, 3 adapt, 4 run, 5 fail), [3] trim_fail, [4] offset_fail, [5] adapt_fail, [6] write_error | 0 | r |
+| 0x01 | status | [2:0] state (0 reset, 1 trim, 2 offset, 3 adapt, 4 run, 5 fail), [3] trim_fail, [4] offset_fail, [5] adapt_fail, [6] write_error, [7] gain_short, [8] no_signal, [9] eye_lost | 0x0100 | r |
 | 0x02 | train_words | words from reset release or restart to run, saturating | 0 | r |
 | 0x03 | trim_fail_mask | [13:0] comparators whose trim failed | 0 | r |
+| 0x04 | events | [7:0] losses of signal, [15:8] losses of eye, each since reset and saturating at 255 | 0 | r |
 | 0x10 | pk_gain | [2:0] | 0 | rw |
 | 0x11 | lf_corner | [1:0] | 3 | rw |
 | 0x12 | lf_gain | [3:0] | 8 | rw |
@@ -325,19 +326,35 @@ The register map is given below. Every address not listed is reserved. A code re
 | 0x30 to 0x33 | prbs_errors, prbs_bits | low and high halves | 0 | r |
 | 0x34 | prbs_lock | [0] | 0 | r |
 
+The flags of status behave as listed below.
+
+| flag | set | cleared |
+|---|---|---|
+| trim_fail, offset_fail, adapt_fail | on entering fail from trim, offset or adapt (adapt_fail at the time-out) | on restart |
+| gain_short | on entering fail from adapt with pk_gain at 7 and outer codes still rare | on restart |
+| no_signal | from reset, and while the signal detect sees no data | by a window with data |
+| eye_lost | on the restart that a loss of eye makes | on a restart by control.restart |
+| write_error | on a refused write | by an accepted control write with clear_error |
+
 ### 6.3 Sequence
 
-rx_seq steps through the phases below after reset release, and again after a write of control.restart. Each phase ends in the fail state with its flag set and the codes held when it doesn't finish in time, so training never hangs. In manual mode every phase pauses and no time-out runs. The word counts include the phase's first word.
+rx_seq steps through the phases below after reset release, and again after a write of control.restart. Each phase ends in the fail state with its flag set and the codes held when it doesn't finish in time, so training never hangs. The word counts include the phase's first word.
 
 | state | what runs | ends | time-out (words) |
 |---|---|---|---|
 | trim | cal_en = 1, successive approximation of all 14 trims at once, 16 words to settle and 128 words of votes a step, 7 steps | after 1,009 words, in fail when a comparator never toggles inside its range | 1,536 |
 | offset | zero_en = 1, successive approximation of the offset DAC on comparator 3's balance, a first step of 128 words to settle the zero and 128 words of votes, then 6 steps of 32 and 128 words | after 1,217 words, in fail when the balance lies beyond the DAC | 1,536 |
-| adapt | the loops of section 6.4 at their training rates | when every loop and the offset loop have settled | 17,500 |
-| run | the offset loop, the AGC and lf_gain at their slow rates, the taps and the level as well while control.run_loops is set | | |
+| adapt | the loops of section 6.4 at their training rates | in run when every loop and the offset loop have settled and the eye is open; in fail with gain_short when pk_gain is at 7 and outer codes stay rare | 17,500 words with signal |
+| run | the offset loop, the AGC and lf_gain at their slow rates, the taps and the level as well while control.run_loops is set | on a loss of eye, by a restart | |
 | fail | codes held, status flags set | on restart or reset | |
 
-Training from reset therefore ends within 1 + 1,009 + 1,217 + 17,500 = 19,727 words, inside the specification's 20,000. status.state and the flags are read at address 0x01, and train_words counts the words from reset release or restart to run.
+Training from reset therefore ends within 1 + 1,009 + 1,217 + 17,500 = 19,727 words of signal, inside the specification's 20,000. status.state and the flags are read at address 0x01, and train_words counts the words from reset release or restart to run. Adapt ends in run only with an open eye: the outer level at or above the outer threshold (96 in y, +120 mV) and the decisions toggling on at least one sample in four over the last AGC window. gain_short comes from three AGC windows in a row at pk_gain 7 that still ask for a step.
+
+The signal detect (rx_signal) counts the raw codes at 2 or less and 5 or more, beyond ±40 mV, over windows of 32 words. Noise never reaches 40 mV, while data reaches 48 to 80 mV at the ADC at pk_gain 0, so comparator 3, which toggles on noise after offset cal, plays no part. A window with at least 16 such samples of its 512 finds the signal, and two windows in a row with fewer lose it. It measures in adapt, run and fail and holds its verdict through reset, trim and offset cal, where the ADC reads the taps or the zero. While there is no signal every loop holds its code, the AGC and adapt's time-out pause and status.no_signal is set. When data returns every loop's interval starts afresh from the held codes, so a module that starts sending late, or stops and returns, trains without a restart.
+
+In run, an outer level under its floor (64 in y, one ADC code under the outer threshold) for 4,096 words in a row with signal is a loss of eye. It sets status.eye_lost, counts in events and restarts training from reset. Words without signal or in manual mode count for nothing.
+
+In manual mode every phase pauses and no time-out runs. Leaving manual mode restarts the phase that was paused: trim and offset cal start their search again from its first step and their watchdog from 0, and adapt starts its time-out again from 0 with the loops on the register codes and every settling count cleared.
 
 ### 6.4 Loops
 
@@ -351,10 +368,10 @@ Each loop owns one cursor of the FFE output, so no two loops follow the same gra
 | ffe_pre | -1 | steps against its vote once both taps have settled | 64, 512 | 160, 640 |
 | lf_gain | 2 | a positive cursor 2 asks for more gain; once settled in training it turns back only on a vote stronger than the one that brought it, never onto an end | 256, 4,096 | 192, 768 |
 | ffe_post | 2, through h1 | held at 0 while lf_gain rests inside its range; adapts when lf_gain rests at an end, on the side of zero that continues lf_gain beyond it, and returns to zero once lf_gain's vote points inward | 64, 1,024 | half a step |
-| pk_gain (AGC) | level | starts at 0 and only steps up, when more than half of the transitions read inside the outer thresholds, each window judged once lf_gain has reached its null or an end | 128, 2,048 | |
+| pk_gain (AGC) | raw codes | starts at 0 and only steps up: at once while the raw codes 0 and 7 are fewer than one sample in 64, and otherwise when more than half of the transitions read inside the outer thresholds, that window judged once lf_gain has reached its null or an end | 128, 2,048 | |
 | offset | comparator 3's balance | runs from the offset phase on, counted afresh after every lf_gain step | 64, 1,024 | 48, 192 |
 
-Too little low-frequency gain leaves the doubly differentiated shape, whose cursor 2 is positive, and too much leaves it negative, so cursor 2 has a null inside the lf_gain range. A sign-sign loop at a null between two codes alternates between them, so a loop counts as settled once it has stayed on two adjacent codes for a set number of updates: 16 for the level and both taps, 8 for ffe_pre, 4 for lf_gain and ffe_post, 16 for the offset, and 3 AGC intervals without a step. The model tap counts on two adjacent groups of four codes, an eighth of an ADC code, since near comparator 3 its vote hardly changes over a few steps and the rest toward dfe_tap can cycle it over three or four codes for good. A pk_gain step starts every count again. The AGC waits for lf_gain to reach its null or an end, at first and again after each of its own steps, so that the ISI of a far-off lf_gain doesn't lift the level. The ADC has no threshold above +120 mV, so a level of 121 mV and one of 160 mV read alike, which is why the AGC only steps up.
+Too little low-frequency gain leaves the doubly differentiated shape, whose cursor 2 is positive, and too much leaves it negative, so cursor 2 has a null inside the lf_gain range. A sign-sign loop at a null between two codes alternates between them, so a loop counts as settled once it has stayed on two adjacent codes for a set number of updates: 16 for the level and both taps, 8 for ffe_pre, 4 for lf_gain and ffe_post, 16 for the offset, and 3 AGC intervals without a step. An update counts only while the decisions toggle on at least one sample in eight over the last 16 words, and an AGC window gives a verdict only while the raw codes' sign changes on at least one sample in eight. A code at a rail is unsettled only while its vote still points past the rail: ffe_pre at -32 or +31 stays unsettled while its vote asks for more, lf_gain at an end counts once ffe_post has settled, and pk_gain resting at 0 with frequent outer codes is settled, while at 7 a window that still asks for a step is not quiet. The model tap counts on two adjacent groups of four codes, an eighth of an ADC code, since near comparator 3 its vote hardly changes over a few steps and the rest toward dfe_tap can cycle it over three or four codes for good. A pk_gain step starts every count again. The AGC judges the raw codes, so while the outer codes are rare it steps without waiting for any other loop. Once they are seen it waits for lf_gain to reach its null or an end, at first and again after each of its own steps, so that the ISI of a far-off lf_gain doesn't lift the level. The ADC has no threshold above +120 mV, so a level of 121 mV and one of 160 mV read alike, which is why the AGC only steps up.
 
 The DFE tap is placed by the eye's edges rather than by LMS, because the eye of the 3-bit decisions is set by the inner edges of the clouds, not by their medians. A cloud that never read the code across its comparator is taken to reach that code, since its 1e-12 tail is too rare to show in training. The ADC codes put y on odd multiples of 16, so a tap between -48 and -80 can make decisions that repeat the last bit and still balance the edges of the wrongly sorted clouds. PRBS data toggles on half its bits, which is why a low toggle count pulls the tap back. lf_gain's rule after settling keeps it on the code of its pair with the weaker vote: every lf_gain step moves the low-pass offset and restarts the offset loop's settling count, so an lf_gain that alternated at its null would keep the offset from settling.
 
@@ -369,28 +386,40 @@ The modules are listed below.
 | rx_encode | count of ones, so a single bubble moves the code by at most one |
 | rx_ffe | 3 taps, main tap 16, one word of history for cursor -1 across the word boundary |
 | rx_dfe | both hypotheses per sample, 16-deep select chain, last decision carried across words |
-| rx_prbs | PRBS7 checker, self-seeding, saturating counters |
+| rx_prbs | PRBS7 checker, self-seeding, lock after 32 good bits, drop of lock and a new seed after 8 errors in 128 checked bits, saturating counters, all cleared on restart and on entering run |
+| rx_signal | signal detect by amplitude on the raw codes |
 | rx_trim | successive approximation of the 14 trims with a majority vote |
 | rx_offset | offset cal of the summer's DAC on comparator 3, then the background loop |
 | rx_adapt | level, taps, lf_gain and AGC |
 | rx_settle | settling count of one loop's code |
 | rx_search | one successive-approximation search with its vote counter |
-| rx_seq | sequence and time-outs |
+| rx_seq | sequence, time-outs, gain_short and loss of eye |
 | rx_regs | register block |
 | rx_core | the word-clock logic |
 | rx_top | rx_deser and rx_core |
 
-Latency on the word clock is one word from the samples to the codes, three to the FFE output, four to the decisions and five to the PRBS checker. `make rtl-lint` (Verilator, -Wall) reports no warning, and `make rtl-synth` (Yosys, generic cells) maps rx_top to 27,679 cells, 2,082 of them flip-flops. The flow's timing needs three constraints that the RTL states in its comments: the word clock is generated from ck0 divided by 8, therm0 and therm1 are inputs on ck0 and ck180 with 80 ps maximum and 60 ps minimum input delay, and the hold-to-word register path is a multicycle of 4 ck0 cycles for setup and 3 for hold.
+Latency on the word clock is one word from the samples to the codes, three to the FFE output, four to the decisions and five to the PRBS checker. `make rtl-lint` (Verilator, -Wall) reports no warning, and `make rtl-synth` (Yosys, generic cells) maps rx_top to 28,620 cells, 2,191 of them flip-flops. The flow's timing needs three constraints that the RTL states in its comments: the word clock is generated from ck0 divided by 8, therm0 and therm1 are inputs on ck0 and ck180 with 80 ps maximum and 60 ps minimum input delay, and the hold-to-word register path is a multicycle of 4 ck0 cycles for setup and 3 for hold.
 
 ### 6.6 Logic bench and reset test
 
-The logic bench (`make logic`, bench logic) runs rx_top in Verilator under cocotb and closes its loops around a plant, the model's response at one corner saved by the model stage of the lane bench (tests/cases/logic/, made by `make logic-cases`). Each word the plant turns the codes that rx_top drives into the slices' thermometer outputs with noise and jitter from a fixed seed. The cases are listed below.
+The logic bench (`make logic`, bench logic) runs rx_top in Verilator under cocotb and closes its loops around a plant, the model's response at one corner saved by the model stage of the lane bench (tests/cases/logic/, made by `make logic-cases`, and the crossing's plant by `make logic-crossing`). Each word the plant turns the codes that rx_top drives into the slices' thermometer outputs with noise and jitter from a fixed seed. The plant sends PRBS7, so the RTL's own checker is judged beside the bench's count of errors; only checker_random sends PRBS31. Plants made from a corner's plant scale its cursors, and a silent plant is the tt plant with every cursor at zero. The cases are listed below.
 
 | case | what it checks |
 |---|---|
-| training | training from reset at tt, then 100,000 words of run with the PRBS checker |
+| training | training from reset at tt, then 100,000 words of run with no error |
 | offset_drift | the offset code over the same 100,000 words of run |
-| lf_start_seed_1 to 10 | restarts from lf_start 0 and 15, ten seeds each; both end within 2 codes of each other, with the eye and residual ISI at the codes found |
+| checker_run | the RTL's checker over the same run: locked, its errors equal to the bench's count |
+| lf_start_seed_1 to 10 | restarts from lf_start 0 and 15, ten seeds each; both end within 2 codes of each other, with residual ISI of 5 mV or less at the codes found |
+| loops_seed_1 to 10 | the same trainings against the tt plant's own optimum at the trained pk_gain: lf_gain within one code of the plant's cursor-2 null, residual ISI within 0.5 mV of the plant's best over lf_gain and ffe_pre, eye of 1.5 LSB or more |
+| gain_short | the tt plant's cursors times 0.5, too weak for pk_gain 7: fail with gain_short, pk_gain 7, codes held |
+| crossing | the plant of ss devices, 105 C, 0.665 V, rfac 0.8 and cfac 0.9: run with an eye of 1.5 LSB or more, or fail with a flag |
+| pk_gain_0 | the ss_cold plant's cursors times 1.6, with frequent outer codes at pk_gain 0: run at pk_gain 0 |
+| silence | 30,000 words of the silent plant from reset: still in adapt, no_signal set, no fail |
+| late_start | the silent plant, then the tt plant from word 6,500: run within 20,000 words of the data's start, eye of 1.5 LSB or more, the checker locked with no error |
+| stop_return | trained at tt, then 25,000 silent words in run and 20,000 words with data again: no code moves from 256 words after the stop to the return, no restart, eye of 1.5 LSB or more at the end |
+| pause_in_trim | a manual pause of 20 words at word 500, inside trim: every trim within one code of the same seed's unpaused run |
+| checker_random | trained at tt on PRBS31, then 4,000 words of run: the checker never locks |
+| checker_jump | trained at tt: the checker locks in run, a jump of 5 bits at run word 1,000 drops the lock and it returns before run word 3,000, where a restart reads every counter 0 |
 | trim_fail | a comparator offset beyond its trim range: fail state, trim_fail, codes held, no hang |
 | offset_fail | a CTLE offset beyond the offset DAC: fail state, offset_fail, codes held |
 | lf_offset_plus, lf_offset_minus | a low-pass offset of ±4 mV for every lf_gain code |
@@ -399,9 +428,9 @@ The logic bench (`make logic`, bench logic) runs rx_top in Verilator under cocot
 | equaliser | RTL decisions against the model's FFE and DFE bit for bit over a PRBS31 stretch |
 | register_writes | every kind of write that doesn't fit refused and flagged, writes in range taken |
 
-The reset test (`make reset`, bench reset) drives every input of rx_top to a known value in Icarus, asserts reset and checks every output bit once a word for 64 words and reg_rdata at all 256 addresses.
+The reset test (`make reset`, bench reset) drives every input of rx_top to a known value in Icarus, asserts reset and checks every output bit once a word for 64 words and reg_rdata at all 256 addresses. In the same words it checks by name every flop of the signal detect, the gain_short and loss-of-eye rules, the checker's window and the event counts, which no output shows whole.
 
-Every output bit was known after reset: 0 unknown bits of 16,960 checked (run: `make reset`, Icarus, 0.2 CPU s).
+Every bit was known after reset: 0 unknown bits of 24,320 checked (run: `make reset`, Icarus, 0.3 CPU s).
 
 The logic bench's results are given below (run: `make logic`, bench logic, Verilated RTL around the model's corner plants, 134 CPU s). 11 of its 21 cases pass. Each lf_start case trains from both starts to the same codes, pk_gain 3, lf_gain 6 and ffe_post 0, within 8,037 to 11,509 words, and misses for residual ISI alone: the tt plant leaves 5.75 mV at the null, over the 5 mV that the case demands.
 
@@ -568,7 +597,7 @@ The full sweep, about 19,000 CPU s with its own 0.15 fF runs, has not been made.
 
 ## 11. Status
 
-The sign-off configuration signoff/lane.toml holds every row of the specification and the project's rows for the peaking gain span, its compression, the offset-cal isolation, the summing node's headroom, the front end's gain in LSB over the resistor spread, the residual ISI and the retiming slack. Three faults are planted, each a patch that the sign-off run applies to a copy. The DFE select taken from the wrong sample turns the logic bench's equaliser case. Group 4's degeneration capacitor in ctle_pk a decade low gives a peaking boost of 4.74 dB at ss_hot and 5.52 dB at ss_cold against 6 dB, where the design reads 6.72 and 7.78 dB. lf_gain's bits wired in reverse in ctle_lfvga make training at tt settle on lf_gain 11, and the eye falls from 2.0 to 0 LSB. The figures come from the clean-clone sign-off run of the present cells, whose verdict was SIGNOFF OPEN with every fault caught (27 of 37 spec items passed, each failing row in signoff/pending).
+The sign-off configuration signoff/lane.toml holds every row of the specification and the project's rows for the peaking gain span, its compression, the offset-cal isolation, the summing node's headroom, the front end's gain in LSB over the resistor spread, the residual ISI and the retiming slack. Four faults are planted, each a patch that the sign-off run applies to a copy. The DFE select taken from the wrong sample turns the logic bench's equaliser case. The lf_gain vote with its sign flipped turns the logic bench's loops_seed_1 case, run alone, where lf_gain ends at 15 from both starts (section 6.6); it was added after the sign-off run quoted below and has run only alone. Group 4's degeneration capacitor in ctle_pk a decade low gives a peaking boost of 4.74 dB at ss_hot and 5.52 dB at ss_cold against 6 dB, where the design reads 6.72 and 7.78 dB. lf_gain's bits wired in reverse in ctle_lfvga make training at tt settle on lf_gain 11, and the eye falls from 2.0 to 0 LSB. The figures come from the clean-clone sign-off run of the present cells, whose verdict was SIGNOFF OPEN with every fault caught (27 of 37 spec items passed, each failing row in signoff/pending).
 
 CPU time of that run, the whole of .ci/run with its installs and tests, was 18,759 CPU s (313 CPU minutes) and 4,582 s wall on 8 cores, against the 200 CPU minutes that a two-core machine allows. The benches took 18,401 CPU s of it, as listed below. The model stage costs 650 to 1,150 CPU s a corner on the present front end against 358 to 492 on the earlier one, and it runs three times a corner. The miss stands in signoff/pending as signoff-cpu.
 
@@ -581,4 +610,4 @@ CPU time of that run, the whole of .ci/run with its installs and tests, was 18,7
 | fault ctle_degeneration, the ctle bench at two corners | 1,559 |
 | logic, crossed, channel, reset and the fault dfe_select | 330 |
 
-Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the low-pass plateau's gain over the resistor spread, the two rows of the ADC bench (section 5.4) and the four flow rows. The plan's budgets missed are the slow tail past cursor 12, the AGC's level and its top code at slow hot devices with low resistors, the comparator's kickback in cal at ff_cold, and the CPU of the ADC bench and the lane. The comparator's trim has not met mismatch on the ADC bench, the lane and the model run without mismatch, the wire-load sweep has one bench, and the loops' changes from the corners review (design review, section 6), the OpenROAD flow and its fault are not built.
+Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the low-pass plateau's gain over the resistor spread, the two rows of the ADC bench (section 5.4) and the four flow rows. The plan's budgets missed are the slow tail past cursor 12, the AGC's level and its top code at slow hot devices with low resistors, the comparator's kickback in cal at ff_cold, and the CPU of the ADC bench and the lane. The comparator's trim has not met mismatch on the ADC bench, the lane and the model run without mismatch, the wire-load sweep has one bench, and the OpenROAD flow and its fault are not built.

@@ -196,6 +196,7 @@ module rx_adapt (
   logic [18:0]          lf_strength;
   logic                 lf_spanned;
   logic                 agc_ready;
+  logic [23:0]          agc_samples;
   logic                 agc_judged;
   logic                 agc_rare;
   logic                 agc_ask;
@@ -556,13 +557,14 @@ module rx_adapt (
   // so that the ISI of a far-off lf_gain doesn't lift the level. It only steps
   // up, because the ADC reads every level above +120 mV alike. A window with
   // too few sign changes of the raw codes gives no verdict.
-  assign agc_ready  = acquired && lf_arrived;
-  assign agc_judged = 19'(next_raw_flips) * 19'(JudgeOf) >= 19'(AgcWords * 16);
-  assign agc_rare   = 19'(next_outer) * 19'(RareOf) < 19'(AgcWords * 16);
-  assign agc_ask    = agc_judged
-                      && (agc_rare || agc_ready && 19'(next_inner) * 19'(AgcOf)
-                                                   > 19'(next_transitions) * 19'(AgcInside));
-  assign agc_step   = agc_update && agc_ask && pk_gain != 3'd7;
+  assign agc_ready   = acquired && lf_arrived;
+  assign agc_samples = slow ? 24'(AgcWordsSlow * 16) : 24'(AgcWords * 16);
+  assign agc_judged  = 24'(next_raw_flips) * 24'(JudgeOf) >= agc_samples;
+  assign agc_rare    = 24'(next_outer) * 24'(RareOf) < agc_samples;
+  assign agc_ask     = agc_judged
+                       && (agc_rare || agc_ready && 24'(next_inner) * 24'(AgcOf)
+                                                    > 24'(next_transitions) * 24'(AgcInside));
+  assign agc_step    = agc_update && agc_ask && pk_gain != 3'd7;
 
   // ffe_post adapts only while lf_gain rests at an end, and returns to zero
   // once lf_gain's vote points inward, which then frees lf_gain to step
@@ -667,7 +669,7 @@ module rx_adapt (
         end else if (agc_judged) begin
           agc_short <= '0;
         end
-        toggling <= 19'(next_transitions) * 19'(OpenOf) >= 19'(AgcWords * 16);
+        toggling <= 24'(next_transitions) * 24'(OpenOf) >= agc_samples;
       end
 
       // lf_gain on cursor 2; arrival is its first interval without a step or

@@ -402,7 +402,7 @@ Latency on the word clock is one word from the samples to the codes, three to th
 
 ### 6.6 Logic bench and reset test
 
-The logic bench (`make logic`, bench logic) runs rx_top in Verilator under cocotb and closes its loops around a plant, the model's response at one corner saved by the model stage of the lane bench (tests/cases/logic/, made by `make logic-cases`, and the crossing's plant by `make logic-crossing`). Each word the plant turns the codes that rx_top drives into the slices' thermometer outputs with noise and jitter from a fixed seed. The plant sends PRBS7, so the RTL's own checker is judged beside the bench's count of errors; only checker_random sends PRBS31. Plants made from a corner's plant scale its cursors, and a silent plant is the tt plant with every cursor at zero. The cases are listed below.
+The logic bench (`make logic`, bench logic) runs rx_top in Verilator under cocotb and closes its loops around a plant, the model's response at one corner saved by the model stage of the lane bench (tests/cases/logic/, made by `make logic-cases`, and the crossing's plant by `make logic-crossing`). Each word the plant turns the codes that rx_top drives into the slices' thermometer outputs with noise and jitter from a fixed seed. The plant of training, checker_run, lf_start, loops and the cases from gain_short to checker_jump sends PRBS7, so the RTL's own checker is judged beside the bench's count of errors. checker_random and the cases from trim_fail on send PRBS31. Plants made from a corner's plant scale its cursors, and a silent plant is the tt plant with every cursor at zero. The cases are listed below.
 
 | case | what it checks |
 |---|---|
@@ -432,23 +432,34 @@ The reset test (`make reset`, bench reset) drives every input of rx_top to a kno
 
 Every bit was known after reset: 0 unknown bits of 24,320 checked (run: `make reset`, Icarus, 0.3 CPU s).
 
-The logic bench's results are given below (run: `make logic`, bench logic, Verilated RTL around the model's corner plants, 134 CPU s). 11 of its 21 cases pass. Each lf_start case trains from both starts to the same codes, pk_gain 3, lf_gain 6 and ffe_post 0, within 8,037 to 11,509 words, and misses for residual ISI alone: the tt plant leaves 5.75 mV at the null, over the 5 mV that the case demands.
+The logic bench's results are given below (run: `make logic`, bench logic, Verilated RTL around the model's corner plants, 198 CPU s). 31 of its 41 cases pass. Each lf_start case trains from both starts to the same codes, pk_gain 3, lf_gain 8 and ffe_post 0, within 6,406 to 8,918 words, and misses for residual ISI alone: the tt plant leaves 5.27 mV at the null, over the 5 mV that the case demands. The loops' own judgement of the same trainings passes at every seed, since 5.27 mV is the plant's best at pk_gain 3.
 
 | case | result | figures |
 |---|---|---|
-| training | pass | 8,485 words, eye 2.0 LSB, pk_gain 3, lf_gain 6, offset 30, dfe_tap -48, no error in 1,599,488 bits of run |
-| offset_drift | pass | trained at 30, visited 30 and 31 over 100,000 words of run, 97 changes |
-| lf_start_seed_1 to 10 | miss | lf_gain 6 and ffe_post 0 from both starts, cursor 2 -0.40 mV, residual ISI 5.75 mV |
+| training | pass | 5,398 words, eye 2.0 LSB, pk_gain 3, lf_gain 8, offset 31, dfe_tap -48, no error in 1,599,488 bits of run |
+| offset_drift | pass | trained at 31, visited 31 and 32 over 100,000 words of run, 97 changes |
+| checker_run | pass | locked, 0 errors in 1,600,506 checked bits |
+| lf_start_seed_1 to 10 | miss | lf_gain 8 and ffe_post 0 from both starts, cursor 2 -0.45 mV, residual ISI 5.27 mV |
+| loops_seed_1 to 10 | pass | lf_gain 8 against the plant's null at 7.76, residual ISI 5.27 mV against the plant's best of 5.27 mV, eye 2.0 LSB |
+| gain_short | pass | fail at word 3,543 with gain_short at pk_gain 7, no code moved |
+| crossing | pass | run in 5,494 words at pk_gain 7 and lf_gain 9, eye 2.0 LSB |
+| pk_gain_0 | pass | run in 5,590 words at pk_gain 0 and lf_gain 5, eye 2.0 LSB |
+| silence | pass | adapt with no_signal set after 30,000 words, codes at their reset values |
+| late_start | pass | run at word 8,824, 2,324 words after the data's start, eye 2.0 LSB, checker locked with 0 errors in 33,276 bits |
+| stop_return | pass | no code moved while silent, one loss of signal counted, no restart, eye 2.0 LSB before the stop and after the return |
+| pause_in_trim | pass | every trim on the unpaused run's code |
+| checker_random | pass | no lock over 4,000 words of run |
+| checker_jump | pass | lock at run word 3, dropped at 1,008 after the jump at 1,000, regained at 1,010, every counter 0 after the restart |
 | trim_fail | pass | fail at word 1,012, trim_fail set, trim_fail_mask 0x0200, no code moved |
 | offset_fail | pass | fail at word 2,229, offset_fail set, no code moved |
-| lf_offset_plus, lf_offset_minus | pass | ±4 mV a code, trained in 7,973 and 8,101 words, eye 2.0 LSB, offset 32 and 28 |
-| temperature | pass | eye 1.94 LSB trained cold, 0.06 LSB on the hot plant at the cold codes, 2.0 LSB after 40,000 words of run at pk_gain 4 and lf_gain 12 |
-| agc_ss_hot | pass | pk_gain 0 to 4 visited, eye 2.0 LSB, no error in 1,599,488 bits |
+| lf_offset_plus, lf_offset_minus | pass | ±4 mV a code, trained in 7,446 and 7,510 words, eye 2.0 LSB, offset 31 and 32 |
+| temperature | pass | eye 1.94 LSB trained cold, 0.06 LSB on the hot plant at the cold codes, 2.0 LSB after 40,000 words of run at pk_gain 5 and lf_gain 12 |
+| agc_ss_hot | pass | pk_gain 0 to 5 visited, eye 2.0 LSB, no error in 1,599,488 bits |
 | agc_tt_comparator6 | pass | pk_gain 0 to 3 visited, eye 2.0 LSB, no error in 1,599,488 bits |
 | equaliser | pass | no mismatch in 31,422 bits |
 | register_writes | pass | 16 writes refused and flagged, 3 taken |
 
-The sign-off run plants one fault in a copy of the project, a DFE select chain that starts from the wrong sample at the word boundary. The equaliser case, run alone (`python3 -m benches.logic --case equaliser`), then finds 939 mismatches in 31,422 bits. The whole bench can't serve as the fault's check while its lf_start cases miss.
+The sign-off run plants two faults in the logic, each in a copy of the project. A DFE select chain that starts from the wrong sample at the word boundary turns the equaliser case, run alone (`python3 -m benches.logic --case equaliser`), which then finds 939 mismatches in 31,422 bits. The lf_gain vote with its sign flipped turns loops_seed_1, run alone (`python3 -m benches.logic --case loops_seed_1`, which also prints lf_start_seed_1): lf_gain ends at 15 from both starts, 7.2 and 3.3 codes from the null, and the eye is -5.06 LSB from lf_gain 0. Neither whole bench can serve as a fault's check while its lf_start cases miss.
 
 ## 7. Model
 
@@ -470,15 +481,15 @@ Each bit adds half of its own polarity's pulse, so compression in either directi
 
 The eye is statistical: each sample's code probabilities at the trimmed thresholds are convolved through the FFE and split by the previous bit, and the eye is the gap in z between the lowest 1 and the highest 0 whose tails lie below 1e-12, in LSB (32 counts of y), over one PRBS11 period. The phase is swept in 2.5 ps steps, and the timing margin is the open range around the best phase. Residual ISI is the sum of every cursor after the FFE but 0 and 1, half of each swing, and the slow tail is its share past cursor 12, the remainder included. The long run sends 10⁶ PRBS31 bits with noise and jitter at the trained codes.
 
-The model's results are given below (runs: `make model CORNER=<corner>` at each locked corner on the cells of the 1/R-tracking bias, model on schematic block simulations without mismatch, with the logic trained around it). The eye and the long run are estimates with 2 mV rms input noise and 0.02 UI rms jitter. Both training passes gave an eye of 2.0 LSB at every corner, and train_words is the larger of the two.
+The model's results are given below (runs: `make model CORNER=<corner>` at each locked corner on the cells of the 1/R-tracking bias, model on schematic block simulations without mismatch, with the logic trained around it). The eye and the long run are estimates with 2 mV rms input noise and 0.02 UI rms jitter. Both training passes gave an eye of 2.0 LSB at every corner, and train_words is the larger of the two. The runs were repeated on the logic of section 6 as it stands, with its signal detect, gain_short and open-eye rule: the training, code, level and offset rows are from those runs, every other row read the same in them, and the bench CPU row is from the earlier runs.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | eye after FFE and DFE (LSB) | 2.0 | 2.0 | 2.0 | 2.0 | 2.0 |
-| timing margin (UI) | 0.26 | 0.26 | 0.24 | 0.26 | 0.28 |
-| training from reset (word clocks) | 9,141 | 9,269 | 7,509 | 9,717 | 12,341 |
-| pk_gain, lf_gain, offset | 3, 8, 31 | 5, 12, 31 | 2, 8, 31 | 3, 5, 31 | 6, 8, 31 |
-| level, dfe_tap, ffe_pre, ffe_post | 63, -48, 0, 0 | 49, -48, 0, 0 | 61, -48, 0, 0 | 63, -48, 0, 0 | 60, -48, 0, 0 |
+| timing margin (UI) | 0.26 | 0.26 | 0.24 | 0.26 | 0.26 |
+| training from reset (word clocks) | 6,678 | 6,934 | 5,654 | 6,614 | 6,934 |
+| pk_gain, lf_gain, offset | 3, 8, 31 | 5, 12, 31 | 2, 8, 31 | 3, 5, 31 | 6, 8, 32 |
+| level, dfe_tap, ffe_pre, ffe_post | 63, -48, 0, 0 | 49, -48, 0, 0 | 55, -48, 0, 0 | 63, -48, 0, 0 | 63, -48, 0, 0 |
 | trims, lowest and highest | 25, 40 | 27, 36 | 27, 36 | 21, 41 | 21, 41 |
 | outer level (mV) | 125.0 | 152.4 | 133.6 | 113.6 | 122.5 |
 | cursor 2 after the FFE (mV) | -0.90 | +0.26 | +0.44 | -0.87 | -1.01 |
@@ -486,7 +497,7 @@ The model's results are given below (runs: `make model CORNER=<corner>` at each 
 | tail at 1e-12 (mV) | 27.20 | 34.98 | 28.78 | 27.66 | 27.77 |
 | noise gain | 1.36 | 1.42 | 1.30 | 1.44 | 1.45 |
 | worst threshold error after trim (mV) | 1.58 | 1.39 | 1.17 | 1.93 | 1.83 |
-| ADC-input offset at the trained code (mV) | -2.18 | -2.47 | -2.38 | -1.86 | -1.98 |
+| ADC-input offset at the trained code (mV) | -2.18 | -2.47 | -2.38 | -1.86 | +1.93 |
 | clock-path delay (ps) | 20.4 | 24.6 | 23.5 | 17.2 | 18.0 |
 | tenth-amplitude record: cursor sum (mV), last cursor (µV) | +0.009, 0.36 | -0.018, 0.12 | +0.036, 0.28 | +0.028, 0.76 | +0.009, 0.55 |
 | compression offset at the bench amplitude (mV) | -0.15 | +7.14 | -0.07 | -1.15 | +1.65 |

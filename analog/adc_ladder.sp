@@ -68,25 +68,28 @@ Ccm    lz    o1    {1p*cfac}                                                    
 * ------------------------------------------------------------------------------
 * With only its wire and gate load a tap pair moved by 12 to 13 mV at the
 * decision instant as the comparators clocked. A capacitor to vss on every tap
-* takes the kick, about 0.06 fC an edge, and the move falls as 1/C. A tap
-* recovers with 70 to 130 ps at tt (up to 170 ps at rfac 1.2 and cfac 1.1),
-* inside the 250 ps half-rate cycle, and the charge of one edge comes back at
-* the next as the comparators reset, so nothing builds up over the cycles.
+* takes the kick, and the move falls as 1/C. At 100 fF the outer pairs still
+* moved by 2.27 mV in cal at ff_cold: as the clocks start, the taps' common
+* mode falls by about 4 mV, and the servo's change of the sinks' current moves
+* each pair by that change times the resistance between its two taps. A tap's
+* time constant with the resistance above it is 122 to 212 ps at tt and up to
+* 279 ps at rfac 1.2 and cfac 1.1, about one 250 ps half-rate cycle; the charge
+* of one edge comes back at the next as the comparators reset.
 
-Cdp6   refp6 vss   {100f*cfac}                                                                        $ 0.06 fC to 0.6 mV against the 2 mV budget
-Cdp5   refp5 vss   {100f*cfac}                                                                        $ as Cdp6
-Cdp4   refp4 vss   {100f*cfac}                                                                        $ as Cdp6
-Cdp3   refp3 vss   {100f*cfac}                                                                        $ as Cdp6, 100 ps with 1 k above it
-Cdp2   refp2 vss   {100f*cfac}                                                                        $ as Cdp6
-Cdp1   refp1 vss   {100f*cfac}                                                                        $ as Cdp6
-Cdp0   refp0 vss   {100f*cfac}                                                                        $ as Cdp6, 130 ps with 1.3 k above it
-Cdn6   refn6 vss   {100f*cfac}                                                                        $ as Cdp6, 130 ps with 1.3 k above it
-Cdn5   refn5 vss   {100f*cfac}                                                                        $ as Cdp6
-Cdn4   refn4 vss   {100f*cfac}                                                                        $ as Cdp6
-Cdn3   refn3 vss   {100f*cfac}                                                                        $ as Cdp6, 100 ps with 1 k above it
-Cdn2   refn2 vss   {100f*cfac}                                                                        $ as Cdp6
-Cdn1   refn1 vss   {100f*cfac}                                                                        $ as Cdp6
-Cdn0   refn0 vss   {100f*cfac}                                                                        $ as Cdp6, 70 ps with 0.7 k above it
+Cdp6   refp6 vss   {150f*cfac}                                                                        $ 150 fF: 100 fF left 2.27 mV in cal at ff_cold against the 2 mV budget
+Cdp5   refp5 vss   {150f*cfac}                                                                        $ as Cdp6
+Cdp4   refp4 vss   {150f*cfac}                                                                        $ as Cdp6
+Cdp3   refp3 vss   {150f*cfac}                                                                        $ as Cdp6, 167 ps at tt with 1.11 k above it
+Cdp2   refp2 vss   {150f*cfac}                                                                        $ as Cdp6
+Cdp1   refp1 vss   {150f*cfac}                                                                        $ as Cdp6
+Cdp0   refp0 vss   {150f*cfac}                                                                        $ as Cdp6, 212 ps at tt with 1.41 k above it
+Cdn6   refn6 vss   {150f*cfac}                                                                        $ as Cdp6, 212 ps at tt with 1.41 k above it
+Cdn5   refn5 vss   {150f*cfac}                                                                        $ as Cdp6
+Cdn4   refn4 vss   {150f*cfac}                                                                        $ as Cdp6
+Cdn3   refn3 vss   {150f*cfac}                                                                        $ as Cdp6, 167 ps at tt with 1.11 k above it
+Cdn2   refn2 vss   {150f*cfac}                                                                        $ as Cdp6
+Cdn1   refn1 vss   {150f*cfac}                                                                        $ as Cdp6
+Cdn0   refn0 vss   {150f*cfac}                                                                        $ as Cdp6, 122 ps at tt with 0.81 k above it
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -112,19 +112,19 @@ The summing load is 155 Ω × rfac to vdd. It carries the 1/R-tracking currents 
 
 The bench's 20 µA flows from vdd into iref. A PMOS mirror makes nb (80 µA into 16 fins) and ib (40 µA into 8 fins). A constant-gm core makes the 1/R-tracking current. It is a beta multiplier: a 16-fin replica and a 128-fin device carry equal currents, and the larger one's source resistor of 12.4 kΩ × rfac takes the difference of their gate voltages. Both run in weak inversion, so the current is near n kT/q ln 8 over the resistor and sets the replica's transconductance to a fixed multiple of its conductance. Every PMOS of the core's mirror has a cascode, so the copies hold over rfac, and a start-up device fed from the iref mirror pulls the core out of its zero-current state and turns off once it runs. The core feeds ngm (80 µA at tt into a 16-fin diode whose drain stands at vsr, where the peaking tails' drains stand) and vcm, a replica of a peaking device at 5 µA a fin on 16 kΩ × rfac, so the tails' drains hold 0.17 to 0.19 V over rfac at ss devices and 105 °C (section 4.6). The current rises when hot, so gm holds over temperature as well.
 
-The ladder is two equal strings, each 810 Ω followed by six 100 Ω steps, so refp[k] equals refn[6-k]. A two-stage servo sets the sinks' gate so that the strings' midpoint equals the ADC input's common mode, which two 50 kΩ resistors sense from the summer's outputs. The midpoint drop therefore equals the summer's, 0.4 mA × 500 Ω, and a step is that drop over 11.1, 20 mV at tt, so the LSB (two steps) is the specification's 40 mV at tt and 35 to 46 mV over the corners, from the common modes that `make common-mode` printed. The servo exists because the comparator's trim holds only at the common mode where it was found: in cal both input pairs sit on the taps, and in mission an outer threshold moves by about 1 mV for each mV between the signal's and the taps' common modes. Mirrored from iref separately, the two common modes differed by up to 34 mV with mismatch. The first stage compares the two midpoint taps, on 64-fin halves, with the sensed common mode on 128 fins, into 128-fin PMOS loads, so that its offset is 2.7 mV sigma by the mismatch draw's 15 mV / sqrt(nfin). A 256-fin PMOS drives the sinks' gate against a 10 µA sink, and 1 pF with 10 kΩ in series closes the loop over the second stage. The two common modes agree within 2.0 mV without mismatch at every locked and crossed corner (`make common-mode`), and within 4.20 mV over seeds 1 to 10 at tt (the ADC bench's common_gap_mv, table in section 5.4). A step of 10 µA into both summer outputs moves the ADC input's common mode by about 5 mV, and 2 ns after the step the gap is back within 1.21 mV of its rest at every locked corner (`make servo-step`, schematic, no mismatch). Every tap carries 100 fF × cfac to vss against the comparators' kickback: the kick's charge of about 0.06 fC an edge then moves a tap by well under the 2 mV budget, and a tap behind its 0.7 to 1.3 kΩ settles within 170 ps, inside the 250 ps cycle of a phase. Capacitors across each tap pair did worse, since the kick's common part meets unequal resistances above the two taps of a pair.
+The ladder is two equal strings, each 810 Ω followed by six 100 Ω steps, so refp[k] equals refn[6-k]. A two-stage servo sets the sinks' gate so that the strings' midpoint equals the ADC input's common mode, which two 50 kΩ resistors sense from the summer's outputs. The midpoint drop therefore equals the summer's, 0.4 mA × 500 Ω, and a step is that drop over 11.1, 20 mV at tt, so the LSB (two steps) is the specification's 40 mV at tt and 35 to 46 mV over the corners, from the common modes that `make common-mode` printed. The servo exists because the comparator's trim holds only at the common mode where it was found: in cal both input pairs sit on the taps, and in mission an outer threshold moves by about 1 mV for each mV between the signal's and the taps' common modes. Mirrored from iref separately, the two common modes differed by up to 34 mV with mismatch. The first stage compares the two midpoint taps, on 64-fin halves, with the sensed common mode on 128 fins, into 128-fin PMOS loads, so that its offset is 2.7 mV sigma by the mismatch draw's 15 mV / sqrt(nfin). A 256-fin PMOS drives the sinks' gate against a 10 µA sink, and 1 pF with 10 kΩ in series closes the loop over the second stage. The two common modes agree within 2.1 mV without mismatch at every locked and crossed corner (`make common-mode`), and within 4.20 mV over seeds 1 to 10 at tt (the ADC bench's common_gap_mv, table in section 5.4). A step of 10 µA into both summer outputs moves the ADC input's common mode by about 5 mV, and 2 ns after the step the gap is back within 1.20 mV of its rest at every locked corner (`make servo-step`, schematic, no mismatch). Every tap carries 150 fF × cfac to vss against the comparators' kickback. A tap's time constant with the 0.81 to 1.41 kΩ above it is then 122 to 212 ps at tt and up to 279 ps at rfac 1.2 and cfac 1.1, about one 250 ps cycle of a phase, and the charge of one edge comes back at the next reset. Capacitors across each tap pair did worse, since the kick's common part meets unequal resistances above the two taps of a pair. That common part also reaches the servo: as the clocks start, the taps' common mode falls, the servo lowers the sinks' current, and every pair's difference changes by that change times the resistance between its taps, most on the outer pairs. More capacitance on every tap lowers the kick and both of its effects.
 
-The kickback figures come from the kickback bench's deck, which the comparator bench runs at its end (`make adc-cmp CORNER=<corner>`, schematic, trim 32, no mismatch; at ff_cold `make kickback CORNER=ff_cold`, the same code). It drives both slices through clk_buf from the summer's output stage with a signal that toggles every comparator, runs each mode with the clocks running and with both held low, and prints the largest difference of a tap pair between the two decks at the decision instants, in mission and in cal. A tap move d moves the threshold by g·d in mission, g the reference pair's gain against the signal pair's, so the printed move bounds the threshold's. The moves of the present comparator are given below.
+The kickback figures come from the kickback bench (`make kickback CORNER=<corner>`, schematic, trim 32, no mismatch), whose deck the comparator bench also runs at its end. It drives both slices through clk_buf from the summer's output stage with a signal that toggles every comparator, runs each mode with the clocks running and with both held low, and prints the largest difference of a tap pair between the two decks at the decision instants, in mission and in cal. A tap move d moves the threshold by g·d in mission, g the reference pair's gain against the signal pair's, so the printed move bounds the threshold's. The moves of the present comparator on the ladder with 150 fF a tap are given below, all within the 2 mV budget.
 
 | corner | mission (mV) | cal (mV) |
 |---|---|---|
-| tt | 1.08 | 1.67 |
-| ss_hot | 0.55 | 0.94 |
-| ss_cold | 1.15 | 1.58 |
-| ff_cold | 1.40 | **2.27** |
-| ff_hot | 0.78 | 1.20 |
+| tt | 0.90 | 1.19 |
+| ss_hot | 0.59 | 0.66 |
+| ss_cold | 0.92 | 1.13 |
+| ff_cold | 1.21 | 1.76 |
+| ff_hot | 0.67 | 0.83 |
 
-At ff_cold the move in cal misses the 2 mV budget, mostly on the outer pairs, and a 10-fin tail in place of 14 gave 2.22 mV, so the tail's size barely moves it (bold marks the miss).
+With 100 fF a tap the same comparator gave 0.55 to 1.67 mV at the other corners but 2.27 mV in cal at ff_cold, and the changes tried against that miss are recorded in the failure note "ADC: kickback in cal over 2 mV at ff_cold on the faster comparator", section 2.
 
 Before the taps were decoupled the moves were 11.95 to 13.31 mV in mission and 1.73 to 3.19 mV in cal at tt, ss_cold and ff_hot, on the comparator with capacitor trim. On the varactor cell, mismatch seeds 1 to 3 at tt gave moves within 0.62 and 0.78 mV, and cwire 0.30 fF within 0.56 and 0.68 mV; neither has been run on the present comparator.
 
@@ -581,4 +581,4 @@ CPU time of that run, the whole of .ci/run with its installs and tests, was 18,7
 | fault ctle_degeneration, the ctle bench at two corners | 1,559 |
 | logic, crossed, channel, reset and the fault dfe_select | 330 |
 
-Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the low-pass plateau's gain over the resistor spread, the two rows of the ADC bench (section 5.4) and the four flow rows. The plan's budgets missed are the slow tail past cursor 12, the AGC's level and its top code at slow hot devices with low resistors, the comparator's kickback in cal at ff_cold, and the CPU of the ADC bench and the lane. The comparator's trim has not met mismatch on the ADC bench, the lane and the model run without mismatch, the wire-load sweep has one bench, and the loops' changes from the corners review (design review, section 6), the OpenROAD flow and its fault are not built.
+Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the low-pass plateau's gain over the resistor spread, the two rows of the ADC bench (section 5.4) and the four flow rows. The plan's budgets missed are the slow tail past cursor 12, the AGC's level and its top code at slow hot devices with low resistors, and the CPU of the ADC bench and the lane. The comparator's trim has not met mismatch on the ADC bench, the lane and the model run without mismatch, the wire-load sweep has one bench, and the loops' changes from the corners review (design review, section 6), the OpenROAD flow and its fault are not built.

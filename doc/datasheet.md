@@ -126,7 +126,20 @@ The kickback figures come from the kickback bench (`make kickback CORNER=<corner
 
 With 100 fF a tap the same comparator gave 0.55 to 1.67 mV at the other corners but 2.27 mV in cal at ff_cold, and the changes tried against that miss are recorded in the failure note "ADC: kickback in cal over 2 mV at ff_cold on the faster comparator", section 2.
 
-Before the taps were decoupled the moves were 11.95 to 13.31 mV in mission and 1.73 to 3.19 mV in cal at tt, ss_cold and ff_hot, on the comparator with capacitor trim. On the varactor cell, mismatch seeds 1 to 3 at tt gave moves within 0.62 and 0.78 mV, and cwire 0.30 fF within 0.56 and 0.68 mV; neither has been run on the present comparator.
+Before the taps were decoupled the moves were 11.95 to 13.31 mV in mission and 1.73 to 3.19 mV in cal at tt, ss_cold and ff_hot, on the comparator with capacitor trim. On the varactor cell, mismatch seeds 1 to 3 at tt gave moves within 0.62 and 0.78 mV, and cwire 0.30 fF within 0.56 and 0.68 mV. On the present comparator and ladder, seed 3 has run at every locked corner, seeds 1 and 2 at ff_cold, and cwire 0.30 fF at ff_cold without mismatch (python3 -m benches.kickback --corner <corner> --seed N, and the same with SIGNOFF_CWIRE=0.30e-15), with the figures below. Seed 3 misses the budget in cal at ff_cold (bold), and the miss stands in signoff/pending.
+
+| run | mission (mV) | cal (mV) |
+|---|---|---|
+| tt, seed 3 | 1.28 | 1.74 |
+| ss_hot, seed 3 | 0.71 | 0.93 |
+| ss_cold, seed 3 | 1.35 | 1.66 |
+| ff_cold, seed 1 | 1.28 | 1.94 |
+| ff_cold, seed 2 | 0.91 | 1.33 |
+| ff_cold, seed 3 | 1.81 | **2.41** |
+| ff_hot, seed 3 | 0.79 | 1.11 |
+| ff_cold, cwire 0.30 fF, no mismatch | 1.16 | 1.75 |
+
+The ports of bias and adc_ladder are given below.
 
 | cell | port | function |
 |---|---|---|
@@ -581,4 +594,4 @@ CPU time of that run, the whole of .ci/run with its installs and tests, was 18,7
 | fault ctle_degeneration, the ctle bench at two corners | 1,559 |
 | logic, crossed, channel, reset and the fault dfe_select | 330 |
 
-Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the low-pass plateau's gain over the resistor spread, the two rows of the ADC bench (section 5.4) and the four flow rows. The plan's budgets missed are the slow tail past cursor 12, the AGC's level and its top code at slow hot devices with low resistors, and the CPU of the ADC bench and the lane. The comparator's trim has not met mismatch on the ADC bench, the lane and the model run without mismatch, the wire-load sweep has one bench, and the loops' changes from the corners review (design review, section 6), the OpenROAD flow and its fault are not built.
+Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the low-pass plateau's gain over the resistor spread, the two rows of the ADC bench (section 5.4) and the four flow rows. The plan's budgets missed are the slow tail past cursor 12, the AGC's level and its top code at slow hot devices with low resistors, the comparators' kickback in cal at ff_cold with seed 3's mismatch, and the CPU of the ADC bench and the lane. The comparator's trim has not met mismatch on the ADC bench, the lane and the model run without mismatch, the wire-load sweep has one bench, and the loops' changes from the corners review (design review, section 6), the OpenROAD flow and its fault are not built.

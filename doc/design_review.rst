@@ -592,7 +592,11 @@ findings C1 to C12. Each finding is fixed in the plan.
      - serious
      - Every bench's CPU on two cores tabled and summed against 200 minutes,
        the model stage made cheaper, faults on short benches.
-     - Not yet run (pending cpu-table).
+     - make cpu-time on 2 cores, clean clone of the split ctle bench:
+       8,332 CPU s (139 CPU minutes) and 4,192 s wall, SIGNOFF OPEN with
+       every fault caught. Both circuit faults rerun the ctle bench's ac
+       part alone, lf_bit_order on the row lf_gain_monotonic. The model
+       stage's cost is unchanged (423 to 522 CPU s a corner in that run).
    * - G4
      - Fine trim by current steering could not meet the 6 mV gap without
        raising kickback and power.
@@ -601,9 +605,11 @@ findings C1 to C12. Each finding is fixed in the plan.
        DAC, kickback and power re-budgeted on the resized comparator.
      - make adc-cmp at every locked corner (schematic, no mismatch):
        largest gaps 3.75 to 5.12 mV at cwire 0.15 fF and 3.75 to 4.38 mV at
-       0.30 fF, power 14.5 to 21.9 uW, kickback 0.55 to 1.67 mV but 2.27 mV
-       in cal at ff_cold (pending comparator-kickback). The adc bench with
-       mismatch has not run on this comparator (pending comparator-trim).
+       0.30 fF, power 14.5 to 21.9 uW, kickback 0.59 to 1.76 mV with
+       150 fF a ladder tap (make kickback), but 2.41 mV in cal at ff_cold
+       with seed 3's mismatch (pending comparator-kickback-mismatch). The
+       adc bench with mismatch has not run on this comparator (pending
+       comparator-trim).
    * - G5
      - A constant-gm current at slow hot devices and low resistors could
        push the summing node's devices out of saturation, which the 4 GHz

@@ -621,17 +621,21 @@ The full sweep, about 19,000 CPU s with its own 0.15 fF runs, has not been made.
 
 ## 11. Status
 
-The sign-off configuration signoff/lane.toml holds every row of the specification and the project's rows for the peaking gain span, its compression, the offset-cal isolation, the summing node's headroom, the front end's gain in LSB over the resistor spread, the residual ISI and the retiming slack. Four faults are planted, each a patch that the sign-off run applies to a copy. The DFE select taken from the wrong sample turns the logic bench's equaliser case. The lf_gain vote with its sign flipped turns the logic bench's loops_seed_1 case, run alone, where lf_gain ends at 15 from both starts (section 6.6); it was added after the sign-off run quoted below and has run only alone. Group 4's degeneration capacitor in ctle_pk a decade low gives a peaking boost of 4.74 dB at ss_hot and 5.52 dB at ss_cold against 6 dB, where the design reads 6.72 and 7.78 dB. lf_gain's bits wired in reverse in ctle_lfvga make training at tt settle on lf_gain 11, and the eye falls from 2.0 to 0 LSB. The figures come from the clean-clone sign-off run of the present cells, whose verdict was SIGNOFF OPEN with every fault caught (27 of 37 spec items passed, each failing row in signoff/pending).
+The sign-off configuration signoff/lane.toml holds every row of the specification and the project's rows for the peaking gain span, its compression, the offset-cal isolation, the summing node's headroom, the front end's gain in LSB over the resistor spread, the residual ISI and the retiming slack. The ctle bench runs as two sign-off benches, ctle for its ac part and ctle_transient for compression, the offset-cal zero and the lf_gain step, so that the circuit faults rerun the ac part alone.
 
-CPU time of that run, the whole of .ci/run with its installs and tests, was 18,759 CPU s (313 CPU minutes) and 4,582 s wall on 8 cores, against the 200 CPU minutes that a two-core machine allows. The benches took 18,401 CPU s of it, as listed below. The model stage costs 650 to 1,150 CPU s a corner on the present front end against 358 to 492 on the earlier one, and it runs three times a corner. The miss stands in signoff/pending as signoff-cpu.
+Four faults are planted, each a patch that the sign-off run applies to a copy. The DFE select taken from the wrong sample turns the logic bench's equaliser case. The lf_gain vote with its sign flipped turns the logic bench's loops_seed_1 case, run alone, where lf_gain ends at 15 from both starts (section 6.6). Group 4's degeneration capacitor in ctle_pk a decade low gives a peaking boost of 4.74 dB at ss_hot and 5.52 dB at ss_cold against 6 dB, where the design reads 6.72 and 7.78 dB. lf_gain's bits wired in reverse in ctle_lfvga turn the row lf_gain_monotonic, with 7 reversals in 8 steps at ss_hot (ctle bench's ac part on a patched copy).
+
+`make cpu-time` runs the whole sign-off pinned to two cores. On a clean clone of the split ctle bench, before the loops of section 6.6 and the fault lf_vote_sign, it took 8,332 CPU s (139 CPU minutes) and 4,192 s wall against the 200 CPU minutes that a two-core machine allows. Its verdict was SIGNOFF OPEN with every fault caught, and its benches' CPU is listed below.
 
 | bench | CPU (s) |
 |---|---|
-| model, five corners | 3,632 |
-| lane, five corners, model stage and transient | 5,886 |
-| ctle, three corners | 2,267 |
-| fault lf_bit_order, the model at five corners | 4,727 |
-| fault ctle_degeneration, the ctle bench at two corners | 1,559 |
-| logic, crossed, channel, reset and the fault dfe_select | 330 |
+| model, five corners | 2,363 |
+| lane, five corners, model stage | 2,149 |
+| lane, five corners, transient | 1,620 |
+| ctle_transient, three corners | 1,224 |
+| ctle, three corners | 318 |
+| logic | 171 |
+| crossed, channel and reset | 16 |
+| faults, three | 249 |
 
 Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the low-pass plateau's gain over the resistor spread, the two rows of the ADC bench (section 5.4) and the four flow rows. The plan's budgets missed are the slow tail past cursor 12, the AGC's level and its top code at slow hot devices with low resistors, the comparators' kickback in cal at ff_cold with seed 3's mismatch, and the CPU of the ADC bench and the lane. The comparator's trim has not met mismatch on the ADC bench, the lane and the model run without mismatch, the wire-load sweep has one bench, and the OpenROAD flow and its fault are not built.

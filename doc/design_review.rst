@@ -378,9 +378,10 @@ and the first lane's figures. Each finding is fixed in the plan.
      - Each bench prints its CPU seconds. make cpu-time on 2 cores: 8,881 CPU
        s and 4,958 s wall, with the ctle bench at ss_cold and its fault left
        out by a failure since mended (about 1,100 CPU s). The lane at 1.47 to
-       1.54 CPU s a bit and the adc bench at 192 to 418 CPU s a seed miss
-       their rates (pending rows lane-cpu, adc-bench-cpu), and the adc bench
-       is not in the sign-off run.
+       1.54 CPU s a bit and the adc bench at 192 to 418 CPU s a seed missed
+       their rates. The lane met its rate later at 1.16 to 1.31 CPU s a bit
+       (G3); the adc bench still misses (pending adc-bench-cpu) and is not
+       in the sign-off run.
    * - F4
      - One count of the +1 FFE tap moves cursor 2 more than twice as far as
        an lf_gain step, so the tap froze at +-1 and left 6.2 mV of ISI.
@@ -592,11 +593,12 @@ findings C1 to C12. Each finding is fixed in the plan.
      - serious
      - Every bench's CPU on two cores tabled and summed against 200 minutes,
        the model stage made cheaper, faults on short benches.
-     - make cpu-time on 2 cores, clean clone of the split ctle bench:
-       8,332 CPU s (139 CPU minutes) and 4,192 s wall, SIGNOFF OPEN with
-       every fault caught. Both circuit faults rerun the ctle bench's ac
-       part alone, lf_bit_order on the row lf_gain_monotonic. The model
-       stage's cost is unchanged (423 to 522 CPU s a corner in that run).
+     - .ci/run on a clean clone pinned to 2 cores: 6,034 CPU s (101 CPU
+       minutes) and 3,112 s wall, SIGNOFF OPEN with all four faults
+       caught; make cpu-time before the new loops took 8,332 CPU s. Both
+       circuit faults rerun the ctle bench's ac part alone, lf_bit_order on
+       the row lf_gain_monotonic. The model stage was not made cheaper
+       (275 to 360 CPU s a corner in the .ci/run).
    * - G4
      - Fine trim by current steering could not meet the 6 mV gap without
        raising kickback and power.

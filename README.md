@@ -24,7 +24,7 @@ The table below gives the main figures against the specification's rows. Lane, C
 | row | limit | figure | source |
 |---|---|---|---|
 | PRBS7 through the channel, every corner | 0 errors | 0 errors in 127 bits at each of 5 corners (176 bits simulated) | schematic |
-| retiming slack at the deserialiser, every corner | ≥ 15 ps (project row) | 36.1 ps (ss_hot) | schematic |
+| retiming slack at the deserialiser, every corner | ≥ 15 ps (project row) | 46.6 ps (ss_hot) | schematic |
 | analog energy at tt | ≤ 1.5 pJ/bit (stretch 1.0) | 0.424 pJ/bit | schematic |
 | low-frequency gain range, slow corners | ≥ 10 dB | 29.5 dB (ss_hot) | schematic |
 | low-frequency gain steps, slow corners | ≥ 8, monotonic | 15, no reversal | schematic |
@@ -33,9 +33,9 @@ The table below gives the main figures against the specification's rows. Lane, C
 | model against transistors, eye at the ADC input | ≤ 20 % | 2.6 % (ss_cold) | model against schematic |
 | equalised eye at 1e-12 | ≥ 1.5 LSB | 2.0 LSB at each of 5 corners | model |
 | residual ISI at the trained codes | ≤ 5 mV (project row) | 11.31 mV (ss_hot), not met at any corner | model |
-| training from reset | ≤ 20,000 word clocks | 12,341 (ff_hot) | model with the logic |
+| training from reset | ≤ 20,000 word clocks | 6,934 (ss_hot, ff_hot) | model with the logic |
 | long run with trained codes | 0 errors in ≥ 10⁶ bits | 0 in 1,000,062 bits at each corner | model |
-| logic bench | 0 failures, ≥ 5 cases | 10 of 21 cases miss, each for residual ISI alone; not met | logic around the model |
+| logic bench | 0 failures, ≥ 5 cases | 10 of 41 cases miss, each for residual ISI alone; not met | logic around the model |
 | reset test | 0 unknown bits | 0 of 16,960 | logic in Icarus |
 | comparator decision for 1 mV, every corner and crossing | ≤ 60 ps (plan) | 51.0 ps (ss devices, 0.665 V, 105 °C) | schematic |
 | comparator offset after trim | ≤ 12 mV | not in the sign-off run; not yet run on the present comparator | |

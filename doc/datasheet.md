@@ -494,31 +494,31 @@ Each bit adds half of its own polarity's pulse, so compression in either directi
 
 The eye is statistical: each sample's code probabilities at the trimmed thresholds are convolved through the FFE and split by the previous bit, and the eye is the gap in z between the lowest 1 and the highest 0 whose tails lie below 1e-12, in LSB (32 counts of y), over one PRBS11 period. The phase is swept in 2.5 ps steps, and the timing margin is the open range around the best phase. Residual ISI is the sum of every cursor after the FFE but 0 and 1, half of each swing, and the slow tail is its share past cursor 12, the remainder included. The long run sends 10⁶ PRBS31 bits with noise and jitter at the trained codes.
 
-The model's results are given below (runs: `make model CORNER=<corner>` at each locked corner on the cells of the 1/R-tracking bias, model on schematic block simulations without mismatch, with the logic trained around it). The eye and the long run are estimates with 2 mV rms input noise and 0.02 UI rms jitter. Both training passes gave an eye of 2.0 LSB at every corner, and train_words is the larger of the two. The runs were repeated on the logic of section 6 as it stands, with its signal detect, gain_short and open-eye rule: the training, code, level and offset rows are from those runs, every other row read the same in them, and the bench CPU row is from the earlier runs.
+The model's results are given below (run: bench model at each locked corner in the clean-clone sign-off run of section 11, on the present cells and logic, model on schematic block simulations without mismatch, with the logic trained around it; `make model CORNER=<corner>` repeats one corner). The eye and the long run are estimates with 2 mV rms input noise and 0.02 UI rms jitter. Both training passes gave an eye of 2.0 LSB at every corner, and train_words is the larger of the two. The offset code dithers between 31 and 32 in run, and the offset row gives the ADC-input offset at the code read.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | eye after FFE and DFE (LSB) | 2.0 | 2.0 | 2.0 | 2.0 | 2.0 |
-| timing margin (UI) | 0.26 | 0.26 | 0.24 | 0.26 | 0.26 |
-| training from reset (word clocks) | 6,678 | 6,934 | 5,654 | 6,614 | 6,934 |
-| pk_gain, lf_gain, offset | 3, 8, 31 | 5, 12, 31 | 2, 8, 31 | 3, 5, 31 | 6, 8, 32 |
+| timing margin (UI) | 0.24 | 0.26 | 0.24 | 0.22 | 0.26 |
+| training from reset (word clocks) | 6,678 | 6,934 | 5,654 | 6,630 | 6,934 |
+| pk_gain, lf_gain, offset | 3, 8, 32 | 5, 12, 31 | 2, 8, 31 | 3, 5, 32 | 6, 8, 32 |
 | level, dfe_tap, ffe_pre, ffe_post | 63, -48, 0, 0 | 49, -48, 0, 0 | 55, -48, 0, 0 | 63, -48, 0, 0 | 63, -48, 0, 0 |
 | trims, lowest and highest | 25, 40 | 27, 36 | 27, 36 | 21, 41 | 21, 41 |
 | outer level (mV) | 125.0 | 152.4 | 133.6 | 113.6 | 122.5 |
 | cursor 2 after the FFE (mV) | -0.90 | +0.26 | +0.44 | -0.87 | -1.01 |
-| residual ISI (mV) | 5.27 | 11.31 | 7.70 | 5.48 | 5.12 |
-| tail at 1e-12 (mV) | 27.20 | 34.98 | 28.78 | 27.66 | 27.77 |
+| residual ISI (mV) | 5.28 | 11.31 | 7.70 | 5.48 | 5.12 |
+| tail at 1e-12 (mV) | 27.21 | 34.98 | 28.77 | 27.63 | 27.77 |
 | noise gain | 1.36 | 1.42 | 1.30 | 1.44 | 1.45 |
 | worst threshold error after trim (mV) | 1.58 | 1.39 | 1.17 | 1.93 | 1.83 |
-| ADC-input offset at the trained code (mV) | -2.18 | -2.47 | -2.38 | -1.86 | +1.93 |
+| ADC-input offset at the trained code (mV) | +2.14 | -2.47 | -2.38 | +1.84 | +1.93 |
 | clock-path delay (ps) | 20.4 | 24.6 | 23.5 | 17.2 | 18.0 |
-| tenth-amplitude record: cursor sum (mV), last cursor (µV) | +0.009, 0.36 | -0.018, 0.12 | +0.036, 0.28 | +0.028, 0.76 | +0.009, 0.55 |
-| compression offset at the bench amplitude (mV) | -0.15 | +7.14 | -0.07 | -1.15 | +1.65 |
+| tenth-amplitude record: cursor sum (mV), last cursor (µV) | +0.018, 0.38 | -0.020, 0.11 | +0.074, 0.41 | +0.023, 0.76 | +0.010, 0.56 |
+| compression offset at the bench amplitude (mV) | -0.14 | +7.14 | -0.07 | -1.15 | +1.65 |
 | superposition error at the trained codes (mV) | 1.97 | 1.42 | 2.70 | 1.63 | 0.32 |
 | long run, errors in bits | 0 in 1,000,062 | 0 in 1,000,062 | 0 in 1,000,062 | 0 in 1,000,062 | 0 in 1,000,062 |
-| bench CPU time (s) | 660 | 750 | 808 | 837 | 735 |
+| bench CPU time (s) | 355 | 323 | 360 | 337 | 328 |
 
-lf_gain trains to codes 5 to 12, at least two codes inside either end of its range at every corner, and ffe_post stays at 0. pk_gain trains to 2 and 3 at -20 °C and tt but to 5 at ss_hot and 6 at ff_hot, since the signal in LSB carries the output stage's gm over current, which falls when hot. The noise gain of 1.30 to 1.45 and the tail T of 27.2 to 34.98 mV meet the plan's 1.5 and 35 mV. The residual ISI misses the plan's 5 mV at every corner and most at ss_hot, where the peaking slices that the AGC adds leave cursor 3 at +5.9 mV and the low-pass pole's tail adds 3.0 mV past cursor 12. The superposition error is the largest difference between the pulse that the two paths' steps predict at the trained codes and the one simulated there. doc/training_tt.png plots every code against word clocks for the kept training at tt (run: the same model run at tt, `make training-plot` on its training.json).
+lf_gain trains to codes 5 to 12, at least two codes inside either end of its range at every corner, and ffe_post stays at 0. pk_gain trains to 2 and 3 at -20 °C and tt but to 5 at ss_hot and 6 at ff_hot, since the signal in LSB carries the output stage's gm over current, which falls when hot. The noise gain of 1.30 to 1.45 and the tail T of 27.21 to 34.98 mV meet the plan's 1.5 and 35 mV. The residual ISI misses the plan's 5 mV at every corner and most at ss_hot, where the peaking slices that the AGC adds leave cursor 3 at +5.9 mV and the low-pass pole's tail adds 3.0 mV past cursor 12. The superposition error is the largest difference between the pulse that the two paths' steps predict at the trained codes and the one simulated there. doc/training_tt.png plots every code against word clocks for the kept training at tt (run: the same model run at tt, `make training-plot` on its training.json).
 
 At the crossing of slow hot devices, 0.665 V and resistors at 0.8 (ss, 105 °C, rfac 0.8, cfac 0.9, python3 -m benches.crossed run --bench model --crossing ss_hot_lv_rlow, model on schematic block simulations) the eye is 2.0 LSB after 10,581 word clocks with no error in 1,000,062 bits. The AGC stands at pk_gain 7, its top, with the outer level at 102.0 mV, and the residual ISI is 6.60 mV with 0.38 mV past cursor 12.
 
@@ -545,14 +545,14 @@ The lane's results are given below (run: bench lane in the clean-clone sign-off 
 | errors in bits compared | 0 in 127 | 0 in 127 | 0 in 127 | 0 in 127 | 0 in 127 |
 | logic's PRBS checker, errors in bits | 0 in 153 | 0 in 153 | 0 in 153 | 0 in 153 | 0 in 153 |
 | bits simulated | 176 | 176 | 176 | 176 | 176 |
-| eye at the ADC input, transistors (mV) | 115.4 | 129.5 | 116.4 | 104.3 | 114.3 |
+| eye at the ADC input, transistors (mV) | 115.3 | 129.5 | 116.4 | 104.1 | 114.1 |
 | eye at the ADC input, model (mV) | 118.2 | 130.4 | 119.4 | 106.4 | 116.6 |
-| model against transistors (%) | 2.4 | 0.7 | 2.6 | 2.1 | 2.0 |
-| energy (pJ/bit) | 0.424 | 0.400 | 0.314 | 0.491 | 0.639 |
+| model against transistors (%) | 2.6 | 0.7 | 2.6 | 2.2 | 2.2 |
+| energy (pJ/bit) | 0.424 | 0.400 | 0.314 | 0.491 | 0.640 |
 | largest time step (ps) | 3 | 3 | 3 | 3 | 3 |
-| transient CPU time (s) | 453 | 475 | 486 | 470 | 477 |
+| transient CPU time (s) | 218 | 231 | 221 | 220 | 204 |
 
-The transient's CPU rose from the earlier 259 to 271 s to 453 to 486 s, 2.6 to 2.8 CPU s a bit against the plan's 1.5, in a sign-off run that shared the machine with three crossed runs for most of its time.
+The transient took 204 to 231 CPU s, 1.16 to 1.31 CPU s a bit against the plan's 1.5. The earlier `make cpu-time` run of section 11 gave 291 to 337 CPU s at the same step.
 
 doc/eye_tt.png shows the ADC input at tt, folded on the sampling instant (run: the same lane run at tt, `make lane-plot` on its record).
 
@@ -564,17 +564,17 @@ For each decision from bit 16 on, a comparator whose latch changes is valid at t
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| retiming slack, inputs at least 1 mV from the threshold (ps) | 78.1 | 36.1 | 58.9 | 85.4 | 82.9 |
-| retiming slack, the nearer decisions included (ps) | 70.5 | 36.1 | 49.9 | 85.4 | 82.9 |
-| comparator decisions nearer than 1 mV | 37 | 19 | 19 | 31 | 8 |
-| latch outputs changed, at least 1 mV away | 313 | 414 | 334 | 351 | 394 |
-| latest latch output valid after its clock (ps) | 35.6 | 63.8 | 47.5 | 28.7 | 31.9 |
+| retiming slack, inputs at least 1 mV from the threshold (ps) | 71.0 | 46.6 | 58.9 | 84.6 | 79.7 |
+| retiming slack, the nearer decisions included (ps) | 68.9 | 46.6 | 50.3 | 84.6 | 76.6 |
+| comparator decisions nearer than 1 mV | 35 | 19 | 19 | 15 | 31 |
+| latch outputs changed, at least 1 mV away | 312 | 418 | 332 | 366 | 405 |
+| latest latch output valid after its clock (ps) | 40.3 | 53.4 | 42.3 | 32.9 | 42.4 |
 | comparator clock to retiming edge, shortest (ps) | 125.2 | 125.1 | 125.0 | 125.2 | 125.4 |
-| largest setup time (ps) | 14.1 | 25.3 | 26.2 | 11.3 | 10.8 |
+| largest setup time (ps) | 14.1 | 25.2 | 26.2 | 11.3 | 10.8 |
 | ckd edge, mean 10 to 90 % time (ps) | 15.8 | 21.6 | 17.6 | 13.0 | 15.5 |
-| latch output, largest 10 to 90 % time (ps) | 9.5 | 12.2 | 10.1 | 7.9 | 9.5 |
+| latch output, largest 10 to 90 % time (ps) | 9.4 | 12.3 | 9.9 | 8.8 | 15.6 |
 
-The slack meets the plan's 15 ps at every corner, with 36.1 ps at ss_hot, where the slow library's setup is among the largest and the comparator slowest. On the earlier comparator, which decided 1 mV in 81.8 ps at ss_hot, the slack there was -5.3 ps and the bench stopped.
+The slack meets the plan's 15 ps at every corner, with 46.6 ps at ss_hot, where the slow library's setup is among the largest and the comparator slowest. On the earlier comparator, which decided 1 mV in 81.8 ps at ss_hot, the slack there was -5.3 ps and the bench stopped.
 
 ## 9. Energy
 
@@ -625,17 +625,18 @@ The sign-off configuration signoff/lane.toml holds every row of the specificatio
 
 Four faults are planted, each a patch that the sign-off run applies to a copy. The DFE select taken from the wrong sample turns the logic bench's equaliser case. The lf_gain vote with its sign flipped turns the logic bench's loops_seed_1 case, run alone, where lf_gain ends at 15 from both starts (section 6.6). Group 4's degeneration capacitor in ctle_pk a decade low gives a peaking boost of 4.74 dB at ss_hot and 5.52 dB at ss_cold against 6 dB, where the design reads 6.72 and 7.78 dB. lf_gain's bits wired in reverse in ctle_lfvga turn the row lf_gain_monotonic, with 7 reversals in 8 steps at ss_hot (ctle bench's ac part on a patched copy).
 
-`make cpu-time` runs the whole sign-off pinned to two cores. On a clean clone of the split ctle bench, before the loops of section 6.6 and the fault lf_vote_sign, it took 8,332 CPU s (139 CPU minutes) and 4,192 s wall against the 200 CPU minutes that a two-core machine allows. Its verdict was SIGNOFF OPEN with every fault caught, and its benches' CPU is listed below.
+The clean-clone sign-off run of the present cells, the whole of .ci/run with its installs and tests pinned to two cores, ended SIGNOFF OPEN with all four faults caught and 27 of 37 spec items passed, each failing row in signoff/pending. It took 6,034 CPU s (101 CPU minutes) and 3,112 s wall against the 200 CPU minutes that a two-core machine allows. Its benches' CPU is listed below. An earlier `make cpu-time` run on two cores, before the loops of section 6.6 and the fault lf_vote_sign, took 8,332 CPU s, with every bench's CPU 30 to 65 % higher than here at the same settings.
 
 | bench | CPU (s) |
 |---|---|
-| model, five corners | 2,363 |
-| lane, five corners, model stage | 2,149 |
-| lane, five corners, transient | 1,620 |
-| ctle_transient, three corners | 1,224 |
-| ctle, three corners | 318 |
-| logic | 171 |
-| crossed, channel and reset | 16 |
-| faults, three | 249 |
+| model, five corners | 1,703 |
+| lane, five corners, model stage | 1,508 |
+| lane, five corners, transient | 1,095 |
+| ctle_transient, three corners | 787 |
+| ctle, three corners | 220 |
+| logic | 132 |
+| crossed, channel and reset | 12 |
+| faults ctle_degeneration and lf_bit_order, the ctle bench's ac part at two corners each | 269 |
+| faults dfe_select and lf_vote_sign, one logic case each | 6 |
 
-Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the low-pass plateau's gain over the resistor spread, the two rows of the ADC bench (section 5.4) and the four flow rows. The plan's budgets missed are the slow tail past cursor 12, the AGC's level and its top code at slow hot devices with low resistors, the comparators' kickback in cal at ff_cold with seed 3's mismatch, and the CPU of the ADC bench and the lane. The comparator's trim has not met mismatch on the ADC bench, the lane and the model run without mismatch, the wire-load sweep has one bench, and the OpenROAD flow and its fault are not built.
+Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the low-pass plateau's gain over the resistor spread, the two rows of the ADC bench (section 5.4) and the four flow rows. The plan's budgets missed are the slow tail past cursor 12, the AGC's level and its top code at slow hot devices with low resistors, the comparators' kickback in cal at ff_cold with seed 3's mismatch, and the CPU of the ADC bench. The comparator's trim has not met mismatch on the ADC bench, the lane and the model run without mismatch, the wire-load sweep has one bench, and the OpenROAD flow and its fault are not built.

@@ -10,4 +10,4 @@ The ctle bench is split into an ac part (low-pass gain and corner, peaking boost
 
 Two cheaper model stages were tried and not taken. A largest step of 30 ps in the pulse's tail cut its CPU by 40 % but left an offset of 3 µV at the seam, about 0.2 mV in a sum over 100 cursors. The fine part of the pulse at 8 ps moved cursor 1 by 0.16 mV.
 
-`make cpu-time` runs the whole sign-off pinned to two cores. On a clean clone of the split benches it took 8,332 CPU s (139 CPU minutes) and 4,192 s wall, with the benches' CPU in the datasheet's section 11.
+`make cpu-time` runs the whole sign-off pinned to two cores. On a clean clone of the split benches it took 8,332 CPU s (139 CPU minutes) and 4,192 s wall. The later clean-clone .ci/run pinned to two cores, with the new loops and their fault, took 6,034 CPU s (101 CPU minutes) and 3,112 s wall, with the benches' CPU in the datasheet's section 11.

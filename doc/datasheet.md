@@ -623,9 +623,9 @@ The full sweep, about 19,000 CPU s with its own 0.15 fF runs, has not been made.
 
 The sign-off configuration signoff/lane.toml holds every row of the specification and the project's rows for the peaking gain span, its compression, the offset-cal isolation, the summing node's headroom, the front end's gain in LSB over the resistor spread, the residual ISI and the retiming slack. The ctle bench runs as two sign-off benches, ctle for its ac part and ctle_transient for compression, the offset-cal zero and the lf_gain step, so that the circuit faults rerun the ac part alone.
 
-Four faults are planted, each a patch that the sign-off run applies to a copy. The DFE select taken from the wrong sample turns the logic bench's equaliser case. The lf_gain vote with its sign flipped turns the logic bench's loops_seed_1 case, run alone, where lf_gain ends at 15 from both starts (section 6.6). Group 4's degeneration capacitor in ctle_pk a decade low gives a peaking boost of 4.74 dB at ss_hot and 5.52 dB at ss_cold against 6 dB, where the design reads 6.72 and 7.78 dB. lf_gain's bits wired in reverse in ctle_lfvga turn the row lf_gain_monotonic, with 7 reversals in 8 steps at ss_hot (ctle bench's ac part on a patched copy).
+Four faults are planted, each a patch that the sign-off run applies to a copy. The DFE select taken from the wrong sample turns the logic bench's equaliser case. The lf_gain vote with its sign flipped turns the logic bench's loops_seed_1 case, run alone, where lf_gain ends at 15 from both starts (section 6.6). Group 4's degeneration capacitor in ctle_pk a decade low gives a peaking boost of 4.74 dB at ss_hot and 5.52 dB at ss_cold against 6 dB, where the design reads 6.72 and 7.78 dB. lf_gain's bits wired in reverse in ctle_lfvga turn the row lf_gain_monotonic, with 7 reversals in 8 steps. The fault figures come from the fault runs of the sign-off run below, each the ctle bench's ac part or one logic case on a patched copy.
 
-The clean-clone sign-off run of the present cells, the whole of .ci/run with its installs and tests pinned to two cores, ended SIGNOFF OPEN with all four faults caught and 27 of 37 spec items passed, each failing row in signoff/pending. It took 6,034 CPU s (101 CPU minutes) and 3,112 s wall against the 200 CPU minutes that a two-core machine allows. Its benches' CPU is listed below. An earlier `make cpu-time` run on two cores, before the loops of section 6.6 and the fault lf_vote_sign, took 8,332 CPU s, with every bench's CPU 30 to 65 % higher than here at the same settings.
+The clean-clone sign-off run of the present cells, the whole of .ci/run with its installs and tests pinned to two cores, ended SIGNOFF OPEN with all four faults caught and 27 of 37 spec items passed, each failing row in signoff/pending. It took 6,034 CPU s (101 CPU minutes) and 3,112 s wall against the 200 CPU minutes that a two-core machine allows. Its benches' CPU is listed below. An earlier `make cpu-time` run on two cores, before the loops of section 6.6 and the fault lf_vote_sign, took 8,332 CPU s, with the model, lane and ctle benches 30 to 65 % higher than here at the same settings.
 
 | bench | CPU (s) |
 |---|---|

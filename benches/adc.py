@@ -23,6 +23,7 @@
 #                lower, where both were searched (trim_gap_mv, the largest).
 
 import argparse
+import functools
 import json
 import os
 import subprocess
@@ -90,6 +91,29 @@ NON_MONOTONIC = 0.6e-3            # V, decisions contradicting a bracket by more
 # drive's misses of about 0.1 mV still leave a bracket within the resolution.
 STRIDE        = 0.8               # part of the resolution
 EDGE_MARGIN   = 0.1e-3            # V, an edge test's level beyond the edge
+
+# Latch readout: outr - outl of a comparator's StrongARM latch, read on a
+# grid of instants after its slice's bench edge. While its magnitude stays
+# under LATCH_LIMIT of the supply it is near linear in the input's distance
+# from the threshold; later instants follow the final decision more closely
+# (at tt the zero crossing moved from 3.0 to 1.4 mV between 34 and 42 ps and
+# then stood), so an interpolation takes the latest instant that both of its
+# readings leave unsaturated.
+LATCH_FIRST   = 20e-12            # s after the bench edge starts
+LATCH_LAST    = 110e-12
+LATCH_STEP    = 2e-12
+LATCH_LIMIT   = 0.3               # part of vdd
+LATCH_FLOOR   = 1e-3              # V, readings below this carry no sign
+ESTIMATE_LEVEL = 10e-3            # V, reading from which one decision estimates its threshold
+FIRST_STRIDE  = 2e-3              # V, walk from the prediction before a gain is known
+BEYOND        = 0.8e-3            # V, least distance of a placed level past the estimate
+SPREAD        = 0.5               # part of the estimated distance added past the estimate
+MAX_JUMP      = 40e-3             # V, largest step from one estimate
+MAX_STRIDE    = 16e-3             # V, largest step of a walk without one
+REFINE_GAP    = 6e-3              # V, wider straddling pairs take one more decision
+LATCH_DECISIONS = 10              # a latch search not interpolated by then fails
+NOMINAL_VDD   = 0.70              # V, supply of a rig run with no corner
+CAL_SPAN      = 4e-3              # V, a cal threshold from one reading lies this near its tap
 
 # Step check: thresholds of a few comparators at code 32, found to a tenth of
 # the search resolution at two steps
@@ -350,6 +374,204 @@ class EdgeTest:
 
 
 # ------------------------------------------------------------------------------
+# Latch readout
+# ------------------------------------------------------------------------------
+
+def latch_times():
+    """Instants of the latch grid after a slice's bench edge, s."""
+    return np.arange(LATCH_FIRST, LATCH_LAST + LATCH_STEP / 2, LATCH_STEP)
+
+
+def crossing_instant(first, second, limit):
+    """Latest grid index where two readings of differing decisions both lie
+    under limit and already carry their decisions' signs, or None."""
+    (_, high_a, trace_a), (_, high_b, trace_b) = first, second
+    trace_a, trace_b = np.asarray(trace_a), np.asarray(trace_b)
+    sign_a, sign_b = (1 if high_a else -1), (1 if high_b else -1)
+    usable = ((np.abs(trace_a) <= limit) & (np.abs(trace_b) <= limit)
+              & (np.sign(trace_a) == sign_a) & (np.sign(trace_b) == sign_b)
+              & (np.abs(trace_a - trace_b) >= LATCH_FLOOR))
+    return int(np.flatnonzero(usable)[-1]) if usable.any() else None
+
+
+def crossing(first, second, limit, label="latch"):
+    """Level where the latch difference is zero, between two decisions.
+
+    first and second are (level, decided_high, trace); the decisions must
+    differ. The interpolation stands at the latest instant where both readings
+    lie under limit and already carry their decisions' signs.
+    """
+    (level_a, high_a, trace_a), (level_b, high_b, trace_b) = first, second
+    if high_a == high_b:
+        raise BenchError(f"{label}: both decisions fell the same way")
+    i = crossing_instant(first, second, limit)
+    if i is None:
+        raise BenchError(f"{label}: no instant with both latch readings unsaturated")
+    return float(level_a + (level_b - level_a) * trace_a[i] / (trace_a[i] - trace_b[i]))
+
+
+class LatchGain:
+    """Latch difference per volt of input on the grid, learned from pairs that
+    straddled a threshold; it places the second decision of the next search."""
+
+    def __init__(self, limit):
+        self.limit = limit
+        self.gains = []
+
+    def learn(self, first, second):
+        (level_a, _, trace_a), (level_b, _, trace_b) = first, second
+        if level_a == level_b:
+            return
+        trace_a, trace_b = np.asarray(trace_a), np.asarray(trace_b)
+        gain = (trace_b - trace_a) / (level_b - level_a)
+        valid = (np.abs(trace_a) <= self.limit) & (np.abs(trace_b) <= self.limit) & (gain > 0)
+        self.gains.append(np.where(valid, gain, np.nan))
+
+    def estimate(self, level, trace, decided_high=None):
+        """Threshold from one decision's reading, or None before any gain is known."""
+        if not self.gains:
+            return None
+        stack = np.array(self.gains)
+        known = np.isfinite(stack).any(axis=0)
+        if not known.any():
+            return None
+        gain = np.full(stack.shape[1], np.nan)
+        gain[known] = np.nanmedian(stack[:, known], axis=0)
+        trace = np.asarray(trace)
+        usable = known & (np.abs(trace) <= self.limit) & (np.abs(trace) >= LATCH_FLOOR)
+        if decided_high is not None:
+            usable &= np.sign(trace) == (1 if decided_high else -1)
+        # the first instant past ESTIMATE_LEVEL, where the reading has left the
+        # latch's own early imbalance and the gain still holds over many mV
+        strong = usable & (np.abs(trace) >= ESTIMATE_LEVEL)
+        if strong.any():
+            i = int(np.flatnonzero(strong)[0])
+            return float(level - trace[i] / gain[i])
+        if not usable.any():
+            return None
+        i = int(np.flatnonzero(usable)[-1])
+        return float(level - trace[i] / gain[i])
+
+
+class LatchSearch:
+    """Threshold of one comparator at one code from about two decisions.
+
+    The first decision is taken at the prediction. Each next one is placed
+    past the threshold that the last reading and the learned gain estimate, or
+    a doubling stride away when no estimate stands. Once two decisions differ,
+    the nearest pair either side is interpolated at the latch.
+    """
+
+    latch = True
+
+    def __init__(self, code, guess, label, floor, ceiling, gain):
+        if not floor < ceiling:
+            raise BenchError(f"{label}: empty range {floor * 1e3:.2f}..{ceiling * 1e3:.2f} mV")
+        self.code, self.label, self.gain = code, label, gain
+        self.guess = min(max(guess, floor), ceiling)
+        self.floor, self.ceiling = floor, ceiling
+        self.points = []                  # (level, decided_high, trace)
+
+    @property
+    def decisions(self):
+        return len(self.points)
+
+    def edges(self):
+        """(highest level decided 0, lowest decided 1), as points or None."""
+        low = [point for point in self.points if not point[1]]
+        high = [point for point in self.points if point[1]]
+        return (max(low, key=lambda point: point[0]) if low else None,
+                min(high, key=lambda point: point[0]) if high else None)
+
+    def level(self):
+        if not self.points:
+            return self.guess
+        low, high = self.edges()
+        if low is not None and high is not None:
+            # straddled too widely: the next decision at the interpolated
+            # level, kept inside the bracket, or halfway without one
+            if crossing_instant(low, high, self.gain.limit) is None:
+                return 0.5 * (low[0] + high[0])
+            # halfway between the interpolation and the middle, so that the
+            # bracket shrinks by a quarter at least
+            middle = 0.5 * (low[0] + high[0])
+            return 0.5 * (crossing(low, high, self.gain.limit, self.label) + middle)
+        level, decided, trace = self.points[-1]
+        side = -1 if decided else 1
+        stride = min(FIRST_STRIDE * 2 ** (len(self.points) - 1), MAX_STRIDE)
+        estimate = self.extrapolate()
+        if estimate is None:
+            estimate = self.gain.estimate(level, trace, decided)
+        if estimate is not None and (estimate - level) * side > 0:
+            target = estimate + side * (BEYOND + SPREAD * abs(estimate - level))
+            if abs(target - level) > max(stride, MAX_JUMP):
+                target = level + side * max(stride, MAX_JUMP)
+        else:
+            target = level + side * stride
+        return min(max(target, self.floor), self.ceiling)
+
+    def extrapolate(self):
+        """Threshold from the last two decisions when they fell the same way.
+
+        Their readings at one instant cancel the comparator's own early
+        imbalance, which a single reading with the pooled gain carries.
+        """
+        if len(self.points) < 2:
+            return None
+        (level_a, high_a, trace_a), (level_b, high_b, trace_b) = self.points[-2:]
+        if high_a != high_b or level_a == level_b:
+            return None
+        sign = 1 if high_a else -1
+        usable = ((np.abs(trace_a) <= self.gain.limit) & (np.abs(trace_b) <= self.gain.limit)
+                  & (np.sign(trace_a) == sign) & (np.sign(trace_b) == sign)
+                  & (np.abs(trace_a - trace_b) >= LATCH_FLOOR))
+        strong = usable & (np.minimum(np.abs(trace_a), np.abs(trace_b)) >= ESTIMATE_LEVEL)
+        chosen = strong if strong.any() else usable
+        if not chosen.any():
+            return None
+        i = int(np.flatnonzero(chosen)[0])
+        slope = (trace_b[i] - trace_a[i]) / (level_b - level_a)
+        if slope <= 0:
+            return None
+        return float(level_b - trace_b[i] / slope)
+
+    def record(self, level, decided_high, trace):
+        if trace is None:
+            raise BenchError(f"{self.label}: a decision without its latch reading")
+        self.points.append((level, bool(decided_high), np.asarray(trace)))
+        low, high = self.edges()
+        if low is not None and high is not None and high[0] < low[0] - NON_MONOTONIC:
+            raise BenchError(f"{self.label}: decided 1 at {high[0] * 1e3:.2f} mV, below "
+                             f"a 0 at {low[0] * 1e3:.2f} mV")
+        if not self.done():
+            if (high is None and level >= self.ceiling) or (low is None and level <= self.floor):
+                raise BenchError(f"{self.label}: threshold beyond the bracket limit "
+                                 f"({self.floor * 1e3:.2f}..{self.ceiling * 1e3:.2f} mV)")
+            if len(self.points) >= LATCH_DECISIONS:
+                raise BenchError(f"{self.label}: {len(self.points)} decisions left no "
+                                 "interpolation")
+
+    def done(self):
+        low, high = self.edges()
+        if low is None or high is None:
+            return False
+        gap = high[0] - low[0]
+        return gap <= RESOLUTION or (gap <= REFINE_GAP and crossing_instant(
+            low, high, self.gain.limit) is not None)
+
+    def value(self):
+        if not self.done():
+            raise BenchError(f"{self.label}: search read before it straddled")
+        low, high = self.edges()
+        if crossing_instant(low, high, self.gain.limit) is None:
+            # Within the resolution the latch's own early imbalance may hold
+            # both readings on one side until one saturates; the midpoint stands.
+            return 0.5 * (low[0] + high[0])
+        self.gain.learn(low, high)
+        return crossing(low, high, self.gain.limit, self.label)
+
+
+# ------------------------------------------------------------------------------
 # Requests and results of one slice in one cycle
 # ------------------------------------------------------------------------------
 
@@ -358,6 +580,7 @@ class Request:
     cal: bool
     codes: list                       # trim code of comparators 0..6
     level: float = None               # wanted ADC input, V; None holds the drive
+    read: list = field(default_factory=list)   # comparators whose latch is read
 
 
 @dataclass
@@ -365,6 +588,7 @@ class Result:
     decisions: list                   # q of comparators 0..6 as booleans
     level: float                      # ADC input just after the slice's bench clock edge
     taps: list                        # refp[k] - refn[k] at the same instant
+    latch: dict = field(default_factory=dict)  # k: outr - outl on the latch grid, V
 
 
 def trim_program(units):
@@ -374,6 +598,112 @@ def trim_program(units):
         for unit, decided, tap in zip(units, result.decisions, result.taps):
             unit.trim.vote(decided)
             unit.cal_taps.append(tap)
+
+
+def nearer_reading(first, second, limit):
+    """Which of two latch readings lies nearer zero: 0 or 1, the first on a tie.
+
+    They are compared at the latest instant where both lie under limit; with
+    no such instant, the one that leaves the limit later is nearer.
+    """
+    first, second = np.abs(np.asarray(first)), np.abs(np.asarray(second))
+    both = (first <= limit) & (second <= limit)
+    if both.any():
+        i = int(np.flatnonzero(both)[-1])
+        return 1 if second[i] < first[i] else 0
+    def leaves(trace):
+        over = np.flatnonzero(trace > limit)
+        return int(over[0]) if over.size else len(trace)
+    return 1 if leaves(second) > leaves(first) else 0
+
+
+def latch_trim_program(units, gain, curve):
+    """Cal mode: the logic's successive approximation and its last step.
+
+    Six trials vote as rx_search does. A seventh cycle tries each comparator's
+    other candidate, and the candidate whose latch difference lies nearer zero
+    is kept. The two readings also place the cal threshold between the codes,
+    a code's step taken from the corner's transfer.
+    """
+    everyone = list(range(COMPARATORS))
+    readings = [{} for _ in units]        # code: (decided_high, trace)
+    for step in range(SAR_STEPS):
+        last = step == SAR_STEPS - 1
+        codes = [unit.trim.code for unit in units]
+        result = yield Request(True, codes, read=everyone if last else [])
+        for k, unit in enumerate(units):
+            unit.trim.vote(result.decisions[k])
+            unit.cal_taps.append(result.taps[k])
+            if last:
+                readings[k][codes[k]] = (bool(result.decisions[k]), result.latch[k])
+
+    # the other candidate
+    tried = [next(iter(reading)) for reading in readings]
+    others = []
+    for unit, code in zip(units, tried):
+        lower, upper = unit.trim.candidates()
+        others.append(upper if code == lower else lower)
+    codes = [other if other is not None else code for other, code in zip(others, tried)]
+    result = yield Request(True, codes, read=everyone)
+    for k, unit in enumerate(units):
+        unit.cal_taps.append(result.taps[k])
+        if others[k] is not None:
+            readings[k][others[k]] = (bool(result.decisions[k]), result.latch[k])
+
+    # the logic's last step
+    limit = gain.limit
+
+    def near_tap(tap, estimate, span):
+        """A cal threshold from one reading, within span of the tap that the
+        trim's votes bracket it by."""
+        if estimate is None:
+            return tap
+        return tap + min(max(estimate, -span), span)
+    for unit, reading in zip(units, readings):
+        tap = float(np.mean(unit.cal_taps))
+        unit.cal_readings = reading
+        if len(reading) == 1:
+            (code, (high, trace)), = reading.items()
+            unit.code, unit.failed = code, True
+            estimate = gain.estimate(0.0, trace, high)
+            unit.cal_threshold = near_tap(tap, estimate, CAL_SPAN)
+            continue
+        lower, upper = sorted(reading)
+        low, high = reading[lower], reading[upper]
+        unit.code = (lower, upper)[nearer_reading(low[1], high[1], limit)]
+        if low[0] == high[0]:
+            # both codes on one side: the trim stands at an end of its range,
+            # or a vote fell the other way on a reading near zero
+            unit.failed = (lower == 0 and not low[0]) or (upper == CODES - 1 and high[0])
+            estimate = gain.estimate(0.0, reading[unit.code][1], reading[unit.code][0])
+            unit.cal_threshold = near_tap(tap, estimate, CAL_SPAN)
+            continue
+        # Pseudo levels: code lower at 0, code upper at -step, as the input
+        # stands against the threshold. The trim is sub-binary, so the step
+        # between neighbouring codes may be negative.
+        step = curve[upper] - curve[lower]
+        first, second = (0.0, low[0], low[1]), (-step, high[0], high[1])
+        if abs(step) < LATCH_FLOOR or crossing_instant(first, second, limit) is None:
+            estimate = gain.estimate(0.0, reading[unit.code][1], reading[unit.code][0])
+            unit.cal_threshold = near_tap(tap, estimate, max(abs(step), CAL_SPAN))
+            continue
+        gain.learn(first, second)
+        at_lower = tap + crossing(first, second, limit, f"{unit.label} cal")
+        unit.cal_threshold = at_lower + (step if unit.code == upper else 0.0)
+
+
+def latch_plan(gain):
+    """Plan for one comparator: its mission threshold at its trimmed code from
+    about two latch readings, predicted from its cal threshold."""
+    def plan(unit, lockstep):
+        tap = unit.tap
+        predicted = unit.cal_threshold + lockstep.shift(tap)
+        search = LatchSearch(unit.code, predicted, f"{unit.label} code {unit.code}",
+                             tap - LIMIT, tap + LIMIT, gain)
+        yield search
+        unit.thresholds[unit.code] = search.value()
+        lockstep.learn(tap, unit.thresholds[unit.code] - unit.cal_threshold)
+    return plan
 
 
 @dataclass
@@ -388,6 +718,8 @@ class Comparator:
     code: int = None
     failed: bool = False
     decisions: int = 0                                # mission decisions searched
+    cal_threshold: float = None                       # V, at code, from the cal readings
+    cal_readings: dict = field(default_factory=dict)  # code: (decided_high, latch trace)
 
     @property
     def label(self):
@@ -543,7 +875,8 @@ class Lockstep:
 def mission_program(slice_index, units, plans, lockstep):
     """Mission mode: each comparator's searches in turn, from the middle tap out."""
     other = 1 - slice_index
-    codes = [unit.trim.candidates()[0] for unit in units]
+    codes = [unit.code if unit.code is not None else unit.trim.candidates()[0]
+             for unit in units]
     for done, k in enumerate(ORDER, 1):
         unit = units[k]
         plan = plans(unit, lockstep)
@@ -558,13 +891,17 @@ def mission_program(slice_index, units, plans, lockstep):
             codes[k] = search.code
             lockstep.level[slice_index] = search.level()
             aim = search.level() - miss
-            result = yield Request(False, list(codes), aim)
+            read = [k] if getattr(search, "latch", False) else []
+            result = yield Request(False, list(codes), aim, read)
             miss = result.level - aim
             if abs(miss) > DRIFT_LIMIT:
                 miss = 0.0
             unit.decisions += 1
             unit.tap_samples.append(result.taps[k])
-            search.record(result.level, result.decisions[k])
+            if read:
+                search.record(result.level, result.decisions[k], result.latch.get(k))
+            else:
+                search.record(result.level, result.decisions[k])
             if search.done():
                 search = next(plan, None)
         codes[k] = unit.code
@@ -575,8 +912,8 @@ def mission_program(slice_index, units, plans, lockstep):
             yield Request(False, list(codes), lockstep.level[other])
 
 
-def seed_program(slice_index, units, plans, lockstep):
-    yield from trim_program(units)
+def seed_program(slice_index, units, plans, lockstep, trim=trim_program):
+    yield from trim(units)
     yield from mission_program(slice_index, units, plans, lockstep)
 
 
@@ -660,8 +997,11 @@ def run_schedule(rig, programs):
                 level, taps = rig.sample(s, edge(s, cycle - 1) + READ_DELAY)
                 drive.add(rig.current_at(edge(s, cycle - 1)), level)
                 if applied[s]:
+                    read = requests[s].read
+                    latch = rig.latch(s, read, edge(s, cycle - 1)) if read else {}
                     try:
-                        requests[s] = programs[s].send(Result(rig.decisions(s), level, taps))
+                        requests[s] = programs[s].send(Result(rig.decisions(s), level, taps,
+                                                              latch))
                     except StopIteration:
                         active[s] = False
                         continue
@@ -749,6 +1089,9 @@ def circuit_text(corner, solver=SOLVER):
     saved = ["adp", "adn"] + [f"{side}{k}" for side in ("refp", "refn")
                               for k in range(COMPARATORS)]
     saved += [f"s{s}_q{k}" for s in range(SLICES) for k in range(COMPARATORS)]
+    saved += [f"xs{s}.xc{k}.{side}" for s in range(SLICES) for k in range(COMPARATORS)
+              for side in ("outl", "outr")]
+    saved += [f"ckc{s}" for s in range(SLICES)]
     lines.append(".save " + " ".join(f"v({node})" for node in saved))
 
     # Gear integration: the trapezoidal rule rang on the shunted nodes after
@@ -876,6 +1219,30 @@ class SpiceRig:
                 raise BenchError(f"adc: slice {s} output at {level:.3f} V, between levels")
         return [level > self.vdd / 2 for level in levels]
 
+    def latch(self, s, ks, edge_time):
+        """outr - outl of the listed comparators on the latch grid after an edge."""
+        times = edge_time + latch_times()
+        if times[-1] >= self.time:
+            raise BenchError(f"adc: latch grid of slice {s} runs past the stop")
+        lines, names = [], []
+        for k in ks:
+            node = f"xs{s}.xc{k}"
+            lines.append(f"let latch{k} = v({node}.outr) - v({node}.outl)")
+            for i, when in enumerate(times):
+                names.append(f"l{k}_{i}")
+                lines.append(f"meas tran l{k}_{i} find latch{k} at={when:.6e}")
+        values = spice.require(self.values(lines), names, "adc")
+        per = len(times)
+        return {k: np.array(values[j * per:(j + 1) * per]) for j, k in enumerate(ks)}
+
+    def clock_delays(self, s, edges):
+        """Bench edge start to the slice's clk_buf output crossing half the supply, s."""
+        names = [f"ck{i}" for i in range(len(edges))]
+        lines = [f"meas tran ck{i} when v(ckc{s})={self.vdd / 2:.4f} rise=1 td={when:.6e}"
+                 for i, when in enumerate(edges)]
+        values = spice.require(self.values(lines), names, "adc")
+        return [value - when for value, when in zip(values, edges)]
+
     def sample(self, s, time):
         nodes = ["adp", "adn"] + [f"refp{k}" for k in range(COMPARATORS)] \
             + [f"refn{k}" for k in range(COMPARATORS)]
@@ -922,29 +1289,37 @@ class SpiceRig:
 # ------------------------------------------------------------------------------
 
 # A generous end for the transient: the schedule stops well before it
-STOP_CYCLES = 400
+STOP_CYCLES  = 400
+DELAY_CYCLES = 4                  # last whole cycles whose clock delays are averaged
 
 
 def measure_seed(seed, corner, folder, plans=candidate_searches, rig=None,
-                 max_step=MAX_STEP, solver=SOLVER):
+                 max_step=MAX_STEP, solver=SOLVER, trim=trim_program):
     """Trim and thresholds of the 14 comparators of one seed.
 
     Returns the comparators in order 7 s + k and the cycles run with the
-    median common modes of the ADC input and the ladder.
+    median common modes of the ADC input and the ladder, and each slice's
+    clock delay over its last cycles where the rig measures it.
     """
     units = [[Comparator(s, k) for k in range(COMPARATORS)] for s in range(SLICES)]
     lockstep = Lockstep()
-    programs = [seed_program(s, units[s], plans, lockstep) for s in range(SLICES)]
+    programs = [seed_program(s, units[s], plans, lockstep, trim) for s in range(SLICES)]
     if rig is None:
         Path(folder).mkdir(parents=True, exist_ok=True)
         include = mismatch.lane_include(seed, folder)
         rig = SpiceRig(folder, corner, include, edge(0, STOP_CYCLES), max_step, solver)
+    delays = None
     with rig:
         cycles = run_schedule(rig, programs)
+        if hasattr(rig, "clock_delays"):
+            delays = [float(np.mean(rig.clock_delays(s, [edge(s, cycle) for cycle in
+                                                         range(cycles - DELAY_CYCLES - 1,
+                                                               cycles - 1)])))
+                      for s in range(SLICES)]
     commons = np.array(getattr(rig, "commons", []) or [(np.nan, np.nan)])
     info = {"cycles": cycles, "input_common": float(np.median(commons[:, 0])),
             "ladder_common": float(np.median(commons[:, 1])),
-            "cpu_s": float(getattr(rig, "cpu", float("nan")))}
+            "cpu_s": float(getattr(rig, "cpu", float("nan"))), "clock_delays": delays}
     return [unit for row in units for unit in row], info
 
 
@@ -1092,15 +1467,18 @@ def worst(values):
 
 
 def summary(rows, seeds):
-    return {
+    figures = {
         "offset_trimmed_mv": abs(worst([row["error"] for row in rows])) * 1e3,
         "offset_raw_mv":     abs(worst([row["raw"] for row in rows])) * 1e3,
         "decision_error_mv": abs(worst([row["decision"] for row in rows])) * 1e3,
-        "trim_gap_mv":       max(row["gap"] for row in rows if np.isfinite(row["gap"])) * 1e3,
         "trim_failures":     sum(row["failed"] for row in rows),
-        "trim_reversals":    sum(row["gap"] < 0 for row in rows if np.isfinite(row["gap"])),
         "seeds":             seeds,
     }
+    gaps = [row["gap"] for row in rows if np.isfinite(row["gap"])]
+    if gaps:
+        figures["trim_gap_mv"] = max(gaps) * 1e3
+        figures["trim_reversals"] = sum(gap < 0 for gap in gaps)
+    return figures
 
 
 def print_rows(rows):
@@ -1119,9 +1497,20 @@ def print_rows(rows):
 # Command line
 # ------------------------------------------------------------------------------
 
-def run_seed(seed, corner, folder, transfer):
+def latch_seed(seed, corner, folder, transfer, rig=None):
+    """Trim and mission thresholds of one seed from the latch readout."""
+    vdd = corner["vdd"] if corner else NOMINAL_VDD
+    gain = LatchGain(LATCH_LIMIT * vdd)
+    return measure_seed(seed, corner, folder, plans=latch_plan(gain), rig=rig,
+                        trim=functools.partial(latch_trim_program, gain=gain, curve=transfer))
+
+
+def run_seed(seed, corner, folder, transfer, method="latch"):
     """One seed's rows and run figures, also written to the seed's folder."""
-    units, info = measure_seed(seed, corner, folder, plans=candidate_plan(transfer))
+    if method == "latch":
+        units, info = latch_seed(seed, corner, folder, transfer)
+    else:
+        units, info = measure_seed(seed, corner, folder, plans=candidate_plan(transfer))
     rows = seed_rows(seed, units, transfer)
     (Path(folder) / "rows.json").write_text(json.dumps({"rows": rows, "info": info}, indent=1))
     return rows, info
@@ -1179,6 +1568,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner name when not run by signoff")
     parser.add_argument("--seeds", type=int, default=SEEDS, help="number of seeds")
     parser.add_argument("--first-seed", type=int, default=1)
+    parser.add_argument("--method", choices=["latch", "bisection"], default="latch",
+                        help="mission thresholds from the latch readout or by bisection")
     parser.add_argument("--step-check", action="store_true",
                         help="thresholds of the first seed at the bench's step and at 1 ps")
     args = parser.parse_args(argv)
@@ -1213,7 +1604,8 @@ def main(argv=None):
     # others' figures; the bench then fails.
     rows, infos, failures = [], [], []
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        jobs = {pool.submit(run_seed, seed, corner, folder / f"seed{seed}", transfer): seed
+        jobs = {pool.submit(run_seed, seed, corner, folder / f"seed{seed}", transfer,
+                            args.method): seed
                 for seed in seeds}
         for job in as_completed(jobs):
             seed = jobs[job]

@@ -26,6 +26,7 @@ class SyntheticRig:
         self.cal = True
         self.currents = [(0.0, 0.0)]
         self.q = [[False] * 7 for _ in range(2)]
+        self.distance = [[0.0] * 7 for _ in range(2)]
         self.sampled = []
 
     def __enter__(self):
@@ -46,12 +47,26 @@ class SyntheticRig:
                 if when > self.time:
                     for k in range(7):
                         value = self.taps[k] if self.cal else self.level(when)
-                        self.q[s][k] = value > self.threshold(s, k, self.codes[s][k], self.cal)
+                        distance = value - self.threshold(s, k, self.codes[s][k], self.cal)
+                        self.q[s][k] = distance > 0
+                        self.distance[s][k] = distance
                 cycle += 1
         self.time = time
 
     def decisions(self, s):
         return list(self.q[s])
+
+    def latch(self, s, ks, edge_time):
+        """outr - outl growing from the input's distance past the threshold,
+        with an early imbalance of the latch's own that fades as it regenerates."""
+        times = adc.latch_times()
+        growth = LATCH_GAIN * np.exp((times - LATCH_START) / LATCH_TAU)
+        readings = {}
+        for k in ks:
+            distance = self.distance[s][k]
+            early = LATCH_IMBALANCE * np.exp(-(times - LATCH_START) / LATCH_TAU)
+            readings[k] = 0.7 * np.tanh((growth * distance + early) / 0.7)
+        return readings
 
     def sample(self, s, time):
         self.sampled.append((s, time))
@@ -71,6 +86,13 @@ class SyntheticRig:
 
 
 STEP = 0.003
+
+# Synthetic latch: 1 V/V at 40 ps, e-folding every 3 ps, with an early
+# imbalance of 2 mV that fades at the same rate
+LATCH_GAIN      = 1.0
+LATCH_START     = 40e-12
+LATCH_TAU       = 3e-12
+LATCH_IMBALANCE = 0.002
 
 
 def linear(offsets, cal_shift=0.0, step=STEP):
@@ -470,7 +492,9 @@ def test_deck_takes_its_solver_and_saves_only_the_read_nodes():
     saved = next(line for line in text.splitlines() if line.startswith(".save"))
     for node in ("v(adp)", "v(adn)", "v(refp0)", "v(refn6)", "v(s0_q0)", "v(s1_q6)"):
         assert node in saved.split()
-    assert len(saved.split()) == 1 + 2 + 14 + 14
+    for node in ("v(xs0.xc0.outl)", "v(xs1.xc6.outr)", "v(ckc0)", "v(ckc1)"):
+        assert node in saved.split()
+    assert len(saved.split()) == 1 + 2 + 14 + 14 + 28 + 2
     assert "klu" not in adc.circuit_text(corner, solver="")
 
 
@@ -598,3 +622,86 @@ def test_drive_places_levels_inside_a_narrow_bracket():
 def test_drive_with_no_point_uses_the_guess():
     drive = adc.Drive()
     assert drive.current(0.040) == pytest.approx(0.040 / adc.CURRENT_GUESS)
+
+
+# ------------------------------------------------------------------------------
+# Latch readout
+# ------------------------------------------------------------------------------
+
+def latch_point(level, threshold, growth=1.0):
+    times = adc.latch_times()
+    trace = 0.7 * np.tanh(growth * np.exp((times - 40e-12) / 3e-12) * (level - threshold) / 0.7)
+    return (level, level > threshold, trace)
+
+
+@pytest.mark.parametrize("low, high", [(-0.004, 0.001), (-0.0005, 0.0052), (-0.002, 0.002)])
+def test_crossing_interpolates_two_readings_in_either_order(low, high):
+    first, second = latch_point(low, 0.0), latch_point(high, 0.0)
+    limit = adc.LATCH_LIMIT * 0.7
+    assert adc.crossing(first, second, limit) == pytest.approx(0.0, abs=20e-6)
+    assert adc.crossing(second, first, limit) == pytest.approx(0.0, abs=20e-6)
+
+
+def test_crossing_refuses_one_sided_or_saturated_pairs():
+    limit = adc.LATCH_LIMIT * 0.7
+    with pytest.raises(adc.BenchError, match="same way"):
+        adc.crossing(latch_point(0.001, 0.0), latch_point(0.002, 0.0), limit)
+    with pytest.raises(adc.BenchError, match="unsaturated"):
+        adc.crossing(latch_point(-0.2, 0.0, 1e4), latch_point(0.2, 0.0, 1e4), limit)
+
+
+def test_nearer_reading_at_a_shared_instant_and_by_saturation():
+    limit = adc.LATCH_LIMIT * 0.7
+    assert adc.nearer_reading(latch_point(0.003, 0.0)[2], latch_point(-0.001, 0.0)[2], limit) == 1
+    assert adc.nearer_reading(latch_point(0.001, 0.0)[2], latch_point(-0.001, 0.0)[2], limit) == 0
+    early = np.array([0.2, 0.3, 0.6, 0.7])
+    late = np.array([-0.05, -0.15, -0.4, -0.7])
+    assert adc.nearer_reading(early, late, 0.1) == 1
+    assert adc.nearer_reading(late, early, 0.1) == 0
+
+
+@pytest.mark.parametrize("threshold, guess", [(0.0123, 0.0), (-0.0071, 0.0), (0.0005, 0.0),
+                                              (0.080, 0.0)])
+def test_latch_search_straddles_and_interpolates(threshold, guess):
+    gain = adc.LatchGain(adc.LATCH_LIMIT * 0.7)
+    search = adc.LatchSearch(32, guess, "c", -0.25, 0.25, gain)
+    while not search.done():
+        level = search.level()
+        search.record(*latch_point(level, threshold))
+    assert search.value() == pytest.approx(threshold, abs=0.1e-3)
+    assert search.decisions <= 6
+
+
+def test_latch_search_fails_beyond_its_limits():
+    gain = adc.LatchGain(adc.LATCH_LIMIT * 0.7)
+    search = adc.LatchSearch(32, 0.0, "s1 c4", -0.02, 0.02, gain)
+    with pytest.raises(adc.BenchError, match="s1 c4.*bracket limit"):
+        while not search.done():
+            search.record(*latch_point(search.level(), 0.05))
+
+
+def run_latch(threshold, transfer=None):
+    rig = SyntheticRig(threshold)
+    transfer = adc.nominal_transfer() if transfer is None else transfer
+    units, info = adc.latch_seed(1, None, None, transfer, rig=rig)
+    return units, info["cycles"]
+
+
+def test_latch_seed_trims_to_the_nearer_code_and_finds_mission_thresholds():
+    threshold = linear(OFFSETS, cal_shift=0.002)
+    units, cycles = run_latch(threshold)
+    for unit in units:
+        s, k = unit.slice_index, unit.k
+        distances = {code: abs(threshold(s, k, code, True) - TAPS[k])
+                     for code in unit.trim.candidates() if code is not None}
+        assert distances[unit.code] == min(distances.values()), unit.label
+        assert unit.cal_threshold == pytest.approx(threshold(s, k, unit.code, True), abs=0.3e-3)
+        assert unit.threshold == pytest.approx(threshold(s, k, unit.code, False), abs=0.3e-3)
+    assert cycles <= 40
+
+
+def test_latch_seed_marks_a_comparator_out_of_range():
+    offsets = [row[:] for row in OFFSETS]
+    offsets[0][2] = -0.150
+    units, _ = run_latch(linear(offsets))
+    assert [unit.label for unit in units if unit.failed] == ["s0 c2"]

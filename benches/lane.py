@@ -22,9 +22,10 @@ from model.energy import energy_per_bit
 from model.eye import adc_eye_height
 from model import rtl_loop
 from model.link import Impairments, levels, long_run, phase_sweep
+from model.plant import ARRAYS, FORMAT as PLANT_FORMAT
 from model.prbs import prbs7
-from model.pulse import (TAIL_FLOOR, AffinePulses, Pulse, RecordTooShort, TailRefused, check_record,
-                         sample_voltages)
+from model.pulse import (NO_DELAY, TAIL_FLOOR, AffinePulses, Pulse, RecordTooShort, TailRefused,
+                         check_record, sample_voltages)
 
 ROOT     = spice.ROOT
 STANDIN  = ROOT / "benches" / "standin"
@@ -500,36 +501,57 @@ def clock_path(folder, standin):
     return adc_timing.clock_path_delay(folder, rounds=CLOCK_ROUNDS)
 
 
+def no_slice_delays(folder, standin, mismatch_seed):
+    """Both slices on the measured clock path, as in a lane without mismatch."""
+    return list(NO_DELAY)
+
+
+def checked_slice_delays(values):
+    """Decision instants of slice 0 and slice 1 against the lane's phase, s."""
+    values = [float(value) for value in values]
+    if len(values) != 2 or not all(np.isfinite(value) and abs(value) < UI for value in values):
+        raise BenchError(f"slice delays {values}: expected two values within one UI")
+    return values
+
+
 # ------------------------------------------------------------------------------
 # The plant and the logic's training
 # ------------------------------------------------------------------------------
 
-def cursor_arrays(pulse, phase):
-    cursors = pulse.cursors(phase)
-    return {name: cursors[name].tolist() for name in ("one", "zero", "one_slope", "zero_slope")}, \
-        cursors["index"].tolist()
+def cursor_arrays(pulse, phase, slice_delay):
+    """Each cursor array as one list that both slices share, or one list a slice."""
+    first, second = pulse.slice_cursors(phase, slice_delay)
+    if first is second:
+        return {name: first[name].tolist() for name in ARRAYS}, first["index"].tolist()
+    return {name: [first[name].tolist(), second[name].tolist()] for name in ARRAYS}, \
+        first["index"].tolist()
 
 
-def plant_dict(library, phase, impairments, offset_step, comparators, source):
-    """The lane as the logic sees it, in the plant format of the loop bench."""
-    base, index = cursor_arrays(library.base, phase)
-    per_pk, index_pk = cursor_arrays(library.per_pk, phase)
-    per_lf, index_lf = cursor_arrays(library.per_lf, phase)
+def plant_dict(library, phase, impairments, offset_step, comparators, source,
+               slice_delay=NO_DELAY):
+    """The lane as the logic sees it, in the plant format of the loop bench.
+
+    Slice s's cursors are sampled at phase + slice_delay[s].
+    """
+    base, index = cursor_arrays(library.base, phase, slice_delay)
+    per_pk, index_pk = cursor_arrays(library.per_pk, phase, slice_delay)
+    per_lf, index_lf = cursor_arrays(library.per_lf, phase, slice_delay)
     if not index == index_pk == index_lf:
         raise BenchError("pulse steps and base lie on different cursor spans")
     return {
-        "format":   "noachian-rx plant 1",
-        "source":   source,
-        "ui_s":     UI,
-        "phase_s":  float(phase),
-        "noise_v":  float(impairments.noise),
-        "jitter_s": float(impairments.jitter),
-        "cursors":  dict(pk_gain=library.codes[0], lf_gain=library.codes[1], index=index,
-                         per_pk_gain=per_pk, per_lf_gain=per_lf, **base),
-        "offset":   {"volts": float(library.base.offset), "offset_code": START["offset"],
-                     "lf_gain": library.codes[1], "per_offset_code": float(offset_step),
-                     "per_lf_gain": float(library.per_lf.offset)},
-        "comparators": comparators,
+        "format":        PLANT_FORMAT,
+        "source":        source,
+        "ui_s":          UI,
+        "phase_s":       float(phase),
+        "slice_delay_s": [float(value) for value in slice_delay],
+        "noise_v":       float(impairments.noise),
+        "jitter_s":      float(impairments.jitter),
+        "cursors":       dict(pk_gain=library.codes[0], lf_gain=library.codes[1], index=index,
+                              per_pk_gain=per_pk, per_lf_gain=per_lf, **base),
+        "offset":        {"volts": float(library.base.offset), "offset_code": START["offset"],
+                          "lf_gain": library.codes[1], "per_offset_code": float(offset_step),
+                          "per_lf_gain": float(library.per_lf.offset)},
+        "comparators":   comparators,
     }
 
 
@@ -580,7 +602,14 @@ def at_offset_code(pulse, code, offset_step):
 # Model stage
 # ------------------------------------------------------------------------------
 
-def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None, record_rule=True):
+def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None, record_rule=True,
+                slice_delays=no_slice_delays):
+    """The model's figures at the corner, and the state that the lane stage takes on.
+
+    slice_delays(folder, standin, mismatch_seed) returns the decision instants
+    of slice 0 and slice 1 against the lane's phase, in s. Every plant, eye,
+    budget and long run samples each slice at its own instant.
+    """
     corner = spice.current_corner()
     start = dict(START)
     pk_codes = dict(start, pk_gain=PK_ANCHOR)
@@ -596,6 +625,7 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None, reco
                              nodesets)
     offset_step = (offset_high - offset_low) / OFFSET_PROBE
     delay = clock_path(folder, standin)
+    slice_delay = checked_slice_delays(slice_delays(folder, standin, mismatch_seed))
     if mismatch_seed is None:
         comparators = shared_comparator(folder, static["common"], static["taps"], standin)
     elif standin:
@@ -634,7 +664,8 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None, reco
     passes = []
     interpolation_error = 0.0
     for seed in (SEED, SEED + 1):
-        plant = plant_dict(library, phase, impairments, offset_step, comparators, source)
+        plant = plant_dict(library, phase, impairments, offset_step, comparators, source,
+                           slice_delay)
         if plant_path and not passes:
             # kept even when the training below fails, for the logic bench
             save_plant(plant, plant_path, corner["name"])
@@ -653,7 +684,8 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None, reco
         impairments = Impairments(PAD_NOISE * noise[key], JITTER)
         pulse = at_offset_code(simulated[key], codes["offset"], offset_step)
         rows = trimmed_thresholds(plant, codes["trim"])
-        phases, eyes, margins, best, width = phase_sweep(pulse, rows, impairments, taps_of(codes))
+        phases, eyes, margins, best, width = phase_sweep(pulse, rows, impairments, taps_of(codes),
+                                                         slice_delay=slice_delay)
         passes.append({"codes": codes, "result": result, "plant": plant, "pulse": pulse,
                        "rows": rows, "impairments": impairments, "phase": float(phases[best]),
                        "eye": float(eyes[best]), "margin": float(margins[best]), "width": width})
@@ -661,9 +693,9 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None, reco
     chosen = max(passes, key=lambda entry: (entry["eye"], entry["margin"]))
     codes, pulse, rows = chosen["codes"], chosen["pulse"], chosen["rows"]
     phase, impairments = chosen["phase"], chosen["impairments"]
-    budget = levels(pulse, phase, rows, impairments, taps_of(codes), static["taps"])
+    budget = levels(pulse, phase, rows, impairments, taps_of(codes), static["taps"], slice_delay)
     record_only = levels(pulse.without_remainder(), phase, rows, impairments, taps_of(codes),
-                         static["taps"])
+                         static["taps"], slice_delay)
     full_sum = float(np.sum(pulse.cursors(phase)["one"] - pulse.cursors(phase)["zero"]))
 
     figures = {
@@ -672,6 +704,8 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None, reco
         "train_words":    max(entry["result"].train_words for entry in passes),
         "phase_ps":       phase * 1e12,
         "clock_path_ps":  delay * 1e12,
+        "slice_delay0_ps": slice_delay[0] * 1e12,
+        "slice_delay1_ps": slice_delay[1] * 1e12,
         "noise_gain":     impairments.noise / PAD_NOISE,
         "noise_mv":       impairments.noise * 1e3,
         "level_mv":       budget["level"] * 1e3,
@@ -708,14 +742,15 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None, reco
         figures[f"pass{index}_train_words"] = entry["result"].train_words
     if long:
         errors, compared = long_run(pulse, phase, rows, impairments, taps_of(codes),
-                                    LONG_BITS, SEED)
+                                    LONG_BITS, SEED, slice_delay)
         figures["long_errors"] = errors
         figures["long_bits"] = compared
     if plant_path:
         save_plant(chosen["plant"], plant_path, corner["name"])
     (folder / "training.json").write_text(json.dumps(
         {"corner": corner["name"], "codes": codes, "trace": chosen["result"].trace}))
-    state = {"codes": codes, "pulse": pulse, "phase": phase, "delay": delay, "rows": rows,
+    state = {"codes": codes, "pulse": pulse, "phase": phase, "delay": delay,
+             "slice_delay": slice_delay, "rows": rows,
              "adc_include": (None if mismatch_seed is None else
                              folder / "adc" / mismatch.INCLUDE_NAME.format(seed=mismatch_seed)),
              "cpu": spice.cpu_seconds()}
@@ -858,9 +893,12 @@ def lane_stage(folder, standin, state, setup):
                          "the lane than in the model's characterisation")
     bits = waves["bits"]
 
-    # retiming slack, from the first settled bit on
+    # retiming slack, from the first settled bit on, slice n % 2 deciding bit n
+    # at its own instant
     skip = CAPTURE_SKIP
-    decisions = TX_DELAY + state["phase"] + np.arange(len(bits)) * UI
+    sent = np.arange(len(bits))
+    decisions = (TX_DELAY + state["phase"] + sent * UI
+                 + np.asarray(state["slice_delay"])[sent % 2])
     timing = retiming.retiming(waves, decisions, state["rows"], setup, vdd, UI, first=skip)
     slack = timing.figures()
     if slack["retiming_slack_ps"] < 0:
@@ -885,14 +923,16 @@ def lane_stage(folder, standin, state, setup):
 
     # eye at the ADC input, transistors against the model on the same pattern
     pattern = np.arange(PREAMBLE, PREAMBLE + PERIOD)
-    decide = TX_DELAY + state["phase"] + pattern * UI
+    decide = decisions[pattern]
     lane_voltage = np.interp(decide, waves["time"], waves["adc"])
     lane_eye = adc_eye_height(lane_voltage, bits[pattern], bits[pattern - 1])
     # The transmitter holds the first bit's level from the operating point on,
-    # so the model sees that bit repeated before the run.
-    cursors = state["pulse"].cursors(state["phase"])
-    lead = int(cursors["index"][-1])
+    # so the model sees that bit repeated before the run. Bit n is sample
+    # n + lead of the history, so an odd lead swaps the slices' parity.
+    cursors = state["pulse"].slice_cursors(state["phase"], state["slice_delay"])
+    lead = int(cursors[0]["index"][-1])
     history = np.concatenate([np.full(lead, bits[0]), bits])
+    cursors = cursors if lead % 2 == 0 else cursors[::-1]
     samples_n, model_voltage, _ = sample_voltages(history, cursors, state["pulse"].offset)
     if pattern[0] + lead < samples_n[0] or pattern[-1] + lead > samples_n[-1]:
         raise BenchError("the lane's bits do not cover the model pulse")

@@ -123,12 +123,19 @@ def eye_at(plant, codes):
 def equalised_cursors(plant, codes):
     """Cursor 2 and the residual ISI (every cursor but 0 and 1) after the FFE, V.
 
-    A cursor's swing for symbols of +-1 is half of g[k] after the FFE.
+    A cursor's swing for symbols of +-1 is half of g[k] after the FFE. Cursor 2
+    is the mean of the two slices', which the lf_gain loop nulls over both
+    slices' samples, and the residual ISI is the larger of the two.
     """
-    cursors = plant.cursors(codes["pk_gain"], codes["lf_gain"])
-    index, _, equalised = ffe_cursors(cursors, (codes["ffe_pre"], codes["ffe_post"], 0))
-    rest = (index != 0) & (index != 1)
-    return float(equalised[index == 2][0] / 2), float(np.abs(equalised[rest]).sum() / 2)
+    pair = plant.cursors(codes["pk_gain"], codes["lf_gain"])
+    taps = (codes["ffe_pre"], codes["ffe_post"], 0)
+    cursor2, residual = [], []
+    for side, cursors in enumerate(pair):
+        index, _, equalised = ffe_cursors(cursors, taps, pair[1 - side])
+        rest = (index != 0) & (index != 1)
+        cursor2.append(float(equalised[index == 2][0] / 2))
+        residual.append(float(np.abs(equalised[rest]).sum() / 2))
+    return (cursor2[0] + cursor2[1]) / 2, max(residual)
 
 
 def plant_optimum(plant, pk_gain):

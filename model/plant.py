@@ -10,7 +10,7 @@ import numpy as np
 from model.dsp import COMPARATORS
 from model.prbs import prbs7, prbs31
 
-FORMAT      = "noachian-rx plant 1"
+FORMAT      = "noachian-rx plant 2"
 WORD        = 16
 SLICES      = 2
 TRIM_CODES  = 64
@@ -57,10 +57,32 @@ def array(table, key, where, length):
     values = table[key]
     if not isinstance(values, list) or len(values) != length:
         raise PlantError(f"{where}.{key}: expected {length} values")
-    result = np.array(values, dtype=float)
-    if not np.all(np.isfinite(result)):
+    try:
+        result = np.array(values, dtype=float)
+    except (TypeError, ValueError):
+        raise PlantError(f"{where}.{key}: not every value is a number") from None
+    if result.ndim != 1 or not np.all(np.isfinite(result)):
         raise PlantError(f"{where}.{key}: not every value is a number")
     return result
+
+
+def slice_rows(table, key, where, length, shared):
+    """Cursor array of each slice, 2 x length.
+
+    A plant gives one list that both slices share, or one for each slice. Only
+    a plant whose slices sample at the same instant (shared) may share one.
+    """
+    values = table[key]
+    if isinstance(values, list) and values and all(isinstance(row, list) for row in values):
+        rows = np.array([array({key: row}, key, where, length) for row in values])
+        if len(rows) != SLICES:
+            raise PlantError(f"{where}.{key}: expected {length} values or {SLICES} lists of "
+                             f"{length}")
+        return rows
+    if not shared:
+        raise PlantError(f"{where}.{key}: the slices sample at different instants, so each "
+                         f"needs its own list")
+    return np.tile(array(table, key, where, length), (SLICES, 1))
 
 
 def transfer_table(values):
@@ -102,8 +124,8 @@ class Plant:
     """Cursors, offset and comparators of one lane at one corner."""
 
     def __init__(self, table):
-        keys_of(table, ("format", "source", "ui_s", "phase_s", "noise_v", "jitter_s",
-                        "cursors", "offset", "comparators"), "plant")
+        keys_of(table, ("format", "source", "ui_s", "phase_s", "slice_delay_s", "noise_v",
+                        "jitter_s", "cursors", "offset", "comparators"), "plant")
         if table["format"] != FORMAT:
             raise PlantError(f"plant: format is {table['format']!r}, expected {FORMAT!r}")
         if not isinstance(table["source"], str):
@@ -115,6 +137,14 @@ class Plant:
         self.jitter = number(table, "jitter_s", "plant")
         if self.noise < 0 or self.jitter < 0:
             raise PlantError("plant: negative noise or jitter")
+        if self.ui <= 0:
+            raise PlantError("plant.ui_s: not above zero")
+
+        # slice s samples at phase_s + slice_delay_s[s]
+        self.slice_delay = array(table, "slice_delay_s", "plant", SLICES)
+        if np.any(np.abs(self.slice_delay) >= self.ui):
+            raise PlantError("plant.slice_delay_s: a delay of one UI or more")
+        shared = self.slice_delay[0] == self.slice_delay[1]
 
         # cursors
         cursors = table["cursors"]
@@ -132,11 +162,13 @@ class Plant:
         if self.index[0] < -LEAD or self.index[-1] > LEAD:
             raise PlantError(f"cursors.index: reaches beyond {LEAD} UI")
         length = len(self.index)
-        self.anchor = {name: array(cursors, name, "cursors", length) for name in ARRAYS}
+        self.anchor = {name: slice_rows(cursors, name, "cursors", length, shared)
+                       for name in ARRAYS}
         self.per_code = {}
         for axis in ("per_pk_gain", "per_lf_gain"):
             keys_of(cursors[axis], ARRAYS, f"cursors.{axis}")
-            self.per_code[axis] = {name: array(cursors[axis], name, f"cursors.{axis}", length)
+            self.per_code[axis] = {name: slice_rows(cursors[axis], name, f"cursors.{axis}",
+                                                    length, shared)
                                    for name in ARRAYS}
 
         # offset at the ADC input
@@ -165,16 +197,20 @@ class Plant:
     # --------------------------------------------------------------------------
 
     def cursors(self, pk_gain, lf_gain):
-        """Cursor arrays at (pk_gain, lf_gain), affine about the anchor codes."""
+        """Cursor arrays of slice 0 and slice 1 at (pk_gain, lf_gain).
+
+        Both are affine about the anchor codes. Slice s's cursors are sampled
+        at phase_s + slice_delay_s[s].
+        """
         check_code("pk_gain", pk_gain)
         check_code("lf_gain", lf_gain)
         pk_steps = pk_gain - self.pk_anchor
         lf_steps = lf_gain - self.lf_anchor
-        result = {"index": self.index}
-        for name in ARRAYS:
-            result[name] = (self.anchor[name] + pk_steps * self.per_code["per_pk_gain"][name]
-                            + lf_steps * self.per_code["per_lf_gain"][name])
-        return result
+        values = {name: (self.anchor[name] + pk_steps * self.per_code["per_pk_gain"][name]
+                         + lf_steps * self.per_code["per_lf_gain"][name])
+                  for name in ARRAYS}
+        return tuple(dict({"index": self.index}, **{name: values[name][side] for name in ARRAYS})
+                     for side in range(SLICES))
 
     def offset(self, offset_code, lf_gain):
         """Offset at the ADC input, V."""
@@ -200,18 +236,20 @@ class Plant:
     # --------------------------------------------------------------------------
 
     def to_dict(self):
-        per_axis = lambda axis: {name: self.per_code[axis][name].tolist() for name in ARRAYS}
+        per_axis = lambda axis: {name: self.rows_list(self.per_code[axis][name])
+                                 for name in ARRAYS}
         return {
-            "format":   FORMAT,
-            "source":   self.source,
-            "ui_s":     self.ui,
-            "phase_s":  self.phase,
-            "noise_v":  self.noise,
-            "jitter_s": self.jitter,
+            "format":        FORMAT,
+            "source":        self.source,
+            "ui_s":          self.ui,
+            "phase_s":       self.phase,
+            "slice_delay_s": self.slice_delay.tolist(),
+            "noise_v":       self.noise,
+            "jitter_s":      self.jitter,
             "cursors": dict(
                 {"pk_gain": self.pk_anchor, "lf_gain": self.lf_anchor,
                  "index": self.index.tolist()},
-                **{name: self.anchor[name].tolist() for name in ARRAYS},
+                **{name: self.rows_list(self.anchor[name]) for name in ARRAYS},
                 per_pk_gain=per_axis("per_pk_gain"), per_lf_gain=per_axis("per_lf_gain")),
             "offset": {"volts": self.offset_volts, "offset_code": self.offset_code,
                        "lf_gain": self.offset_lf_gain, "per_offset_code": self.per_offset_code,
@@ -220,6 +258,12 @@ class Plant:
                             "code": self.trim_code, "transfer": self.transfer_list(),
                             "mission_error": self.mission_error.tolist()},
         }
+
+    def rows_list(self, rows):
+        """One list when the slices sample together and agree, else one a slice."""
+        if self.slice_delay[0] == self.slice_delay[1] and np.all(rows[0] == rows[1]):
+            return rows[0].tolist()
+        return rows.tolist()
 
     def transfer_list(self):
         """One list of 64 when every comparator shares the transfer, else 14 of them."""
@@ -232,9 +276,9 @@ class Plant:
         table = self.to_dict()
         cursors = table["cursors"]
         for name in ARRAYS:
-            cursors[name] = [value * factor for value in cursors[name]]
+            cursors[name] = self.rows_list(self.anchor[name] * factor)
             for axis in ("per_pk_gain", "per_lf_gain"):
-                cursors[axis][name] = [value * factor for value in cursors[axis][name]]
+                cursors[axis][name] = self.rows_list(self.per_code[axis][name] * factor)
         table["source"] = source or f"{self.source}; cursors times {factor:g}"
         return Plant(table)
 
@@ -258,9 +302,10 @@ class PlantRun:
     """Thermometer words from the codes that the logic drives, word by word.
 
     Sample n of the run decides on bit LEAD + n of a PRBS31 or PRBS7 stream;
-    even samples go to slice 0 (ck0), odd ones to slice 1. The plant may be
-    swapped while running: the data and the noise go on. A jump skips bits of
-    the stream from the next word on, history included.
+    even samples go to slice 0 (ck0), odd ones to slice 1, each with its own
+    cursors and comparators. The plant may be swapped while running: the data
+    and the noise go on. A jump skips bits of the stream from the next word
+    on, history included.
     """
 
     def __init__(self, plant, seed, pattern="prbs31"):
@@ -316,18 +361,26 @@ class PlantRun:
         return np.tile(thresholds.reshape(SLICES, COMPARATORS), (WORD // SLICES, 1))
 
     def data(self, pk_gain, lf_gain, first):
-        """Sum over the cursors of the bits around samples first .. first + 15."""
+        """Sum over the cursors of the bits around samples first .. first + 15.
+
+        Even samples of the word take slice 0's cursors, odd ones slice 1's.
+        """
         def weights():
-            cursors = self.plant.cursors(pk_gain, lf_gain)
-            return (self.plant.index, cursors["one"] - cursors["zero"], cursors["zero"].sum(),
-                    cursors["one_slope"] - cursors["zero_slope"], cursors["zero_slope"].sum())
-        index, step, base, slope_step, slope_base = self.cached(("cursors", pk_gain, lf_gain),
-                                                                weights)
+            rows = [(cursors["one"] - cursors["zero"], cursors["zero"].sum(),
+                     cursors["one_slope"] - cursors["zero_slope"], cursors["zero_slope"].sum())
+                    for cursors in self.plant.cursors(pk_gain, lf_gain)]
+            shared = all(np.array_equal(even, odd) for even, odd in zip(*rows))
+            return rows[:1] if shared else rows
+        rows = self.cached(("cursors", pk_gain, lf_gain), weights)
+        index = self.plant.index
         first += self.skipped
         stop = LEAD + first + WORD - index[0]
         while stop > len(self.bits):
             self.bits = self.pattern(2 * len(self.bits))
         window = self.bits[LEAD + first - index[-1]:stop].astype(float)
-        signal = np.convolve(window, step, "valid")
-        slope = np.convolve(window, slope_step, "valid")
-        return signal + base, slope + slope_base
+        signal, slope = np.empty(WORD), np.empty(WORD)
+        for side, (step, base, slope_step, slope_base) in enumerate(rows):
+            signal[side::len(rows)] = (np.convolve(window, step, "valid") + base)[side::len(rows)]
+            slope[side::len(rows)] = (np.convolve(window, slope_step, "valid")
+                                      + slope_base)[side::len(rows)]
+        return signal, slope

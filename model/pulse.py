@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from model.plant import LEAD
+from model.plant import ARRAYS, LEAD, SLICES
 
 # Remainder past the record's end: the late tail's window, the largest rms
 # misfit against the window's rms, and the slowest decay that the window can
@@ -23,6 +23,9 @@ HORIZON     = LEAD
 # that fade over thousands of UI. Such a tail is continued from its level at
 # the record's end at the slowest decay the window resolves.
 TAIL_FLOOR  = 10e-6       # V
+
+# Slice 0 and slice 1 both at the lane's phase
+NO_DELAY    = (0.0, 0.0)  # s
 
 
 class RecordTooShort(ValueError):
@@ -116,14 +119,49 @@ class Pulse:
             cursors[name] = np.concatenate([cursors[name], values])
         return cursors
 
+    def slice_cursors(self, phase, slice_delay=NO_DELAY):
+        """Cursors of slice 0 at phase + slice_delay[0] and slice 1 at phase + slice_delay[1].
+
+        Both lie on one index. Slices that sample together share one set.
+        """
+        first, second = (float(delay) for delay in slice_delay)
+        if first == second:
+            cursors = self.cursors(phase + first)
+            return cursors, cursors
+        return aligned(self.cursors(phase + first), self.cursors(phase + second))
+
+
+def aligned(first, second):
+    """Two cursor sets on the index that spans both, zero where a set has no cursor."""
+    if np.array_equal(first["index"], second["index"]):
+        return first, second
+    index = np.arange(min(first["index"][0], second["index"][0]),
+                      max(first["index"][-1], second["index"][-1]) + 1)
+    result = []
+    for cursors in (first, second):
+        start = int(cursors["index"][0] - index[0])
+        widened = {"index": index}
+        for name in ARRAYS:
+            widened[name] = np.zeros(index.size)
+            widened[name][start:start + cursors[name].size] = cursors[name]
+        result.append(widened)
+    return tuple(result)
+
 
 def sample_voltages(bits, cursors, offset):
     """v[n] = offset + sum over k of (b[n-k] ? one[k] : zero[k]), and its slope.
 
-    Returns (n, v, slope) for every n whose cursors all fall inside bits.
+    cursors is one set for every sample, or one set a slice (slice 0, slice 1),
+    slice 0 forming the even samples n and slice 1 the odd ones. Returns
+    (n, v, slope) for every n whose cursors all fall inside bits.
     """
     bits = np.asarray(bits, dtype=float)
-    index = cursors["index"]
+    if isinstance(cursors, dict):
+        cursors = (cursors, cursors)
+    if len(cursors) != SLICES:
+        raise ValueError(f"expected one cursor set or {SLICES}, got {len(cursors)}")
+    even, odd = aligned(*cursors)
+    index = even["index"]
     first, last = index[0], index[-1]
     samples = np.arange(last, len(bits) + first)
     if samples.size == 0:
@@ -134,8 +172,12 @@ def sample_voltages(bits, cursors, offset):
         full = np.convolve(bits, one - zero)
         return full[samples - first] + zero.sum()
 
-    voltage = offset + superpose(cursors["one"], cursors["zero"])
-    slope = superpose(cursors["one_slope"], cursors["zero_slope"])
+    voltage = offset + superpose(even["one"], even["zero"])
+    slope = superpose(even["one_slope"], even["zero_slope"])
+    if odd is not even:
+        own = samples % 2 == 1
+        voltage[own] = (offset + superpose(odd["one"], odd["zero"]))[own]
+        slope[own] = superpose(odd["one_slope"], odd["zero_slope"])[own]
     return samples, voltage, slope
 
 

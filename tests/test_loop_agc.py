@@ -62,7 +62,7 @@ def simulator():
 @pytest.mark.parametrize("pk_gain, lf_gain", [(2, 7), (3, 9), (3, 6), (0, 12)])
 def test_plant_outer_level(pk_gain, lf_gain):
     lane = Plant(plant())
-    cursors = lane.cursors(pk_gain, lf_gain)
+    cursors, _ = lane.cursors(pk_gain, lf_gain)
     swing = cursors["one"] - cursors["zero"]
     index = list(lane.index)
     outer = (swing[index.index(0)] - swing[index.index(1)]) / 2
@@ -73,8 +73,8 @@ def test_plant_outer_level(pk_gain, lf_gain):
 def test_plant_cursor2_crosses_zero_at_the_null(pk_gain):
     lane = Plant(plant())
     index = list(lane.index)
-    cursor2 = lambda lf_gain: (lane.cursors(pk_gain, lf_gain)["one"]
-                               - lane.cursors(pk_gain, lf_gain)["zero"])[index.index(2)]
+    cursor2 = lambda lf_gain: (lane.cursors(pk_gain, lf_gain)[0]["one"]
+                               - lane.cursors(pk_gain, lf_gain)[0]["zero"])[index.index(2)]
     assert cursor2(null_of(pk_gain)) == pytest.approx(0.0, abs=1e-12)
     assert cursor2(null_of(pk_gain) - 1) == pytest.approx(CURSOR2)
     assert cursor2(null_of(pk_gain) + 2) == pytest.approx(-2 * CURSOR2)

@@ -74,6 +74,16 @@ def test_register_left_unread_fails():
         rtl_loop.result_of(raw)
 
 
+def test_job_carries_each_slices_delay_and_cursors():
+    from tests.test_plant import skewed
+    plant = Plant(skewed())
+    for given in (plant, skewed()):
+        written = json.loads(json.dumps(rtl_loop.plant_table(given)))
+        assert written["slice_delay_s"] == [0.0, 2e-12]
+        assert written["cursors"]["one"] == [[0.05, -0.05], [0.07, -0.05]]
+        assert Plant(written).to_dict() == plant.to_dict()
+
+
 def test_missing_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(rtl_loop, "SIMULATOR", tmp_path / "absent")
     with pytest.raises(rtl_loop.LoopError, match="not built"):

@@ -35,7 +35,7 @@ def synthetic_plant(source, level=0.092, level_per_pk=0.010, null=9.0, cursor2_p
     flat = [0.0] * index.size
     return {
         "format": FORMAT, "source": source, "ui_s": 125e-12, "phase_s": 1.8e-9,
-        "noise_v": noise, "jitter_s": jitter,
+        "slice_delay_s": [0.0, 0.0], "noise_v": noise, "jitter_s": jitter,
         "cursors": dict(
             {"pk_gain": 2, "lf_gain": 8, "index": index.tolist()}, **half(anchor),
             one_slope=list(slope / 2), zero_slope=list(-slope / 2),
@@ -59,7 +59,7 @@ def clean(**changes):
 
 def test_synthetic_cursor2_crosses_zero_at_its_null():
     plant = Plant(clean(cursor2_per_lf=0.003, null=9))
-    pulse = lambda lf: plant.cursors(2, lf)["one"] - plant.cursors(2, lf)["zero"]
+    pulse = lambda lf: plant.cursors(2, lf)[0]["one"] - plant.cursors(2, lf)[0]["zero"]
     index = list(plant.index)
     assert pulse(9)[index.index(2)] == pytest.approx(0.0)
     assert pulse(7)[index.index(2)] == pytest.approx(0.006)
@@ -69,7 +69,7 @@ def test_synthetic_cursor2_crosses_zero_at_its_null():
 def test_synthetic_level_follows_pk_gain():
     plant = Plant(clean(level=0.092, level_per_pk=0.010))
     for pk_gain, level in ((0, 0.092), (3, 0.122)):
-        cursors = plant.cursors(pk_gain, 9)
+        cursors, _ = plant.cursors(pk_gain, 9)
         index = list(plant.index)
         assert cursors["one"][index.index(0)] - cursors["zero"][index.index(0)] == pytest.approx(level)
         assert cursors["one"][index.index(1)] - cursors["zero"][index.index(1)] == pytest.approx(-level)
@@ -117,6 +117,57 @@ def test_each_slice_counts_in_the_eye(comparator):
 
 def test_eye_falls_with_a_missing_dfe_tap():
     assert eye_at(Plant(clean()), dict(CODES, dfe_tap=0)) <= 0
+
+
+# ------------------------------------------------------------------------------
+# Each slice at its own instant
+# ------------------------------------------------------------------------------
+
+def skewed(level=0.110, cursor2=0.004):
+    """The clean dicode at h0 = 100 mV, slice 1 sampling 2 ps late at h0 = level.
+
+    Slice 1's cursor 2 is cursor2 at every code, slice 0's is zero at lf_gain 9.
+    """
+    table = clean(level=0.100)
+    table["slice_delay_s"] = [0.0, 2e-12]
+    cursors = table["cursors"]
+    for place in (cursors, cursors["per_pk_gain"], cursors["per_lf_gain"]):
+        for name in ("one", "zero", "one_slope", "zero_slope"):
+            place[name] = [list(place[name]), list(place[name])]
+    index = cursors["index"]
+    for name, sign in (("one", 1), ("zero", -1)):
+        cursors[name][1][index.index(0)] = sign * level / 2
+        cursors[name][1][index.index(2)] += sign * cursor2 / 2
+    return table
+
+
+def test_equalised_cursors_of_two_slices():
+    # Each slice's FFE takes its neighbours from the other slice:
+    # slice 0 g[-1] = -2 x 110 / 16, g[2] = 3 x -100 / 16, g[3] = 3 x 4 / 16 mV
+    # slice 1 g[-1] = -2 x 100 / 16, g[2] = 4 + 3 x -100 / 16, g[3] = 0 mV
+    plant = Plant(skewed())
+    cursor2, residual = equalised_cursors(plant, dict(CODES, ffe_pre=-2, ffe_post=3))
+    assert cursor2 == pytest.approx((-0.01875 - 0.01475) / 2 / 2, abs=1e-12)
+    assert residual == pytest.approx((0.01375 + 0.01875 + 0.00075) / 2, abs=1e-12)
+
+
+def test_eye_takes_slice_1_from_its_own_cursors():
+    assert eye_at(Plant(skewed(level=0.100, cursor2=0.0)), CODES) == pytest.approx(2.0)
+    assert eye_at(Plant(skewed(level=0.040, cursor2=0.0)), CODES) < 1.5
+
+
+def test_zero_slice_delays_leave_the_logic_figures_as_before():
+    # float.hex values from the logic bench's figures before slices carried
+    # their own delays, on the tt case then stored as format 1
+    from benches.logic import plant_optimum
+    from pathlib import Path
+    plant = Plant.load(Path(__file__).parent / "cases" / "logic" / "tt.json")
+    codes = dict(CODES, pk_gain=3, lf_gain=8, ffe_pre=-3, ffe_post=2)
+    assert float(eye_at(plant, codes)).hex() == "0x1.5000000000000p+0"
+    assert [value.hex() for value in equalised_cursors(plant, codes)] == [
+        "-0x1.0f089537c75acp-7", "0x1.9ddd758065a6dp-6"]
+    assert [float(value).hex() for value in plant_optimum(plant, 3)] == [
+        "0x1.f08ffc8b32164p+2", "0x1.59a9ce3b8ee01p-8"]
 
 
 # ------------------------------------------------------------------------------

@@ -42,6 +42,45 @@ def test_training_finds_the_null(tmp_path, start):
 
 
 # ------------------------------------------------------------------------------
+# Slices at their own instants
+# ------------------------------------------------------------------------------
+
+SKEW_CURSOR2 = 0.018              # V, slice 1's cursor 2 above slice 0's at every code
+
+
+def skewed_plant():
+    """The first-order lane with slice 1 sampling 3 ps late, its cursor 2 higher.
+
+    The lf_gain loop nulls the two slices' mean cursor 2, which crosses zero at
+    NULL + SKEW_CURSOR2 / 2 / 0.003 = 12.
+    """
+    table = plant()
+    table["slice_delay_s"] = [0.0, 3e-12]
+    cursors = table["cursors"]
+    for place in (cursors, cursors["per_pk_gain"], cursors["per_lf_gain"]):
+        for name in ("one", "zero", "one_slope", "zero_slope"):
+            place[name] = [list(place[name]), list(place[name])]
+    index = cursors["index"]
+    for name, sign in (("one", 1), ("zero", -1)):
+        cursors[name][1][index.index(2)] += sign * SKEW_CURSOR2 / 2
+    return table
+
+
+@pytest.mark.parametrize("start", [0, 15])
+def test_training_nulls_the_mean_cursor2_of_both_slices(tmp_path, start):
+    from benches.logic import eye_at, plant_optimum
+    from model.plant import Plant
+    lane = Plant(skewed_plant())
+    result = rtl_loop.train(lane, tmp_path, seed=1, lf_start=start)
+    null, _ = plant_optimum(lane, result.codes["pk_gain"])
+    assert null == pytest.approx(12.0)
+    assert result.status["state"] == "run"
+    assert abs(result.codes["lf_gain"] - null) <= 1
+    assert eye_at(lane, result.codes) >= 1.5
+    assert result.run_errors == 0 and result.run_bits > 0
+
+
+# ------------------------------------------------------------------------------
 # Model tap near a comparator
 # ------------------------------------------------------------------------------
 

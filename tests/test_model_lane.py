@@ -255,3 +255,61 @@ def test_a_fall_pulse_runs_its_lobe_alone_and_ends_as_the_negative_rise(tmp_path
     assert rise_term.tau == pytest.approx(10e-9, rel=1e-3)
     assert rise_term.rise == pytest.approx(2.0 * np.exp(-pulse.time[-1] / 10e-9), rel=1e-3)
     assert fall_term.fall == pytest.approx(-rise_term.rise, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Each slice's own instant in the plant
+# ------------------------------------------------------------------------------
+
+def skewed_library():
+    """Affine pulses at codes (0, 8) whose cursors all change with the instant."""
+    from model.pulse import AffinePulses, Pulse
+    time = np.arange(0, 3e-9, 1e-12)
+    shape = lambda centre, width: np.clip(1 - np.abs(time - centre) / width, 0, None)
+    rise = 0.12 * shape(1e-9, 1.5 * lane.UI) - 0.05 * shape(1.14e-9, 2 * lane.UI)
+    pulse = lambda scale: Pulse(time, scale * rise, -0.8 * scale * rise, 0.003, lane.UI)
+    return AffinePulses(pulse(1.0), (0, 8), pulse(0.05), pulse(-0.02))
+
+
+def skewed_plant(slice_delay):
+    from model.link import Impairments
+    from model.plant import Plant
+    from tests.test_plant import table
+    return Plant(lane.plant_dict(skewed_library(), 1e-9, Impairments(0.0, 0.0), 0.004,
+                                 table()["comparators"], "test: skewed slices", slice_delay))
+
+
+@pytest.mark.parametrize("skew", [6e-12, -25e-12])
+def test_plant_skewed_on_slice_1_samples_the_odd_samples_at_phase_plus_skew(skew):
+    from model.plant import PlantRun
+    runs = [PlantRun(skewed_plant(delay), seed=1)
+            for delay in ((0.0, skew), (0.0, 0.0), (skew, skew))]
+    for first in range(0, 160, 16):
+        (signal, slope), at_phase, at_skew = (run.data(3, 5, first) for run in runs)
+        assert signal[0::2] == pytest.approx(at_phase[0][0::2], abs=1e-12)
+        assert signal[1::2] == pytest.approx(at_skew[0][1::2], abs=1e-12)
+        assert slope[1::2] == pytest.approx(at_skew[1][1::2], rel=1e-9, abs=1e-3)
+        assert not np.allclose(signal[1::2], at_phase[0][1::2], atol=1e-6)
+
+
+def test_plant_writes_each_slices_cursors_and_delay():
+    library = skewed_library()
+    plant = skewed_plant((0.0, 6e-12))
+    assert plant.slice_delay.tolist() == [0.0, 6e-12]
+    assert plant.to_dict()["format"] == "noachian-rx plant 2"
+    early, late = plant.cursors(0, 8)
+    assert np.array_equal(early["one"], library.base.cursors(1e-9)["one"])
+    assert np.array_equal(late["zero"], library.base.cursors(1e-9 + 6e-12)["zero"])
+    shared = skewed_plant((0.0, 0.0)).to_dict()
+    assert shared["slice_delay_s"] == [0.0, 0.0]
+    assert np.ndim(shared["cursors"]["one"]) == 1
+
+
+@pytest.mark.parametrize("values", [[0.0], [0.0, 0.0, 0.0], [0.0, lane.UI], [float("inf"), 0.0]])
+def test_slice_delays_outside_one_ui_stop_the_bench(values):
+    with pytest.raises(lane.BenchError, match="slice delays"):
+        lane.checked_slice_delays(values)
+
+
+def test_slice_delays_default_to_zero():
+    assert lane.checked_slice_delays(lane.no_slice_delays(None, None, 1)) == [0.0, 0.0]

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from model.link import (Impairments, NOMINAL_THRESHOLDS, equalised_cursors, levels, long_run,
-                        per_sample, phase_sweep)
+from model.link import (Impairments, NOMINAL_THRESHOLDS, equalised_cursors, eye_at, levels,
+                        long_run, per_sample, phase_sweep)
 from model.pulse import Pulse
 
 UI      = 125e-12
@@ -166,3 +166,93 @@ def test_long_run_reads_each_slice_with_its_own_thresholds():
     bad = long_run(pulse, phase, rows, IMPAIRMENTS, (0, 0, -48), 20000, 1)
     assert good[0] == 0
     assert bad[0] > 100
+
+
+# ------------------------------------------------------------------------------
+# Each slice at its own instant
+# ------------------------------------------------------------------------------
+
+SKEW_ROWS = np.vstack([NOMINAL_THRESHOLDS, NOMINAL_THRESHOLDS + 0.004])
+SKEW_TAPS = (-1, 2, -48)
+
+
+def test_zero_slice_delays_leave_every_figure_as_before():
+    # Digests and float.hex values from the model before slices carried their
+    # own delays, on the synthetic dicode at its best lf_gain
+    from hashlib import sha256
+    pulse = synthetic(BEST_LF)
+    impairments = Impairments(3e-3, 3e-12)
+    phases, eyes, margins, best, width = phase_sweep(pulse, SKEW_ROWS, impairments, SKEW_TAPS,
+                                                     slice_delay=(0.0, 0.0))
+    digest = sha256(b"".join(np.ascontiguousarray(values, dtype=float).tobytes()
+                             for values in (phases, eyes, margins))).hexdigest()[:16]
+    assert (digest, best, float(width).hex()) == ("4e5701ff776331ec", 50, "0x1.8bd2fdda89100p-36")
+    phase = float(phases[best])
+    budget = levels(pulse, phase, SKEW_ROWS, impairments, SKEW_TAPS, slice_delay=(0.0, 0.0))
+    assert {name: float(value).hex() for name, value in budget.items()} == {
+        "level":     "0x1.de6aeb2c38104p-4",
+        "isi":       "0x1.642caced70133p-7",
+        "slow_tail": "0x0.0p+0",
+        "sigma":     "0x1.898a57c8c2875p-9",
+        "cursor2":   "-0x1.d874de45ac84cp-7",
+        "tail":      "0x1.26d2634bc74c7p-5"}
+    assert long_run(pulse, phase + 25e-12, SKEW_ROWS, impairments, SKEW_TAPS, 20000, 1,
+                    (0.0, 0.0)) == (671, 20062)
+
+
+def test_one_skew_on_both_slices_is_a_move_of_the_phase():
+    pulse = synthetic(BEST_LF)
+    phase = pulse.main_cursor_time()
+    skew = 12e-12
+    assert eye_at(pulse, phase, SKEW_ROWS, IMPAIRMENTS, SKEW_TAPS, slice_delay=(skew, skew)) \
+        == eye_at(pulse, phase + skew, SKEW_ROWS, IMPAIRMENTS, SKEW_TAPS)
+    assert long_run(pulse, phase, SKEW_ROWS, IMPAIRMENTS, SKEW_TAPS, 5000, 2, (skew, skew)) \
+        == long_run(pulse, phase + skew, SKEW_ROWS, IMPAIRMENTS, SKEW_TAPS, 5000, 2)
+
+
+def test_ffe_takes_its_neighbours_from_the_other_slice():
+    pulse = synthetic(BEST_LF)
+    phase = pulse.main_cursor_time()
+    own, other = pulse.slice_cursors(phase, (0.0, 20e-12))
+    index, swing, equalised = equalised_cursors(own, (-3, 5, 0), other)
+    neighbour = other["one"] - other["zero"]
+    padded = np.concatenate([[0.0], neighbour, [0.0]])
+    assert equalised == pytest.approx(swing + (-3 * padded[2:] + 5 * padded[:-2]) / 16, abs=1e-15)
+    assert not np.allclose(equalised, equalised_cursors(own, (-3, 5, 0))[2], atol=1e-6)
+    with pytest.raises(ValueError):
+        equalised_cursors(own, (-3, 5, 0), dict(other, index=other["index"] + 1))
+
+
+def test_levels_report_the_worse_slice():
+    # Without FFE taps each slice's figures are those of its own instant alone
+    pulse = synthetic(BEST_LF)
+    phase = pulse.main_cursor_time()
+    skew = 30e-12
+    quiet = Impairments(1e-4, 0.0)
+    early = levels(pulse, phase, SKEW_ROWS, quiet)
+    late = levels(pulse, phase + skew, SKEW_ROWS, quiet)
+    both = levels(pulse, phase, SKEW_ROWS, quiet, slice_delay=(0.0, skew))
+    assert late["level"] < early["level"] and late["isi"] > early["isi"]
+    assert both["level"] == min(early["level"], late["level"])
+    assert both["isi"] == max(early["isi"], late["isi"])
+    assert abs(both["cursor2"]) == max(abs(early["cursor2"]), abs(late["cursor2"]))
+    assert both["tail"] == pytest.approx(7.034 * both["sigma"] + both["isi"] + 0.004, abs=1e-6)
+
+
+def test_long_run_counts_errors_of_a_slice_sampling_late():
+    pulse = synthetic(BEST_LF)
+    phase = pulse.main_cursor_time()
+    good = long_run(pulse, phase, SKEW_ROWS, IMPAIRMENTS, (0, 0, -48), 20000, 1)
+    late = long_run(pulse, phase, SKEW_ROWS, IMPAIRMENTS, (0, 0, -48), 20000, 1, (0.0, 0.4 * UI))
+    early = long_run(pulse, phase, SKEW_ROWS, IMPAIRMENTS, (0, 0, -48), 20000, 1, (0.4 * UI, 0.0))
+    assert good[0] == 0
+    assert late[0] > 100 and early[0] > 100
+
+
+def test_phase_sweep_narrows_with_a_skew_between_the_slices():
+    pulse = synthetic(BEST_LF)
+    _, _, _, _, aligned_width = phase_sweep(pulse, NOMINAL_THRESHOLDS, IMPAIRMENTS, (0, 0, -48),
+                                            step=5e-12)
+    _, _, _, _, skewed_width = phase_sweep(pulse, NOMINAL_THRESHOLDS, IMPAIRMENTS, (0, 0, -48),
+                                           step=5e-12, slice_delay=(0.0, 10e-12))
+    assert skewed_width == pytest.approx(aligned_width - 10e-12, abs=5e-12)

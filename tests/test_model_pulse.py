@@ -59,6 +59,67 @@ def test_mismatched_arrays_fail():
 
 
 # ------------------------------------------------------------------------------
+# Each slice at its own instant
+# ------------------------------------------------------------------------------
+
+def skewed_pulse():
+    """An asymmetric pulse whose cursors all change with the sampling instant."""
+    time = np.arange(0, 2e-9, 1e-12)
+    rise = (0.12 * triangle(time, 500e-12, 1.5 * UI) - 0.05 * triangle(time, 640e-12, 2 * UI)
+            + 0.01 * triangle(time, 900e-12, 3 * UI))
+    return Pulse(time, rise, -0.8 * rise, 0.003, UI)
+
+
+BITS = np.random.default_rng(4).integers(0, 2, 400)
+
+
+@pytest.mark.parametrize("skew", [7e-12, -10e-12, 40e-12])
+def test_skew_on_slice_1_samples_the_odd_samples_at_phase_plus_skew(skew):
+    # -10 ps moves slice 1's first cursor from -4 to -3, so the two sets widen to one index
+    pulse = skewed_pulse()
+    samples, voltage, slope = sample_voltages(BITS, pulse.slice_cursors(500e-12, (0.0, skew)),
+                                              pulse.offset)
+    for side, phase in ((0, 500e-12), (1, 500e-12 + skew)):
+        alone_n, alone, alone_slope = sample_voltages(BITS, pulse.cursors(phase), pulse.offset)
+        own = samples % 2 == side
+        at = np.searchsorted(alone_n, samples[own])
+        assert np.array_equal(alone_n[at], samples[own])
+        assert voltage[own] == pytest.approx(alone[at], abs=1e-12)
+        assert slope[own] == pytest.approx(alone_slope[at], rel=1e-9, abs=1e-3)
+
+
+def test_skew_on_both_slices_is_a_move_of_the_phase():
+    pulse = skewed_pulse()
+    both = sample_voltages(BITS, pulse.slice_cursors(500e-12, (9e-12, 9e-12)), pulse.offset)
+    moved = sample_voltages(BITS, pulse.cursors(500e-12 + 9e-12), pulse.offset)
+    for got, expected in zip(both, moved):
+        assert np.array_equal(got, expected)
+
+
+def test_slices_widen_to_one_index_with_zeros():
+    pulse = skewed_pulse()
+    early, late = pulse.slice_cursors(500e-12, (0.0, -10e-12))
+    assert early["index"][0] == -4 and np.array_equal(early["index"], late["index"])
+    assert late["one"][0] == 0.0 and late["zero_slope"][0] == 0.0
+    alone = pulse.cursors(500e-12 + -10e-12)
+    assert alone["index"][0] == -3
+    assert np.array_equal(late["one"][1:1 + alone["one"].size], alone["one"])
+
+
+def test_zero_skew_gives_one_shared_set():
+    pulse = skewed_pulse()
+    first, second = pulse.slice_cursors(500e-12)
+    assert first is second
+    assert all(np.array_equal(first[name], pulse.cursors(500e-12)[name]) for name in first)
+
+
+def test_three_cursor_sets_fail():
+    cursors = skewed_pulse().cursors(500e-12)
+    with pytest.raises(ValueError):
+        sample_voltages(BITS, (cursors, cursors, cursors), 0.0)
+
+
+# ------------------------------------------------------------------------------
 # Record length
 # ------------------------------------------------------------------------------
 

@@ -8,7 +8,7 @@ import json
 import numpy as np
 import pytest
 
-from model.plant import LEAD, Plant, PlantError, PlantRun
+from model.plant import FORMAT, LEAD, Plant, PlantError, PlantRun
 
 NOMINAL = [(k - 3) * 0.040 for k in range(7)]
 MIDDLE  = [32] * 14
@@ -17,12 +17,13 @@ MIDDLE  = [32] * 14
 def table(**changes):
     """A clean dicode plant: v = offset + 0.1 (s[n] - s[n-1]) / 2 at the anchor codes."""
     plant = {
-        "format":   "noachian-rx plant 1",
-        "source":   "test: clean dicode",
-        "ui_s":     125e-12,
-        "phase_s":  1.795e-9,
-        "noise_v":  0.0,
-        "jitter_s": 0.0,
+        "format":        FORMAT,
+        "source":        "test: clean dicode",
+        "ui_s":          125e-12,
+        "phase_s":       1.795e-9,
+        "slice_delay_s": [0.0, 0.0],
+        "noise_v":       0.0,
+        "jitter_s":      0.0,
         "cursors": {
             "pk_gain": 2, "lf_gain": 8, "index": [0, 1],
             "one": [0.05, -0.05], "zero": [-0.05, 0.05],
@@ -61,12 +62,16 @@ def thermometer(voltage, thresholds):
 
 def test_cursors_above_and_below_the_anchor():
     plant = Plant(table())
-    above = plant.cursors(pk_gain=4, lf_gain=5)
-    assert above["one"] == pytest.approx([0.05 + 2 * 0.01 - 3 * 0.0005, -0.05 + 2 * 0.002 + 3 * 0.003])
-    assert above["zero"] == pytest.approx([-0.05 - 2 * 0.01 + 3 * 0.0007, 0.05 - 2 * 0.002 - 3 * 0.004])
-    below = plant.cursors(pk_gain=0, lf_gain=11)
-    assert below["one"] == pytest.approx([0.05 - 2 * 0.01 + 3 * 0.0005, -0.05 - 2 * 0.002 - 3 * 0.003])
-    assert below["zero"] == pytest.approx([-0.05 + 2 * 0.01 - 3 * 0.0007, 0.05 + 2 * 0.002 + 3 * 0.004])
+    for above in plant.cursors(pk_gain=4, lf_gain=5):
+        assert above["one"] == pytest.approx([0.05 + 2 * 0.01 - 3 * 0.0005,
+                                              -0.05 + 2 * 0.002 + 3 * 0.003])
+        assert above["zero"] == pytest.approx([-0.05 - 2 * 0.01 + 3 * 0.0007,
+                                               0.05 - 2 * 0.002 - 3 * 0.004])
+    for below in plant.cursors(pk_gain=0, lf_gain=11):
+        assert below["one"] == pytest.approx([0.05 - 2 * 0.01 + 3 * 0.0005,
+                                              -0.05 - 2 * 0.002 - 3 * 0.003])
+        assert below["zero"] == pytest.approx([-0.05 + 2 * 0.01 - 3 * 0.0007,
+                                               0.05 + 2 * 0.002 + 3 * 0.004])
 
 
 def test_offset_follows_both_codes():
@@ -192,12 +197,12 @@ def test_wrong_array_length_fails():
 
 def test_wrong_format_line_fails():
     with pytest.raises(PlantError, match="format"):
-        Plant(table(format="noachian-rx plant 2"))
+        Plant(table(format="noachian-rx plant 1"))
 
 
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "plant.json"
-    path.write_text('{"format": "noachian-rx plant 1", ')
+    path.write_text('{"format": "noachian-rx plant 2", ')
     with pytest.raises(PlantError):
         Plant.load(path)
     broken = copy.deepcopy(table())
@@ -289,6 +294,105 @@ def test_stored_logic_plants_still_load():
 
 
 # ------------------------------------------------------------------------------
+# Each slice's own sampling instant
+# ------------------------------------------------------------------------------
+
+def skewed(delay=2e-12, main=0.07):
+    """The clean dicode with slice 1 sampling delay late, its main swing 2 main."""
+    plant = table(slice_delay_s=[0.0, delay])
+    cursors = plant["cursors"]
+    for place in (cursors, cursors["per_pk_gain"], cursors["per_lf_gain"]):
+        for name in ("one", "zero", "one_slope", "zero_slope"):
+            place[name] = [list(place[name]), list(place[name])]
+    cursors["one"][1] = [main, -0.05]
+    cursors["zero"][1] = [-main, 0.05]
+    return plant
+
+
+def test_each_slice_samples_with_its_own_cursors():
+    run = PlantRun(Plant(skewed(main=0.07)), seed=1)
+    signal = np.concatenate([run.data(2, 8, 16 * word)[0] for word in range(16)])
+    bits = run.bits[LEAD - 1:LEAD + 256].astype(float)
+    now, before = bits[1:], bits[:-1]
+    main = np.where(np.arange(256) % 2 == 0, 0.05, 0.07)
+    assert np.allclose(signal, main * (2 * now - 1) - 0.05 * (2 * before - 1), atol=1e-12)
+
+
+def test_each_slice_decides_with_its_own_cursors():
+    # a 1 after a 0 reaches 105 mV in slice 0 and 75 mV in slice 1, whose main
+    # swing is 2 x 0.02 V, under comparator 5's 80 mV
+    run = PlantRun(Plant(skewed(main=0.02)), seed=1)
+    words = np.concatenate([run.word(2, 8, 32, MIDDLE) for _ in range(16)])
+    bits = run.bits[LEAD - 1:LEAD + 256].astype(int)
+    rising = (bits[1:] == 1) & (bits[:-1] == 0)
+    odd = np.arange(256) % 2 == 1
+    assert words[rising & ~odd, 5].all()
+    assert not words[rising & odd, 5].any() and words[rising & odd, 4].all()
+
+
+def test_skewed_plant_round_trips_with_a_list_for_each_slice(tmp_path):
+    plant = Plant(skewed())
+    path = tmp_path / "plant.json"
+    plant.save(path)
+    written = json.loads(path.read_text())
+    assert written["slice_delay_s"] == [0.0, 2e-12]
+    assert written["cursors"]["one"] == [[0.05, -0.05], [0.07, -0.05]]
+    assert written["cursors"]["per_pk_gain"]["one"] == [[0.01, 0.002], [0.01, 0.002]]
+    assert Plant.load(path).to_dict() == plant.to_dict()
+
+
+def test_slices_sampling_together_share_one_list():
+    plant = table(slice_delay_s=[1e-12, 1e-12])
+    plant["cursors"]["one"] = [[0.05, -0.05], [0.05, -0.05]]
+    written = Plant(plant).to_dict()
+    assert written["cursors"]["one"] == [0.05, -0.05]
+    assert written["slice_delay_s"] == [1e-12, 1e-12]
+
+
+def test_skewed_slices_sharing_one_list_fail():
+    with pytest.raises(PlantError, match="own list"):
+        Plant(table(slice_delay_s=[0.0, 2e-12]))
+    broken = skewed()
+    broken["cursors"]["per_lf_gain"]["zero_slope"] = [0.0, 0.0]
+    with pytest.raises(PlantError, match="per_lf_gain.zero_slope"):
+        Plant(broken)
+
+
+@pytest.mark.parametrize("delay", [[0.0], [0.0, 0.0, 0.0], [0.0, 125e-12], [-130e-12, 0.0],
+                                   [float("nan"), 0.0], [0.0, "late"], 0.0])
+def test_garbled_slice_delay_fails(delay):
+    with pytest.raises(PlantError, match="slice_delay_s"):
+        Plant(table(slice_delay_s=delay))
+
+
+def test_plant_without_slice_delays_fails():
+    broken = table()
+    del broken["slice_delay_s"]
+    with pytest.raises(PlantError, match="slice_delay_s"):
+        Plant(broken)
+
+
+def test_scaled_skewed_plant_keeps_a_list_for_each_slice():
+    silent = Plant(skewed()).scaled(0.0)
+    assert silent.to_dict()["cursors"]["one"] == [[0.0, 0.0], [0.0, 0.0]]
+    assert Plant(silent.to_dict()).slice_delay.tolist() == [0.0, 2e-12]
+
+
+def test_zero_slice_delays_leave_the_stored_plant_words_as_before():
+    # Digest and count of these words from the plant before slices carried
+    # their own delays, on the tt case then stored as format 1
+    from hashlib import sha256
+    from pathlib import Path
+    plant = Plant.load(Path(__file__).parent / "cases" / "logic" / "tt.json")
+    assert plant.slice_delay.tolist() == [0.0, 0.0]
+    run = PlantRun(plant, seed=3)
+    words = np.concatenate([run.word(3, 8, 32, [30] * 14) for _ in range(64)]
+                           + [run.word(5, 11, 33, [34] * 14) for _ in range(64)])
+    digest = sha256(np.ascontiguousarray(words, dtype=float).tobytes()).hexdigest()[:16]
+    assert (digest, int(words.sum())) == ("9bbd2bd1f6238b42", 7500)
+
+
+# ------------------------------------------------------------------------------
 # Scaled plants, PRBS7 data and jumps
 # ------------------------------------------------------------------------------
 
@@ -297,8 +401,9 @@ def test_scaled_plant_scales_every_cursor_and_its_change_per_code():
     half = plant.scaled(0.5)
     for pk_gain, lf_gain in ((0, 0), (2, 8), (7, 15)):
         for name in ("one", "zero", "one_slope", "zero_slope"):
-            assert np.allclose(half.cursors(pk_gain, lf_gain)[name],
-                               0.5 * plant.cursors(pk_gain, lf_gain)[name])
+            for side in (0, 1):
+                assert np.allclose(half.cursors(pk_gain, lf_gain)[side][name],
+                                   0.5 * plant.cursors(pk_gain, lf_gain)[side][name])
     assert half.offset(40, 3) == plant.offset(40, 3)
     assert "times 0.5" in half.source
 

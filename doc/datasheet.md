@@ -415,7 +415,7 @@ Latency on the word clock is one word from the samples to the codes, three to th
 
 ### 6.6 Logic bench and reset test
 
-The logic bench (`make logic`, bench logic) runs rx_top in Verilator under cocotb and closes its loops around a plant, the model's response at one corner saved by the model stage of the lane bench (tests/cases/logic/, made by `make logic-cases`, and the crossing's plant by `make logic-crossing`). Each word the plant turns the codes that rx_top drives into the slices' thermometer outputs with noise and jitter from a fixed seed. The plant of training, checker_run, lf_start, loops and the cases from gain_short to checker_jump sends PRBS7, so the RTL's own checker is judged beside the bench's count of errors. checker_random and the cases from trim_fail on send PRBS31. Plants made from a corner's plant scale its cursors, and a silent plant is the tt plant with every cursor at zero. The cases are listed below.
+The logic bench (`make logic`, bench logic) runs rx_top in Verilator under cocotb and closes its loops around a plant, the model's response at one corner saved by the model stage of the lane bench (tests/cases/logic/, made by `make logic-cases`, and the crossing's plant by `make logic-crossing`). Each word the plant turns the codes that rx_top drives into the slices' thermometer outputs with noise and jitter from a fixed seed. The plant of training, checker_run, lf_start, loops and the cases from gain_short to checker_jump sends PRBS7, so the RTL's own checker is judged beside the bench's count of errors. checker_random and the cases from trim_fail on send PRBS31. Plants made from a corner's plant scale its cursors, and a silent plant is the tt plant with every cursor at zero. The corner plants were saved without mismatch, so both slices sample at the same instant. In a plant whose slices sample apart, the bench judges lf_gain against the null of the two slices' mean cursor 2, which the lf_gain loop nulls over both slices' samples, and the residual ISI of the worse slice. The cases are listed below.
 
 | case | what it checks |
 |---|---|
@@ -489,8 +489,9 @@ The bit-by-bit model in model/ describes the lane with the logic's own integer e
 | noise | 2 mV rms at the pads times the noise gain (ADC-input noise over pad-referred noise, 10 MHz to 20 GHz) at the trained codes |
 | jitter | 0.02 UI rms through the slope at each sample |
 | clock path | bench clock edge to the comparators' decision instant, found by bisection on an input step |
+| slice delays | each slice's decision instant against the lane's phase, from a function that the model stage takes, zero for both slices unless one is given |
 
-Each bit adds half of its own polarity's pulse, so compression in either direction is kept. The remainder adds cursors from the record's end to cursor 256, the longest history that the plant holds, and the last of them carries the exponential's sum from there on, so the tail's whole sum enters the residual ISI, the eye, the long run and the training plant. The model stage saves these figures as a plant, and the Verilated rx_top trains from reset around it under cocotb (section 6.6), with PRBS31 data and noise and jitter from a fixed seed. Training runs twice, first at the main cursor's phase and then from reset again at the best phase of the first pass, and the pass with the larger eye is kept. The codes that the logic found, trims included, are the only codes that the eye, the long run and the lane use.
+Each bit adds half of its own polarity's pulse, so compression in either direction is kept. The remainder adds cursors from the record's end to cursor 256, the longest history that the plant holds, and the last of them carries the exponential's sum from there on, so the tail's whole sum enters the residual ISI, the eye, the long run and the training plant. The model stage saves these figures as a plant, and the Verilated rx_top trains from reset around it under cocotb (section 6.6), with PRBS31 data and noise and jitter from a fixed seed. Slice 0 decides the even samples and slice 1 the odd ones, each at the lane's phase plus its own delay. The plant states both delays and holds each slice's cursors at its own instant, one list for both when the delays are equal, and the FFE of a sample takes its neighbours from the other slice. The eye, the phase sweep, the budget and the long run sample each slice at its own instant in the same way, and the budget reports the worse slice of each figure. With both delays zero every figure equals that of a single sampling instant bit for bit, which the unit tests check on the tt plant and a synthetic pulse. Training runs twice, first at the main cursor's phase and then from reset again at the best phase of the first pass, and the pass with the larger eye is kept. The codes that the logic found, trims included, are the only codes that the eye, the long run and the lane use.
 
 The eye is statistical: each sample's code probabilities at the trimmed thresholds are convolved through the FFE and split by the previous bit, and the eye is the gap in z between the lowest 1 and the highest 0 whose tails lie below 1e-12, in LSB (32 counts of y), over one PRBS11 period. The phase is swept in 2.5 ps steps, and the timing margin is the open range around the best phase. Residual ISI is the sum of every cursor after the FFE but 0 and 1, half of each swing, and the slow tail is its share past cursor 12, the remainder included. The long run sends 10⁶ PRBS31 bits with noise and jitter at the trained codes.
 
@@ -536,7 +537,7 @@ A time constant of 240 UI is the slowest decay that the window resolves. At tt a
 
 ## 8. Lane bench
 
-The lane bench repeats the model stage without the long run, then simulates the whole transistor lane at the corner. The bench transmitter sends 176 bits of PRBS7 (a 32-bit preamble, one 127-bit period and a 17-bit trailer) through the channel and pads into rx_afe, then into two clk_buf and two adc_slice, at the codes and trims that the logic found on the model and with cal_en low. The bench clocks ck0 and ck180 run at 4 GHz with 15 ps edges through 50 Ω, and their 50 % points lead the model's best phase by the measured clock-path delay. The 20 µA iref comes from the bench, and each analog supply has its own source. From bit 16 on, each slice's outputs are read where rx_deser retimes them, at the rising crossing of the other phase's ckd (ckd1 for slice 0, ckd0 for slice 1) less the setup time of the kit's flip-flop, and written into the capture file, and the Verilated rx_top decodes the capture with the trained codes written into its registers in manual mode. The bench aligns the decisions with the bits sent over the PRBS period and counts errors, and the logic's PRBS checker counts them as well. The eye at the ADC input is compared between transistors and model on the same pattern and phase. The lane runs at a largest time step of 3 ps, and once more at 1.5 ps if ngspice aborts. The lane carries no mismatch yet.
+The lane bench repeats the model stage without the long run, then simulates the whole transistor lane at the corner. The bench transmitter sends 176 bits of PRBS7 (a 32-bit preamble, one 127-bit period and a 17-bit trailer) through the channel and pads into rx_afe, then into two clk_buf and two adc_slice, at the codes and trims that the logic found on the model and with cal_en low. The bench clocks ck0 and ck180 run at 4 GHz with 15 ps edges through 50 Ω, and their 50 % points lead the model's best phase by the measured clock-path delay. The 20 µA iref comes from the bench, and each analog supply has its own source. From bit 16 on, each slice's outputs are read where rx_deser retimes them, at the rising crossing of the other phase's ckd (ckd1 for slice 0, ckd0 for slice 1) less the setup time of the kit's flip-flop, and written into the capture file, and the Verilated rx_top decodes the capture with the trained codes written into its registers in manual mode. The bench aligns the decisions with the bits sent over the PRBS period and counts errors, and the logic's PRBS checker counts them as well. The eye at the ADC input is compared between transistors and model on the same pattern and phase, each slice at its own instant. The lane runs at a largest time step of 3 ps, and once more at 1.5 ps if ngspice aborts. The lane carries no mismatch yet.
 
 The lane's results are given below (run: bench lane in the clean-clone sign-off run of the present cells, schematic, no mismatch, at the codes and trims of its own model stage, which trained them as in section 7; `make lane CORNER=<corner>` repeats one corner). A run of 176 bits proves no low error rate.
 

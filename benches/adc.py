@@ -74,10 +74,7 @@ READ_DELAY    = 10e-12
 MAX_STEP      = 2e-12
 SOLVER        = "klu"
 
-# First bracket (V) about the tap of the characterisation's searches. Every
-# search opens up to LIMIT about the tap when a threshold lies outside it.
-BELOW         = 10e-3
-ABOVE         = 6e-3
+# Every search stays within LIMIT about the tap.
 LIMIT         = 0.25
 # A comparator remembers its last decision by 0.1 to 0.2 mV and the input is
 # read 25 ps before the decision instant, so decisions may contradict a
@@ -141,11 +138,6 @@ TRANSFER_CODES  = [0, 1, 2, 4, 8, 16, 32]
 TRANSFER_SPAN   = 0.040
 TRANSFER_ROUNDS = 4
 NOMINAL_STEP    = 3e-3
-
-# First bracket of a threshold with one trim bit turned over, about the
-# corner's step of that bit
-BIT_SPAN        = 0.3             # part of the step
-BIT_SPAN_MIN    = 3e-3            # V
 
 
 class BenchError(RuntimeError):
@@ -215,73 +207,6 @@ def nearer_code(lower, upper, tap):
 # ------------------------------------------------------------------------------
 # Threshold search
 # ------------------------------------------------------------------------------
-
-class Search:
-    """Bisection of one comparator's threshold at one code.
-
-    The bracket's first edges are guesses. When the bisection closes on an edge
-    that no decision has crossed, that side opens by the bracket's first width
-    (doubling each time) up to its limit and the new edge is tried first, so a
-    threshold outside the first bracket costs a few decisions, and one outside
-    the limits fails rather than reading as an edge.
-    """
-
-    def __init__(self, code, low, high, label, floor=None, ceiling=None):
-        if not low < high:
-            raise BenchError(f"{label}: empty bracket {low * 1e3:.2f}..{high * 1e3:.2f} mV")
-        self.code, self.low, self.high, self.label = code, low, high, label
-        self.floor = low if floor is None else floor
-        self.ceiling = high if ceiling is None else ceiling
-        self.low_known = self.high_known = False
-        self.opening = high - low
-        self.probe = None
-        self.decisions = 0
-
-    def level(self):
-        return 0.5 * (self.low + self.high) if self.probe is None else self.probe
-
-    def record(self, level, decided_high):
-        self.decisions += 1
-        self.probe = None
-        if decided_high:
-            if level < self.low - NON_MONOTONIC:
-                raise BenchError(f"{self.label}: decided 1 at {level * 1e3:.2f} mV, below "
-                                 f"a 0 at {self.low * 1e3:.2f} mV")
-            if level < self.high:
-                self.high, self.high_known = max(level, self.low), True
-        else:
-            if level > self.high + NON_MONOTONIC:
-                raise BenchError(f"{self.label}: decided 0 at {level * 1e3:.2f} mV, above "
-                                 f"a 1 at {self.high * 1e3:.2f} mV")
-            if level > self.low:
-                self.low, self.low_known = min(level, self.high), True
-        self.open_edge()
-        if not self.done() and self.decisions >= MAX_DECISIONS:
-            raise BenchError(f"{self.label}: {self.decisions} decisions left "
-                             f"{self.low * 1e3:.2f}..{self.high * 1e3:.2f} mV")
-
-    def open_edge(self):
-        """Move an uncrossed edge outwards once the bracket has closed on it."""
-        if self.high - self.low > RESOLUTION:
-            return
-        if not self.high_known and self.high < self.ceiling:
-            self.high = self.probe = min(self.high + self.opening, self.ceiling)
-        elif not self.low_known and self.low > self.floor:
-            self.low = self.probe = max(self.low - self.opening, self.floor)
-        else:
-            return
-        self.opening *= 2
-
-    def done(self):
-        return self.probe is None and self.high - self.low <= RESOLUTION
-
-    def value(self):
-        if not (self.low_known and self.high_known):
-            edge = "lower" if not self.low_known else "upper"
-            raise BenchError(f"{self.label}: threshold beyond the {edge} bracket limit "
-                             f"({self.low * 1e3:.2f}..{self.high * 1e3:.2f} mV)")
-        return self.level()
-
 
 class GuidedSearch:
     """Threshold of one comparator at one code, walked from a predicted level.
@@ -1289,8 +1214,9 @@ class SpiceRig:
 # ------------------------------------------------------------------------------
 
 # A generous end for the transient: the schedule stops well before it
-STOP_CYCLES  = 400
-DELAY_CYCLES = 4                  # last whole cycles whose clock delays are averaged
+STOP_CYCLES    = 400
+DELAY_CYCLES   = 4                # last whole cycles whose clock delays are averaged
+NOMINAL_CYCLES = 5                # cycles of the rig without mismatch for its clock delays
 
 
 def measure_seed(seed, corner, folder, plans=candidate_searches, rig=None,
@@ -1353,78 +1279,47 @@ def transfer_from_steps(base, steps):
 # Characterisation of one seed for the model stage
 # ------------------------------------------------------------------------------
 
-def transfer_searches(weights):
-    """Plan for one comparator: its threshold at the lower candidate code, then
-    at that code with each bit turned over, bracketed by the corner's bit weights.
+def nominal_clock_delays(corner, folder):
+    """Each slice's clk_buf delay on the rig without mismatch, s."""
+    rig = SpiceRig(folder, corner, None, edge(0, NOMINAL_CYCLES + 1))
+    with rig:
+        for cycle in range(NOMINAL_CYCLES):
+            for s in range(SLICES):
+                rig.advance(edge(s, cycle) - SETUP)
+        return [float(np.mean(rig.clock_delays(s, [edge(s, cycle) for cycle in
+                                                   range(1, NOMINAL_CYCLES - 1)])))
+                for s in range(SLICES)]
+
+
+def characterise(seed, corner, folder, transfer=None, rig=None, nominal_delays=None):
+    """The 14 comparators of one seed and its two clock paths, as the model
+    stage needs them.
+
+    Returns, in comparator order 7 s + k: taps (simulated, V), transfer (14 x
+    64, the corner's mismatch-free transfer moved onto each comparator's
+    mission threshold at its trimmed code), cal (cal threshold less mission
+    threshold at that code, V) and code (the logic's trim on the latch
+    readings); and slice_delays, each slice's clk_buf delay with the draw less
+    the delay without it (s).
     """
-    def plan(unit, lockstep):
-        base, _ = unit.trim.candidates()
-        tap = unit.tap
-        shift = lockstep.shift(tap)
-        first = Search(base, tap + shift - BELOW, tap + shift + ABOVE,
-                       f"{unit.label} code {base}", tap - LIMIT, tap + LIMIT)
-        yield first
-        unit.thresholds[base] = first.value()
-        lockstep.learn(tap, unit.thresholds[base] - tap)
-        for bit in range(6):
-            code = base ^ (1 << bit)
-            sign = 1 if code > base else -1
-            guess = unit.thresholds[base] + sign * weights[bit]
-            half = max(BIT_SPAN_MIN, BIT_SPAN * weights[bit])
-            search = Search(code, guess - half, guess + half, f"{unit.label} code {code}",
-                            guess - LIMIT, guess + LIMIT)
-            yield search
-            unit.thresholds[code] = search.value()
-        unit.code = base
-    return plan
-
-
-def unit_transfer(unit):
-    """Threshold of all 64 codes from the steps measured about the unit's code."""
-    base = unit.code
-    steps = []
-    for bit in range(6):
-        code = base ^ (1 << bit)
-        step = unit.thresholds[code] - unit.thresholds[base]
-        steps.append(step if code > base else -step)
-    zero = unit.thresholds[base] - sum(steps[bit] for bit in range(6) if base >> bit & 1)
-    return transfer_from_steps(zero, steps)
-
-
-def characterise(seed, corner, folder, weights=None, rig=None):
-    """The 14 comparators of one seed as the model stage needs them.
-
-    Returns, in comparator order 7 s + k: taps (simulated, V), transfer (14 x 64,
-    mission thresholds against code, from per-bit steps measured about each
-    comparator's own trim), cal (cal threshold less mission threshold, V, from
-    the trim's votes, to within half the step between the nearest votes) and
-    code (the lower candidate of the logic's trim).
-    """
-    if weights is None:
-        corner_curve = corner_transfer(Path(folder) / "transfer", corner)
-        weights = [corner_curve[1 << bit] - corner_curve[0] for bit in range(6)]
-    units, info = measure_seed(seed, corner, folder, plans=transfer_searches(weights), rig=rig)
-    transfer = np.array([unit_transfer(unit) for unit in units])
-    cal = [cal_shift(unit.trim.trials, unit.tap, curve) for unit, curve in zip(units, transfer)]
-    return {"taps": np.array([unit.tap for unit in units]), "transfer": transfer,
-            "cal": np.array(cal), "code": np.array([unit.code for unit in units]),
-            "cycles": info["cycles"]}
-
-
-def cal_shift(trials, tap, curve):
-    """Cal threshold less mission threshold (V), midway in the range the trim's votes allow.
-
-    A vote for a higher code puts the cal threshold at that code below the tap,
-    a vote for a lower one above it; the nearest votes either side bound the
-    shift, and an end of the range stands in for a side with no vote.
-    """
-    higher = [code for code, up in trials if up]
-    lower = [code for code, up in trials if not up]
-    below = max(higher) if higher else 0
-    above = min(lower) if lower else CODES - 1
-    if below >= above:
-        raise BenchError(f"trim votes out of order: higher at {below}, lower at {above}")
-    return tap - 0.5 * (curve[below] + curve[above])
+    if transfer is None:
+        transfer = corner_transfer(Path(folder) / "transfer", corner)
+    units, info = latch_seed(seed, corner, folder, transfer, rig=rig)
+    failed = [unit.label for unit in units if unit.failed]
+    if failed:
+        raise BenchError(f"trim failed for {', '.join(failed)}")
+    if nominal_delays is None:
+        nominal_delays = nominal_clock_delays(corner, Path(folder) / "nominal")
+    if info["clock_delays"] is None:
+        raise BenchError("the rig measured no clock delay")
+    return {"taps":     np.array([unit.tap for unit in units]),
+            "transfer": np.array([transfer - transfer[unit.code] + unit.threshold
+                                  for unit in units]),
+            "cal":      np.array([unit.cal_threshold - unit.threshold for unit in units]),
+            "code":     np.array([unit.code for unit in units]),
+            "slice_delays": [float(mine - nominal) for mine, nominal
+                             in zip(info["clock_delays"], nominal_delays)],
+            "cycles":   info["cycles"], "cpu_s": info["cpu_s"]}
 
 
 def plant_comparators(found, code=START_CODE):
@@ -1576,7 +1471,8 @@ def main(argv=None):
     if args.corner:
         os.environ["CORNER"] = args.corner
     corner = spice.current_corner()
-    folder = spice.work_dir(f"adc_{corner['name']}")
+    folder = spice.work_dir(f"adc_{corner['name']}"
+                            + ("_bisection" if args.method == "bisection" else ""))
     seeds = list(range(args.first_seed, args.first_seed + args.seeds))
     try:
         transfer = corner_transfer(folder / "transfer", corner)

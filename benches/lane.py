@@ -501,11 +501,6 @@ def clock_path(folder, standin):
     return adc_timing.clock_path_delay(folder, rounds=CLOCK_ROUNDS)
 
 
-def no_slice_delays(folder, standin, mismatch_seed):
-    """Both slices on the measured clock path, as in a lane without mismatch."""
-    return list(NO_DELAY)
-
-
 def checked_slice_delays(values):
     """Decision instants of slice 0 and slice 1 against the lane's phase, s."""
     values = [float(value) for value in values]
@@ -602,13 +597,13 @@ def at_offset_code(pulse, code, offset_step):
 # Model stage
 # ------------------------------------------------------------------------------
 
-def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None, record_rule=True,
-                slice_delays=no_slice_delays):
+def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None, record_rule=True):
     """The model's figures at the corner, and the state that the lane stage takes on.
 
-    slice_delays(folder, standin, mismatch_seed) returns the decision instants
-    of slice 0 and slice 1 against the lane's phase, in s. Every plant, eye,
-    budget and long run samples each slice at its own instant.
+    With a mismatch seed, the ADC bench's rig characterises the seed's 14
+    comparators and each slice's clock delay against the rig without the draw;
+    every plant, eye, budget and long run then samples each slice at its own
+    instant. Without one, both slices sample on the measured clock path.
     """
     corner = spice.current_corner()
     start = dict(START)
@@ -625,7 +620,7 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None, reco
                              nodesets)
     offset_step = (offset_high - offset_low) / OFFSET_PROBE
     delay = clock_path(folder, standin)
-    slice_delay = checked_slice_delays(slice_delays(folder, standin, mismatch_seed))
+    slice_delay = list(NO_DELAY)
     if mismatch_seed is None:
         comparators = shared_comparator(folder, static["common"], static["taps"], standin)
     elif standin:
@@ -636,6 +631,8 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None, reco
             comparators = adc.plant_comparators(found)
         except (adc.BenchError, mismatch.MismatchError) as error:
             raise BenchError(f"comparators: {error}") from None
+        slice_delay = checked_slice_delays(found["slice_delays"])
+        characterisation = {"adc_cycles": found["cycles"], "adc_cpu_s": found["cpu_s"]}
 
     # record rule on the tenth-amplitude pulse, then pulses at the start codes
     # and one step along each gain axis
@@ -737,6 +734,7 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None, reco
     figures.update(small)
     if mismatch_seed is not None:
         figures["mismatch_seed"] = mismatch_seed
+        figures.update(characterisation)
     for index, entry in enumerate(passes, 1):
         figures[f"pass{index}_eye_lsb"] = entry["eye"]
         figures[f"pass{index}_train_words"] = entry["result"].train_words

@@ -68,6 +68,9 @@ class SyntheticRig:
             readings[k] = 0.7 * np.tanh((growth * distance + early) / 0.7)
         return readings
 
+    def clock_delays(self, s, edges):
+        return [24e-12 + 0.2e-12 * s for _ in edges]
+
     def sample(self, s, time):
         self.sampled.append((s, time))
         return self.level(time), list(self.taps)
@@ -167,41 +170,6 @@ def test_summary_counts_trim_reversals():
 # ------------------------------------------------------------------------------
 # Threshold search
 # ------------------------------------------------------------------------------
-
-def bisect(search, threshold):
-    while not search.done():
-        level = search.level()
-        search.record(level, level > threshold)
-    return search.value()
-
-
-@pytest.mark.parametrize("threshold", [-0.0123, 0.0, 0.0071])
-def test_search_finds_a_set_threshold(threshold):
-    search = adc.Search(0, -0.020, 0.010, "test")
-    assert bisect(search, threshold) == pytest.approx(threshold, abs=adc.RESOLUTION / 2)
-
-
-@pytest.mark.parametrize("threshold", [-0.030, 0.015])
-def test_search_fails_at_a_bracket_edge(threshold):
-    search = adc.Search(0, -0.020, 0.010, "test")
-    with pytest.raises(adc.BenchError, match="bracket limit"):
-        bisect(search, threshold)
-
-
-@pytest.mark.parametrize("threshold", [-0.0612, -0.0234, 0.0171, 0.0893])
-def test_search_opens_a_bracket_up_to_its_limits(threshold):
-    search = adc.Search(0, -0.020, 0.010, "test", -0.100, 0.100)
-    assert bisect(search, threshold) == pytest.approx(threshold, abs=adc.RESOLUTION / 2)
-    with pytest.raises(adc.BenchError, match="bracket limit"):
-        bisect(adc.Search(0, -0.020, 0.010, "test", -0.050, 0.050), np.sign(threshold) * 0.07)
-
-
-def test_search_refuses_contradicting_decisions():
-    search = adc.Search(0, -0.020, 0.010, "test")
-    search.record(0.0, False)
-    with pytest.raises(adc.BenchError, match="below a 0"):
-        search.record(-0.005, True)
-
 
 def walk(search, threshold):
     while not search.done():
@@ -535,52 +503,29 @@ def own_linear(offsets, cal_shift=0.0):
     return threshold
 
 
-def test_characterise_measures_each_comparators_transfer():
+def test_characterise_moves_the_corner_transfer_onto_each_comparator():
     threshold = own_linear(OFFSETS, cal_shift=0.0015)
-    weights = [STEP * (1 << bit) for bit in range(6)]
-    found = adc.characterise(1, None, None, weights=weights, rig=SyntheticRig(threshold))
+    transfer = adc.nominal_transfer()
+    found = adc.characterise(1, None, None, transfer=transfer, rig=SyntheticRig(threshold),
+                             nominal_delays=[0.0, 0.0])
     assert found["transfer"].shape == (14, 64)
+    assert found["slice_delays"] == pytest.approx([24e-12, 24.2e-12])
     for j in range(14):
         s, k = divmod(j, 7)
-        # each threshold is known to half the resolution, and a code reached by
-        # n bit steps from the measured code carries 2 n of them more
-        base = int(found["code"][j])
-        for code in range(64):
-            bound = adc.RESOLUTION / 2 * (1 + 2 * bin(code ^ base).count("1"))
-            assert found["transfer"][j][code] == pytest.approx(threshold(s, k, code, False),
-                                                               abs=bound)
-        # the trim's votes bound the cal shift to half a step, read on the
-        # measured transfer at the two codes nearest the balance
-        trim = adc.TrimSearch()
-        for _ in range(adc.SAR_STEPS):
-            trim.vote(threshold(s, k, trim.code, True) < TAPS[k])
-        below = max(code for code, up in trim.trials if up)
-        above = min(code for code, up in trim.trials if not up)
-        read = max(adc.RESOLUTION / 2 * (1 + 2 * bin(code ^ base).count("1"))
-                   for code in (below, above))
-        assert found["cal"][j] == pytest.approx(-0.0015, abs=own_step(s, k) / 2 + read)
-
-    # over the 14 comparators the reading errors average out: a lost sign or
-    # a factor of 2 stands out
-    assert np.mean(found["cal"]) == pytest.approx(-0.0015, abs=0.00075)
+        code = int(found["code"][j])
+        assert found["transfer"][j][code] == pytest.approx(threshold(s, k, code, False),
+                                                           abs=0.3e-3)
+        assert found["transfer"][j][code + 1] - found["transfer"][j][code] == \
+            pytest.approx(transfer[code + 1] - transfer[code])
+        assert found["cal"][j] == pytest.approx(-0.0015, abs=0.3e-3)
     comparators = adc.plant_comparators(found)
     from model.plant import Plant
     from tests.test_plant import table
     plant = Plant(table(**{f"comparators__{key}": value for key, value in comparators.items()}))
     trims = [int(code) for code in found["code"]]
-    mission = plant.comparator_thresholds(trims)
-    for j, value in enumerate(mission):
+    for j, value in enumerate(plant.comparator_thresholds(trims)):
         s, k = divmod(j, 7)
-        assert value == pytest.approx(threshold(s, k, trims[j], False), abs=adc.RESOLUTION)
-
-
-def test_cal_shift_from_votes():
-    curve = np.array([(code - 31.5) * 0.003 for code in range(64)])
-    trials = [(32, False), (16, True), (24, True), (28, True), (30, False), (29, True)]
-    # votes bound the cal threshold between codes 29 and 30, which straddle -1.5 mV
-    assert adc.cal_shift(trials, 0.0, curve) == pytest.approx(0.0060, abs=1e-9)
-    with pytest.raises(adc.BenchError):
-        adc.cal_shift([(32, False), (16, True), (40, True)], 0.0, curve)
+        assert value == pytest.approx(threshold(s, k, trims[j], False), abs=0.3e-3)
 
 
 def test_seed_with_a_reference_gain_error_in_mission():

@@ -105,7 +105,7 @@ ESTIMATE_LEVEL = 10e-3            # V, reading from which one decision estimates
 FIRST_STRIDE  = 2e-3              # V, walk from the prediction before a gain is known
 BEYOND        = 0.8e-3            # V, least distance of a placed level past the estimate
 SPREAD        = 0.5               # part of the estimated distance added past the estimate
-MAX_JUMP      = 40e-3             # V, largest step from one estimate
+MAX_JUMP      = 40e-3             # V, an estimate farther from its reading is not taken
 MAX_STRIDE    = 16e-3             # V, largest step of a walk without one
 REFINE_GAP    = 6e-3              # V, wider straddling pairs take one more decision
 LATCH_DECISIONS = 10              # a latch search not interpolated by then fails
@@ -382,9 +382,11 @@ class LatchSearch:
     """Threshold of one comparator at one code from about two decisions.
 
     The first decision is taken at the prediction. Each next one is placed
-    past the threshold that the last reading and the learned gain estimate, or
-    a doubling stride away when no estimate stands. Once two decisions differ,
-    the nearest pair either side is interpolated at the latch.
+    past the threshold that the last two readings, or the last reading and
+    the learned gain, estimate, or a doubling stride away when no estimate
+    stands. Once two decisions differ, a pair wider than REFINE_GAP takes
+    decisions between until it is narrower, and the nearest pair either side
+    is interpolated at the latch.
     """
 
     latch = True
@@ -427,10 +429,10 @@ class LatchSearch:
         estimate = self.extrapolate()
         if estimate is None:
             estimate = self.gain.estimate(level, trace, decided)
+        if estimate is not None and abs(estimate - level) > MAX_JUMP:
+            estimate = None               # a reading far under the pooled gain's range
         if estimate is not None and (estimate - level) * side > 0:
             target = estimate + side * (BEYOND + SPREAD * abs(estimate - level))
-            if abs(target - level) > max(stride, MAX_JUMP):
-                target = level + side * max(stride, MAX_JUMP)
         else:
             target = level + side * stride
         return min(max(target, self.floor), self.ceiling)

@@ -614,7 +614,7 @@ def test_latch_search_straddles_and_interpolates(threshold, guess):
         level = search.level()
         search.record(*latch_point(level, threshold))
     assert search.value() == pytest.approx(threshold, abs=0.1e-3)
-    assert search.decisions <= 6
+    assert search.decisions <= 8
 
 
 def test_latch_search_fails_beyond_its_limits():

@@ -24,7 +24,7 @@ from model import rtl_loop
 from model.link import Impairments, levels, long_run, phase_sweep
 from model.prbs import prbs7
 from model.pulse import (TAIL_FLOOR, AffinePulses, Pulse, RecordTooShort, TailRefused, check_record,
-                         sample_voltages)
+                         record_cursors, sample_voltages)
 
 ROOT     = spice.ROOT
 STANDIN  = ROOT / "benches" / "standin"
@@ -362,11 +362,42 @@ def mirrored_tail(grid, rise, lobe_grid, lobe):
     return fall
 
 
+def polarity_parts(grid, rise, fall_grid, fall):
+    """Odd and even parts of a rise and a fall pulse, on their common time axis.
+
+    Both pulses stand on the same operating point, since the channel blocks dc,
+    so (rise - fall) / 2 is the linear response and keeps none of the front
+    end's even-order products, nor any drift common to the two runs, which
+    (rise + fall) / 2 holds.
+    """
+    grid, rise = np.asarray(grid, dtype=float), np.asarray(rise, dtype=float)
+    fall_grid, fall = np.asarray(fall_grid, dtype=float), np.asarray(fall, dtype=float)
+    if grid.shape != rise.shape or fall_grid.shape != fall.shape or grid.ndim != 1:
+        raise BenchError("pulse records and their time axes differ in shape")
+    count = min(grid.size, fall_grid.size)
+    if count < 2 or not np.allclose(grid[:count], fall_grid[:count], rtol=0, atol=1e-15):
+        raise BenchError("the rise and fall pulses lie on different time axes")
+    rise, fall = rise[:count], fall[:count]
+    return grid[:count], 0.5 * (rise - fall), 0.5 * (rise + fall)
+
+
 def record_check(codes, folder, standin, nodesets=""):
-    """The record rule on a pulse at a tenth of the bench amplitude (V, V)."""
-    grid, small, _ = pulse_run(codes, 1, folder, standin, scale=SMALL_SCALE, nodesets=nodesets)
-    phase = float(grid[np.argmax(small)])
-    return check_record(grid, small, phase, UI, floor=TAIL_FLOOR * SMALL_SCALE)
+    """The record rule on tenth-amplitude pulses of both polarities.
+
+    The rule judges the odd part, the linear pulse whose cursors a dc-blocked
+    channel makes sum to zero. With mismatch the front end stands off its
+    balance, and its even-order product of the pulse, a slow tail of a few uV,
+    would read as a truncated record. Returns the odd part's cursor sum with
+    its remainder, its last cursor, and the even part's cursor sum (V, V, V).
+    """
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        (grid, rise, _), (fall_grid, fall, _) = pool.map(
+            lambda polarity: pulse_run(codes, polarity, folder, standin, scale=SMALL_SCALE,
+                                       nodesets=nodesets), (1, 0))
+    grid, odd, even = polarity_parts(grid, rise, fall_grid, fall)
+    phase = float(grid[np.argmax(odd)])
+    total, last = check_record(grid, odd, phase, UI, floor=TAIL_FLOOR * SMALL_SCALE)
+    return total, last, float(record_cursors(grid, even, phase, UI).sum())
 
 
 def static_run(codes, folder, standin, name="static", nodesets=""):
@@ -607,15 +638,16 @@ def model_stage(folder, standin, mismatch_seed, long=True, plant_path=None, reco
         except (adc.BenchError, mismatch.MismatchError) as error:
             raise BenchError(f"comparators: {error}") from None
 
-    # record rule on the tenth-amplitude pulse, then pulses at the start codes
+    # record rule on the tenth-amplitude pulses, then pulses at the start codes
     # and one step along each gain axis
     small = {}
     if record_rule:
         try:
-            small_sum, small_last = record_check(start, folder, standin, nodesets)
+            small_sum, small_last, small_even = record_check(start, folder, standin, nodesets)
         except (RecordTooShort, TailRefused) as error:
             raise BenchError(f"tenth-amplitude pulse: {error}") from None
-        small = {"small_sum_mv": small_sum * 1e3, "small_last_uv": small_last * 1e6}
+        small = {"small_sum_mv": small_sum * 1e3, "small_last_uv": small_last * 1e6,
+                 "small_even_mv": small_even * 1e3}
     base, pk_pulse, lf_pulse = simulate_pulses([start, pk_codes, lf_codes], folder, standin,
                                                nodesets)
     library = AffinePulses.from_anchors((start["pk_gain"], start["lf_gain"]), base,

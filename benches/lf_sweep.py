@@ -273,8 +273,8 @@ def main(argv=None):
         # the codes either side of the null, where the loop settles
         below, above = neighbours(null)
         nearest = int(round(null))
-        small_sum, small_last = lane.record_check(dict(sweeper.base, pk_gain=pkg, lf_gain=nearest),
-                                                  folder, None)
+        small_sum, small_last, small_even = lane.record_check(
+            dict(sweeper.base, pk_gain=pkg, lf_gain=nearest), folder, None)
 
         print("# pkg lfg   c-1 (mV)      c0      c1      c2      c3      c4   outer    tail"
               "    ISI  phase (ps)")
@@ -300,6 +300,7 @@ def main(argv=None):
             "record_ui":            lane.PULSE_LEAD + 1 + lane.PULSE_TAIL,
             "small_sum_mv":         small_sum * 1e3,
             "small_last_uv":        small_last * 1e6,
+            "small_even_mv":        small_even * 1e3,
             "full_sum_mv":          full["sum"] * 1e3,
             "pulse_runs":           sweeper.runs,
             "cpu_s":                spice.cpu_seconds(),

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import lane
+from model.pulse import TAIL_FLOOR, RecordTooShort, TailRefused, check_record, record_cursors
 
 
 def test_noise_gain_of_a_flat_gain():
@@ -117,6 +118,51 @@ def test_join_refuses_a_short_or_garbled_record():
 # ------------------------------------------------------------------------------
 # Nodesets from an operating point
 # ------------------------------------------------------------------------------
+
+def test_polarity_parts_drop_an_even_product_and_a_common_drift():
+    grid = np.arange(400) * 1e-12
+    linear = np.exp(-grid / 50e-12) - np.exp(-grid / 100e-12)
+    product = 0.3 * linear ** 2 + 2e-6
+    drift = 1e-6 * grid / grid[-1]
+    rise = linear + product + drift
+    fall = -linear + product + drift
+    common, odd, even = lane.polarity_parts(grid, rise, grid[:300], fall[:300])
+    assert common.size == 300
+    assert np.allclose(odd, linear[:300], rtol=0, atol=1e-15)
+    assert np.allclose(even, product[:300] + drift[:300], rtol=0, atol=1e-15)
+
+
+def test_polarity_parts_refuse_other_time_axes():
+    grid = np.arange(10) * 1e-12
+    with pytest.raises(lane.BenchError):
+        lane.polarity_parts(grid, np.zeros(10), grid + 1e-12, np.zeros(10))
+    with pytest.raises(lane.BenchError):
+        lane.polarity_parts(grid, np.zeros(9), grid, np.zeros(10))
+
+
+def test_record_check_judges_the_odd_part_and_reports_the_even_one(tmp_path, monkeypatch):
+    grid = np.arange(0, 125 * lane.UI, lane.TIME_STEP)
+    lobe = np.exp(-0.5 * ((grid - 2e-9) / 30e-12) ** 2)
+    after = grid > 2.1e-9
+    tail = np.where(after, np.exp(-(grid - 2.1e-9) / (5 * lane.UI)), 0.0)
+    phase = float(grid[np.argmax(lobe)])
+    cursor_sum = lambda record: record_cursors(grid, record, phase, lane.UI).sum()
+    linear = 1e-3 * (lobe - cursor_sum(lobe) / cursor_sum(tail) * tail)
+    product = np.where(after, 2e-6, 0.0)
+
+    # a slow even product of 2 uV: the rise alone is refused
+    with pytest.raises((RecordTooShort, TailRefused)):
+        check_record(grid, linear + product, phase, lane.UI, floor=TAIL_FLOOR * lane.SMALL_SCALE)
+
+    def fake_pulse_run(codes, polarity, folder, standin, scale=1.0, tail=True, nodesets=""):
+        assert scale == lane.SMALL_SCALE
+        return grid, (linear if polarity else -linear) + product, 0.0
+
+    monkeypatch.setattr(lane, "pulse_run", fake_pulse_run)
+    total, last, even = lane.record_check(dict(lane.START), tmp_path, None)
+    assert abs(total) < 1e-9 and abs(last) < 1e-9
+    assert even == pytest.approx(cursor_sum(product))
+
 
 def test_nodesets_take_node_voltages_and_leave_branches_out(tmp_path):
     path = tmp_path / "op.txt"

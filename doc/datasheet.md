@@ -483,7 +483,7 @@ The bit-by-bit model in model/ describes the lane with the logic's own integer e
 | front end | transient pulse at the ADC input from transmitter, channel, pads and rx_afe with both slices as load, a single 1 in 0s and a single 0 in 1s at the bench amplitude, each less its steady background, recorded 120 bits past the pulsed bit |
 | remainder | one decaying exponential fitted to each record's last 48 UI, which continues the record past its end; a misfit over 5 % rms of the tail, or a time constant over 240 UI, stops the bench |
 | codes | pulses at pk_gain 0 and lf_gain 8 (the reset codes), one step along each gain axis (pk_gain 7, lf_gain 15), others by superposition of the two paths' steps, and the trained codes simulated before the eye is taken |
-| record length | a pulse at a tenth of the bench amplitude, whose cursors with its remainder must sum to within 0.1 mV of zero with the last inside the record below 5 µV, or the bench stops |
+| record length | pulses at a tenth of the bench amplitude in both polarities, whose odd part's cursors with its remainder must sum to within 0.1 mV of zero with the last inside the record below 5 µV, or the bench stops; the even part's sum is printed |
 | offset | ADC-input offset at the operating point with zero_en high, at offset codes 32 and 48 for the DAC's step |
 | thresholds | ladder tap differences at the operating point, and each comparator's threshold against its trim code from seven bisection runs of one comparator (trim codes 0, 4, 8, 16 and 32, and the outer taps at code 32) |
 | noise | 2 mV rms at the pads times the noise gain (ADC-input noise over pad-referred noise, 10 MHz to 20 GHz) at the trained codes |
@@ -519,6 +519,8 @@ The model's results are given below (run: bench model at each locked corner in t
 | bench CPU time (s) | 355 | 323 | 360 | 337 | 328 |
 
 lf_gain trains to codes 5 to 12, at least two codes inside either end of its range at every corner, and ffe_post stays at 0. pk_gain trains to 2 and 3 at -20 °C and tt but to 5 at ss_hot and 6 at ff_hot, since the signal in LSB carries the output stage's gm over current, which falls when hot. The noise gain of 1.30 to 1.45 and the tail T of 27.21 to 34.98 mV meet the plan's 1.5 and 35 mV. The residual ISI misses the plan's 5 mV at every corner and most at ss_hot, where the peaking slices that the AGC adds leave cursor 3 at +5.9 mV and the low-pass pole's tail adds 3.0 mV past cursor 12. The superposition error is the largest difference between the pulse that the two paths' steps predict at the trained codes and the one simulated there. doc/training_tt.png plots every code against word clocks for the kept training at tt (run: the same model run at tt, `make training-plot` on its training.json).
+
+The tenth-amplitude row comes from the rise pulse alone, as the record rule took it in that run. The rule now takes the odd part of both polarities, and its sums at tt and ss_cold with and without mismatch are given in the failure note "Model: the tenth-amplitude record refused for the front end's even-order product". The other corners have not been rerun.
 
 At the crossing of slow hot devices, 0.665 V and resistors at 0.8 (ss, 105 °C, rfac 0.8, cfac 0.9, python3 -m benches.crossed run --bench model --crossing ss_hot_lv_rlow, model on schematic block simulations) the eye is 2.0 LSB after 10,581 word clocks with no error in 1,000,062 bits. The AGC stands at pk_gain 7, its top, with the outer level at 102.0 mV, and the residual ISI is 6.60 mV with 0.38 mV past cursor 12.
 

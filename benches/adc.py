@@ -111,11 +111,15 @@ DRIFT_LIMIT   = 0.5e-3            # V, largest miss taken as drift
 CURRENT_LIMIT = 1.0e-3
 
 # Corner transfer for the raw error: seven comparators on one clock buffer at
-# the codes that set each bit alone, searched from +-40 mV about the nominal
-# step of 3 mV a code.
+# the codes that set each bit alone. Every code starts from the same bracket
+# about zero, which holds the trim's reach at every corner and wire load the
+# comparator bench has mapped with over 70 mV to spare, so no nominal step
+# places it. A threshold outside the bracket fails.
 TRANSFER_CODES  = [0, 1, 2, 4, 8, 16, 32]
-TRANSFER_SPAN   = 0.040
-TRANSFER_ROUNDS = 4
+TRANSFER_SPAN   = 0.160             # V, half the first bracket
+TRANSFER_ROUNDS = 5                 # 320 mV / 4**5 = 0.31 mV between the last levels
+
+# Trim step of the candidate plan's first predictions
 NOMINAL_STEP    = 3e-3
 
 # First bracket of a threshold with one trim bit turned over, about the
@@ -956,8 +960,7 @@ def corner_transfer(folder, corner):
     """
     probes = [comparator.Probe(f"code{code}", code, timing.CM_NOMINAL)
               for code in TRANSFER_CODES]
-    spans = [((code - 31.5) * NOMINAL_STEP - TRANSFER_SPAN,
-              (code - 31.5) * NOMINAL_STEP + TRANSFER_SPAN) for code in TRANSFER_CODES]
+    spans = [(-TRANSFER_SPAN, TRANSFER_SPAN)] * len(TRANSFER_CODES)
     try:
         found = comparator.thresholds(folder, probes, corner, TRANSFER_ROUNDS, "transfer", spans)
     except comparator.BenchError as error:

@@ -73,11 +73,9 @@ OFFSET_PROBE = 16
 
 # Comparator transfer: the ADC bench's corner transfer (code 0 and each trim
 # bit set alone), and the start code on the ladder's outer taps at the ADC
-# input's common mode. Each tap search starts from a bracket of +-40 mV around
-# the threshold that the transfer and the nominal reference gain predict, and
-# takes 4 rounds, to 0.3 mV.
-TRANSFER_SPAN   = 0.040
-TRANSFER_ROUNDS = 4
+# input's common mode. Each tap search takes the transfer's bracket and rounds
+# about the threshold that the transfer and the nominal reference gain predict,
+# so on the outer taps any gain from 0 to twice the nominal lies inside.
 NOMINAL_GAIN    = 0.88
 
 # Largest time steps of the pulse and lane runs. A run that ngspice aborts for
@@ -506,11 +504,11 @@ def shared_comparator(folder, common_mode, taps, standin):
     outer = (float(taps[0]), float(taps[6]))
     probes = [comparator.Probe(f"tap{k}", TRIM_START, common_mode, outer[i])
               for i, k in enumerate((0, 6))]
-    spans = [(NOMINAL_GAIN * reference + transfer[TRIM_START] - TRANSFER_SPAN,
-              NOMINAL_GAIN * reference + transfer[TRIM_START] + TRANSFER_SPAN)
+    spans = [(NOMINAL_GAIN * reference + transfer[TRIM_START] - adc.TRANSFER_SPAN,
+              NOMINAL_GAIN * reference + transfer[TRIM_START] + adc.TRANSFER_SPAN)
              for reference in outer]
     try:
-        found = comparator.thresholds(folder, probes, None, TRANSFER_ROUNDS, "taps", spans)
+        found = comparator.thresholds(folder, probes, None, adc.TRANSFER_ROUNDS, "taps", spans)
     except comparator.BenchError as error:
         raise BenchError(f"comparator thresholds: {error}") from None
     references = np.array([outer[0], 0.0, outer[1]])

@@ -438,6 +438,45 @@ def test_transfer_from_steps():
         adc.transfer_from_steps(0.0, [0.001] * 5)
 
 
+def fake_comparator_runs(monkeypatch, thresholds):
+    """Threshold searches against set thresholds by code; returns the runs made."""
+    runs = []
+
+    def deck(probe_list, level_table, corner=None):
+        return probe_list, level_table
+
+    def run(text, folder, name):
+        probe_list, level_table = text
+        runs.append(name)
+        return "\n".join(f"d_p{index}_{cycle} = {0.7 if levels[cycle] > thresholds[probe.code] else 0.0}"
+                         for index, (probe, levels) in enumerate(zip(probe_list, level_table))
+                         for cycle in range(1, len(levels)))
+
+    monkeypatch.setattr(adc.comparator, "search_deck", deck)
+    monkeypatch.setattr(adc.comparator.spice, "run", run)
+    return runs
+
+
+@pytest.mark.parametrize("zero", [-0.0612, -0.140, 0.020])
+def test_corner_transfer_finds_a_trim_range_far_from_the_nominal_step(tmp_path, monkeypatch, zero):
+    steps = [0.0035, 0.0061, 0.0110, 0.0122, 0.0309, 0.0598]
+    truth = adc.transfer_from_steps(zero, steps)
+    runs = fake_comparator_runs(monkeypatch, truth)
+    found = adc.corner_transfer(tmp_path, CORNER)
+    resolution = 2 * adc.TRANSFER_SPAN / 4 ** adc.TRANSFER_ROUNDS
+    assert resolution <= 0.32e-3
+    assert len(runs) == adc.TRANSFER_ROUNDS
+    for code in adc.TRANSFER_CODES:
+        assert abs(found[code] - truth[code]) <= resolution / 2
+
+
+def test_corner_transfer_fails_on_a_threshold_outside_its_bracket(tmp_path, monkeypatch):
+    fake_comparator_runs(monkeypatch, adc.transfer_from_steps(-adc.TRANSFER_SPAN - 0.005,
+                                                              [0.003 * 2 ** bit for bit in range(6)]))
+    with pytest.raises(adc.BenchError, match="code0: threshold outside"):
+        adc.corner_transfer(tmp_path, CORNER)
+
+
 # ------------------------------------------------------------------------------
 # Deck and mismatch
 # ------------------------------------------------------------------------------

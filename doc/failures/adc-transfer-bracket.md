@@ -17,8 +17,8 @@ The thresholds below come from adc.corner_transfer on a scratch folder (schemati
 | tt, 0.15 fF, before (mV) | -75.281 | -71.656 | -68.344 | -62.656 | -58.469 | -36.656 | -3.031 |
 | tt, 0.15 fF, after (mV) | -75.469 | -71.406 | -68.281 | -62.656 | -58.281 | -36.719 | -2.969 |
 
-Every searched threshold moved by 0.25 mV or less, inside the 0.31 mV bracket. A code built from several bits carries each bit's error, so code 63 moved by 1.44 mV at tt, as it could before between any two runs. The model stage's outer-tap thresholds at ss_cold with cwire 0.30 fF moved from -118.286 and +114.098 mV to -118.223 and +114.161 mV (lane.shared_comparator after static_run, no mismatch).
+Every searched threshold moved by 0.25 mV or less, inside the 0.31 mV bracket. A code built from several bits carries each of their errors, so code 63 moved by 1.44 mV at tt. That sum of errors comes from building the transfer out of single-bit steps and was in the former search too. The model stage's outer-tap thresholds at ss_cold with cwire 0.30 fF moved from -118.286 and +114.098 mV to -118.223 and +114.161 mV (lane.shared_comparator after static_run, no mismatch).
 
 The whole model stage without mismatch then ran through at ss_cold with cwire 0.30 fF (python3 -m benches.lane --stage model --skip-long-run, CORNER=ss_cold, SIGNOFF_CWIRE=3e-16) to an eye of 2.0 LSB in 494 CPU s, on the shared machine.
 
-Each search run costs 8.6 to 10.6 CPU s on the shared machine, so the fifth round adds about 10 CPU s to the transfer and 10 more to the tap searches. The no-mismatch model stage's comparator part went from 8 runs and 74 CPU s to 10 runs and 97 CPU s in the ss_cold run above.
+Each search run costs 8.6 to 10.6 CPU s on the shared machine, so the fifth round adds about 10 CPU s to the transfer and 10 more to the tap searches. The no-mismatch model stage's comparator part went from 8 runs and 74 CPU s to 10 runs and 97 CPU s in the lane.shared_comparator runs at ss_cold above.

@@ -357,5 +357,5 @@ def test_slice_delays_outside_one_ui_stop_the_bench(values):
         lane.checked_slice_delays(values)
 
 
-def test_slice_delays_default_to_zero():
-    assert lane.checked_slice_delays(lane.no_slice_delays(None, None, 1)) == [0.0, 0.0]
+def test_slice_delays_pass_two_values_within_a_unit_interval():
+    assert lane.checked_slice_delays([1e-12, -2e-12]) == [1e-12, -2e-12]

@@ -110,6 +110,14 @@ MAX_STRIDE    = 16e-3             # V, largest step of a walk without one
 REFINE_GAP    = 6e-3              # V, wider straddling pairs take one more decision
 LATCH_DECISIONS = 10              # a latch search not interpolated by then fails
 NOMINAL_VDD   = 0.70              # V, supply of a rig run with no corner
+
+# Trim bits 2 to 0 drive the auxiliary pair's gates through a resistor DAC
+# with a 2 ns time constant (about 1 Mohm and 2 fF), so a code that moves them
+# takes some 40 cycles to settle within 1 %: at tt a step from code 32 to 39
+# read 3.6 mV at once and 21.3 mV after 40 cycles. The logic waits 16 words
+# before it votes. The ADC bench holds as long before each such decision.
+LOW_BITS      = 0b000111
+SETTLE_CYCLES = 40
 CAL_SPAN      = 4e-3              # V, a cal threshold from one reading lies this near its tap
 
 # Step check: thresholds of a few comparators at code 32, found to a tenth of
@@ -548,20 +556,35 @@ def nearer_reading(first, second, limit):
     return 1 if leaves(second) > leaves(first) else 0
 
 
-def latch_trim_program(units, gain, curve):
+def settled(request, applied, cycles):
+    """Hold requests before a decision whose trim moved bits 2 to 0 of any
+    comparator, so that the resistor DAC of those bits settles."""
+    if applied is not None and any((old ^ new) & LOW_BITS
+                                   for old, new in zip(applied, request.codes)):
+        for _ in range(cycles):
+            yield Request(request.cal, list(request.codes), request.level)
+
+
+def latch_trim_program(units, gain, curve, settle=0):
     """Cal mode: the logic's successive approximation and its last step.
 
     Six trials vote as rx_search does. A seventh cycle tries each comparator's
     other candidate, and the candidate whose latch difference lies nearer zero
     is kept. The two readings also place the cal threshold between the codes,
-    a code's step taken from the corner's transfer.
+    a code's step taken from the corner's transfer. A trial that moves bits 2
+    to 0 is held settle cycles first, as the logic waits before it votes, and
+    so is the kept code before mission.
     """
     everyone = list(range(COMPARATORS))
     readings = [{} for _ in units]        # code: (decided_high, trace)
+    applied = None
     for step in range(SAR_STEPS):
         last = step == SAR_STEPS - 1
         codes = [unit.trim.code for unit in units]
-        result = yield Request(True, codes, read=everyone if last else [])
+        request = Request(True, codes, read=everyone if last else [])
+        yield from settled(request, applied, settle)
+        applied = codes
+        result = yield request
         for k, unit in enumerate(units):
             unit.trim.vote(result.decisions[k])
             unit.cal_taps.append(result.taps[k])
@@ -575,7 +598,10 @@ def latch_trim_program(units, gain, curve):
         lower, upper = unit.trim.candidates()
         others.append(upper if code == lower else lower)
     codes = [other if other is not None else code for other, code in zip(others, tried)]
-    result = yield Request(True, codes, read=everyone)
+    request = Request(True, codes, read=everyone)
+    yield from settled(request, applied, settle)
+    applied = codes
+    result = yield request
     for k, unit in enumerate(units):
         unit.cal_taps.append(result.taps[k])
         if others[k] is not None:
@@ -622,18 +648,34 @@ def latch_trim_program(units, gain, curve):
         at_lower = tap + crossing(first, second, limit, f"{unit.label} cal")
         unit.cal_threshold = at_lower + (step if unit.code == upper else 0.0)
 
+    # the kept codes settle before mission
+    for unit in units:
+        unit.guess = unit.cal_threshold
+    yield from settled(Request(True, [unit.code for unit in units]), applied, settle)
+
+
+def start_program(units):
+    """Mission at the start code, which the operating point has settled, with
+    no trim: one cycle samples the taps, and each tap is the first guess."""
+    for unit in units:
+        unit.code = START_CODE
+    result = yield Request(False, [START_CODE] * COMPARATORS)
+    for unit, tap in zip(units, result.taps):
+        unit.tap_samples.append(tap)
+        unit.guess = unit.tap
+
 
 def latch_plan(gain):
-    """Plan for one comparator: its mission threshold at its trimmed code from
-    about two latch readings, predicted from its cal threshold."""
+    """Plan for one comparator: its mission threshold at its code from about
+    two latch readings, first placed at its guess."""
     def plan(unit, lockstep):
         tap = unit.tap
-        predicted = unit.cal_threshold + lockstep.shift(tap)
+        predicted = unit.guess + lockstep.shift(tap)
         search = LatchSearch(unit.code, predicted, f"{unit.label} code {unit.code}",
                              tap - LIMIT, tap + LIMIT, gain)
         yield search
         unit.thresholds[unit.code] = search.value()
-        lockstep.learn(tap, unit.thresholds[unit.code] - unit.cal_threshold)
+        lockstep.learn(tap, unit.thresholds[unit.code] - unit.guess)
     return plan
 
 
@@ -650,6 +692,7 @@ class Comparator:
     failed: bool = False
     decisions: int = 0                                # mission decisions searched
     cal_threshold: float = None                       # V, at code, from the cal readings
+    guess: float = None                               # V, first mission level
     cal_readings: dict = field(default_factory=dict)  # code: (decided_high, latch trace)
 
     @property
@@ -1300,19 +1343,18 @@ def characterise(seed, corner, folder, transfer=None, rig=None, nominal_delays=N
     """The 14 comparators of one seed and its two clock paths, as the model
     stage needs them.
 
-    Returns, in comparator order 7 s + k: taps (simulated, V), transfer (14 x
-    64, the corner's mismatch-free transfer moved onto each comparator's
-    mission threshold at its trimmed code), cal (cal threshold less mission
-    threshold at that code, V) and code (the logic's trim on the latch
-    readings); and slice_delays, each slice's clk_buf delay with the draw less
-    the delay without it (s).
+    Each comparator's mission threshold is found at the start code, where the
+    operating point leaves every trim DAC settled, so no code moves. Returns,
+    in comparator order 7 s + k: taps (simulated, V), transfer (14 x 64, the
+    corner's mismatch-free transfer moved onto each comparator's threshold at
+    the start code), cal (cal threshold less mission threshold, taken as zero:
+    the cal threshold is not characterised) and code (the start code); and
+    slice_delays, each slice's clk_buf delay with the draw less the delay
+    without it (s).
     """
     if transfer is None:
         transfer = corner_transfer(Path(folder) / "transfer", corner)
-    units, info = latch_seed(seed, corner, folder, transfer, rig=rig)
-    failed = [unit.label for unit in units if unit.failed]
-    if failed:
-        raise BenchError(f"trim failed for {', '.join(failed)}")
+    units, info = start_seed(seed, corner, folder, rig=rig)
     if nominal_delays is None:
         nominal_delays = nominal_clock_delays(corner, Path(folder) / "nominal")
     if info["clock_delays"] is None:
@@ -1320,7 +1362,7 @@ def characterise(seed, corner, folder, transfer=None, rig=None, nominal_delays=N
     return {"taps":     np.array([unit.tap for unit in units]),
             "transfer": np.array([transfer - transfer[unit.code] + unit.threshold
                                   for unit in units]),
-            "cal":      np.array([unit.cal_threshold - unit.threshold for unit in units]),
+            "cal":      np.zeros(len(units)),
             "code":     np.array([unit.code for unit in units]),
             "slice_delays": [float(mine - nominal) for mine, nominal
                              in zip(info["clock_delays"], nominal_delays)],
@@ -1397,12 +1439,20 @@ def print_rows(rows):
 # Command line
 # ------------------------------------------------------------------------------
 
-def latch_seed(seed, corner, folder, transfer, rig=None):
+def latch_seed(seed, corner, folder, transfer, rig=None, settle=SETTLE_CYCLES):
     """Trim and mission thresholds of one seed from the latch readout."""
     vdd = corner["vdd"] if corner else NOMINAL_VDD
     gain = LatchGain(LATCH_LIMIT * vdd)
     return measure_seed(seed, corner, folder, plans=latch_plan(gain), rig=rig,
-                        trim=functools.partial(latch_trim_program, gain=gain, curve=transfer))
+                        trim=functools.partial(latch_trim_program, gain=gain, curve=transfer,
+                                               settle=settle))
+
+
+def start_seed(seed, corner, folder, rig=None):
+    """Mission thresholds of one seed at the start code, with no trim."""
+    vdd = corner["vdd"] if corner else NOMINAL_VDD
+    return measure_seed(seed, corner, folder, plans=latch_plan(LatchGain(LATCH_LIMIT * vdd)),
+                        rig=rig, trim=start_program)
 
 
 def run_seed(seed, corner, folder, transfer, method="latch"):
@@ -1470,6 +1520,7 @@ def main(argv=None):
     parser.add_argument("--first-seed", type=int, default=1)
     parser.add_argument("--method", choices=["latch", "bisection"], default="latch",
                         help="mission thresholds from the latch readout or by bisection")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     parser.add_argument("--step-check", action="store_true",
                         help="thresholds of the first seed at the bench's step and at 1 ps")
     args = parser.parse_args(argv)
@@ -1504,7 +1555,7 @@ def main(argv=None):
     # Every seed runs to its end, so that one failing seed still leaves the
     # others' figures; the bench then fails.
     rows, infos, failures = [], [], []
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         jobs = {pool.submit(run_seed, seed, corner, folder / f"seed{seed}", transfer,
                             args.method): seed
                 for seed in seeds}

@@ -543,25 +543,24 @@ def own_linear(offsets, cal_shift=0.0):
 
 
 def test_characterise_moves_the_corner_transfer_onto_each_comparator():
-    threshold = own_linear(OFFSETS, cal_shift=0.0015)
+    threshold = linear(OFFSETS, cal_shift=0.0015)
     transfer = adc.nominal_transfer()
     found = adc.characterise(1, None, None, transfer=transfer, rig=SyntheticRig(threshold),
                              nominal_delays=[0.0, 0.0])
     assert found["transfer"].shape == (14, 64)
     assert found["slice_delays"] == pytest.approx([24e-12, 24.2e-12])
+    assert list(found["code"]) == [adc.START_CODE] * 14
+    assert list(found["cal"]) == [0.0] * 14
     for j in range(14):
         s, k = divmod(j, 7)
-        code = int(found["code"][j])
-        assert found["transfer"][j][code] == pytest.approx(threshold(s, k, code, False),
-                                                           abs=0.3e-3)
-        assert found["transfer"][j][code + 1] - found["transfer"][j][code] == \
-            pytest.approx(transfer[code + 1] - transfer[code])
-        assert found["cal"][j] == pytest.approx(-0.0015, abs=0.3e-3)
+        for code in (0, 31, 32, 45, 63):
+            assert found["transfer"][j][code] == pytest.approx(threshold(s, k, code, False),
+                                                               abs=0.3e-3)
     comparators = adc.plant_comparators(found)
     from model.plant import Plant
     from tests.test_plant import table
     plant = Plant(table(**{f"comparators__{key}": value for key, value in comparators.items()}))
-    trims = [int(code) for code in found["code"]]
+    trims = [20 + j for j in range(14)]
     for j, value in enumerate(plant.comparator_thresholds(trims)):
         s, k = divmod(j, 7)
         assert value == pytest.approx(threshold(s, k, trims[j], False), abs=0.3e-3)
@@ -683,7 +682,16 @@ def test_latch_seed_trims_to_the_nearer_code_and_finds_mission_thresholds():
         assert distances[unit.code] == min(distances.values()), unit.label
         assert unit.cal_threshold == pytest.approx(threshold(s, k, unit.code, True), abs=0.3e-3)
         assert unit.threshold == pytest.approx(threshold(s, k, unit.code, False), abs=0.3e-3)
-    assert cycles <= 40
+    # the synthetic comparators settle at once; the bench still holds before
+    # the three trials that move bits 2 to 0, the seventh cycle and mission
+    assert cycles <= 40 + 5 * adc.SETTLE_CYCLES
+
+
+def test_a_trial_moving_bits_two_to_zero_is_held_first():
+    request = adc.Request(True, [32, 36, 40, 32, 32, 32, 32])
+    assert len(list(adc.settled(request, [32, 32, 40, 32, 32, 32, 32], 5))) == 5
+    assert len(list(adc.settled(request, [32, 36, 48, 32, 32, 32, 32], 5))) == 0
+    assert len(list(adc.settled(request, None, 5))) == 0
 
 
 def test_latch_seed_marks_a_comparator_out_of_range():

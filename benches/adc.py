@@ -1455,10 +1455,10 @@ def start_seed(seed, corner, folder, rig=None):
                         rig=rig, trim=start_program)
 
 
-def run_seed(seed, corner, folder, transfer, method="latch"):
+def run_seed(seed, corner, folder, transfer, method="latch", settle=SETTLE_CYCLES):
     """One seed's rows and run figures, also written to the seed's folder."""
     if method == "latch":
-        units, info = latch_seed(seed, corner, folder, transfer)
+        units, info = latch_seed(seed, corner, folder, transfer, settle=settle)
     else:
         units, info = measure_seed(seed, corner, folder, plans=candidate_plan(transfer))
     rows = seed_rows(seed, units, transfer)
@@ -1521,6 +1521,8 @@ def main(argv=None):
     parser.add_argument("--method", choices=["latch", "bisection"], default="latch",
                         help="mission thresholds from the latch readout or by bisection")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
+    parser.add_argument("--settle", type=int, default=SETTLE_CYCLES,
+                        help="cycles held before a trim decision that moves bits 2 to 0")
     parser.add_argument("--step-check", action="store_true",
                         help="thresholds of the first seed at the bench's step and at 1 ps")
     args = parser.parse_args(argv)
@@ -1528,7 +1530,8 @@ def main(argv=None):
         os.environ["CORNER"] = args.corner
     corner = spice.current_corner()
     folder = spice.work_dir(f"adc_{corner['name']}"
-                            + ("_bisection" if args.method == "bisection" else ""))
+                            + ("_bisection" if args.method == "bisection" else "")
+                            + (f"_settle{args.settle}" if args.settle != SETTLE_CYCLES else ""))
     seeds = list(range(args.first_seed, args.first_seed + args.seeds))
     try:
         transfer = corner_transfer(folder / "transfer", corner)
@@ -1557,7 +1560,7 @@ def main(argv=None):
     rows, infos, failures = [], [], []
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         jobs = {pool.submit(run_seed, seed, corner, folder / f"seed{seed}", transfer,
-                            args.method): seed
+                            args.method, args.settle): seed
                 for seed in seeds}
         for job in as_completed(jobs):
             seed = jobs[job]

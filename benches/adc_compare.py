@@ -68,10 +68,13 @@ def compare(latch, bisection):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ADC bench: latch readout against bisection")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--settle", type=int, help="the latch run's hold, when not the bench's")
     args = parser.parse_args(argv)
-    base = spice.work_dir(f"adc_{args.corner}")
+    base = spice.work_dir(f"adc_{args.corner}"
+                          + (f"_settle{args.settle}" if args.settle is not None else ""))
     try:
-        figures = compare(seed_rows(base), seed_rows(base.parent / f"adc_{args.corner}_bisection"))
+        figures = compare(seed_rows(base),
+                          seed_rows(base.parent / f"adc_{args.corner}_bisection"))
     except CompareError as error:
         print(f"adc_compare: {error}", file=sys.stderr)
         return 1

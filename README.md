@@ -66,7 +66,8 @@ Other targets are listed below.
 | `make ctle CORNER=ss_cold` | CTLE bench at one corner |
 | `make lf-sweep CORNER=tt` | AGC's pk_gain, cursor-2 null and residual ISI against lf_gain at one corner |
 | `make adc-cmp CORNER=tt` | comparator and clock buffer bench at one corner |
-| `make adc-bench CORNER=tt` | ADC bench: 14 comparators on the summer and ladder, trim and thresholds over ten mismatch seeds, outside sign-off |
+| `make adc-bench CORNER=tt` | ADC bench: 14 comparators on the summer and ladder, trim and thresholds over ten mismatch seeds from latch readings, outside sign-off |
+| `make adc-bisection CORNER=tt` | the same seeds with thresholds by bisection, for `make adc-compare` |
 | `make adc-step-check CORNER=tt` | the ADC bench's thresholds at its time step against 1 ps |
 | `make kickback CORNER=tt` | ladder taps' move at the decision instants, mission and cal |
 | `make common-mode` | ADC input and ladder midpoint at the locked and crossed corners |

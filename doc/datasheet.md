@@ -485,11 +485,11 @@ The bit-by-bit model in model/ describes the lane with the logic's own integer e
 | codes | pulses at pk_gain 0 and lf_gain 8 (the reset codes), one step along each gain axis (pk_gain 7, lf_gain 15), others by superposition of the two paths' steps, and the trained codes simulated before the eye is taken |
 | record length | pulses at a tenth of the bench amplitude in both polarities, whose odd part's cursors with its remainder must sum to within 0.1 mV of zero with the last inside the record below 5 µV, or the bench stops; the even part's sum is printed |
 | offset | ADC-input offset at the operating point with zero_en high, at offset codes 32 and 48 for the DAC's step |
-| thresholds | ladder tap differences at the operating point, and each comparator's threshold against its trim code from seven bisection runs of one comparator (trim codes 0, 4, 8, 16 and 32, and the outer taps at code 32) |
+| thresholds | ladder tap differences at the operating point, the mismatch-free comparator's threshold against its trim code from bisection runs of one comparator (codes 0 and each bit alone), and each of the lane seed's 14 comparators at the start code on the ADC bench's rig with the seed's draw, from about two latch readings (section 5.4); a comparator's transfer is the mismatch-free one moved onto its own threshold |
 | noise | 2 mV rms at the pads times the noise gain (ADC-input noise over pad-referred noise, 10 MHz to 20 GHz) at the trained codes |
 | jitter | 0.02 UI rms through the slope at each sample |
 | clock path | bench clock edge to the comparators' decision instant, found by bisection on an input step |
-| slice delays | each slice's decision instant against the lane's phase, from a function that the model stage takes, zero for both slices unless one is given |
+| slice delays | each slice's clk_buf delay on the ADC bench's rig with the lane seed's draw, less the delay on the same rig without it |
 
 Each bit adds half of its own polarity's pulse, so compression in either direction is kept. The remainder adds cursors from the record's end to cursor 256, the longest history that the plant holds, and the last of them carries the exponential's sum from there on, so the tail's whole sum enters the residual ISI, the eye, the long run and the training plant. The model stage saves these figures as a plant, and the Verilated rx_top trains from reset around it under cocotb (section 6.6), with PRBS31 data and noise and jitter from a fixed seed. Slice 0 decides the even samples and slice 1 the odd ones, each at the lane's phase plus its own delay. The plant states both delays and holds each slice's cursors at its own instant, one list for both when the delays are equal, and the FFE of a sample takes its neighbours from the other slice. The eye, the phase sweep, the budget and the long run sample each slice at its own instant in the same way, and the budget reports the worse slice of each figure. With both delays zero every figure equals that of a single sampling instant bit for bit, which the unit tests check on the tt plant and a synthetic pulse. Training runs twice, first at the main cursor's phase and then from reset again at the best phase of the first pass, and the pass with the larger eye is kept. The codes that the logic found, trims included, are the only codes that the eye, the long run and the lane use.
 

@@ -797,25 +797,20 @@ def nominal_transfer():
     return np.array([(code - 31.5) * NOMINAL_STEP for code in range(CODES)])
 
 
-def check_plan(curve, comparators=CHECK_COMPARATORS):
-    """Step check: every comparator at START_CODE in mission, whatever its
-    trim, and the listed ones' thresholds there to CHECK_RESOLUTION.
-
-    The code is fixed because a cal vote within microvolts of its balance may
-    fall either way at two steps and move the trim by a code.
-    """
+def check_plan(comparators=CHECK_COMPARATORS):
+    """Step check: the listed comparators' thresholds at START_CODE to
+    CHECK_RESOLUTION, in mission with no trim, so that no code moves and the
+    trim DAC stays settled from the operating point."""
     def plan(unit, lockstep):
-        unit.code = START_CODE
         if unit.k not in comparators:
             return
         tap = unit.tap
-        offset = cal_offset(unit.trim.trials, float(np.mean(unit.cal_taps)), curve)
-        found = GuidedSearch(START_CODE, offset + curve[START_CODE] + lockstep.shift(tap),
+        found = GuidedSearch(START_CODE, unit.guess + lockstep.shift(tap),
                              f"{unit.label} code {START_CODE}", tap - LIMIT, tap + LIMIT,
                              resolution=CHECK_RESOLUTION, max_decisions=CHECK_DECISIONS)
         yield found
         unit.thresholds[START_CODE] = found.value()
-        lockstep.learn(tap, unit.thresholds[START_CODE] - offset - curve[START_CODE])
+        lockstep.learn(tap, unit.thresholds[START_CODE] - unit.guess)
     return plan
 
 
@@ -1472,8 +1467,8 @@ def run_seed(seed, corner, folder, transfer, method="latch", settle=SETTLE_CYCLE
 
 def check_thresholds(seed, corner, folder, transfer, max_step, solver):
     """(slice, k): (code, threshold) of the step check's comparators."""
-    units, info = measure_seed(seed, corner, folder, plans=check_plan(transfer),
-                               max_step=max_step, solver=solver)
+    units, info = measure_seed(seed, corner, folder, plans=check_plan(),
+                               max_step=max_step, solver=solver, trim=start_program)
     return {(unit.slice_index, unit.k): (unit.code, unit.threshold)
             for unit in units if unit.k in CHECK_COMPARATORS}, info["cycles"]
 

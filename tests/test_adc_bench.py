@@ -386,15 +386,27 @@ def test_plan_keeps_the_nearer_of_two_codes(lower, upper, kept):
 
 
 def test_check_plan_searches_only_its_comparators_at_code_32_to_a_tenth():
-    curve = np.array([(code - 31.5) * STEP for code in range(64)])
-    trials = [(32, False), (16, True), (24, True), (28, True), (30, True), (31, False)]
     thresholds = {32: 0.00723}
-    unit = plan_run(adc.check_plan(curve), lambda code: thresholds[code], 0.0, trials)
-    assert unit.code == 32
+    unit = adc.Comparator(0, 3, code=32, guess=0.0, tap_samples=[0.0])
+    for search in adc.check_plan()(unit, adc.Lockstep()):
+        while not search.done():
+            level = search.level()
+            search.record(level, level > thresholds[search.code])
     assert unit.threshold == pytest.approx(0.00723, abs=adc.CHECK_RESOLUTION / 2)
-    unit = plan_run(adc.check_plan(curve, comparators=(0,)), lambda code: thresholds[code],
-                    0.0, trials)
-    assert unit.code == 32 and unit.thresholds == {}
+    unit = adc.Comparator(0, 3, code=32, guess=0.0, tap_samples=[0.0])
+    assert list(adc.check_plan(comparators=(0,))(unit, adc.Lockstep())) == []
+    assert unit.thresholds == {}
+
+
+def test_step_check_runs_at_the_start_code_with_no_trim():
+    rig = SyntheticRig(linear(OFFSETS))
+    units, _ = adc.measure_seed(1, None, None, plans=adc.check_plan(), rig=rig,
+                                trim=adc.start_program)
+    for unit in units:
+        assert unit.code == adc.START_CODE and unit.trim.step == 0
+        if unit.k in adc.CHECK_COMPARATORS:
+            expected = linear(OFFSETS)(unit.slice_index, unit.k, 32, False)
+            assert unit.threshold == pytest.approx(expected, abs=adc.CHECK_RESOLUTION / 2)
 
 
 def test_step_differences_in_both_orders_and_on_garbled_runs():

@@ -67,10 +67,11 @@ SETUP         = 70e-12
 READ_DELAY    = 10e-12
 
 # Largest transient step with the KLU solver. Against a 1 ps run without KLU
-# (the step check below, seed 1) code-32 thresholds move by up to 0.16 mV at
-# 2 ps, 0.23 mV at 3 ps and 1.0 mV at 5 ps at tt, and by 0.01 mV at 2 ps and
-# 0.39 mV at 5 ps at ss_cold. The 5 ps error grows with the input level, and
-# a tighter truncation tolerance at 5 ps leaves it.
+# (the step check below, seed 1, at tt) code-32 thresholds moved by up to
+# 0.48 mV at 2 ps, where the two runs' searches took 70 and 65 cycles and so
+# different decision histories; an earlier check after a trim gave 0.16 mV at
+# 2 ps, 0.23 mV at 3 ps and 1.0 mV at 5 ps. The 5 ps error grows with the
+# input level, and a tighter truncation tolerance at 5 ps leaves it.
 MAX_STEP      = 2e-12
 SOLVER        = "klu"
 

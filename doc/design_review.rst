@@ -411,9 +411,9 @@ logic, model and pending list, by short runs of the comparator, the lane deck
 and the logic's training, and by a whole sign-off run at its commit. Findings
 C6 to C9 and C11 concern the loops, each now covered by cases of the logic
 bench (make logic, Verilated RTL around the model's plants). C10 and C12
-concern the mismatch of the lane and the ADC bench's CPU, which are not built
-yet: their runs are marked "not yet run" and their parts stand in the pending
-list under the key named.
+concern the mismatch of the lane and the ADC bench's CPU. The lane carries the
+mismatch now. The ADC bench's part that is not met stands in the pending list
+under the key named.
 
 .. list-table::
    :header-rows: 1
@@ -539,7 +539,9 @@ list under the key named.
      - serious
      - The lane seed's comparators characterised on the ADC bench's rig
        inside the model and lane benches, each with its own threshold.
-     - Not yet run (pending lane-mismatch).
+     - Bench model and bench lane with the lane seed's mismatch in the
+       clean-clone sign-off run of section 11 of the datasheet (CI_RUN):
+       C10_FIGURES
    * - C11
      - A manual pause inside trim left trims up to 9 codes off with no flag.
      - moderate
@@ -552,7 +554,13 @@ list under the key named.
      - serious
      - The same rig at about 24 cycles a seed, budget 80 CPU s a seed and
        corner.
-     - Not yet run (pending adc-bench-cpu, adc_offset_trimmed, adc_seeds).
+     - Not met inside the run. With one decision a trim step the latch
+       readout took 36 to 41 cycles and 101 to 143 CPU s a seed at tt and
+       ss_cold, but it read the trim DAC unsettled, as did the bisection
+       (failure note "ADC: trim decisions taken before the trim DAC
+       settles"). Held as the logic waits, a seed takes about 240 cycles:
+       make adc-bench CORNER=tt gives C12_FIGURES. The bench stays outside
+       the run (pending adc-bench-cpu, adc_offset_trimmed, adc_seeds).
 
 7. Review of the changed plan, corners round
 --------------------------------------------

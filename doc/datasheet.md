@@ -275,7 +275,7 @@ Mismatch is a delvtrand value on every device of the lane, drawn by `benches/mis
 
 The ADC bench (`make adc-bench CORNER=<corner>`, python3 -m benches.adc) drives both slices through clk_buf from the summer's output stage and the real ladder, at the lane's instance paths, with a seed's mismatch on every device. In cal it runs the logic's trim for all 14 comparators at once: six trials of successive approximation, one decision each, and a seventh cycle on each comparator's other candidate code. The candidate whose latch difference lies nearer zero is kept, the latch difference being outr less outl of the StrongARM latch, read every 2 ps from 20 to 110 ps after the slice's bench edge. Trim bits 2 to 0 set the auxiliary pair's gates through a resistor DAC whose time constant is near 2 ns, so a trial that moves them is held 40 cycles first, and so are the kept codes before mission. The logic waits 16 words before each vote (section 6.3). Without the holds the bench read the DAC unsettled (failure note "ADC: trim decisions taken before the trim DAC settles").
 
-In mission the bench finds each comparator's threshold at its kept code from about two decisions that straddle it. The first is taken at the cal threshold moved by the shift that the comparators already done show. The next lies past the threshold that the last latch readings estimate. The nearest decisions either side are interpolated at the latest instant where both latch readings lie within 0.3 vdd, and a pair wider than 6 mV takes more decisions first. Both slices work on the same comparator at a time, from the middle tap out, so the shared input moves by a few mV between half cycles. The bench prints for every comparator and seed the error against the comparator's own tap, the decision error against comparator 3 and the raw error at code 32. It runs at a largest step of 2 ps with KLU. STEP_CHECK
+In mission the bench finds each comparator's threshold at its kept code from about two decisions that straddle it. The first is taken at the cal threshold moved by the shift that the comparators already done show. The next lies past the threshold that the last latch readings estimate. The nearest decisions either side are interpolated at the latest instant where both latch readings lie within 0.3 vdd, and a pair wider than 6 mV takes more decisions first. Both slices work on the same comparator at a time, from the middle tap out, so the shared input moves by a few mV between half cycles. The bench prints for every comparator and seed the error against the comparator's own tap, the decision error against comparator 3 and the raw error at code 32. It runs at a largest step of 2 ps with KLU. `make adc-step-check CORNER=tt` ran once end to end, at the start code with no trim, seed 1: against 1 ps without KLU the thresholds of comparators 3 to 5 moved by up to 0.475 mV, against the check's 0.2 mV, and the check failed. Its two runs' searches took 70 and 65 cycles, and a threshold moves by a few tenths of a mV with the comparator's recent decisions, so the check does not part the step's error from the history's (pending adc-step-check). An earlier check after a trim gave 0.16 mV at 2 ps and 1 mV at 5 ps.
 
 The results at tt over seeds 1 to 10 are given below (run: `make adc-bench CORNER=tt`, schematic, latch readout with the holds, five seeds at once on the shared machine). They are the worst of 140 comparators. The other corners have not run with the holds.
 

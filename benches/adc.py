@@ -109,7 +109,7 @@ SPREAD        = 0.5               # part of the estimated distance added past th
 MAX_JUMP      = 40e-3             # V, an estimate farther from its reading is not taken
 MAX_STRIDE    = 16e-3             # V, largest step of a walk without one
 REFINE_GAP    = 6e-3              # V, wider straddling pairs take one more decision
-LATCH_DECISIONS = 10              # a latch search not interpolated by then fails
+LATCH_DECISIONS = 16              # a latch search not interpolated by then fails
 NOMINAL_VDD   = 0.70              # V, supply of a rig run with no corner
 
 # Trim bits 2 to 0 drive the auxiliary pair's gates through a resistor DAC
@@ -119,6 +119,7 @@ NOMINAL_VDD   = 0.70              # V, supply of a rig run with no corner
 # before it votes. The ADC bench holds as long before each such decision.
 LOW_BITS      = 0b000111
 SETTLE_CYCLES = 40
+DRIVE_SWEEP   = tuple(np.linspace(0.16, -0.16, 11))   # V, levels that refresh the drive's map
 CAL_SPAN      = 4e-3              # V, a cal threshold from one reading lies this near its tap
 
 # Step check: thresholds of a few comparators at code 32, found to a tenth of
@@ -649,10 +650,18 @@ def latch_trim_program(units, gain, curve, settle=0):
         at_lower = tap + crossing(first, second, limit, f"{unit.label} cal")
         unit.cal_threshold = at_lower + (step if unit.code == upper else 0.0)
 
-    # the kept codes settle before mission
+    # The kept codes settle before mission, and the drive's map is taken
+    # afresh in the hold's last cycles: over a long trim the summer's ac
+    # coupling drifts the levels of the first cycles' currents by tens of mV.
     for unit in units:
         unit.guess = unit.cal_threshold
-    yield from settled(Request(True, [unit.code for unit in units]), applied, settle)
+    kept = [unit.code for unit in units]
+    holds = list(settled(Request(True, kept), applied, settle))
+    if settle:
+        holds = holds[:max(0, len(holds) - len(DRIVE_SWEEP))]
+        holds += [Request(True, kept, level) for level in DRIVE_SWEEP]
+    for request in holds:
+        yield request
 
 
 def start_program(units):

@@ -540,8 +540,13 @@ under the key named.
      - The lane seed's comparators characterised on the ADC bench's rig
        inside the model and lane benches, each with its own threshold.
      - Bench model and bench lane with the lane seed's mismatch in the
-       clean-clone sign-off run of section 11 of the datasheet (CI_RUN):
-       C10_FIGURES
+       clean-clone .ci/run on two cores of the datasheet, section 11: eye
+       2.0 LSB and no error in 10^6 bits of the long run at every corner,
+       no lane error in 127 bits, the model within 2.1 to 15.1 % of the
+       transistors' eye, and 994 comparator devices of each lane deck on
+       the model's draw. Each comparator is characterised at the start
+       code on the ADC rig in 32 to 35 cycles, and each slice's clock
+       delay from the same rig lies within 0.17 ps of the nominal one.
    * - C11
      - A manual pause inside trim left trims up to 9 codes off with no flag.
      - moderate
@@ -603,12 +608,14 @@ findings C1 to C12. Each finding is fixed in the plan.
      - serious
      - Every bench's CPU on two cores tabled and summed against 200 minutes,
        the model stage made cheaper, faults on short benches.
-     - .ci/run on a clean clone pinned to 2 cores: 6,034 CPU s (101 CPU
-       minutes) and 3,112 s wall, SIGNOFF OPEN with all four faults
-       caught; make cpu-time before the new loops took 8,332 CPU s. Both
-       circuit faults rerun the ctle bench's ac part alone, lf_bit_order on
-       the row lf_gain_monotonic. The model stage was not made cheaper
-       (275 to 360 CPU s a corner in the .ci/run).
+     - .ci/run on a clean clone pinned to 2 cores, with the lane seed's
+       mismatch in the model and lane benches: 8,582 CPU s (143 CPU
+       minutes) and 4,348 s wall, SIGNOFF OPEN with all four faults
+       caught; the run before the mismatch took 6,034 CPU s. Both circuit
+       faults rerun the ctle bench's ac part alone, lf_bit_order on the row
+       lf_gain_monotonic. The model stage was not made cheaper: it takes 513
+       to 616 CPU s a corner with the mismatch, against 323 to 360 without.
+       The ADC bench stays outside the run (C12).
    * - G4
      - Fine trim by current steering could not meet the 6 mV gap without
        raising kickback and power.

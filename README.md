@@ -24,25 +24,25 @@ The table below gives the main figures against the specification's rows. Lane, C
 | row | limit | figure | source |
 |---|---|---|---|
 | PRBS7 through the channel, every corner | 0 errors | 0 errors in 127 bits at each of 5 corners (176 bits simulated) | schematic |
-| retiming slack at the deserialiser, every corner | ≥ 15 ps (project row) | 46.6 ps (ss_hot) | schematic |
-| analog energy at tt | ≤ 1.5 pJ/bit (stretch 1.0) | 0.424 pJ/bit | schematic |
+| retiming slack at the deserialiser, every corner | ≥ 15 ps (project row) | 45.7 ps (ss_hot) | schematic |
+| analog energy at tt | ≤ 1.5 pJ/bit (stretch 1.0) | 0.426 pJ/bit | schematic |
 | low-frequency gain range, slow corners | ≥ 10 dB | 29.5 dB (ss_hot) | schematic |
 | low-frequency gain steps, slow corners | ≥ 8, monotonic | 15, no reversal | schematic |
 | peaking boost at 4 GHz, slow corners | ≥ 6 dB | 6.72 dB (ss_hot, worst pk_gain code) | schematic |
 | front-end gain in LSB over rfac 0.8 to 1.2, ss, 105 °C | within ±15 % (project rows) | 4 GHz 0.941 to 1.046, met; plateau 0.785 to 1.160, not met | schematic |
-| model against transistors, eye at the ADC input | ≤ 20 % | 2.6 % (ss_cold) | model against schematic |
+| model against transistors, eye at the ADC input | ≤ 20 % | 15.1 % (ff_cold) | model against schematic |
 | equalised eye at 1e-12 | ≥ 1.5 LSB | 2.0 LSB at each of 5 corners | model |
-| residual ISI at the trained codes | ≤ 5 mV (project row) | 11.31 mV (ss_hot), not met at any corner | model |
-| training from reset | ≤ 20,000 word clocks | 6,934 (ss_hot, ff_hot) | model with the logic |
+| residual ISI at the trained codes | ≤ 5 mV (project row) | 14.65 mV (ss_cold), not met at tt, ss_hot and ss_cold | model |
+| training from reset | ≤ 20,000 word clocks | 8,278 (ff_cold) | model with the logic |
 | long run with trained codes | 0 errors in ≥ 10⁶ bits | 0 in 1,000,062 bits at each corner | model |
 | logic bench | 0 failures, ≥ 5 cases | 10 of 41 cases miss, each for residual ISI alone; not met | logic around the model |
 | reset test | 0 unknown bits | 0 of 16,960 | logic in Icarus |
 | comparator decision for 1 mV, every corner and crossing | ≤ 60 ps (plan) | 51.0 ps (ss devices, 0.665 V, 105 °C) | schematic |
-| comparator offset after trim | ≤ 12 mV | not in the sign-off run; not yet run on the present comparator | |
+| comparator offset after trim | ≤ 12 mV | 11.30 mV over ten seeds at tt; not in the sign-off run, other corners not run | schematic |
 | routed logic, slack and violations | ≥ 0 ns, none | not built yet | |
 | channel loss at 4 GHz, line alone | 13.5 to 14.5 dB, 8.5 to 9.5 dB | 14.0 dB, 9.0 dB | channel model |
 
-The lane, CTLE, crossed-gain, energy and model figures come from the clean-clone sign-off run of the present cells, the comparator's from `make adc-cmp` at every corner and its common-mode part at the crossings (datasheet sections 5.3 and 10).
+The lane, CTLE, crossed-gain, energy and model figures come from the clean-clone sign-off run of the present cells, whose lane and model carry the lane seed's mismatch on every device, the comparator offset from `make adc-bench CORNER=tt`, the comparator's decision from `make adc-cmp` at every corner and its common-mode part at the crossings (datasheet sections 5.3 and 10).
 
 The datasheet gives every figure by corner, and signoff/pending lists what is not met or not built, with the reason.
 

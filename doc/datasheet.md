@@ -507,47 +507,52 @@ Each bit adds half of its own polarity's pulse, so compression in either directi
 
 The eye is statistical: each sample's code probabilities at the trimmed thresholds are convolved through the FFE and split by the previous bit, and the eye is the gap in z between the lowest 1 and the highest 0 whose tails lie below 1e-12, in LSB (32 counts of y), over one PRBS11 period. The phase is swept in 2.5 ps steps, and the timing margin is the open range around the best phase. Residual ISI is the sum of every cursor after the FFE but 0 and 1, half of each swing, and the slow tail is its share past cursor 12, the remainder included. The long run sends 10⁶ PRBS31 bits with noise and jitter at the trained codes.
 
-The model's results are given below (run: bench model at each locked corner in the clean-clone sign-off run of section 11, on the present cells and logic, model on schematic block simulations without mismatch, with the logic trained around it; `make model CORNER=<corner>` repeats one corner). The eye and the long run are estimates with 2 mV rms input noise and 0.02 UI rms jitter. Both training passes gave an eye of 2.0 LSB at every corner, and train_words is the larger of the two. The offset code dithers between 31 and 32 in run, and the offset row gives the ADC-input offset at the code read.
+The model's results are given below (run: bench model at each locked corner in the clean-clone sign-off run of section 11, on the present cells and logic, model on schematic block simulations with the lane seed's mismatch on every device, with the logic trained around it; `make model CORNER=<corner>` repeats one corner). The eye and the long run are estimates with 2 mV rms input noise and 0.02 UI rms jitter. train_words is the larger of the two passes, and the kept pass gave 2.0 LSB at every corner. At ss_cold the first pass gave 1.0 LSB and the second, from the first pass's best phase, 2.0. The offset code dithers about 33 in run, and the offset row gives the ADC-input offset at the code read.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | eye after FFE and DFE (LSB) | 2.0 | 2.0 | 2.0 | 2.0 | 2.0 |
-| timing margin (UI) | 0.24 | 0.26 | 0.24 | 0.22 | 0.26 |
-| training from reset (word clocks) | 6,678 | 6,934 | 5,654 | 6,630 | 6,934 |
-| pk_gain, lf_gain, offset | 3, 8, 32 | 5, 12, 31 | 2, 8, 31 | 3, 5, 32 | 6, 8, 32 |
-| level, dfe_tap, ffe_pre, ffe_post | 63, -48, 0, 0 | 49, -48, 0, 0 | 55, -48, 0, 0 | 63, -48, 0, 0 | 63, -48, 0, 0 |
-| trims, lowest and highest | 25, 40 | 27, 36 | 27, 36 | 21, 41 | 21, 41 |
-| outer level (mV) | 125.0 | 152.4 | 133.6 | 113.6 | 122.5 |
-| cursor 2 after the FFE (mV) | -0.90 | +0.26 | +0.44 | -0.87 | -1.01 |
-| residual ISI (mV) | 5.28 | 11.31 | 7.70 | 5.48 | 5.12 |
-| tail at 1e-12 (mV) | 27.21 | 34.98 | 28.77 | 27.63 | 27.77 |
-| noise gain | 1.36 | 1.42 | 1.30 | 1.44 | 1.45 |
-| worst threshold error after trim (mV) | 1.58 | 1.39 | 1.17 | 1.93 | 1.83 |
-| ADC-input offset at the trained code (mV) | +2.14 | -2.47 | -2.38 | +1.84 | +1.93 |
+| timing margin (UI) | 0.30 | 0.22 | 0.24 | 0.32 | 0.28 |
+| training from reset (word clocks) | 8,150 | 6,550 | 7,510 | 8,278 | 6,870 |
+| pk_gain, lf_gain, offset | 3, 4, 33 | 4, 7, 33 | 2, 4, 33 | 2, 2, 33 | 5, 5, 33 |
+| level, dfe_tap, ffe_pre, ffe_post | 49, -48, 0, 0 | 48, -48, 0, 0 | 49, -48, 0, 0 | 48, -48, 0, 0 | 49, -48, 0, 0 |
+| trims, lowest and highest | 21, 41 | 21, 41 | 20, 41 | 20, 43 | 21, 43 |
+| outer level (mV) | 140.4 | 149.1 | 149.9 | 113.6 | 121.4 |
+| cursor 2 after the FFE (mV) | +0.26 | +0.17 | -0.93 | +0.23 | -0.12 |
+| residual ISI (mV) | 6.95 | 11.63 | 14.65 | 4.14 | 4.59 |
+| tail at 1e-12 (mV) | 34.05 | 35.37 | 40.33 | 27.94 | 27.33 |
+| noise gain | 1.54 | 1.39 | 1.58 | 1.50 | 1.44 |
+| worst threshold error after trim (mV) | 3.61 | 3.36 | 2.56 | 2.32 | 2.78 |
+| ADC-input offset at the trained code (mV) | -0.09 | +1.69 | -0.19 | -1.47 | +0.48 |
 | clock-path delay (ps) | 20.4 | 24.6 | 23.5 | 17.2 | 18.0 |
-| tenth-amplitude record: cursor sum (mV), last cursor (µV) | +0.018, 0.38 | -0.020, 0.11 | +0.074, 0.41 | +0.023, 0.76 | +0.010, 0.56 |
-| compression offset at the bench amplitude (mV) | -0.14 | +7.14 | -0.07 | -1.15 | +1.65 |
-| superposition error at the trained codes (mV) | 1.97 | 1.42 | 2.70 | 1.63 | 0.32 |
+| slice 0 and slice 1 delay against it (ps) | -0.13, +0.03 | -0.14, +0.02 | -0.17, +0.02 | -0.09, +0.04 | -0.09, +0.04 |
+| tenth-amplitude record: odd part's cursor sum (mV), last cursor (µV) | +0.004, 0.47 | +0.037, 0.30 | -0.082, 0.09 | +0.046, 1.28 | +0.010, 0.68 |
+| tenth-amplitude record: even part's sum (mV) | 0.150 | 0.045 | 0.338 | 0.275 | 0.032 |
+| compression offset at the bench amplitude (mV) | -1.78 | +4.43 | -11.20 | -2.80 | +1.17 |
+| superposition error at the trained codes (mV) | 4.95 | 3.18 | 5.45 | 11.90 | 3.07 |
 | long run, errors in bits | 0 in 1,000,062 | 0 in 1,000,062 | 0 in 1,000,062 | 0 in 1,000,062 | 0 in 1,000,062 |
-| bench CPU time (s) | 355 | 323 | 360 | 337 | 328 |
+| comparators on the ADC rig, cycles and ngspice CPU (s) | 32, 100 | 35, 109 | 35, 118 | 33, 108 | 35, 127 |
+| bench CPU time (s) | 554 | 516 | 616 | 513 | 611 |
 
-lf_gain trains to codes 5 to 12, at least two codes inside either end of its range at every corner, and ffe_post stays at 0. pk_gain trains to 2 and 3 at -20 °C and tt but to 5 at ss_hot and 6 at ff_hot, since the signal in LSB carries the output stage's gm over current, which falls when hot. The noise gain of 1.30 to 1.45 and the tail T of 27.21 to 34.98 mV meet the plan's 1.5 and 35 mV. The residual ISI misses the plan's 5 mV at every corner and most at ss_hot, where the peaking slices that the AGC adds leave cursor 3 at +5.9 mV and the low-pass pole's tail adds 3.0 mV past cursor 12. The superposition error is the largest difference between the pulse that the two paths' steps predict at the trained codes and the one simulated there. doc/training_tt.png plots every code against word clocks for the kept training at tt (run: the same model run at tt, `make training-plot` on its training.json).
+lf_gain trains to codes 2 to 7 and ffe_post stays at 0. pk_gain trains to 2 to 5, higher when hot, since the signal in LSB carries the output stage's gm over current, which falls when hot. The noise gain of 1.39 to 1.58 misses the plan's 1.5 at tt and ss_cold, and the tail T of 40.33 mV misses the plan's 35 mV at ss_cold and 35.37 mV at ss_hot. The residual ISI misses the specification's 5 mV at tt, ss_hot and ss_cold and most at ss_cold, where the slow tail past cursor 12 reaches 6.25 mV. With the mismatch the front end's common mode falls (failure note "Model: the tenth-amplitude record refused for the front end's even-order product", section 1), and the even-order product shows in the compression offset of -11.20 mV at ss_cold. The superposition error is the largest difference between the pulse that the two paths' steps predict at the trained codes and the one simulated there. doc/training_tt.png plots every code against word clocks for a training at tt without mismatch (run: the model run at tt of the earlier clean-clone run, `make training-plot` on its training.json); it has not been redrawn from the run above.
 
-The tenth-amplitude row comes from the rise pulse alone, as the record rule took it in that run. The rule now takes the odd part of both polarities, and its sums at tt and ss_cold with and without mismatch are given in the failure note "Model: the tenth-amplitude record refused for the front end's even-order product". The other corners have not been rerun.
+The same runs without mismatch, in the earlier clean-clone run on the cells now in analog/, gave an eye of 2.0 LSB at every corner, residual ISI of 5.12 to 11.31 mV, a noise gain of 1.30 to 1.45 and a tail T of 27.21 to 34.98 mV.
 
 At the crossing of slow hot devices, 0.665 V and resistors at 0.8 (ss, 105 °C, rfac 0.8, cfac 0.9, python3 -m benches.crossed run --bench model --crossing ss_hot_lv_rlow, model on schematic block simulations) the eye is 2.0 LSB after 10,581 word clocks with no error in 1,000,062 bits. The AGC stands at pk_gain 7, its top, with the outer level at 102.0 mV, and the residual ISI is 6.60 mV with 0.38 mV past cursor 12.
 
 ### 7.1 Slow tail and the records' remainder
 
-Each pulse record ends 120 UI after the pulsed bit, and the exponential fitted to its last 48 UI continues it. The low-pass pole now lies near 14 MHz at tt and fc 3 (section 4.6), so the tail decays by 50 to 240 UI a neper and part of it lies past the record's end. The plan holds the slow tail past cursor 12 to 0.5 mV. It is met at tt only. The figures are given below (same runs as the table above).
+Each pulse record ends 120 UI after the pulsed bit, and the exponential fitted to its last 48 UI continues it. The low-pass pole now lies near 14 MHz at tt and fc 3 (section 4.6), so the tail decays by 32 to 240 UI a neper and part of it lies past the record's end. The plan holds the slow tail past cursor 12 to 0.5 mV. It is not met at any corner with the lane seed's mismatch. The figures are given below (same runs as the table above).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| residual ISI of the record alone (mV) | 5.05 | 10.30 | 7.49 | 5.16 | 4.91 |
-| slow tail past cursor 12, remainder included (mV) | 0.49 | 2.98 | 0.87 | 0.58 | 1.21 |
-| fitted time constant of the tail (UI) | 240 | 94 | 85 | 240 | 50 |
+| residual ISI of the record alone (mV) | 6.80 | 11.10 | 11.76 | 4.09 | 4.43 |
+| slow tail past cursor 12, remainder included (mV) | 0.79 | 1.62 | 6.25 | 0.75 | 1.06 |
+| fitted time constant of the tail (UI) | 59 | 95 | 117 | 32 | 48 |
 
-A time constant of 240 UI is the slowest decay that the window resolves. At tt and ff_cold the tail's window stayed under 10 µV rms and refused one exponential, so it is continued from its level at the record's end at that decay. The remainder adds 0.21 to 1.01 mV of residual ISI, most at ss_hot, where one lf_gain step adds 0.25 mV to the tail against 0.06 mV at tt.
+Without mismatch the slow tail was 0.49 mV at tt and 0.58 to 2.98 mV at the other corners, with fitted time constants of 50 to 240 UI.
+
+A time constant of 240 UI is the slowest decay that the window resolves. A tail window under 10 µV rms that refuses one exponential is continued from its level at the record's end at that decay. The remainder adds 0.04 to 2.89 mV of residual ISI, most at ss_cold.
 
 ## 8. Lane bench
 
@@ -555,43 +560,44 @@ The lane bench repeats the model stage without the long run, then simulates the 
 
 The model leaves out what its plant does not hold. The pulses superpose the two gain paths' steps, so compression cross terms between the paths are missing. The comparators' kickback on the ladder and the summer, their decision time and their history enter only as the rig measured them at the start code. Each comparator's trim steps are the mismatch-free comparator's, moved onto its own threshold, and its cal threshold is taken equal to its mission threshold, since a cal threshold at another code would need the trim DAC to settle.
 
-The lane's results are given below (run: bench lane in the clean-clone sign-off run of the present cells, schematic, no mismatch, at the codes and trims of its own model stage, which trained them as in section 7; `make lane CORNER=<corner>` repeats one corner). A run of 176 bits proves no low error rate.
+The lane's results are given below (run: bench lane in the clean-clone sign-off run of section 11, schematic, with the lane seed's mismatch on every device, at the codes and trims of its own model stage, which trained them as in section 7; `make lane CORNER=<corner>` repeats one corner). A run of 176 bits proves no low error rate.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | errors in bits compared | 0 in 127 | 0 in 127 | 0 in 127 | 0 in 127 | 0 in 127 |
 | logic's PRBS checker, errors in bits | 0 in 153 | 0 in 153 | 0 in 153 | 0 in 153 | 0 in 153 |
 | bits simulated | 176 | 176 | 176 | 176 | 176 |
-| eye at the ADC input, transistors (mV) | 115.3 | 129.5 | 116.4 | 104.1 | 114.1 |
-| eye at the ADC input, model (mV) | 118.2 | 130.4 | 119.4 | 106.4 | 116.6 |
-| model against transistors (%) | 2.6 | 0.7 | 2.6 | 2.2 | 2.2 |
-| energy (pJ/bit) | 0.424 | 0.400 | 0.314 | 0.491 | 0.640 |
+| eye at the ADC input, transistors (mV) | 114.6 | 118.5 | 116.6 | 89.9 | 107.7 |
+| eye at the ADC input, model (mV) | 123.1 | 121.0 | 126.9 | 103.5 | 112.1 |
+| model against transistors (%) | 7.4 | 2.1 | 8.8 | 15.1 | 4.1 |
+| comparator devices checked against the model's draw, differing | 994, 0 | 994, 0 | 994, 0 | 994, 0 | 994, 0 |
+| energy (pJ/bit) | 0.426 | 0.395 | 0.318 | 0.503 | 0.639 |
 | largest time step (ps) | 3 | 3 | 3 | 3 | 3 |
-| transient CPU time (s) | 218 | 231 | 221 | 220 | 204 |
+| model stage CPU time (s) | 533 | 470 | 545 | 443 | 485 |
+| transient CPU time (s) | 247 | 277 | 261 | 261 | 232 |
 
-The transient took 204 to 231 CPU s, 1.16 to 1.31 CPU s a bit against the plan's 1.5. The earlier `make cpu-time` run of section 11 gave 291 to 337 CPU s at the same step.
+The model against the transistors stays within the specification's 20 % at every corner with the mismatch, and is widest at ff_cold, 15.1 %. The earlier run without mismatch gave 0.7 to 2.6 %. The transient took 232 to 277 CPU s, 1.32 to 1.57 CPU s a bit against the plan's 1.5, missed at ss_hot. The sign-off run had two cores while other runs used the machine's other six, and the earlier run without mismatch gave 1.16 to 1.31 CPU s a bit.
 
-doc/eye_tt.png shows the ADC input at tt, folded on the sampling instant (run: the same lane run at tt, `make lane-plot` on its record).
+doc/eye_tt.png shows the ADC input at tt, folded on the sampling instant (run: the lane run at tt of the earlier clean-clone run, without mismatch, `make lane-plot` on its record); it has not been redrawn with the mismatch.
 
 ### 8.1 Retiming slack
 
 The retiming flip-flop is DFFASRHQNx1_ASAP7_75t_R, to which synthesis maps rx_deser's registers, since each has an asynchronous reset. Its setup comes from the RVT NLDM sequential library that the OpenROAD flow's asap7 platform loads by default, the TT library at tt, SS at ss_hot and ss_cold and FF at ff_cold and ff_hot. These are the kit's only characterised corners (TT at 0.70 V and 25 °C, SS at 0.63 V and 100 °C, FF at 0.77 V and 0 °C), so a corner's supply and temperature need not match its library's. The setup is interpolated in the unconditional setup_rising table at the direction of the q edge, at the q edge's own 10 to 90 % time and at the retiming ckd edge's, both measured in the lane run, since those are the slews that the flip-flop's pins see. The lane's waveform file (lane.txt) records ckc0, ckc1, ckd0, ckd1 and every q and qb.
 
-For each decision from bit 16 on, a comparator whose latch changes is valid at the last crossing of vdd/2 by its q or qb after its clock (ckc0 or ckc1 rising through vdd/2) and before that clock's next edge. Its slack runs from there to the retiming edge less the setup time. The plan's 15 ps budget is stated for a 1 mV input, so the slack figure takes only decisions whose ADC input at the decision instant lay at least 1 mV from that comparator's trimmed threshold in the model. The decisions nearer than 1 mV, changed or not, are counted, and the worst slack with them is printed beside it. A slack below zero stops the bench. The figures are given below (run: bench lane in the clean-clone sign-off run of the present cells, schematic, no mismatch).
+For each decision from bit 16 on, a comparator whose latch changes is valid at the last crossing of vdd/2 by its q or qb after its clock (ckc0 or ckc1 rising through vdd/2) and before that clock's next edge. Its slack runs from there to the retiming edge less the setup time. The plan's 15 ps budget is stated for a 1 mV input, so the slack figure takes only decisions whose ADC input at the decision instant lay at least 1 mV from that comparator's trimmed threshold in the model. The decisions nearer than 1 mV, changed or not, are counted, and the worst slack with them is printed beside it. A slack below zero stops the bench. The figures are given below (run: bench lane in the clean-clone sign-off run of section 11, schematic, with the lane seed's mismatch).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| retiming slack, inputs at least 1 mV from the threshold (ps) | 71.0 | 46.6 | 58.9 | 84.6 | 79.7 |
-| retiming slack, the nearer decisions included (ps) | 68.9 | 46.6 | 50.3 | 84.6 | 76.6 |
-| comparator decisions nearer than 1 mV | 35 | 19 | 19 | 15 | 31 |
-| latch outputs changed, at least 1 mV away | 312 | 418 | 332 | 366 | 405 |
-| latest latch output valid after its clock (ps) | 40.3 | 53.4 | 42.3 | 32.9 | 42.4 |
-| comparator clock to retiming edge, shortest (ps) | 125.2 | 125.1 | 125.0 | 125.2 | 125.4 |
-| largest setup time (ps) | 14.1 | 25.2 | 26.2 | 11.3 | 10.8 |
-| ckd edge, mean 10 to 90 % time (ps) | 15.8 | 21.6 | 17.6 | 13.0 | 15.5 |
-| latch output, largest 10 to 90 % time (ps) | 9.4 | 12.3 | 9.9 | 8.8 | 15.6 |
+| retiming slack, inputs at least 1 mV from the threshold (ps) | 79.2 | 45.7 | 59.1 | 84.9 | 83.3 |
+| retiming slack, the nearer decisions included (ps) | 79.2 | 45.7 | 56.9 | 84.9 | 83.3 |
+| comparator decisions nearer than 1 mV | 16 | 11 | 11 | 9 | 13 |
+| latest latch output valid after its clock (ps) | 34.5 | 54.7 | 41.1 | 29.5 | 35.3 |
+| comparator clock to retiming edge, shortest (ps) | 125.0 | 125.0 | 124.9 | 125.2 | 125.3 |
+| largest setup time (ps) | 14.1 | 25.3 | 26.3 | 11.3 | 10.8 |
+| ckd edge, mean 10 to 90 % time (ps) | 15.9 | 21.7 | 17.7 | 13.0 | 15.6 |
+| latch output, largest 10 to 90 % time (ps) | 9.5 | 12.0 | 10.0 | 7.9 | 10.1 |
 
-The slack meets the plan's 15 ps at every corner, with 46.6 ps at ss_hot, where the slow library's setup is among the largest and the comparator slowest. On the earlier comparator, which decided 1 mV in 81.8 ps at ss_hot, the slack there was -5.3 ps and the bench stopped.
+The slack meets the plan's 15 ps at every corner, with 45.7 ps at ss_hot, where the slow library's setup is among the largest and the comparator slowest. On the earlier comparator, which decided 1 mV in 81.8 ps at ss_hot, the slack there was -5.3 ps and the bench stopped.
 
 ## 9. Energy
 
@@ -626,15 +632,27 @@ The crossed corners pair each axis of the specification's ranges against the loc
 
 Every crossing now trains to an eye of 2 LSB with no error in the long run. At slow hot devices with the resistors at 0.8, where the earlier front end closed the eye (-0.625 LSB at 0.665 V), the AGC reaches pk_gain 7, its top, with the outer level at 100.8 and 102.0 mV against the 120 mV threshold, since the signal in LSB falls with temperature through the output stage's gm over current. The ctle rows (boost 6 dB, low-pass range 10 dB, 8 steps, no reversal, compression 5 %, the offset-cal leak 1 mV and the summing node's margin) hold at every crossing, and the 1/R-tracking core starts from a supply ramp at each of them. The residual ISI, the slow tail, the noise gain and the tail T miss the plan at the crossings marked, most at ff devices with rhigh, where the slow tail past cursor 12 is 4.42 mV. These stand in signoff/pending under crossed-residual-isi, with pk_gain's top under agc-level.
 
-`make wire-load` runs every bench at cwire 0.30 fF at the corners its rows name and tables each figure at 0.15 and 0.30 fF (build/wireload/wireload.md). It has run once, for the ctle bench at ss_hot on the earlier front end (schematic, the cells before the offset-cal zero).
+`make wire-load` runs every sign-off bench that simulates a corner at cwire 0.30 fF, at the corners its rows name, and tables each figure at 0.15 and 0.30 fF (build/wireload/wireload.md). It has run once, whole, on the cells and benches of the sign-off run of section 11. The model and lane benches ran at 0.30 fF with the lane seed's mismatch (`make wire-load`, its runs at 0.30 fF made beside that sign-off run, five at once on the shared machine). The 0.15 fF figures of the model, lane and ctle benches come from that sign-off run's report. The rows' figures are given below, each at the corner with the least margin at 0.30 fF, with the largest move over the corners.
 
-| figure at ss_hot | cwire 0.15 fF | cwire 0.30 fF | moved |
-|---|---|---|---|
-| peaking boost (dB) | 6.741 | 6.498 | -3.6 % |
-| lf_gain step settled (ns) | 0.0675 | 0.0725 | +7.4 % |
-| every other ctle figure | | | under 0.5 % |
+| row's figure | limit | 0.15 fF | 0.30 fF | largest move |
+|---|---|---|---|---|
+| peaking boost at 4 GHz (dB) | ≥ 6 | 6.717 at ss_hot | 6.448 at ss_hot | -0.27 dB (-4.0 %), ss_hot |
+| peaking gain span at 4 GHz (dB) | ≥ 6 | 8.700 at ss_hot | 8.688 at ss_hot | -0.012 dB |
+| low-pass range (dB), steps, reversals | ≥ 10, ≥ 8, 0 | 29.50, 15, 0 | 29.50, 15, 0 | none |
+| summing node margin (mV) | ≥ 0 | 69.59 at ss_hot | 69.59 at ss_hot | none |
+| peaking path compression (%) | ≤ 5 | 2.838 at ss_hot | 2.869 at ss_hot | +0.03 |
+| offset-cal leak (mV) | ≤ 1 | 0.0020 at ss_hot | 0.0019 at ss_hot | below 0.0001 |
+| eye after FFE and DFE (LSB) | ≥ 1.5 | 2.0 | 2.0, ff_cold not trained | none where trained |
+| training from reset (word clocks) | ≤ 20,000 | 8,278 at ff_cold | 9,078 at ss_cold | +1,568, ss_cold |
+| residual ISI (mV) | ≤ 5 | 14.65 at ss_cold | 14.00 at ss_cold | -1.08, tt |
+| long run errors in 10⁶ bits | 0 | 0 | 0, ff_cold not trained | none where trained |
+| timing margin (UI, stretch) | ≥ 0.55 | 0.22 at ss_hot | 0.10 at ss_hot | -0.12 (-54.5 %), ss_hot |
+| lane errors in 127 bits | 0 | 0 | 0, ff_cold not trained | none where trained |
+| model against transistors (%) | ≤ 20 | 15.07 at ff_cold | 8.71 at ss_cold | -1.42, tt |
+| retiming slack (ps) | ≥ 15 | 45.71 at ss_hot | 39.50 at ss_hot | -12.5 ps (-15.8 %), tt |
+| energy (pJ/bit) | ≤ 1.5 | 0.639 at ff_hot | 0.645 at ff_hot | +0.006 |
 
-The full sweep, about 19,000 CPU s with its own 0.15 fF runs, has not been made. The comparator's trim gaps at 0.30 fF are in section 5.3.
+At ff_cold with 0.30 fF the logic's training ended in fail (adapt_fail) after 20,017 word clocks in both the model and the lane bench, so no figure of those benches stands there; the cause has not been found, and the miss stands in signoff/pending under wire-load-ff-cold. Every other row keeps its state at 0.30 fF: the residual ISI misses at 0.15 fF as well, and the timing margin is a stretch goal, whose fall at ss_hot from 0.22 to 0.10 UI is the largest move of the sweep. The comparator's trim gaps at 0.30 fF are in section 5.3.
 
 ## 11. Status
 
@@ -642,18 +660,18 @@ The sign-off configuration signoff/lane.toml holds every row of the specificatio
 
 Four faults are planted, each a patch that the sign-off run applies to a copy. The DFE select taken from the wrong sample turns the logic bench's equaliser case. The lf_gain vote with its sign flipped turns the logic bench's loops_seed_1 case, run alone, where lf_gain ends at 15 from both starts (section 6.6). Group 4's degeneration capacitor in ctle_pk a decade low gives a peaking boost of 4.74 dB at ss_hot and 5.52 dB at ss_cold against 6 dB, where the design reads 6.72 and 7.78 dB. lf_gain's bits wired in reverse in ctle_lfvga turn the row lf_gain_monotonic, with 7 reversals in 8 steps. The fault figures come from the fault runs of the sign-off run below, each the ctle bench's ac part or one logic case on a patched copy.
 
-The clean-clone sign-off run of the present cells, the whole of .ci/run with its installs and tests pinned to two cores, ended SIGNOFF OPEN with all four faults caught and 27 of 37 spec items passed, each failing row in signoff/pending. It took 6,034 CPU s (101 CPU minutes) and 3,112 s wall against the 200 CPU minutes that a two-core machine allows. Its benches' CPU is listed below. An earlier `make cpu-time` run on two cores, before the loops of section 6.6 and the fault lf_vote_sign, took 8,332 CPU s, with the model, lane and ctle benches 30 to 65 % higher than here at the same settings.
+The clean-clone sign-off run of the present cells, the whole of .ci/run with its installs and tests pinned to two cores, ended SIGNOFF OPEN with all four faults caught and 27 of 37 spec items passed, each failing row in signoff/pending. Its model and lane benches carry the lane seed's mismatch. It took 8,582 CPU s (143 CPU minutes) and 4,348 s wall against the 200 CPU minutes that a two-core machine allows, while the wire-load sweep and the ADC bench used the machine's other six cores. Its benches' CPU is listed below, 8,239 s in all. The run before the mismatch took 6,034 CPU s in all on two cores. The characterisation of the 14 comparators, the second tenth-amplitude pulse and the transfer's fifth round add about 200 to 280 CPU s to each model stage.
 
 | bench | CPU (s) |
 |---|---|
-| model, five corners | 1,703 |
-| lane, five corners, model stage | 1,508 |
-| lane, five corners, transient | 1,095 |
-| ctle_transient, three corners | 787 |
-| ctle, three corners | 220 |
-| logic | 132 |
-| crossed, channel and reset | 12 |
-| faults ctle_degeneration and lf_bit_order, the ctle bench's ac part at two corners each | 269 |
-| faults dfe_select and lf_vote_sign, one logic case each | 6 |
+| model, five corners | 2,810 |
+| lane, five corners, model stage | 2,475 |
+| lane, five corners, transient | 1,278 |
+| ctle_transient, three corners | 931 |
+| ctle, three corners | 237 |
+| logic | 149 |
+| crossed, channel and reset | 13 |
+| faults ctle_degeneration and lf_bit_order, the ctle bench's ac part at two corners each | 339 |
+| faults dfe_select and lf_vote_sign, one logic case each | 7 |
 
-Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the low-pass plateau's gain over the resistor spread, the two rows of the ADC bench (section 5.4) and the four flow rows. The plan's budgets missed are the slow tail past cursor 12, the AGC's level and its top code at slow hot devices with low resistors, the comparators' kickback in cal at ff_cold with seed 3's mismatch, and the CPU of the ADC bench. The comparator's trim has not met mismatch on the ADC bench, the lane and the model run without mismatch, the wire-load sweep has one bench, and the OpenROAD flow and its fault are not built.
+Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the low-pass plateau's gain over the resistor spread, the two rows of the ADC bench, which stays outside the run for its CPU (section 5.4), and the four flow rows. The plan's budgets missed are the slow tail past cursor 12, the noise gain and the tail T with the mismatch, the AGC's level and its top code at slow hot devices with low resistors, the comparators' kickback in cal at ff_cold with seed 3's mismatch, the lane transient's CPU a bit at ss_hot, the ADC bench's CPU and its step check, and the training at ff_cold with doubled wire loads. The OpenROAD flow and its fault are not built.

@@ -576,7 +576,7 @@ The lane's results are given below (run: bench lane in the clean-clone sign-off 
 | model stage CPU time (s) | 533 | 470 | 545 | 443 | 485 |
 | transient CPU time (s) | 247 | 277 | 261 | 261 | 232 |
 
-The model against the transistors stays within the specification's 20 % at every corner with the mismatch, and is widest at ff_cold, 15.1 %. The earlier run without mismatch gave 0.7 to 2.6 %. The transient took 232 to 277 CPU s, 1.32 to 1.57 CPU s a bit against the plan's 1.5, missed at ss_hot. The sign-off run had two cores while other runs used the machine's other six, and the earlier run without mismatch gave 1.16 to 1.31 CPU s a bit.
+The model against the transistors stays within the specification's 20 % at every corner with the mismatch, and is widest at ff_cold, 15.1 %. The earlier run without mismatch gave 0.7 to 2.6 %. The transient took 232 to 277 CPU s, 1.32 to 1.57 CPU s a bit against the plan's 1.5, missed at ss_hot, in that run on two cores while other runs used the machine's other six. The run on eight cores of an idle machine (section 11) gave 203 to 228 CPU s, 1.15 to 1.30 CPU s a bit.
 
 doc/eye_tt.png shows the ADC input at tt, folded on the sampling instant (run: the lane run at tt of the earlier clean-clone run, without mismatch, `make lane-plot` on its record); it has not been redrawn with the mismatch.
 
@@ -660,18 +660,18 @@ The sign-off configuration signoff/lane.toml holds every row of the specificatio
 
 Four faults are planted, each a patch that the sign-off run applies to a copy. The DFE select taken from the wrong sample turns the logic bench's equaliser case. The lf_gain vote with its sign flipped turns the logic bench's loops_seed_1 case, run alone, where lf_gain ends at 15 from both starts (section 6.6). Group 4's degeneration capacitor in ctle_pk a decade low gives a peaking boost of 4.74 dB at ss_hot and 5.52 dB at ss_cold against 6 dB, where the design reads 6.72 and 7.78 dB. lf_gain's bits wired in reverse in ctle_lfvga turn the row lf_gain_monotonic, with 7 reversals in 8 steps. The fault figures come from the fault runs of the sign-off run below, each the ctle bench's ac part or one logic case on a patched copy.
 
-The clean-clone sign-off run of the present cells, the whole of .ci/run with its installs and tests pinned to two cores, ended SIGNOFF OPEN with all four faults caught and 27 of 37 spec items passed, each failing row in signoff/pending. Its model and lane benches carry the lane seed's mismatch. It took 8,582 CPU s (143 CPU minutes) and 4,348 s wall against the 200 CPU minutes that a two-core machine allows, while the wire-load sweep and the ADC bench used the machine's other six cores. Its benches' CPU is listed below, 8,239 s in all. The run before the mismatch took 6,034 CPU s in all on two cores. The characterisation of the 14 comparators, the second tenth-amplitude pulse and the transfer's fifth round add about 200 to 280 CPU s to each model stage.
+The clean-clone sign-off run of the present cells, the whole of .ci/run with its installs and tests pinned to two cores, ended SIGNOFF OPEN with all four faults caught and 27 of 37 spec items passed, each failing row in signoff/pending. Its model and lane benches carry the lane seed's mismatch. It took 8,582 CPU s (143 CPU minutes) and 4,348 s wall against the 200 CPU minutes that a two-core machine allows, while the wire-load sweep and the ADC bench used the machine's other six cores. The same .ci/run on a clean clone of the commit that carries this datasheet, on all eight cores of an otherwise idle machine, ended the same way with the same figures in 1,322 s wall and 7,808 CPU s (130 CPU minutes). The benches' CPU of both runs is listed below, 8,239 s and 7,430 s in all. The run before the mismatch took 6,034 CPU s in all on two cores. The characterisation of the 14 comparators, the second tenth-amplitude pulse and the transfer's fifth round add about 200 to 280 CPU s to each model stage.
 
-| bench | CPU (s) |
-|---|---|
-| model, five corners | 2,810 |
-| lane, five corners, model stage | 2,475 |
-| lane, five corners, transient | 1,278 |
-| ctle_transient, three corners | 931 |
-| ctle, three corners | 237 |
-| logic | 149 |
-| crossed, channel and reset | 13 |
-| faults ctle_degeneration and lf_bit_order, the ctle bench's ac part at two corners each | 339 |
-| faults dfe_select and lf_vote_sign, one logic case each | 7 |
+| bench | CPU on two cores (s) | CPU on eight cores (s) |
+|---|---|---|
+| model, five corners | 2,810 | 2,536 |
+| lane, five corners, model stage | 2,475 | 2,229 |
+| lane, five corners, transient | 1,278 | 1,083 |
+| ctle_transient, three corners | 931 | 873 |
+| ctle, three corners | 237 | 228 |
+| logic | 149 | 154 |
+| crossed, channel and reset | 13 | 14 |
+| faults ctle_degeneration and lf_bit_order, the ctle bench's ac part at two corners each | 339 | 304 |
+| faults dfe_select and lf_vote_sign, one logic case each | 7 | 7 |
 
 Every row that is not met yet, and every part of the plan not built or not met yet, stands in signoff/pending with its reason. The rows not met are the residual ISI, the logic bench, whose lf_start cases miss for the same residual ISI, the low-pass plateau's gain over the resistor spread, the two rows of the ADC bench, which stays outside the run for its CPU (section 5.4), and the four flow rows. The plan's budgets missed are the slow tail past cursor 12, the noise gain and the tail T with the mismatch, the AGC's level and its top code at slow hot devices with low resistors, the comparators' kickback in cal at ff_cold with seed 3's mismatch, the lane transient's CPU a bit at ss_hot, the ADC bench's CPU and its step check, and the training at ff_cold with doubled wire loads. The OpenROAD flow and its fault are not built.

@@ -12,7 +12,7 @@ The logic waits 16 words, 256 cycles, before it votes on a trim step (rx_trim), 
 
 ## 2. Fix
 
-The ADC bench holds each trim decision that moves bits 2 to 0 of any comparator for 40 cycles first, and holds the kept codes as long before mission (SETTLE_CYCLES). A seed then costs about 240 cycles, some 660 CPU s, against the plan's 80. So the bench stays outside the sign-off run, and the rows adc_offset_trimmed and adc_seeds stand in the pending list with the figures of `make adc-bench`.
+The ADC bench holds each trim decision that moves bits 2 to 0 of any comparator for 40 cycles first, and holds the kept codes as long before mission (SETTLE_CYCLES). A seed then costs 229 to 235 cycles and 700 to 766 CPU s at tt, five seeds at once on the shared machine, against the plan's 80, and gives a worst trimmed error of 11.30 mV over ten seeds (make adc-bench CORNER=tt). So the bench stays outside the sign-off run, and the rows adc_offset_trimmed and adc_seeds stand in the pending list with these figures. A comparator 0 search then also needed the drive's map taken afresh before mission, since over the long trim the summer's ac coupling drifts the levels of the first cycles' currents, and up to 16 decisions.
 
 The model and lane benches characterise the lane seed's comparators at the start code, which the operating point leaves settled, so no code moves. Each comparator's own threshold there, with the corner's mismatch-free transfer for the other codes, goes into the plant.
 

@@ -611,8 +611,8 @@ findings C1 to C12. Each finding is fixed in the plan.
      - .ci/run on a clean clone pinned to 2 cores, with the lane seed's
        mismatch in the model and lane benches: 8,582 CPU s (143 CPU
        minutes) and 4,348 s wall, SIGNOFF OPEN with all four faults
-       caught; on eight cores of an idle machine 7,808 CPU s and 1,322 s
-       wall; the run before the mismatch took 6,034 CPU s. Both circuit
+       caught. On eight cores of an idle machine it took 7,808 CPU s and
+       1,322 s wall, and the run before the mismatch 6,034 CPU s. Both circuit
        faults rerun the ctle bench's ac part alone, lf_bit_order on the row
        lf_gain_monotonic. The model stage was not made cheaper: it takes 513
        to 616 CPU s a corner with the mismatch, against 323 to 360 without.

@@ -9,6 +9,7 @@ from benches.logic import equalised_cursors, eye_at, held_after
 from model.plant import FORMAT, Plant
 from model.rtl_loop import result_of
 from tests.test_loop_api import raw_result
+from tests.test_plant import per_slice
 
 DICODE = dict(level=0.12, level_per_pk=0.0, null=9, precursor=0.0, noise=1e-3, jitter=0.0)
 CODES  = dict(pk_gain=2, lf_gain=9, offset=32, trim=[32] * 14, ffe_pre=0, ffe_post=0, dfe_tap=-48)
@@ -128,12 +129,8 @@ def skewed(level=0.110, cursor2=0.004):
 
     Slice 1's cursor 2 is cursor2 at every code, slice 0's is zero at lf_gain 9.
     """
-    table = clean(level=0.100)
-    table["slice_delay_s"] = [0.0, 2e-12]
+    table = per_slice(clean(level=0.100), [0.0, 2e-12])
     cursors = table["cursors"]
-    for place in (cursors, cursors["per_pk_gain"], cursors["per_lf_gain"]):
-        for name in ("one", "zero", "one_slope", "zero_slope"):
-            place[name] = [list(place[name]), list(place[name])]
     index = cursors["index"]
     for name, sign in (("one", 1), ("zero", -1)):
         cursors[name][1][index.index(0)] = sign * level / 2

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from model import rtl_loop
+from tests.test_plant import per_slice
 from tests.test_loop_bench import synthetic_plant
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -54,12 +55,8 @@ def skewed_plant():
     The lf_gain loop nulls the two slices' mean cursor 2, which crosses zero at
     NULL + SKEW_CURSOR2 / 2 / 0.003 = 12.
     """
-    table = plant()
-    table["slice_delay_s"] = [0.0, 3e-12]
+    table = per_slice(plant(), [0.0, 3e-12])
     cursors = table["cursors"]
-    for place in (cursors, cursors["per_pk_gain"], cursors["per_lf_gain"]):
-        for name in ("one", "zero", "one_slope", "zero_slope"):
-            place[name] = [list(place[name]), list(place[name])]
     index = cursors["index"]
     for name, sign in (("one", 1), ("zero", -1)):
         cursors[name][1][index.index(2)] += sign * SKEW_CURSOR2 / 2

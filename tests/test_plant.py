@@ -52,6 +52,17 @@ def table(**changes):
     return plant
 
 
+def per_slice(table, delays):
+    """The table with every cursor array as two equal lists, one a slice, at
+    the slices' delays; the callers then set slice 1's own cursors."""
+    table["slice_delay_s"] = list(delays)
+    cursors = table["cursors"]
+    for place in (cursors, cursors["per_pk_gain"], cursors["per_lf_gain"]):
+        for name in ("one", "zero", "one_slope", "zero_slope"):
+            place[name] = [list(place[name]), list(place[name])]
+    return table
+
+
 def thermometer(voltage, thresholds):
     return np.array([[int(v > t) for t in thresholds] for v in voltage], dtype=np.uint8)
 

@@ -178,15 +178,18 @@ SKEW_TAPS = (-1, 2, -48)
 
 def test_zero_slice_delays_leave_every_figure_as_before():
     # Digests and float.hex values from the model before slices carried their
-    # own delays, on the synthetic dicode at its best lf_gain
+    # own delays, on the synthetic dicode at its best lf_gain. The sweep is
+    # digested at ten significant digits, since the last bits of its vector
+    # maths differ between processors.
     from hashlib import sha256
     pulse = synthetic(BEST_LF)
     impairments = Impairments(3e-3, 3e-12)
     phases, eyes, margins, best, width = phase_sweep(pulse, SKEW_ROWS, impairments, SKEW_TAPS,
                                                      slice_delay=(0.0, 0.0))
-    digest = sha256(b"".join(np.ascontiguousarray(values, dtype=float).tobytes()
-                             for values in (phases, eyes, margins))).hexdigest()[:16]
-    assert (digest, best, float(width).hex()) == ("4e5701ff776331ec", 50, "0x1.8bd2fdda89100p-36")
+    text = ",".join(f"{value:.9e}" for values in (phases, eyes, margins)
+                    for value in np.asarray(values, dtype=float))
+    digest = sha256(text.encode()).hexdigest()[:16]
+    assert (digest, best, float(width).hex()) == ("031484ce1b598fdb", 50, "0x1.8bd2fdda89100p-36")
     phase = float(phases[best])
     budget = levels(pulse, phase, SKEW_ROWS, impairments, SKEW_TAPS, slice_delay=(0.0, 0.0))
     assert {name: float(value).hex() for name, value in budget.items()} == {

@@ -18,10 +18,14 @@
 #                frequency above the gain's peak where it falls to 1/sqrt(2)
 #                of the peak, log-interpolated; lpf_corner_fc0_mhz to
 #                lpf_corner_fc3_mhz, at lf code LFG_CODE.
-#   boost        peaking path gain at 4 GHz over its own gain at 1 MHz, with
-#                the low-pass path's inputs held at vcm; peak_boost_db is the
-#                worst over all eight pkg codes.
-#   pk_range_4g_db  4 GHz gain of the highest pkg code over the lowest.
+#   boost        peaking path gain at 4 GHz over its own gain at dc, both at
+#                the summing node, (sump - sumn) / (padp - padn), with the
+#                low-pass path's inputs held at vcm and both slices as load;
+#                peak_boost_db is the worst over all eight pkg codes. The ADC
+#                input is no reference, since the sum reaches it through a
+#                0.8 MHz coupling corner.
+#   pk_range_4g_db  4 GHz gain at the ADC input of the highest pkg code over
+#                the lowest.
 #   compression  peaking path alone, driven through the channel by the bench
 #                transmitter; its own output (the summing node) at the
 #                instants of the small-signal extremes (one of each polarity),
@@ -89,7 +93,6 @@ IREF        = 20e-6
 DC_BLOCK    = "1u"       # between the ac source and the pads
 BOOST_FREQ  = 4e9
 PAD_FREQ    = 4e9
-DC_FREQ     = 1e6
 LF_BAND     = (1e6, 1e9)
 CORNER_BAND = (100e3, 10e9)
 FC_CODES    = range(4)
@@ -136,14 +139,20 @@ def lf_figures(gains_db, step_min_db=STEP_MIN_DB):
             "lf_reversals": int(steps.size - rising)}
 
 
-def corner_hz(freq, gain):
-    """-3 dB corner above the gain's peak, log-interpolated."""
+def sweep_arrays(freq, gain, least):
+    """A sweep as arrays, one finite gain per frequency and least points or more."""
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=float)
-    if freq.ndim != 1 or freq.shape != gain.shape or freq.size < 3:
-        raise ValueError("a corner needs one gain per frequency, three or more")
+    if freq.ndim != 1 or freq.shape != gain.shape or freq.size < least:
+        raise ValueError(f"a sweep needs one gain per frequency, {least} or more")
     if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
         raise ValueError("frequencies and gains must be finite")
+    return freq, gain
+
+
+def corner_hz(freq, gain):
+    """-3 dB corner above the gain's peak, log-interpolated."""
+    freq, gain = sweep_arrays(freq, gain, 3)
     if np.any(freq <= 0) or np.any(np.diff(freq) <= 0) or np.any(gain <= 0):
         raise ValueError("frequencies must rise and gains be positive magnitudes")
     peak = int(np.argmax(gain))
@@ -158,17 +167,34 @@ def corner_hz(freq, gain):
     return float(np.exp(np.log(freq[lower]) + weight * (np.log(freq[upper]) - np.log(freq[lower]))))
 
 
+def dc_and_high(freq, gain, high_hz=BOOST_FREQ):
+    """Gain at dc and at high_hz from one ac sweep that holds both points."""
+    freq, gain = sweep_arrays(freq, gain, 2)
+    if freq[0] != 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("the sweep must start at dc and rise")
+    high = np.nonzero(np.isclose(freq, high_hz, rtol=1e-9, atol=0))[0]
+    if high.size != 1:
+        raise ValueError(f"the sweep has no point at {high_hz:g} Hz")
+    return float(gain[0]), float(gain[high[0]])
+
+
 def boost_figures(gain_hf, gain_dc):
-    """Worst boost (dB) over codes and the span of the high-frequency gain."""
+    """Worst boost (dB) over codes, high-frequency gain over dc gain."""
     high = np.asarray(gain_hf, dtype=float)
     low = np.asarray(gain_dc, dtype=float)
     if high.shape != low.shape or high.size == 0:
         raise ValueError("boost needs one high and one low gain per code")
     if np.any(high <= 0) or np.any(low <= 0) or not np.all(np.isfinite(high / low)):
         raise ValueError("gains must be positive magnitudes")
-    boost = 20 * np.log10(high / low)
-    return {"peak_boost_db": float(boost.min()),
-            "pk_range_4g_db": float(20 * np.log10(high.max() / high.min()))}
+    return {"peak_boost_db": float(np.min(20 * np.log10(high / low)))}
+
+
+def span_db(gains):
+    """Largest gain over the smallest (dB)."""
+    gains = np.asarray(gains, dtype=float)
+    if gains.ndim != 1 or gains.size < 2 or np.any(gains <= 0) or not np.all(np.isfinite(gains)):
+        raise ValueError("a span needs two or more positive finite gains")
+    return float(20 * np.log10(gains.max() / gains.min()))
 
 
 def compression_pct(time, large, small, ratio):
@@ -410,6 +436,16 @@ def ac_source_lines():
             f"Cbp  blkp  padp  {DC_BLOCK}\nCbn  blkn  padn  {DC_BLOCK}\n")
 
 
+def vcm_source_lines():
+    """A 100-ohm differential ac source returned to vcm, so a sweep can start at dc.
+
+    The pads rest at vcm through the termination, so the source draws no dc
+    current and leaves the operating point as it is.
+    """
+    return ("Vsp  srcp  vcm  dc 0 ac 0.5\nVsn  srcn  vcm  dc 0 ac -0.5\n"
+            "Rsp  srcp  padp  50\nRsn  srcn  padn  50\n")
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -439,24 +475,30 @@ def lf_deck():
 
 
 def pk_deck():
-    """Peaking path gain at 1 MHz and 4 GHz for every pkg code, low-pass inputs at vcm."""
+    """Peaking path gain at dc and 4 GHz for every pkg code, low-pass inputs at vcm.
+
+    Each code writes pk_code<code>.txt: the summing node's gain and the ADC
+    input's, both over the pads, at dc, BOOST_FREQ / 2 and BOOST_FREQ.
+    """
     vdd = spice.current_corner()["vdd"]
     # One sweep a code, so that each code solves one operating point. A linear
-    # sweep of two points gives one in ngspice, so three put the ends at DC_FREQ
-    # and BOOST_FREQ.
+    # sweep of two points gives one in ngspice, so three put the ends at dc and
+    # BOOST_FREQ.
     body = [".control"]
     for code in range(8):
         body += [alter_lines("pkg", code, 3, vdd),
-                 f"ac lin 3 {DC_FREQ:g} {BOOST_FREQ:g}",
-                 f"let pk_gain_{code} = mag((v(outp)-v(outn))/(v(padp)-v(padn)))",
-                 f"let pk_dc_{code} = pk_gain_{code}[0]",
-                 f"let pk_hf_{code} = pk_gain_{code}[2]",
-                 f"print pk_dc_{code} pk_hf_{code}"]
+                 f"ac lin 3 0 {BOOST_FREQ:g}",
+                 f"wrdata {pk_file(code)} mag((v(sump)-v(sumn))/(v(padp)-v(padn))) "
+                 "mag((v(outp)-v(outn))/(v(padp)-v(padn)))"]
     return (deck_head("ctle pk: peaking path boost over pkg codes", klu=True)
             + front_end_lines(CTLE_IN, ("vcm", "vcm"))
-            + ac_source_lines() + adc_load_lines()
+            + vcm_source_lines() + adc_load_lines()
             + code_lines(0, FC_CODE, LFG_CODE, OS_CODE)
             + "\n".join(body + [".endc", ".end"]) + "\n")
+
+
+def pk_file(code):
+    return f"pk_code{code}.txt"
 
 
 def op_deck():
@@ -636,11 +678,26 @@ def measure_lf():
 
 
 def measure_pk():
-    log = run_deck("ctle_pk", pk_deck())
-    values = spice.measures(log)
-    low = spice.require(values, [f"pk_dc_{code}" for code in range(8)], "ctle_pk")
-    high = spice.require(values, [f"pk_hf_{code}" for code in range(8)], "ctle_pk")
-    return boost_figures(high, low), low, high
+    folder = spice.work_dir("ctle_pk")
+    for code in range(8):
+        (folder / pk_file(code)).unlink(missing_ok=True)
+    run_deck("ctle_pk", pk_deck())
+    low, high, adc_high = [], [], []
+    for code in range(8):
+        path = folder / pk_file(code)
+        if not path.exists():
+            raise spice.SimulationError(f"{path} missing")
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[1] != 4:
+            raise spice.SimulationError(f"{path} garbled")
+        dc, hf = dc_and_high(data[:, 0], data[:, 1])
+        _, adc_hf = dc_and_high(data[:, 2], data[:, 3])
+        low.append(dc)
+        high.append(hf)
+        adc_high.append(adc_hf)
+    figures = boost_figures(high, low)
+    figures["pk_range_4g_db"] = span_db(adc_high)
+    return figures, low, high, adc_high
 
 
 def measure_op():
@@ -751,7 +808,7 @@ def measure_zero():
 def measure_ac():
     """Small-signal gains, operating point, start-up and headroom."""
     lf, lf_gains = measure_lf()
-    pk, pk_low, pk_high = measure_pk()
+    pk, pk_low, pk_high, pk_adc_high = measure_pk()
     figures = dict(lf)
     figures.update(pk)
     figures.update(measure_op())
@@ -763,8 +820,9 @@ def measure_ac():
     for name, vds, vdsat, margin, on in rows:
         print(f"# {name:14s} {vds:7.3f} {vdsat:7.3f} {margin:7.3f}  {'on' if on else 'off'}")
     print("# lf gain by code (V/V): " + " ".join(f"{gain:.3f}" for gain in lf_gains))
-    print("# pk gain 1 MHz by code: " + " ".join(f"{gain:.3f}" for gain in pk_low))
-    print("# pk gain 4 GHz by code: " + " ".join(f"{gain:.3f}" for gain in pk_high))
+    for label, gains in (("dc, summing node", pk_low), ("4 GHz, summing node", pk_high),
+                         ("4 GHz, ADC input", pk_adc_high)):
+        print(f"# pk gain at {label + ', by code:':30s} " + " ".join(f"{gain:.3f}" for gain in gains))
     return figures
 
 

@@ -485,8 +485,10 @@ under the key named.
        drop holds over rfac.
      - Bench crossed: vsr 0.172 to 0.186 V over rfac 0.8 to 1.2 at ss
        devices, 105 C, 0.665 V. make crossed, the ctle bench at every
-       crossing: boost 6.50 to 8.85 dB, and the 1/R-tracking core
-       starts from a supply ramp at each crossing. Met.
+       crossing: the 1/R-tracking core starts from a supply ramp at each
+       crossing, and the boost over dc at the summing node is 3.42 to
+       7.52 dB, under 6 dB at the four rlow crossings, where the row
+       does not bind. Met.
    * - C6
      - The logic bench's lf_start cases judge the front end's residual ISI,
        not the logic, no fault touches the loops, and the loop bench never
@@ -650,3 +652,26 @@ findings C1 to C12. Each finding is fixed in the plan.
      - Bench model prints the tail past cursor 12 with the remainder at
        every corner: 0.49 to 2.98 mV against 0.5, met at
        tt only (pending front-end-slow-tail).
+
+8. Findings after the reviews
+-----------------------------
+
+The finding below came from runs after the reviews. It changed a
+measurement, not a circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The boost's reference, 1 MHz at the ADC input, lay on the output
+       stage's 0.8 MHz coupling slope and added 0.65 to 1.57 dB at the
+       slow corners and tt.
+     - serious
+     - Reference at dc on the summing node.
+     - Bench ctle: 6.06 dB at ss_hot and 7.13 dB at ss_cold, met.

@@ -55,13 +55,11 @@ def test_boost_takes_the_worst_code_in_either_order():
     for high in ([2.0, 4.0], [4.0, 2.0]):
         figures = ctle.boost_figures(high, [1.0, 1.0])
         assert figures["peak_boost_db"] == pytest.approx(6.02, abs=0.01)
-        assert figures["pk_range_4g_db"] == pytest.approx(6.02, abs=0.01)
 
 
 def test_boost_sign_catches_swapped_gains():
     figures = ctle.boost_figures([1.0, 1.0], [2.0, 2.0])
     assert figures["peak_boost_db"] == pytest.approx(-6.02, abs=0.01)
-    assert figures["pk_range_4g_db"] == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("high, low", [([1.0, 2.0], [1.0]), ([0.0], [1.0]), ([], []),
@@ -69,6 +67,39 @@ def test_boost_sign_catches_swapped_gains():
 def test_boost_rejects_bad_input(high, low):
     with pytest.raises(ValueError):
         ctle.boost_figures(high, low)
+
+
+def shelved_peaking(freq):
+    """A peaking stage behind a shelf that falls 3 dB between dc and 1 MHz."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    shelf = (1 + s / (2 * np.pi * 1.4e6)) / (1 + s / (2 * np.pi * 0.3e6))
+    peaking = (1 + s / (2 * np.pi * 0.43e9)) / (1 + s / (2 * np.pi * 2.3e9))
+    return np.abs(2.5 * shelf * peaking)
+
+
+def test_boost_reference_is_dc_not_a_slope_at_1_mhz():
+    freq = np.array([0.0, 1e6, 2e9, 4e9])
+    gain = shelved_peaking(freq)
+    assert gain[1] < gain[0] / 10 ** (2 / 20)
+    dc, high = ctle.dc_and_high(freq, gain)
+    assert dc == pytest.approx(2.5)
+    assert high == pytest.approx(gain[3])
+    boost = ctle.boost_figures([high], [dc])["peak_boost_db"]
+    assert boost == pytest.approx(20 * np.log10(gain[3] / 2.5), abs=1e-9)
+    assert boost < 20 * np.log10(gain[3] / gain[1]) - 2
+
+
+@pytest.mark.parametrize("freq", [[1e6, 2e9, 4e9], [0.0, 2e9, 3.9e9], [0.0, 4e9, 2e9],
+                                  [0.0]])
+def test_dc_and_high_rejects_a_sweep_without_both_points(freq):
+    with pytest.raises(ValueError):
+        ctle.dc_and_high(freq, np.ones(len(freq)))
+
+
+def test_span_is_largest_over_smallest():
+    assert ctle.span_db([2.0, 1.0, 4.0]) == pytest.approx(12.04, abs=0.01)
+    with pytest.raises(ValueError):
+        ctle.span_db([1.0])
 
 
 # ------------------------------------------------------------------------------
@@ -334,10 +365,16 @@ def test_lf_deck_sweeps_every_fc_code():
 
 def test_pk_deck_takes_both_gains_of_a_code_from_one_sweep():
     deck = ctle.pk_deck()
-    assert deck.count("ac lin 3 1e+06 4e+09") == 8
+    assert deck.count("ac lin 3 0 4e+09") == 8
     assert "ac lin 1" not in deck
-    assert "let pk_dc_5 = pk_gain_5[0]" in deck
-    assert "let pk_hf_5 = pk_gain_5[2]" in deck
+    assert ("wrdata pk_code5.txt mag((v(sump)-v(sumn))/(v(padp)-v(padn))) "
+            "mag((v(outp)-v(outn))/(v(padp)-v(padn)))") in deck
+
+
+def test_pk_deck_source_returns_to_vcm_without_a_dc_block():
+    deck = ctle.pk_deck()
+    assert "Vsp  srcp  vcm  dc 0 ac 0.5" in deck and "Vsn  srcn  vcm  dc 0 ac -0.5" in deck
+    assert "Cbp" not in deck and "Cbn" not in deck
 
 
 def test_code_lines_msb_first():

@@ -28,7 +28,7 @@ The table below gives the main figures against the specification's rows. Lane, C
 | analog energy at tt | ≤ 1.5 pJ/bit (stretch 1.0) | 0.426 pJ/bit | schematic |
 | low-frequency gain range, slow corners | ≥ 10 dB | 29.5 dB (ss_hot) | schematic |
 | low-frequency gain steps, slow corners | ≥ 8, monotonic | 15, no reversal | schematic |
-| peaking boost at 4 GHz, slow corners | ≥ 6 dB | 6.72 dB (ss_hot, worst pk_gain code) | schematic |
+| peaking boost at 4 GHz over dc, slow corners | ≥ 6 dB | 6.06 dB (ss_hot, worst pk_gain code) | schematic |
 | front-end gain in LSB over rfac 0.8 to 1.2, ss, 105 °C | within ±15 % (project rows) | 4 GHz 0.941 to 1.046, met; plateau 0.785 to 1.160, not met | schematic |
 | model against transistors, eye at the ADC input | ≤ 20 % | 15.1 % (ff_cold) | model against schematic |
 | equalised eye at 1e-12 | ≥ 1.5 LSB | 2.0 LSB at each of 5 corners | model |
@@ -42,7 +42,7 @@ The table below gives the main figures against the specification's rows. Lane, C
 | routed logic, slack and violations | ≥ 0 ns, none | not built yet | |
 | channel loss at 4 GHz, line alone | 13.5 to 14.5 dB, 8.5 to 9.5 dB | 14.0 dB, 9.0 dB | channel model |
 
-The lane, CTLE, crossed-gain, energy and model figures come from the clean-clone sign-off run of the present cells, whose lane and model carry the lane seed's mismatch on every device, the comparator offset from `make adc-bench CORNER=tt`, the comparator's decision from `make adc-cmp` at every corner and its common-mode part at the crossings (datasheet sections 5.3 and 10).
+The lane, CTLE, crossed-gain, energy and model figures come from the clean-clone sign-off run of the present cells, whose lane and model carry the lane seed's mismatch on every device. The peaking boost comes from the ctle bench's ac part once it took the boost over dc at the summing node (datasheet section 4.6), the comparator offset from `make adc-bench CORNER=tt`, the comparator's decision from `make adc-cmp` at every corner and its common-mode part at the crossings (datasheet sections 5.3 and 10).
 
 The datasheet gives every figure by corner, and signoff/pending lists what is not met or not built, with the reason.
 

@@ -155,7 +155,7 @@ The ports of bias and adc_ladder are given below.
 
 ### 4.6 CTLE figures
 
-The figures below come from `make ctle CORNER=<corner>` (bench ctle, schematic) at pkg 2, fc 3, lfg 7 and os 32, on the cells of the 1/R-tracking bias. The low-pass gain is its largest value from 1 MHz to 1 GHz with the peaking inputs held at vcm, and the low-pass corner is its -3 dB point at each fc code. The boost is the peaking gain at 4 GHz over its gain at 1 MHz with the low-pass inputs held at vcm, the worst over all eight pkg codes. Compression is taken through the channel at full swing against ten times the response at a tenth of the swing. The lf_gain step is settled when the summing node and every unit's tail gate lie within 1 mV of their final value after a change from code 7 to code 8, where every bit toggles. The summing node's margin is the worst over every device on sump and sumn that carries current at pkg 7 and lfg 15, and the bench prints each device's vds and vdsat. The start-up figure is the ngm diode's current after vdd and iref ramp from 0 V over 1 µs, against the operating point's.
+The figures below come from `make ctle CORNER=<corner>` (bench ctle, schematic) at pkg 2, fc 3, lfg 7 and os 32, on the cells of the 1/R-tracking bias. The low-pass gain is its largest value from 1 MHz to 1 GHz with the peaking inputs held at vcm, and the low-pass corner is its -3 dB point at each fc code. The boost is the peaking path's gain at 4 GHz over its gain at dc, both at the summing node (sump - sumn over the pad difference), with the low-pass inputs held at vcm and both slices as load, the worst over all eight pkg codes. The path ends at the summing node, and the ADC input is no reference since the sum reaches it through the output stage's 0.8 MHz coupling. Compression is taken through the channel at full swing against ten times the response at a tenth of the swing. The lf_gain step is settled when the summing node and every unit's tail gate lie within 1 mV of their final value after a change from code 7 to code 8, where every bit toggles. The summing node's margin is the worst over every device on sump and sumn that carries current at pkg 7 and lfg 15, and the bench prints each device's vds and vdsat. The start-up figure is the ngm diode's current after vdd and iref ramp from 0 V over 1 µs, against the operating point's.
 
 | figure | ss_cold | ss_hot | tt |
 |---|---|---|---|
@@ -164,7 +164,7 @@ The figures below come from `make ctle CORNER=<corner>` (bench ctle, schematic) 
 | low-pass gain a step at lf_gain 15 (V/V) | 6.86 | 3.12 | 5.55 |
 | low-pass corner at fc 0, 1, 2, 3 (MHz) | 81.1, 40.8, 19.5, 9.4 | 82.3, 43.6, 23.1, 13.6 | 109.8, 56.1, 27.6, 14.2 |
 | lf_gain step settled, shared gates' move (ns, mV) | 1.86, 20.2 | 1.46, 26.7 | 1.55, 24.3 |
-| peaking boost, worst pkg code (dB) | 7.78 | 6.72 | 8.55 |
+| peaking boost over dc at the summing node, worst pkg code (dB) | 7.13 | 6.06 | 6.98 |
 | peaking gain span at 4 GHz over pkg codes (dB) | 8.76 | 8.70 | 8.71 |
 | peaking compression at the pad's peak (%) | 2.64 | 2.84 | 1.25 |
 | compression at the ADC input (%) | 3.82 | 2.97 | 1.97 |
@@ -177,7 +177,7 @@ The figures below come from `make ctle CORNER=<corner>` (bench ctle, schematic) 
 | output common mode, ladder midpoint (V) | 0.426, 0.426 | 0.410, 0.410 | 0.478, 0.478 |
 | bench CPU time (s) | 878 | 644 | 1072 |
 
-The offset-cal figure is the largest move of the ADC-input difference from its quiet value at any instant while the bench transmitter sends PRBS7 through the channel with zero_en high, a project row of at most 1 mV. The core's current rises from 55 µA at ss_cold to 86 µA at ss_hot, and the low-pass corner at fc 3 from 9.4 to 13.6 MHz, so the pole follows temperature as well as R·C. The ff corners have not been run on this bench.
+The offset-cal figure is the largest move of the ADC-input difference from its quiet value at any instant while the bench transmitter sends PRBS7 through the channel with zero_en high, a project row of at most 1 mV. The core's current rises from 55 µA at ss_cold to 86 µA at ss_hot, and the low-pass corner at fc 3 from 9.4 to 13.6 MHz, so the pole follows temperature as well as R·C. The boost row comes from the bench's ac part run alone on the present cells (`python3 -m benches.ctle ac`), the worst code being pkg 7 at each corner. The ff corners have not been run on this bench.
 
 The crossed bench (python3 -m benches.crossed gain, ss devices, 105 °C, 0.665 V, pkg 7, fc 3, lfg 15, both paths driven, schematic) gives the front end's gain in LSB over the resistor spread below, the plateau being the largest gain from 1 to 100 MHz. The 4 GHz ratios lie within the project rows' ±15 %, but the plateau ratios miss them, because the low-pass gain stages and transconductor no longer follow their resistors.
 
@@ -613,14 +613,14 @@ Energy counts every analog supply current of the lane and iref × vdd, over 8 Gb
 
 ## 10. Crossed corners and wire loads
 
-The crossed corners pair each axis of the specification's ranges against the locked corners' pairing: supply 0.665 or 0.735 V, -20 or 105 °C, and the passives at the end opposite the devices (rlow: rfac 0.8, cfac 0.9; rhigh: rfac 1.2, cfac 1.1). `make crossed` runs each block's shortest bench once at each of them, outside the sign-off run, and writes build/crossed/crossed.md. The table below comes from its clock-path, ctle and model runs on the present cells (`python3 -m benches.crossed run --bench adc_timing --bench ctle --bench model --crossing <name>`, schematic, no mismatch, model on schematic block simulations with the logic trained around it). The comparator rows come from the comparator bench's common-mode part at each crossing (section 5.3); its trim part ran at two crossings, and its sensitivities, power and kickback at none. Bold marks a miss of a row or of a plan budget.
+The crossed corners pair each axis of the specification's ranges against the locked corners' pairing: supply 0.665 or 0.735 V, -20 or 105 °C, and the passives at the end opposite the devices (rlow: rfac 0.8, cfac 0.9; rhigh: rfac 1.2, cfac 1.1). `make crossed` runs each block's shortest bench once at each of them, outside the sign-off run, and writes build/crossed/crossed.md. The table below comes from its clock-path, ctle and model runs on the present cells (`python3 -m benches.crossed run --bench adc_timing --bench ctle --bench model --crossing <name>`, schematic, no mismatch, model on schematic block simulations with the logic trained around it), the ctle rows from the ctle runs made with the boost taken over dc at the summing node. The comparator rows come from the comparator bench's common-mode part at each crossing (section 5.3); its trim part ran at two crossings, and its sensitivities, power and kickback at none. Bold marks a miss of a row or of a plan budget, and a peaking boost under 6 dB, which the row holds at the slow corners alone.
 
 | bench | ss_cold_hv_rhigh | ss_cold_hv_rlow | ss_hot_hv_rlow | ss_hot_lv_rlow | ff_hot_lv_rlow | ff_hot_lv_rhigh |
 |---|---|---|---|---|---|---|
 | devices, supply, temperature, passives | ss, 0.735 V, -20 °C, rhigh | ss, 0.735 V, -20 °C, rlow | ss, 0.735 V, 105 °C, rlow | ss, 0.665 V, 105 °C, rlow | ff, 0.665 V, 105 °C, rlow | ff, 0.665 V, 105 °C, rhigh |
 | clock path (ps) | 21.8 | 21.8 | 23.2 | 24.6 | 19.2 | 19.2 |
-| peaking boost, low-pass range (dB) | 7.95, 29.7 | 8.85, 29.8 | 7.66, 29.5 | 6.50, 29.5 | 8.82, 29.4 | 8.08, 29.3 |
-| low-pass steps, reversals, peaking compression (%) | 15, 0, 2.40 | 15, 0, 1.00 | 15, 0, 1.12 | 15, 0, 1.62 | 15, 0, 1.69 | 15, 0, 3.25 |
+| peaking boost over dc at the summing node, low-pass range (dB) | 7.30, 29.7 | **5.75**, 29.8 | **4.57**, 29.5 | **3.42**, 29.5 | **5.79**, 29.4 | 7.52, 29.3 |
+| low-pass steps, reversals, peaking compression (%) | 15, 0, 2.40 | 15, 0, 1.03 | 15, 0, 1.12 | 15, 0, 1.62 | 15, 0, 1.69 | 15, 0, 3.25 |
 | summing node's worst margin over vdsat + 50 mV (mV) | 295.6 | 275.1 | 101.4 | 73.3 | 59.6 | 64.2 |
 | start-up, ngm after the ramp against the operating point (%) | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | ADC input, ladder common mode (V) | 0.479, 0.479 | 0.558, 0.558 | 0.546, 0.545 | 0.487, 0.487 | 0.473, 0.471 | 0.390, 0.388 |
@@ -630,13 +630,13 @@ The crossed corners pair each axis of the specification's ranges against the loc
 | noise gain, tail T at 1e-12 (mV) | **1.56**, **35.4** | 1.35, 23.9 | 1.19, 23.9 | 1.21, 26.0 | 1.40, 26.4 | 1.46, **37.9** |
 | decision time for 1 mV at 0.385 to 0.56 V, output valid (ps) | 44.8, 56.5 | 44.8, 56.7 | 47.5, 57.2 | 51.0, 59.9 | 35.9, 42.2 | 35.9, 41.9 |
 
-Every crossing now trains to an eye of 2 LSB with no error in the long run. At slow hot devices with the resistors at 0.8, where the earlier front end closed the eye (-0.625 LSB at 0.665 V), the AGC reaches pk_gain 7, its top, with the outer level at 100.8 and 102.0 mV against the 120 mV threshold, since the signal in LSB falls with temperature through the output stage's gm over current. The ctle rows (boost 6 dB, low-pass range 10 dB, 8 steps, no reversal, compression 5 %, the offset-cal leak 1 mV and the summing node's margin) hold at every crossing, and the 1/R-tracking core starts from a supply ramp at each of them. The residual ISI, the slow tail, the noise gain and the tail T miss the plan at the crossings marked, most at ff devices with rhigh, where the slow tail past cursor 12 is 4.42 mV. These stand in signoff/pending under crossed-residual-isi, with pk_gain's top under agc-level.
+Every crossing now trains to an eye of 2 LSB with no error in the long run. At slow hot devices with the resistors at 0.8, where the earlier front end closed the eye (-0.625 LSB at 0.665 V), the AGC reaches pk_gain 7, its top, with the outer level at 100.8 and 102.0 mV against the 120 mV threshold, since the signal in LSB falls with temperature through the output stage's gm over current. The other ctle rows (low-pass range 10 dB, 8 steps, no reversal, compression 5 %, the offset-cal leak 1 mV and the summing node's margin) hold at every crossing, and the 1/R-tracking core starts from a supply ramp at each of them. The peaking boost is under 6 dB at the four crossings with rlow, 3.42 dB at ss devices, 105 °C and 0.665 V. The specification sets that row at the slow corner, where the locked ss_hot and ss_cold carry rhigh, so these figures bind no row. The residual ISI, the slow tail, the noise gain and the tail T miss the plan at the crossings marked, most at ff devices with rhigh, where the slow tail past cursor 12 is 4.42 mV. These stand in signoff/pending under crossed-residual-isi, with pk_gain's top under agc-level.
 
-`make wire-load` runs every sign-off bench that simulates a corner at cwire 0.30 fF, at the corners its rows name, and tables each figure at 0.15 and 0.30 fF (build/wireload/wireload.md). It has run once, whole, on the cells and benches of the sign-off run of section 11. The model and lane benches ran at 0.30 fF with the lane seed's mismatch (`make wire-load`, its runs at 0.30 fF made beside that sign-off run, five at once on the shared machine). The 0.15 fF figures of the model, lane and ctle benches come from that sign-off run's report. The rows' figures are given below, each at the corner with the least margin at 0.30 fF, with the largest move over the corners.
+`make wire-load` runs every sign-off bench that simulates a corner at cwire 0.30 fF, at the corners its rows name, and tables each figure at 0.15 and 0.30 fF (build/wireload/wireload.md). It has run once, whole, on the cells and benches of the sign-off run of section 11. The model and lane benches ran at 0.30 fF with the lane seed's mismatch (`make wire-load`, its runs at 0.30 fF made beside that sign-off run, five at once on the shared machine). The 0.15 fF figures of the model and lane benches come from that sign-off run's report. The ctle bench ran again at both wire loads once the boost was taken over dc at the summing node (`python3 -m benches.wireload run --bench ctle`), and its rows come from that run. The rows' figures are given below, each at the corner with the least margin at 0.30 fF, with the largest move over the corners.
 
 | row's figure | limit | 0.15 fF | 0.30 fF | largest move |
 |---|---|---|---|---|
-| peaking boost at 4 GHz (dB) | ≥ 6 | 6.717 at ss_hot | 6.448 at ss_hot | -0.27 dB (-4.0 %), ss_hot |
+| peaking boost over dc at the summing node (dB) | ≥ 6 | 6.058 at ss_hot | 6.030 at ss_hot | -0.028 dB (-0.5 %), ss_hot |
 | peaking gain span at 4 GHz (dB) | ≥ 6 | 8.700 at ss_hot | 8.688 at ss_hot | -0.012 dB |
 | low-pass range (dB), steps, reversals | ≥ 10, ≥ 8, 0 | 29.50, 15, 0 | 29.50, 15, 0 | none |
 | summing node margin (mV) | ≥ 0 | 69.59 at ss_hot | 69.59 at ss_hot | none |
@@ -658,7 +658,7 @@ At ff_cold with 0.30 fF the logic's training ended in fail (adapt_fail) after 20
 
 The sign-off configuration signoff/lane.toml holds every row of the specification and the project's rows for the peaking gain span, its compression, the offset-cal isolation, the summing node's headroom, the front end's gain in LSB over the resistor spread, the residual ISI and the retiming slack. The ctle bench runs as two sign-off benches, ctle for its ac part and ctle_transient for compression, the offset-cal zero and the lf_gain step, so that the circuit faults rerun the ac part alone.
 
-Four faults are planted, each a patch that the sign-off run applies to a copy. The DFE select taken from the wrong sample turns the logic bench's equaliser case. The lf_gain vote with its sign flipped turns the logic bench's loops_seed_1 case, run alone, where lf_gain ends at 15 from both starts (section 6.6). Group 4's degeneration capacitor in ctle_pk a decade low gives a peaking boost of 4.74 dB at ss_hot and 5.52 dB at ss_cold against 6 dB, where the design reads 6.72 and 7.78 dB. lf_gain's bits wired in reverse in ctle_lfvga turn the row lf_gain_monotonic, with 7 reversals in 8 steps. The fault figures come from the fault runs of the sign-off run below, each the ctle bench's ac part or one logic case on a patched copy.
+Four faults are planted, each a patch that the sign-off run applies to a copy. The DFE select taken from the wrong sample turns the logic bench's equaliser case. The lf_gain vote with its sign flipped turns the logic bench's loops_seed_1 case, run alone, where lf_gain ends at 15 from both starts (section 6.6). Group 4's degeneration capacitor in ctle_pk a decade low gives a peaking boost of 4.08 dB at ss_hot and 4.88 dB at ss_cold against 6 dB, where the design reads 6.06 and 7.13 dB. lf_gain's bits wired in reverse in ctle_lfvga turn the row lf_gain_monotonic, with 7 reversals in 8 steps. The figures of ctle_degeneration come from the ctle bench's ac part on a patched copy at ss_hot and ss_cold (`python3 -m benches.ctle ac`), made once the boost was taken over dc at the summing node. The other fault figures come from the fault runs of the sign-off run below, each the ctle bench's ac part or one logic case on a patched copy.
 
 The clean-clone sign-off run of the present cells, the whole of .ci/run with its installs and tests pinned to two cores, ended SIGNOFF OPEN with all four faults caught and 27 of 37 spec items passed, each failing row in signoff/pending. Its model and lane benches carry the lane seed's mismatch. It took 8,582 CPU s (143 CPU minutes) and 4,348 s wall against the 200 CPU minutes that a two-core machine allows, while the wire-load sweep and the ADC bench used the machine's other six cores. A later .ci/run on a clean clone, of a commit that differs from this one in documents only, on all eight cores of an otherwise idle machine, ended the same way with the same figures in 1,322 s wall and 7,808 CPU s (130 CPU minutes). The benches' CPU of both runs is listed below, 8,239 s and 7,430 s in all. The run before the mismatch took 6,034 CPU s in all on two cores. The characterisation of the 14 comparators, the second tenth-amplitude pulse and the transfer's fifth round add about 200 to 280 CPU s to each model stage.
 

@@ -60,8 +60,9 @@ Nivn5  osb5  os5   vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   ps
 * Offset DAC
 * ------------------------------------------------------------------------------
 * A unit is 2.5 uA, a stacked 1-fin NMOS pair at nb and a stacked 1-fin PMOS
-* pair at pb. os = 1 pulls outn down and pushes outp up, so outp - outn
-* rises by about 4 x 2.5 uA x Ro a code, over about +-160 mV.
+* pair at pb. os = 1 pulls outn down and pushes outp up. The design aim is
+* 4 x 2.5 uA x Ro a code, 5 mV, over +-160 mV. The measured step is in the
+* noachian-rx datasheet, section 4.4.
 
 * bit 0, 1 unit
 Nn01   nm0   nb    vss   vss  nmos_lvt l=20n nfin=1   asej=918a   adej=918a   psej=68n   pdej=68n     $ stacked: half of 5 uA a fin

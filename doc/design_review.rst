@@ -656,8 +656,8 @@ findings C1 to C12. Each finding is fixed in the plan.
 8. Findings after the reviews
 -----------------------------
 
-The finding below came from runs after the reviews. It changed a
-measurement, not a circuit.
+The two findings below came after the reviews. Each changed a measurement
+or a statement, not a circuit.
 
 .. list-table::
    :header-rows: 1
@@ -675,3 +675,9 @@ measurement, not a circuit.
      - serious
      - Reference at dc on the summing node.
      - Bench ctle: 6.06 dB at ss_hot and 7.13 dB at ss_cold, met.
+   * - P2
+     - The datasheet gave a 5 mV offset step over ±160 mV, and let rst_n go
+       before the channel's blocking capacitors had charged vcm.
+     - moderate
+     - The model stage's step, and rst_n held until the front end is biased.
+     - Bench model at tt: 4.36 mV a code. Datasheet sections 4.4 and 6.3.

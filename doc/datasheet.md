@@ -98,7 +98,7 @@ The transconductor is made of degenerated slices on one shared pair of gates, ac
 
 ### 4.4 ctle_sum
 
-The summing load is 155 Ω × rfac to vdd. It carries the 1/R-tracking currents of both paths, so its drop holds over rfac, 0.23 V at ss devices, 105 °C and 0.665 V (section 4.6). The sum is ac-coupled at 0.8 MHz into a pseudo-differential output stage (80 fins a side, 500 Ω loads) whose output common mode is vdd - 0.4 mA × 500 Ω. The offset DAC works on the outputs with 2.5 µA units. For each bit it puts a PMOS unit into one side and takes an NMOS unit out of the other, so outp - outn rises by about 5 mV a code over about ±160 mV and the DAC adds no common-mode current. The output stage and the DAC are mirrors of nb. The ports are listed below.
+The summing load is 155 Ω × rfac to vdd. It carries the 1/R-tracking currents of both paths, so its drop holds over rfac, 0.23 V at ss devices, 105 °C and 0.665 V (section 4.6). The sum is ac-coupled at 0.8 MHz into a pseudo-differential output stage (80 fins a side, 500 Ω loads) whose output common mode is vdd - 0.4 mA × 500 Ω. The offset DAC works on the outputs with 2.5 µA units. For each bit it puts a PMOS unit into one side and takes an NMOS unit out of the other, so outp - outn rises with the code and the DAC adds no common-mode current. A code moves outp - outn by 4.36 mV at tt, the step from code 32 to code 48 that the model stage takes (bench model at tt with the lane seed's mismatch, schematic, section 7). The benches do not measure the span of codes 0 to 63. The output stage and the DAC are mirrors of nb. The ports are listed below.
 
 | port | function |
 |---|---|
@@ -155,7 +155,7 @@ The ports of bias and adc_ladder are given below.
 
 ### 4.6 CTLE figures
 
-The figures below come from `make ctle CORNER=<corner>` (bench ctle, schematic) at pkg 2, fc 3, lfg 7 and os 32, on the cells of the 1/R-tracking bias. The low-pass gain is its largest value from 1 MHz to 1 GHz with the peaking inputs held at vcm, and the low-pass corner is its -3 dB point at each fc code. The boost is the peaking path's gain at 4 GHz over its gain at dc, both at the summing node (sump - sumn over the pad difference), with the low-pass inputs held at vcm and both slices as load, the worst over all eight pkg codes. The path ends at the summing node, and the ADC input is no reference since the sum reaches it through the output stage's 0.8 MHz coupling. Compression is taken through the channel at full swing against ten times the response at a tenth of the swing. The lf_gain step is settled when the summing node and every unit's tail gate lie within 1 mV of their final value after a change from code 7 to code 8, where every bit toggles. The summing node's margin is the worst over every device on sump and sumn that carries current at pkg 7 and lfg 15, and the bench prints each device's vds and vdsat. The start-up figure is the ngm diode's current after vdd and iref ramp from 0 V over 1 µs, against the operating point's.
+The figures below come from `make ctle CORNER=<corner>` (bench ctle, schematic) at pkg 2, fc 3, lfg 7 and os 32, on the cells of the 1/R-tracking bias. The low-pass gain is its largest value from 1 MHz to 1 GHz with the peaking inputs held at vcm, and the low-pass corner is its -3 dB point at each fc code. The boost is the peaking path's gain at 4 GHz over its gain at dc, both at the summing node (sump - sumn over the pad difference), with the low-pass inputs held at vcm and both slices as load, the worst over all eight pkg codes. The path ends at the summing node, and the ADC input is no reference since the sum reaches it through the output stage's 0.8 MHz coupling. Compression is taken through the channel at full swing against ten times the response at a tenth of the swing. The lf_gain step is settled when the summing node and every unit's tail gate lie within 1 mV of their final value after a change from code 7 to code 8, where every bit toggles. The summing node's margin is the worst over every device on sump and sumn that carries current at pkg 7 and lfg 15, and the bench prints each device's vds and vdsat. The start-up figure is the bias cell with its termination load alone, without the channel. It is the ngm diode's current after vdd and iref ramp from 0 V over 1 µs, against the operating point's.
 
 | figure | ss_cold | ss_hot | tt |
 |---|---|---|---|
@@ -363,7 +363,7 @@ The flags of status behave as listed below.
 
 ### 6.3 Sequence
 
-rx_seq steps through the phases below after reset release, and again after a write of control.restart. Each phase ends in the fail state with its flag set and the codes held when it doesn't finish in time, so training never hangs. The word counts include the phase's first word.
+rx_seq steps through the phases below after reset release, and again after a write of control.restart. With the channel on the pads, vcm must first charge the channel's dc-blocking capacitors through the termination, which takes milliseconds after power-up, and rst_n must be held until the front end is biased. Each phase ends in the fail state with its flag set and the codes held when it doesn't finish in time, so training never hangs. The word counts include the phase's first word.
 
 | state | what runs | ends | time-out (words) |
 |---|---|---|---|

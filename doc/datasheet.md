@@ -98,7 +98,7 @@ The transconductor is made of degenerated slices on one shared pair of gates, ac
 
 ### 4.4 ctle_sum
 
-The summing load is 155 Ω × rfac to vdd. It carries the 1/R-tracking currents of both paths, so its drop holds over rfac, 0.23 V at ss devices, 105 °C and 0.665 V (section 4.6). The sum is ac-coupled at 0.8 MHz into a pseudo-differential output stage (80 fins a side, 500 Ω loads) whose output common mode is vdd - 0.4 mA × 500 Ω. The offset DAC works on the outputs with 2.5 µA units. For each bit it puts a PMOS unit into one side and takes an NMOS unit out of the other, so outp - outn rises with the code and the DAC adds no common-mode current. A code moves outp - outn by 4.36 mV at tt, the step from code 32 to code 48 that the model stage takes (bench model at tt with the lane seed's mismatch, schematic, section 7). The benches do not measure the span of codes 0 to 63. The output stage and the DAC are mirrors of nb. The ports are listed below.
+The summing load is 155 Ω × rfac to vdd. It carries the 1/R-tracking currents of both paths, so its drop holds over rfac, 0.23 V at ss devices, 105 °C and 0.665 V (section 4.6). The sum is ac-coupled at 0.8 MHz into a pseudo-differential output stage (80 fins a side, 500 Ω loads) whose output common mode is vdd - 0.4 mA × 500 Ω. The offset DAC works on the outputs with 2.5 µA units. For each bit it puts a PMOS unit into one side and takes an NMOS unit out of the other, so outp - outn rises with the code and the DAC adds no common-mode current. A code moves outp - outn by 4.36 mV at tt and by 3.75 mV at ff_cold to 4.85 mV at ss_hot over the five locked corners, the step from code 32 to code 48 that the model stage takes (bench model with the lane seed's mismatch, schematic, section 7, in the clean-clone .ci/run of section 11 made on the present machine). The benches do not measure the span of codes 0 to 63. The output stage and the DAC are mirrors of nb. The ports are listed below.
 
 | port | function |
 |---|---|
@@ -660,7 +660,7 @@ The sign-off configuration signoff/lane.toml holds every row of the specificatio
 
 Four faults are planted, each a patch that the sign-off run applies to a copy. The DFE select taken from the wrong sample turns the logic bench's equaliser case. The lf_gain vote with its sign flipped turns the logic bench's loops_seed_1 case, run alone, where lf_gain ends at 15 from both starts (section 6.6). Group 4's degeneration capacitor in ctle_pk a decade low gives a peaking boost of 4.08 dB at ss_hot and 4.88 dB at ss_cold against 6 dB, where the design reads 6.06 and 7.13 dB. lf_gain's bits wired in reverse in ctle_lfvga turn the row lf_gain_monotonic, with 7 reversals in 8 steps. The figures of ctle_degeneration come from the ctle bench's ac part on a patched copy at ss_hot and ss_cold (`python3 -m benches.ctle ac`), made once the boost was taken over dc at the summing node. The other fault figures come from the fault runs of the sign-off run below, each the ctle bench's ac part or one logic case on a patched copy.
 
-The clean-clone sign-off run of the present cells, the whole of .ci/run with its installs and tests pinned to two cores, ended SIGNOFF OPEN with all four faults caught and 27 of 37 spec items passed, each failing row in signoff/pending. Its model and lane benches carry the lane seed's mismatch. It took 8,582 CPU s (143 CPU minutes) and 4,348 s wall against the 200 CPU minutes that a two-core machine allows, while the wire-load sweep and the ADC bench used the machine's other six cores. A later .ci/run on a clean clone, of a commit that differs from this one in documents only, on all eight cores of an otherwise idle machine, ended the same way with the same figures in 1,322 s wall and 7,808 CPU s (130 CPU minutes). The benches' CPU of both runs is listed below, 8,239 s and 7,430 s in all. The run before the mismatch took 6,034 CPU s in all on two cores. The characterisation of the 14 comparators, the second tenth-amplitude pulse and the transfer's fifth round add about 200 to 280 CPU s to each model stage.
+The clean-clone sign-off run of the present cells, the whole of .ci/run with its installs and tests pinned to two cores, ended SIGNOFF OPEN with all four faults caught and 27 of 37 spec items passed, each failing row in signoff/pending. Its model and lane benches carry the lane seed's mismatch. It took 8,582 CPU s (143 CPU minutes) and 4,348 s wall against the 200 CPU minutes that a two-core machine allows, while the wire-load sweep and the ADC bench used the machine's other six cores. A later .ci/run on a clean clone, of a commit that differs from this one in documents only, on all eight cores of an otherwise idle machine, ended the same way with the same figures in 1,322 s wall and 7,808 CPU s (130 CPU minutes). The benches' CPU of both runs is listed below, 8,239 s and 7,430 s in all. The run before the mismatch took 6,034 CPU s in all on two cores. A further clean-clone .ci/run, made on the present machine after the boost moved to the summing node, on all eight of its cores at once, ended SIGNOFF OPEN with all four faults caught, 27 of 37 spec items and 852 tests passed, but took 17,176 CPU s (286 CPU minutes) and about 51 minutes wall, each bench 2.2 to 3.2 times its CPU in the eight-core run above, so the 200-minute budget is not shown met on this machine (signoff/pending, signoff-cpu). The characterisation of the 14 comparators, the second tenth-amplitude pulse and the transfer's fifth round add about 200 to 280 CPU s to each model stage.
 
 | bench | CPU on two cores (s) | CPU on eight cores (s) |
 |---|---|---|

@@ -660,7 +660,7 @@ The sign-off configuration signoff/lane.toml holds every row of the specificatio
 
 Four faults are planted, each a patch that the sign-off run applies to a copy. The DFE select taken from the wrong sample turns the logic bench's equaliser case. The lf_gain vote with its sign flipped turns the logic bench's loops_seed_1 case, run alone, where lf_gain ends at 15 from both starts (section 6.6). Group 4's degeneration capacitor in ctle_pk a decade low gives a peaking boost of 4.08 dB at ss_hot and 4.88 dB at ss_cold against 6 dB, where the design reads 6.06 and 7.13 dB. lf_gain's bits wired in reverse in ctle_lfvga turn the row lf_gain_monotonic, with 7 reversals in 8 steps. The figures of ctle_degeneration come from the ctle bench's ac part on a patched copy at ss_hot and ss_cold (`python3 -m benches.ctle ac`), made once the boost was taken over dc at the summing node. The other fault figures come from the fault runs of the sign-off run below, each the ctle bench's ac part or one logic case on a patched copy.
 
-The clean-clone sign-off run of the present cells, the whole of .ci/run with its installs and tests pinned to two cores, ended SIGNOFF OPEN with all four faults caught and 27 of 37 spec items passed, each failing row in signoff/pending. Its model and lane benches carry the lane seed's mismatch. It took 8,582 CPU s (143 CPU minutes) and 4,348 s wall against the 200 CPU minutes that a two-core machine allows, while the wire-load sweep and the ADC bench used the machine's other six cores. A later .ci/run on a clean clone, of a commit that differs from this one in documents only, on all eight cores of an otherwise idle machine, ended the same way with the same figures in 1,322 s wall and 7,808 CPU s (130 CPU minutes). The benches' CPU of both runs is listed below, 8,239 s and 7,430 s in all. The run before the mismatch took 6,034 CPU s in all on two cores. A further clean-clone .ci/run, made on the present machine after the boost moved to the summing node, on all eight of its cores at once, ended SIGNOFF OPEN with all four faults caught, 27 of 37 spec items and 852 tests passed, but took 17,176 CPU s (286 CPU minutes) and about 51 minutes wall, each bench 2.2 to 3.2 times its CPU in the eight-core run above, so the 200-minute budget is not shown met on this machine (signoff/pending, signoff-cpu). The characterisation of the 14 comparators, the second tenth-amplitude pulse and the transfer's fifth round add about 200 to 280 CPU s to each model stage.
+The clean-clone sign-off run of the present cells, the whole of .ci/run with its installs and tests pinned to two cores, ended SIGNOFF OPEN with all four faults caught and 27 of 37 spec items passed, each failing row in signoff/pending. Its model and lane benches carry the lane seed's mismatch. It took 8,582 CPU s (143 CPU minutes) and 4,348 s wall against the 200 CPU minutes that a two-core machine allows, while the wire-load sweep and the ADC bench used the machine's other six cores. A later .ci/run on a clean clone, of a commit that differs from this one in documents only, on all eight cores of an otherwise idle machine, ended the same way with the same figures in 1,322 s wall and 7,808 CPU s (130 CPU minutes). The benches' CPU of both runs is listed below, 8,239 s and 7,430 s in all. The run before the mismatch took 6,034 CPU s in all on two cores. A further clean-clone .ci/run, made on the present machine after the boost moved to the summing node, on all eight of its cores at once, ended SIGNOFF OPEN with all four faults caught, 27 of 37 spec items and 852 tests passed, but took 17,176 CPU s (286 CPU minutes) and about 51 minutes wall, the model, lane and ctle benches 2.2 to 2.4 times their CPU in the eight-core run above and the logic bench 3.2 times, so the 200-minute budget is not shown met on this machine (signoff/pending, signoff-cpu). The characterisation of the 14 comparators, the second tenth-amplitude pulse and the transfer's fifth round add about 200 to 280 CPU s to each model stage.
 
 | bench | CPU on two cores (s) | CPU on eight cores (s) |
 |---|---|---|

@@ -656,7 +656,7 @@ findings C1 to C12. Each finding is fixed in the plan.
 8. Findings after the reviews
 -----------------------------
 
-The two findings below came after the reviews. Each changed a measurement
+The three findings below came after the reviews. Each changed a measurement
 or a statement, not a circuit.
 
 .. list-table::
@@ -681,3 +681,10 @@ or a statement, not a circuit.
      - moderate
      - The model stage's step, and rst_n held until the front end is biased.
      - Bench model at tt: 4.36 mV a code. Datasheet sections 4.4 and 6.3.
+   * - P3
+     - On another draw of the same mismatch, a comparator at tt trimmed
+       beyond 12 mV. The trim takes both input pairs on the taps and so
+       misses the ladder's common-mode shift.
+     - serious
+     - Row stated as not met at tt.
+     - Datasheet section 5.4 and the pending row.

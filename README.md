@@ -38,7 +38,7 @@ The table below gives the main figures against the specification's rows. Lane, C
 | logic bench | 0 failures, ≥ 5 cases | 10 of 41 cases miss, each for residual ISI alone; not met | logic around the model |
 | reset test | 0 unknown bits | 0 of 16,960 | logic in Icarus |
 | comparator decision for 1 mV, every corner and crossing | ≤ 60 ps (plan) | 51.0 ps (ss devices, 0.665 V, 105 °C) | schematic |
-| comparator offset after trim | ≤ 12 mV | 11.30 mV over ten seeds at tt; not in the sign-off run, other corners not run | schematic |
+| comparator offset after trim | ≤ 12 mV | 11.30 mV over ten seeds at tt, exceeded at tt on another draw; not in the sign-off run, other corners not run | schematic |
 | routed logic, slack and violations | ≥ 0 ns, none | not built yet | |
 | channel loss at 4 GHz, line alone | 13.5 to 14.5 dB, 8.5 to 9.5 dB | 14.0 dB, 9.0 dB | channel model |
 

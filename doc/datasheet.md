@@ -289,7 +289,7 @@ The results at tt over seeds 1 to 10 are given below (run: `make adc-bench CORNE
 | cycles a seed | 229 to 235 |
 | ngspice CPU a seed (s) | 700 to 766 |
 
-Every trimmed error is within the specification's 12 mV at tt, and 3 of the 140 exceed 8 mV. The bench stays outside the sign-off run. The holds make a seed cost about 240 cycles, against the plan's 80 CPU s a seed, so ten seeds at five corners would take some 33,000 CPU s, beyond the whole run's 200 CPU minutes. The rows adc_offset_trimmed and adc_seeds therefore stand open in signoff/pending with these figures. A trim DAC that settles within a cycle would bring the bench back to some 40 cycles a seed.
+Every trimmed error of seeds 1 to 10 is within the specification's 12 mV at tt, and 3 of the 140 exceed 8 mV. On another draw of the same mismatch a trimmed error at tt exceeds 12 mV, so the row is not met at tt. The bench stays outside the sign-off run. The holds make a seed cost about 240 cycles, against the plan's 80 CPU s a seed, so ten seeds at five corners would take some 33,000 CPU s, beyond the whole run's 200 CPU minutes. The rows adc_offset_trimmed and adc_seeds therefore stand open in signoff/pending with these figures. A trim DAC that settles within a cycle would bring the bench back to some 40 cycles a seed.
 
 Before the holds, the bench with one decision a trim step (python3 -m benches.adc --settle 0) was compared once with the bisection that preceded it (`make adc-bisection`) on the same seeds, and `make adc-compare` gives the agreement below. Both read the trim DAC unsettled, the bisection because it switched between the candidate codes inside mission, and that sets most of the disagreement and the large errors. The same comparator's threshold also moved by up to 2 mV between schedules, from its recent history.
 

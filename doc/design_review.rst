@@ -683,8 +683,8 @@ or a statement, not a circuit.
      - Bench model at tt: 4.36 mV a code. Datasheet sections 4.4 and 6.3.
    * - P3
      - On another draw of the same mismatch, a comparator at tt trimmed
-       beyond 12 mV. The trim takes both input pairs on the taps and so
-       misses the ladder's common-mode shift.
+       beyond 12 mV. That run, outside the project's benches, traced it to
+       the ladder's common-mode shift, unseen by a trim on the taps.
      - serious
      - Row stated as not met at tt.
-     - Datasheet section 5.4 and the pending row.
+     - No project bench. Datasheet section 5.4 and the pending row.
